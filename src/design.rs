@@ -1,0 +1,103 @@
+// ----------------------------------------------------------------------------
+// design.rs  Typed BDA design as written to design.toml
+// ----------------------------------------------------------------------------
+
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use crate::devices::{CapCmim, LvNmos, LvPmos, Mos, Npn13G2, RangeError, Rppd};
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Design {
+    pub block: String,
+    pub kit: String,
+    pub spec: String,
+    pub core: Core,
+    pub bias: Bias,
+}
+
+/// Amplifier core: the two anti-parallel pairs and their passive network.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Core {
+    pub q: Npn13G2,
+    pub rl: Rppd,
+    pub rf: Rppd,
+    pub rb: Rppd,
+    pub rcm: Rppd,
+    pub cc: CapCmim,
+    pub cn: CapCmim,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub re: Option<Rppd>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub rx: Option<Rppd>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub cx: Option<CapCmim>,
+    pub m_tail: LvNmos,
+}
+
+/// First bias: resistor reference, switched tail mirrors, replica for bias_ct.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Bias {
+    pub r_ref: Rppd,
+    pub m_ref: LvNmos,
+    pub m_pass: LvNmos,
+    pub m_off: LvNmos,
+    pub q_rep: Npn13G2,
+    pub r_rep: Rppd,
+    pub m_rep: LvNmos,
+    pub inv_n: LvNmos,
+    pub inv_p: LvPmos,
+}
+
+impl Design {
+    pub fn validate(&self) -> Result<(), RangeError> {
+        let core = &self.core;
+        core.q.validate()?;
+        for r in [&core.rl, &core.rf, &core.rb, &core.rcm] {
+            r.validate()?;
+        }
+        core.cc.validate()?;
+        core.cn.validate()?;
+        if let Some(re) = &core.re {
+            re.validate()?;
+        }
+        if let Some(rx) = &core.rx {
+            rx.validate()?;
+        }
+        if let Some(cx) = &core.cx {
+            cx.validate()?;
+        }
+        core.m_tail.validate(Mos::NMOS_KIT_NAME)?;
+
+        let bias = &self.bias;
+        bias.r_ref.validate()?;
+        bias.r_rep.validate()?;
+        bias.q_rep.validate()?;
+        for m in [&bias.m_ref, &bias.m_pass, &bias.m_off, &bias.m_rep, &bias.inv_n] {
+            m.validate(Mos::NMOS_KIT_NAME)?;
+        }
+        bias.inv_p.validate(Mos::PMOS_KIT_NAME)?;
+        Ok(())
+    }
+
+    /// Reads DIR/design.toml and checks every device against its range.
+    pub fn load(dir: &Path) -> Result<Design> {
+        let path = dir.join("design.toml");
+        if !path.is_file() {
+            bail!("{}: no such build file (run `bitwain size` first)", path.display());
+        }
+        let text = std::fs::read_to_string(&path).with_context(|| format!("{}: cannot read", path.display()))?;
+        let design: Design = toml::from_str(&text).with_context(|| format!("{}: malformed design file", path.display()))?;
+        if design.kit != crate::kit::KIT {
+            bail!("{}: kit {:?} is not supported (only {})", path.display(), design.kit, crate::kit::KIT);
+        }
+        design.validate().with_context(|| format!("{}: device out of range", path.display()))?;
+        Ok(design)
+    }
+
+    pub fn to_toml(&self) -> Result<String> {
+        Ok(toml::to_string_pretty(self)?)
+    }
+}

@@ -1,0 +1,11 @@
+// ----------------------------------------------------------------------------
+// lib.rs  bitwain library root
+// ----------------------------------------------------------------------------
+
+pub mod circuit;
+pub mod design;
+pub mod devices;
+pub mod kit;
+pub mod layout;
+pub mod netlist;
+pub mod size;
