@@ -1,0 +1,43 @@
+* BDA noise bench
+* ----------------------------------------------------------------------------
+* noise.sp  Noise figure at 2.4 GHz, forward and reverse
+* ----------------------------------------------------------------------------
+
+Vcc  vcc 0 dc {vdd}
+Vdir dir 0 dc {vdd}
+Xdut a_p a_n b_p b_n dir vcc 0 bda
+
+* ---- Port terminations ----------------------------------------------------------
+* Both 100 ohm terminations are noiseless, so the input-referred noise is the
+* block's own and the noise figure is referred to 290 K at every corner.
+Vsa  sa_in 0 dc 0 ac 1
+Rsa  sa_in sa 100 noisy=0
+Vsb  sb_in 0 dc 0 ac 1
+Rsb  sb_in sb 100 noisy=0
+
+* ---- Port A balun -------------------------------------------------------------
+Ea1  a_p ca sa 0 0.5
+Ea2  ca a_n sa 0 0.5
+Fa1  0 sa Ea1 0.5
+Fa2  0 sa Ea2 0.5
+
+* ---- Port B balun -------------------------------------------------------------
+Eb1  b_p cb sb 0 0.5
+Eb2  cb b_n sb 0 0.5
+Fb1  0 sb Eb1 0.5
+Fb2  0 sb Eb2 0.5
+
+.control
+let source_noise = 4*1.380649e-23*290*100
+
+* ---- Forward, dir high, A to B -------------------------------------------------
+noise v(sb) vsa lin 1 2.4g 2.4g
+let nf_fwd_db = 10*log10(1 + inoise_spectrum*inoise_spectrum/const.source_noise)
+print nf_fwd_db
+
+* ---- Reverse, dir low, B to A ----------------------------------------------------
+alter vdir dc = 0
+noise v(sa) vsb lin 1 2.4g 2.4g
+let nf_rev_db = 10*log10(1 + inoise_spectrum*inoise_spectrum/const.source_noise)
+print nf_rev_db
+.endc

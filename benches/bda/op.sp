@@ -1,0 +1,29 @@
+* BDA operating-point bench
+* ----------------------------------------------------------------------------
+* op.sp  Supply current and HBT bias, forward and reverse
+* ----------------------------------------------------------------------------
+
+* The node voltages and device currents of each direction are written to
+* op_fwd.raw and op_rev.raw, where vce.py reads them against the netlist.
+.option savecurrents
+
+Vcc  vcc 0 dc {vdd}
+Vdir dir 0 dc {vdd}
+Xdut a_p a_n b_p b_n dir vcc 0 bda
+
+.control
+set filetype=ascii
+
+* ---- Forward, dir high ----------------------------------------------------------
+op
+let idd_fwd_ma = -1000*i(vcc)
+print idd_fwd_ma
+write op_fwd.raw
+
+* ---- Reverse, dir low -----------------------------------------------------------
+alter vdir dc = 0
+op
+let idd_rev_ma = -1000*i(vcc)
+print idd_rev_ma
+write op_rev.raw
+.endc
