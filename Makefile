@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# Makefile  Build, views, tests and sign-off of bitwain
+# ----------------------------------------------------------------------------
+
+SHELL    := /bin/bash
+CARGO    ?= cargo
+SIGNOFF  ?= signoff
+JOBS     ?= 2
+BITWAIN  := target/release/bitwain
+BUILD    := build/bda
+CORNERS  := typ slow fast
+CONFIGS  := signoff/bda.toml signoff/attenuator.toml
+
+.PHONY: all tool views test signoff check pending
+
+all: views
+
+# ---- Tool and views -----------------------------------------------------------
+
+tool:
+	$(CARGO) build --release --jobs $(JOBS)
+
+views: tool
+	$(BITWAIN) size --spec specs/bda_2g4.toml --kit ihp-sg13g2 --out $(BUILD)
+	for corner in $(CORNERS); do $(BITWAIN) netlist $(BUILD) --corner $$corner || exit 1; done
+	$(BITWAIN) gds $(BUILD)
+
+# ---- Tests and sign-off ---------------------------------------------------------
+
+test:
+	$(CARGO) test --release --jobs $(JOBS) -- --test-threads=$(JOBS)
+
+# Each configuration must end in SIGNOFF PASS or SIGNOFF OPEN.
+signoff:
+	@mkdir -p build/check
+	@set -o pipefail; status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run -j $(JOBS) $$config 2>&1 | tee build/check/$$name.log || status=1; \
+	    if ! tail -n 1 build/check/$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)\b'; then \
+	        echo "check: $$config did not end in SIGNOFF PASS or SIGNOFF OPEN"; status=1; \
+	    fi; \
+	done; \
+	exit $$status
+
+pending:
+	@cat signoff/pending
+
+# Every step runs even after one fails, so one run shows all that is wrong.
+check:
+	@status=0; \
+	$(MAKE) --no-print-directory all || { echo "check: the views were not built"; status=1; }; \
+	$(MAKE) --no-print-directory test || { echo "check: cargo test failed"; status=1; }; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	if [ $$status -ne 0 ]; then echo "check: FAILED"; else echo "check: passed"; fi; \
+	exit $$status

@@ -1,0 +1,64 @@
+<!-- ------------------------------------------------------------------------
+README.md  bitwain, BDA sizing tool and generator
+------------------------------------------------------------------------- -->
+
+# bitwain
+
+bitwain sizes and generates a switchless bidirectional amplifier (BDA) for IHP SG13G2. The BDA has two 100 ohm differential ports, A and B, and a direction bit. With `dir` high the signal flows from A to B, with `dir` low from B to A. Two common-emitter npn13G2 pairs in anti-parallel share one resistive feedback and termination network, and cross-coupled MIM capacitors neutralise their collector-base capacitance. bitwain computes the device values from a specification file, writes the schematic netlist and the ngspice decks, and draws the layout from the kit's PCells.
+
+## 1. Fresh machine
+
+The two commands below build the tool and every view, then run the tests and sign-off.
+
+```
+make
+make check
+```
+
+`make check` runs `cargo test`, then `signoff run` on signoff/bda.toml and signoff/attenuator.toml, and prints signoff/pending. It fails when a test fails, when a view can't be built or when a configuration ends in anything but SIGNOFF PASS or SIGNOFF OPEN. CI runs the same through `.ci/run`.
+
+## 2. Tools
+
+The following tools must be installed, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+
+| tool | use |
+|---|---|
+| Rust (cargo) | builds bitwain |
+| ngspice-45 or later | benches; the `sp` analysis needs version 45 |
+| KLayout | PCell leaves of the layout |
+| Python 3 | the op bench's VCE script |
+| signoff | sign-off of every block |
+
+`signoff` is the project's sign-off and is not part of this repository. A run ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending, which is the list of what is not met or not built yet.
+
+## 3. Commands
+
+The commands of bitwain are listed in the following table. Each reads and writes one build folder.
+
+| command | writes |
+|---|---|
+| `bitwain size --spec FILE --kit ihp-sg13g2 --out DIR` | DIR/design.toml, DIR/size_report.md |
+| `bitwain netlist DIR --corner NAME` | DIR/bda.spice, DIR/decks/NAME/ |
+| `bitwain gds DIR` | DIR/bda.gds |
+
+The corner names are typ, slow and fast, and the crossings slow_cold, fast_hot_low, res_low_hbt_slow and res_high_hbt_fast.
+
+## 4. Benches
+
+The benches in benches/bda/ are plain ngspice decks that signoff runs on the extracted netlist at each corner. They are listed in the following table.
+
+| bench | analysis | figures |
+|---|---|---|
+| sp | S-parameters from 0.1 to 20 GHz, dir high and low | gain_fwd_db, gain_rev_db, rl_in_fwd_db, rl_out_fwd_db, rl_in_rev_db, rl_out_rev_db, mu_fwd_min, mu_rev_min, iso_fwd_db, iso_rev_db, gain_delta_db |
+| noise | .noise at 2.4 GHz, dir high and low | nf_fwd_db, nf_rev_db |
+| op | .op, dir high and low | idd_fwd_ma, idd_rev_ma, vce_max_v, vce_on_min_v, off_pair_fwd_ua, off_pair_rev_ua |
+
+The ports are fed through ideal baluns whose centre node floats, so the ports keep the collector DC level of the core. Gain and isolation are taken at 2.4 GHz, return loss is the least over 1 to 3 GHz and mu the least over 0.1 to 20 GHz, each from the input port of the mode. The noise figure is referred to 290 K. The VCE figures come from benches/bda/vce.py, which reads every npn13G2 of the simulated netlist, so a device added later is counted.
+
+`bitwain netlist DIR --corner NAME` puts the corner's libraries, temperature, supply and the schematic in front of each bench and writes the decks to DIR/decks/NAME/, with a copy of the kit's .spiceinit. They run as written:
+
+```
+cd build/bda/decks/typ && ngspice -b sp.sp
+```
+
+The copied .spiceinit sets PDK and PDK_ROOT with `setcs`, so the environment needs neither. ngspice takes its own variables ahead of the environment's, which matters on machines that export another PDK.
