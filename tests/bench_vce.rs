@@ -89,6 +89,25 @@ fn nested_device_is_counted() {
     assert!(close(figures.get("vce_max_v").unwrap(), 0.77));
 }
 
+#[test]
+fn pieces_of_a_port_net_keep_their_pair() {
+    // an rc extraction puts Q1's collector on b_p__2, a piece of b_p inside the cell
+    let folder = tempfile::tempdir().unwrap();
+    let netlist = std::fs::read_to_string(case("netlist.spice")).unwrap();
+    let path = folder.path().join("pieces.spice");
+    std::fs::write(&path, netlist.replace("XQ1 b_p ", "XQ1 b_p__2 ")).unwrap();
+    let mut raws = Vec::new();
+    for name in ["forward.raw", "reverse.raw"] {
+        let text = std::fs::read_to_string(case(name)).unwrap();
+        let moved = folder.path().join(name);
+        std::fs::write(&moved, text.replacen("\tv(b_p)\t", "\tv(xdut.b_p__2)\t", 1)).unwrap();
+        raws.push(moved);
+    }
+    let figures = figures_of(&path, &raws[0], &raws[1]);
+    assert!(close(figures.get("vce_on_min_v").unwrap(), 0.74));
+    assert!(close(figures.get("off_pair_rev_ua").unwrap(), 0.009));
+}
+
 // ---- Inputs that must fail -----------------------------------------------------------
 
 #[test]

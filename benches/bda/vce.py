@@ -151,14 +151,24 @@ def collector_current(point, device, path):
 
 # ---- Figures -------------------------------------------------------------------
 
+def net_of(node):
+    """The net of a node. An rc extraction names a net's other pieces NET__N,
+    and the pieces of a port net lie inside the instance."""
+    if "__" not in node:
+        return node
+    net = re.sub(r"__\w+$", "", node)
+    inside = net.removeprefix(f"{INSTANCE}.")
+    return inside if inside in BENCH_NODES else net
+
+
 def figures(netlist_text, points):
     """points: {"forward": (op point, file name), "reverse": (...)}."""
     devices = hbts(netlist_text)
     every, on, off = [], [], {}
     for direction, (point, path) in points.items():
         others = OUTPUTS["reverse" if direction == "forward" else "forward"]
-        on_pair = [device for device in devices if device[1] in OUTPUTS[direction]]
-        off_pair = [device for device in devices if device[1] in others]
+        on_pair = [device for device in devices if net_of(device[1]) in OUTPUTS[direction]]
+        off_pair = [device for device in devices if net_of(device[1]) in others]
         if not on_pair or not off_pair:
             raise Unreadable(f"no npn13G2 has its collector on the {direction} output or input port")
         for name, collector, emitter in devices:
