@@ -1,0 +1,93 @@
+// ----------------------------------------------------------------------------
+// mod.rs  bitwain gds: leaves, placement, routing and the top cell
+// ----------------------------------------------------------------------------
+
+pub mod floorplan;
+pub mod gds_out;
+pub mod geom;
+pub mod leaves;
+pub mod mirror;
+pub mod route;
+
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use anyhow::{bail, Result};
+
+use crate::circuit::{self, Cell};
+use crate::design::Design;
+use floorplan::{Floorplan, ring_shapes};
+use leaves::{Leaf, LeafRequest};
+use route::Routed;
+
+/// One request for each distinct device of the cell.
+pub fn leaf_requests(cell: &Cell) -> Vec<LeafRequest> {
+    let mut list: Vec<LeafRequest> = Vec::new();
+    for inst in &cell.instances {
+        let r = leaves::request(&inst.device);
+        if !list.iter().any(|other| other.cell == r.cell) {
+            list.push(r);
+        }
+    }
+    list
+}
+
+/// Placement and routing, first with roomy channels, then with channels fitted to their tracks.
+pub fn build(cell: &Cell, leaves: &BTreeMap<String, Leaf>) -> Result<(Floorplan, Routed)> {
+    const ROOMY: usize = 16;
+    let rows = 5;
+    let mut fixed = BTreeMap::new();
+    fixed.insert("vcc".to_string(), 0);
+    fixed.insert("vss".to_string(), rows);
+    fixed.insert("dir".to_string(), rows);
+    let pins: Vec<&str> = cell.pins.iter().map(|p| p.as_str()).collect();
+
+    let plan = floorplan::place(cell, leaves, &vec![ROOMY; rows + 1])?;
+    let first = route::route(&plan, leaves, &fixed, &pins)?;
+
+    let fitted = floorplan::place(cell, leaves, &first.slots_used)?;
+    match route::route(&fitted, leaves, &first.channel_of, &pins) {
+        Ok(routed) => Ok((fitted, routed)),
+        Err(_) => Ok((plan, first)),
+    }
+}
+
+pub fn run(dir: &Path) -> Result<()> {
+    let design = Design::load(dir)?;
+    let cell = circuit::bda(&design);
+    let requests = leaf_requests(&cell);
+    let leaves = leaves::draw(dir, &requests)?;
+
+    let (plan, routed) = build(&cell, &leaves)?;
+    let misfits = mirror::misfits(&plan, &leaves);
+    if !misfits.is_empty() {
+        bail!("placement is not its own A and B mirror:\n  {}", misfits.join("\n  "));
+    }
+    let named: Vec<&str> = circuit::BDA_NAMED_NETS.iter().copied().filter(|n| routed.tracks.iter().any(|t| t.net == *n)).collect();
+    let labels = route::labels(&routed, &named)?;
+
+    let mut shapes: Vec<(geom::Layer, geom::Rect)> = ring_shapes(&plan, &leaves);
+    let leaf_owned: Vec<&route::Drawn> = routed.shapes.iter().collect();
+    let terminal_shapes = route::Router::new(&plan, &leaves).shapes;
+    for d in leaf_owned {
+        if !terminal_shapes.contains(d) {
+            shapes.push((d.layer, d.rect));
+        }
+    }
+    let top = gds_out::TopCell { name: "bda", placed: &plan.placed, shapes, labels, pins: &routed.pins };
+    let out = dir.join("bda.gds");
+    gds_out::write(&dir.join("leaves.gds"), &out, &top)?;
+
+    let outline = routed.outline;
+    let (width, height) = (outline.width() as f64 / 1000.0, outline.height() as f64 / 1000.0);
+    println!(
+        "bitwain gds: {} written, {} instances, {} nets, {:.2} um by {:.2} um, {:.4} mm2",
+        out.display(),
+        plan.placed.len(),
+        routed.tracks.len(),
+        width,
+        height,
+        width * height * 1e-6
+    );
+    Ok(())
+}

@@ -1,0 +1,509 @@
+// ----------------------------------------------------------------------------
+// route.rs  One track a net, vertical stubs, pins and labels
+// ----------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+
+use anyhow::{bail, Result};
+
+use super::floorplan::{Floorplan, RING_WIDTH};
+use super::geom::*;
+use super::leaves::Leaf;
+
+// ---- Widths and spaces (nm) -------------------------------------------------
+const VIA: i64          = 190;
+const TOP_VIA: i64      = 420;
+const STUB_WIDTH: i64   = 300;
+const VIA_END: i64      = 105;
+const PAD_LONG: i64     = 700;
+const PAD_SHORT: i64    = 210;
+const TRACK_WIDTH: i64  = 500;
+const POWER_TRACK: i64  = 1000;
+const STEP: i64         = 250;
+const PIN_SIZE: i64     = 1500;
+
+fn spacing(layer: Layer) -> i64 {
+    match layer {
+        METAL5 => 600,
+        TOPMETAL1 => 1700,
+        TOPVIA1 => 450,
+        VIA1 | VIA2 | VIA3 | VIA4 => 300,
+        _ => 240,
+    }
+}
+
+/// One shape of the top cell with the net it carries, if known.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Drawn {
+    pub layer: Layer,
+    pub rect: Rect,
+    pub net: Option<String>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Terminal {
+    pub owner: String,
+    pub name: String,
+    pub net: String,
+    pub layer: Layer,
+    pub rect: Rect,
+    /// Bottom plate of a MIM whose top plate this is.
+    pub plate: Option<Rect>,
+    /// Outline of the device that owns the terminal.
+    pub outline: Rect,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Track {
+    pub net: String,
+    pub channel: usize,
+    pub rect: Rect,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Label {
+    pub text: String,
+    pub x: i64,
+    pub y: i64,
+}
+
+#[derive(Debug, Clone, Default)]
+pub struct Routed {
+    pub shapes: Vec<Drawn>,
+    pub tracks: Vec<Track>,
+    pub labels: Vec<Label>,
+    pub pins: Vec<(String, Rect)>,
+    /// Channel of every net's main track, for a second pass with fitted channels.
+    pub channel_of: BTreeMap<String, usize>,
+    /// Tracks used in each channel, main and secondary.
+    pub slots_used: Vec<usize>,
+    pub outline: Rect,
+}
+
+// ---- Terminals --------------------------------------------------------------
+
+pub fn terminals(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Result<Vec<Terminal>> {
+    let mut list = Vec::new();
+    for p in plan.placed.iter().filter(|p| p.device.is_some()) {
+        let Some(leaf) = leaves.get(&p.leaf) else { bail!("leaf {} is missing", p.leaf) };
+        for (name, net) in &p.nets {
+            let Some(shapes) = leaf.terminals.get(name) else { bail!("{}: leaf {} has no terminal {name}", p.name, p.leaf) };
+            let shape = &shapes[0];
+            let plate = if shape.layer == TOPMETAL1 { leaf.terminals.get("minus").map(|s| p.trans.rect(&s[0].rect)) } else { None };
+            list.push(Terminal { owner: p.name.clone(), name: name.clone(), net: net.clone(), layer: shape.layer, rect: p.trans.rect(&shape.rect), plate, outline: p.bbox });
+        }
+    }
+    let outer = plan.ring;
+    for (name, rect) in [("top", Rect::new(outer.x0, outer.y1 - RING_WIDTH, outer.x1, outer.y1)), ("bottom", Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + RING_WIDTH))] {
+        list.push(Terminal { owner: "RING".to_string(), name: name.to_string(), net: "vss".to_string(), layer: METAL1, rect, plate: None, outline: rect });
+    }
+    Ok(list)
+}
+
+// ---- Router -----------------------------------------------------------------
+
+pub struct Router {
+    pub shapes: Vec<Drawn>,
+}
+
+impl Router {
+    pub fn new(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Router {
+        let mut shapes = Vec::new();
+        for p in &plan.placed {
+            let Some(leaf) = leaves.get(&p.leaf) else { continue };
+            for (name, list) in &leaf.terminals {
+                let net = p.nets.get(name).cloned();
+                for s in list.iter().filter(|s| level(s.layer).unwrap_or(1) >= 2) {
+                    shapes.push(Drawn { layer: s.layer, rect: p.trans.rect(&s.rect), net: net.clone() });
+                }
+            }
+            for s in &leaf.loose_metal {
+                shapes.push(Drawn { layer: s.layer, rect: p.trans.rect(&s.rect), net: None });
+            }
+        }
+        Router { shapes }
+    }
+
+    fn clashes(&self, layer: Layer, rect: &Rect, net: &str, extra: &[Drawn]) -> bool {
+        let space = spacing(layer);
+        self.shapes.iter().chain(extra).any(|d| {
+            if d.layer != layer {
+                return false;
+            }
+            let same = d.net.as_deref() == Some(net);
+            if same {
+                // touching is a merge; a near miss would leave a notch
+                !d.rect.touches(rect) && d.rect.gap(rect) < space
+            } else {
+                d.rect.gap(rect) < space || d.rect.touches(rect)
+            }
+        })
+    }
+
+    fn all_free(&self, shapes: &[(Layer, Rect)], net: &str, extra: &[Drawn]) -> bool {
+        shapes.iter().all(|(layer, rect)| !self.clashes(*layer, rect, net, extra))
+    }
+}
+
+fn via_at(lower: usize, x: i64, y: i64) -> (Layer, Rect) {
+    let size = if lower == 5 { TOP_VIA } else { VIA };
+    (VIAS[lower - 1], Rect::centred(x, y, size, size))
+}
+
+fn pad_at(level: usize, x: i64, y: i64) -> (Layer, Rect) {
+    (metal(level), Rect::centred(x, y, PAD_LONG, PAD_SHORT))
+}
+
+/// Vias and pads from one metal level to another at a point.
+fn stack(from: usize, to: usize, x: i64, y: i64) -> Vec<(Layer, Rect)> {
+    let mut shapes = Vec::new();
+    let (low, high) = (from.min(to), from.max(to));
+    for k in low..high {
+        shapes.push(via_at(k, x, y));
+        if k > low {
+            shapes.push(pad_at(k, x, y));
+        }
+    }
+    shapes
+}
+
+/// The shapes that join a terminal at x to a track at y_track over stub layer `stub`.
+fn reach(t: &Terminal, x: i64, y_track: i64, stub: usize) -> Vec<(Layer, Rect)> {
+    let mut shapes = Vec::new();
+    let up = y_track > t.rect.centre().1;
+    let (from, y) = if t.layer == TOPMETAL1 {
+        // top plate: TopMetal1 tab out over an island of Metal5 beyond the bottom plate
+        let plate = t.plate.unwrap_or(t.rect);
+        let edge = if up { plate.y1 } else { plate.y0 };
+        let sign = if up { 1 } else { -1 };
+        let island = Rect::new(x - 310, edge + sign * 700, x + 310, edge + sign * 1320);
+        let yi = island.centre().1;
+        let inner = if up { t.rect.y1 - 1000 } else { t.rect.y0 + 1000 };
+        shapes.push((TOPMETAL1, Rect::new(x - 820, inner, x + 820, yi + sign * (TOP_VIA / 2 + 420))));
+        shapes.push((TOPVIA1, Rect::centred(x, yi, TOP_VIA, TOP_VIA)));
+        shapes.push((METAL5, island));
+        (5, yi)
+    } else if t.layer == METAL5 {
+        (5, if up { t.rect.y1 - 300 } else { t.rect.y0 + 300 })
+    } else {
+        let l = level(t.layer).unwrap_or(1);
+        let r = t.rect;
+        let y = if r.height() < 1000 { r.centre().1 } else { y_track.clamp(r.y0 + 300, r.y1 - 300) };
+        (l, y)
+    };
+    shapes.extend(stack(from, stub, x, y));
+    let (y_low, y_high) = (y.min(y_track), y.max(y_track));
+    shapes.push((metal(stub), Rect::new(x - STUB_WIDTH / 2, y_low - VIA_END, x + STUB_WIDTH / 2, y_high + VIA_END)));
+    shapes.push(via_at(stub.min(3), x, y_track));
+    shapes
+}
+
+fn candidates(lo: i64, hi: i64, prefer: i64) -> Vec<i64> {
+    if hi < lo {
+        return vec![(lo + hi) / 2 / 5 * 5];
+    }
+    let start = (prefer.clamp(lo, hi) / 5) * 5;
+    let mut list = vec![start];
+    let mut k = 1;
+    loop {
+        let mut any = false;
+        for x in [start - k * STEP, start + k * STEP] {
+            if x >= lo && x <= hi {
+                list.push(x);
+                any = true;
+            }
+        }
+        if !any {
+            break;
+        }
+        k += 1;
+    }
+    list
+}
+
+fn x_range(t: &Terminal) -> (i64, i64) {
+    if t.layer == TOPMETAL1 {
+        (t.rect.x0 + 1200, t.rect.x1 - 1200)
+    } else if t.layer == METAL5 {
+        (t.rect.x0 + 500, t.rect.x1 - 500)
+    } else {
+        (t.rect.x0 + 200, t.rect.x1 - 200)
+    }
+}
+
+fn try_terminal(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn]) -> Option<(i64, Vec<(Layer, Rect)>)> {
+    let (lo, hi) = x_range(t);
+    // A stub that crosses the rest of its own device takes Metal4, so that the
+    // device's other terminals can still leave on Metal2 at the same x.
+    let up = y_track > t.rect.centre().1;
+    let crosses = if up { t.outline.y1 > t.rect.y1 + 1000 } else { t.outline.y0 < t.rect.y0 - 1000 };
+    let layers = if crosses { [4, 2] } else { [2, 4] };
+    for x in candidates(lo, hi, t.rect.centre().0) {
+        for stub in layers {
+            let shapes = reach(t, x, y_track, stub);
+            if router.all_free(&shapes, &t.net, extra) {
+                return Some((x, shapes));
+            }
+        }
+    }
+    None
+}
+
+fn track_width(net: &str) -> i64 {
+    if net == "vss" || net == "vcc" {
+        POWER_TRACK
+    } else {
+        TRACK_WIDTH
+    }
+}
+
+/// Order of routing: port nodes and bases first, supplies last.
+fn net_rank(net: &str) -> (u8, String) {
+    let rank = match net {
+        "a_p" | "b_p" | "a_n" | "b_n" => 0,
+        n if n.starts_with("base_") => 1,
+        n if n.starts_with("tail_") || n.starts_with("emit_") || n.starts_with("rx_") => 2,
+        "load_ct" | "bias_ct" => 3,
+        "vcc" => 8,
+        "vss" => 9,
+        _ => 5,
+    };
+    (rank, net.to_string())
+}
+
+pub fn route(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, fixed: &BTreeMap<String, usize>, pins: &[&str]) -> Result<Routed> {
+    let mut router = Router::new(plan, leaves);
+    let terms = terminals(plan, leaves)?;
+    let mut by_net: BTreeMap<String, Vec<&Terminal>> = BTreeMap::new();
+    for t in &terms {
+        by_net.entry(t.net.clone()).or_default().push(t);
+    }
+    let mut nets: Vec<String> = by_net.keys().cloned().collect();
+    nets.sort_by_key(|n| net_rank(n));
+
+    let mut used = vec![0usize; plan.channels.len()];
+    let mut routed = Routed::default();
+    for net in &nets {
+        let list = &by_net[net];
+        let mut ys: Vec<i64> = list.iter().map(|t| t.rect.centre().1).collect();
+        ys.sort();
+        let median = ys[ys.len() / 2];
+        let mut order: Vec<usize> = (0..plan.channels.len()).collect();
+        order.sort_by_key(|&k| (plan.channels[k].centre() - median).abs());
+        if let Some(&k) = fixed.get(net) {
+            order.retain(|&c| c != k);
+            order.insert(0, k);
+        }
+
+        route_net(plan, &mut router, &mut routed, &mut used, net, list, &order)?;
+    }
+
+    add_pins(plan, &mut router, &mut routed, pins)?;
+    routed.slots_used = used;
+    routed.shapes = router.shapes;
+    Ok(routed)
+}
+
+type Attempt = (Vec<Option<(i64, Vec<(Layer, Rect)>)>>, Vec<Drawn>);
+
+fn attempt(router: &Router, list: &[&Terminal], y: i64, net: &str) -> Attempt {
+    let mut extra: Vec<Drawn> = Vec::new();
+    let mut results = Vec::new();
+    for t in list {
+        let hit = try_terminal(router, t, y, &extra);
+        if let Some((_, shapes)) = &hit {
+            extra.extend(shapes.iter().map(|(layer, rect)| Drawn { layer: *layer, rect: *rect, net: Some(net.to_string()) }));
+        }
+        results.push(hit);
+    }
+    (results, extra)
+}
+
+/// Routes one net to a main track; terminals that cannot reach it go to a
+/// secondary track in another channel, joined to the main one by a trunk.
+fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &mut [usize], net: &str, list: &[&Terminal], order: &[usize]) -> Result<()> {
+    let mut best: Option<(usize, usize, Attempt)> = None;
+    for &k in order {
+        if used[k] >= plan.channels[k].slots {
+            continue;
+        }
+        let y = plan.channels[k].track_y(used[k]);
+        let tried = attempt(router, list, y, net);
+        let misses = tried.0.iter().filter(|r| r.is_none()).count();
+        if best.as_ref().map_or(true, |b| misses < b.1) {
+            best = Some((k, misses, tried));
+        }
+        if misses == 0 {
+            break;
+        }
+    }
+    let Some((main, _, (results, mut extra))) = best else { bail!("net {net}: every channel is full") };
+    let y_main = plan.channels[main].track_y(used[main]);
+    used[main] += 1;
+    let mut main_xs: Vec<i64> = results.iter().flatten().map(|(x, _)| *x).collect();
+
+    // secondary tracks
+    let mut secondary: Vec<(usize, i64, Vec<i64>)> = Vec::new();
+    for (t, result) in list.iter().zip(&results) {
+        if result.is_some() {
+            continue;
+        }
+        let ty = t.rect.centre().1;
+        let mut channels: Vec<usize> = (0..plan.channels.len()).filter(|&c| c != main).collect();
+        channels.sort_by_key(|&c| (plan.channels[c].centre() - ty).abs());
+        let mut placed = false;
+        for c in channels {
+            let y = match secondary.iter().find(|s| s.0 == c) {
+                Some(s) => s.1,
+                None if used[c] < plan.channels[c].slots => plan.channels[c].track_y(used[c]),
+                None => continue,
+            };
+            if let Some((x, shapes)) = try_terminal(router, t, y, &extra) {
+                extra.extend(shapes.into_iter().map(|(layer, rect)| Drawn { layer, rect, net: Some(net.to_string()) }));
+                match secondary.iter_mut().find(|s| s.0 == c) {
+                    Some(s) => s.2.push(x),
+                    None => {
+                        used[c] += 1;
+                        secondary.push((c, y, vec![x]));
+                    }
+                }
+                placed = true;
+                break;
+            }
+        }
+        if !placed {
+            bail!("net {net}: terminal {}.{} reaches no channel", t.owner, t.name);
+        }
+    }
+
+    // trunks from each secondary track to the main one
+    let half = plan.placed.iter().map(|p| p.bbox.x0.abs().max(p.bbox.x1.abs())).max().unwrap_or(0);
+    for (c, y, xs) in secondary.iter_mut() {
+        let centre = xs.iter().sum::<i64>() / xs.len() as i64;
+        let mut joined = false;
+        'search: for x in candidates(-half, half, centre) {
+            for stub in [4, 2] {
+                let (low, high) = ((*y).min(y_main), (*y).max(y_main));
+                let shapes = vec![
+                    (metal(stub), Rect::new(x - STUB_WIDTH / 2, low - VIA_END, x + STUB_WIDTH / 2, high + VIA_END)),
+                    via_at(stub.min(3), x, *y),
+                    via_at(stub.min(3), x, y_main),
+                ];
+                if router.all_free(&shapes, net, &extra) {
+                    extra.extend(shapes.into_iter().map(|(layer, rect)| Drawn { layer, rect, net: Some(net.to_string()) }));
+                    xs.push(x);
+                    main_xs.push(x);
+                    joined = true;
+                    break 'search;
+                }
+            }
+        }
+        if !joined {
+            bail!("net {net}: no free trunk from channel {c} to channel {main}");
+        }
+    }
+
+    // tracks
+    let width = track_width(net);
+    let mut tracks = vec![(main, y_main, main_xs)];
+    tracks.extend(secondary.into_iter());
+    for (c, y, xs) in &tracks {
+        let x0 = xs.iter().min().copied().unwrap_or(0) - 300;
+        let x1 = xs.iter().max().copied().unwrap_or(0) + 300;
+        let rect = Rect::new(x0, y - width / 2, x1, y - width / 2 + width);
+        if router.clashes(METAL3, &rect, net, &extra) {
+            bail!("net {net}: its track in channel {c} clashes on Metal3");
+        }
+        extra.push(Drawn { layer: METAL3, rect, net: Some(net.to_string()) });
+        routed.tracks.push(Track { net: net.to_string(), channel: *c, rect });
+    }
+    router.shapes.extend(extra);
+    routed.channel_of.insert(net.to_string(), main);
+    Ok(())
+}
+
+// ---- Pins -------------------------------------------------------------------
+
+fn add_pins(plan: &Floorplan, router: &mut Router, routed: &mut Routed, pins: &[&str]) -> Result<()> {
+    let mut outline = plan.ring;
+    for d in &router.shapes {
+        outline = outline.union(&d.rect);
+    }
+    for p in &plan.placed {
+        outline = outline.union(&p.bbox);
+    }
+    for c in &plan.channels {
+        outline = outline.union(&Rect::new(outline.x0, c.y0, outline.x1, c.y1));
+    }
+    let half = outline.x0.abs().max(outline.x1.abs()) + 1000;
+    let top = outline.y1 + PIN_SIZE + 500;
+    let bottom = outline.y0 - PIN_SIZE - 500;
+    let track_of = |net: &str| routed.tracks.iter().find(|t| t.net == net).cloned();
+
+    let mut used_x: Vec<i64> = Vec::new();
+    for &pin in pins {
+        let Some(track) = track_of(pin) else { bail!("pin {pin} has no track") };
+        let rect = track.rect;
+        let ty = rect.centre().1;
+        let side = match pin {
+            "a_p" | "a_n" => "left",
+            "b_p" | "b_n" => "right",
+            "vcc" => "top",
+            _ => "bottom",
+        };
+        match side {
+            "left" | "right" => {
+                let (x0, x1) = if side == "left" { (-half, rect.x0) } else { (rect.x1, half) };
+                let reach = Rect::new(x0, rect.y0, x1, rect.y1);
+                if router.clashes(METAL3, &reach, pin, &[]) {
+                    bail!("pin {pin}: the way to the {side} edge is blocked on Metal3");
+                }
+                router.shapes.push(Drawn { layer: METAL3, rect: reach, net: Some(pin.to_string()) });
+                let pin_rect = if side == "left" { Rect::new(-half, rect.y0, -half + PIN_SIZE, rect.y1) } else { Rect::new(half - PIN_SIZE, rect.y0, half, rect.y1) };
+                routed.pins.push((pin.to_string(), pin_rect));
+            }
+            _ => {
+                let edge_y = if side == "top" { top - PIN_SIZE / 2 } else { bottom + PIN_SIZE / 2 };
+                let prefer = if pin == "vss" || pin == "vcc" { 0 } else { -6000 };
+                let mut placed = false;
+                for x in candidates(rect.x0 + 300, rect.x1 - 300, prefer) {
+                    if used_x.iter().any(|u| (u - x).abs() < PIN_SIZE + 1000) {
+                        continue;
+                    }
+                    let pad = Rect::centred(x, edge_y, PIN_SIZE, PIN_SIZE);
+                    let riser = Rect::new(x - STUB_WIDTH / 2, ty.min(edge_y) - VIA_END, x + STUB_WIDTH / 2, ty.max(edge_y) + VIA_END);
+                    let shapes = vec![(METAL4, riser), via_at(3, x, ty), via_at(3, x, edge_y), (METAL3, pad)];
+                    if router.all_free(&shapes, pin, &[]) {
+                        for (layer, r) in shapes {
+                            router.shapes.push(Drawn { layer, rect: r, net: Some(pin.to_string()) });
+                        }
+                        routed.pins.push((pin.to_string(), pad));
+                        used_x.push(x);
+                        placed = true;
+                        break;
+                    }
+                }
+                if !placed {
+                    bail!("pin {pin}: no free riser from its track to the {side} edge");
+                }
+            }
+        }
+    }
+    routed.outline = Rect::new(-half, bottom, half, top);
+    Ok(())
+}
+
+/// A label on every listed net's track and on every pin.
+pub fn labels(routed: &Routed, named: &[&str]) -> Result<Vec<Label>> {
+    let mut labels = Vec::new();
+    for net in named {
+        let Some(track) = routed.tracks.iter().find(|t| t.net == *net) else { bail!("named net {net} has no track to label") };
+        let (x, y) = track.rect.centre();
+        labels.push(Label { text: net.to_string(), x, y });
+    }
+    for (pin, rect) in &routed.pins {
+        let (x, y) = rect.centre();
+        labels.push(Label { text: pin.clone(), x, y });
+    }
+    Ok(labels)
+}
