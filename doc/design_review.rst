@@ -1,0 +1,145 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Design review findings and where each is covered
+.. ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The design review of the plan found twelve faults, DR1 to DR12, each with a
+failing case, and the plan carries a fix for every one. They are listed in the
+following table. The last column names the test or run of the project that
+covers each finding. Where the covering step is not built yet, the later step is
+named and its row stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR1
+     - high
+     - At the slow corner the pre-study gave 10.1 dB of gain and 9.9 dB of
+       return loss before extraction. Extraction costs 0.2 to 0.5 dB, so
+       gain_fwd and rl_in_fwd fail, and every lever (current, RL, RF) costs
+       another row.
+     - Halves of Nx = 8, two a side, lower re and rb. ``size`` targets 10.5 dB
+       of gain and return loss at slow on the schematic. An optional
+       direction-switched PMOS current assist. ``signoff sim`` at slow as soon
+       as a layout exists.
+     - The gain and return-loss rows of ``signoff run signoff/bda.toml`` at the
+       slow corner after extraction (pending until met). Sizing over corners
+       and crossings comes with the slow-corner issue.
+   * - DR2
+     - high
+     - At bcs rppd and 85 C a T/R PTAT law gives 1.31 times the typ tail, about
+       9.5 mA in all. A replica at the core's density adds 0.44 mA.
+     - The current is budgeted at bcs and 85 C. ``size`` chooses the bias law
+       between T and T/R or clamps it. The replica runs near IC/32.
+     - The idd_fwd and idd_rev rows of the op bench at the three corners. The
+       PTAT law, the low-density replica and the fast_hot_low crossing run come
+       with the bias issue.
+   * - DR3
+     - high
+     - At 85 C and 1.14 V the on-pair VCE is 0.29 V to 0.34 V, below the 0.4 V
+       end of the npn13G2 model. At -40 C VBE rises to about 0.89 V and leaves
+       the bias_ct driver 0 V to 0.12 V.
+     - Binding row vce_on_min of at least 0.4 V. ``size`` checks VCE at slow
+       and at the crossing. The op bench prints the tail VDS margin and the
+       driver headroom.
+     - The vce_on_min row (op bench, vce.py). The driver headroom, the tail
+       VDS margin and the slow_cold and fast_hot_low runs come with the bias
+       issue.
+   * - DR4
+     - high
+     - ``sheet`` read a values file that does not exist before ``signoff run``
+       on a fresh checkout, and wrote views/ in place, so the rebuilt check
+       compared a file with itself.
+     - ``sheet`` builds the symbol and the Verilog-A model from the design and
+       its own typ run into the build folder. The datasheet is written after
+       sign-off.
+     - Not built yet. ``bitwain sheet`` exits with "not built yet", and the
+       rows bitwain:sheet and bda:rebuilt stand on signoff/pending.
+   * - DR5
+     - medium
+     - A self-biased PTAT reference has a zero-current solution that .op can
+       return, and rows with only a maximum pass a dead block. A dir toggle
+       while powered was untested.
+     - Start-up device in the reference. Startup bench with supply ramps of
+       1 us and 1 ms, both dir levels and a toggle. Binding row startup.
+     - The first bias of this release is a resistor reference into a
+       diode-connected NMOS, which has no zero-current state. The PTAT
+       reference, its start-up device and the startup bench come with the bias
+       issue. The row bda:spec:startup stands on signoff/pending.
+   * - DR6
+     - medium
+     - A keep-alive current in the off pair is a reverse transconductance that
+       cancels RF. At 1 percent of the tail the return loss fell from 14.4 dB to
+       8.8 dB at low frequency.
+     - No keep-alive. The gate of the off tail is pulled to vss by MOF or MOR.
+       Any off-pair current keeps g times RF at most 0.05.
+     - The op bench prints the off-pair current in both directions (vce.py).
+       The test that holds g times RF at most 0.05 comes with the bias issue.
+   * - DR7
+     - medium
+     - A gain equation without the emitter resistance overstates gain by about
+       3 dB, picks RF near 418 ohm and predicts 13.2 dB for a circuit that gives
+       about 9.5 dB.
+     - gm_eff = gm / (1 + gm (re + RE)), with re and rb from the npn13G2 model
+       card scaled for Nx, corner and temperature. re noise in the NF equation.
+     - ``bitwain size`` uses gm_eff and prints re and rb at each corner. The
+       agreement test of the size report against ngspice within 25 percent
+       comes with the slow-corner issue. The row bitwain:size_agreement stands
+       on signoff/pending.
+   * - DR8
+     - medium
+     - A device split into two layout halves does not match an m = 1 schematic
+       in LVS, so clean LVS fails and dir_pin_swapped cannot be caught.
+     - The schematic draws each of Q1 to Q4 as two halves (m = 2). Cn is sized
+       for the halves. VCE is read from labelled nets.
+     - The lvs check of ``signoff run signoff/bda.toml``. The test
+       design_seed checks that the netlist carries m = 2. The dir_pin_swapped
+       fault is entered once lvs is clean.
+   * - DR9
+     - low
+     - The quad order Q1a Q2a Q3a Q4a over Q4b Q3b Q2b Q1b maps Q1 onto Q4
+       under the A and B mirror, so the directions get different wiring.
+     - Order Q1a Q2a Q4a Q3a over Q3b Q4b Q2b Q1b. The mirror maps Q1 onto Q3
+       and Q2 onto Q4.
+     - The test layout_mirror (the placement is its own A and B mirror, and a
+       moved instance or an exchanged net is caught). The gain_delta rows after
+       extraction.
+   * - DR10
+     - low
+     - The S-probe against mu comparison swept only the near-port termination
+       with the far port at Z0, so the loop could never reach (1,0), even for
+       neutral_cap_x2p5.
+     - A destabilising load from the load-stability circle on the far port,
+       then a passive near-port termination for which the loop reaches (1,0).
+     - Not built yet. ``bitwain probe`` exits with "not built yet", and the row
+       bitwain:probe stands on signoff/pending.
+   * - DR11
+     - medium
+     - The crossings had no route through the tool. ``netlist --corner`` took
+       only typ, fast and slow, and signoff's ``--at`` does not change the res,
+       cap and hbt mix.
+     - ``netlist --corner`` takes the four named crossings, and process, res,
+       cap, hbt, temperature and supply one by one.
+     - The corner table takes the four crossings by name, and an unknown name
+       is refused (test unknown_corner_is_refused). The one-by-one options and
+       the crossing report come with the bias issue.
+   * - DR12
+     - low
+     - The requirements ask for .noise for the noise figure, and the plan used
+       the .sp noise figure.
+     - The noise bench uses .noise. The .sp noise figure is the second
+       simulation it is compared with.
+     - The test ngspice_noise_agreement compares the two within 0.3 dB at typ
+       in both directions.
