@@ -2,6 +2,7 @@
 // mod.rs  bitwain gds: leaves, placement, routing and the top cell
 // ----------------------------------------------------------------------------
 
+pub mod connect;
 pub mod floorplan;
 pub mod gds_out;
 pub mod geom;
@@ -52,6 +53,35 @@ pub fn build(cell: &Cell, leaves: &BTreeMap<String, Leaf>) -> Result<(Floorplan,
     }
 }
 
+/// Conductors of the top cell: terminals, ring, routing and pins, with their nets.
+pub fn pieces(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, routed: &Routed, drawn: &[(geom::Layer, geom::Rect)]) -> Vec<connect::Piece> {
+    let mut list = Vec::new();
+    for p in plan.placed.iter() {
+        let Some(leaf) = leaves.get(&p.leaf) else { continue };
+        for (name, shapes) in &leaf.terminals {
+            for s in shapes {
+                list.push(connect::Piece {
+                    layer: s.layer,
+                    rect: p.trans.rect(&s.rect),
+                    net: p.nets.get(name).cloned(),
+                    what: format!("{}.{name}", p.name),
+                });
+            }
+        }
+    }
+    let conductors = [geom::METAL1, geom::METAL2, geom::METAL3, geom::METAL4, geom::METAL5, geom::TOPMETAL1, geom::VIA1, geom::VIA2, geom::VIA3, geom::VIA4, geom::TOPVIA1];
+    for (layer, rect) in drawn.iter().filter(|(l, _)| conductors.contains(l)) {
+        list.push(connect::Piece { layer: *layer, rect: *rect, net: None, what: format!("wire {layer:?}") });
+    }
+    for t in &routed.tracks {
+        list.push(connect::Piece { layer: geom::METAL3, rect: t.rect, net: Some(t.net.clone()), what: format!("track of {}", t.net) });
+    }
+    for (pin, rect) in &routed.pins {
+        list.push(connect::Piece { layer: geom::METAL3, rect: *rect, net: Some(pin.clone()), what: format!("pin {pin}") });
+    }
+    list
+}
+
 pub fn run(dir: &Path) -> Result<()> {
     let design = Design::load(dir)?;
     let cell = circuit::bda(&design);
@@ -74,6 +104,11 @@ pub fn run(dir: &Path) -> Result<()> {
             shapes.push((d.layer, d.rect));
         }
     }
+    let faults = connect::faults(&pieces(&plan, &leaves, &routed, &shapes));
+    if !faults.is_empty() {
+        bail!("the routed layout does not join its nets:\n  {}", faults.join("\n  "));
+    }
+
     let top = gds_out::TopCell { name: "bda", placed: &plan.placed, shapes, labels, pins: &routed.pins };
     let out = dir.join("bda.gds");
     gds_out::write(&dir.join("leaves.gds"), &out, &top)?;
@@ -81,9 +116,10 @@ pub fn run(dir: &Path) -> Result<()> {
     let outline = routed.outline;
     let (width, height) = (outline.width() as f64 / 1000.0, outline.height() as f64 / 1000.0);
     println!(
-        "bitwain gds: {} written, {} instances, {} nets, {:.2} um by {:.2} um, {:.4} mm2",
+        "bitwain gds: {} written, {} instances, {} nets on {} tracks, {:.2} um by {:.2} um, {:.4} mm2",
         out.display(),
         plan.placed.len(),
+        routed.channel_of.len(),
         routed.tracks.len(),
         width,
         height,

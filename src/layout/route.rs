@@ -191,11 +191,16 @@ fn reach(t: &Terminal, x: i64, y_track: i64, stub: usize) -> Vec<(Layer, Rect)> 
         let y = if r.height() < 1000 { r.centre().1 } else { y_track.clamp(r.y0 + 300, r.y1 - 300) };
         (l, y)
     };
+    let y = snap(y);
     shapes.extend(stack(from, stub, x, y));
     let (y_low, y_high) = (y.min(y_track), y.max(y_track));
     shapes.push((metal(stub), Rect::new(x - STUB_WIDTH / 2, y_low - VIA_END, x + STUB_WIDTH / 2, y_high + VIA_END)));
     shapes.push(via_at(stub.min(3), x, y_track));
     shapes
+}
+
+fn snap(value: i64) -> i64 {
+    (value as f64 / 5.0).round() as i64 * 5
 }
 
 fn candidates(lo: i64, hi: i64, prefer: i64) -> Vec<i64> {

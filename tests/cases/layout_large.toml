@@ -1,0 +1,25 @@
+# Larger sizes for the layout test: a wider tail in more fingers, bigger caps
+block = "bda"
+kit = "ihp-sg13g2"
+spec = "specs/bda_2g4.toml"
+
+[core]
+q      = { nx = 10, m = 2 }
+rl     = { w = 3.0,  l = 2.5,  b = 0 }
+rf     = { w = 1.5,  l = 6.0,  b = 0 }
+rb     = { w = 0.5,  l = 12.0, b = 0 }
+rcm    = { w = 8.0,  l = 0.5,  b = 0 }
+cc     = { w = 40.0, l = 40.0 }
+cn     = { w = 8.0,  l = 8.0 }
+m_tail = { w = 600.0, l = 0.3, ng = 60 }
+
+[bias]
+r_ref  = { w = 1.0, l = 30.0, b = 2 }
+m_ref  = { w = 10.0, l = 0.3, ng = 2 }
+m_pass = { w = 2.0, l = 0.13, ng = 1 }
+m_off  = { w = 1.0, l = 0.13, ng = 1 }
+q_rep  = { nx = 1, m = 1 }
+r_rep  = { w = 1.0, l = 15.0, b = 0 }
+m_rep  = { w = 10.0, l = 0.3, ng = 2 }
+inv_n  = { w = 1.0, l = 0.13, ng = 1 }
+inv_p  = { w = 2.0, l = 0.13, ng = 1 }
