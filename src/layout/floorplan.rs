@@ -274,7 +274,7 @@ pub fn place(cell: &Cell, leaves: &BTreeMap<String, Leaf>, slots: &[usize]) -> R
         }
         height = height.max(stack);
         let ring = if row.ring { RING_GAP + RING_WIDTH } else { 0 };
-        heights.push(height + 2 * row.margin + ring);
+        heights.push((height + 2 * row.margin + ring + 9) / 10 * 10);
     }
 
     // bands from the top down
@@ -399,7 +399,7 @@ pub fn ring_shapes(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Vec<(La
         let tab = Rect::new(e.x0 - 900, e.y0, e.x0 + 200, e.y1);
         shapes.push((METAL2, p.trans.rect(&tab)));
         let via_x = e.x0 - 600;
-        let via_y = (e.y0 + e.y1) / 2;
+        let via_y = snap((e.y0 + e.y1) / 2);
         shapes.push((VIA1, p.trans.rect(&Rect::centred(via_x, via_y, 190, 190))));
     }
     shapes
