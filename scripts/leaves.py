@@ -106,7 +106,7 @@ def check_params(leaf):
 # ---- MOS straps -------------------------------------------------------------
 def mos_straps(layout, cell, kind):
     """Joins gates, sources and drains of a PCell MOS and adds its body tap."""
-    activ = [b for b in shapes_on(layout, cell, ACTIV)]
+    activ = shapes_on(layout, cell, ACTIV)
     device = max(activ, key=lambda b: b.area())
     width, height = device.right - device.left, device.top - device.bottom
     if device.left != 0 or device.bottom != 0:
@@ -142,7 +142,7 @@ def mos_straps(layout, cell, kind):
 
     # gates: poly bar above the active, contacts on every finger
     gate_gap = 180 + overhang
-    poly_bottom = height + gate_gap - 0
+    poly_bottom = height + gate_gap
     cont_bottom = poly_bottom + 70 + 50
     poly_top = cont_bottom + CONT_SIZE + CONT_IN_POLY
     bar_left = min(fingers[0].left, (fingers[0].left + fingers[0].right) // 2 - 150)
