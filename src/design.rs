@@ -2,6 +2,7 @@
 // design.rs  Typed BDA design as written to design.toml
 // ----------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
 use std::path::Path;
 
 use anyhow::{bail, Context, Result};
@@ -16,6 +17,23 @@ pub struct Design {
     pub spec: String,
     pub core: Core,
     pub bias: Bias,
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub predicted: BTreeMap<String, Predicted>,
+}
+
+/// Figures that `size` predicts at one corner, for comparison with ngspice.
+/// Gain and input resistance are differential, at the centre frequency.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Predicted {
+    pub gm_s: f64,
+    pub tail_ma: f64,
+    pub idd_ma: f64,
+    pub cbc_ff: f64,
+    pub gain_db: f64,
+    pub rl_in_db: f64,
+    pub rin_ohm: f64,
+    pub nf_db: f64,
 }
 
 /// Amplifier core: the two anti-parallel pairs and their passive network.

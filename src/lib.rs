@@ -11,3 +11,4 @@ pub mod layout;
 pub mod netlist;
 pub mod ngspice;
 pub mod size;
+pub mod spec;

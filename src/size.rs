@@ -1,11 +1,1361 @@
 // ----------------------------------------------------------------------------
-// size.rs  placeholder until written
+// size.rs  Hand sizing of the BDA from its specification
 // ----------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
 use std::path::Path;
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
+use num_complex::Complex64;
 
-pub fn run(_dir: &Path, _kit: &str, _out: &Path) -> Result<()> {
-    bail!("not written yet")
+use crate::design::{Bias, Core, Design, Predicted};
+use crate::devices::{CapCmim, Mos, Npn13G2, Rppd};
+use crate::kit::{self, Corner};
+use crate::spec::Spec;
+
+// ---- Physical constants -----------------------------------------------------
+
+const BOLTZMANN: f64 = 1.380649e-23;
+const CHARGE: f64 = 1.602176634e-19;
+const KELVIN: f64 = 273.15;
+const T_NOISE: f64 = 290.0;
+const T_NOM_C: f64 = 27.0;
+
+// ---- Design choices ---------------------------------------------------------
+//  name              value       unit
+const CORE_NX: u32 = 8;
+const CORE_HALVES: u32 = 2;
+const TAIL_V: f64 = 0.19; //      V at typ
+const TAIL_MAX: f64 = 6.5e-3; //  A, upper end of the plan's second scan
+const TAIL_MIN: f64 = 3.0e-3; //  A
+const REF_I: f64 = 0.1e-3; //     A
+const REP_I: f64 = 0.1e-3; //     A
+const MOS_L: f64 = 0.3; //        um, tail, reference and replica sink
+const TAIL_W: f64 = 600.0; //     um
+const RB_OHM: f64 = 4000.0;
+const RCM_OHM: f64 = 12.0;
+const CC_RATIO: f64 = 20.0; //    Cc over the base input capacitance
+const OFF_VBE: f64 = 0.45; //     V, off pair with its emitters floating
+const RE_TRIAL: f64 = 5.0; //     ohm, emitter degeneration priced in the report
+
+//  rppd widths in um
+const W_RL: f64 = 4.0;
+const W_RF: f64 = 2.0;
+const W_RB: f64 = 0.5;
+const W_RCM: f64 = 20.0;
+const W_RREF: f64 = 1.0;
+const W_RREP: f64 = 1.0;
+
+// ---- Kit: rppd (resistors_mod.lib, cornerRES.lib) ---------------------------
+
+const RPPD_XW: f64 = 0.012; //     um, weff offset plus the model's xw
+const RPPD_RZ: f64 = 35.0; //      ohm um, each contact
+const RPPD_KAPPA: f64 = 1.85;
+const RPPD_PS: f64 = 0.18; //      um
+const RPPD_LHEAD: f64 = 0.86; //   um
+const RPPD_CA: f64 = 90e-18; //    F/um2
+const RPPD_CP: f64 = 25e-18; //    F/um
+const RPPD_TC1: f64 = 170e-6;
+const RPPD_TC2: f64 = 0.4e-6;
+const RPPD_TC1RC: f64 = -950e-6;
+
+fn rppd_sheet(res: &str) -> Result<f64> {
+    match res {
+        "typ" => Ok(260.0),
+        "bcs" => Ok(234.0),
+        "wcs" => Ok(286.0),
+        other => bail!("no rppd sheet resistance for res corner {other:?}"),
+    }
+}
+
+fn rppd_leff(r: &Rppd) -> f64 {
+    let b = r.b as f64;
+    (b + 1.0) * r.l + (2.0 / RPPD_KAPPA * (r.w + 0.006) + RPPD_PS) * b
+}
+
+/// Resistance of an rppd, body and both contacts, at a corner.
+pub fn rppd_ohm(r: &Rppd, at: &Conditions) -> f64 {
+    let dt = at.temp_c - T_NOM_C;
+    let body = at.rsh * rppd_leff(r) / (r.w + RPPD_XW) * (1.0 + RPPD_TC1 * dt + RPPD_TC2 * dt * dt);
+    let ends = 2.0 * RPPD_RZ / r.w * (1.0 + RPPD_TC1RC * dt);
+    body + ends
+}
+
+/// Capacitance of one end of an rppd to the substrate.
+fn rppd_end_cap(r: &Rppd) -> f64 {
+    let leff = rppd_leff(r);
+    RPPD_CA * 0.5 * (leff + RPPD_LHEAD) * r.w + RPPD_CP * (leff + RPPD_LHEAD + r.w)
+}
+
+fn rppd_sized(target: f64, w: f64, at: &Conditions) -> Result<Rppd> {
+    let body = target - 2.0 * RPPD_RZ / w;
+    if body <= 0.0 {
+        bail!("rppd of {target:.1} ohm cannot be drawn {w} um wide");
+    }
+    let l = snap(body * (w + RPPD_XW) / at.rsh);
+    let r = Rppd { w, l, b: 0 };
+    r.validate().with_context(|| format!("rppd for {target:.1} ohm"))?;
+    Ok(r)
+}
+
+// ---- Kit: cap_cmim (capacitors_mod.lib, cornerCAP.lib) ----------------------
+
+const CMIM_AREA: f64 = 1.5e-15; //  F/um2 at typ
+const CMIM_SIDE: f64 = 40e-18; //   F/um of perimeter
+const CMIM_TC1: f64 = 3.6e-6;
+const CMIM_TC2: f64 = 2e-9;
+
+fn cmim_factor(cap: &str) -> Result<f64> {
+    match cap {
+        "typ" => Ok(1.0),
+        "bcs" => Ok(0.9),
+        "wcs" => Ok(1.1),
+        other => bail!("no cap_cmim factor for cap corner {other:?}"),
+    }
+}
+
+pub fn cmim_farad(c: &CapCmim, at: &Conditions) -> f64 {
+    let dt = at.temp_c - T_NOM_C;
+    (CMIM_AREA * at.cap_factor * c.w * c.l + CMIM_SIDE * 2.0 * (c.w + c.l)) * (1.0 + CMIM_TC1 * dt + CMIM_TC2 * dt * dt)
+}
+
+/// A square cap_cmim of the given value at typ.
+fn cmim_sized(farad: f64) -> Result<CapCmim> {
+    let (a, p) = (CMIM_AREA, 4.0 * CMIM_SIDE);
+    let side = snap((-p + (p * p + 4.0 * a * farad).sqrt()) / (2.0 * a));
+    let c = CapCmim { w: side, l: side };
+    c.validate().with_context(|| format!("cap_cmim for {:.1} fF", farad * 1e15))?;
+    Ok(c)
+}
+
+// ---- Kit: npn13G2 VBIC card (sg13g2_hbt_mod.lib, cornerHBT.lib) -------------
+
+#[derive(Debug, Clone, Copy)]
+struct HbtFactors {
+    cje: f64,
+    cjc: f64,
+    cjcp: f64,
+    is: f64,
+    ibei: f64,
+    re: f64,
+    rbx: f64,
+    tf: f64,
+}
+
+fn hbt_factors(hbt: &str) -> Result<HbtFactors> {
+    //                          cje   cjc   cjcp  is    ibei  re    rbx   tf
+    let row = match hbt {
+        "typ" => [1.00, 1.00, 1.00, 1.00, 1.00, 1.00, 1.00, 1.00],
+        "bcs" => [0.83, 0.87, 0.89, 1.26, 0.67, 0.73, 0.88, 0.89],
+        "wcs" => [1.17, 1.13, 1.11, 0.74, 1.33, 1.27, 1.12, 1.11],
+        other => bail!("no npn13G2 corner factors for hbt corner {other:?}"),
+    };
+    Ok(HbtFactors { cje: row[0], cjc: row[1], cjcp: row[2], is: row[3], ibei: row[4], re: row[5], rbx: row[6], tf: row[7] })
+}
+
+const VBIC_NF: f64 = 1.018;
+const VBIC_NEI: f64 = 1.066;
+const VBIC_NEN: f64 = 2.0;
+const VBIC_EA: f64 = 1.056;
+const VBIC_EANE: f64 = 1.12;
+const VBIC_XIS: f64 = 2.3;
+const VBIC_XII: f64 = 3.3;
+const VBIC_XIN: f64 = 3.3;
+const VBIC_XRE: f64 = -0.42;
+const VBIC_XRB: f64 = 0.90;
+const VBIC_VER: f64 = 5.3;
+const VBIC_VEF: f64 = 189.0;
+const VBIC_PE: f64 = 0.92;
+const VBIC_ME: f64 = 0.12;
+const VBIC_PC: f64 = 0.558;
+const VBIC_MC: f64 = 0.12;
+const VBIC_PS: f64 = 0.46;
+const VBIC_MS: f64 = 0.23;
+const VBIC_FC: f64 = 0.80;
+
+/// One npn13G2 instance (all its halves) at a corner, parameters of the VBIC card.
+#[derive(Debug, Clone, Copy)]
+pub struct Hbt {
+    pub is: f64,
+    pub ibei: f64,
+    pub iben: f64,
+    pub ikf: f64,
+    pub re: f64,
+    pub rb: f64,
+    pub cje0: f64,
+    pub cbeo: f64,
+    pub cjc0: f64,
+    pub cjep0: f64,
+    pub cbco: f64,
+    pub cjcp0: f64,
+    pub tf: f64,
+    pub rsub: f64,
+    pub csub: f64,
+    vt: f64,
+}
+
+impl Hbt {
+    pub fn new(q: &Npn13G2, at: &Conditions) -> Hbt {
+        let f = at.hbt;
+        let s = q.nx as f64 * 0.25;
+        let m = q.m as f64;
+        let ratio = at.temp_k() / (T_NOM_C + KELVIN);
+        let vt = at.vt();
+        let is_t = (ratio.powf(VBIC_XIS) * (-VBIC_EA * (1.0 - ratio) / vt).exp()).powf(1.0 / VBIC_NF);
+        let ibei_t = (ratio.powf(VBIC_XII) * (-VBIC_EA * (1.0 - ratio) / vt).exp()).powf(1.0 / VBIC_NEI);
+        let iben_t = (ratio.powf(VBIC_XIN) * (-VBIC_EANE * (1.0 - ratio) / vt).exp()).powf(1.0 / VBIC_NEN);
+        Hbt {
+            is: 4.81e-17 * s * f.is * is_t * m,
+            ibei: 1.9e-19 * s * f.ibei * ibei_t * m,
+            iben: 4.0e-16 * s * iben_t * m,
+            ikf: 0.009 * s * m,
+            re: 7.13 / s * f.re * ratio.powf(VBIC_XRE) / m,
+            rb: (6.93 + 22.0) * (1.0 / s).powf(0.95) * f.rbx * ratio.powf(VBIC_XRB) / m,
+            cje0: 8.418e-15 * s.powf(0.975) * f.cje * m,
+            cbeo: 8.0e-16 * s.powf(0.975) * m,
+            cjc0: 1.53e-15 * s * f.cjc * m,
+            cjep0: 3.56e-15 * s * f.cjc * m,
+            cbco: 2.36e-15 * s * m,
+            cjcp0: 4.56e-15 * s.powf(0.8) * f.cjcp * m,
+            tf: 2.08e-13 * f.tf * ((at.temp_c + 273.0) / 300.0).powf(0.7),
+            rsub: (300.0 + 100.0 * q.nx as f64) / m,
+            csub: (2.3e-14 - 1.5e-15 * q.nx as f64) * m,
+            vt,
+        }
+    }
+
+    /// Collector and base current at an internal base-emitter voltage.
+    fn currents(&self, vbei: f64, vbci: f64) -> (f64, f64) {
+        let itf = self.is * ((vbei / (VBIC_NF * self.vt)).exp() - 1.0);
+        let q1 = 1.0 + depletion_charge(vbei, VBIC_PE, VBIC_ME) / VBIC_VER + depletion_charge(vbci, VBIC_PC, VBIC_MC) / VBIC_VEF;
+        let q2 = itf / self.ikf;
+        let qb = 0.5 * q1 * (1.0 + (1.0 + 4.0 * q2).sqrt());
+        let ib = self.ibei * ((vbei / (VBIC_NEI * self.vt)).exp() - 1.0) + self.iben * ((vbei / (VBIC_NEN * self.vt)).exp() - 1.0);
+        (itf / qb, ib)
+    }
+
+    /// Operating point at a given emitter current.
+    pub fn bias(&self, ie: f64, vbci: f64) -> HbtBias {
+        let (mut low, mut high) = (0.2, 1.3);
+        for _ in 0..40 {
+            let mid = 0.5 * (low + high);
+            let (ic, ib) = self.currents(mid, vbci);
+            if ic + ib > ie {
+                high = mid;
+            } else {
+                low = mid;
+            }
+        }
+        let vbei = 0.5 * (low + high);
+        let (ic, ib) = self.currents(vbei, vbci);
+        let dv = 1e-5;
+        let (ic_up, ib_up) = self.currents(vbei + dv, vbci);
+        let gm = (ic_up - ic) / dv;
+        let gpi = (ib_up - ib) / dv;
+        let cje = self.cje0 * depletion_cap(vbei, VBIC_PE, VBIC_ME);
+        HbtBias {
+            ic,
+            ib,
+            vbei,
+            vbe: vbei + (ic + ib) * self.re + ib * self.rb,
+            gm,
+            gm_ideal: ic / self.vt,
+            rpi: 1.0 / gpi,
+            cpi: cje + self.tf * gm,
+            beta: ic / ib,
+        }
+    }
+
+    /// Collector-base capacitance of the instance at an external VBC.
+    pub fn cbc(&self, vbc: f64) -> f64 {
+        (self.cjc0 + self.cjep0) * depletion_cap(vbc, VBIC_PC, VBIC_MC) + self.cbco
+    }
+
+    pub fn cbe(&self, vbe: f64) -> f64 {
+        self.cje0 * depletion_cap(vbe, VBIC_PE, VBIC_ME) + self.cbeo
+    }
+
+    /// Collector-substrate junction at a reverse voltage.
+    pub fn cjcp(&self, vcs: f64) -> f64 {
+        self.cjcp0 * depletion_cap(-vcs, VBIC_PS, VBIC_MS)
+    }
+}
+
+#[derive(Debug, Clone, Copy)]
+pub struct HbtBias {
+    pub ic: f64,
+    pub ib: f64,
+    pub vbei: f64,
+    pub vbe: f64,
+    pub gm: f64,
+    pub gm_ideal: f64,
+    pub rpi: f64,
+    pub cpi: f64,
+    pub beta: f64,
+}
+
+/// Junction capacitance over its zero-bias value, linear above fc times the potential.
+fn depletion_cap(v: f64, p: f64, m: f64) -> f64 {
+    if v < VBIC_FC * p {
+        (1.0 - v / p).powf(-m)
+    } else {
+        (1.0 - VBIC_FC).powf(-1.0 - m) * (1.0 - VBIC_FC * (1.0 + m) + m * v / p)
+    }
+}
+
+/// Junction charge over its zero-bias capacitance, the integral of `depletion_cap`.
+fn depletion_charge(v: f64, p: f64, m: f64) -> f64 {
+    let knee = VBIC_FC * p;
+    if v < knee {
+        p / (1.0 - m) * (1.0 - (1.0 - v / p).powf(1.0 - m))
+    } else {
+        let below = p / (1.0 - m) * (1.0 - (1.0 - VBIC_FC).powf(1.0 - m));
+        let slope = (1.0 - VBIC_FC).powf(-1.0 - m);
+        below + slope * ((1.0 - VBIC_FC * (1.0 + m)) * (v - knee) + m / (2.0 * p) * (v * v - knee * knee))
+    }
+}
+
+// ---- Kit: sg13_lv_nmos ------------------------------------------------------
+
+/// An EKV-style fit of the kit's PSP model at L = 0.3 um: threshold, slope
+/// factor, specific current of one square and output factor. It was fitted to
+/// ngspice-45 .op runs of a W = 10 um diode at 10 to 300 uA and of a 600 um
+/// mirror device from 0.1 to 0.6 V, with the kit's cornerMOSlv libraries.
+#[derive(Debug, Clone, Copy)]
+pub struct MosFit {
+    pub vth: f64,
+    pub n: f64,
+    pub isq: f64,
+    pub lambda: f64,
+}
+
+fn mos_fit(process: &str, temp_c: f64) -> Result<MosFit> {
+    // process  temp    vth    n     isq         lambda
+    const TABLE: [(&str, f64, f64, f64, f64, f64); 7] = [
+        ("tt",  27.0, 0.264, 1.06, 2.4433e-7, 0.942),
+        ("tt",  85.0, 0.215, 1.01, 2.4116e-7, 0.931),
+        ("tt", -40.0, 0.312, 1.13, 2.1795e-7, 0.970),
+        ("ss",  85.0, 0.263, 1.00, 2.2292e-7, 0.932),
+        ("ss", -40.0, 0.357, 1.07, 1.8144e-7, 0.972),
+        ("ff",  85.0, 0.170, 1.01, 2.5785e-7, 0.915),
+        ("ff", -40.0, 0.267, 1.14, 2.3888e-7, 0.958),
+    ];
+    match TABLE.iter().find(|row| row.0 == process && row.1 == temp_c) {
+        Some(&(_, _, vth, n, isq, lambda)) => Ok(MosFit { vth, n, isq, lambda }),
+        None => bail!("no sg13_lv_nmos fit for process {process:?} at {temp_c} C"),
+    }
+}
+
+impl MosFit {
+    /// Drain current of a device of w over l squares.
+    pub fn id(&self, squares: f64, vgs: f64, vds: f64, vt: f64) -> f64 {
+        let forward = ((vgs - self.vth) / (2.0 * self.n * vt)).exp().ln_1p();
+        let reverse = ((vgs - self.vth - self.n * vds) / (2.0 * self.n * vt)).exp().ln_1p();
+        self.isq * squares * (forward * forward - reverse * reverse) * (1.0 + self.lambda * vds)
+    }
+}
+
+// ---- Corner conditions ------------------------------------------------------
+
+/// Everything the equations need at one corner.
+#[derive(Debug, Clone)]
+pub struct Conditions {
+    pub corner: Corner,
+    pub temp_c: f64,
+    pub vcc: f64,
+    pub rsh: f64,
+    pub cap_factor: f64,
+    hbt: HbtFactors,
+    pub mos: MosFit,
+}
+
+impl Conditions {
+    pub fn new(corner: &Corner) -> Result<Conditions> {
+        Ok(Conditions {
+            corner: corner.clone(),
+            temp_c: corner.temp,
+            vcc: corner.vdd,
+            rsh: rppd_sheet(&corner.res)?,
+            cap_factor: cmim_factor(&corner.cap)?,
+            hbt: hbt_factors(&corner.hbt)?,
+            mos: mos_fit(&corner.process, corner.temp)?,
+        })
+    }
+
+    pub fn named(name: &str) -> Result<Conditions> {
+        Conditions::new(&kit::corner(name)?)
+    }
+
+    pub fn temp_k(&self) -> f64 {
+        self.temp_c + KELVIN
+    }
+
+    pub fn vt(&self) -> f64 {
+        BOLTZMANN * self.temp_k() / CHARGE
+    }
+}
+
+// ---- Operating point --------------------------------------------------------
+
+#[derive(Debug, Clone)]
+pub struct OpPoint {
+    pub i_ref: f64,
+    pub vgs_ref: f64,
+    pub i_tail: f64,
+    pub i_rep: f64,
+    pub idd: f64,
+    pub bias_ct: f64,
+    pub v_tail: f64,
+    pub v_tail_rep: f64,
+    pub vbe_rep: f64,
+    pub core: HbtBias,
+    pub load_ct: f64,
+    pub rcm_drop: f64,
+    pub out_resistance: f64,
+    pub v_out: f64,
+    pub v_in: f64,
+    pub v_base: f64,
+    pub vce_on: f64,
+    pub vbc_on: f64,
+    pub vbc_off: f64,
+    pub r: Resistors,
+}
+
+/// Resistor values of a design at a corner.
+#[derive(Debug, Clone, Copy)]
+pub struct Resistors {
+    pub rl: f64,
+    pub rf: f64,
+    pub rb: f64,
+    pub rcm: f64,
+    pub r_ref: f64,
+    pub r_rep: f64,
+}
+
+impl Resistors {
+    fn of(design: &Design, at: &Conditions) -> Resistors {
+        Resistors {
+            rl: rppd_ohm(&design.core.rl, at),
+            rf: rppd_ohm(&design.core.rf, at),
+            rb: rppd_ohm(&design.core.rb, at),
+            rcm: rppd_ohm(&design.core.rcm, at),
+            r_ref: rppd_ohm(&design.bias.r_ref, at),
+            r_rep: rppd_ohm(&design.bias.r_rep, at),
+        }
+    }
+}
+
+fn squares(m: &Mos) -> f64 {
+    m.w / m.l
+}
+
+/// Root of a decreasing function on an interval by bisection.
+fn falling_root(mut low: f64, mut high: f64, f: impl Fn(f64) -> f64) -> f64 {
+    for _ in 0..40 {
+        let mid = 0.5 * (low + high);
+        if f(mid) > 0.0 {
+            low = mid;
+        } else {
+            high = mid;
+        }
+    }
+    0.5 * (low + high)
+}
+
+/// Bias part of the operating point, which RL, RF and RCM do not change.
+#[derive(Debug, Clone)]
+pub struct BiasPoint {
+    pub i_ref: f64,
+    pub vgs_ref: f64,
+    pub i_tail: f64,
+    pub i_rep: f64,
+    pub bias_ct: f64,
+    pub v_tail: f64,
+    pub v_tail_rep: f64,
+    pub core: HbtBias,
+}
+
+pub fn bias_point(design: &Design, at: &Conditions) -> BiasPoint {
+    let r = Resistors::of(design, at);
+    let vt = at.vt();
+    let mos = at.mos;
+    let core_q = Hbt::new(&design.core.q, at);
+    let rep_q = Hbt::new(&design.bias.q_rep, at);
+
+    // reference
+    let ref_sq = squares(&design.bias.m_ref);
+    let vgs_ref = falling_root(0.0, at.vcc, |v| (at.vcc - v) / r.r_ref - mos.id(ref_sq, v, v, vt));
+    let i_ref = (at.vcc - vgs_ref) / r.r_ref;
+
+    // core at a given bias_ct: the tail node settles where the mirror and the pair agree
+    let tail_sq = squares(&design.core.m_tail);
+    let core_at = |bias_ct: f64| {
+        let v_tail = falling_root(0.0, bias_ct, |v| {
+            let i_tail = mos.id(tail_sq, vgs_ref, v, vt);
+            let q = core_q.bias(0.5 * i_tail, 0.0);
+            bias_ct - q.ib * r.rb - q.vbe - v
+        });
+        let i_tail = mos.id(tail_sq, vgs_ref, v_tail, vt);
+        (v_tail, i_tail, core_q.bias(0.5 * i_tail, 0.0))
+    };
+
+    // replica at a given bias_ct
+    let rep_sq = squares(&design.bias.m_rep);
+    let rep_at = |bias_ct: f64| {
+        let v_rep = falling_root(0.0, bias_ct, |v| {
+            let i_rep = mos.id(rep_sq, vgs_ref, v, vt);
+            bias_ct - rep_q.bias(i_rep, 0.0).vbe - v
+        });
+        (v_rep, mos.id(rep_sq, vgs_ref, v_rep, vt))
+    };
+
+    // bias_ct: the RREP drop carries the replica and both on-pair base currents
+    let bias_ct = falling_root(0.3, at.vcc, |b| {
+        let (_, _, q) = core_at(b);
+        let (_, i_rep) = rep_at(b);
+        at.vcc - r.r_rep * (i_rep + 2.0 * q.ib) - b
+    });
+    let (v_tail, i_tail, core) = core_at(bias_ct);
+    let (v_tail_rep, i_rep) = rep_at(bias_ct);
+    BiasPoint { i_ref, vgs_ref, i_tail, i_rep, bias_ct, v_tail, v_tail_rep, core }
+}
+
+/// DC operating point of the forward direction at a corner.
+pub fn op_point(design: &Design, at: &Conditions) -> OpPoint {
+    op_from_bias(design, at, &bias_point(design, at))
+}
+
+pub fn op_from_bias(design: &Design, at: &Conditions, bias: &BiasPoint) -> OpPoint {
+    let r = Resistors::of(design, at);
+    let core = bias.core;
+
+    // port nodes: the on collector pulls b_p down, a_p follows through RF
+    let rcm_drop = r.rcm * 2.0 * core.ic;
+    let load_ct = at.vcc - rcm_drop;
+    let i_rf = core.ic * r.rl / (2.0 * r.rl + r.rf);
+    let out_resistance = r.rl * (r.rl + r.rf) / (2.0 * r.rl + r.rf);
+    let v_out = load_ct - core.ic * out_resistance;
+    let v_in = load_ct - i_rf * r.rl;
+    let v_base = bias.bias_ct - core.ib * r.rb;
+
+    OpPoint {
+        i_ref: bias.i_ref,
+        vgs_ref: bias.vgs_ref,
+        i_tail: bias.i_tail,
+        i_rep: bias.i_rep,
+        idd: bias.i_ref + bias.i_tail + bias.i_rep,
+        bias_ct: bias.bias_ct,
+        v_tail: bias.v_tail,
+        v_tail_rep: bias.v_tail_rep,
+        vbe_rep: bias.bias_ct - bias.v_tail_rep,
+        core,
+        load_ct,
+        rcm_drop,
+        out_resistance,
+        v_out,
+        v_in,
+        v_base,
+        vce_on: v_out - bias.v_tail,
+        vbc_on: v_base - v_out,
+        vbc_off: bias.bias_ct - v_in,
+        r,
+    }
+}
+
+// ---- Small-signal half circuit ----------------------------------------------
+
+/// Dense complex nodal matrix with ground left out.
+struct Nodal {
+    y: Vec<Vec<Complex64>>,
+}
+
+impl Nodal {
+    fn new(size: usize) -> Nodal {
+        Nodal { y: vec![vec![Complex64::new(0.0, 0.0); size]; size] }
+    }
+
+    /// Admittance between two nodes; None is ground.
+    fn branch(&mut self, a: Option<usize>, b: Option<usize>, y: Complex64) {
+        if let Some(i) = a {
+            self.y[i][i] += y;
+        }
+        if let Some(j) = b {
+            self.y[j][j] += y;
+        }
+        if let (Some(i), Some(j)) = (a, b) {
+            self.y[i][j] -= y;
+            self.y[j][i] -= y;
+        }
+    }
+
+    /// Current gm v(cp, cn) leaving node `out` and entering node `into`.
+    fn vccs(&mut self, out: usize, into: Option<usize>, cp: usize, cn: Option<usize>, gm: f64) {
+        let g = Complex64::new(gm, 0.0);
+        self.y[out][cp] += g;
+        if let Some(n) = cn {
+            self.y[out][n] -= g;
+        }
+        if let Some(i) = into {
+            self.y[i][cp] -= g;
+            if let Some(n) = cn {
+                self.y[i][n] += g;
+            }
+        }
+    }
+
+    /// Inverse by Gauss-Jordan elimination with partial pivoting.
+    fn inverse(&self) -> Vec<Vec<Complex64>> {
+        let n = self.y.len();
+        let mut a = self.y.clone();
+        let mut inv: Vec<Vec<Complex64>> =
+            (0..n).map(|i| (0..n).map(|j| Complex64::new(if i == j { 1.0 } else { 0.0 }, 0.0)).collect()).collect();
+        for col in 0..n {
+            let pivot = (col..n).max_by(|&p, &q| a[p][col].norm().total_cmp(&a[q][col].norm())).unwrap();
+            a.swap(col, pivot);
+            inv.swap(col, pivot);
+            let d = a[col][col];
+            for k in 0..n {
+                a[col][k] /= d;
+                inv[col][k] /= d;
+            }
+            for row in 0..n {
+                if row != col {
+                    let f = a[row][col];
+                    if f.norm() != 0.0 {
+                        for k in 0..n {
+                            let (ak, ik) = (a[col][k], inv[col][k]);
+                            a[row][k] -= f * ak;
+                            inv[row][k] -= f * ik;
+                        }
+                    }
+                }
+            }
+        }
+        inv
+    }
+}
+
+// half-circuit nodes
+const N_A: usize = 0;
+const N_BASE: usize = 1;
+const N_BI: usize = 2;
+const N_EI: usize = 3;
+const N_B: usize = 4;
+const N_OFF_BASE: usize = 5;
+const N_SUB_ON: usize = 6;
+const N_SUB_OFF: usize = 7;
+const N_COUNT: usize = 8;
+
+/// Element values of the differential half circuit in the forward direction.
+#[derive(Debug, Clone)]
+pub struct HalfCircuit {
+    pub rl: f64,
+    pub rf: f64,
+    pub rb: f64,
+    pub re_extra: f64,
+    pub cc: f64,
+    pub cn: f64,
+    pub q: HbtBias,
+    pub hbt: Hbt,
+    pub cbc_on: f64,
+    pub cbc_off: f64,
+    pub cbe_off: f64,
+    pub cjcp_on: f64,
+    pub cjcp_off: f64,
+    pub go: f64,
+    pub cpar_rl: f64,
+    pub cpar_rf: f64,
+    pub cpar_rb: f64,
+    pub temp_k: f64,
+}
+
+/// Small-signal figures at one frequency.
+#[derive(Debug, Clone, Copy)]
+pub struct SmallSignal {
+    pub s11: Complex64,
+    pub s21: Complex64,
+    pub s12: Complex64,
+    pub s22: Complex64,
+    pub zin: Complex64,
+    pub nf_db: f64,
+}
+
+impl SmallSignal {
+    pub fn mu(&self) -> f64 {
+        let delta = self.s11 * self.s22 - self.s12 * self.s21;
+        (1.0 - self.s11.norm_sqr()) / ((self.s22 - delta * self.s11.conj()).norm() + (self.s12 * self.s21).norm())
+    }
+}
+
+pub fn db(x: f64) -> f64 {
+    20.0 * x.log10()
+}
+
+impl HalfCircuit {
+    pub fn new(design: &Design, at: &Conditions, op: &OpPoint, re_extra: f64) -> HalfCircuit {
+        let hbt = Hbt::new(&design.core.q, at);
+        let core = &design.core;
+        HalfCircuit {
+            rl: op.r.rl,
+            rf: op.r.rf,
+            rb: op.r.rb,
+            re_extra,
+            cc: cmim_farad(&core.cc, at),
+            cn: cmim_farad(&core.cn, at),
+            q: op.core,
+            hbt,
+            cbc_on: hbt.cbc(op.vbc_on),
+            cbc_off: hbt.cbc(op.vbc_off),
+            cbe_off: hbt.cbe(OFF_VBE),
+            cjcp_on: hbt.cjcp(op.v_out),
+            cjcp_off: hbt.cjcp(op.v_in),
+            go: op.core.ic / VBIC_VEF,
+            cpar_rl: rppd_end_cap(&core.rl),
+            cpar_rf: rppd_end_cap(&core.rf),
+            cpar_rb: rppd_end_cap(&core.rb),
+            temp_k: at.temp_k(),
+        }
+    }
+
+    fn matrix(&self, f: f64, z0: f64) -> Nodal {
+        let w = 2.0 * std::f64::consts::PI * f;
+        let g = |r: f64| Complex64::new(1.0 / r, 0.0);
+        let c = |cap: f64| Complex64::new(0.0, w * cap);
+        let (a, b, base, bi, ei, off, s_on, s_off) =
+            (Some(N_A), Some(N_B), Some(N_BASE), Some(N_BI), Some(N_EI), Some(N_OFF_BASE), Some(N_SUB_ON), Some(N_SUB_OFF));
+        let mut y = Nodal::new(N_COUNT);
+        let q = &self.q;
+
+        // ports
+        y.branch(a, None, g(z0));
+        y.branch(b, None, g(z0));
+
+        // loads, feedback, coupling, base bias
+        y.branch(a, None, g(self.rl) + c(self.cpar_rl));
+        y.branch(b, None, g(self.rl) + c(self.cpar_rl));
+        y.branch(a, b, g(self.rf));
+        y.branch(a, None, c(self.cpar_rf));
+        y.branch(b, None, c(self.cpar_rf));
+        y.branch(a, base, c(self.cc));
+        y.branch(b, off, c(self.cc));
+        y.branch(base, None, g(self.rb) + c(self.cpar_rb));
+        y.branch(off, None, g(self.rb) + c(self.cpar_rb));
+
+        // neutralisation from a_p to b_n, which is minus b_p in the half circuit
+        let yn = c(self.cn);
+        y.y[N_A][N_A] += yn;
+        y.y[N_B][N_B] += yn;
+        y.y[N_A][N_B] += yn;
+        y.y[N_B][N_A] += yn;
+
+        // on device
+        y.branch(base, bi, g(self.hbt.rb));
+        y.branch(bi, ei, g(q.rpi) + c(q.cpi));
+        y.branch(base, None, c(self.hbt.cbeo));
+        y.branch(base, b, c(self.cbc_on));
+        y.branch(ei, None, g(self.hbt.re + self.re_extra));
+        y.branch(b, ei, g(1.0 / self.go));
+        y.vccs(N_B, ei, N_BI, ei, q.gm);
+        y.branch(b, s_on, c(self.cjcp_on));
+        y.branch(s_on, None, g(self.hbt.rsub) + c(self.hbt.csub));
+
+        // off device, emitters at the floating tail
+        y.branch(off, a, c(self.cbc_off));
+        y.branch(off, None, c(self.cbe_off));
+        y.branch(a, s_off, c(self.cjcp_off));
+        y.branch(s_off, None, g(self.hbt.rsub) + c(self.hbt.csub));
+        y
+    }
+
+    /// S-parameters of the half circuit with each side at z0, and its noise figure.
+    pub fn at(&self, f: f64, z0: f64) -> SmallSignal {
+        let z = self.matrix(f, z0).inverse();
+
+        // port Z with both ports terminated; strip the terminations to get S
+        let two = |i: usize, j: usize| z[i][j];
+        let zt = [[two(N_A, N_A), two(N_A, N_B)], [two(N_B, N_A), two(N_B, N_B)]];
+        let one = Complex64::new(1.0, 0.0);
+        let s11 = 2.0 * zt[0][0] / z0 - one;
+        let s22 = 2.0 * zt[1][1] / z0 - one;
+        let s21 = 2.0 * zt[1][0] / z0;
+        let s12 = 2.0 * zt[0][1] / z0;
+        let zin = z0 * (one + s11) / (one - s11);
+
+        // noise: current sources as (from, to, psd), each to the output node
+        let kt = BOLTZMANN * self.temp_k;
+        let q = &self.q;
+        let sources: [(usize, Option<usize>, f64); 11] = [
+            (N_A, None, 4.0 * kt / self.rl),
+            (N_B, None, 4.0 * kt / self.rl),
+            (N_A, Some(N_B), 4.0 * kt / self.rf),
+            (N_BASE, None, 4.0 * kt / self.rb),
+            (N_OFF_BASE, None, 4.0 * kt / self.rb),
+            (N_BASE, Some(N_BI), 4.0 * kt / self.hbt.rb),
+            (N_EI, None, 4.0 * kt / (self.hbt.re + self.re_extra)),
+            (N_B, Some(N_EI), 2.0 * CHARGE * q.ic),
+            (N_BI, Some(N_EI), 2.0 * CHARGE * q.ib),
+            (N_SUB_ON, None, 4.0 * kt / self.hbt.rsub),
+            (N_SUB_OFF, None, 4.0 * kt / self.hbt.rsub),
+        ];
+        let gain_to_out = |from: usize, to: Option<usize>| {
+            let mut t = z[N_B][from];
+            if let Some(k) = to {
+                t -= z[N_B][k];
+            }
+            t.norm_sqr()
+        };
+        let source = gain_to_out(N_A, None) * 4.0 * BOLTZMANN * T_NOISE / z0;
+        let added: f64 = sources.iter().map(|&(from, to, psd)| gain_to_out(from, to) * psd).sum();
+        let nf_db = 10.0 * ((source + added) / source).log10();
+
+        SmallSignal { s11, s21, s12, s22, zin, nf_db }
+    }
+
+    /// Gain, input and output resistance of the shunt-shunt loop with every capacitance left out.
+    pub fn low_frequency(&self, z0: f64) -> (f64, f64, f64, f64) {
+        let gm_eff = self.q.gm / (1.0 + self.q.gm * (self.hbt.re + self.re_extra));
+        let g_base = 1.0 / (self.hbt.rb + (self.q.beta + 1.0) * (self.hbt.re + self.re_extra + 1.0 / self.q.gm));
+        let gf = 1.0 / self.rf;
+        let ga = 1.0 / self.rl + 1.0 / self.rb + g_base + gf;
+        let gb = 1.0 / self.rl + 1.0 / self.rb + gf;
+        let yin = ga + gf * (gm_eff - gf) / (gb + 1.0 / z0);
+        let yout = gb + gf * (gm_eff - gf) / (ga + 1.0 / z0);
+        let gain_v = (gm_eff - gf) / (gb + 1.0 / z0);
+        let rin = 1.0 / yin;
+        let s21 = 2.0 * gain_v * rin / (rin + z0);
+        (gm_eff, db(s21), rin, 1.0 / yout)
+    }
+}
+
+// ---- Band figures -----------------------------------------------------------
+
+#[derive(Debug, Clone)]
+pub struct Figures {
+    pub gain_db: f64,
+    pub rl_in_db: f64,
+    pub rl_out_db: f64,
+    pub nf_db: f64,
+    pub mu_min: f64,
+    pub rin_ohm: f64,
+    pub centre: SmallSignal,
+}
+
+/// Gain and return loss over the band; mu is left at infinity.
+pub fn band_figures(half: &HalfCircuit, spec: &Spec) -> Figures {
+    let z0 = spec.z_side();
+    let band = &spec.band;
+    let centre = half.at(band.centre_ghz * 1e9, z0);
+    let mut rl_in: f64 = f64::INFINITY;
+    let mut rl_out: f64 = f64::INFINITY;
+    for k in 0..=20 {
+        let f = (band.low_ghz + (band.high_ghz - band.low_ghz) * k as f64 / 20.0) * 1e9;
+        let s = half.at(f, z0);
+        rl_in = rl_in.min(-db(s.s11.norm()));
+        rl_out = rl_out.min(-db(s.s22.norm()));
+    }
+    Figures {
+        gain_db: db(centre.s21.norm()),
+        rl_in_db: rl_in,
+        rl_out_db: rl_out,
+        nf_db: centre.nf_db,
+        mu_min: f64::INFINITY,
+        rin_ohm: 2.0 * centre.zin.re,
+        centre,
+    }
+}
+
+/// Band figures and the least mu from 0.1 to 20 GHz.
+pub fn figures(half: &HalfCircuit, spec: &Spec) -> Figures {
+    let z0 = spec.z_side();
+    let mut fig = band_figures(half, spec);
+    for k in 0..=40 {
+        let f = 0.1e9 * (200.0f64).powf(k as f64 / 40.0);
+        fig.mu_min = fig.mu_min.min(half.at(f, z0).mu());
+    }
+    fig
+}
+
+// ---- Sizing -----------------------------------------------------------------
+
+fn snap(um: f64) -> f64 {
+    (um * 200.0).round() / 200.0
+}
+
+fn nmos(w: f64, l: f64) -> Mos {
+    let ng = (w / Mos::FINGER_W_MAX).ceil().max(1.0) as u32;
+    Mos { w: snap(w / ng as f64) * ng as f64, l, ng }
+}
+
+/// The seed design of fixed devices that sizing starts from.
+fn skeleton(spec: &Spec) -> Design {
+    let placeholder = Rppd { w: 1.0, l: 1.0, b: 0 };
+    let cap = CapCmim { w: 10.0, l: 10.0 };
+    Design {
+        block: spec.kind.clone(),
+        kit: kit::KIT.to_string(),
+        spec: String::new(),
+        core: Core {
+            q: Npn13G2 { nx: CORE_NX, m: CORE_HALVES },
+            rl: placeholder,
+            rf: placeholder,
+            rb: placeholder,
+            rcm: placeholder,
+            cc: cap,
+            cn: cap,
+            re: None,
+            rx: None,
+            cx: None,
+            m_tail: nmos(TAIL_W, MOS_L),
+        },
+        bias: Bias {
+            r_ref: placeholder,
+            m_ref: nmos(1.0, MOS_L),
+            m_pass: Mos { w: 2.0, l: 0.13, ng: 1 },
+            m_off: Mos { w: 1.0, l: 0.13, ng: 1 },
+            q_rep: Npn13G2 { nx: 1, m: 1 },
+            r_rep: placeholder,
+            m_rep: nmos(1.0, MOS_L),
+            inv_n: Mos { w: 1.0, l: 0.13, ng: 1 },
+            inv_p: Mos { w: 2.0, l: 0.13, ng: 1 },
+        },
+        predicted: BTreeMap::new(),
+    }
+}
+
+/// First bias for a tail current at typ: reference, mirror ratio and replica.
+fn size_bias(design: &mut Design, i_tail: f64, typ: &Conditions) -> Result<()> {
+    let vt = typ.vt();
+    let mos = typ.mos;
+    let core_q = Hbt::new(&design.core.q, typ);
+    let rep_q = Hbt::new(&design.bias.q_rep, typ);
+    let rb = rppd_ohm(&design.core.rb, typ);
+
+    // tail node at TAIL_V sets bias_ct
+    let q = core_q.bias(0.5 * i_tail, 0.0);
+    let bias_ct = TAIL_V + q.vbe + q.ib * rb;
+
+    // mirror: gate voltage for the tail at TAIL_V, then the reference width
+    let tail_sq = squares(&design.core.m_tail);
+    let vgs = falling_root(0.0, typ.vcc, |v| i_tail - mos.id(tail_sq, v, TAIL_V, vt));
+    let ref_w = REF_I / mos.id(1.0, vgs, vgs, vt) * MOS_L;
+    design.bias.m_ref = nmos(ref_w, MOS_L);
+    design.bias.r_ref = rppd_sized((typ.vcc - vgs) / REF_I, W_RREF, typ)?;
+
+    // replica sink and the resistor that drops vcc to bias_ct
+    let v_rep = bias_ct - rep_q.bias(REP_I, 0.0).vbe;
+    let rep_w = REP_I / mos.id(1.0, vgs, v_rep, vt) * MOS_L;
+    design.bias.m_rep = nmos(rep_w, MOS_L);
+    design.bias.r_rep = rppd_sized((typ.vcc - bias_ct) / (REP_I + 2.0 * q.ib), W_RREP, typ)?;
+    Ok(())
+}
+
+/// Neutralisation and coupling capacitors from the typ operating point.
+fn size_caps(design: &mut Design, typ: &Conditions, bias: &BiasPoint) -> Result<(f64, f64)> {
+    let op = op_from_bias(design, typ, bias);
+    let hbt = Hbt::new(&design.core.q, typ);
+    let cn = hbt.cbc(op.vbc_on) + hbt.cbc(op.vbc_off);
+    let c_in = op.core.cpi / (1.0 + op.core.gm * hbt.re) + hbt.cbc(op.vbc_on) + hbt.cbeo;
+    design.core.cn = cmim_sized(cn)?;
+    design.core.cc = cmim_sized(CC_RATIO * c_in)?;
+    Ok((cn, c_in))
+}
+
+#[derive(Debug, Clone)]
+pub struct Sized {
+    pub design: Design,
+    pub aim_margin_db: f64,
+    pub vce_aim_met: bool,
+    pub current_aim_met: bool,
+    pub tail_typ: f64,
+}
+
+/// Largest tail current at typ with the supply current inside the budget at every corner.
+fn size_tail(design: &mut Design, spec: &Spec, corners: &[Conditions], typ: &Conditions) -> Result<(f64, bool)> {
+    let limit = (spec.supply.budget_ma - spec.sizing.current_margin_ma) * 1e-3;
+    let worst = |d: &Design| corners.iter().map(|c| bias_point(d, c)).map(|b| b.i_ref + b.i_tail + b.i_rep).fold(0.0, f64::max);
+    size_bias(design, TAIL_MAX, typ)?;
+    if worst(design) <= limit {
+        return Ok((TAIL_MAX, true));
+    }
+    let (mut low, mut high) = (TAIL_MIN, TAIL_MAX);
+    for _ in 0..20 {
+        let mid = 0.5 * (low + high);
+        size_bias(design, mid, typ)?;
+        if worst(design) <= limit {
+            low = mid;
+        } else {
+            high = mid;
+        }
+    }
+    size_bias(design, low, typ)?;
+    Ok((low, worst(design) <= limit))
+}
+
+/// RL, RF and their score: least margin in dB and whether the VCE aims hold.
+type Candidate = (f64, f64, (f64, bool));
+
+/// Keeps a candidate that meets the VCE aims ahead of one that does not, then the larger margin.
+pub fn keep_better(best: &mut Option<Candidate>, candidate: Candidate) {
+    let (_, _, (margin, vce_ok)) = candidate;
+    let better = match *best {
+        None => true,
+        Some((_, _, (m, ok))) => (vce_ok && !ok) || (vce_ok == ok && margin > m),
+    };
+    if better {
+        *best = Some(candidate);
+    }
+}
+
+/// Sizes the BDA: bias first, then RL and RF for the aims at the sizing corner.
+pub fn size(spec: &Spec, spec_name: &str) -> Result<Sized> {
+    let typ = Conditions::named("typ")?;
+    let aim = Conditions::named(&spec.sizing.corner)?;
+    let corners: Vec<Conditions> = kit::corner_names().iter().map(|n| Conditions::named(n)).collect::<Result<_>>()?;
+    let hot_low = Conditions::named("fast_hot_low")?;
+
+    let mut design = skeleton(spec);
+    design.spec = spec_name.to_string();
+    design.core.rb = rppd_sized(RB_OHM, W_RB, &typ)?;
+    design.core.rcm = rppd_sized(RCM_OHM, W_RCM, &typ)?;
+    design.core.rl = rppd_sized(130.0, W_RL, &typ)?;
+    design.core.rf = rppd_sized(600.0, W_RF, &typ)?;
+    let (tail_typ, current_aim_met) = size_tail(&mut design, spec, &corners, &typ)?;
+
+    // RL and RF on a coarse grid, then a fine one around the best point, keeping
+    // the best least margin over gain and both return losses at the aim corner
+    let (bias_typ, bias_aim, bias_hot_low) = (bias_point(&design, &typ), bias_point(&design, &aim), bias_point(&design, &hot_low));
+    let score = |rl: f64, rf: f64| -> Result<(f64, bool)> {
+        let mut trial = design.clone();
+        trial.core.rl = rppd_sized(rl, W_RL, &typ)?;
+        trial.core.rf = rppd_sized(rf, W_RF, &typ)?;
+        size_caps(&mut trial, &typ, &bias_typ)?;
+        let op = op_from_bias(&trial, &aim, &bias_aim);
+        let vce_ok = op.vce_on >= spec.sizing.vce_on_min_v
+            && op_from_bias(&trial, &hot_low, &bias_hot_low).vce_on >= spec.targets.vce_on_min_v;
+        let fig = band_figures(&HalfCircuit::new(&trial, &aim, &op, 0.0), spec);
+        let margin = (fig.gain_db - spec.sizing.gain_min_db)
+            .min(fig.rl_in_db - spec.sizing.return_loss_min_db)
+            .min(fig.rl_out_db - spec.sizing.return_loss_min_db);
+        Ok((margin, vce_ok))
+    };
+    let mut best: Option<Candidate> = None;
+    for rl_step in 0..=17 {
+        for rf_step in 0..=18 {
+            let (rl, rf) = (80.0 + 10.0 * rl_step as f64, 300.0 + 50.0 * rf_step as f64);
+            keep_better(&mut best, (rl, rf, score(rl, rf)?));
+        }
+    }
+    let (rl_coarse, rf_coarse, _) = best.context("no RL and RF candidate")?;
+    for rl_step in -5..=5 {
+        for rf_step in -5..=5 {
+            let (rl, rf) = (rl_coarse + 2.0 * rl_step as f64, rf_coarse + 10.0 * rf_step as f64);
+            if rl > 0.0 && rf > 0.0 {
+                keep_better(&mut best, (rl, rf, score(rl, rf)?));
+            }
+        }
+    }
+    let (rl, rf, (aim_margin_db, vce_aim_met)) = best.context("no RL and RF candidate")?;
+    design.core.rl = rppd_sized(rl, W_RL, &typ)?;
+    design.core.rf = rppd_sized(rf, W_RF, &typ)?;
+    size_caps(&mut design, &typ, &bias_typ)?;
+    design.validate().context("sized design")?;
+
+    for name in kit::MAIN_CORNERS {
+        let at = Conditions::named(name)?;
+        let op = op_point(&design, &at);
+        let half = HalfCircuit::new(&design, &at, &op, 0.0);
+        let fig = figures(&half, spec);
+        design.predicted.insert(
+            name.to_string(),
+            Predicted {
+                gm_s: round(op.core.gm, 5),
+                tail_ma: round(op.i_tail * 1e3, 3),
+                idd_ma: round(op.idd * 1e3, 3),
+                cbc_ff: round((half.cbc_on + half.cbc_off) * 1e15, 2),
+                gain_db: round(fig.gain_db, 2),
+                rl_in_db: round(fig.rl_in_db, 2),
+                rin_ohm: round(fig.rin_ohm, 1),
+                nf_db: round(fig.nf_db, 2),
+            },
+        );
+    }
+    Ok(Sized { design, aim_margin_db, vce_aim_met, current_aim_met, tail_typ })
+}
+
+fn round(x: f64, digits: i32) -> f64 {
+    let scale = 10f64.powi(digits);
+    (x * scale).round() / scale
+}
+
+// ---- Report -----------------------------------------------------------------
+
+fn row(text: &mut String, label: &str, unit: &str, values: &[String]) {
+    writeln!(text, "| {label} | {unit} | {} |", values.join(" | ")).unwrap();
+}
+
+fn header(text: &mut String, first: &str, names: &[&str]) {
+    writeln!(text, "| {first} | unit | {} |", names.join(" | ")).unwrap();
+    writeln!(text, "|---|---|{}", "---|".repeat(names.len())).unwrap();
+}
+
+pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
+    let design = &sized.design;
+    let names = kit::MAIN_CORNERS;
+    let conditions: Vec<Conditions> = names.iter().map(|n| Conditions::named(n)).collect::<Result<_>>()?;
+    let ops: Vec<OpPoint> = conditions.iter().map(|c| op_point(design, c)).collect();
+    let halves: Vec<HalfCircuit> = conditions.iter().zip(&ops).map(|(c, op)| HalfCircuit::new(design, c, op, 0.0)).collect();
+    let figs: Vec<Figures> = halves.iter().map(|h| figures(h, spec)).collect();
+    let hbts: Vec<Hbt> = conditions.iter().map(|c| Hbt::new(&design.core.q, c)).collect();
+    let each = |f: &dyn Fn(usize) -> String| -> Vec<String> { (0..names.len()).map(f).collect() };
+    let z0 = spec.z_side();
+
+    let mut t = String::new();
+    writeln!(t, "# BDA size report\n").unwrap();
+    writeln!(
+        t,
+        "Generated by `bitwain size --spec {spec_name} --kit {}`. Figures are hand equations on the kit's model cards, not simulation.\n",
+        kit::KIT
+    )
+    .unwrap();
+
+    // design summary
+    writeln!(t, "## 1. Design\n").unwrap();
+    writeln!(
+        t,
+        "Each of Q1 to Q4 is drawn as {} halves of npn13G2 with Nx = {}. RE and RX are left out. The devices are listed in the following table (rppd and cap_cmim values at typ).\n",
+        design.core.q.m, design.core.q.nx
+    )
+    .unwrap();
+    writeln!(t, "| instance | device | geometry | value |\n|---|---|---|---|").unwrap();
+    let typ = &conditions[0];
+    let res_row = |t: &mut String, name: &str, r: &Rppd| {
+        writeln!(t, "| {name} | rppd | w {} um, l {} um, b {} | {:.1} ohm |", r.w, r.l, r.b, rppd_ohm(r, typ)).unwrap();
+    };
+    let cap_row = |t: &mut String, name: &str, c: &CapCmim| {
+        writeln!(t, "| {name} | cap_cmim | w {} um, l {} um | {:.1} fF |", c.w, c.l, cmim_farad(c, typ) * 1e15).unwrap();
+    };
+    let mos_row = |t: &mut String, name: &str, kind: &str, m: &Mos| {
+        writeln!(t, "| {name} | {kind} | w {} um, l {} um, ng {} | |", m.w, m.l, m.ng).unwrap();
+    };
+    writeln!(t, "| Q1 to Q4 | npn13G2 | Nx {}, m {} | |", design.core.q.nx, design.core.q.m).unwrap();
+    res_row(&mut t, "RL1 to RL4", &design.core.rl);
+    res_row(&mut t, "RF1, RF2", &design.core.rf);
+    res_row(&mut t, "RB1 to RB4", &design.core.rb);
+    res_row(&mut t, "RCM", &design.core.rcm);
+    cap_row(&mut t, "CC1 to CC4", &design.core.cc);
+    cap_row(&mut t, "CN1, CN2", &design.core.cn);
+    mos_row(&mut t, "MTF, MTR", Mos::NMOS_KIT_NAME, &design.core.m_tail);
+    res_row(&mut t, "RREF", &design.bias.r_ref);
+    mos_row(&mut t, "MREF", Mos::NMOS_KIT_NAME, &design.bias.m_ref);
+    mos_row(&mut t, "MPF, MPR", Mos::NMOS_KIT_NAME, &design.bias.m_pass);
+    mos_row(&mut t, "MOF, MOR", Mos::NMOS_KIT_NAME, &design.bias.m_off);
+    writeln!(t, "| QREP | npn13G2 | Nx {}, m {} | |", design.bias.q_rep.nx, design.bias.q_rep.m).unwrap();
+    res_row(&mut t, "RREP", &design.bias.r_rep);
+    mos_row(&mut t, "MREP", Mos::NMOS_KIT_NAME, &design.bias.m_rep);
+    mos_row(&mut t, "MIN", Mos::NMOS_KIT_NAME, &design.bias.inv_n);
+    mos_row(&mut t, "MIP", Mos::PMOS_KIT_NAME, &design.bias.inv_p);
+    writeln!(t).unwrap();
+
+    // sizing aims
+    writeln!(t, "## 2. Sizing aims\n").unwrap();
+    writeln!(t, "The aims and their state after sizing are listed in the following table.\n").unwrap();
+    writeln!(t, "| aim | state |\n|---|---|").unwrap();
+    let state = |ok: bool| if ok { "met" } else { "missed" };
+    writeln!(
+        t,
+        "| gain and return loss at {} at least {} dB and {} dB | {} (least margin {:+.2} dB) |",
+        spec.sizing.corner,
+        spec.sizing.gain_min_db,
+        spec.sizing.return_loss_min_db,
+        state(sized.aim_margin_db >= 0.0),
+        sized.aim_margin_db
+    )
+    .unwrap();
+    writeln!(
+        t,
+        "| on-pair VCE at least {} V at {} and {} V at fast_hot_low | {} |",
+        spec.sizing.vce_on_min_v,
+        spec.sizing.corner,
+        spec.targets.vce_on_min_v,
+        state(sized.vce_aim_met)
+    )
+    .unwrap();
+    writeln!(
+        t,
+        "| supply current at most {:.1} mA at every corner and crossing | {} |",
+        spec.supply.budget_ma - spec.sizing.current_margin_ma,
+        state(sized.current_aim_met)
+    )
+    .unwrap();
+    writeln!(t, "\nThe tail current at typ was sized to {:.3} mA.\n", sized.tail_typ * 1e3).unwrap();
+
+    // corners
+    writeln!(t, "## 3. Conditions\n").unwrap();
+    writeln!(t, "The corners of the report are listed in the following table.\n").unwrap();
+    header(&mut t, "quantity", &names);
+    row(&mut t, "process", "", &each(&|i| conditions[i].corner.process.clone()));
+    row(&mut t, "res, cap, hbt", "", &each(&|i| format!("{}, {}, {}", conditions[i].corner.res, conditions[i].corner.cap, conditions[i].corner.hbt)));
+    row(&mut t, "temperature", "C", &each(&|i| format!("{}", conditions[i].temp_c)));
+    row(&mut t, "supply", "V", &each(&|i| format!("{:.2}", conditions[i].vcc)));
+    row(&mut t, "VT", "mV", &each(&|i| format!("{:.2}", conditions[i].vt() * 1e3)));
+    row(&mut t, "rppd sheet", "ohm/sq", &each(&|i| format!("{:.0}", conditions[i].rsh)));
+    row(&mut t, "cap_cmim area", "fF/um2", &each(&|i| format!("{:.3}", CMIM_AREA * conditions[i].cap_factor * 1e15)));
+    writeln!(t).unwrap();
+
+    // resistors
+    writeln!(t, "## 4. Resistor values\n").unwrap();
+    writeln!(t, "Each rppd is its sheet resistance times leff over w + 0.012 um plus two contacts of 35 ohm um over w, with the model's temperature coefficients. The values are listed in the following table.\n").unwrap();
+    header(&mut t, "resistor", &names);
+    row(&mut t, "RL", "ohm", &each(&|i| format!("{:.1}", ops[i].r.rl)));
+    row(&mut t, "RF", "ohm", &each(&|i| format!("{:.1}", ops[i].r.rf)));
+    row(&mut t, "RB", "ohm", &each(&|i| format!("{:.0}", ops[i].r.rb)));
+    row(&mut t, "RCM", "ohm", &each(&|i| format!("{:.2}", ops[i].r.rcm)));
+    row(&mut t, "RREF", "ohm", &each(&|i| format!("{:.0}", ops[i].r.r_ref)));
+    row(&mut t, "RREP", "ohm", &each(&|i| format!("{:.0}", ops[i].r.r_rep)));
+    row(&mut t, "CC", "fF", &each(&|i| format!("{:.0}", halves[i].cc * 1e15)));
+    row(&mut t, "CN", "fF", &each(&|i| format!("{:.1}", halves[i].cn * 1e15)));
+    writeln!(t).unwrap();
+
+    // bias
+    writeln!(t, "## 5. First bias and supply current\n").unwrap();
+    writeln!(t, "RREF sets the reference (vcc - VGS) / RREF, and MTF and MREP mirror it. RREP drops vcc to bias_ct with the replica and both on-pair base currents. The tail node is where the mirror current and the pair's VBE agree. The figures are listed in the following table.\n").unwrap();
+    header(&mut t, "quantity", &names);
+    row(&mut t, "VGS of MREF (nref)", "V", &each(&|i| format!("{:.4}", ops[i].vgs_ref)));
+    row(&mut t, "reference current", "mA", &each(&|i| format!("{:.4}", ops[i].i_ref * 1e3)));
+    row(&mut t, "mirror ratio MTF/MREF", "", &each(&|_| format!("{:.2}", design.core.m_tail.w / design.bias.m_ref.w)));
+    row(&mut t, "tail current", "mA", &each(&|i| format!("{:.3}", ops[i].i_tail * 1e3)));
+    row(&mut t, "replica current", "mA", &each(&|i| format!("{:.4}", ops[i].i_rep * 1e3)));
+    row(&mut t, "supply current", "mA", &each(&|i| format!("{:.3}", ops[i].idd * 1e3)));
+    row(&mut t, "bias_ct", "V", &each(&|i| format!("{:.4}", ops[i].bias_ct)));
+    row(&mut t, "VBE of QREP", "V", &each(&|i| format!("{:.4}", ops[i].vbe_rep)));
+    row(&mut t, "tail_rep (VDS of MREP)", "V", &each(&|i| format!("{:.4}", ops[i].v_tail_rep)));
+    row(&mut t, "tail node (VDS of MTF)", "V", &each(&|i| format!("{:.4}", ops[i].v_tail)));
+    writeln!(t).unwrap();
+
+    writeln!(t, "The supply current at every corner and crossing is listed in the following table.\n").unwrap();
+    writeln!(t, "| corner | tail (mA) | supply (mA) | tail node (V) | on-pair VCE (V) |\n|---|---|---|---|---|").unwrap();
+    for name in kit::corner_names() {
+        let at = Conditions::named(name)?;
+        let op = op_point(design, &at);
+        writeln!(t, "| {name} | {:.3} | {:.3} | {:.3} | {:.3} |", op.i_tail * 1e3, op.idd * 1e3, op.v_tail, op.vce_on).unwrap();
+    }
+    writeln!(t).unwrap();
+
+    // core device
+    writeln!(t, "## 6. Core device\n").unwrap();
+    writeln!(t, "The figures are for one npn13G2 instance of {} halves. gm is the slope of the VBIC collector current with high injection and the Early terms, next to IC/VT for comparison. re and rb are the card's values scaled by 4/Nx, the corner factor and the temperature exponents xre and xrb, divided by the halves. The figures are listed in the following table.\n", design.core.q.m).unwrap();
+    header(&mut t, "quantity", &names);
+    row(&mut t, "IC", "mA", &each(&|i| format!("{:.4}", ops[i].core.ic * 1e3)));
+    row(&mut t, "IB", "uA", &each(&|i| format!("{:.3}", ops[i].core.ib * 1e6)));
+    row(&mut t, "beta", "", &each(&|i| format!("{:.0}", ops[i].core.beta)));
+    row(&mut t, "VBE internal", "V", &each(&|i| format!("{:.4}", ops[i].core.vbei)));
+    row(&mut t, "VBE at the pins", "V", &each(&|i| format!("{:.4}", ops[i].core.vbe)));
+    row(&mut t, "IC/VT", "mS", &each(&|i| format!("{:.2}", ops[i].core.gm_ideal * 1e3)));
+    row(&mut t, "gm", "mS", &each(&|i| format!("{:.2}", ops[i].core.gm * 1e3)));
+    row(&mut t, "re", "ohm", &each(&|i| format!("{:.3}", hbts[i].re)));
+    row(&mut t, "rbx + rbi", "ohm", &each(&|i| format!("{:.3}", hbts[i].rb)));
+    row(&mut t, "gm (re)", "", &each(&|i| format!("{:.3}", ops[i].core.gm * hbts[i].re)));
+    row(&mut t, "gm_eff", "mS", &each(&|i| format!("{:.2}", halves[i].low_frequency(z0).0 * 1e3)));
+    row(&mut t, "r_pi", "ohm", &each(&|i| format!("{:.0}", ops[i].core.rpi)));
+    row(&mut t, "C_pi (cje and gm tf)", "fF", &each(&|i| format!("{:.1}", ops[i].core.cpi * 1e15)));
+    writeln!(t).unwrap();
+
+    // neutralisation
+    writeln!(t, "## 7. Neutralisation\n").unwrap();
+    writeln!(t, "The collector-base capacitance is cjc and cjep at VBC, with pc and mc, plus the overlap cbco. The off device's base sits at bias_ct and its collector at the other port node. CN is sized to the sum at typ. The collector-substrate junction cjcp loads each port node and is not part of CN. The figures are listed in the following table.\n").unwrap();
+    header(&mut t, "quantity", &names);
+    row(&mut t, "VBC on device", "V", &each(&|i| format!("{:.3}", ops[i].vbc_on)));
+    row(&mut t, "VBC off device", "V", &each(&|i| format!("{:.3}", ops[i].vbc_off)));
+    row(&mut t, "Cbc on device", "fF", &each(&|i| format!("{:.2}", halves[i].cbc_on * 1e15)));
+    row(&mut t, "Cbc off device", "fF", &each(&|i| format!("{:.2}", halves[i].cbc_off * 1e15)));
+    row(&mut t, "Cbc total", "fF", &each(&|i| format!("{:.2}", (halves[i].cbc_on + halves[i].cbc_off) * 1e15)));
+    row(&mut t, "CN drawn", "fF", &each(&|i| format!("{:.2}", halves[i].cn * 1e15)));
+    row(&mut t, "cjcp on and off device", "fF", &each(&|i| format!("{:.2}, {:.2}", halves[i].cjcp_on * 1e15, halves[i].cjcp_off * 1e15)));
+    writeln!(t).unwrap();
+
+    // headroom
+    writeln!(t, "## 8. Headroom\n").unwrap();
+    writeln!(t, "The stack from vcc is the RCM drop, IC times the output-node resistance RL (RL + RF) / (2 RL + RF), the on-pair VCE and the tail node. The figures are listed in the following table.\n").unwrap();
+    header(&mut t, "quantity", &names);
+    row(&mut t, "RCM drop", "V", &each(&|i| format!("{:.4}", ops[i].rcm_drop)));
+    row(&mut t, "output-node resistance", "ohm", &each(&|i| format!("{:.1}", ops[i].out_resistance)));
+    row(&mut t, "IC times that resistance", "V", &each(&|i| format!("{:.4}", ops[i].core.ic * ops[i].out_resistance)));
+    row(&mut t, "on collector (b_p)", "V", &each(&|i| format!("{:.4}", ops[i].v_out)));
+    row(&mut t, "off collector (a_p)", "V", &each(&|i| format!("{:.4}", ops[i].v_in)));
+    row(&mut t, "on-pair VCE", "V", &each(&|i| format!("{:.4}", ops[i].vce_on)));
+    row(&mut t, "tail node", "V", &each(&|i| format!("{:.4}", ops[i].v_tail)));
+    row(&mut t, "vcc minus bias_ct", "V", &each(&|i| format!("{:.4}", conditions[i].vcc - ops[i].bias_ct)));
+    writeln!(t).unwrap();
+
+    // gain and match
+    writeln!(t, "## 9. Gain, match and noise\n").unwrap();
+    writeln!(t, "The shunt-shunt loop is first taken without capacitance, with gm_eff = gm / (1 + gm re) and {z0} ohm on each side of the half circuit. The half circuit is then solved with every capacitance above, the off device, cjcp and the substrate network, from {} to {} GHz. The noise figure takes rb, re, collector and base shot noise, RL, RF, RB and the substrate resistance, with the source at 290 K. Gain and input resistance are at {} GHz, and input resistance is differential. The figures are listed in the following table.\n", spec.band.low_ghz, spec.band.high_ghz, spec.band.centre_ghz).unwrap();
+    header(&mut t, "quantity", &names);
+    row(&mut t, "gain, no capacitance", "dB", &each(&|i| format!("{:.2}", halves[i].low_frequency(z0).1)));
+    row(&mut t, "input resistance, no capacitance", "ohm", &each(&|i| format!("{:.1}", 2.0 * halves[i].low_frequency(z0).2)));
+    row(&mut t, "output resistance, no capacitance", "ohm", &each(&|i| format!("{:.1}", 2.0 * halves[i].low_frequency(z0).3)));
+    row(&mut t, "gain S21", "dB", &each(&|i| format!("{:.2}", figs[i].gain_db)));
+    row(&mut t, "input resistance", "ohm", &each(&|i| format!("{:.1}", figs[i].rin_ohm)));
+    row(&mut t, "input reactance", "ohm", &each(&|i| format!("{:.1}", 2.0 * figs[i].centre.zin.im)));
+    row(&mut t, "return loss in, least over band", "dB", &each(&|i| format!("{:.2}", figs[i].rl_in_db)));
+    row(&mut t, "return loss out, least over band", "dB", &each(&|i| format!("{:.2}", figs[i].rl_out_db)));
+    row(&mut t, "isolation -S12", "dB", &each(&|i| format!("{:.1}", -db(figs[i].centre.s12.norm()))));
+    row(&mut t, "noise figure", "dB", &each(&|i| format!("{:.2}", figs[i].nf_db)));
+    row(&mut t, "mu, least 0.1 to 20 GHz", "", &each(&|i| format!("{:.3}", figs[i].mu_min)));
+    writeln!(t).unwrap();
+
+    // RE
+    writeln!(t, "## 10. Cost of emitter degeneration\n").unwrap();
+    writeln!(t, "RE is not in the design. With RE = {RE_TRIAL} ohm in each emitter and every other value kept, the half circuit gives the figures in the following table.\n").unwrap();
+    header(&mut t, "quantity", &names);
+    let with_re: Vec<Figures> =
+        (0..names.len()).map(|i| figures(&HalfCircuit::new(design, &conditions[i], &ops[i], RE_TRIAL), spec)).collect();
+    row(&mut t, "gain S21", "dB", &each(&|i| format!("{:.2}", with_re[i].gain_db)));
+    row(&mut t, "gain change", "dB", &each(&|i| format!("{:+.2}", with_re[i].gain_db - figs[i].gain_db)));
+    row(&mut t, "return loss in", "dB", &each(&|i| format!("{:.2}", with_re[i].rl_in_db)));
+    row(&mut t, "noise figure", "dB", &each(&|i| format!("{:.2}", with_re[i].nf_db)));
+    writeln!(t).unwrap();
+
+    writeln!(t, "## 11. Limits of the equations\n").unwrap();
+    writeln!(t, "The sg13_lv_nmos figures come from a fit of the kit's model at L = 0.3 um, not from the model itself. Junction potentials are taken at 27 C, self-heating and the collector resistances are left out, and the off pair's emitters are taken {OFF_VBE} V below its bases. The half circuit holds differential signals only, so common-mode loops through load_ct and bias_ct are not covered.").unwrap();
+    Ok(t)
+}
+
+// ---- Command ----------------------------------------------------------------
+
+pub fn run(spec_path: &Path, kit_name: &str, out: &Path) -> Result<()> {
+    kit::check_kit(kit_name)?;
+    let spec = Spec::load(spec_path)?;
+    let spec_name = spec_path.display().to_string();
+    let sized = size(&spec, &spec_name)?;
+    let text = format!(
+        "# design.toml  generated by `bitwain size --spec {spec_name} --kit {kit_name}`, do not edit\n\n{}",
+        sized.design.to_toml()?
+    );
+    let report = report(&spec, &sized, &spec_name)?;
+    if sized.aim_margin_db < 0.0 || !sized.vce_aim_met || !sized.current_aim_met {
+        eprintln!("bitwain: warning: a sizing aim is missed, see size_report.md section 2");
+    }
+    write_all(out, &[("design.toml", text), ("size_report.md", report)])
+}
+
+/// Writes every file beside its target first, then renames them all in place.
+fn write_all(out: &Path, files: &[(&str, String)]) -> Result<()> {
+    std::fs::create_dir_all(out).with_context(|| format!("{}: cannot create the build folder", out.display()))?;
+    let mut staged = Vec::new();
+    for (name, text) in files {
+        let part = out.join(format!(".{name}.partial"));
+        if let Err(error) = std::fs::write(&part, text) {
+            for (p, _) in &staged {
+                let _ = std::fs::remove_file(p);
+            }
+            return Err(error).with_context(|| format!("{}: cannot write", part.display()));
+        }
+        staged.push((part, out.join(name)));
+    }
+    for (part, target) in &staged {
+        std::fs::rename(part, target).with_context(|| format!("{}: cannot write", target.display()))?;
+    }
+    Ok(())
 }
