@@ -30,7 +30,6 @@ const TAIL_V: f64 = 0.19; //      V at typ
 const TAIL_MAX: f64 = 6.5e-3; //  A, upper end of the plan's second scan
 const TAIL_MIN: f64 = 3.0e-3; //  A
 const REF_I: f64 = 0.1e-3; //     A
-const REP_I: f64 = 0.1e-3; //     A
 const MOS_L: f64 = 0.3; //        um, tail, reference and replica sink
 const TAIL_W: f64 = 600.0; //     um
 const RB_OHM: f64 = 4000.0;
@@ -924,6 +923,8 @@ fn skeleton(spec: &Spec) -> Design {
 }
 
 /// First bias for a tail current at typ: reference, mirror ratio and replica.
+/// MREF and MREP are single fingers of the tail's own finger width, so the
+/// mirror ratio is a finger count and the kit's width dependence cancels.
 fn size_bias(design: &mut Design, i_tail: f64, typ: &Conditions) -> Result<()> {
     let vt = typ.vt();
     let mos = typ.mos;
@@ -935,18 +936,25 @@ fn size_bias(design: &mut Design, i_tail: f64, typ: &Conditions) -> Result<()> {
     let q = core_q.bias(0.5 * i_tail, 0.0);
     let bias_ct = TAIL_V + q.vbe + q.ib * rb;
 
-    // mirror: gate voltage for the tail at TAIL_V, then the reference width
-    let tail_sq = squares(&design.core.m_tail);
-    let vgs = falling_root(0.0, typ.vcc, |v| i_tail - mos.id(tail_sq, v, TAIL_V, vt));
-    let ref_w = REF_I / mos.id(1.0, vgs, vgs, vt) * MOS_L;
-    design.bias.m_ref = nmos(ref_w, MOS_L);
-    design.bias.r_ref = rppd_sized((typ.vcc - vgs) / REF_I, W_RREF, typ)?;
+    // gate voltage for the tail current at TAIL_V, then the finger count for REF_I
+    let vgs = falling_root(0.0, typ.vcc, |v| i_tail - mos.id(TAIL_W / MOS_L, v, TAIL_V, vt));
+    let vds_gain = mos.id(1.0, vgs, TAIL_V, vt) / mos.id(1.0, vgs, vgs, vt);
+    let fingers = (i_tail / (REF_I * vds_gain)).round().max(1.0) as u32;
+    let finger_w = snap(TAIL_W / fingers as f64);
+    let unit = Mos { w: finger_w, l: MOS_L, ng: 1 };
+    design.core.m_tail = Mos { w: snap(finger_w * fingers as f64), l: MOS_L, ng: fingers };
+    design.bias.m_ref = unit;
+    design.bias.m_rep = unit;
+    let i_ref = i_tail / (fingers as f64 * vds_gain);
+    design.bias.r_ref = rppd_sized((typ.vcc - vgs) / i_ref, W_RREF, typ)?;
 
-    // replica sink and the resistor that drops vcc to bias_ct
-    let v_rep = bias_ct - rep_q.bias(REP_I, 0.0).vbe;
-    let rep_w = REP_I / mos.id(1.0, vgs, v_rep, vt) * MOS_L;
-    design.bias.m_rep = nmos(rep_w, MOS_L);
-    design.bias.r_rep = rppd_sized((typ.vcc - bias_ct) / (REP_I + 2.0 * q.ib), W_RREP, typ)?;
+    // replica current at its own drain voltage, then the resistor that drops vcc to bias_ct
+    let mut i_rep = i_ref;
+    for _ in 0..4 {
+        let v_rep = bias_ct - rep_q.bias(i_rep, 0.0).vbe;
+        i_rep = mos.id(unit.w / MOS_L, vgs, v_rep, vt);
+    }
+    design.bias.r_rep = rppd_sized((typ.vcc - bias_ct) / (i_rep + 2.0 * q.ib), W_RREP, typ)?;
     Ok(())
 }
 
