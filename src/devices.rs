@@ -122,7 +122,7 @@ impl Mos {
     pub const FINGER_W_MAX: f64 = 10.0;
     pub const L_MIN: f64 = 0.13;
     pub const L_MAX: f64 = 10.0;
-    pub const NG_MAX: u32 = 200;
+    pub const NG_MAX: u32 = 100;
 
     pub fn validate(&self, kit_name: &'static str) -> Result<(), RangeError> {
         within(kit_name, "ng", self.ng as f64, 1.0, Self::NG_MAX as f64)?;
@@ -175,6 +175,8 @@ mod tests {
         assert!(Mos { w: 10.01, l: 0.13, ng: 1 }.validate(kit).is_err());
         assert!(Mos { w: 1.0, l: 0.125, ng: 1 }.validate(kit).is_err());
         assert!(Mos { w: 1.0, l: 0.13, ng: 0 }.validate(kit).is_err());
+        assert!(Mos { w: 1000.0, l: 0.13, ng: 100 }.validate(kit).is_ok());
+        assert!(Mos { w: 1010.0, l: 0.13, ng: 101 }.validate(kit).is_err());
     }
 
     #[test]
