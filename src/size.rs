@@ -939,7 +939,8 @@ fn size_bias(design: &mut Design, i_tail: f64, typ: &Conditions) -> Result<()> {
     // gate voltage for the tail current at TAIL_V, then the finger count for REF_I
     let vgs = falling_root(0.0, typ.vcc, |v| i_tail - mos.id(TAIL_W / MOS_L, v, TAIL_V, vt));
     let vds_gain = mos.id(1.0, vgs, TAIL_V, vt) / mos.id(1.0, vgs, vgs, vt);
-    let fingers = (i_tail / (REF_I * vds_gain)).round().max(1.0) as u32;
+    let fewest = (TAIL_W / Mos::FINGER_W_MAX).ceil();
+    let fingers = (i_tail / (REF_I * vds_gain)).round().clamp(fewest, Mos::NG_MAX as f64) as u32;
     let finger_w = snap(TAIL_W / fingers as f64);
     let unit = Mos { w: finger_w, l: MOS_L, ng: 1 };
     design.core.m_tail = Mos { w: snap(finger_w * fingers as f64), l: MOS_L, ng: fingers };
