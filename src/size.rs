@@ -1197,7 +1197,21 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
         state(sized.current_aim_met)
     )
     .unwrap();
-    writeln!(t, "\nThe tail current at typ was sized to {:.3} mA.\n", sized.tail_typ * 1e3).unwrap();
+    let (mut worst_name, mut worst_idd) = ("", 0.0);
+    for name in kit::corner_names() {
+        let idd = op_point(design, &Conditions::named(name)?).idd;
+        if idd > worst_idd {
+            (worst_name, worst_idd) = (name, idd);
+        }
+    }
+    writeln!(
+        t,
+        "\nThe tail current at typ is {:.3} mA, where sizing stops at {:.1} mA or at the current limit, whichever comes first. The largest supply current is {:.3} mA at {worst_name}.\n",
+        sized.tail_typ * 1e3,
+        TAIL_MAX * 1e3,
+        worst_idd * 1e3
+    )
+    .unwrap();
 
     // corners
     writeln!(t, "## 3. Conditions\n").unwrap();

@@ -50,7 +50,7 @@ fn corners_outside_the_fit_are_refused() {
     corner.temp = 50.0;
     assert!(Conditions::new(&corner).is_err());
     let mut corner = bitwain::kit::corner("typ").unwrap();
-    corner.res = "nokit".to_string();
+    corner.res = "mid".to_string();
     assert!(Conditions::new(&corner).is_err());
 }
 
