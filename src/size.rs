@@ -881,9 +881,15 @@ fn snap(um: f64) -> f64 {
     (um * 200.0).round() / 200.0
 }
 
+/// MOS fingers on a 10 nm grid, so that the PCell centres its contacts and
+/// the straps on the 5 nm drawing grid.
+fn snap_finger(um: f64) -> f64 {
+    (um * 100.0).round() / 100.0
+}
+
 fn nmos(w: f64, l: f64) -> Mos {
     let ng = (w / Mos::FINGER_W_MAX).ceil().max(1.0) as u32;
-    Mos { w: snap(w / ng as f64) * ng as f64, l, ng }
+    Mos { w: snap(snap_finger(w / ng as f64) * ng as f64), l, ng }
 }
 
 /// The seed design of fixed devices that sizing starts from.
@@ -941,7 +947,7 @@ fn size_bias(design: &mut Design, i_tail: f64, typ: &Conditions) -> Result<()> {
     let vds_gain = mos.id(1.0, vgs, TAIL_V, vt) / mos.id(1.0, vgs, vgs, vt);
     let fewest = (TAIL_W / Mos::FINGER_W_MAX).ceil();
     let fingers = (i_tail / (REF_I * vds_gain)).round().clamp(fewest, Mos::NG_MAX as f64) as u32;
-    let finger_w = snap(TAIL_W / fingers as f64);
+    let finger_w = snap_finger(TAIL_W / fingers as f64);
     let unit = Mos { w: finger_w, l: MOS_L, ng: 1 };
     design.core.m_tail = Mos { w: snap(finger_w * fingers as f64), l: MOS_L, ng: fingers };
     design.bias.m_ref = unit;
