@@ -287,7 +287,7 @@ fn measured_with(predicted: &toml::Table, scaled: Option<(&str, f64)>) -> BTreeM
 
 #[test]
 fn case_logs_agree_with_case_prediction() {
-    let logs = [case("sp.log"), case("noise.log"), case("device.log"), case("input.log")];
+    let logs = [case("sp.out"), case("noise.out"), case("device.out"), case("input.out")];
     let measured = measured_from(&logs.iter().map(String::as_str).collect::<Vec<_>>()).unwrap();
     let rows = compare(&case_predicted(), &measured).unwrap();
     print_rows(&rows);
@@ -374,13 +374,13 @@ fn missing_or_garbled_prediction_fails() {
 
 #[test]
 fn missing_or_garbled_ngspice_figure_fails() {
-    let (sp, noise, input) = (case("sp.log"), case("noise.log"), case("input.log"));
-    let without_cbc = case("device_without_cbc.log");
+    let (sp, noise, input) = (case("sp.out"), case("noise.out"), case("input.out"));
+    let without_cbc = case("device_without_cbc.out");
     let error = measured_from(&[&sp, &noise, &without_cbc, &input]).unwrap_err().to_string();
     assert!(error.contains("cbc_ff"), "{error}");
-    assert!(measured_from(&[&sp, &noise, &case("device_complex_cbc.log"), &input]).is_err());
-    assert!(measured_from(&[&sp, &noise, &case("device.log")]).is_err());
-    assert!(measured_from(&[&sp, &noise, &case("device.log"), &input, &input]).is_err());
+    assert!(measured_from(&[&sp, &noise, &case("device_complex_cbc.out"), &input]).is_err());
+    assert!(measured_from(&[&sp, &noise, &case("device.out")]).is_err());
+    assert!(measured_from(&[&sp, &noise, &case("device.out"), &input, &input]).is_err());
     assert!(measured_from(&[&sp, &noise, "", &input]).is_err());
 
     let mut measured = measured_with(&case_predicted(), None);
@@ -392,8 +392,8 @@ fn missing_or_garbled_ngspice_figure_fails() {
 
 #[test]
 fn device_copy_off_its_point_fails() {
-    assert!(copies_match(&ngspice::parse(&case("device.log")).unwrap()).is_ok());
-    assert!(copies_match(&ngspice::parse(&case("device_copy_off_point.log")).unwrap()).is_err());
+    assert!(copies_match(&ngspice::parse(&case("device.out")).unwrap()).is_ok());
+    assert!(copies_match(&ngspice::parse(&case("device_copy_off_point.out")).unwrap()).is_err());
     assert!(copies_match(&ngspice::parse("copy_on_ic_ratio = 0.998\ncopy_off_ic_ratio = 1.0\n").unwrap()).is_err());
     assert!(copies_match(&ngspice::parse("copy_on_ic_ratio = 1.0\n").unwrap()).is_err());
 }
