@@ -139,10 +139,12 @@ fn rows(cell: &Cell) -> Result<Vec<Row>> {
 
     // resistors
     let mut res = Row { gap: 2000, margin: ROW_MARGIN, ..Default::default() };
-    for (left, right) in [("RL1", "RL3"), ("RL2", "RL4"), ("RB1", "RB3"), ("RB2", "RB4"), ("RE1", "RE3"), ("RE2", "RE4"), ("RX1", "RX3"), ("RX2", "RX4")] {
-        pair(&mut res, left, right, Trans::R0, &mut used);
+    // Loads keep the port end down towards the quad; base resistors are
+    // flipped so that their base end is the lower one too.
+    for (left, right, orient) in [("RL1", "RL3", Trans::R0), ("RL2", "RL4", Trans::R0), ("RB1", "RB3", Trans::MX), ("RB2", "RB4", Trans::MX), ("RE1", "RE3", Trans::R0), ("RE2", "RE4", Trans::R0), ("RX1", "RX3", Trans::R0), ("RX2", "RX4", Trans::R0)] {
+        pair(&mut res, left, right, orient, &mut used);
     }
-    for (name, orient) in [("RCM", Trans::R0), ("RF1", Trans::R270), ("RF2", Trans::R270)] {
+    for (name, orient) in [("RF1", Trans::R270), ("RF2", Trans::R270)] {
         if let Some(inst) = get(name) {
             res.centre.push(vec![item(inst, name, orient)]);
             used.push(name.to_string());
@@ -151,6 +153,11 @@ fn rows(cell: &Cell) -> Result<Vec<Row>> {
 
     // capacitors
     let mut caps = Row { gap: 4000, margin: CAP_ROW_MARGIN, ..Default::default() };
+    // vcc end up, load_ct end down towards the loads
+    if let Some(inst) = get("RCM") {
+        caps.centre.push(vec![item(inst, "RCM", Trans::MX)]);
+        used.push("RCM".to_string());
+    }
     for (left, right) in [("CN1", "CN2"), ("CC2", "CC4"), ("CC1", "CC3"), ("CX2", "CX4"), ("CX1", "CX3")] {
         pair(&mut caps, left, right, Trans::R0, &mut used);
     }
@@ -209,7 +216,7 @@ fn rows(cell: &Cell) -> Result<Vec<Row>> {
     if !cluster.is_empty() {
         bias.centre.push(cluster);
     }
-    Ok(vec![res, caps, quad_top, quad_bottom, bias])
+    Ok(vec![caps, res, quad_top, quad_bottom, bias])
 }
 
 // ---- Placement --------------------------------------------------------------

@@ -35,12 +35,16 @@ pub fn leaf_requests(cell: &Cell) -> Vec<LeafRequest> {
 
 /// Placement and routing, first with roomy channels, then with channels fitted to their tracks.
 pub fn build(cell: &Cell, leaves: &BTreeMap<String, Leaf>) -> Result<(Floorplan, Routed)> {
-    const ROOMY: usize = 16;
+    const ROOMY: usize = 40;
     let rows = 5;
     let mut fixed = BTreeMap::new();
     fixed.insert("vcc".to_string(), 0);
     fixed.insert("vss".to_string(), rows);
     fixed.insert("dir".to_string(), rows);
+    // port nodes in the channel over the quad, between the loads and the collectors
+    for port in ["a_p", "a_n", "b_p", "b_n"] {
+        fixed.insert(port.to_string(), 2);
+    }
     let pins: Vec<&str> = cell.pins.iter().map(|p| p.as_str()).collect();
 
     let plan = floorplan::place(cell, leaves, &vec![ROOMY; rows + 1])?;

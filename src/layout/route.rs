@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{bail, Result};
 
-use super::floorplan::{Floorplan, RING_WIDTH};
+use super::floorplan::{Channel, Floorplan, RING_WIDTH, TRACK_PITCH};
 use super::geom::*;
 use super::leaves::Leaf;
 
@@ -21,6 +21,15 @@ const TRACK_WIDTH: i64  = 500;
 const POWER_TRACK: i64  = 1000;
 const STEP: i64         = 250;
 const PIN_SIZE: i64     = 1500;
+const CUT_SPACE: i64    = 220;
+const CUT_ENCLOSURE: i64 = 50;
+
+// ---- Current capacity -------------------------------------------------------
+// The kit's documents on this machine give no metal current density in a form
+// the generator can read, so the conservative figures below are used instead.
+pub const TAIL_MA: f64         = 8.0;
+pub const METAL_MA_PER_UM: f64 = 1.0;
+pub const CUT_MA: f64          = 0.4;
 
 fn spacing(layer: Layer) -> i64 {
     match layer {
@@ -93,6 +102,14 @@ pub fn terminals(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Result<Ve
             list.push(Terminal { owner: p.name.clone(), name: name.clone(), net: net.clone(), layer: shape.layer, rect: p.trans.rect(&shape.rect), plate, outline: p.bbox });
         }
     }
+    // The feedback resistors are stacked on the axis, so that a stub of the upper
+    // one crosses the lower one and must leave Metal2 to it.
+    let stack = plan.placed.iter().filter(|p| p.name.starts_with("RF")).map(|p| p.bbox).reduce(|a, b| a.union(&b));
+    if let Some(stack) = stack {
+        for t in list.iter_mut().filter(|t| t.owner.starts_with("RF")) {
+            t.outline = stack;
+        }
+    }
     let outer = plan.ring;
     for (name, rect) in [("top", Rect::new(outer.x0, outer.y1 - RING_WIDTH, outer.x1, outer.y1)), ("bottom", Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + RING_WIDTH))] {
         list.push(Terminal { owner: "RING".to_string(), name: name.to_string(), net: "vss".to_string(), layer: METAL1, rect, plate: None, outline: rect });
@@ -100,10 +117,86 @@ pub fn terminals(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Result<Ve
     Ok(list)
 }
 
+// ---- Currents ---------------------------------------------------------------
+
+/// DC current that a net's track must carry (mA), with one direction on at a time.
+pub fn net_current(net: &str) -> f64 {
+    match net {
+        "vcc" | "vss" | "load_ct" | "tail_fwd" | "tail_rev" => TAIL_MA,
+        "a_p" | "a_n" | "b_p" | "b_n" => TAIL_MA / 2.0,
+        n if n.starts_with("emit_") => TAIL_MA / 2.0,
+        _ => 0.0,
+    }
+}
+
+/// DC current through one terminal (mA); zero for signal and bias terminals.
+pub fn terminal_current(t: &Terminal) -> f64 {
+    let owner = t.owner.as_str();
+    let half_device = owner.starts_with('Q') && owner.len() == 3 && (owner.ends_with('a') || owner.ends_with('b'));
+    match (owner, t.name.as_str()) {
+        _ if half_device && (t.name == "c" || t.name == "e") => TAIL_MA / 4.0,
+        ("RCM", _) => TAIL_MA,
+        ("MTF" | "MTR", "d" | "s") => TAIL_MA,
+        _ if owner.starts_with("RL") || owner.starts_with("RE") => TAIL_MA / 2.0,
+        _ => 0.0,
+    }
+}
+
+/// Cuts needed for a current.
+pub fn cuts_for(current: f64) -> usize {
+    (current / CUT_MA - 1e-9).ceil().max(1.0) as usize
+}
+
+/// Width of a wire that carries `current`, and of a single row of its cuts.
+pub fn wire_width(current: f64) -> i64 {
+    if current <= 0.0 {
+        return STUB_WIDTH;
+    }
+    let metal = (current / METAL_MA_PER_UM * 1000.0).ceil() as i64;
+    let cuts = cuts_for(current) as i64 * (VIA + CUT_SPACE) - CUT_SPACE + 2 * CUT_ENCLOSURE;
+    snap_up(metal.max(cuts).max(STUB_WIDTH))
+}
+
+fn snap_up(value: i64) -> i64 {
+    (value + 9) / 10 * 10
+}
+
+/// Via1 to Via4 cuts filling an area with the array spacing of the kit.
+pub fn cut_array(via: Layer, area: &Rect) -> Vec<(Layer, Rect)> {
+    let inner = area.grow(-CUT_ENCLOSURE);
+    let fit = |span: i64, space: i64| ((span + space) / (VIA + space)).max(0);
+    let (mut space, mut columns, mut rows) = (CUT_SPACE, fit(inner.width(), CUT_SPACE), fit(inner.height(), CUT_SPACE));
+    if columns > 3 && rows > 3 {
+        // V*.b1: a larger space inside arrays of more than three rows and columns
+        space = 290;
+        columns = fit(inner.width(), space);
+        rows = fit(inner.height(), space);
+    }
+    if columns == 0 || rows == 0 {
+        let (x, y) = area.centre();
+        return vec![(via, Rect::centred(snap(x), snap(y), VIA, VIA))];
+    }
+    let span_x = columns * (VIA + space) - space;
+    let span_y = rows * (VIA + space) - space;
+    let x0 = snap(inner.x0 + (inner.width() - span_x) / 2);
+    let y0 = snap(inner.y0 + (inner.height() - span_y) / 2);
+    let mut cuts = Vec::new();
+    for row in 0..rows {
+        for column in 0..columns {
+            let x = x0 + column * (VIA + space);
+            let y = y0 + row * (VIA + space);
+            cuts.push((via, Rect::new(x, y, x + VIA, y + VIA)));
+        }
+    }
+    cuts
+}
+
 // ---- Router -----------------------------------------------------------------
 
 pub struct Router {
     pub shapes: Vec<Drawn>,
+    /// Keep-outs held for a net until it is routed; never drawn.
+    pub reserved: Vec<Drawn>,
 }
 
 impl Router {
@@ -121,12 +214,12 @@ impl Router {
                 shapes.push(Drawn { layer: s.layer, rect: p.trans.rect(&s.rect), net: None });
             }
         }
-        Router { shapes }
+        Router { shapes, reserved: Vec::new() }
     }
 
     fn clashes(&self, layer: Layer, rect: &Rect, net: &str, extra: &[Drawn]) -> bool {
         let space = spacing(layer);
-        self.shapes.iter().chain(extra).any(|d| {
+        self.shapes.iter().chain(&self.reserved).chain(extra).any(|d| {
             if d.layer != layer {
                 return false;
             }
@@ -164,6 +257,31 @@ fn stack(from: usize, to: usize, x: i64, y: i64) -> Vec<(Layer, Rect)> {
             shapes.push(pad_at(k, x, y));
         }
     }
+    shapes
+}
+
+/// A wide stub with via arrays, for a terminal that carries DC current.
+fn reach_wide(t: &Terminal, x: i64, track: (i64, i64), stub: usize, width: i64) -> Vec<(Layer, Rect)> {
+    let mut shapes = Vec::new();
+    let r = t.rect;
+    let from = level(t.layer).unwrap_or(1);
+    let y_track = (track.0 + track.1) / 2;
+    // A short terminal gets a window of one cut row in its middle, so that the
+    // pads keep clear of the device's other terminals.
+    let window_height = if r.height() < 1000 { r.height().min(VIA + 2 * CUT_ENCLOSURE + 10) } else { r.height().min(width.max(600)) };
+    let window_height = window_height / 10 * 10;
+    let y0 = snap(y_track.clamp(r.y0 + window_height / 2, r.y1 - window_height / 2) - window_height / 2).max(r.y0).min(r.y1 - window_height);
+    let window = Rect::new((x - width / 2).max(r.x0), y0, (x + width / 2).min(r.x1), y0 + window_height);
+    for k in from.min(stub)..from.max(stub) {
+        shapes.extend(cut_array(VIAS[k - 1], &window));
+        if k > from.min(stub) {
+            shapes.push((metal(k), window));
+        }
+    }
+    let stub_rect = Rect::new(x - width / 2, window.y0.min(track.0), x + width / 2, window.y1.max(track.1));
+    shapes.push((metal(stub), stub_rect));
+    let landing = Rect::new(x - width / 2, track.0, x + width / 2, track.1);
+    shapes.extend(cut_array(VIAS[stub.min(3) - 1], &landing));
     shapes
 }
 
@@ -237,7 +355,17 @@ fn x_range(t: &Terminal) -> (i64, i64) {
 }
 
 fn try_terminal(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn]) -> Option<(i64, Vec<(Layer, Rect)>)> {
-    let (lo, hi) = x_range(t);
+    let current = terminal_current(t);
+    let width = wire_width(current);
+    let half_track = track_width(&t.net) / 2;
+    let track = (y_track - half_track, y_track - half_track + track_width(&t.net));
+    let (lo, hi) = if current > 0.0 {
+        // keep the stub over the terminal, or centred on it when the terminal is narrower
+        let (a, b) = (t.rect.x0 + width / 2, t.rect.x1 - width / 2);
+        if a <= b { (a, b) } else { (t.rect.centre().0, t.rect.centre().0) }
+    } else {
+        x_range(t)
+    };
     // A stub that crosses the rest of its own device takes Metal4, so that the
     // device's other terminals can still leave on Metal2 at the same x.
     let up = y_track > t.rect.centre().1;
@@ -245,7 +373,11 @@ fn try_terminal(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn]) ->
     let layers = if crosses { [4, 2] } else { [2, 4] };
     for x in candidates(lo, hi, t.rect.centre().0) {
         for stub in layers {
-            let shapes = reach(t, x, y_track, stub);
+            let shapes = if current > 0.0 && t.layer != TOPMETAL1 && t.layer != METAL5 {
+                reach_wide(t, x, track, stub, width)
+            } else {
+                reach(t, x, y_track, stub)
+            };
             if router.all_free(&shapes, &t.net, extra) {
                 return Some((x, shapes));
             }
@@ -254,12 +386,24 @@ fn try_terminal(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn]) ->
     None
 }
 
-fn track_width(net: &str) -> i64 {
-    if net == "vss" || net == "vcc" {
-        POWER_TRACK
+pub fn track_width(net: &str) -> i64 {
+    let current = net_current(net);
+    if current > 0.0 {
+        wire_width(current).max(POWER_TRACK)
     } else {
         TRACK_WIDTH
     }
+}
+
+/// Channel slots that one track of the net takes.
+pub fn track_slots(net: &str) -> usize {
+    let extra = (track_width(net) - TRACK_WIDTH).max(0);
+    1 + ((extra + TRACK_PITCH - 1) / TRACK_PITCH) as usize
+}
+
+/// Centre of a track that takes `count` slots from `first`.
+fn slot_y(channel: &Channel, first: usize, count: usize) -> i64 {
+    snap((channel.track_y(first) + channel.track_y(first + count - 1)) / 2)
 }
 
 /// Order of routing: port nodes and bases first, supplies last.
@@ -286,9 +430,21 @@ pub fn route(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, fixed: &BTreeMap
     let mut nets: Vec<String> = by_net.keys().cloned().collect();
     nets.sort_by_key(|n| net_rank(n));
 
+    // The loads' port stubs are wide and have no room to move sideways, so their
+    // way to the fixed port channel is held on Metal2 before any net is routed.
+    for t in terms.iter().filter(|t| t.owner.starts_with("RL") && terminal_current(t) > 0.0) {
+        let above = plan.channels.iter().filter(|c| c.y0 >= t.rect.y1).min_by_key(|c| c.y0 - t.rect.y1);
+        let Some(channel) = fixed.get(&t.net).map(|&k| &plan.channels[k]).or(above) else { continue };
+        let width = wire_width(terminal_current(t));
+        let x = t.rect.centre().0;
+        let (y0, y1) = if channel.y1 < t.rect.y0 { (channel.y0, t.rect.y0) } else { (t.rect.y1, channel.y1) };
+        router.reserved.push(Drawn { layer: METAL2, rect: Rect::new(x - width / 2, y0, x + width / 2, y1), net: Some(t.net.clone()) });
+    }
+
     let mut used = vec![0usize; plan.channels.len()];
     let mut routed = Routed::default();
     for net in &nets {
+        router.reserved.retain(|d| d.net.as_deref() != Some(net.as_str()));
         let list = &by_net[net];
         let mut ys: Vec<i64> = list.iter().map(|t| t.rect.centre().1).collect();
         ys.sort();
@@ -327,12 +483,13 @@ fn attempt(router: &Router, list: &[&Terminal], y: i64, net: &str) -> Attempt {
 /// Routes one net to a main track; terminals that cannot reach it go to a
 /// secondary track in another channel, joined to the main one by a trunk.
 fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &mut [usize], net: &str, list: &[&Terminal], order: &[usize]) -> Result<()> {
+    let slots = track_slots(net);
     let mut best: Option<(usize, usize, Attempt)> = None;
     for &k in order {
-        if used[k] >= plan.channels[k].slots {
+        if used[k] + slots > plan.channels[k].slots {
             continue;
         }
-        let y = plan.channels[k].track_y(used[k]);
+        let y = slot_y(&plan.channels[k], used[k], slots);
         let tried = attempt(router, list, y, net);
         let misses = tried.0.iter().filter(|r| r.is_none()).count();
         if best.as_ref().map_or(true, |b| misses < b.1) {
@@ -343,8 +500,8 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
         }
     }
     let Some((main, _, (results, mut extra))) = best else { bail!("net {net}: every channel is full") };
-    let y_main = plan.channels[main].track_y(used[main]);
-    used[main] += 1;
+    let y_main = slot_y(&plan.channels[main], used[main], slots);
+    used[main] += slots;
     let mut main_xs: Vec<i64> = results.iter().flatten().map(|(x, _)| *x).collect();
 
     // secondary tracks
@@ -360,7 +517,7 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
         for c in channels {
             let y = match secondary.iter().find(|s| s.0 == c) {
                 Some(s) => s.1,
-                None if used[c] < plan.channels[c].slots => plan.channels[c].track_y(used[c]),
+                None if used[c] + slots <= plan.channels[c].slots => slot_y(&plan.channels[c], used[c], slots),
                 None => continue,
             };
             if let Some((x, shapes)) = try_terminal(router, t, y, &extra) {
@@ -368,7 +525,7 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
                 match secondary.iter_mut().find(|s| s.0 == c) {
                     Some(s) => s.2.push(x),
                     None => {
-                        used[c] += 1;
+                        used[c] += slots;
                         secondary.push((c, y, vec![x]));
                     }
                 }
@@ -383,17 +540,19 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
 
     // trunks from each secondary track to the main one
     let half = plan.placed.iter().map(|p| p.bbox.x0.abs().max(p.bbox.x1.abs())).max().unwrap_or(0);
+    let trunk_width = wire_width(net_current(net));
+    let track_half = track_width(net) / 2;
     for (c, y, xs) in secondary.iter_mut() {
         let centre = xs.iter().sum::<i64>() / xs.len() as i64;
         let mut joined = false;
         'search: for x in candidates(-half, half, centre) {
             for stub in [4, 2] {
                 let (low, high) = ((*y).min(y_main), (*y).max(y_main));
-                let shapes = vec![
-                    (metal(stub), Rect::new(x - STUB_WIDTH / 2, low - VIA_END, x + STUB_WIDTH / 2, high + VIA_END)),
-                    via_at(stub.min(3), x, *y),
-                    via_at(stub.min(3), x, y_main),
-                ];
+                let mut shapes = vec![(metal(stub), Rect::new(x - trunk_width / 2, low - track_half, x + trunk_width / 2, high + track_half))];
+                for end in [*y, y_main] {
+                    let landing = Rect::new(x - trunk_width / 2, end - track_half, x + trunk_width / 2, end - track_half + track_width(net));
+                    shapes.extend(cut_array(VIAS[stub.min(3) - 1], &landing));
+                }
                 if router.all_free(&shapes, net, &extra) {
                     extra.extend(shapes.into_iter().map(|(layer, rect)| Drawn { layer, rect, net: Some(net.to_string()) }));
                     xs.push(x);
@@ -413,8 +572,9 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
     let mut tracks = vec![(main, y_main, main_xs)];
     tracks.extend(secondary.into_iter());
     for (c, y, xs) in &tracks {
-        let x0 = xs.iter().min().copied().unwrap_or(0) - 300;
-        let x1 = xs.iter().max().copied().unwrap_or(0) + 300;
+        let reach_out = 300.max(trunk_width / 2);
+        let x0 = xs.iter().min().copied().unwrap_or(0) - reach_out;
+        let x1 = xs.iter().max().copied().unwrap_or(0) + reach_out;
         let rect = Rect::new(x0, y - width / 2, x1, y - width / 2 + width);
         if router.clashes(METAL3, &rect, net, &extra) {
             bail!("net {net}: its track in channel {c} clashes on Metal3");
@@ -449,7 +609,6 @@ fn add_pins(plan: &Floorplan, router: &mut Router, routed: &mut Routed, pins: &[
     for &pin in pins {
         let Some(track) = track_of(pin) else { bail!("pin {pin} has no track") };
         let rect = track.rect;
-        let ty = rect.centre().1;
         let side = match pin {
             "a_p" | "a_n" => "left",
             "b_p" | "b_n" => "right",
@@ -471,18 +630,25 @@ fn add_pins(plan: &Floorplan, router: &mut Router, routed: &mut Routed, pins: &[
                 let edge_y = if side == "top" { top - PIN_SIZE / 2 } else { bottom + PIN_SIZE / 2 };
                 let prefer = if pin == "vss" || pin == "vcc" { 0 } else { -6000 };
                 let mut placed = false;
-                for x in candidates(rect.x0 + 300, rect.x1 - 300, prefer) {
-                    if used_x.iter().any(|u| (u - x).abs() < PIN_SIZE + 1000) {
+                let width = wire_width(net_current(pin));
+                let pad_size = PIN_SIZE.max(width);
+                // the riser may leave beyond the track's ends, over an extension of the track
+                let spread = 20_000;
+                for x in candidates(rect.x0 + width / 2 - spread, rect.x1 - width / 2 + spread, prefer) {
+                    if used_x.iter().any(|u| (u - x).abs() < pad_size + 1000) {
                         continue;
                     }
-                    let pad = Rect::centred(x, edge_y, PIN_SIZE, PIN_SIZE);
-                    let riser = Rect::new(x - STUB_WIDTH / 2, ty.min(edge_y) - VIA_END, x + STUB_WIDTH / 2, ty.max(edge_y) + VIA_END);
-                    let shapes = vec![(METAL4, riser), via_at(3, x, ty), via_at(3, x, edge_y), (METAL3, pad)];
+                    let pad = Rect::centred(x, edge_y, pad_size, PIN_SIZE);
+                    let riser = Rect::new(x - width / 2, rect.y0.min(pad.y0), x + width / 2, rect.y1.max(pad.y1));
+                    let extension = Rect::new(rect.x0.min(x - width / 2), rect.y0, rect.x1.max(x + width / 2), rect.y1);
+                    let mut shapes = vec![(METAL4, riser), (METAL3, pad), (METAL3, extension)];
+                    shapes.extend(cut_array(VIA3, &Rect::new(x - width / 2, rect.y0, x + width / 2, rect.y1)));
+                    shapes.extend(cut_array(VIA3, &Rect::new(x - width / 2, pad.y0, x + width / 2, pad.y1)));
                     if router.all_free(&shapes, pin, &[]) {
                         for (layer, r) in shapes {
                             router.shapes.push(Drawn { layer, rect: r, net: Some(pin.to_string()) });
                         }
-                        routed.pins.push((pin.to_string(), pad));
+                        routed.pins.push((pin.to_string(), Rect::centred(x, edge_y, PIN_SIZE, PIN_SIZE)));
                         used_x.push(x);
                         placed = true;
                         break;
@@ -511,4 +677,69 @@ pub fn labels(routed: &Routed, named: &[&str]) -> Result<Vec<Label>> {
         labels.push(Label { text: pin.clone(), x, y });
     }
     Ok(labels)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn terminal(owner: &str, name: &str, net: &str) -> Terminal {
+        let rect = Rect::new(0, 0, 4000, 300);
+        Terminal { owner: owner.to_string(), name: name.to_string(), net: net.to_string(), layer: METAL1, rect, plate: None, outline: rect }
+    }
+
+    #[test]
+    fn cuts_just_past_a_whole_count() {
+        assert_eq!(cuts_for(CUT_MA), 1);
+        assert_eq!(cuts_for(CUT_MA + 0.01), 2);
+        assert_eq!(cuts_for(TAIL_MA), 20);
+    }
+
+    #[test]
+    fn wire_width_carries_its_current() {
+        assert_eq!(wire_width(0.0), STUB_WIDTH);
+        for current in [0.5, 2.0, 4.0, TAIL_MA, 8.01] {
+            let width = wire_width(current);
+            assert!(width as f64 / 1000.0 * METAL_MA_PER_UM >= current, "{current} mA in {width} nm");
+            let row = (width - 2 * CUT_ENCLOSURE + CUT_SPACE) / (VIA + CUT_SPACE);
+            assert!(row as f64 * CUT_MA >= current, "{current} mA on {row} cuts");
+        }
+        assert!(wire_width(8.01) > wire_width(TAIL_MA));
+    }
+
+    #[test]
+    fn arrays_widen_their_space_past_three_by_three() {
+        let three = cut_array(VIA2, &Rect::new(0, 0, 3 * 410 - 220 + 100, 3 * 410 - 220 + 100));
+        assert_eq!(three.len(), 9);
+        let four = cut_array(VIA2, &Rect::new(0, 0, 4 * 410 - 220 + 100, 4 * 410 - 220 + 100));
+        assert_eq!(four.len(), 9, "four columns at 0.22 um would break V2.b1");
+        for (_, a) in &four {
+            for (_, b) in &four {
+                if a != b {
+                    assert!(a.gap(b) >= 290);
+                }
+            }
+        }
+        let area = Rect::new(0, 0, 2000, 300);
+        for (layer, cut) in cut_array(VIA1, &area) {
+            assert_eq!(layer, VIA1);
+            assert!(area.grow(-CUT_ENCLOSURE).contains(&cut));
+        }
+        assert_eq!(cut_array(VIA1, &Rect::new(0, 0, 250, 250)).len(), 1, "a small area keeps one centred cut");
+    }
+
+    #[test]
+    fn only_current_carrying_terminals_are_wide() {
+        assert_eq!(terminal_current(&terminal("Q1a", "c", "b_p")), TAIL_MA / 4.0);
+        assert_eq!(terminal_current(&terminal("Q3b", "e", "tail_rev")), TAIL_MA / 4.0);
+        assert_eq!(terminal_current(&terminal("Q1a", "b", "base_1")), 0.0);
+        assert_eq!(terminal_current(&terminal("QREP", "c", "bias_ct")), 0.0);
+        assert_eq!(terminal_current(&terminal("RL1", "1", "a_p")), TAIL_MA / 2.0);
+        assert_eq!(terminal_current(&terminal("RCM", "1", "vcc")), TAIL_MA);
+        assert_eq!(terminal_current(&terminal("MTF", "d", "tail_fwd")), TAIL_MA);
+        assert_eq!(terminal_current(&terminal("MTR", "g", "gate_rev")), 0.0);
+        assert_eq!(terminal_current(&terminal("RF1", "1", "a_p")), 0.0);
+        assert!(track_slots("vss") > track_slots("a_p") && track_slots("a_p") > track_slots("base_1"));
+        assert_eq!(track_slots("base_1"), 1);
+    }
 }
