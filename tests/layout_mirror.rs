@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// layout_mirror.rs  Placement against its own A and B mirror
+// layout_mirror.rs  Placement and wiring against their A and B mirror
 // ----------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
@@ -93,4 +93,71 @@ fn missing_or_garbled_leaf_report_fails() {
     assert!(parse_shapes(r#"{"cells": {}}"#, &requests).is_err());
     let without_emitter = SEED_LEAVES.replacen("\"e\":", "\"x\":", 1);
     assert!(parse_shapes(&without_emitter, &requests).is_err());
+}
+
+// ---- Routed wiring ----------------------------------------------------------
+
+use bitwain::layout::geom::{Rect, METAL2, METAL3, METAL4};
+use bitwain::layout::route::Drawn;
+
+fn wire(layer: (i16, i16), rect: Rect, net: &str) -> Drawn {
+    Drawn { layer, rect, net: Some(net.to_string()) }
+}
+
+fn mirrored_pair() -> Vec<Drawn> {
+    let a = Rect::new(-9000, 1000, -3000, 1500);
+    let stub = Rect::new(-6150, 1000, -5850, 9000);
+    vec![
+        wire(METAL3, a, "a_p"),
+        wire(METAL3, a.mirrored(), "b_p"),
+        wire(METAL4, stub, "base_1"),
+        wire(METAL4, stub.mirrored(), "base_3"),
+        wire(METAL2, Rect::new(-200, 0, 200, 4000), "vcc"),
+    ]
+}
+
+#[test]
+fn mirrored_wiring_passes() {
+    let misfits = mirror::wiring_misfits(&mirrored_pair());
+    assert!(misfits.is_empty(), "{misfits:#?}");
+}
+
+#[test]
+fn wire_moved_just_past_the_tolerance_is_caught_on_either_side() {
+    for k in [0, 1] {
+        let mut shapes = mirrored_pair();
+        shapes[k].rect = shapes[k].rect.shift(mirror::TOLERANCE + 5, 0);
+        let misfits = mirror::wiring_misfits(&shapes);
+        assert_eq!(misfits.len(), 2, "{misfits:#?}");
+    }
+    let mut shapes = mirrored_pair();
+    shapes[2].rect = shapes[2].rect.shift(0, mirror::TOLERANCE);
+    assert!(mirror::wiring_misfits(&shapes).is_empty(), "a move at the tolerance still counts as the same place");
+}
+
+#[test]
+fn wire_on_the_wrong_net_or_layer_is_caught() {
+    let mut shapes = mirrored_pair();
+    shapes[1].net = Some("b_n".to_string());
+    assert!(!mirror::wiring_misfits(&shapes).is_empty());
+    let mut shapes = mirrored_pair();
+    shapes[3].layer = METAL2;
+    assert!(!mirror::wiring_misfits(&shapes).is_empty());
+    let mut shapes = mirrored_pair();
+    shapes.remove(3);
+    assert!(mirror::wiring_misfits(&shapes).iter().any(|m| m.starts_with("base_1")));
+}
+
+#[test]
+#[ignore = "listed miss: the router does not yet draw the port, base and tail wiring as its own mirror"]
+fn seed_routing_is_its_own_mirror() {
+    let dir = tempfile::tempdir().expect("temporary folder");
+    std::fs::write(dir.path().join("design.toml"), SEED).unwrap();
+    let (cell, _) = seed();
+    let leaves = bitwain::layout::leaves::draw(dir.path(), &leaf_requests(&cell)).expect("leaves drawn");
+    let (plan, routed) = bitwain::layout::build(&cell, &leaves).expect("seed routes");
+    let own = bitwain::layout::route::Router::new(&plan, &leaves).shapes;
+    let wiring: Vec<Drawn> = routed.shapes.into_iter().filter(|d| !own.contains(d)).collect();
+    let misfits = mirror::wiring_misfits(&wiring);
+    assert!(misfits.is_empty(), "{} shapes off their mirror, first: {:#?}", misfits.len(), &misfits[..misfits.len().min(10)]);
 }

@@ -7,6 +7,7 @@ use std::collections::BTreeMap;
 use super::floorplan::{Floorplan, Placed};
 use super::geom::{Layer, Rect};
 use super::leaves::Leaf;
+use super::route::Drawn;
 use crate::circuit::swap_ports;
 
 /// Largest offset that still counts as the same place (the 5 nm grid of a centred cell).
@@ -50,6 +51,27 @@ pub fn misfits(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Vec<String>
             if !hit {
                 found.push(format!("{}: terminal on net {net} mirrors onto {} without net {wanted}", p.name, q.name));
             }
+        }
+    }
+    found
+}
+
+/// Nets whose routed wiring must be its own mirror under the port exchange.
+pub fn mirrored_net(net: &str) -> bool {
+    matches!(net, "a_p" | "a_n" | "b_p" | "b_n" | "tail_fwd" | "tail_rev") || net.starts_with("base_")
+}
+
+/// Every routed shape of a mirrored net whose image about x = 0 is not a shape
+/// of the swapped net on the same layer.
+pub fn wiring_misfits(shapes: &[Drawn]) -> Vec<String> {
+    let mut found = Vec::new();
+    for d in shapes {
+        let Some(net) = d.net.as_deref().filter(|n| mirrored_net(n)) else { continue };
+        let wanted = swap_ports(net);
+        let image = d.rect.mirrored();
+        let hit = shapes.iter().any(|e| e.layer == d.layer && e.net.as_deref() == Some(wanted.as_str()) && near(&e.rect, &image));
+        if !hit {
+            found.push(format!("{net}: {:?} {:?} has no {wanted} shape at its mirror image", d.layer, d.rect));
         }
     }
     found
