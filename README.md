@@ -40,6 +40,9 @@ The commands of bitwain are listed in the following table. Each reads and writes
 | `bitwain size --spec FILE --kit ihp-sg13g2 --out DIR` | DIR/design.toml, DIR/size_report.md |
 | `bitwain netlist DIR --corner NAME` | DIR/bda.spice, DIR/decks/NAME/ |
 | `bitwain gds DIR` | DIR/bda.gds |
+| `bitwain probe DIR --node NET` | not built yet, exits non-zero |
+| `bitwain lef DIR` | not built yet, exits non-zero |
+| `bitwain sheet DIR` | not built yet, exits non-zero |
 
 The corner names are typ, slow and fast, and the crossings slow_cold, fast_hot_low, res_low_hbt_slow and res_high_hbt_fast.
 
