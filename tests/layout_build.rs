@@ -87,6 +87,24 @@ fn larger_design_builds() {
 }
 
 #[test]
+fn sized_case_builds() {
+    let dir = build_dir("layout_sized.toml");
+    let out = gds(dir.path(), None);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    check_block(dir.path());
+}
+
+#[test]
+fn design_from_the_sizer_builds() {
+    let dir = tempfile::tempdir().expect("temporary folder");
+    let out_dir = dir.path().join("sized");
+    bitwain::size::run(Path::new("specs/bda_2g4.toml"), "ihp-sg13g2", &out_dir).expect("sizing runs");
+    let out = gds(&out_dir, None);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    check_block(&out_dir);
+}
+
+#[test]
 fn missing_klayout_fails() {
     let dir = build_dir("design_seed.toml");
     let out = gds(dir.path(), Some("/nonexistent"));

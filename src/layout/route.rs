@@ -197,6 +197,8 @@ pub struct Router {
     pub shapes: Vec<Drawn>,
     /// Keep-outs held for a net until it is routed; never drawn.
     pub reserved: Vec<Drawn>,
+    /// Outline of every placed device, by instance name.
+    pub outlines: Vec<(String, Rect)>,
 }
 
 impl Router {
@@ -214,7 +216,8 @@ impl Router {
                 shapes.push(Drawn { layer: s.layer, rect: p.trans.rect(&s.rect), net: None });
             }
         }
-        Router { shapes, reserved: Vec::new() }
+        let outlines = plan.placed.iter().map(|p| (p.name.clone(), p.bbox)).collect();
+        Router { shapes, reserved: Vec::new(), outlines }
     }
 
     fn clashes(&self, layer: Layer, rect: &Rect, net: &str, extra: &[Drawn]) -> bool {
@@ -321,6 +324,11 @@ fn snap(value: i64) -> i64 {
     (value as f64 / 5.0).round() as i64 * 5
 }
 
+/// Shared area, not just a shared edge.
+fn overlaps(a: &Rect, b: &Rect) -> bool {
+    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
+}
+
 fn candidates(lo: i64, hi: i64, prefer: i64) -> Vec<i64> {
     if hi < lo {
         return vec![(lo + hi) / 2 / 5 * 5];
@@ -366,21 +374,28 @@ fn try_terminal(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn]) ->
     } else {
         x_range(t)
     };
-    // A stub that crosses the rest of its own device takes Metal4, so that the
-    // device's other terminals can still leave on Metal2 at the same x.
+    // A stub that crosses its own device or any other takes Metal4 at every free
+    // x before it falls back to Metal2. Metal2 is the only way out of a narrow
+    // Metal1 terminal, and a foreign Metal2 stub over it leaves it unreachable.
     let up = y_track > t.rect.centre().1;
-    let crosses = if up { t.outline.y1 > t.rect.y1 + 1000 } else { t.outline.y0 < t.rect.y0 - 1000 };
-    let layers = if crosses { [4, 2] } else { [2, 4] };
-    for x in candidates(lo, hi, t.rect.centre().0) {
-        for stub in layers {
-            let shapes = if current > 0.0 && t.layer != TOPMETAL1 && t.layer != METAL5 {
-                reach_wide(t, x, track, stub, width)
-            } else {
-                reach(t, x, y_track, stub)
-            };
-            if router.all_free(&shapes, &t.net, extra) {
-                return Some((x, shapes));
-            }
+    let own = if up { t.outline.y1 > t.rect.y1 + 1000 } else { t.outline.y0 < t.rect.y0 - 1000 };
+    let path = if up { Rect::new(lo.min(hi), t.rect.y1, lo.max(hi), y_track) } else { Rect::new(lo.min(hi), y_track, lo.max(hi), t.rect.y0) };
+    let foreign = router.outlines.iter().any(|(name, r)| *name != t.owner && !t.outline.contains(r) && overlaps(r, &path.grow(STUB_WIDTH)));
+    let crosses = own || foreign;
+    let xs = candidates(lo, hi, t.rect.centre().0);
+    let tries: Vec<(i64, usize)> = if crosses {
+        [4, 2].iter().flat_map(|&stub| xs.iter().map(move |&x| (x, stub))).collect()
+    } else {
+        xs.iter().flat_map(|&x| [(x, 2), (x, 4)]).collect()
+    };
+    for (x, stub) in tries {
+        let shapes = if current > 0.0 && t.layer != TOPMETAL1 && t.layer != METAL5 {
+            reach_wide(t, x, track, stub, width)
+        } else {
+            reach(t, x, y_track, stub)
+        };
+        if router.all_free(&shapes, &t.net, extra) {
+            return Some((x, shapes));
         }
     }
     None
@@ -726,6 +741,32 @@ mod tests {
             assert!(area.grow(-CUT_ENCLOSURE).contains(&cut));
         }
         assert_eq!(cut_array(VIA1, &Rect::new(0, 0, 250, 250)).len(), 1, "a small area keeps one centred cut");
+    }
+
+    fn stub_layer(outlines: Vec<(String, Rect)>, blocker: Option<Drawn>) -> (i64, Layer) {
+        let rect = Rect::new(0, 0, 2000, 300);
+        let t = Terminal { owner: "RB1".to_string(), name: "2".to_string(), net: "base_1".to_string(), layer: METAL1, rect, plate: None, outline: Rect::new(-200, -600, 2200, 8000) };
+        let router = Router { shapes: blocker.into_iter().collect(), reserved: Vec::new(), outlines };
+        let (x, shapes) = try_terminal(&router, &t, -20_000, &[]).expect("terminal reaches the track");
+        let stub = shapes.iter().filter(|(l, r)| (*l == METAL2 || *l == METAL4) && r.height() > 10_000).map(|(l, _)| *l).next().unwrap();
+        (x, stub)
+    }
+
+    #[test]
+    fn stub_over_a_foreign_device_takes_metal4_first() {
+        let (_, alone) = stub_layer(Vec::new(), None);
+        assert_eq!(alone, METAL2);
+        let below = vec![("RL1".to_string(), Rect::new(-3000, -12_000, 5000, -8000))];
+        let (_, over) = stub_layer(below.clone(), None);
+        assert_eq!(over, METAL4);
+        let aside = vec![("RL1".to_string(), Rect::new(6000, -12_000, 9000, -8000))];
+        assert_eq!(stub_layer(aside, None).1, METAL2, "a device beside the path is not crossed");
+
+        // Metal4 taken at the centre: the stub moves along on Metal4 rather than drop to Metal2
+        let blocker = Drawn { layer: METAL4, rect: Rect::new(800, -30_000, 1100, 5000), net: Some("a_p".to_string()) };
+        let (x, layer) = stub_layer(below, Some(blocker));
+        assert_eq!(layer, METAL4);
+        assert!((x - 950).abs() >= 540, "stub at {x} is too near the blocker");
     }
 
     #[test]
