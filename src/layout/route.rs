@@ -142,6 +142,42 @@ pub fn terminal_current(t: &Terminal) -> f64 {
     }
 }
 
+/// Signed DC current of a port-net terminal (mA): out of the load, into a collector.
+pub fn terminal_flow(t: &Terminal) -> f64 {
+    let current = terminal_current(t);
+    if t.owner.starts_with("RL") { current } else { -current }
+}
+
+/// A port track as a narrow spine with full-width pads under the current-carrying
+/// stubs and, between them, segments as wide as the current that crosses them.
+/// None where the net is not a port node or its currents do not balance.
+pub fn graded_track(net: &str, full: &Rect, y: i64, flows: &[(i64, f64)]) -> Option<(Rect, Vec<Rect>)> {
+    if !matches!(net, "a_p" | "a_n" | "b_p" | "b_n") || flows.is_empty() {
+        return None;
+    }
+    if flows.iter().map(|(_, f)| f).sum::<f64>().abs() > 1e-6 {
+        return None;
+    }
+    let band = |x0: i64, x1: i64, width: i64| Rect::new(x0, y - width / 2, x1, y - width / 2 + width);
+    let spine = band(full.x0, full.x1, TRACK_WIDTH);
+    let mut shapes = vec![spine];
+
+    let mut sorted: Vec<(i64, f64)> = flows.to_vec();
+    sorted.sort_by_key(|(x, _)| *x);
+    for (x, flow) in &sorted {
+        let half = wire_width(flow.abs()) / 2;
+        shapes.push(Rect::new(x - half, full.y0, x + half, full.y1));
+    }
+    let mut crossing = 0.0;
+    for pair in sorted.windows(2) {
+        crossing += pair[0].1;
+        if crossing.abs() > 1e-6 && pair[1].0 > pair[0].0 {
+            shapes.push(band(pair[0].0, pair[1].0, wire_width(crossing.abs()).min(full.height())));
+        }
+    }
+    Some((spine, shapes))
+}
+
 /// Cuts needed for a current.
 pub fn cuts_for(current: f64) -> usize {
     (current / CUT_MA - 1e-9).ceil().max(1.0) as usize
@@ -518,6 +554,7 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
     let y_main = slot_y(&plan.channels[main], used[main], slots);
     used[main] += slots;
     let mut main_xs: Vec<i64> = results.iter().flatten().map(|(x, _)| *x).collect();
+    let flows: Vec<(i64, f64)> = list.iter().zip(&results).filter_map(|(t, r)| r.as_ref().map(|(x, _)| (*x, terminal_flow(t)))).filter(|(_, f)| *f != 0.0).collect();
 
     // secondary tracks
     let mut secondary: Vec<(usize, i64, Vec<i64>)> = Vec::new();
@@ -584,6 +621,7 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
 
     // tracks
     let width = track_width(net);
+    let single = secondary.is_empty();
     let mut tracks = vec![(main, y_main, main_xs)];
     tracks.extend(secondary.into_iter());
     for (c, y, xs) in &tracks {
@@ -594,8 +632,16 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
         if router.clashes(METAL3, &rect, net, &extra) {
             bail!("net {net}: its track in channel {c} clashes on Metal3");
         }
-        extra.push(Drawn { layer: METAL3, rect, net: Some(net.to_string()) });
-        routed.tracks.push(Track { net: net.to_string(), channel: *c, rect });
+        match graded_track(net, &rect, *y, &flows) {
+            Some((spine, shapes)) if single => {
+                extra.extend(shapes.into_iter().map(|r| Drawn { layer: METAL3, rect: r, net: Some(net.to_string()) }));
+                routed.tracks.push(Track { net: net.to_string(), channel: *c, rect: spine });
+            }
+            _ => {
+                extra.push(Drawn { layer: METAL3, rect, net: Some(net.to_string()) });
+                routed.tracks.push(Track { net: net.to_string(), channel: *c, rect });
+            }
+        }
     }
     router.shapes.extend(extra);
     routed.channel_of.insert(net.to_string(), main);
@@ -741,6 +787,54 @@ mod tests {
             assert!(area.grow(-CUT_ENCLOSURE).contains(&cut));
         }
         assert_eq!(cut_array(VIA1, &Rect::new(0, 0, 250, 250)).len(), 1, "a small area keeps one centred cut");
+    }
+
+    fn port_track(flows: &[(i64, f64)]) -> Option<(Rect, Vec<Rect>)> {
+        let width = track_width("a_p");
+        let full = Rect::new(-40_000, 10_000 - width / 2, 40_000, 10_000 - width / 2 + width);
+        graded_track("a_p", &full, 10_000, flows)
+    }
+
+    fn width_at(shapes: &[Rect], x: i64) -> i64 {
+        shapes.iter().filter(|r| r.x0 < x && x < r.x1).map(|r| r.height()).max().unwrap_or(0)
+    }
+
+    #[test]
+    fn port_track_is_wide_only_where_current_flows() {
+        let load = TAIL_MA / 2.0;
+        let flows = [(-30_000, -load / 2.0), (-7_000, load), (30_000, -load / 2.0)];
+        let (spine, shapes) = port_track(&flows).expect("balanced port flows");
+        assert_eq!(spine.height(), TRACK_WIDTH);
+        assert_eq!(spine.width(), 80_000);
+        assert_eq!(width_at(&shapes, -35_000), TRACK_WIDTH, "beyond the last collector");
+        assert_eq!(width_at(&shapes, -20_000), wire_width(load / 2.0));
+        assert_eq!(width_at(&shapes, 10_000), wire_width(load / 2.0));
+        assert_eq!(width_at(&shapes, -7_000), track_width("a_p"), "full pad under the load stub");
+        assert_eq!(width_at(&shapes, 35_000), TRACK_WIDTH);
+    }
+
+    #[test]
+    fn port_track_grades_in_either_order() {
+        let load = TAIL_MA / 2.0;
+        let forward = [(-30_000, -load / 4.0), (-7_000, load), (20_000, -load * 3.0 / 4.0)];
+        let mut backward = forward;
+        backward.reverse();
+        let (_, a) = port_track(&forward).unwrap();
+        let (_, b) = port_track(&backward).unwrap();
+        assert_eq!(a, b);
+        assert_eq!(width_at(&a, -20_000), wire_width(load / 4.0));
+        assert_eq!(width_at(&a, 0), wire_width(load * 3.0 / 4.0));
+        assert!(width_at(&a, 0) > width_at(&a, -20_000));
+    }
+
+    #[test]
+    fn unbalanced_or_foreign_track_stays_full_width() {
+        let load = TAIL_MA / 2.0;
+        assert!(port_track(&[(-7_000, load), (30_000, -load / 2.0)]).is_none());
+        assert!(port_track(&[(-7_000, load), (30_000, -load / 2.0 - 0.01), (-30_000, -load / 2.0)]).is_none());
+        assert!(port_track(&[]).is_none());
+        let full = Rect::new(0, 0, 1000, 1000);
+        assert!(graded_track("load_ct", &full, 500, &[(0, 1.0), (900, -1.0)]).is_none());
     }
 
     fn stub_layer(outlines: Vec<(String, Rect)>, blocker: Option<Drawn>) -> (i64, Layer) {
