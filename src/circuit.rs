@@ -104,8 +104,8 @@ impl Cell {
 pub const BDA_PINS: [&str; 7] = ["a_p", "a_n", "b_p", "b_n", "dir", "vcc", "vss"];
 
 /// Nets that a bench or the probe reads; each is labelled in the top cell.
-pub const BDA_NAMED_NETS: [&str; 10] = [
-    "tail_fwd", "tail_rev", "bias_ct", "load_ct", "base_1", "base_2", "base_3", "base_4", "dir_b", "nref",
+pub const BDA_NAMED_NETS: [&str; 11] = [
+    "tail_fwd", "tail_rev", "bias_ct", "load_ct", "base_1", "base_2", "base_3", "base_4", "dir_b", "nref", "tail_rep",
 ];
 
 fn add(cell: &mut Cell, name: &str, device: Device, nets: &[&str]) {

@@ -175,6 +175,13 @@ pub fn draw(dir: &Path, requests: &[LeafRequest]) -> Result<BTreeMap<String, Lea
     std::fs::write(&list, requests_json(requests)).with_context(|| format!("{}: cannot write", list.display()))?;
     let _ = std::fs::remove_file(&shapes);
 
+    // The kit's PCell library writes its generated *_code.py files into the kit
+    // folder while it loads, so two KLayout runs at once can read a half-written
+    // one. Runs of this tool take turns on one lock file.
+    let lock_path = std::env::temp_dir().join("bitwain-sg13g2-pcells.lock");
+    let lock = std::fs::File::create(&lock_path).with_context(|| format!("{}: cannot open the lock file", lock_path.display()))?;
+    lock.lock().with_context(|| format!("{}: cannot take the lock", lock_path.display()))?;
+
     let output = Command::new("klayout")
         .env("KLAYOUT_PATH", &klayout_path)
         .arg("-zz")

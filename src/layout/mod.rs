@@ -97,7 +97,10 @@ pub fn run(dir: &Path) -> Result<()> {
     if !misfits.is_empty() {
         bail!("placement is not its own A and B mirror:\n  {}", misfits.join("\n  "));
     }
-    let named: Vec<&str> = circuit::BDA_NAMED_NETS.iter().copied().filter(|n| routed.tracks.iter().any(|t| t.net == *n)).collect();
+    let named: Vec<&str> = circuit::BDA_NAMED_NETS.to_vec();
+    if let Some(net) = named.iter().find(|n| !routed.tracks.iter().any(|t| t.net == **n)) {
+        bail!("named net {net} has no track to carry its label");
+    }
     let labels = route::labels(&routed, &named)?;
 
     let mut shapes: Vec<(geom::Layer, geom::Rect)> = ring_shapes(&plan, &leaves);
