@@ -95,18 +95,19 @@ named and its row stands on signoff/pending.
      - gm_eff = gm / (1 + gm (re + RE)), with re and rb from the npn13G2 model
        card scaled for Nx, corner and temperature. re noise in the NF equation.
      - ``bitwain size`` uses gm_eff and prints re and rb at each corner. The
-       agreement test of the size report against ngspice within 25 percent
-       comes with the slow-corner issue. The row bitwain:size_agreement stands
-       on signoff/pending.
+       test size_agreement compares the predicted gm, tail current, Cbc, gain,
+       input resistance and noise factor at typ with ngspice within 25 percent,
+       and a copy with the gain doubled or halved must fail it.
    * - DR8
      - medium
      - A device split into two layout halves does not match an m = 1 schematic
        in LVS, so clean LVS fails and dir_pin_swapped cannot be caught.
      - The schematic draws each of Q1 to Q4 as two halves (m = 2). Cn is sized
        for the halves. VCE is read from labelled nets.
-     - The lvs check of ``signoff run signoff/bda.toml``. The test
-       design_seed checks that the netlist carries m = 2. The dir_pin_swapped
-       fault is entered once lvs is clean.
+     - The lvs check of ``signoff run signoff/bda.toml`` on the generated
+       layout. The test design_seed checks that the netlist carries m = 2. The
+       dir_pin_swapped fault is not entered yet, and its row stands on
+       signoff/pending.
    * - DR9
      - low
      - The quad order Q1a Q2a Q3a Q4a over Q4b Q3b Q2b Q1b maps Q1 onto Q4
