@@ -148,8 +148,72 @@ fn wire_on_the_wrong_net_or_layer_is_caught() {
     assert!(mirror::wiring_misfits(&shapes).iter().any(|m| m.starts_with("base_1")));
 }
 
+// ---- Crossings at the axis --------------------------------------------------
+
+use bitwain::layout::geom::{VIA2, VIA3};
+
+/// a_p crosses on Metal2 and b_p on Metal4: a bar across the axis for each, a
+/// cut each side onto its own Metal3 track, and the tracks themselves.
+fn crossing_pair() -> Vec<Drawn> {
+    let bar = Rect::new(-3000, 1000, 1000, 3000);
+    let a_cut = Rect::new(-2700, 1900, -2510, 2090);
+    let a_track = Rect::new(-20_000, 1750, -1500, 2250);
+    vec![
+        wire(METAL2, bar, "a_p"),
+        wire(METAL4, bar.mirrored(), "b_p"),
+        wire(VIA2, a_cut, "a_p"),
+        wire(VIA3, a_cut.mirrored(), "b_p"),
+        wire(METAL3, a_track, "a_p"),
+        wire(METAL3, a_track.mirrored(), "b_p"),
+    ]
+}
+
 #[test]
-#[ignore = "listed miss: the router does not yet draw the port, base and tail wiring as its own mirror"]
+fn pair_crossing_on_two_levels_passes() {
+    let misfits = mirror::wiring_misfits(&crossing_pair());
+    assert!(misfits.is_empty(), "{misfits:#?}");
+}
+
+#[test]
+fn crossing_bars_of_unequal_length_are_caught_on_either_side() {
+    for k in [0, 1] {
+        let mut shapes = crossing_pair();
+        shapes[k].rect.x0 -= mirror::TOLERANCE + 5;
+        let misfits = mirror::wiring_misfits(&shapes);
+        assert_eq!(misfits.len(), 2, "{misfits:#?}");
+    }
+}
+
+#[test]
+fn level_change_is_only_accepted_across_the_axis() {
+    // a track that changes level off the axis is no crossing
+    let mut shapes = crossing_pair();
+    shapes[5].layer = METAL4;
+    assert!(mirror::wiring_misfits(&shapes).iter().any(|m| m.starts_with("a_p")));
+
+    // a cut outside the crossing bar must keep its level
+    let mut shapes = crossing_pair();
+    shapes[2].rect = shapes[2].rect.shift(-2000, 0);
+    shapes[3].rect = shapes[3].rect.shift(2000, 0);
+    assert!(!mirror::wiring_misfits(&shapes).is_empty());
+
+    // a crossing of a net with itself on another level is still a misfit
+    let mut shapes = crossing_pair();
+    shapes[1].net = Some("a_p".to_string());
+    assert!(!mirror::wiring_misfits(&shapes).is_empty());
+}
+
+#[test]
+fn missing_partner_crossing_is_caught() {
+    let mut shapes = crossing_pair();
+    shapes.remove(1);
+    assert!(mirror::wiring_misfits(&shapes).iter().any(|m| m.starts_with("a_p")));
+    let mut shapes = crossing_pair();
+    shapes.remove(3);
+    assert!(mirror::wiring_misfits(&shapes).iter().any(|m| m.starts_with("a_p")));
+}
+
+#[test]
 fn seed_routing_is_its_own_mirror() {
     let dir = tempfile::tempdir().expect("temporary folder");
     std::fs::write(dir.path().join("design.toml"), SEED).unwrap();

@@ -137,14 +137,16 @@ fn rows(cell: &Cell) -> Result<Vec<Row>> {
         }
     };
 
-    // resistors
+    // loads, feedback and neutralisation beside the quad
     let mut res = Row { gap: 2000, margin: ROW_MARGIN, ..Default::default() };
     // Loads keep the port end down towards the quad; base resistors are
     // flipped so that their base end is the lower one too.
-    for (left, right, orient) in [("RL1", "RL3", Trans::R0), ("RL2", "RL4", Trans::R0), ("RB1", "RB3", Trans::MX), ("RB2", "RB4", Trans::MX), ("RE1", "RE3", Trans::R0), ("RE2", "RE4", Trans::R0), ("RX1", "RX3", Trans::R0), ("RX2", "RX4", Trans::R0)] {
+    for (left, right, orient) in [("RL1", "RL3", Trans::R0), ("RL2", "RL4", Trans::R0), ("CN1", "CN2", Trans::R0), ("RB1", "RB3", Trans::MX), ("RB2", "RB4", Trans::MX), ("RE1", "RE3", Trans::R0), ("RE2", "RE4", Trans::R0), ("RX1", "RX3", Trans::R0), ("RX2", "RX4", Trans::R0)] {
         pair(&mut res, left, right, orient, &mut used);
     }
-    for (name, orient) in [("RF1", Trans::R270), ("RF2", Trans::R270)] {
+    // RF2 is placed over RF1. The a_p and b_p pair takes the upper port tracks,
+    // and the stubs from RF2 pass its crossover on Metal5.
+    for (name, orient) in [("RF2", Trans::R270), ("RF1", Trans::R270)] {
         if let Some(inst) = get(name) {
             res.centre.push(vec![item(inst, name, orient)]);
             used.push(name.to_string());
@@ -158,7 +160,7 @@ fn rows(cell: &Cell) -> Result<Vec<Row>> {
         caps.centre.push(vec![item(inst, "RCM", Trans::MX)]);
         used.push("RCM".to_string());
     }
-    for (left, right) in [("CN1", "CN2"), ("CC2", "CC4"), ("CC1", "CC3"), ("CX2", "CX4"), ("CX1", "CX3")] {
+    for (left, right) in [("CC2", "CC4"), ("CC1", "CC3"), ("CX2", "CX4"), ("CX1", "CX3")] {
         pair(&mut caps, left, right, Trans::R0, &mut used);
     }
 

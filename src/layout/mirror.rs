@@ -5,7 +5,7 @@
 use std::collections::BTreeMap;
 
 use super::floorplan::{Floorplan, Placed};
-use super::geom::{Layer, Rect};
+use super::geom::{level, Layer, Rect};
 use super::leaves::Leaf;
 use super::route::Drawn;
 use crate::circuit::swap_ports;
@@ -61,16 +61,39 @@ pub fn mirrored_net(net: &str) -> bool {
     matches!(net, "a_p" | "a_n" | "b_p" | "b_n" | "tail_fwd" | "tail_rev") || net.starts_with("base_")
 }
 
+fn straddles(rect: &Rect) -> bool {
+    rect.x0 < 0 && rect.x1 > 0
+}
+
+fn is_metal(layer: Layer) -> bool {
+    level(layer).is_some()
+}
+
+/// A cut or pad of the net that lies inside one of its metal shapes across the axis.
+fn within_crossing(shapes: &[Drawn], d: &Drawn, net: &str) -> bool {
+    !straddles(&d.rect) && shapes.iter().any(|e| e.net.as_deref() == Some(net) && is_metal(e.layer) && straddles(&e.rect) && e.rect.contains(&d.rect))
+}
+
 /// Every routed shape of a mirrored net whose image about x = 0 is not a shape
-/// of the swapped net on the same layer.
+/// of the swapped net on the same layer. Where a net and its partner cross the
+/// axis, each on its own metal level, the crossing metal and the cuts and pads
+/// within it may change level, provided that the image has the same size and place.
 pub fn wiring_misfits(shapes: &[Drawn]) -> Vec<String> {
     let mut found = Vec::new();
     for d in shapes {
         let Some(net) = d.net.as_deref().filter(|n| mirrored_net(n)) else { continue };
         let wanted = swap_ports(net);
         let image = d.rect.mirrored();
-        let hit = shapes.iter().any(|e| e.layer == d.layer && e.net.as_deref() == Some(wanted.as_str()) && near(&e.rect, &image));
-        if !hit {
+        let at_image = |e: &&Drawn| e.net.as_deref() == Some(wanted.as_str()) && near(&e.rect, &image);
+        let hit = shapes.iter().filter(at_image).any(|e| e.layer == d.layer);
+        let crossing = if is_metal(d.layer) && straddles(&d.rect) {
+            shapes.iter().filter(at_image).any(|e| is_metal(e.layer) && e.layer != d.layer)
+        } else if within_crossing(shapes, d, net) {
+            shapes.iter().filter(at_image).any(|e| e.layer != d.layer && within_crossing(shapes, e, &wanted))
+        } else {
+            false
+        };
+        if !hit && !crossing {
             found.push(format!("{net}: {:?} {:?} has no {wanted} shape at its mirror image", d.layer, d.rect));
         }
     }

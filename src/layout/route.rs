@@ -9,6 +9,7 @@ use anyhow::{bail, Result};
 use super::floorplan::{Channel, Floorplan, RING_WIDTH, TRACK_PITCH};
 use super::geom::*;
 use super::leaves::Leaf;
+use crate::circuit::swap_ports;
 
 // ---- Widths and spaces (nm) -------------------------------------------------
 const VIA: i64          = 190;
@@ -23,6 +24,7 @@ const STEP: i64         = 250;
 const PIN_SIZE: i64     = 1500;
 const CUT_SPACE: i64    = 220;
 const CUT_ENCLOSURE: i64 = 50;
+const SIGNAL_SPACE: i64 = 1500;
 
 // ---- Current capacity -------------------------------------------------------
 // The kit's documents on this machine give no metal current density in a form
@@ -142,10 +144,12 @@ pub fn terminal_current(t: &Terminal) -> f64 {
     }
 }
 
-/// Signed DC current of a port-net terminal (mA): out of the load, into a collector.
+/// Signed DC current of a terminal (mA): out of a load or an emitter, into a
+/// collector or a tail source.
 pub fn terminal_flow(t: &Terminal) -> f64 {
     let current = terminal_current(t);
-    if t.owner.starts_with("RL") { current } else { -current }
+    let emitter = t.owner.starts_with('Q') && t.name == "e";
+    if t.owner.starts_with("RL") || emitter { current } else { -current }
 }
 
 /// A port track as a narrow spine with full-width pads under the current-carrying
@@ -263,7 +267,10 @@ impl Router {
                 return false;
             }
             let same = d.net.as_deref() == Some(net);
-            if same {
+            if same && VIAS.contains(&layer) {
+                // cuts of one net never merge into a larger cut
+                d.rect != *rect && (d.rect.touches(rect) || d.rect.gap(rect) < space)
+            } else if same {
                 // touching is a merge; a near miss would leave a notch
                 !d.rect.touches(rect) && d.rect.gap(rect) < space
             } else {
@@ -275,6 +282,18 @@ impl Router {
     fn all_free(&self, shapes: &[(Layer, Rect)], net: &str, extra: &[Drawn]) -> bool {
         shapes.iter().all(|(layer, rect)| !self.clashes(*layer, rect, net, extra))
     }
+
+    /// No metal of another net on the same layer within `space` of a long shape.
+    fn spaced(&self, shapes: &[(Layer, Rect)], net: &str, extra: &[Drawn], space: i64) -> bool {
+        let long = shapes.iter().filter(|(layer, rect)| matches!(*layer, METAL2 | METAL4) && rect.height() > 4 * space);
+        long.into_iter().all(|(layer, rect)| {
+            self.shapes.iter().chain(&self.reserved).chain(extra).all(|d| d.layer != *layer || d.net.as_deref() == Some(net) || d.rect.gap(rect) >= space)
+        })
+    }
+}
+
+pub fn is_port(net: &str) -> bool {
+    matches!(net, "a_p" | "a_n" | "b_p" | "b_n")
 }
 
 fn via_at(lower: usize, x: i64, y: i64) -> (Layer, Rect) {
@@ -352,7 +371,7 @@ fn reach(t: &Terminal, x: i64, y_track: i64, stub: usize) -> Vec<(Layer, Rect)> 
     shapes.extend(stack(from, stub, x, y));
     let (y_low, y_high) = (y.min(y_track), y.max(y_track));
     shapes.push((metal(stub), Rect::new(x - STUB_WIDTH / 2, y_low - VIA_END, x + STUB_WIDTH / 2, y_high + VIA_END)));
-    shapes.push(via_at(stub.min(3), x, y_track));
+    shapes.extend(stack(stub.min(3), stub.max(3), x, y_track));
     shapes
 }
 
@@ -398,7 +417,17 @@ fn x_range(t: &Terminal) -> (i64, i64) {
     }
 }
 
+/// Shapes reflected about x = 0.
+pub fn mirror_shapes(shapes: &[(Layer, Rect)]) -> Vec<(Layer, Rect)> {
+    shapes.iter().map(|(layer, rect)| (*layer, rect.mirrored())).collect()
+}
+
 fn try_terminal(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn]) -> Option<(i64, Vec<(Layer, Rect)>)> {
+    try_mirrored(router, t, y_track, extra, None)
+}
+
+/// As try_terminal; with a partner net, the mirror image of the shapes must be free for it too.
+fn try_mirrored(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn], partner: Option<&str>) -> Option<(i64, Vec<(Layer, Rect)>)> {
     let current = terminal_current(t);
     let width = wire_width(current);
     let half_track = track_width(&t.net) / 2;
@@ -419,20 +448,41 @@ fn try_terminal(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn]) ->
     let foreign = router.outlines.iter().any(|(name, r)| *name != t.owner && !t.outline.contains(r) && overlaps(r, &path.grow(STUB_WIDTH)));
     let crosses = own || foreign;
     let xs = candidates(lo, hi, t.rect.centre().0);
-    let tries: Vec<(i64, usize)> = if crosses {
-        [4, 2].iter().flat_map(|&stub| xs.iter().map(move |&x| (x, stub))).collect()
+    // a stub across the lower feedback resistor leaves Metal2 to its terminal
+    let layers: &[usize] = if own && t.owner.starts_with("RF") { &[4] } else { &[4, 2] };
+    let mut tries: Vec<(i64, usize)> = if crosses {
+        layers.iter().flat_map(|&stub| xs.iter().map(move |&x| (x, stub))).collect()
     } else {
         xs.iter().flat_map(|&x| [(x, 2), (x, 4)]).collect()
     };
-    for (x, stub) in tries {
+    // Metal5 is the last way past a crossover near the axis, for a signal stub
+    if current == 0.0 {
+        tries.extend(xs.iter().map(|&x| (x, 5)));
+    }
+    // A port stub first keeps a wide space from the stubs of other nets, because
+    // long stubs side by side add most of a port node's coupling.
+    let passes: &[i64] = if is_port(&t.net) { &[SIGNAL_SPACE, 0] } else { &[0] };
+    let tries: Vec<(i64, (i64, usize))> = passes.iter().flat_map(|&space| tries.iter().map(move |&attempt| (space, attempt))).collect();
+    for (space, (x, stub)) in tries {
         let shapes = if current > 0.0 && t.layer != TOPMETAL1 && t.layer != METAL5 {
             reach_wide(t, x, track, stub, width)
         } else {
             reach(t, x, y_track, stub)
         };
-        if router.all_free(&shapes, &t.net, extra) {
-            return Some((x, shapes));
+        if !router.all_free(&shapes, &t.net, extra) {
+            continue;
         }
+        if space > 0 && !router.spaced(&shapes, &t.net, extra, space) {
+            continue;
+        }
+        if let Some(partner) = partner {
+            let mut with_own: Vec<Drawn> = extra.to_vec();
+            with_own.extend(shapes.iter().map(|(layer, rect)| Drawn { layer: *layer, rect: *rect, net: Some(t.net.clone()) }));
+            if !router.all_free(&mirror_shapes(&shapes), partner, &with_own) {
+                continue;
+            }
+        }
+        return Some((x, shapes));
     }
     None
 }
@@ -460,8 +510,11 @@ fn slot_y(channel: &Channel, first: usize, count: usize) -> i64 {
 /// Order of routing: port nodes and bases first, supplies last.
 fn net_rank(net: &str) -> (u8, String) {
     let rank = match net {
-        "a_p" | "b_p" | "a_n" | "b_n" => 0,
-        n if n.starts_with("base_") => 1,
+        // The pair of the lower feedback resistor takes the upper tracks. The
+        // stubs from the upper resistor pass its crossover on Metal5.
+        "a_p" | "b_p" => 0,
+        "a_n" | "b_n" => 1,
+        n if n.starts_with("base_") => 2,
         n if n.starts_with("tail_") || n.starts_with("emit_") || n.starts_with("rx_") => 2,
         "load_ct" | "bias_ct" => 3,
         "vcc" => 8,
@@ -494,7 +547,28 @@ pub fn route(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, fixed: &BTreeMap
 
     let mut used = vec![0usize; plan.channels.len()];
     let mut routed = Routed::default();
+    let mut done: Vec<String> = Vec::new();
     for net in &nets {
+        if done.contains(net) {
+            continue;
+        }
+        let partner = swap_ports(net);
+        if paired(net) && partner != *net && by_net.contains_key(&partner) {
+            router.reserved.retain(|d| d.net.as_deref() != Some(net.as_str()) && d.net.as_deref() != Some(partner.as_str()));
+            let (first, second) = if net.as_str() < partner.as_str() { (net.clone(), partner.clone()) } else { (partner.clone(), net.clone()) };
+            let mut order: Vec<usize> = (0..plan.channels.len()).collect();
+            let mut ys: Vec<i64> = by_net[&first].iter().map(|t| t.rect.centre().1).collect();
+            ys.sort();
+            let median = ys[ys.len() / 2];
+            order.sort_by_key(|&k| (plan.channels[k].centre() - median).abs());
+            if let Some(&k) = fixed.get(&first) {
+                order = vec![k];
+            }
+            route_pair(plan, &mut router, &mut routed, &mut used, &first, &second, &by_net[&first], &order)?;
+            done.push(first);
+            done.push(second);
+            continue;
+        }
         router.reserved.retain(|d| d.net.as_deref() != Some(net.as_str()));
         let list = &by_net[net];
         let mut ys: Vec<i64> = list.iter().map(|t| t.rect.centre().1).collect();
@@ -514,6 +588,149 @@ pub fn route(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, fixed: &BTreeMap
     routed.slots_used = used;
     routed.shapes = router.shapes;
     Ok(routed)
+}
+
+/// Nets routed together with their A and B exchange partner, as its mirror image.
+pub fn paired(net: &str) -> bool {
+    is_port(net) || matches!(net, "tail_fwd" | "tail_rev") || net.starts_with("base_")
+}
+
+// ---- Mirrored pairs ---------------------------------------------------------
+
+/// Least clearance of each net's track end from the axis at a crossover (nm).
+const CROSS_CLEAR: i64 = 500;
+
+/// The crossover of a net at the axis from Metal3 on the left at `y_left` to
+/// Metal3 on the right at `y_right`, by way of a Z on metal level `level` whose
+/// three pieces each straddle x = 0. Each track ends `clear` from the axis. A
+/// pair of nets draws it on two levels, one the mirror image of the other.
+pub fn crossover(y_left: i64, y_right: i64, width: i64, clear: i64, level: usize) -> Vec<(Layer, Rect)> {
+    let layer = metal(level);
+    let half = width / 2;
+    let c = half + clear;
+    let band = |y: i64| (y - half, y - half + width);
+    let (l0, l1) = band(y_left);
+    let (r0, r1) = band(y_right);
+    let mut shapes = vec![
+        (layer, Rect::new(-c - half, l0, half, l1)),
+        (layer, Rect::new(-half, l0.min(r0), half, l1.max(r1))),
+        (layer, Rect::new(-half, r0, c + half, r1)),
+    ];
+    // landings: cuts to Metal3 and a pad on every level between
+    for landing in [Rect::new(-c - half, l0, -c + half, l1), Rect::new(c - half, r0, c + half, r1)] {
+        let (low, high) = (level.min(3), level.max(3));
+        for k in low..high {
+            shapes.extend(cut_array(VIAS[k - 1], &landing));
+        }
+        let pad = if level < 3 { level } else { 4 };
+        shapes.push((metal(pad), landing));
+    }
+    shapes
+}
+
+/// Routes a net and its partner as mirror images in two adjacent track groups of
+/// one channel. The first net takes the upper group on the left of the axis and
+/// the lower one on the right, the partner the other way round, and the two
+/// cross at the axis on Metal2 and on Metal4 or Metal5.
+#[allow(clippy::too_many_arguments)]
+fn route_pair(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &mut [usize], first: &str, second: &str, list: &[&Terminal], order: &[usize]) -> Result<()> {
+    let slots = track_slots(first);
+    let left_of = |t: &Terminal| t.rect.centre().0 < 0;
+    // crossover as wide as the current that passes the axis
+    let passing: f64 = list.iter().filter(|t| left_of(t)).map(|t| terminal_flow(t)).sum();
+    let width = wire_width(passing.abs());
+
+    for &k in order {
+        if used[k] + 2 * slots > plan.channels[k].slots {
+            continue;
+        }
+        let y_left = slot_y(&plan.channels[k], used[k], slots);
+        let y_right = slot_y(&plan.channels[k], used[k] + slots, slots);
+        let Some((extra, tracks)) = pair_in(router, first, second, list, y_left, y_right, width, passing) else { continue };
+        used[k] += 2 * slots;
+        for rect in &tracks {
+            routed.tracks.push(Track { net: first.to_string(), channel: k, rect: *rect });
+        }
+        for rect in &tracks {
+            routed.tracks.push(Track { net: second.to_string(), channel: k, rect: rect.mirrored() });
+        }
+        router.shapes.extend(extra);
+        routed.channel_of.insert(first.to_string(), k);
+        routed.channel_of.insert(second.to_string(), k);
+        return Ok(());
+    }
+    bail!("nets {first} and {second}: no channel takes both as mirror images")
+}
+
+fn labelled(net: &str, shapes: &[(Layer, Rect)]) -> Vec<Drawn> {
+    shapes.iter().map(|(layer, rect)| Drawn { layer: *layer, rect: *rect, net: Some(net.to_string()) }).collect()
+}
+
+/// Crossover, stubs and tracks of a pair at two track heights, with the first
+/// net's track spines, or None where any of them has no room. The track ends
+/// move out from the axis until every piece fits.
+#[allow(clippy::too_many_arguments)]
+fn pair_in(router: &Router, first: &str, second: &str, list: &[&Terminal], y_left: i64, y_right: i64, width: i64, passing: f64) -> Option<(Vec<Drawn>, Vec<Rect>)> {
+    for clear in (0..48).map(|k| CROSS_CLEAR + k * STEP) {
+        let cross = crossover(y_left, y_right, width, clear, 2);
+        if !router.all_free(&cross, first, &[]) {
+            continue;
+        }
+        for level in [4, 5] {
+            let image = mirror_shapes(&crossover(y_left, y_right, width, clear, level));
+            if !router.all_free(&image, second, &labelled(first, &cross)) {
+                continue;
+            }
+            let mut extra = labelled(first, &cross);
+            extra.extend(labelled(second, &image));
+            if let Some(done) = pair_wiring(router, first, second, list, (y_left, y_right), width / 2 + clear, passing, extra) {
+                return Some(done);
+            }
+        }
+    }
+    None
+}
+
+/// Stubs and tracks of a pair whose crossover is in `extra` and whose track ends
+/// are `end` from the axis.
+#[allow(clippy::too_many_arguments)]
+fn pair_wiring(router: &Router, first: &str, second: &str, list: &[&Terminal], (y_left, y_right): (i64, i64), end: i64, passing: f64, mut extra: Vec<Drawn>) -> Option<(Vec<Drawn>, Vec<Rect>)> {
+    let left_of = |t: &Terminal| t.rect.centre().0 < 0;
+
+    // stubs
+    let mut hits = Vec::new();
+    for t in list {
+        let y = if left_of(t) { y_left } else { y_right };
+        let (x, shapes) = try_mirrored(router, t, y, &extra, Some(second))?;
+        extra.extend(labelled(first, &shapes));
+        extra.extend(labelled(second, &mirror_shapes(&shapes)));
+        hits.push((x, terminal_flow(t), left_of(t), 300.max(wire_width(terminal_current(t)) / 2)));
+    }
+
+    // tracks, each side with the crossover as one more terminal
+    let track_w = track_width(first);
+    let width = wire_width(passing.abs());
+    let mut spines = Vec::new();
+    for (left, y, cross_x, cross_flow) in [(true, y_left, -end, -passing), (false, y_right, end, passing)] {
+        let mut flows: Vec<(i64, f64)> = hits.iter().filter(|h| h.2 == left && h.1 != 0.0).map(|h| (h.0, h.1)).collect();
+        if cross_flow != 0.0 {
+            flows.push((cross_x, cross_flow));
+        }
+        let ends: Vec<(i64, i64)> = hits.iter().filter(|h| h.2 == left).map(|h| (h.0, h.3)).chain([(cross_x, width / 2)]).collect();
+        let x0 = ends.iter().map(|(x, reach)| x - reach).min().unwrap_or(0);
+        let x1 = ends.iter().map(|(x, reach)| x + reach).max().unwrap_or(0);
+        let full = Rect::new(x0, y - track_w / 2, x1, y - track_w / 2 + track_w);
+        let (spine, shapes) = graded_track(first, &full, y, &flows).unwrap_or((full, vec![full]));
+        let mut drawn: Vec<(Layer, Rect)> = shapes.iter().filter(|r| **r != spine).map(|r| (METAL3, *r)).collect();
+        drawn.insert(0, (METAL3, spine));
+        if !router.all_free(&drawn, first, &extra) || !router.all_free(&mirror_shapes(&drawn), second, &extra) {
+            return None;
+        }
+        extra.extend(labelled(first, &drawn));
+        extra.extend(labelled(second, &mirror_shapes(&drawn)));
+        spines.push(spine);
+    }
+    Some((extra, spines))
 }
 
 type Attempt = (Vec<Option<(i64, Vec<(Layer, Rect)>)>>, Vec<Drawn>);
@@ -664,7 +881,16 @@ fn add_pins(plan: &Floorplan, router: &mut Router, routed: &mut Routed, pins: &[
     let half = outline.x0.abs().max(outline.x1.abs()) + 1000;
     let top = outline.y1 + PIN_SIZE + 500;
     let bottom = outline.y0 - PIN_SIZE - 500;
-    let track_of = |net: &str| routed.tracks.iter().find(|t| t.net == net).cloned();
+    let track_of = |net: &str| {
+        let mut list: Vec<Track> = routed.tracks.iter().filter(|t| t.net == net).cloned().collect();
+        match net {
+            "a_p" | "a_n" => list.sort_by_key(|t| t.rect.x0),
+            "b_p" | "b_n" => list.sort_by_key(|t| -t.rect.x1),
+            "vcc" => list.sort_by_key(|t| -t.rect.y1),
+            _ => list.sort_by_key(|t| t.rect.y0),
+        }
+        list.into_iter().next()
+    };
 
     let mut used_x: Vec<i64> = Vec::new();
     for &pin in pins {
@@ -876,5 +1102,90 @@ mod tests {
         assert_eq!(terminal_current(&terminal("RF1", "1", "a_p")), 0.0);
         assert!(track_slots("vss") > track_slots("a_p") && track_slots("a_p") > track_slots("base_1"));
         assert_eq!(track_slots("base_1"), 1);
+    }
+
+    // ---- Crossovers and pairs ---------------------------------------------
+
+    fn on(shapes: &[(Layer, Rect)], layer: Layer) -> Vec<Rect> {
+        shapes.iter().filter(|(l, _)| *l == layer).map(|(_, r)| *r).collect()
+    }
+
+    #[test]
+    fn crossover_metal_straddles_the_axis_and_joins_both_tracks() {
+        let (y_left, y_right, width, clear) = (-80_000, -85_600, 2000, 500);
+        let lower = crossover(y_left, y_right, width, clear, 2);
+        let metal2 = on(&lower, METAL2);
+        let pieces: Vec<&Rect> = metal2.iter().filter(|r| r.x0 < 0 && r.x1 > 0).collect();
+        assert_eq!(pieces.len(), 3, "{metal2:?}");
+        let end = width / 2 + clear;
+        let cuts = on(&lower, VIA2);
+        assert!(cuts.iter().any(|c| c.x1 <= -end + width / 2 && c.y0 >= y_left - width / 2 && c.y1 <= y_left + width / 2));
+        assert!(cuts.iter().any(|c| c.x0 >= end - width / 2 && c.y0 >= y_right - width / 2 && c.y1 <= y_right + width / 2));
+        assert!(cuts.iter().all(|c| c.x1 < 0 || c.x0 > 0), "no cut on the axis");
+        assert!(on(&lower, VIA3).is_empty());
+    }
+
+    #[test]
+    fn crossover_on_metal5_stacks_through_metal4() {
+        let upper = crossover(-80_000, -85_600, 2000, 500, 5);
+        assert_eq!(on(&upper, METAL5).len(), 3);
+        assert!(!on(&upper, VIA3).is_empty() && on(&upper, VIA3).len() == on(&upper, VIA4).len());
+        assert_eq!(on(&upper, METAL4).len(), 2, "a landing pad each side");
+        assert!(on(&upper, VIA2).is_empty() && on(&upper, METAL2).is_empty());
+    }
+
+    #[test]
+    fn crossover_landings_of_a_pair_stay_apart() {
+        let (y_left, width) = (-80_000, 2000);
+        for clear in [CROSS_CLEAR, CROSS_CLEAR + STEP] {
+            let lower = crossover(y_left, -85_600, width, clear, 2);
+            let image = mirror_shapes(&crossover(y_left, -85_600, width, clear, 4));
+            let at_left = |r: &Rect| r.y0 >= y_left - width / 2 && r.y1 <= y_left + width / 2;
+            let own: Vec<Rect> = on(&lower, VIA2).into_iter().filter(at_left).collect();
+            let partner: Vec<Rect> = on(&image, VIA3).into_iter().filter(at_left).collect();
+            assert!(own.iter().all(|c| c.x1 < 0) && partner.iter().all(|c| c.x0 > 0), "first net lands left, partner right");
+            let gap = partner.iter().map(|c| c.x0).min().unwrap() - own.iter().map(|c| c.x1).max().unwrap();
+            assert!(gap >= 2 * clear, "{gap}");
+            assert!(2 * clear >= spacing(METAL3), "track ends at -clear and +clear");
+        }
+    }
+
+    #[test]
+    fn emitters_feed_the_tail_source() {
+        let emitter = terminal("Q1a", "e", "tail_fwd");
+        let source = terminal("MTF", "d", "tail_fwd");
+        assert_eq!(terminal_flow(&emitter), TAIL_MA / 4.0);
+        assert_eq!(terminal_flow(&source), -TAIL_MA);
+        assert_eq!(terminal_flow(&terminal("RL1", "1", "a_p")), TAIL_MA / 2.0);
+        assert_eq!(terminal_flow(&terminal("Q3a", "c", "a_p")), -TAIL_MA / 4.0);
+        assert_eq!(terminal_flow(&terminal("Q1a", "b", "base_1")), 0.0);
+    }
+
+    #[test]
+    fn same_net_cuts_never_merge() {
+        let cut = Rect::new(0, 0, VIA, VIA);
+        let router = Router { shapes: vec![Drawn { layer: VIA3, rect: cut, net: Some("dir".to_string()) }], reserved: Vec::new(), outlines: Vec::new() };
+        assert!(!router.clashes(VIA3, &cut, "dir", &[]), "the same cut twice is one cut");
+        assert!(router.clashes(VIA3, &cut.shift(130, 0), "dir", &[]), "overlapping cuts");
+        assert!(router.clashes(VIA3, &cut.shift(VIA + 290, 0), "dir", &[]), "just under the cut space");
+        assert!(!router.clashes(VIA3, &cut.shift(VIA + 300, 0), "dir", &[]));
+        let wire = Rect::new(0, 0, 300, 5000);
+        let metal = Router { shapes: vec![Drawn { layer: METAL4, rect: wire, net: Some("dir".to_string()) }], reserved: Vec::new(), outlines: Vec::new() };
+        assert!(!metal.clashes(METAL4, &wire.shift(100, 0), "dir", &[]), "metal of one net merges");
+    }
+
+    #[test]
+    fn port_stubs_prefer_a_wide_space() {
+        let stub = (METAL4, Rect::new(0, 0, 2000, 30_000));
+        let near = Drawn { layer: METAL4, rect: Rect::new(2000 + SIGNAL_SPACE - 10, 0, 4000 + SIGNAL_SPACE, 30_000), net: Some("b_p".to_string()) };
+        let far = Drawn { rect: near.rect.shift(10, 0), ..near.clone() };
+        let own = Drawn { net: Some("a_p".to_string()), ..near.clone() };
+        let router = |d: &Drawn| Router { shapes: vec![d.clone()], reserved: Vec::new(), outlines: Vec::new() };
+        assert!(!router(&near).spaced(&[stub], "a_p", &[], SIGNAL_SPACE));
+        assert!(router(&far).spaced(&[stub], "a_p", &[], SIGNAL_SPACE));
+        assert!(router(&own).spaced(&[stub], "a_p", &[], SIGNAL_SPACE), "its own net is no neighbour");
+        let other_layer = Drawn { layer: METAL2, ..near.clone() };
+        assert!(router(&other_layer).spaced(&[stub], "a_p", &[], SIGNAL_SPACE));
+        assert!(is_port("b_n") && !is_port("base_1") && paired("tail_rev") && paired("base_4") && !paired("vcc"));
     }
 }
