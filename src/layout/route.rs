@@ -459,10 +459,21 @@ fn try_mirrored(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn], pa
     if current == 0.0 {
         tries.extend(xs.iter().map(|&x| (x, 5)));
     }
-    // A port stub first keeps a wide space from the stubs of other nets, because
-    // long stubs side by side add most of a port node's coupling.
-    let passes: &[i64] = if is_port(&t.net) { &[SIGNAL_SPACE, 0] } else { &[0] };
-    let tries: Vec<(i64, (i64, usize))> = passes.iter().flat_map(|&space| tries.iter().map(move |&attempt| (space, attempt))).collect();
+    // A stub of a port, base or tail net first keeps a wide space from the
+    // stubs of other nets, because long stubs side by side add most of a port
+    // node's coupling.
+    // The wide space never overrides the order of layers across a device, nor
+    // moves a stub up to Metal5.
+    let passes: &[i64] = if paired(&t.net) { &[SIGNAL_SPACE, 0] } else { &[0] };
+    let groups: Vec<Vec<(i64, usize)>> = if crosses {
+        let mut layers: Vec<usize> = tries.iter().map(|&(_, stub)| stub).collect();
+        layers.dedup();
+        layers.iter().map(|&layer| tries.iter().copied().filter(|&(_, stub)| stub == layer).collect()).collect()
+    } else {
+        let (last, first): (Vec<(i64, usize)>, Vec<(i64, usize)>) = tries.iter().partition(|&&(_, stub)| stub == 5);
+        vec![first, last]
+    };
+    let tries: Vec<(i64, (i64, usize))> = groups.iter().flat_map(|group| passes.iter().flat_map(move |&space| group.iter().map(move |&attempt| (space, attempt)))).collect();
     for (space, (x, stub)) in tries {
         let shapes = if current > 0.0 && t.layer != TOPMETAL1 && t.layer != METAL5 {
             reach_wide(t, x, track, stub, width)
@@ -1187,5 +1198,41 @@ mod tests {
         let other_layer = Drawn { layer: METAL2, ..near.clone() };
         assert!(router(&other_layer).spaced(&[stub], "a_p", &[], SIGNAL_SPACE));
         assert!(is_port("b_n") && !is_port("base_1") && paired("tail_rev") && paired("base_4") && !paired("vcc"));
+    }
+
+    fn signal_stub(net: &str, blockers: Vec<Drawn>) -> (i64, Vec<(Layer, Rect)>) {
+        let rect = Rect::new(0, 0, 4000, 300);
+        let t = Terminal { owner: "RX1".to_string(), name: "1".to_string(), net: net.to_string(), layer: METAL1, rect, plate: None, outline: Rect::new(-200, -600, 4200, 900) };
+        let router = Router { shapes: blockers, reserved: Vec::new(), outlines: Vec::new() };
+        try_terminal(&router, &t, -30_000, &[]).expect("terminal reaches the track")
+    }
+
+    fn least_gap(shapes: &[(Layer, Rect)], blockers: &[Drawn]) -> i64 {
+        let long = shapes.iter().filter(|(l, r)| matches!(*l, METAL2 | METAL4) && r.height() > 10_000);
+        long.flat_map(|(l, r)| blockers.iter().filter(move |b| b.layer == *l).map(move |b| b.rect.gap(r))).min().unwrap_or(i64::MAX)
+    }
+
+    #[test]
+    fn signal_stub_keeps_clear_of_a_neighbour_on_either_layer() {
+        let on_metal2 = Drawn { layer: METAL2, rect: Rect::new(2500, -40_000, 2800, 5000), net: Some("vss".to_string()) };
+        let on_metal4 = Drawn { layer: METAL4, ..on_metal2.clone() };
+        for blockers in [vec![on_metal2.clone()], vec![on_metal4.clone()], vec![on_metal2.clone(), on_metal4.clone()]] {
+            let (x, shapes) = signal_stub("base_1", blockers.clone());
+            assert!(least_gap(&shapes, &blockers) >= SIGNAL_SPACE, "stub at {x} near {blockers:?}");
+        }
+        // a net outside the mirrored pairs takes the nearest free place
+        let (_, shapes) = signal_stub("bias_ct", vec![on_metal2.clone(), on_metal4]);
+        assert!(least_gap(&shapes, &[on_metal2]) < SIGNAL_SPACE);
+    }
+
+    #[test]
+    fn stub_falls_back_to_the_normal_space() {
+        // neighbours over the terminal leave no wide space anywhere
+        let blockers: Vec<Drawn> = [METAL2, METAL4].iter().flat_map(|&layer| {
+            [Rect::new(700, -40_000, 1000, 5000), Rect::new(3000, -40_000, 3300, 5000)].into_iter().map(move |rect| Drawn { layer, rect, net: Some("vss".to_string()) })
+        }).collect();
+        let (_, shapes) = signal_stub("a_p", blockers.clone());
+        let gap = least_gap(&shapes, &blockers);
+        assert!(gap < SIGNAL_SPACE && gap >= spacing(METAL2), "{gap}");
     }
 }
