@@ -103,14 +103,15 @@ pub fn run(dir: &Path) -> Result<()> {
     }
     let labels = route::labels(&routed, &named)?;
 
-    let mut shapes: Vec<(geom::Layer, geom::Rect)> = ring_shapes(&plan, &leaves);
-    let leaf_owned: Vec<&route::Drawn> = routed.shapes.iter().collect();
     let terminal_shapes = route::Router::new(&plan, &leaves).shapes;
-    for d in leaf_owned {
-        if !terminal_shapes.contains(d) {
-            shapes.push((d.layer, d.rect));
-        }
+    let wiring: Vec<route::Drawn> = routed.shapes.iter().filter(|d| !terminal_shapes.contains(d)).cloned().collect();
+    let misfits = mirror::wiring_misfits(&wiring);
+    if !misfits.is_empty() {
+        bail!("{} shapes of the port, base and tail wiring are off their A and B mirror, first:\n  {}", misfits.len(), misfits[..misfits.len().min(10)].join("\n  "));
     }
+
+    let mut shapes: Vec<(geom::Layer, geom::Rect)> = ring_shapes(&plan, &leaves);
+    shapes.extend(wiring.iter().map(|d| (d.layer, d.rect)));
     let faults = connect::faults(&pieces(&plan, &leaves, &routed, &shapes));
     if !faults.is_empty() {
         bail!("the routed layout does not join its nets:\n  {}", faults.join("\n  "));

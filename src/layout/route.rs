@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// route.rs  One track a net, vertical stubs, pins and labels
+// route.rs  Tracks, mirrored pairs, vertical stubs, pins and labels
 // ----------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
