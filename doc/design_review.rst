@@ -114,9 +114,10 @@ named and its row stands on signoff/pending.
        under the A and B mirror, so the directions get different wiring.
      - Order Q1a Q2a Q4a Q3a over Q3b Q4b Q2b Q1b. The mirror maps Q1 onto Q3
        and Q2 onto Q4.
-     - The test layout_mirror (the placement is its own A and B mirror, and a
-       moved instance or an exchanged net is caught). The gain_delta rows after
-       extraction.
+     - Every ``bitwain gds`` run refuses a placement or a port, base or tail
+       wiring that is not its own A and B mirror, and the test layout_mirror
+       shows that a moved instance, an exchanged net or a crossover of unequal
+       lengths is caught. The gain_delta rows after extraction.
    * - DR10
      - low
      - The S-probe against mu comparison swept only the near-port termination
