@@ -11,7 +11,7 @@ BUILD    := build/bda
 CORNERS  := typ slow fast
 CONFIGS  := signoff/bda.toml signoff/attenuator.toml
 
-.PHONY: all tool views test signoff check pending
+.PHONY: all tool views test guard-ring signoff check pending
 
 all: views
 
@@ -29,6 +29,10 @@ views: tool
 
 test:
 	$(CARGO) test --release --jobs $(JOBS) -- --test-threads=$(JOBS)
+
+# The check reads no kit technology, so KLAYOUT_PATH is left unset.
+guard-ring:
+	env -u KLAYOUT_PATH klayout -zz -r scripts/guard_ring.py -rd gds=$(BUILD)/bda.gds -rd top=bda
 
 # Each configuration must end in SIGNOFF PASS or SIGNOFF OPEN.
 signoff:
@@ -51,6 +55,7 @@ check:
 	@status=0; \
 	$(MAKE) --no-print-directory all || { echo "check: the views were not built"; status=1; }; \
 	$(MAKE) --no-print-directory test || { echo "check: cargo test failed"; status=1; }; \
+	$(MAKE) --no-print-directory guard-ring || { echo "check: the guard-ring check failed"; status=1; }; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	if [ $$status -ne 0 ]; then echo "check: FAILED"; else echo "check: passed"; fi; \

@@ -263,7 +263,6 @@ fn bitwain(args: &[&str]) {
 }
 
 #[test]
-#[ignore = "listed miss: the bias replica npn13G2 (Nx = 1) is placed outside the substrate ring"]
 fn bda_passes() {
     let dir = tempfile::tempdir().expect("temporary folder");
     let out = dir.path().to_str().expect("temporary folder path is UTF-8");

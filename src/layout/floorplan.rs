@@ -57,6 +57,8 @@ pub struct Floorplan {
     pub channels: Vec<Channel>,
     /// Outer edge of the substrate ring around the quad.
     pub ring: Rect,
+    /// Outer edges of the rings around the HBTs of the bias cluster.
+    pub bias_rings: Vec<Rect>,
 }
 
 // ---- Row description --------------------------------------------------------
@@ -228,6 +230,16 @@ fn oriented_bbox(leaves: &BTreeMap<String, Leaf>, it: &Item) -> Result<Rect> {
     Ok(it.orient.rect(&leaf.bbox))
 }
 
+fn ringed(it: &Item) -> bool {
+    it.bias && it.leaf.starts_with("npn13G2")
+}
+
+/// Room an item takes in its row, with its own ring where it has one.
+fn footprint(leaves: &BTreeMap<String, Leaf>, it: &Item) -> Result<Rect> {
+    let bbox = oriented_bbox(leaves, it)?;
+    Ok(if ringed(it) { bbox.grow(RING_GAP + RING_WIDTH) } else { bbox })
+}
+
 fn snap(value: i64) -> i64 {
     (value as f64 / 5.0).round() as i64 * 5
 }
@@ -277,7 +289,7 @@ pub fn place(cell: &Cell, leaves: &BTreeMap<String, Leaf>, slots: &[usize]) -> R
         for cluster in &row.centre {
             let mut h = 0;
             for it in cluster {
-                h = h.max(oriented_bbox(leaves, it)?.height());
+                h = h.max(footprint(leaves, it)?.height());
             }
             stack += h + if stack > 0 { row.gap } else { 0 };
         }
@@ -318,7 +330,7 @@ pub fn place(cell: &Cell, leaves: &BTreeMap<String, Leaf>, slots: &[usize]) -> R
             let mut width = 0;
             let mut h = 0;
             for it in cluster {
-                let b = oriented_bbox(leaves, it)?;
+                let b = footprint(leaves, it)?;
                 width += b.width() + if width > 0 { CLUSTER_GAP } else { 0 };
                 h = h.max(b.height());
             }
@@ -332,8 +344,9 @@ pub fn place(cell: &Cell, leaves: &BTreeMap<String, Leaf>, slots: &[usize]) -> R
             let yc = top - h / 2;
             for it in cluster {
                 let b = oriented_bbox(leaves, it)?;
-                placed.push(place_item(it, b, x, yc));
-                x += b.width() + CLUSTER_GAP;
+                let room = footprint(leaves, it)?;
+                placed.push(place_item(it, b, x + b.x0 - room.x0, yc));
+                x += room.width() + CLUSTER_GAP;
             }
             top -= h + row.gap;
         }
@@ -358,13 +371,15 @@ pub fn place(cell: &Cell, leaves: &BTreeMap<String, Leaf>, slots: &[usize]) -> R
     let Some(first) = quad.first() else { bail!("no quad devices placed") };
     let inner = quad.iter().fold(first.bbox, |acc, p| acc.union(&p.bbox)).grow(RING_GAP);
     let ring = inner.grow(RING_WIDTH);
-    Ok(Floorplan { placed, channels, ring })
+
+    // a ring of its own around each HBT of the bias cluster
+    let bias_rings = placed.iter().filter(|p| p.bias && p.leaf.starts_with("npn13G2")).map(|p| p.bbox.grow(RING_GAP + RING_WIDTH)).collect();
+    Ok(Floorplan { placed, channels, ring, bias_rings })
 }
 
-/// Metal, active and implant of the substrate ring, and the dummies' ties to it.
-pub fn ring_shapes(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Vec<(Layer, Rect)> {
-    use super::geom::{ACTIV, CONT, METAL1, METAL2, PSD, VIA1};
-    let outer = plan.ring;
+/// Active, implant, contacts and Metal1 of one closed substrate ring.
+fn ring_at(outer: Rect) -> Vec<(Layer, Rect)> {
+    use super::geom::{ACTIV, CONT, METAL1, PSD};
     let inner = outer.grow(-RING_WIDTH);
     let mut shapes = Vec::new();
     let sides = [
@@ -394,6 +409,16 @@ pub fn ring_shapes(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Vec<(La
         shapes.push((CONT, Rect::centred(centre_left, y, 160, 160)));
         shapes.push((CONT, Rect::centred(centre_right, y, 160, 160)));
         y += 360;
+    }
+    shapes
+}
+
+/// The substrate rings around the quad and the bias HBTs, and the dummies' ties to the quad's ring.
+pub fn ring_shapes(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Vec<(Layer, Rect)> {
+    use super::geom::{METAL1, METAL2, VIA1};
+    let mut shapes = ring_at(plan.ring);
+    for outer in &plan.bias_rings {
+        shapes.extend(ring_at(*outer));
     }
 
     // dummies: collector, base and emitter tied to the ring side

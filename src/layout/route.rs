@@ -116,6 +116,11 @@ pub fn terminals(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Result<Ve
     for (name, rect) in [("top", Rect::new(outer.x0, outer.y1 - RING_WIDTH, outer.x1, outer.y1)), ("bottom", Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + RING_WIDTH))] {
         list.push(Terminal { owner: "RING".to_string(), name: name.to_string(), net: "vss".to_string(), layer: METAL1, rect, plate: None, outline: rect });
     }
+    // the bias rings sit in the lowest row, next to the vss channel
+    for (k, outer) in plan.bias_rings.iter().enumerate() {
+        let rect = Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + RING_WIDTH);
+        list.push(Terminal { owner: "RING".to_string(), name: format!("bias {k} bottom"), net: "vss".to_string(), layer: METAL1, rect, plate: None, outline: rect });
+    }
     Ok(list)
 }
 
