@@ -15,7 +15,7 @@ make
 make check
 ```
 
-`make check` runs `cargo test`, then `signoff run` on signoff/bda.toml and signoff/attenuator.toml, and prints signoff/pending. It fails when a test fails, when a view can't be built or when a configuration ends in anything but SIGNOFF PASS or SIGNOFF OPEN. CI runs the same through `.ci/run`.
+`make check` runs `cargo test`, the project's own guard-ring check on build/bda/bda.gds (scripts/guard_ring.py), then `signoff run` on signoff/bda.toml and signoff/attenuator.toml, and prints signoff/pending. It fails when a test fails, when a view can't be built or when a configuration ends in anything but SIGNOFF PASS or SIGNOFF OPEN. CI runs the same through `.ci/run`.
 
 ## 2. Tools
 
