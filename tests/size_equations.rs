@@ -12,8 +12,8 @@ fn close(value: f64, expected: f64, tolerance: f64) -> bool {
 
 // ---- Kit passives -----------------------------------------------------------
 
-// Expected values are ngspice-45 .op results of the kit's rppd and cap_cmim
-// with res_typ and cap_typ, run once by hand while the equations were written.
+// Expected values are what ngspice-45 prints for tests/cases/kit_passives.sp,
+// run with the kit's .spiceinit beside it and PDK=ihp-sg13g2.
 #[test]
 fn rppd_matches_the_kit_model() {
     let typ = Conditions::named("typ").unwrap();
