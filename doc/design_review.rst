@@ -13,7 +13,9 @@ The design review of the plan found twelve faults, DR1 to DR12, each with a
 failing case, and the plan carries a fix for every one. They are listed in the
 following table. The last column names the test or run of the project that
 covers each finding. Where the covering step is not built yet, the later step is
-named and its row stands on signoff/pending.
+named and its row stands on signoff/pending. The figures of the failing cases
+are those of the design review and of the pre-study in the plan, not runs of
+this project.
 
 .. list-table::
    :header-rows: 1
