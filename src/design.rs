@@ -17,8 +17,34 @@ pub struct Design {
     pub spec: String,
     pub core: Core,
     pub bias: Bias,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub routes: Option<Routes>,
     #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
     pub predicted: BTreeMap<String, Predicted>,
+}
+
+/// Resistance budgets of the RF routes (ohm), each between two sets of device
+/// pins. The port node is the collector strips of the halves on a port.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Routes {
+    /// port pin to the port node
+    pub port_pin_ohm: f64,
+    /// port node to the port plate of its Cc
+    pub port_cc_ohm: f64,
+    /// port node to its Cn plate
+    pub port_cn_ohm: f64,
+    /// port node to its RF terminal
+    pub port_rf_ohm: f64,
+    /// port node to its RL terminal
+    pub port_rl_ohm: f64,
+    /// base plate of a Cc to the base strips of its device
+    pub base_cc_ohm: f64,
+    /// base terminal of an Rb to the base strips of its device
+    pub base_rb_ohm: f64,
+    /// emitter strips of one device to those of the other device of its pair
+    /// (to its RE terminal where RE is kept)
+    pub emitter_ohm: f64,
 }
 
 /// Figures that `size` predicts at one corner, for comparison with ngspice.

@@ -924,6 +924,7 @@ fn skeleton(spec: &Spec) -> Design {
             inv_n: Mos { w: 1.0, l: 0.13, ng: 1 },
             inv_p: Mos { w: 2.0, l: 0.13, ng: 1 },
         },
+        routes: None,
         predicted: BTreeMap::new(),
     }
 }
