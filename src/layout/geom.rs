@@ -22,6 +22,8 @@ pub const VIA4: Layer      = (66, 0);
 pub const METAL5: Layer    = (67, 0);
 pub const TOPVIA1: Layer   = (125, 0);
 pub const TOPMETAL1: Layer = (126, 0);
+pub const TOPVIA2: Layer   = (133, 0);
+pub const TOPMETAL2: Layer = (134, 0);
 
 /// Metal stack from Metal1 (level 1) to TopMetal1 (level 6).
 pub const METALS: [Layer; 6] = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1];

@@ -8,6 +8,8 @@ pub mod gds_out;
 pub mod geom;
 pub mod leaves;
 pub mod mirror;
+pub mod report;
+pub mod resist;
 pub mod route;
 
 use std::collections::BTreeMap;
@@ -86,7 +88,18 @@ pub fn pieces(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, routed: &Routed
     list
 }
 
-pub fn run(dir: &Path) -> Result<()> {
+/// The placed and routed top cell, after the layout checks.
+pub struct Top {
+    pub design: Design,
+    pub leaves: BTreeMap<String, Leaf>,
+    pub plan: Floorplan,
+    pub routed: Routed,
+    pub shapes: Vec<(geom::Layer, geom::Rect)>,
+    pub labels: Vec<route::Label>,
+}
+
+/// Draws the leaves, places and routes the top cell and checks it.
+pub fn top(dir: &Path) -> Result<Top> {
     let design = Design::load(dir)?;
     let cell = circuit::bda(&design);
     let requests = leaf_requests(&cell);
@@ -116,10 +129,27 @@ pub fn run(dir: &Path) -> Result<()> {
     if !faults.is_empty() {
         bail!("the routed layout does not join its nets:\n  {}", faults.join("\n  "));
     }
+    Ok(Top { design, leaves, plan, routed, shapes, labels })
+}
 
-    let top = gds_out::TopCell { name: "bda", placed: &plan.placed, shapes, labels, pins: &routed.pins };
+/// The resistor network of every net of the top cell, with its pins.
+pub fn network(top: &Top) -> Result<resist::Network> {
+    let conductors = report::conductors(&top.plan, &top.leaves, &top.routed, &top.shapes)?;
+    let named: Vec<&str> = circuit::BDA_NAMED_NETS.to_vec();
+    resist::Network::new(&conductors, &report::points(&top.labels, &named))
+}
+
+pub fn run(dir: &Path) -> Result<()> {
+    report::clear(dir)?;
+    let top = top(dir)?;
+    let network = network(&top)?;
+    let routes = report::build(&network, &top.plan, &top.leaves, top.design.routes.as_ref())?;
+
+    let Top { plan, routed, shapes, labels, .. } = top;
+    let top_cell = gds_out::TopCell { name: "bda", placed: &plan.placed, shapes, labels, pins: &routed.pins };
     let out = dir.join("bda.gds");
-    gds_out::write(&dir.join("leaves.gds"), &out, &top)?;
+    gds_out::write(&dir.join("leaves.gds"), &out, &top_cell)?;
+    report::write(dir, &routes)?;
 
     let outline = routed.outline;
     let (width, height) = (outline.width() as f64 / 1000.0, outline.height() as f64 / 1000.0);
@@ -133,5 +163,9 @@ pub fn run(dir: &Path) -> Result<()> {
         height,
         width * height * 1e-6
     );
+    match routes.routes.iter().filter_map(|l| l.ratio().map(|r| (r, l))).max_by(|a, b| a.0.total_cmp(&b.0)) {
+        Some((ratio, l)) => println!("bitwain gds: {} written, worst route {} of {} at {:.3} ohm, {:.2} of its budget", dir.join(report::REPORT).display(), l.route, l.net, l.ohm, ratio),
+        None => println!("bitwain gds: {} written, no route budgets in design.toml", dir.join(report::REPORT).display()),
+    }
     Ok(())
 }
