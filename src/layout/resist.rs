@@ -604,8 +604,8 @@ fn net_graph(net: &str, conductors: &[Conductor], list: &[usize], points: &[&Poi
         }
     }
 
-    // cuts, lumped for each pair of pieces that they join
-    let mut groups: BTreeMap<(usize, usize), (f64, i64, i64, usize)> = BTreeMap::new();
+    // cuts, lumped where they sit at the same place along both pieces that they join
+    let mut groups: BTreeMap<(usize, usize, i64, i64), (f64, usize)> = BTreeMap::new();
     for &k in list {
         let c = &conductors[k];
         let Some((ohm, below, above)) = cut(c.layer) else { continue };
@@ -626,14 +626,10 @@ fn net_graph(net: &str, conductors: &[Conductor], list: &[usize], points: &[&Poi
             best.map(|(p, _, _)| p)
         };
         let (Some(low), Some(high)) = (host(below), host(above)) else { continue };
-        let entry = groups.entry((low, high)).or_insert((ohm, 0, 0, 0));
-        entry.1 += cx;
-        entry.2 += cy;
-        entry.3 += 1;
+        let (tl, th) = (along(&pieces[low].1.rect, cx, cy), along(&pieces[high].1.rect, cx, cy));
+        groups.entry((low, high, tl, th)).or_insert((ohm, 0)).1 += 1;
     }
-    for ((low, high), (ohm, sx, sy, count)) in groups {
-        let (x, y) = (sx / count as i64, sy / count as i64);
-        let (tl, th) = (along(&pieces[low].1.rect, x, y), along(&pieces[high].1.rect, x, y));
+    for ((low, high, tl, th), (ohm, count)) in groups {
         places[low].push(tl);
         places[high].push(th);
         links.push(((low, tl), (high, th), ohm / count as f64));
