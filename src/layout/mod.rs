@@ -163,7 +163,7 @@ pub fn run(dir: &Path) -> Result<()> {
         height,
         width * height * 1e-6
     );
-    match routes.routes.iter().filter_map(|l| l.ratio().map(|r| (r, l))).max_by(|a, b| a.0.total_cmp(&b.0)) {
+    match report::worst(&routes.routes) {
         Some((ratio, l)) => println!("bitwain gds: {} written, worst route {} of {} at {:.3} ohm, {:.2} of its budget", dir.join(report::REPORT).display(), l.route, l.net, l.ohm, ratio),
         None => println!("bitwain gds: {} written, no route budgets in design.toml", dir.join(report::REPORT).display()),
     }

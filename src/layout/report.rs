@@ -215,6 +215,20 @@ pub fn route_pins(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Result<V
 
 // ---- Report -----------------------------------------------------------------
 
+/// Routes by their share of the budget, or by resistance without budgets, the
+/// worst first.
+pub fn sort_worst_first(lines: &mut [RouteLine]) {
+    lines.sort_by(|x, y| {
+        let key = |l: &RouteLine| l.ratio().unwrap_or(l.ohm);
+        key(y).total_cmp(&key(x)).then_with(|| (&x.net, x.route, &x.to).cmp(&(&y.net, y.route, &y.to)))
+    });
+}
+
+/// The route with the largest share of its budget, and that share.
+pub fn worst(lines: &[RouteLine]) -> Option<(f64, &RouteLine)> {
+    lines.iter().filter_map(|l| l.ratio().map(|r| (r, l))).max_by(|a, b| a.0.total_cmp(&b.0))
+}
+
 pub fn build(network: &Network, plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, routes: Option<&Routes>) -> Result<Report> {
     let mut lines = Vec::new();
     for (net, route, from, to) in route_pins(plan, leaves)? {
@@ -223,10 +237,7 @@ pub fn build(network: &Network, plan: &Floorplan, leaves: &BTreeMap<String, Leaf
         let ohm = network.resistance(&net, &a, &b).with_context(|| format!("route {route} of {net}"))?;
         lines.push(RouteLine { net, route, from, to, ohm, budget: budget(routes, route) });
     }
-    lines.sort_by(|x, y| {
-        let key = |l: &RouteLine| l.ratio().unwrap_or(l.ohm);
-        key(y).total_cmp(&key(x)).then_with(|| (&x.net, x.route).cmp(&(&y.net, y.route)))
-    });
+    sort_worst_first(&mut lines);
 
     let mut wires = Vec::new();
     for p in plan.placed.iter().filter(|p| p.device.is_some()) {
@@ -303,7 +314,7 @@ pub fn markdown(report: &Report) -> String {
     );
 
     out.push_str("## 1. RF routes\n\n");
-    match report.routes.iter().filter_map(|l| l.ratio().map(|r| (r, l))).max_by(|a, b| a.0.total_cmp(&b.0)) {
+    match worst(&report.routes) {
         Some((ratio, l)) => {
             let _ = writeln!(out, "The worst route is {} of {} at {:.3} ohm, {:.2} times its budget of {} ohm.\n", l.route, l.net, l.ohm, ratio, l.budget.unwrap_or(0.0));
         }
