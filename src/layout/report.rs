@@ -167,9 +167,9 @@ pub fn route_pins(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Result<V
     }
 
     // core devices: the ones whose collectors are on a port
-    let mut core: BTreeMap<String, Vec<&&&super::floorplan::Placed>> = BTreeMap::new();
+    let mut core: BTreeMap<String, Vec<&super::floorplan::Placed>> = BTreeMap::new();
     for h in halves.iter().filter(|h| h.nets.get("c").is_some_and(|n| is_port(n))) {
-        core.entry(h.device.clone().unwrap_or_default()).or_default().push(h);
+        core.entry(h.device.clone().unwrap_or_default()).or_default().push(**h);
     }
     let mut bases: Vec<String> = core.values().filter_map(|hs| hs[0].nets.get("b").cloned()).collect();
     bases.sort();

@@ -223,16 +223,15 @@ fn clip(piece: &Rect, cover: &Rect) -> Vec<Rect> {
 /// where one shape crosses the whole width of another. Pin shapes are never
 /// cut by wires; shapes that overlap in any other way keep their overlap, which
 /// becomes a joint.
-fn untangle(shapes: Vec<Piece>, is_pin: &dyn Fn(usize) -> bool) -> Vec<Piece> {
+fn untangle(shapes: Vec<Piece>, is_pin: &dyn Fn(usize) -> bool) -> Result<Vec<Piece>> {
+    const STEPS: usize = 200_000;
     let mut queue: std::collections::VecDeque<Piece> = shapes.into();
     let mut done: Vec<Piece> = Vec::new();
-    let mut budget = 200_000usize;
+    let mut steps = 0;
     'next: while let Some(p) = queue.pop_front() {
-        budget -= 1;
-        if budget == 0 {
-            done.push(p);
-            done.extend(queue.drain(..));
-            break;
+        steps += 1;
+        if steps > STEPS {
+            bail!("overlapping shapes still cut after {STEPS} steps");
         }
         for k in 0..done.len() {
             let q = done[k];
@@ -264,7 +263,7 @@ fn untangle(shapes: Vec<Piece>, is_pin: &dyn Fn(usize) -> bool) -> Vec<Piece> {
         }
         done.push(p);
     }
-    done
+    Ok(done)
 }
 
 fn along(r: &Rect, x: i64, y: i64) -> i64 {
@@ -349,10 +348,6 @@ impl Network {
     /// Pins of a net, in name order.
     pub fn pins(&self, net: &str) -> Vec<&str> {
         self.nets.get(net).map(|g| g.pins.keys().map(|p| p.as_str()).collect()).unwrap_or_default()
-    }
-
-    pub fn node_count(&self, net: &str) -> usize {
-        self.nets.get(net).map(|g| g.nodes.len()).unwrap_or(0)
     }
 
     fn graph(&self, net: &str) -> Result<&NetGraph> {
@@ -574,7 +569,7 @@ fn net_graph(net: &str, conductors: &[Conductor], list: &[usize], points: &[&Poi
     }
     let mut pieces: Vec<(Layer, Piece)> = Vec::new();
     for (layer, shapes) in by_layer {
-        pieces.extend(untangle(shapes, &is_pin).into_iter().map(|p| (layer, p)));
+        pieces.extend(untangle(shapes, &is_pin)?.into_iter().map(|p| (layer, p)));
     }
 
     // places on each piece
@@ -777,10 +772,10 @@ mod tests {
     fn pieces_are_cut_where_one_crosses_another() {
         let spine = Piece { rect: Rect::new(0, 0, 10_000, 500), origin: 0 };
         let band = Piece { rect: Rect::new(2000, -500, 6000, 1000), origin: 1 };
-        let done = untangle(vec![spine, band], &|_| false);
+        let done = untangle(vec![spine, band], &|_| false).unwrap();
         let area: i64 = done.iter().map(|p| p.rect.width() * p.rect.height()).sum();
         assert_eq!(area, 2000 * 500 + 4000 * 1500 + 4000 * 500);
-        let mut pinned = untangle(vec![band, spine], &|k| k == 0);
+        let mut pinned = untangle(vec![band, spine], &|k| k == 0).unwrap();
         pinned.sort_by_key(|p| p.origin);
         assert_eq!(pinned[0].rect, spine.rect, "a pin shape stays whole");
     }
