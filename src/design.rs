@@ -47,6 +47,20 @@ pub struct Routes {
     pub emitter_ohm: f64,
 }
 
+impl Routes {
+    /// The schematic: no resistance in any route.
+    pub const ZERO: Routes = Routes {
+        port_pin_ohm: 0.0,
+        port_cc_ohm: 0.0,
+        port_cn_ohm: 0.0,
+        port_rf_ohm: 0.0,
+        port_rl_ohm: 0.0,
+        base_cc_ohm: 0.0,
+        base_rb_ohm: 0.0,
+        emitter_ohm: 0.0,
+    };
+}
+
 /// Figures that `size` predicts at one corner, for comparison with ngspice.
 /// Gain and input resistance are differential, at the centre frequency.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]

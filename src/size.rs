@@ -9,7 +9,7 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 use num_complex::Complex64;
 
-use crate::design::{Bias, Core, Design, Predicted};
+use crate::design::{Bias, Core, Design, Predicted, Routes};
 use crate::devices::{CapCmim, Mos, Npn13G2, Rppd};
 use crate::kit::{self, Corner};
 use crate::spec::Spec;
@@ -635,16 +635,96 @@ impl Nodal {
     }
 }
 
-// half-circuit nodes
-const N_A: usize = 0;
-const N_BASE: usize = 1;
-const N_BI: usize = 2;
-const N_EI: usize = 3;
-const N_B: usize = 4;
-const N_OFF_BASE: usize = 5;
-const N_SUB_ON: usize = 6;
-const N_SUB_OFF: usize = 7;
-const N_COUNT: usize = 8;
+// ---- Half-circuit nodes -------------------------------------------------------
+
+/// Node numbers of the half circuit. A route of zero ohm shares the node it
+/// starts from, so the schematic keeps exactly its own eight nodes.
+#[derive(Debug, Clone, Copy)]
+struct Nodes {
+    pin_a: usize,
+    a: usize,
+    cc_a: usize,
+    cn_a: usize,
+    rf_a: usize,
+    rl_a: usize,
+    pin_b: usize,
+    b: usize,
+    cc_b: usize,
+    cn_b: usize,
+    rf_b: usize,
+    rl_b: usize,
+    base: usize,
+    base_cc: usize,
+    base_rb: usize,
+    bi: usize,
+    ei: usize,
+    off_base: usize,
+    off_cc: usize,
+    off_rb: usize,
+    sub_on: usize,
+    sub_off: usize,
+    count: usize,
+}
+
+/// A route resistor of the half circuit: its two nodes and its value.
+type Wire = (usize, usize, f64);
+
+impl Nodes {
+    /// Port A is the off device's collector, port B the on device's.
+    fn lay_out(routes: &Routes) -> (Nodes, Vec<Wire>) {
+        let (a, b, base, bi, ei, off_base, sub_on, sub_off) = (0, 1, 2, 3, 4, 5, 6, 7);
+        let mut count = 8;
+        let mut wires = Vec::new();
+        let mut behind = |from: usize, ohm: f64| {
+            if ohm == 0.0 {
+                return from;
+            }
+            wires.push((from, count, ohm));
+            count += 1;
+            count - 1
+        };
+        let pin_a = behind(a, routes.port_pin_ohm);
+        let cc_a = behind(a, routes.port_cc_ohm);
+        let cn_a = behind(a, routes.port_cn_ohm);
+        let rf_a = behind(a, routes.port_rf_ohm);
+        let rl_a = behind(a, routes.port_rl_ohm);
+        let pin_b = behind(b, routes.port_pin_ohm);
+        let cc_b = behind(b, routes.port_cc_ohm);
+        let cn_b = behind(b, routes.port_cn_ohm);
+        let rf_b = behind(b, routes.port_rf_ohm);
+        let rl_b = behind(b, routes.port_rl_ohm);
+        let base_cc = behind(base, routes.base_cc_ohm);
+        let base_rb = behind(base, routes.base_rb_ohm);
+        let off_cc = behind(off_base, routes.base_cc_ohm);
+        let off_rb = behind(off_base, routes.base_rb_ohm);
+        let nodes = Nodes {
+            pin_a,
+            a,
+            cc_a,
+            cn_a,
+            rf_a,
+            rl_a,
+            pin_b,
+            b,
+            cc_b,
+            cn_b,
+            rf_b,
+            rl_b,
+            base,
+            base_cc,
+            base_rb,
+            bi,
+            ei,
+            off_base,
+            off_cc,
+            off_rb,
+            sub_on,
+            sub_off,
+            count,
+        };
+        (nodes, wires)
+    }
+}
 
 /// Element values of the differential half circuit in the forward direction.
 #[derive(Debug, Clone)]
@@ -667,6 +747,10 @@ pub struct HalfCircuit {
     pub cpar_rf: f64,
     pub cpar_rb: f64,
     pub temp_k: f64,
+    pub routes: Routes,
+    re_kept: bool,
+    nodes: Nodes,
+    wires: Vec<Wire>,
 }
 
 /// Small-signal figures at one frequency.
@@ -714,66 +798,95 @@ impl HalfCircuit {
             cpar_rf: rppd_end_cap(&core.rf),
             cpar_rb: rppd_end_cap(&core.rb),
             temp_k: at.temp_k(),
+            routes: Routes::ZERO,
+            re_kept: core.re.is_some(),
+            nodes: Nodes::lay_out(&Routes::ZERO).0,
+            wires: Vec::new(),
         }
+    }
+
+    /// The same half circuit with a series resistance in every route.
+    pub fn with_routes(&self, routes: &Routes) -> HalfCircuit {
+        let (nodes, wires) = Nodes::lay_out(routes);
+        HalfCircuit { routes: routes.clone(), nodes, wires, ..self.clone() }
+    }
+
+    /// Emitter route of one device. Without RE the route runs from one
+    /// device's emitter strips to the other's, and the tail node sits at its
+    /// middle for differential signals, so each device sees half of it.
+    pub fn emitter_route(&self) -> f64 {
+        if self.re_kept {
+            self.routes.emitter_ohm
+        } else {
+            0.5 * self.routes.emitter_ohm
+        }
+    }
+
+    /// Emitter resistance of one device: the card's re, any RE and the route.
+    pub fn emitter_ohm(&self) -> f64 {
+        self.hbt.re + self.re_extra + self.emitter_route()
     }
 
     fn matrix(&self, f: f64, z0: f64) -> Nodal {
         let w = 2.0 * std::f64::consts::PI * f;
         let g = |r: f64| Complex64::new(1.0 / r, 0.0);
         let c = |cap: f64| Complex64::new(0.0, w * cap);
-        let (a, b, base, bi, ei, off, s_on, s_off) =
-            (Some(N_A), Some(N_B), Some(N_BASE), Some(N_BI), Some(N_EI), Some(N_OFF_BASE), Some(N_SUB_ON), Some(N_SUB_OFF));
-        let mut y = Nodal::new(N_COUNT);
+        let n = &self.nodes;
+        let at = |node: usize| Some(node);
+        let mut y = Nodal::new(n.count);
         let q = &self.q;
 
-        // ports
-        y.branch(a, None, g(z0));
-        y.branch(b, None, g(z0));
+        // ports and routes
+        y.branch(at(n.pin_a), None, g(z0));
+        y.branch(at(n.pin_b), None, g(z0));
+        for &(from, to, ohm) in &self.wires {
+            y.branch(at(from), at(to), g(ohm));
+        }
 
         // loads, feedback, coupling, base bias
-        y.branch(a, None, g(self.rl) + c(self.cpar_rl));
-        y.branch(b, None, g(self.rl) + c(self.cpar_rl));
-        y.branch(a, b, g(self.rf));
-        y.branch(a, None, c(self.cpar_rf));
-        y.branch(b, None, c(self.cpar_rf));
-        y.branch(a, base, c(self.cc));
-        y.branch(b, off, c(self.cc));
-        y.branch(base, None, g(self.rb) + c(self.cpar_rb));
-        y.branch(off, None, g(self.rb) + c(self.cpar_rb));
+        y.branch(at(n.rl_a), None, g(self.rl) + c(self.cpar_rl));
+        y.branch(at(n.rl_b), None, g(self.rl) + c(self.cpar_rl));
+        y.branch(at(n.rf_a), at(n.rf_b), g(self.rf));
+        y.branch(at(n.rf_a), None, c(self.cpar_rf));
+        y.branch(at(n.rf_b), None, c(self.cpar_rf));
+        y.branch(at(n.cc_a), at(n.base_cc), c(self.cc));
+        y.branch(at(n.cc_b), at(n.off_cc), c(self.cc));
+        y.branch(at(n.base_rb), None, g(self.rb) + c(self.cpar_rb));
+        y.branch(at(n.off_rb), None, g(self.rb) + c(self.cpar_rb));
 
         // neutralisation from a_p to b_n, which is minus b_p in the half circuit
         let yn = c(self.cn);
-        y.y[N_A][N_A] += yn;
-        y.y[N_B][N_B] += yn;
-        y.y[N_A][N_B] += yn;
-        y.y[N_B][N_A] += yn;
+        y.y[n.cn_a][n.cn_a] += yn;
+        y.y[n.cn_b][n.cn_b] += yn;
+        y.y[n.cn_a][n.cn_b] += yn;
+        y.y[n.cn_b][n.cn_a] += yn;
 
         // on device
-        y.branch(base, bi, g(self.hbt.rb));
-        y.branch(bi, ei, g(q.rpi) + c(q.cpi));
-        y.branch(base, None, c(self.hbt.cbeo));
-        y.branch(base, b, c(self.cbc_on));
-        y.branch(ei, None, g(self.hbt.re + self.re_extra));
-        y.branch(b, ei, g(1.0 / self.go));
-        y.vccs(N_B, ei, N_BI, ei, q.gm);
-        y.branch(b, s_on, c(self.cjcp_on));
-        y.branch(s_on, None, g(self.hbt.rsub) + c(self.hbt.csub));
+        y.branch(at(n.base), at(n.bi), g(self.hbt.rb));
+        y.branch(at(n.bi), at(n.ei), g(q.rpi) + c(q.cpi));
+        y.branch(at(n.base), None, c(self.hbt.cbeo));
+        y.branch(at(n.base), at(n.b), c(self.cbc_on));
+        y.branch(at(n.ei), None, g(self.emitter_ohm()));
+        y.branch(at(n.b), at(n.ei), g(1.0 / self.go));
+        y.vccs(n.b, at(n.ei), n.bi, at(n.ei), q.gm);
+        y.branch(at(n.b), at(n.sub_on), c(self.cjcp_on));
+        y.branch(at(n.sub_on), None, g(self.hbt.rsub) + c(self.hbt.csub));
 
         // off device, emitters at the floating tail
-        y.branch(off, a, c(self.cbc_off));
-        y.branch(off, None, c(self.cbe_off));
-        y.branch(a, s_off, c(self.cjcp_off));
-        y.branch(s_off, None, g(self.hbt.rsub) + c(self.hbt.csub));
+        y.branch(at(n.off_base), at(n.a), c(self.cbc_off));
+        y.branch(at(n.off_base), None, c(self.cbe_off));
+        y.branch(at(n.a), at(n.sub_off), c(self.cjcp_off));
+        y.branch(at(n.sub_off), None, g(self.hbt.rsub) + c(self.hbt.csub));
         y
     }
 
     /// S-parameters of the half circuit with each side at z0, and its noise figure.
     pub fn at(&self, f: f64, z0: f64) -> SmallSignal {
         let z = self.matrix(f, z0).inverse();
+        let n = &self.nodes;
 
-        // port Z with both ports terminated; strip the terminations to get S
-        let two = |i: usize, j: usize| z[i][j];
-        let zt = [[two(N_A, N_A), two(N_A, N_B)], [two(N_B, N_A), two(N_B, N_B)]];
+        // port Z at the pins with both ports terminated; strip the terminations to get S
+        let zt = [[z[n.pin_a][n.pin_a], z[n.pin_a][n.pin_b]], [z[n.pin_b][n.pin_a], z[n.pin_b][n.pin_b]]];
         let one = Complex64::new(1.0, 0.0);
         let s11 = 2.0 * zt[0][0] / z0 - one;
         let s22 = 2.0 * zt[1][1] / z0 - one;
@@ -781,30 +894,32 @@ impl HalfCircuit {
         let s12 = 2.0 * zt[0][1] / z0;
         let zin = z0 * (one + s11) / (one - s11);
 
-        // noise: current sources as (from, to, psd), each to the output node
+        // noise: current sources as (from, to, psd), each to the output pin;
+        // the wires are thermal at the circuit temperature
         let kt = BOLTZMANN * self.temp_k;
         let q = &self.q;
-        let sources: [(usize, Option<usize>, f64); 11] = [
-            (N_A, None, 4.0 * kt / self.rl),
-            (N_B, None, 4.0 * kt / self.rl),
-            (N_A, Some(N_B), 4.0 * kt / self.rf),
-            (N_BASE, None, 4.0 * kt / self.rb),
-            (N_OFF_BASE, None, 4.0 * kt / self.rb),
-            (N_BASE, Some(N_BI), 4.0 * kt / self.hbt.rb),
-            (N_EI, None, 4.0 * kt / (self.hbt.re + self.re_extra)),
-            (N_B, Some(N_EI), 2.0 * CHARGE * q.ic),
-            (N_BI, Some(N_EI), 2.0 * CHARGE * q.ib),
-            (N_SUB_ON, None, 4.0 * kt / self.hbt.rsub),
-            (N_SUB_OFF, None, 4.0 * kt / self.hbt.rsub),
+        let mut sources: Vec<(usize, Option<usize>, f64)> = vec![
+            (n.rl_a, None, 4.0 * kt / self.rl),
+            (n.rl_b, None, 4.0 * kt / self.rl),
+            (n.rf_a, Some(n.rf_b), 4.0 * kt / self.rf),
+            (n.base_rb, None, 4.0 * kt / self.rb),
+            (n.off_rb, None, 4.0 * kt / self.rb),
+            (n.base, Some(n.bi), 4.0 * kt / self.hbt.rb),
+            (n.ei, None, 4.0 * kt / self.emitter_ohm()),
+            (n.b, Some(n.ei), 2.0 * CHARGE * q.ic),
+            (n.bi, Some(n.ei), 2.0 * CHARGE * q.ib),
+            (n.sub_on, None, 4.0 * kt / self.hbt.rsub),
+            (n.sub_off, None, 4.0 * kt / self.hbt.rsub),
         ];
+        sources.extend(self.wires.iter().map(|&(from, to, ohm)| (from, Some(to), 4.0 * kt / ohm)));
         let gain_to_out = |from: usize, to: Option<usize>| {
-            let mut t = z[N_B][from];
+            let mut t = z[n.pin_b][from];
             if let Some(k) = to {
-                t -= z[N_B][k];
+                t -= z[n.pin_b][k];
             }
             t.norm_sqr()
         };
-        let source = gain_to_out(N_A, None) * 4.0 * BOLTZMANN * T_NOISE / z0;
+        let source = gain_to_out(n.pin_a, None) * 4.0 * BOLTZMANN * T_NOISE / z0;
         let added: f64 = sources.iter().map(|&(from, to, psd)| gain_to_out(from, to) * psd).sum();
         let nf_db = 10.0 * ((source + added) / source).log10();
 
@@ -813,8 +928,8 @@ impl HalfCircuit {
 
     /// Gain, input and output resistance of the shunt-shunt loop with every capacitance left out.
     pub fn low_frequency(&self, z0: f64) -> (f64, f64, f64, f64) {
-        let gm_eff = self.q.gm / (1.0 + self.q.gm * (self.hbt.re + self.re_extra));
-        let g_base = 1.0 / (self.hbt.rb + (self.q.beta + 1.0) * (self.hbt.re + self.re_extra + 1.0 / self.q.gm));
+        let gm_eff = self.q.gm / (1.0 + self.q.gm * self.emitter_ohm());
+        let g_base = 1.0 / (self.hbt.rb + (self.q.beta + 1.0) * (self.emitter_ohm() + 1.0 / self.q.gm));
         let gf = 1.0 / self.rf;
         let ga = 1.0 / self.rl + 1.0 / self.rb + g_base + gf;
         let gb = 1.0 / self.rl + 1.0 / self.rb + gf;
@@ -873,6 +988,313 @@ pub fn figures(half: &HalfCircuit, spec: &Spec) -> Figures {
         fig.mu_min = fig.mu_min.min(half.at(f, z0).mu());
     }
     fig
+}
+
+// ---- Route classes ------------------------------------------------------------
+
+/// The route classes of design.toml [routes]. Each figure is the resistance
+/// on one side of the differential circuit.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Route {
+    PortPin,
+    PortCc,
+    PortCn,
+    PortRf,
+    PortRl,
+    BaseCc,
+    BaseRb,
+    Emitter,
+}
+
+impl Route {
+    pub const ALL: [Route; 8] =
+        [Route::PortPin, Route::PortCc, Route::PortCn, Route::PortRf, Route::PortRl, Route::BaseCc, Route::BaseRb, Route::Emitter];
+
+    /// Key in design.toml [routes].
+    pub fn key(self) -> &'static str {
+        match self {
+            Route::PortPin => "port_pin_ohm",
+            Route::PortCc => "port_cc_ohm",
+            Route::PortCn => "port_cn_ohm",
+            Route::PortRf => "port_rf_ohm",
+            Route::PortRl => "port_rl_ohm",
+            Route::BaseCc => "base_cc_ohm",
+            Route::BaseRb => "base_rb_ohm",
+            Route::Emitter => "emitter_ohm",
+        }
+    }
+
+    pub fn label(self) -> &'static str {
+        match self {
+            Route::PortPin => "port pin to port node",
+            Route::PortCc => "port node to Cc",
+            Route::PortCn => "port node to Cn",
+            Route::PortRf => "port node to RF",
+            Route::PortRl => "port node to RL",
+            Route::BaseCc => "Cc to base strips",
+            Route::BaseRb => "Rb to base strips",
+            Route::Emitter => "emitter to emitter of the pair",
+        }
+    }
+
+    pub fn of(self, routes: &Routes) -> f64 {
+        match self {
+            Route::PortPin => routes.port_pin_ohm,
+            Route::PortCc => routes.port_cc_ohm,
+            Route::PortCn => routes.port_cn_ohm,
+            Route::PortRf => routes.port_rf_ohm,
+            Route::PortRl => routes.port_rl_ohm,
+            Route::BaseCc => routes.base_cc_ohm,
+            Route::BaseRb => routes.base_rb_ohm,
+            Route::Emitter => routes.emitter_ohm,
+        }
+    }
+
+    pub fn set(self, routes: &mut Routes, ohm: f64) {
+        let field = match self {
+            Route::PortPin => &mut routes.port_pin_ohm,
+            Route::PortCc => &mut routes.port_cc_ohm,
+            Route::PortCn => &mut routes.port_cn_ohm,
+            Route::PortRf => &mut routes.port_rf_ohm,
+            Route::PortRl => &mut routes.port_rl_ohm,
+            Route::BaseCc => &mut routes.base_cc_ohm,
+            Route::BaseRb => &mut routes.base_rb_ohm,
+            Route::Emitter => &mut routes.emitter_ohm,
+        };
+        *field = ohm;
+    }
+
+    /// Every route at zero but this one.
+    pub fn alone(self, ohm: f64) -> Routes {
+        let mut routes = Routes::ZERO;
+        self.set(&mut routes, ohm);
+        routes
+    }
+}
+
+/// The plan's hand weights per ohm of a route class: added noise factor and
+/// gain change in dB, None where the plan gives none. A wire between the pin
+/// and the port node adds R over the source, one behind the port node that
+/// times the square of the node's noise gain (DR14). One ohm of emitter per
+/// device costs about 0.85 dB (DR13), and each device carries half the link.
+/// The noise weights are moved from 290 K to the wire's temperature.
+pub fn hand_weight(route: Route, half: &HalfCircuit, z0: f64) -> (Option<f64>, Option<f64>) {
+    let hot = half.temp_k / T_NOISE;
+    let node_gain = (1.0 + z0 / half.rl + z0 / half.rf).powi(2);
+    let per_device = if half.re_kept { 1.0 } else { 0.5 };
+    match route {
+        Route::PortPin => (Some(hot / z0), None),
+        Route::PortCc | Route::BaseCc => (Some(hot * node_gain / z0), None),
+        Route::Emitter => (Some(per_device * hot * node_gain / z0), Some(-per_device * HAND_EMITTER_DB)),
+        Route::PortCn | Route::PortRf | Route::PortRl | Route::BaseRb => (None, None),
+    }
+}
+
+const HAND_EMITTER_DB: f64 = 0.85; // dB per ohm of emitter on one device
+
+/// Cost of one ohm of a route class at the centre frequency and over the band.
+#[derive(Debug, Clone, Copy)]
+pub struct Weight {
+    /// added noise factor
+    pub noise: f64,
+    /// gain change in dB
+    pub gain_db: f64,
+    /// change of the least input and output return loss in dB
+    pub rl_in_db: f64,
+    pub rl_out_db: f64,
+}
+
+const WEIGHT_STEP: f64 = 0.1; // ohm
+
+fn noise_factor(nf_db: f64) -> f64 {
+    10f64.powf(nf_db / 10.0)
+}
+
+/// Weight of every route class by a small step of the model from the schematic.
+pub fn route_weights(half: &HalfCircuit, spec: &Spec) -> Vec<(Route, Weight)> {
+    let base = band_figures(half, spec);
+    Route::ALL
+        .iter()
+        .map(|&route| {
+            let fig = band_figures(&half.with_routes(&route.alone(WEIGHT_STEP)), spec);
+            let weight = Weight {
+                noise: (noise_factor(fig.nf_db) - noise_factor(base.nf_db)) / WEIGHT_STEP,
+                gain_db: (fig.gain_db - base.gain_db) / WEIGHT_STEP,
+                rl_in_db: (fig.rl_in_db - base.rl_in_db) / WEIGHT_STEP,
+                rl_out_db: (fig.rl_out_db - base.rl_out_db) / WEIGHT_STEP,
+            };
+            (route, weight)
+        })
+        .collect()
+}
+
+// ---- Route budgets --------------------------------------------------------------
+
+// Every route at its budget, all together at the sizing corner, may spend at
+// most these shares. The emitter route is budgeted from the gain row alone.
+const ROUTE_NOISE_SHARE: f64 = 0.25; //     of the noise-factor margin to the nf row
+const ROUTE_GAIN_DB: f64 = 0.25; //          of gain, emitter included
+const ROUTE_RETURN_LOSS_DB: f64 = 0.25; //   of input and of output return loss
+const EMITTER_GAIN_DB: f64 = 0.1; //          of gain, the emitter route alone
+const ROUTE_CEILING: f64 = 10.0; //          ohm, for routes that cost next to nothing
+const ROUTE_GRID: f64 = 0.01; //             ohm, budgets are rounded down to it
+const ROUTE_PASSES: usize = 6; //           of load sizing and budgets
+
+/// What a set of routes costs against the schematic at one corner.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Spend {
+    /// added noise factor
+    pub noise: f64,
+    /// gain lost, return loss lost (dB); negative where the routes help
+    pub gain_db: f64,
+    pub rl_in_db: f64,
+    pub rl_out_db: f64,
+}
+
+/// The shares that the routes at budget may spend at the sizing corner.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct RouteRule {
+    pub noise: f64,
+    pub gain_db: f64,
+    pub return_loss_db: f64,
+    pub emitter_gain_db: f64,
+}
+
+impl RouteRule {
+    /// The rule for a schematic half circuit at the sizing corner.
+    pub fn of(half: &HalfCircuit, spec: &Spec) -> Result<RouteRule> {
+        let margin = noise_factor(spec.targets.nf_max_db) - noise_factor(band_figures(half, spec).nf_db);
+        if !(margin > 0.0) {
+            bail!("the schematic's noise figure at the sizing corner leaves no margin to the nf row for the routes");
+        }
+        Ok(RouteRule {
+            noise: ROUTE_NOISE_SHARE * margin,
+            gain_db: ROUTE_GAIN_DB,
+            return_loss_db: ROUTE_RETURN_LOSS_DB,
+            emitter_gain_db: EMITTER_GAIN_DB,
+        })
+    }
+
+    /// Every share that a spend goes past, named; empty where it keeps the rule.
+    pub fn misses(&self, all: &Spend, emitter: &Spend) -> Vec<String> {
+        let mut misses = Vec::new();
+        if !(all.noise <= self.noise) {
+            misses.push(format!("added noise factor {:.4} over {:.4}", all.noise, self.noise));
+        }
+        if !(all.gain_db <= self.gain_db) {
+            misses.push(format!("gain lost {:.3} dB over {:.3} dB", all.gain_db, self.gain_db));
+        }
+        if !(all.rl_in_db <= self.return_loss_db) {
+            misses.push(format!("input return loss lost {:.3} dB over {:.3} dB", all.rl_in_db, self.return_loss_db));
+        }
+        if !(all.rl_out_db <= self.return_loss_db) {
+            misses.push(format!("output return loss lost {:.3} dB over {:.3} dB", all.rl_out_db, self.return_loss_db));
+        }
+        if !(emitter.gain_db <= self.emitter_gain_db) {
+            misses.push(format!("gain lost to the emitter route {:.3} dB over {:.3} dB", emitter.gain_db, self.emitter_gain_db));
+        }
+        misses
+    }
+}
+
+/// Cost of a set of routes against the schematic half circuit.
+pub fn route_spend(half: &HalfCircuit, spec: &Spec, routes: &Routes) -> Spend {
+    let schematic = band_figures(half, spec);
+    let routed = band_figures(&half.with_routes(routes), spec);
+    Spend {
+        noise: noise_factor(routed.nf_db) - noise_factor(schematic.nf_db),
+        gain_db: schematic.gain_db - routed.gain_db,
+        rl_in_db: schematic.rl_in_db - routed.rl_in_db,
+        rl_out_db: schematic.rl_out_db - routed.rl_out_db,
+    }
+}
+
+/// Checks a set of routes against the rule at the sizing corner. A route
+/// that is negative or not a number fails.
+pub fn check_routes(half: &HalfCircuit, spec: &Spec, routes: &Routes) -> Result<(Spend, Spend)> {
+    for route in Route::ALL {
+        let ohm = route.of(routes);
+        if !(ohm.is_finite() && ohm >= 0.0) {
+            bail!("route {} = {ohm} ohm is not a resistance", route.key());
+        }
+    }
+    let rule = RouteRule::of(half, spec)?;
+    let all = route_spend(half, spec, routes);
+    let emitter = route_spend(half, spec, &Route::Emitter.alone(routes.emitter_ohm));
+    let misses = rule.misses(&all, &emitter);
+    if !misses.is_empty() {
+        bail!("the routes at budget break the rule: {}", misses.join(", "));
+    }
+    Ok((all, emitter))
+}
+
+fn grid_down(ohm: f64) -> f64 {
+    (ohm / ROUTE_GRID + 1e-9).floor() * ROUTE_GRID
+}
+
+/// Adverse cost of one ohm of a route, each part over its share.
+fn route_cost(weight: &Weight, rule: &RouteRule) -> f64 {
+    weight.noise.max(0.0) / rule.noise
+        + (-weight.gain_db).max(0.0) / rule.gain_db
+        + (-weight.rl_in_db.min(weight.rl_out_db)).max(0.0) / rule.return_loss_db
+}
+
+/// Budgets of every route from the schematic half circuit at the sizing
+/// corner. The emitter route takes the largest value that costs its own share
+/// of gain. Every other route is a common scale over the square root of its
+/// cost per ohm, which spends the shares with the least metal width for routes
+/// of like length, capped at the ceiling. The scale is the largest at which
+/// the routes, rounded down to the grid, keep the rule.
+pub fn route_budgets(half: &HalfCircuit, spec: &Spec) -> Result<Routes> {
+    let rule = RouteRule::of(half, spec)?;
+    let keeps = |routes: &Routes| rule.misses(&route_spend(half, spec, routes), &route_spend(half, spec, &Route::Emitter.alone(routes.emitter_ohm))).is_empty();
+
+    // emitter from its gain share
+    let (mut low, mut high) = (0.0, ROUTE_CEILING);
+    for _ in 0..40 {
+        let mid = 0.5 * (low + high);
+        if route_spend(half, spec, &Route::Emitter.alone(mid)).gain_db <= rule.emitter_gain_db {
+            low = mid;
+        } else {
+            high = mid;
+        }
+    }
+    let emitter = grid_down(low);
+
+    // the others on a common scale
+    let costs: Vec<(Route, f64)> = route_weights(half, spec)
+        .into_iter()
+        .filter(|(route, _)| *route != Route::Emitter)
+        .map(|(route, weight)| (route, route_cost(&weight, &rule)))
+        .collect();
+    let at_scale = |scale: f64| {
+        let mut routes = Route::Emitter.alone(emitter);
+        for &(route, cost) in &costs {
+            let ohm = if cost > 0.0 { (scale / cost.sqrt()).min(ROUTE_CEILING) } else { ROUTE_CEILING };
+            route.set(&mut routes, grid_down(ohm));
+        }
+        routes
+    };
+    if !keeps(&at_scale(0.0)) {
+        bail!("the emitter budget alone breaks the route rule");
+    }
+    let mut high = ROUTE_CEILING * costs.iter().map(|&(_, cost)| cost.sqrt()).fold(0.0, f64::max);
+    let mut low = 0.0;
+    if !keeps(&at_scale(high)) {
+        for _ in 0..40 {
+            let mid = 0.5 * (low + high);
+            if keeps(&at_scale(mid)) {
+                low = mid;
+            } else {
+                high = mid;
+            }
+        }
+    } else {
+        low = high;
+    }
+    let routes = at_scale(low);
+    check_routes(half, spec, &routes)?;
+    Ok(routes)
 }
 
 // ---- Sizing -----------------------------------------------------------------
@@ -1040,41 +1462,64 @@ pub fn size(spec: &Spec, spec_name: &str) -> Result<Sized> {
 
     // RL and RF on a coarse grid, then a fine one around the best point, keeping
     // the best least margin over gain and both return losses at the aim corner
+    // with every route at its budget
     let (bias_typ, bias_aim, bias_hot_low) = (bias_point(&design, &typ), bias_point(&design, &aim), bias_point(&design, &hot_low));
-    let score = |rl: f64, rf: f64| -> Result<(f64, bool)> {
-        let mut trial = design.clone();
-        trial.core.rl = rppd_sized(rl, W_RL, &typ)?;
-        trial.core.rf = rppd_sized(rf, W_RF, &typ)?;
-        size_caps(&mut trial, &typ, &bias_typ)?;
-        let op = op_from_bias(&trial, &aim, &bias_aim);
-        let vce_ok = op.vce_on >= spec.sizing.vce_on_min_v
-            && op_from_bias(&trial, &hot_low, &bias_hot_low).vce_on >= spec.targets.vce_on_min_v;
-        let fig = band_figures(&HalfCircuit::new(&trial, &aim, &op, 0.0), spec);
-        let margin = (fig.gain_db - spec.sizing.gain_min_db)
-            .min(fig.rl_in_db - spec.sizing.return_loss_min_db)
-            .min(fig.rl_out_db - spec.sizing.return_loss_min_db);
-        Ok((margin, vce_ok))
-    };
-    let mut best: Option<Candidate> = None;
-    for rl_step in 0..=17 {
-        for rf_step in 0..=18 {
-            let (rl, rf) = (80.0 + 10.0 * rl_step as f64, 300.0 + 50.0 * rf_step as f64);
-            keep_better(&mut best, (rl, rf, score(rl, rf)?));
-        }
-    }
-    let (rl_coarse, rf_coarse, _) = best.context("no RL and RF candidate")?;
-    for rl_step in -5..=5 {
-        for rf_step in -5..=5 {
-            let (rl, rf) = (rl_coarse + 2.0 * rl_step as f64, rf_coarse + 10.0 * rf_step as f64);
-            if rl > 0.0 && rf > 0.0 {
+    let seed = design.clone();
+    let choose = |routes: &Routes| -> Result<Candidate> {
+        let score = |rl: f64, rf: f64| -> Result<(f64, bool)> {
+            let mut trial = seed.clone();
+            trial.core.rl = rppd_sized(rl, W_RL, &typ)?;
+            trial.core.rf = rppd_sized(rf, W_RF, &typ)?;
+            size_caps(&mut trial, &typ, &bias_typ)?;
+            let op = op_from_bias(&trial, &aim, &bias_aim);
+            let vce_ok = op.vce_on >= spec.sizing.vce_on_min_v
+                && op_from_bias(&trial, &hot_low, &bias_hot_low).vce_on >= spec.targets.vce_on_min_v;
+            let fig = band_figures(&HalfCircuit::new(&trial, &aim, &op, 0.0).with_routes(routes), spec);
+            let margin = (fig.gain_db - spec.sizing.gain_min_db)
+                .min(fig.rl_in_db - spec.sizing.return_loss_min_db)
+                .min(fig.rl_out_db - spec.sizing.return_loss_min_db);
+            Ok((margin, vce_ok))
+        };
+        let mut best: Option<Candidate> = None;
+        for rl_step in 0..=17 {
+            for rf_step in 0..=18 {
+                let (rl, rf) = (80.0 + 10.0 * rl_step as f64, 300.0 + 50.0 * rf_step as f64);
                 keep_better(&mut best, (rl, rf, score(rl, rf)?));
             }
         }
+        let (rl_coarse, rf_coarse, _) = best.context("no RL and RF candidate")?;
+        for rl_step in -5..=5 {
+            for rf_step in -5..=5 {
+                let (rl, rf) = (rl_coarse + 2.0 * rl_step as f64, rf_coarse + 10.0 * rf_step as f64);
+                if rl > 0.0 && rf > 0.0 {
+                    keep_better(&mut best, (rl, rf, score(rl, rf)?));
+                }
+            }
+        }
+        best.context("no RL and RF candidate")
+    };
+
+    // the budgets follow the loads and the loads are chosen with the routes at
+    // budget, so both are repeated until the budgets come back unchanged
+    let mut routes = Routes::ZERO;
+    let mut settled = None;
+    for _ in 0..ROUTE_PASSES {
+        let (rl, rf, score) = choose(&routes)?;
+        design.core.rl = rppd_sized(rl, W_RL, &typ)?;
+        design.core.rf = rppd_sized(rf, W_RF, &typ)?;
+        size_caps(&mut design, &typ, &bias_typ)?;
+        let op = op_from_bias(&design, &aim, &bias_aim);
+        let budgets = route_budgets(&HalfCircuit::new(&design, &aim, &op, 0.0), spec)?;
+        if budgets == routes {
+            settled = Some(score);
+            break;
+        }
+        routes = budgets;
     }
-    let (rl, rf, (aim_margin_db, vce_aim_met)) = best.context("no RL and RF candidate")?;
-    design.core.rl = rppd_sized(rl, W_RL, &typ)?;
-    design.core.rf = rppd_sized(rf, W_RF, &typ)?;
-    size_caps(&mut design, &typ, &bias_typ)?;
+    let Some((aim_margin_db, vce_aim_met)) = settled else {
+        bail!("the route budgets did not settle in {ROUTE_PASSES} passes of load sizing");
+    };
+    design.routes = Some(routes);
     design.validate().context("sized design")?;
 
     for name in kit::MAIN_CORNERS {
@@ -1347,7 +1792,89 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
     row(&mut t, "noise figure", "dB", &each(&|i| format!("{:.2}", with_re[i].nf_db)));
     writeln!(t).unwrap();
 
-    writeln!(t, "## 11. Limits of the equations\n").unwrap();
+    // route budgets
+    let routes = design.routes.clone().context("the sized design has no route budgets")?;
+    let aim_index = names.iter().position(|n| *n == spec.sizing.corner).context("the sizing corner is not a report corner")?;
+    let aim_half = &halves[aim_index];
+    let rule = RouteRule::of(aim_half, spec)?;
+    let (all, _) = check_routes(aim_half, spec, &routes)?;
+    let weights: Vec<Vec<(Route, Weight)>> = halves.iter().map(|h| route_weights(h, spec)).collect();
+    let aim_fig = &figs[aim_index];
+    writeln!(t, "## 11. Route budgets\n").unwrap();
+    writeln!(
+        t,
+        "Every RF route is a series resistance on each side of the half circuit: the port pin to the port node (between the termination and the collector strips), the port node to Cc, Cn, RF and RL, the Cc base plate and Rb to the base strips, and the emitter link between the two devices of a pair, of which each device carries half. A budget is the resistance of one side, as the extraction gives it at every corner. Wire noise is thermal at the corner's temperature, and the noise figure stays referred to a 290 K source. A weight is the change per ohm of one route by a {WEIGHT_STEP} ohm step of the half circuit with every other route at zero (dF in noise factor, dB in gain at {} GHz).\n",
+        spec.band.centre_ghz
+    )
+    .unwrap();
+    writeln!(
+        t,
+        "Every route at its budget, all together at {corner}, may spend {:.0} percent of the noise-factor margin to the {} dB nf row ({:.3} of {:.3}), {ROUTE_GAIN_DB} dB of gain and {ROUTE_RETURN_LOSS_DB} dB of input and of output return loss. The emitter route is budgeted from the gain row alone and may cost {EMITTER_GAIN_DB} dB of gain at {corner}. Every other route gets a common scale over the square root of its cost per ohm, each part of the cost taken over its share, which spends the shares with the least metal width for routes of like length. The scale is the largest at which the budgets, rounded down to {ROUTE_GRID} ohm, keep every share, and no budget exceeds {ROUTE_CEILING} ohm. The aims of section 2 are taken with every route at its budget, so the extraction allowance of the gain and return-loss aims is left to capacitance.\n",
+        ROUTE_NOISE_SHARE * 100.0,
+        spec.targets.nf_max_db,
+        rule.noise,
+        rule.noise / ROUTE_NOISE_SHARE,
+        corner = spec.sizing.corner
+    )
+    .unwrap();
+    writeln!(
+        t,
+        "The weights at {corner} and the cost of each route alone at its budget are listed in the following table. A hand weight is the plan's figure at the wire's temperature: R/{z0} for the pin route and (R/{z0})(1 + {z0}/RL + {z0}/RF)^2 behind the port node ({:.2} times R/{z0} here), and 0.85 dB of gain per ohm of emitter on one device. The emitter figure is the link between the two devices, so its weights per ohm on one device are twice those shown.\n",
+        (1.0 + z0 / aim_half.rl + z0 / aim_half.rf).powi(2),
+        corner = spec.sizing.corner
+    )
+    .unwrap();
+    writeln!(t, "| route | key | dF per ohm | hand dF per ohm | dB per ohm | hand dB per ohm | budget (ohm) | NF change (dB) | gain change (dB) | return loss in change (dB) | return loss out change (dB) |").unwrap();
+    writeln!(t, "|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    let hand_text = |value: Option<f64>, digits: usize| value.map_or("none".to_string(), |v| format!("{v:+.digits$}"));
+    let nf_change = |spend: &Spend| 10.0 * ((noise_factor(aim_fig.nf_db) + spend.noise) / noise_factor(aim_fig.nf_db)).log10();
+    for &(route, weight) in &weights[aim_index] {
+        let budget = route.of(&routes);
+        let alone = route_spend(aim_half, spec, &route.alone(budget));
+        let (hand_noise, hand_gain) = hand_weight(route, aim_half, z0);
+        writeln!(
+            t,
+            "| {} | {} | {:+.4} | {} | {:+.4} | {} | {:.2} | {:+.3} | {:+.3} | {:+.3} | {:+.3} |",
+            route.label(),
+            route.key(),
+            weight.noise,
+            hand_text(hand_noise, 4),
+            weight.gain_db,
+            hand_text(hand_gain, 3),
+            budget,
+            nf_change(&alone),
+            -alone.gain_db,
+            -alone.rl_in_db,
+            -alone.rl_out_db
+        )
+        .unwrap();
+    }
+    writeln!(
+        t,
+        "| every route at budget | | | | | | | {:+.3} | {:+.3} | {:+.3} | {:+.3} |\n",
+        nf_change(&all),
+        -all.gain_db,
+        -all.rl_in_db,
+        -all.rl_out_db
+    )
+    .unwrap();
+    let routed: Vec<Figures> = halves.iter().map(|h| band_figures(&h.with_routes(&routes), spec)).collect();
+    writeln!(t, "With every route at its budget the half circuit gives the figures in the following table.\n").unwrap();
+    header(&mut t, "quantity", &names);
+    row(&mut t, "gain S21", "dB", &each(&|i| format!("{:.2}", routed[i].gain_db)));
+    row(&mut t, "return loss in, least over band", "dB", &each(&|i| format!("{:.2}", routed[i].rl_in_db)));
+    row(&mut t, "return loss out, least over band", "dB", &each(&|i| format!("{:.2}", routed[i].rl_out_db)));
+    row(&mut t, "noise figure", "dB", &each(&|i| format!("{:.2}", routed[i].nf_db)));
+    writeln!(t).unwrap();
+    writeln!(t, "The weights at every corner are listed in the following table.\n").unwrap();
+    header(&mut t, "weight", &names);
+    for (k, route) in Route::ALL.iter().enumerate() {
+        row(&mut t, &format!("{} dF", route.key()), "1/ohm", &each(&|i| format!("{:+.4}", weights[i][k].1.noise)));
+        row(&mut t, &format!("{} gain", route.key()), "dB/ohm", &each(&|i| format!("{:+.4}", weights[i][k].1.gain_db)));
+    }
+    writeln!(t).unwrap();
+
+    writeln!(t, "## 12. Limits of the equations\n").unwrap();
     writeln!(t, "The sg13_lv_nmos figures come from a fit of the kit's model at L = 0.3 um, not from the model itself. Junction potentials are taken at 27 C, self-heating and the collector resistances are left out, and the off pair's emitters are taken {OFF_VBE} V below its bases. The half circuit holds differential signals only, so common-mode loops through load_ct and bias_ct are not covered.").unwrap();
     Ok(t)
 }
