@@ -1092,6 +1092,10 @@ pub fn hand_weight(route: Route, half: &HalfCircuit, z0: f64) -> (Option<f64>, O
 
 const HAND_EMITTER_DB: f64 = 0.85; // dB per ohm of emitter on one device
 
+// a stack from Metal1 to Metal5, for the scale of a budget
+const STACK_CUT_OHM: f64 = 9.0; //  Via1 to Via4, Magic's nominal rules
+const STACK_OHM: f64 = 4.0 * STACK_CUT_OHM;
+
 /// Cost of one ohm of a route class at the centre frequency and over the band.
 #[derive(Debug, Clone, Copy)]
 pub struct Weight {
@@ -1625,7 +1629,7 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
     let state = |ok: bool| if ok { "met" } else { "missed" };
     writeln!(
         t,
-        "| gain and return loss at {} at least {} dB and {} dB | {} (least margin {:+.2} dB) |",
+        "| gain and return loss at {} at least {} dB and {} dB, every route at its budget | {} (least margin {:+.2} dB) |",
         spec.sizing.corner,
         spec.sizing.gain_min_db,
         spec.sizing.return_loss_min_db,
@@ -1819,13 +1823,13 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
     .unwrap();
     writeln!(
         t,
-        "The weights at {corner} and the cost of each route alone at its budget are listed in the following table. A hand weight is the plan's figure at the wire's temperature: R/{z0} for the pin route and (R/{z0})(1 + {z0}/RL + {z0}/RF)^2 behind the port node ({:.2} times R/{z0} here), and 0.85 dB of gain per ohm of emitter on one device. The emitter figure is the link between the two devices, so its weights per ohm on one device are twice those shown.\n",
+        "The weights at {corner} and the cost of each route alone at its budget are listed in the following table. A hand weight is the plan's figure at the wire's temperature: R/{z0} for the pin route and (R/{z0})(1 + {z0}/RL + {z0}/RF)^2 behind the port node ({:.2} times R/{z0} here), and 0.85 dB of gain per ohm of emitter on one device. The emitter figure is the link between the two devices, so its weights per ohm on one device are twice those shown. The via column gives what a budget buys: the least number of cuts on each of Via1 to Via4 for a stack from Metal1 to Metal5 alone to stay within it, at {STACK_CUT_OHM} ohm a cut.\n",
         (1.0 + z0 / aim_half.rl + z0 / aim_half.rf).powi(2),
         corner = spec.sizing.corner
     )
     .unwrap();
-    writeln!(t, "| route | key | dF per ohm | hand dF per ohm | dB per ohm | hand dB per ohm | budget (ohm) | NF change (dB) | gain change (dB) | return loss in change (dB) | return loss out change (dB) |").unwrap();
-    writeln!(t, "|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    writeln!(t, "| route | key | dF per ohm | hand dF per ohm | dB per ohm | hand dB per ohm | budget (ohm) | via cuts a level | NF change (dB) | gain change (dB) | return loss in change (dB) | return loss out change (dB) |").unwrap();
+    writeln!(t, "|---|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
     let hand_text = |value: Option<f64>, digits: usize| value.map_or("none".to_string(), |v| format!("{v:+.digits$}"));
     let nf_change = |spend: &Spend| 10.0 * ((noise_factor(aim_fig.nf_db) + spend.noise) / noise_factor(aim_fig.nf_db)).log10();
     for &(route, weight) in &weights[aim_index] {
@@ -1834,7 +1838,7 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
         let (hand_noise, hand_gain) = hand_weight(route, aim_half, z0);
         writeln!(
             t,
-            "| {} | {} | {:+.4} | {} | {:+.4} | {} | {:.2} | {:+.3} | {:+.3} | {:+.3} | {:+.3} |",
+            "| {} | {} | {:+.4} | {} | {:+.4} | {} | {:.2} | {} | {:+.3} | {:+.3} | {:+.3} | {:+.3} |",
             route.label(),
             route.key(),
             weight.noise,
@@ -1842,6 +1846,7 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
             weight.gain_db,
             hand_text(hand_gain, 3),
             budget,
+            (STACK_OHM / budget).ceil(),
             nf_change(&alone),
             -alone.gain_db,
             -alone.rl_in_db,
@@ -1851,11 +1856,18 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
     }
     writeln!(
         t,
-        "| every route at budget | | | | | | | {:+.3} | {:+.3} | {:+.3} | {:+.3} |\n",
+        "| every route at budget | | | | | | | | {:+.3} | {:+.3} | {:+.3} | {:+.3} |\n",
         nf_change(&all),
         -all.gain_db,
         -all.rl_in_db,
         -all.rl_out_db
+    )
+    .unwrap();
+    let pin = weights[aim_index][0].1.noise / hand_weight(Route::PortPin, aim_half, z0).0.unwrap_or(f64::NAN);
+    writeln!(
+        t,
+        "The pin route costs {pin:.1} times R/{z0} in noise factor here, because the wire also raises the source resistance that the noise currents at the port node (RL, RF and the device) see, and the pin route at the output takes gain. Behind the port node the plan's weight holds. The emitter weight in gain is below the plan's 0.85 dB per ohm, because the shunt feedback through RF takes up part of the loss of gm_eff. The test route_budget compares the weights at typ, and the cost of every route at budget at {corner}, with ngspice runs of the schematic with the same series resistors, within 25 percent.\n",
+        corner = spec.sizing.corner
     )
     .unwrap();
     let routed: Vec<Figures> = halves.iter().map(|h| band_figures(&h.with_routes(&routes), spec)).collect();
