@@ -1093,7 +1093,7 @@ pub fn hand_weight(route: Route, half: &HalfCircuit, z0: f64) -> (Option<f64>, O
 const HAND_EMITTER_DB: f64 = 0.85; // dB per ohm of emitter on one device
 
 // a stack from Metal1 to Metal5, for the scale of a budget
-const STACK_CUT_OHM: f64 = 9.0; //  Via1 to Via4, Magic's nominal rules
+const STACK_CUT_OHM: f64 = 9.0; // Via1 to Via4, Magic's nominal rules
 const STACK_OHM: f64 = 4.0 * STACK_CUT_OHM;
 
 /// Cost of one ohm of a route class at the centre frequency and over the band.
@@ -1136,13 +1136,13 @@ pub fn route_weights(half: &HalfCircuit, spec: &Spec) -> Vec<(Route, Weight)> {
 
 // Every route at its budget, all together at the sizing corner, may spend at
 // most these shares. The emitter route is budgeted from the gain row alone.
-const ROUTE_NOISE_SHARE: f64 = 0.25; //     of the noise-factor margin to the nf row
-const ROUTE_GAIN_DB: f64 = 0.25; //          of gain, emitter included
-const ROUTE_RETURN_LOSS_DB: f64 = 0.25; //   of input and of output return loss
-const EMITTER_GAIN_DB: f64 = 0.1; //          of gain, the emitter route alone
-const ROUTE_CEILING: f64 = 10.0; //          ohm, for routes that cost next to nothing
-const ROUTE_GRID: f64 = 0.01; //             ohm, budgets are rounded down to it
-const ROUTE_PASSES: usize = 6; //           of load sizing and budgets
+const ROUTE_NOISE_SHARE: f64 = 0.25; //    of the noise-factor margin to the nf row
+const ROUTE_GAIN_DB: f64 = 0.25; //        dB of gain, emitter included
+const ROUTE_RETURN_LOSS_DB: f64 = 0.25; // dB of input and of output return loss
+const EMITTER_GAIN_DB: f64 = 0.1; //       dB of gain, the emitter route alone
+const ROUTE_CEILING: f64 = 10.0; //        ohm, for routes that cost next to nothing
+const ROUTE_GRID: f64 = 0.01; //           ohm, budgets are rounded down to it
+const ROUTE_PASSES: usize = 6; //          of load sizing and budgets
 
 /// What a set of routes costs against the schematic at one corner.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -1888,6 +1888,7 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
 
     writeln!(t, "## 12. Limits of the equations\n").unwrap();
     writeln!(t, "The sg13_lv_nmos figures come from a fit of the kit's model at L = 0.3 um, not from the model itself. Junction potentials are taken at 27 C, self-heating and the collector resistances are left out, and the off pair's emitters are taken {OFF_VBE} V below its bases. The half circuit holds differential signals only, so common-mode loops through load_ct and bias_ct are not covered.").unwrap();
+    writeln!(t, "\nThe routes are lumped resistors of the same value at every corner, without their capacitance, and equal on the p and n sides and on ports A and B. A resistance between the two halves of one device, or between the port node and the collector strips of one half, is no route class here.").unwrap();
     Ok(t)
 }
 

@@ -451,6 +451,63 @@ fn garbled_route_fails_the_check() {
     }
 }
 
+#[test]
+fn vanishing_routes_leave_the_half_circuit_as_it_was() {
+    let (spec, _, half) = sized_at_aim();
+    let schematic = size::band_figures(&half, &spec);
+    let mut tiny = Routes::ZERO;
+    for route in Route::ALL {
+        route.set(&mut tiny, 1e-6);
+    }
+    for routes in [Routes::ZERO, tiny] {
+        let routed = size::band_figures(&half.with_routes(&routes), &spec);
+        for (what, a, b) in [
+            ("gain", schematic.gain_db, routed.gain_db),
+            ("noise figure", schematic.nf_db, routed.nf_db),
+            ("input return loss", schematic.rl_in_db, routed.rl_in_db),
+            ("output return loss", schematic.rl_out_db, routed.rl_out_db),
+        ] {
+            assert!((a - b).abs() < 1e-5, "{what}: {a} against {b} with {routes:?}");
+        }
+    }
+}
+
+#[test]
+fn report_lists_every_route_with_its_budget() {
+    let spec = Spec::load(Path::new(SPEC)).unwrap();
+    let sized = size::size(&spec, SPEC).unwrap();
+    let report = size::report(&spec, &sized, SPEC).unwrap();
+    assert!(report.contains("## 11. Route budgets"), "no route section");
+    let routes = sized.design.routes.clone().unwrap();
+    for route in Route::ALL {
+        let row = report.lines().find(|line| line.starts_with(&format!("| {} | {} |", route.label(), route.key())));
+        let row = row.unwrap_or_else(|| panic!("no row for {}", route.key()));
+        assert!(row.contains(&format!("| {:.2} |", route.of(&routes))), "{row}");
+    }
+    assert!(report.contains("| every route at budget |"));
+
+    let mut without = sized.clone();
+    without.design.routes = None;
+    assert!(size::report(&spec, &without, SPEC).unwrap_err().to_string().contains("route budgets"));
+}
+
+#[test]
+fn no_noise_margin_leaves_no_budget() {
+    let (mut spec, _, half) = sized_at_aim();
+    let nf_db = size::band_figures(&half, &spec).nf_db;
+    spec.targets.nf_max_db = nf_db - 0.01;
+    assert!(size::route_budgets(&half, &spec).unwrap_err().to_string().contains("no margin"));
+    spec.targets.nf_max_db = nf_db + 0.01;
+    assert!(size::route_budgets(&half, &spec).unwrap_err().to_string().contains("emitter budget alone"));
+
+    // a smaller margin gives smaller budgets for the routes that cost noise
+    let full = size::route_budgets(&half, &Spec::load(Path::new(SPEC)).unwrap()).unwrap();
+    spec.targets.nf_max_db = nf_db + 0.5;
+    let tight = size::route_budgets(&half, &spec).unwrap();
+    assert!(tight.port_cc_ohm < full.port_cc_ohm && tight.port_pin_ohm < full.port_pin_ohm, "{tight:?} against {full:?}");
+    assert_eq!(tight.emitter_ohm, full.emitter_ohm);
+}
+
 fn spend(noise: f64, gain_db: f64, rl_in_db: f64, rl_out_db: f64) -> Spend {
     Spend { noise, gain_db, rl_in_db, rl_out_db }
 }
