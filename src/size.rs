@@ -1866,7 +1866,7 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
     let pin = weights[aim_index][0].1.noise / hand_weight(Route::PortPin, aim_half, z0).0.unwrap_or(f64::NAN);
     writeln!(
         t,
-        "The pin route costs {pin:.1} times R/{z0} in noise factor here, because the wire also raises the source resistance that the noise currents at the port node (RL, RF and the device) see, and the pin route at the output takes gain. Behind the port node the plan's weight holds. The emitter weight in gain is below the plan's 0.85 dB per ohm, because the shunt feedback through RF takes up part of the loss of gm_eff. The test route_budget compares the weights at typ, and the cost of every route at budget at {corner}, with ngspice runs of the schematic with the same series resistors. Each change must agree within 25 percent, or within 0.01 dB of gain, 0.005 of noise factor and 0.02 dB of return loss where the change is that small.\n",
+        "The pin route costs {pin:.1} times R/{z0} in noise factor here, because the wire also raises the source resistance that the noise currents at the port node (RL, RF and the device) see, and the pin route at the output takes gain. Behind the port node the plan's weight holds. The emitter weight in gain is below the plan's 0.85 dB per ohm, because the shunt feedback through RF takes up part of the loss of gm_eff. The test route_budget compares the weights at typ, and the cost of every route at budget at {corner}, with ngspice runs of the schematic with the same series resistors. Each change must agree within 25 percent of the change by the model plus 0.01 dB of gain, 0.005 of noise factor or 0.02 dB of return loss.\n",
         corner = spec.sizing.corner
     )
     .unwrap();
