@@ -9,6 +9,7 @@ pub mod geom;
 pub mod leaves;
 pub mod mirror;
 pub mod route;
+pub mod substrate;
 
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -110,6 +111,13 @@ pub fn run(dir: &Path) -> Result<()> {
         bail!("{} shapes of the port, base and tail wiring are off their A and B mirror, first:\n  {}", misfits.len(), misfits[..misfits.len().min(10)].join("\n  "));
     }
 
+    let taps = substrate::draw(&plan)?;
+    let misfits = substrate::misfits(&taps, &plan);
+    if !misfits.is_empty() {
+        bail!("{} substrate tap and ring strap shapes are off their A and B mirror, first:\n  {}", misfits.len(), misfits[..misfits.len().min(10)].join("\n  "));
+    }
+    let tap_distance = substrate::check(&plan, &taps)?;
+
     let mut shapes: Vec<(geom::Layer, geom::Rect)> = ring_shapes(&plan, &leaves);
     shapes.extend(wiring.iter().map(|d| (d.layer, d.rect)));
     let faults = connect::faults(&pieces(&plan, &leaves, &routed, &shapes));
@@ -124,14 +132,15 @@ pub fn run(dir: &Path) -> Result<()> {
     let outline = routed.outline;
     let (width, height) = (outline.width() as f64 / 1000.0, outline.height() as f64 / 1000.0);
     println!(
-        "bitwain gds: {} written, {} instances, {} nets on {} tracks, {:.2} um by {:.2} um, {:.4} mm2",
+        "bitwain gds: {} written, {} instances, {} nets on {} tracks, {:.2} um by {:.2} um, {:.4} mm2, substrate at most {:.2} um from a tap",
         out.display(),
         plan.placed.len(),
         routed.channel_of.len(),
         routed.tracks.len(),
         width,
         height,
-        width * height * 1e-6
+        width * height * 1e-6,
+        tap_distance / 1000.0
     );
     Ok(())
 }

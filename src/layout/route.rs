@@ -6,9 +6,10 @@ use std::collections::BTreeMap;
 
 use anyhow::{bail, Result};
 
-use super::floorplan::{Channel, Floorplan, RING_WIDTH, TRACK_PITCH};
+use super::floorplan::{Channel, Floorplan, TRACK_PITCH};
 use super::geom::*;
 use super::leaves::Leaf;
+use super::substrate;
 use crate::circuit::swap_ports;
 
 // ---- Widths and spaces (nm) -------------------------------------------------
@@ -112,15 +113,7 @@ pub fn terminals(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Result<Ve
             t.outline = stack;
         }
     }
-    let outer = plan.ring;
-    for (name, rect) in [("top", Rect::new(outer.x0, outer.y1 - RING_WIDTH, outer.x1, outer.y1)), ("bottom", Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + RING_WIDTH))] {
-        list.push(Terminal { owner: "RING".to_string(), name: name.to_string(), net: "vss".to_string(), layer: METAL1, rect, plate: None, outline: rect });
-    }
-    // the bias rings sit in the lowest row, next to the vss channel
-    for (k, outer) in plan.bias_rings.iter().enumerate() {
-        let rect = Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + RING_WIDTH);
-        list.push(Terminal { owner: "RING".to_string(), name: format!("bias {k} bottom"), net: "vss".to_string(), layer: METAL1, rect, plate: None, outline: rect });
-    }
+    // The rings reach vss over the substrate module's straps, not as terminals.
     Ok(list)
 }
 
@@ -284,7 +277,7 @@ impl Router {
         })
     }
 
-    fn all_free(&self, shapes: &[(Layer, Rect)], net: &str, extra: &[Drawn]) -> bool {
+    pub(crate) fn all_free(&self, shapes: &[(Layer, Rect)], net: &str, extra: &[Drawn]) -> bool {
         shapes.iter().all(|(layer, rect)| !self.clashes(*layer, rect, net, extra))
     }
 
@@ -561,6 +554,11 @@ pub fn route(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, fixed: &BTreeMap
         router.reserved.push(Drawn { layer: METAL2, rect: Rect::new(x - width / 2, y0, x + width / 2, y1), net: Some(t.net.clone()) });
     }
 
+    // substrate taps and ring straps, held for vss down to its channel
+    let substrate = substrate::draw(plan)?;
+    let vss_channel = fixed.get("vss").map_or(plan.channels.len() - 1, |&k| k);
+    router.reserved.extend(substrate::keep_out(&substrate, plan.channels[vss_channel].y0));
+
     let mut used = vec![0usize; plan.channels.len()];
     let mut routed = Routed::default();
     let mut done: Vec<String> = Vec::new();
@@ -600,6 +598,7 @@ pub fn route(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, fixed: &BTreeMap
         route_net(plan, &mut router, &mut routed, &mut used, net, list, &order)?;
     }
 
+    substrate::join(&substrate, &mut router, &routed)?;
     add_pins(plan, &mut router, &mut routed, pins)?;
     routed.slots_used = used;
     routed.shapes = router.shapes;
