@@ -97,6 +97,8 @@ pub struct Top {
     pub routed: Routed,
     pub shapes: Vec<(geom::Layer, geom::Rect)>,
     pub labels: Vec<route::Label>,
+    /// Farthest distance from a device outline to a substrate tap (nm).
+    pub tap_distance: f64,
 }
 
 /// Draws the leaves, places and routes the top cell and checks it.
@@ -137,7 +139,7 @@ pub fn top(dir: &Path) -> Result<Top> {
     if !faults.is_empty() {
         bail!("the routed layout does not join its nets:\n  {}", faults.join("\n  "));
     }
-    Ok(Top { design, leaves, plan, routed, shapes, labels })
+    Ok(Top { design, leaves, plan, routed, shapes, labels, tap_distance })
 }
 
 /// The resistor network of every net of the top cell, with its pins.
@@ -153,7 +155,7 @@ pub fn run(dir: &Path) -> Result<()> {
     let network = network(&top)?;
     let routes = report::build(&network, &top.plan, &top.leaves, top.design.routes.as_ref())?;
 
-    let Top { plan, routed, shapes, labels, .. } = top;
+    let Top { plan, routed, shapes, labels, tap_distance, .. } = top;
     let top_cell = gds_out::TopCell { name: "bda", placed: &plan.placed, shapes, labels, pins: &routed.pins };
     let out = dir.join("bda.gds");
     gds_out::write(&dir.join("leaves.gds"), &out, &top_cell)?;
