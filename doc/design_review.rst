@@ -147,3 +147,84 @@ this project.
        simulation it is compared with.
      - The test ngspice_noise_agreement compares the two within 0.3 dB at typ
        in both directions.
+
+2. Second round: R and C extraction and route budgets
+=====================================================
+
+After the first layout, a trial with R and C extraction lost 1.8 dB of gain
+and 4.8 dB of noise figure at typ in the RF routes. The second round of the
+review found five faults in the changed plan, DR13 to DR17, listed in the
+following table with the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR13
+     - high
+     - The budgets named RF, RL, Cc and Cn but not the emitters. One ohm of
+       emitter route per device costs about 0.85 dB of gain and under 0.1 dB
+       of noise figure, so a budget drawn from the noise rule lets it through.
+     - The emitter link between the two devices of a pair gets a budget from
+       the gain row. Base and emitter routes land along the whole PCell strip
+       with a via row.
+     - ``bitwain size`` section 11 (emitter_ohm, 0.38 ohm between the two
+       devices at slow, 0.1 dB of gain). The test route_budget runs ngspice
+       with 0.5 ohm at every emitter and agrees with the model within 25
+       percent. It gives 0.68 dB per ohm a device at typ, below the plan's
+       0.85 dB, because RF takes up part of the loss. The route report holds
+       the emitter links to the budget in the row layout_route.
+   * - DR14
+     - high
+     - R/50 holds only between the port pin and the port node. Behind the port
+       node a wire adds about 2.15 times as much, so budgets spent by R/50 give
+       7.3 dB of noise figure against the 6 dB row.
+     - Each budget is weighted by the noise gain of its node, from the half
+       circuit of ``size`` with a series resistor in every route class.
+     - ``bitwain size`` section 11 prints the model weight beside the plan's
+       hand weight. The test route_budget compares the model's noise and gain
+       change with ngspice runs of the schematic at 2 and 5 ohm in every
+       class, alone and together, and at budget at slow. Behind the port node
+       the plan's weight holds. The pin route costs 2.4 times R/50, because
+       the wire also raises the source resistance that the noise currents at
+       the port node see.
+   * - DR15
+     - high
+     - The stand-in for the wires that Magic leaves out ran once at typ and
+       fed no row, so pin wires worth 0.4 dB of gain passed CI at slow.
+     - The BDA cell's extracted netlist is Magic's R and C extraction with the
+       route report's resistance of every wire to an npn13G2 pin spliced in
+       (scripts/standin.py), so every row at every corner, the mismatch
+       samples and the faults include them. The slow-corner aims of ``size``
+       are taken with every route at its budget.
+     - Every spec row of ``signoff run signoff/bda.toml``. The test standin
+       checks that the stand-in matches its inputs and adds exactly the
+       route report's resistances, and that one left out or changed fails.
+       The gap in Magic's extraction stands on signoff/pending as a 'tool:'
+       row (bitwain:pex_hbt_wires).
+   * - DR16
+     - medium
+     - The common-mode bench varied only the ports' common mode on an ideal
+       vcc. A 1 nH supply lead raises the transfer from port A's common mode
+       to load_ct from 0.1 to 0.83.
+     - The common-mode bench also puts vcc and vss through 0.5, 1 and 2 nH,
+       and load_ct gets a damping network that carries no DC.
+     - Not built yet. The rows probe_cm_mu and probe_cm_loop are written in
+       signoff/bda.toml and stand on signoff/pending until the probe issue
+       builds their bench.
+   * - DR17
+     - medium
+     - The PCell's own base and emitter strips (at Nx = 8 a base strip of
+       7.2 ohm end to end) are in neither the model nor Magic's extraction
+       nor the generator's routes.
+     - The route report reads the terminal shapes from the leaves' JSON as
+       distributed wires, and base and emitter routes land along the whole
+       strip with a via row.
+     - The test route_report shows a strip fed at one end reading a third of
+       its end-to-end resistance. The route report's section 2 gives every
+       strip's wire, which the stand-in splices in.
