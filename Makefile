@@ -8,6 +8,7 @@ SIGNOFF  ?= signoff
 JOBS     ?= 2
 BITWAIN  := target/release/bitwain
 BUILD    := build/bda
+MAGIC_RC := build/signoff/bda.extract.bda/cells/bda/rc
 CORNERS  := typ slow fast
 CONFIGS  := signoff/bda.toml signoff/attenuator.toml
 
@@ -20,10 +21,19 @@ all: views
 tool:
 	$(CARGO) build --release --jobs $(JOBS)
 
+# The BDA is signed off on the stand-in netlist, Magic's extraction with the
+# npn13G2 wire resistances spliced in. Old extraction output is removed first,
+# so a step that fails never leaves a stale stand-in for signoff to read.
 views: tool
 	$(BITWAIN) size --spec specs/bda_2g4.toml --kit ihp-sg13g2 --out $(BUILD)
 	for corner in $(CORNERS); do $(BITWAIN) netlist $(BUILD) --corner $$corner || exit 1; done
 	$(BITWAIN) gds $(BUILD)
+	rm -rf build/extracted/bda.spice $(MAGIC_RC) $(BUILD)/bda_extracted.spice
+	$(SIGNOFF) extract signoff/bda.toml bda
+	python3 scripts/standin.py splice --netlist build/extracted/bda.spice \
+	    --res-ext $(MAGIC_RC)/flat.res.ext --log $(MAGIC_RC)/extract.log \
+	    --wires $(BUILD)/hbt_wires.csv --out $(BUILD)/bda_extracted.spice
+	python3 scripts/standin.py symmetry --netlist $(BUILD)/bda_extracted.spice --report $(BUILD)/route_report.md
 
 # ---- Tests and sign-off ---------------------------------------------------------
 
