@@ -584,7 +584,7 @@ def symmetry_section(netlist, number):
     lines = [f"## {number}. {SECTION_TITLE}", ""]
     lines.append(f"The figures are read by scripts/standin.py from {netlist.path}. "
                  "A net's total is the sum of every capacitor with one end on a piece of the net, "
-                 "and the difference is the first net less the second, in percent of their mean.")
+                 "a capacitor with both ends on one net is left out, and the difference is the first figure less the second, in percent of their mean.")
     lines.append("")
     lines.append("The p and n nets of each port and base pair are compared in the following table.")
     lines.append("")

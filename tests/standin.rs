@@ -1,0 +1,756 @@
+// ----------------------------------------------------------------------------
+// standin.rs  Stand-in netlist and symmetry table on hand-written cases
+// ----------------------------------------------------------------------------
+
+use std::collections::{BTreeMap, HashMap, HashSet};
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const SCRIPT: &str = "scripts/standin.py";
+const CASES: &str = "tests/cases/standin";
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn case(name: &str) -> PathBuf {
+    root().join(CASES).join(name)
+}
+
+fn read(path: &Path) -> String {
+    fs::read_to_string(path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
+}
+
+struct Run {
+    code: Option<i32>,
+    stdout: String,
+    stderr: String,
+}
+
+fn run(args: &[&str]) -> Run {
+    let output = Command::new("python3")
+        .current_dir(root())
+        .arg(SCRIPT)
+        .args(args)
+        .output()
+        .expect("python3 runs");
+    Run {
+        code: output.status.code(),
+        stdout: String::from_utf8_lossy(&output.stdout).into_owned(),
+        stderr: String::from_utf8_lossy(&output.stderr).into_owned(),
+    }
+}
+
+// ---- Inputs in a temporary folder -------------------------------------------
+
+struct Inputs {
+    dir: tempfile::TempDir,
+}
+
+impl Inputs {
+    fn new() -> Inputs {
+        let dir = tempfile::tempdir().expect("temporary folder");
+        for name in ["netlist.spice", "flat.res.ext", "extract.log", "hbt_wires.csv"] {
+            fs::copy(case(name), dir.path().join(name)).expect("case copied");
+        }
+        Inputs { dir }
+    }
+
+    fn path(&self, name: &str) -> PathBuf {
+        self.dir.path().join(name)
+    }
+
+    fn edit(&self, name: &str, from: &str, to: &str) {
+        let text = read(&self.path(name));
+        assert!(text.contains(from), "{name} holds no '{from}'");
+        fs::write(self.path(name), text.replacen(from, to, 1)).expect("case written");
+    }
+
+    fn out(&self) -> PathBuf {
+        self.path("standin.spice")
+    }
+
+    fn splice(&self) -> Run {
+        self.splice_to(&self.out())
+    }
+
+    fn splice_to(&self, out: &Path) -> Run {
+        run(&[
+            "splice",
+            "--netlist",
+            self.path("netlist.spice").to_str().unwrap(),
+            "--res-ext",
+            self.path("flat.res.ext").to_str().unwrap(),
+            "--log",
+            self.path("extract.log").to_str().unwrap(),
+            "--wires",
+            self.path("hbt_wires.csv").to_str().unwrap(),
+            "--out",
+            out.to_str().unwrap(),
+        ])
+    }
+
+    fn check(&self, standin: &Path) -> Run {
+        run(&[
+            "check",
+            "--netlist",
+            self.path("netlist.spice").to_str().unwrap(),
+            "--res-ext",
+            self.path("flat.res.ext").to_str().unwrap(),
+            "--log",
+            self.path("extract.log").to_str().unwrap(),
+            "--wires",
+            self.path("hbt_wires.csv").to_str().unwrap(),
+            "--standin",
+            standin.to_str().unwrap(),
+        ])
+    }
+}
+
+fn assert_ok(run: &Run) {
+    assert_eq!(run.code, Some(0), "expected success:\n{}{}", run.stdout, run.stderr);
+}
+
+fn assert_error(run: &Run, file: &str, message: &str) {
+    assert_eq!(run.code, Some(2), "expected an error:\n{}{}", run.stdout, run.stderr);
+    assert!(run.stderr.contains("standin: error:"), "{}", run.stderr);
+    assert!(run.stderr.contains(file), "no file '{file}' in:\n{}", run.stderr);
+    assert!(run.stderr.contains(message), "no '{message}' in:\n{}", run.stderr);
+}
+
+// ---- Own netlist reader -------------------------------------------------------
+
+struct Element {
+    name: String,
+    nodes: Vec<String>,
+    rest: Vec<String>,
+}
+
+// Elements of a flat netlist: an X line's nodes are its fields before the
+// model, an R or C line's are its two nodes.
+fn elements(text: &str) -> Vec<Element> {
+    let mut lines: Vec<String> = Vec::new();
+    for line in text.lines() {
+        if let Some(more) = line.strip_prefix('+') {
+            lines.last_mut().expect("continued line").push_str(&format!(" {more}"));
+        } else {
+            lines.push(line.to_string());
+        }
+    }
+    let mut found = Vec::new();
+    for line in lines {
+        let fields: Vec<String> = line.split_whitespace().map(str::to_string).collect();
+        let Some(first) = fields.first() else { continue };
+        let kind = first.chars().next().unwrap().to_ascii_uppercase();
+        let count = match kind {
+            'X' => fields.iter().skip(1).take_while(|f| !f.contains('=')).count() - 1,
+            'R' | 'C' => 2,
+            _ => continue,
+        };
+        found.push(Element {
+            name: first.clone(),
+            nodes: fields[1..=count].to_vec(),
+            rest: fields[count + 1..].to_vec(),
+        });
+    }
+    found
+}
+
+fn net(node: &str) -> &str {
+    node.rsplit_once("__").map_or(node, |(net, _)| net)
+}
+
+struct Wire {
+    half: String,
+    terminal: String,
+    net: String,
+    ohm: f64,
+}
+
+fn wires(text: &str) -> Vec<Wire> {
+    text.lines()
+        .skip(1)
+        .filter(|l| !l.trim().is_empty())
+        .map(|line| {
+            let f: Vec<&str> = line.split(',').collect();
+            Wire { half: f[0].into(), terminal: f[1].into(), net: f[2].into(), ohm: f[3].parse().unwrap() }
+        })
+        .collect()
+}
+
+fn added(input: &[Element], output: &[Element]) -> Vec<(String, Vec<String>, f64)> {
+    let names: HashSet<&str> = input.iter().map(|e| e.name.as_str()).collect();
+    output
+        .iter()
+        .filter(|e| !names.contains(e.name.as_str()))
+        .map(|e| (e.name.clone(), e.nodes.clone(), e.rest[0].parse::<f64>().unwrap()))
+        .collect()
+}
+
+// ---- Splice -------------------------------------------------------------------
+
+#[test]
+fn standin_matches_schematic_once_wires_are_shorted() {
+    let inputs = Inputs::new();
+    assert_ok(&inputs.splice());
+    let input = elements(&read(&inputs.path("netlist.spice")));
+    let output = elements(&read(&inputs.out()));
+
+    // Every added element is a two-node resistor; shorting it maps its new
+    // node onto the old node at its other end.
+    let old: HashSet<&str> = input.iter().flat_map(|e| e.nodes.iter().map(String::as_str)).collect();
+    let mut short: HashMap<String, String> = HashMap::new();
+    for (name, nodes, _) in added(&input, &output) {
+        assert!(name.starts_with('R'), "{name} is no resistor");
+        let (new, far) = match (old.contains(nodes[0].as_str()), old.contains(nodes[1].as_str())) {
+            (false, true) => (&nodes[0], &nodes[1]),
+            (true, false) => (&nodes[1], &nodes[0]),
+            _ => panic!("{name} must join one new node to one old node: {nodes:?}"),
+        };
+        assert!(short.insert(new.clone(), far.clone()).is_none(), "{new} joined twice");
+    }
+
+    let devices = |list: &[Element]| list.iter().filter(|e| e.name.starts_with('X')).count();
+    assert_eq!(devices(&input), devices(&output), "device count changed");
+
+    let by_name: HashMap<&str, &Element> = output.iter().map(|e| (e.name.as_str(), e)).collect();
+    for device in input.iter().filter(|e| e.name.starts_with('X')) {
+        let other = by_name.get(device.name.as_str()).unwrap_or_else(|| panic!("{} is missing", device.name));
+        assert_eq!(device.rest, other.rest, "{} changed its model or parameters", device.name);
+        let shorted: Vec<&str> = other.nodes.iter().map(|n| net(short.get(n).unwrap_or(n))).collect();
+        let nets: Vec<&str> = device.nodes.iter().map(|n| net(n)).collect();
+        assert_eq!(shorted, nets, "{} is not on the same nets", device.name);
+    }
+    for element in input.iter().filter(|e| e.rest.first().map(String::as_str) != Some("npn13g2")) {
+        let other = by_name.get(element.name.as_str()).unwrap_or_else(|| panic!("{} is missing", element.name));
+        assert_eq!((&element.nodes, &element.rest), (&other.nodes, &other.rest), "{} changed", element.name);
+    }
+}
+
+#[test]
+fn standin_adds_exactly_the_wire_resistances() {
+    let inputs = Inputs::new();
+    assert_ok(&inputs.splice());
+    let input = elements(&read(&inputs.path("netlist.spice")));
+    let output = elements(&read(&inputs.out()));
+    let listed = wires(&read(&inputs.path("hbt_wires.csv")));
+    let extra = added(&input, &output);
+    assert_eq!(extra.len(), listed.len(), "one resistor for each line of hbt_wires.csv");
+
+    // Each resistor sits between the right pin of an npn13G2 and its net
+    let mut pins: HashMap<&str, (&str, &str)> = HashMap::new();
+    for device in output.iter().filter(|e| e.rest.first().map(String::as_str) == Some("npn13g2")) {
+        for (node, terminal) in device.nodes.iter().zip(["c", "b", "e"]) {
+            pins.insert(node.as_str(), (device.name.as_str(), terminal));
+        }
+    }
+    let mut seen: BTreeMap<(String, String), Vec<f64>> = BTreeMap::new();
+    let mut devices_of: HashMap<&str, HashSet<&str>> = HashMap::new();
+    for (name, nodes, value) in &extra {
+        let (pin, far) = if pins.contains_key(nodes[0].as_str()) { (&nodes[0], &nodes[1]) } else { (&nodes[1], &nodes[0]) };
+        let (device, terminal) = pins.get(pin.as_str()).unwrap_or_else(|| panic!("{name} is on no npn13G2 pin"));
+        assert!(!pins.contains_key(far.as_str()), "{name} joins two pins");
+        seen.entry((net(far).to_string(), terminal.to_string())).or_default().push(*value);
+        devices_of.entry(device).or_default().insert(terminal);
+    }
+    assert!(devices_of.values().all(|t| t.len() == 3), "every spliced npn13G2 gets c, b and e: {devices_of:?}");
+    assert_eq!(devices_of.len(), 4, "the dummy is not spliced");
+
+    let mut expected: BTreeMap<(String, String), Vec<f64>> = BTreeMap::new();
+    for wire in &listed {
+        expected.entry((wire.net.clone(), wire.terminal.clone())).or_default().push(wire.ohm);
+    }
+    for values in seen.values_mut().chain(expected.values_mut()) {
+        values.sort_by(f64::total_cmp);
+    }
+    assert_eq!(seen, expected);
+}
+
+#[test]
+fn halves_keep_their_three_values_together() {
+    let inputs = Inputs::new();
+    assert_ok(&inputs.splice());
+    let output = read(&inputs.out());
+    let listed = wires(&read(&inputs.path("hbt_wires.csv")));
+    for device in elements(&output).iter().filter(|e| e.rest.first().map(String::as_str) == Some("npn13g2")) {
+        let halves: HashSet<&str> =
+            device.nodes[..3].iter().filter_map(|n| n.rsplit_once("__")).map(|(_, p)| &p[..p.len() - 2]).collect();
+        if device.nodes.iter().all(|n| n == "vss") {
+            continue;
+        }
+        assert_eq!(halves.len(), 1, "{} takes pins of several halves: {:?}", device.name, device.nodes);
+        let half = halves.into_iter().next().unwrap();
+        for (node, terminal) in device.nodes.iter().zip(["c", "b", "e"]) {
+            let wire = listed.iter().find(|w| w.half == half && w.terminal == terminal).unwrap();
+            let line = output
+                .lines()
+                .find(|l| l.starts_with('R') && l.split_whitespace().nth(1) == Some(node.as_str()))
+                .unwrap();
+            assert_eq!(line.split_whitespace().nth(3).unwrap().parse::<f64>().unwrap(), wire.ohm, "{line}");
+        }
+    }
+}
+
+fn far_end(standin: &str, resistor: &str) -> String {
+    let line = standin
+        .lines()
+        .find(|l| l.split_whitespace().next() == Some(resistor))
+        .unwrap_or_else(|| panic!("no {resistor}"));
+    line.split_whitespace().nth(2).unwrap().to_string()
+}
+
+// Nodes of base_1: the bare node at (4000, 1000) nm and t0 at (4000, 3000) nm
+#[test]
+fn nearest_node_when_bare_node_is_nearer() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_wires.csv", "Q1a,b,base_1,2.75,4000,1500", "Q1a,b,base_1,2.75,4000,1900");
+    let run = inputs.splice();
+    assert_ok(&run);
+    assert_eq!(far_end(&read(&inputs.out()), "Rhbt_Q1a_b"), "base_1");
+    assert!(run.stdout.contains("0.900 um from the landing"), "{}", run.stdout);
+}
+
+#[test]
+fn nearest_node_when_piece_is_nearer() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_wires.csv", "Q1a,b,base_1,2.75,4000,1500", "Q1a,b,base_1,2.75,4000,2100");
+    let run = inputs.splice();
+    assert_ok(&run);
+    assert_eq!(far_end(&read(&inputs.out()), "Rhbt_Q1a_b"), "base_1__label2xt0");
+    assert!(run.stdout.contains("0.900 um from the landing"), "{}", run.stdout);
+}
+
+// Hand count of the case: the largest distance is Q1a b or Q2a b, 0.5 um
+#[test]
+fn largest_distance_is_printed() {
+    let inputs = Inputs::new();
+    let run = inputs.splice();
+    assert_ok(&run);
+    assert!(run.stdout.contains("largest distance 0.500 um"), "{}", run.stdout);
+    assert_eq!(run.stdout.lines().filter(|l| l.contains("um from the landing")).count(), 12, "{}", run.stdout);
+}
+
+// ---- Check of a stand-in against its inputs --------------------------------------
+
+#[test]
+fn check_passes_the_written_standin() {
+    let inputs = Inputs::new();
+    assert_ok(&inputs.splice());
+    assert_ok(&inputs.check(&inputs.out()));
+}
+
+#[test]
+fn check_fails_with_one_resistance_left_out() {
+    let inputs = Inputs::new();
+    assert_ok(&inputs.splice());
+    let text = read(&inputs.out());
+    let copy = inputs.path("copy.spice");
+    let kept: Vec<&str> = text.lines().filter(|l| !l.starts_with("Rhbt_Q2b_e ")).collect();
+    assert_eq!(kept.len() + 1, text.lines().count());
+    fs::write(&copy, kept.join("\n") + "\n").unwrap();
+    let run = inputs.check(&copy);
+    assert_eq!(run.code, Some(1), "{}{}", run.stdout, run.stderr);
+    assert!(run.stdout.contains("tail__Q2b_e is not joined"), "{}", run.stdout);
+}
+
+#[test]
+fn check_fails_with_a_value_changed() {
+    let inputs = Inputs::new();
+    assert_ok(&inputs.splice());
+    let text = read(&inputs.out());
+    let copy = inputs.path("copy.spice");
+    let from = "Rhbt_Q1b_b base_1__Q1b_b base_1__label2xt0 3.0";
+    assert!(text.contains(from));
+    fs::write(&copy, text.replace(from, "Rhbt_Q1b_b base_1__Q1b_b base_1__label2xt0 3.01")).unwrap();
+    let run = inputs.check(&copy);
+    assert_eq!(run.code, Some(1), "{}{}", run.stdout, run.stderr);
+    assert!(run.stdout.contains("match no half"), "{}", run.stdout);
+}
+
+#[test]
+fn check_fails_with_a_resistor_on_a_farther_node() {
+    let inputs = Inputs::new();
+    assert_ok(&inputs.splice());
+    let text = read(&inputs.out());
+    let copy = inputs.path("copy.spice");
+    let from = "Rhbt_Q1b_b base_1__Q1b_b base_1__label2xt0 3.0";
+    fs::write(&copy, text.replace(from, "Rhbt_Q1b_b base_1__Q1b_b base_1 3.0")).unwrap();
+    let run = inputs.check(&copy);
+    assert_eq!(run.code, Some(1), "{}{}", run.stdout, run.stderr);
+}
+
+#[test]
+fn check_fails_with_two_values_of_one_half_exchanged() {
+    let inputs = Inputs::new();
+    assert_ok(&inputs.splice());
+    let text = read(&inputs.out())
+        .replace("tail__Q1a_e tail 0.35", "tail__Q1a_e tail 0.36")
+        .replace("tail__Q2a_e tail 0.36", "tail__Q2a_e tail 0.35");
+    let copy = inputs.path("copy.spice");
+    fs::write(&copy, text).unwrap();
+    let run = inputs.check(&copy);
+    assert_eq!(run.code, Some(1), "{}{}", run.stdout, run.stderr);
+}
+
+// ---- Inputs that must fail ------------------------------------------------------
+
+fn assert_splice_error(inputs: &Inputs, file: &str, message: &str) {
+    let run = inputs.splice();
+    assert_error(&run, file, message);
+    assert!(!inputs.out().exists(), "an output was written after an error");
+}
+
+#[test]
+fn missing_netlist_fails() {
+    let inputs = Inputs::new();
+    fs::remove_file(inputs.path("netlist.spice")).unwrap();
+    assert_splice_error(&inputs, "netlist.spice", "cannot be read");
+}
+
+#[test]
+fn missing_res_ext_fails() {
+    let inputs = Inputs::new();
+    fs::remove_file(inputs.path("flat.res.ext")).unwrap();
+    assert_splice_error(&inputs, "flat.res.ext", "cannot be read");
+}
+
+#[test]
+fn missing_log_fails() {
+    let inputs = Inputs::new();
+    fs::remove_file(inputs.path("extract.log")).unwrap();
+    assert_splice_error(&inputs, "extract.log", "cannot be read");
+}
+
+#[test]
+fn missing_wires_fails() {
+    let inputs = Inputs::new();
+    fs::remove_file(inputs.path("hbt_wires.csv")).unwrap();
+    assert_splice_error(&inputs, "hbt_wires.csv", "cannot be read");
+}
+
+#[test]
+fn garbled_netlist_line_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("netlist.spice", "Rw4 a_n__label1xn0 a_n__label1xt0 2.0", "Rw4 a_n__label1xn0 2.0");
+    assert_splice_error(&inputs, "netlist.spice:17", "expected 'name node node value'");
+}
+
+#[test]
+fn garbled_netlist_value_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("netlist.spice", "Cw3 base_1__label2xt0 vss 2e-15", "Cw3 base_1__label2xt0 vss 2e-1x");
+    assert_splice_error(&inputs, "netlist.spice:27", "is not a number");
+}
+
+#[test]
+fn netlist_without_ends_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("netlist.spice", ".ends bda", "");
+    assert_splice_error(&inputs, "netlist.spice", "no .ends");
+}
+
+#[test]
+fn unknown_netlist_card_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("netlist.spice", "Rfloat0 net_n2_61_n69_3 0 1e15", "L1 net_n2_61_n69_3 0 1n");
+    assert_splice_error(&inputs, "netlist.spice:30", "is not an X, R or C line");
+}
+
+#[test]
+fn garbled_res_ext_line_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("flat.res.ext", "rnode \"label2x.t0\" 0 2.0 800 600 0", "rnode \"label2x.t0\" 0 2.0 800");
+    assert_splice_error(&inputs, "flat.res.ext:19", "expected 'rnode");
+}
+
+#[test]
+fn res_ext_without_scale_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("flat.res.ext", "scale 1000 1 0.5\n", "");
+    assert_splice_error(&inputs, "flat.res.ext", "no 'scale' line");
+}
+
+#[test]
+fn res_ext_scale_against_unit_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("flat.res.ext", "scale 1000 1 0.5", "scale 1000 1 1");
+    assert_splice_error(&inputs, "flat.res.ext", "disagrees with UNIT");
+}
+
+#[test]
+fn log_without_unit_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("extract.log", "UNIT 0.004999999888241291\n", "");
+    assert_splice_error(&inputs, "extract.log", "no 'UNIT' line");
+}
+
+#[test]
+fn piece_without_rnode_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("flat.res.ext", "rnode \"label0x.t1\" 0 2.2 400 0 0\n", "");
+    assert_splice_error(&inputs, "flat.res.ext", "no rnode for a_p__label0xt1");
+}
+
+#[test]
+fn net_without_magic_node_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("flat.res.ext", "rnode \"label2x\" 0 4.0 800 200 0\n", "");
+    assert_splice_error(&inputs, "flat.res.ext", "no rnode for base_1");
+}
+
+#[test]
+fn net_without_label_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("netlist.spice", "Rw7 base_2 base_2__label3xt0 3.0", "Rw7 base_2 base_2 3.0");
+    inputs.edit("netlist.spice", "base_2__label3xt0 cap_cmim", "base_2 cap_cmim");
+    assert_splice_error(&inputs, "netlist.spice", "net base_2 has no labelled piece");
+}
+
+#[test]
+fn wires_header_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_wires.csv", "half,terminal,net,ohm,x_nm,y_nm", "half,terminal,net,ohm,x,y");
+    assert_splice_error(&inputs, "hbt_wires.csv:1", "header must be");
+}
+
+#[test]
+fn wires_short_line_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_wires.csv", "Q1b,c,a_p,1.5,100,1900", "Q1b,c,a_p,1.5,100");
+    assert_splice_error(&inputs, "hbt_wires.csv:5", "expected 6 fields");
+}
+
+#[test]
+fn wires_unknown_terminal_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_wires.csv", "Q1b,c,a_p", "Q1b,s,a_p");
+    assert_splice_error(&inputs, "hbt_wires.csv:5", "is not c, b or e");
+}
+
+#[test]
+fn wires_half_without_a_terminal_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_wires.csv", "Q2b,e,tail,0.41,7900,-1000\n", "");
+    assert_splice_error(&inputs, "hbt_wires.csv:11", "Q2b has no line for terminal e");
+}
+
+#[test]
+fn wires_terminal_twice_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_wires.csv", "Q2b,e,tail,0.41", "Q2b,b,tail,0.41");
+    assert_splice_error(&inputs, "hbt_wires.csv:13", "Q2b b appears twice");
+}
+
+#[test]
+fn npn_line_without_half_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_wires.csv", "Q2b,c,a_n,1.55,100,-3900\nQ2b,b,base_2,3.05,4000,-4600\nQ2b,e,tail,0.41,7900,-1000\n", "");
+    assert_splice_error(&inputs, "netlist.spice:7", "npn13G2 X4 (a_n base_2 tail) has no hbt_wires half");
+}
+
+#[test]
+fn half_without_npn_line_fails() {
+    let inputs = Inputs::new();
+    let text = read(&inputs.path("hbt_wires.csv")) + "Q2c,c,a_n,1.5,0,0\nQ2c,b,base_2,3.0,0,0\nQ2c,e,tail,0.4,0,0\n";
+    fs::write(inputs.path("hbt_wires.csv"), text).unwrap();
+    assert_splice_error(&inputs, "hbt_wires.csv:14", "half Q2c (a_n base_2 tail) matches no npn13G2 line");
+}
+
+#[test]
+fn half_on_other_nets_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_wires.csv", "Q2b,b,base_2", "Q2b,b,base_1");
+    let run = inputs.splice();
+    assert_eq!(run.code, Some(2), "{}{}", run.stdout, run.stderr);
+    assert!(run.stderr.contains("(a_n base_2 tail) has no hbt_wires half"), "{}", run.stderr);
+    assert!(!inputs.out().exists());
+}
+
+#[test]
+fn negative_resistance_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_wires.csv", "Q1a,e,tail,0.35", "Q1a,e,tail,-1e-9");
+    assert_splice_error(&inputs, "hbt_wires.csv:4", "is not finite and positive");
+}
+
+#[test]
+fn zero_resistance_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_wires.csv", "Q1a,e,tail,0.35", "Q1a,e,tail,0");
+    assert_splice_error(&inputs, "hbt_wires.csv:4", "is not finite and positive");
+}
+
+#[test]
+fn smallest_positive_resistance_passes() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_wires.csv", "Q1a,e,tail,0.35", "Q1a,e,tail,1e-9");
+    assert_ok(&inputs.splice());
+    assert!(read(&inputs.out()).contains("Rhbt_Q1a_e tail__Q1a_e tail 1e-09\n"));
+}
+
+#[test]
+fn infinite_resistance_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_wires.csv", "Q1a,e,tail,0.35", "Q1a,e,tail,inf");
+    assert_splice_error(&inputs, "hbt_wires.csv:4", "is not finite and positive");
+}
+
+#[test]
+fn nan_resistance_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_wires.csv", "Q1a,e,tail,0.35", "Q1a,e,tail,nan");
+    assert_splice_error(&inputs, "hbt_wires.csv:4", "is not finite and positive");
+}
+
+#[test]
+fn old_output_is_kept_after_an_error() {
+    let inputs = Inputs::new();
+    fs::write(inputs.out(), "old\n").unwrap();
+    inputs.edit("hbt_wires.csv", "Q1a,e,tail,0.35", "Q1a,e,tail,nan");
+    assert_eq!(inputs.splice().code, Some(2));
+    assert_eq!(read(&inputs.out()), "old\n");
+}
+
+// ---- Symmetry table ------------------------------------------------------------
+
+struct Report {
+    dir: tempfile::TempDir,
+}
+
+impl Report {
+    fn new(netlist: &str) -> Report {
+        let dir = tempfile::tempdir().expect("temporary folder");
+        fs::write(dir.path().join("netlist.spice"), netlist).unwrap();
+        fs::copy(case("route_report.md"), dir.path().join("route_report.md")).unwrap();
+        Report { dir }
+    }
+
+    fn report(&self) -> PathBuf {
+        self.dir.path().join("route_report.md")
+    }
+
+    fn run(&self) -> Run {
+        run(&[
+            "symmetry",
+            "--netlist",
+            self.dir.path().join("netlist.spice").to_str().unwrap(),
+            "--report",
+            self.report().to_str().unwrap(),
+        ])
+    }
+}
+
+fn row<'a>(text: &'a str, first: &str, second: &str) -> Vec<&'a str> {
+    text.lines()
+        .map(|l| l.split('|').map(str::trim).collect::<Vec<_>>())
+        .find(|cells| cells.len() > 4 && cells[1] == first && cells[3] == second)
+        .map(|cells| cells.into_iter().filter(|c| !c.is_empty()).collect())
+        .unwrap_or_else(|| panic!("no row {first} {second} in:\n{text}"))
+}
+
+fn swapped(text: &str, one: &str, two: &str) -> String {
+    let marker = "\u{1}";
+    let pattern = |net: &str| format!(" {net}");
+    text.replace(&pattern(one), &pattern(marker)).replace(&pattern(two), &pattern(one)).replace(&pattern(marker), &pattern(two))
+}
+
+// Hand sums of the case: a_p 2 + 1 + 0.5 + 0.25 + 0.75 = 4.5 fF (0.75 fF of
+// it in two pieces of one capacitor line each), a_n 3 + 1 + 0.25 = 4.25 fF
+#[test]
+fn totals_match_hand_sums() {
+    let report = Report::new(&read(&case("symmetry.spice")));
+    let run = report.run();
+    assert_ok(&run);
+    let text = read(&report.report());
+    assert_eq!(row(&text, "a_p", "a_n"), vec!["a_p", "4.500", "a_n", "4.250", "0.250", "5.7"]);
+    assert_eq!(row(&text, "a_p", "b_p"), vec!["a_p", "4.500", "b_p", "4.000", "0.500", "11.8"]);
+}
+
+#[test]
+fn coupling_matches_hand_sum() {
+    let report = Report::new(&read(&case("symmetry.spice")));
+    assert_ok(&report.run());
+    let text = read(&report.report());
+    let coupling = text
+        .lines()
+        .find(|l| l.contains("| a_p/tail_rev ") && l.contains("| a_n/tail_rev "))
+        .unwrap_or_else(|| panic!("no coupling row in:\n{text}"));
+    let cells: Vec<&str> = coupling.split('|').map(str::trim).collect();
+    assert_eq!(&cells[2..8], &["a_p/tail_rev", "0.750", "a_n/tail_rev", "0.250", "0.500", "100.0"]);
+}
+
+#[test]
+fn unequal_totals_in_both_orders_give_the_same_magnitude() {
+    let netlist = read(&case("symmetry.spice"));
+    let forward = Report::new(&netlist);
+    let reverse = Report::new(&swapped(&netlist, "a_p", "a_n"));
+    assert_ok(&forward.run());
+    assert_ok(&reverse.run());
+    let one = row(&read(&forward.report()), "a_p", "a_n").iter().map(|c| c.to_string()).collect::<Vec<_>>();
+    let two = row(&read(&reverse.report()), "a_p", "a_n").iter().map(|c| c.to_string()).collect::<Vec<_>>();
+    assert_eq!((one[1].as_str(), one[3].as_str()), (two[3].as_str(), two[1].as_str()));
+    assert_eq!(one[4], "0.250");
+    assert_eq!(two[4], "-0.250");
+    assert_eq!(one[5], "5.7");
+    assert_eq!(two[5], "-5.7");
+}
+
+#[test]
+fn net_missing_from_netlist_fails() {
+    let netlist: String =
+        read(&case("symmetry.spice")).lines().filter(|l| !l.contains("bias_ct")).map(|l| format!("{l}\n")).collect();
+    let report = Report::new(&netlist);
+    let before = read(&report.report());
+    let run = report.run();
+    assert_eq!(run.code, Some(2), "{}{}", run.stdout, run.stderr);
+    assert!(run.stderr.contains("net bias_ct is not in the netlist"), "{}", run.stderr);
+    assert_eq!(read(&report.report()), before, "the report changed after an error");
+}
+
+#[test]
+fn net_without_capacitor_fails() {
+    let netlist: String = read(&case("symmetry.spice"))
+        .lines()
+        .filter(|l| !(l.starts_with('C') && l.contains("base_4")))
+        .map(|l| format!("{l}\n"))
+        .collect();
+    let run = Report::new(&netlist).run();
+    assert_eq!(run.code, Some(2), "{}{}", run.stdout, run.stderr);
+    assert!(run.stderr.contains("net base_4 has no capacitor"), "{}", run.stderr);
+}
+
+#[test]
+fn missing_report_fails() {
+    let report = Report::new(&read(&case("symmetry.spice")));
+    fs::remove_file(report.report()).unwrap();
+    let run = report.run();
+    assert_eq!(run.code, Some(2), "{}{}", run.stdout, run.stderr);
+    assert!(run.stderr.contains("route_report.md: cannot be read"), "{}", run.stderr);
+    assert!(!report.report().exists());
+}
+
+#[test]
+fn section_is_added_once_and_replaced_on_rerun() {
+    let report = Report::new(&read(&case("symmetry.spice")));
+    let original = read(&report.report());
+    assert_ok(&report.run());
+    let first = read(&report.report());
+    assert!(first.starts_with(&original), "the report's own sections changed");
+    assert!(first.contains("## 3. Symmetry of the extracted netlist"), "{first}");
+    assert_ok(&report.run());
+    let second = read(&report.report());
+    assert_eq!(first, second);
+    assert_eq!(second.matches("Symmetry of the extracted netlist").count(), 1);
+}
+
+#[test]
+fn section_in_the_middle_is_replaced_in_place() {
+    let report = Report::new(&read(&case("symmetry.spice")));
+    assert_ok(&report.run());
+    let text = read(&report.report()) + "\n## 4. Later section\n\nText after.\n";
+    fs::write(report.report(), &text).unwrap();
+    assert_ok(&report.run());
+    let again = read(&report.report());
+    assert_eq!(again, text);
+}
