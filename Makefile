@@ -29,7 +29,7 @@ views: tool
 	for corner in $(CORNERS); do $(BITWAIN) netlist $(BUILD) --corner $$corner || exit 1; done
 	$(BITWAIN) gds $(BUILD)
 	rm -rf build/extracted/bda.spice $(MAGIC_RC) $(BUILD)/bda_extracted.spice
-	$(SIGNOFF) extract signoff/bda.toml bda
+	$(SIGNOFF) extract -D standin= signoff/bda.toml bda
 	python3 scripts/standin.py splice --netlist build/extracted/bda.spice \
 	    --res-ext $(MAGIC_RC)/flat.res.ext --log $(MAGIC_RC)/extract.log \
 	    --wires $(BUILD)/hbt_wires.csv --out $(BUILD)/bda_extracted.spice

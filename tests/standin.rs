@@ -331,6 +331,17 @@ fn largest_distance_is_printed() {
     assert_eq!(run.stdout.lines().filter(|l| l.contains("um from the landing")).count(), 12, "{}", run.stdout);
 }
 
+// Magic reduces away the part of a track that leads to npn13G2 pins only, so a
+// landing there is joined to a node far along the net, and the track between
+// them has no resistance in the stand-in.
+#[test]
+#[ignore = "listed miss: a landing far from every node of Magic's network is spliced without the track between them (60.6 um for Q1b b and Q3b b on the BDA)"]
+fn landing_far_from_every_magic_node_is_refused() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_wires.csv", "Q1b,b,base_1,3.0,4000,2600", "Q1b,b,base_1,3.0,4000,63000");
+    assert_ne!(inputs.splice().code, Some(0), "a landing 60 um from every node was spliced");
+}
+
 // ---- Check of a stand-in against its inputs --------------------------------------
 
 #[test]

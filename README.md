@@ -39,7 +39,7 @@ The commands of bitwain are listed in the following table. Each reads and writes
 |---|---|
 | `bitwain size --spec FILE --kit ihp-sg13g2 --out DIR` | DIR/design.toml, DIR/size_report.md |
 | `bitwain netlist DIR --corner NAME` | DIR/bda.spice, DIR/decks/NAME/ |
-| `bitwain gds DIR` | DIR/bda.gds |
+| `bitwain gds DIR` | DIR/bda.gds, DIR/route_report.md, DIR/routes.csv, DIR/hbt_wires.csv |
 | `bitwain probe DIR --node NET` | not built yet, exits non-zero |
 | `bitwain lef DIR` | not built yet, exits non-zero |
 | `bitwain sheet DIR` | not built yet, exits non-zero |
@@ -65,3 +65,9 @@ cd build/bda/decks/typ && ngspice -b sp.sp
 ```
 
 The copied .spiceinit sets PDK and PDK_ROOT with `setcs`, so the environment needs neither. ngspice takes its own variables ahead of the environment's, which matters on machines that export another PDK.
+
+## 5. Extracted netlist
+
+The BDA is signed off on a stand-in netlist, build/bda/bda_extracted.spice, which signoff/bda.toml names as the cell's `extracted` netlist. signoff's Magic extraction (R and C) puts every npn13G2 pin on the bare node of its net, so the wires to the HBTs, the PCell's own strips included, carry no resistance there. `make views` therefore runs `signoff extract` with the stand-in unset, and scripts/standin.py then moves the c, b and e pins of every npn13G2 but the dummies to a node of their own. Each new node is joined by the resistance of hbt_wires.csv to the node of Magic's network nearest the wire's landing on the track. Every spec row at every corner, the mismatch samples and the planted faults are simulated on this netlist.
+
+The same script appends a symmetry section to build/bda/route_report.md, with the capacitance of each RF net and chosen couplings, p against n and side A against side B. `standin.py check` compares a stand-in with its inputs, and tests/standin.rs drives the script on the cases in tests/cases/standin/.
