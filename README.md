@@ -26,7 +26,7 @@ The following tools must be installed, with the IHP SG13G2 kit under `$PDK_ROOT/
 | Rust (cargo) | builds bitwain |
 | ngspice-45 or later | benches; the `sp` analysis needs version 45 |
 | KLayout | PCell leaves of the layout |
-| Python 3 | the op bench's VCE script |
+| Python 3 | the op bench's VCE script and the stand-in netlist (standard library only) |
 | signoff | sign-off of every block |
 
 `signoff` is the project's sign-off and is not part of this repository. A run ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending, which is the list of what is not met or not built yet.
