@@ -33,6 +33,9 @@ views: tool
 	python3 scripts/standin.py splice --netlist build/extracted/bda.spice \
 	    --res-ext $(MAGIC_RC)/flat.res.ext --log $(MAGIC_RC)/extract.log \
 	    --wires $(BUILD)/hbt_wires.csv --out $(BUILD)/bda_extracted.spice
+	python3 scripts/standin.py check --netlist build/extracted/bda.spice \
+	    --res-ext $(MAGIC_RC)/flat.res.ext --log $(MAGIC_RC)/extract.log \
+	    --wires $(BUILD)/hbt_wires.csv --standin $(BUILD)/bda_extracted.spice
 	python3 scripts/standin.py symmetry --netlist $(BUILD)/bda_extracted.spice --report $(BUILD)/route_report.md
 
 # ---- Tests and sign-off ---------------------------------------------------------
