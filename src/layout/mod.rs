@@ -11,6 +11,7 @@ pub mod mirror;
 pub mod report;
 pub mod resist;
 pub mod route;
+pub mod substrate;
 
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -96,6 +97,8 @@ pub struct Top {
     pub routed: Routed,
     pub shapes: Vec<(geom::Layer, geom::Rect)>,
     pub labels: Vec<route::Label>,
+    /// Farthest distance from a device outline to a substrate tap (nm).
+    pub tap_distance: f64,
 }
 
 /// Draws the leaves, places and routes the top cell and checks it.
@@ -123,13 +126,20 @@ pub fn top(dir: &Path) -> Result<Top> {
         bail!("{} shapes of the port, base and tail wiring are off their A and B mirror, first:\n  {}", misfits.len(), misfits[..misfits.len().min(10)].join("\n  "));
     }
 
+    let taps = substrate::draw(&plan)?;
+    let misfits = substrate::misfits(&taps, &plan);
+    if !misfits.is_empty() {
+        bail!("{} substrate tap and ring strap shapes are off their A and B mirror, first:\n  {}", misfits.len(), misfits[..misfits.len().min(10)].join("\n  "));
+    }
+    let tap_distance = substrate::check(&plan, &taps)?;
+
     let mut shapes: Vec<(geom::Layer, geom::Rect)> = ring_shapes(&plan, &leaves);
     shapes.extend(wiring.iter().map(|d| (d.layer, d.rect)));
     let faults = connect::faults(&pieces(&plan, &leaves, &routed, &shapes));
     if !faults.is_empty() {
         bail!("the routed layout does not join its nets:\n  {}", faults.join("\n  "));
     }
-    Ok(Top { design, leaves, plan, routed, shapes, labels })
+    Ok(Top { design, leaves, plan, routed, shapes, labels, tap_distance })
 }
 
 /// The resistor network of every net of the top cell, with its pins.
@@ -145,7 +155,7 @@ pub fn run(dir: &Path) -> Result<()> {
     let network = network(&top)?;
     let routes = report::build(&network, &top.plan, &top.leaves, top.design.routes.as_ref())?;
 
-    let Top { plan, routed, shapes, labels, .. } = top;
+    let Top { plan, routed, shapes, labels, tap_distance, .. } = top;
     let top_cell = gds_out::TopCell { name: "bda", placed: &plan.placed, shapes, labels, pins: &routed.pins };
     let out = dir.join("bda.gds");
     gds_out::write(&dir.join("leaves.gds"), &out, &top_cell)?;
@@ -154,16 +164,17 @@ pub fn run(dir: &Path) -> Result<()> {
     let outline = routed.outline;
     let (width, height) = (outline.width() as f64 / 1000.0, outline.height() as f64 / 1000.0);
     println!(
-        "bitwain gds: {} written, {} instances, {} nets on {} tracks, {:.2} um by {:.2} um, {:.4} mm2",
+        "bitwain gds: {} written, {} instances, {} nets on {} tracks, {:.2} um by {:.2} um, {:.4} mm2, substrate at most {:.2} um from a tap",
         out.display(),
         plan.placed.len(),
         routed.channel_of.len(),
         routed.tracks.len(),
         width,
         height,
-        width * height * 1e-6
+        width * height * 1e-6,
+        tap_distance / 1000.0
     );
-    match routes.routes.iter().filter_map(|l| l.ratio().map(|r| (r, l))).max_by(|a, b| a.0.total_cmp(&b.0)) {
+    match report::worst(&routes.routes) {
         Some((ratio, l)) => println!("bitwain gds: {} written, worst route {} of {} at {:.3} ohm, {:.2} of its budget", dir.join(report::REPORT).display(), l.route, l.net, l.ohm, ratio),
         None => println!("bitwain gds: {} written, no route budgets in design.toml", dir.join(report::REPORT).display()),
     }
