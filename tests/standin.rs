@@ -51,9 +51,11 @@ struct Inputs {
 impl Inputs {
     fn new() -> Inputs {
         let dir = tempfile::tempdir().expect("temporary folder");
-        for name in ["netlist.spice", "flat.res.ext", "extract.log", "hbt_wires.csv"] {
+        for name in ["netlist.spice", "flat.res.ext", "hbt_wires.csv"] {
             fs::copy(case(name), dir.path().join(name)).expect("case copied");
         }
+        // the case is kept as .txt, because *.log is ignored
+        fs::copy(case("extract_log.txt"), dir.path().join("extract.log")).expect("case copied");
         Inputs { dir }
     }
 
