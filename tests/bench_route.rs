@@ -8,9 +8,14 @@ use std::process::Command;
 const SCRIPT: &str = "benches/bda/route.py";
 const CASES: &str = "tests/cases/route";
 
-fn run(path: &Path) -> (bool, String, String) {
-    let output = Command::new("python3").arg(SCRIPT).arg(path).output().expect("python3 did not start");
+fn run_with(path: &Path, netlist: &str) -> (bool, String, String) {
+    let cases = Path::new(CASES);
+    let output = Command::new("python3").arg(SCRIPT).arg(path).arg(cases.join("wires.csv")).arg(cases.join(netlist)).output().expect("python3 did not start");
     (output.status.success(), String::from_utf8_lossy(&output.stdout).into_owned(), String::from_utf8_lossy(&output.stderr).into_owned())
+}
+
+fn run(path: &Path) -> (bool, String, String) {
+    run_with(path, "netlist.spice")
 }
 
 fn worst(case: &str) -> f64 {
@@ -56,4 +61,30 @@ fn missing_empty_and_garbled_files_fail() {
     refused("negative.csv", "negative");
     refused("not_finite.csv", "not finite");
     refused("wrong_ratio.csv", "ratio");
+}
+
+// ---- Simulated netlist -------------------------------------------------------
+
+fn netlist_refused(netlist: &str, says: &str) {
+    let (ok, out, err) = run_with(&Path::new(CASES).join("worst_first.csv"), netlist);
+    assert!(!ok, "{netlist} passed: {out}");
+    assert!(!out.contains("worst_ratio"), "{netlist}: {out}");
+    assert!(err.contains(netlist), "{netlist}: the message names no file: {err}");
+    assert!(err.contains(says), "{netlist}: {err}");
+}
+
+#[test]
+fn netlist_without_this_layouts_wires_fails() {
+    netlist_refused("netlist_stale.spice", "Rhbt_Q1a_b differs");
+    netlist_refused("netlist_missing.spice", "no Rhbt_Q1a_b");
+    netlist_refused("netlist_extra.spice", "Rhbt_Q9a_c");
+    netlist_refused("netlist_magic.spice", "no Rhbt_Q1a_c");
+    netlist_refused("no_such_netlist.spice", "cannot read");
+}
+
+#[test]
+fn wrong_argument_count_fails() {
+    let output = Command::new("python3").arg(SCRIPT).arg(Path::new(CASES).join("worst_first.csv")).output().expect("python3 did not start");
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stdout).is_empty());
 }

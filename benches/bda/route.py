@@ -2,13 +2,16 @@
 # ----------------------------------------------------------------------------
 # route.py  Worst RF route resistance against its budget
 # ----------------------------------------------------------------------------
-"""Usage: route.py ROUTES_CSV, the routes.csv that `bitwain gds` writes."""
+"""Usage: route.py ROUTES_CSV WIRES_CSV NETLIST, with the routes.csv and
+hbt_wires.csv that `bitwain gds` writes and the netlist that signoff simulates."""
 
 import math
 import sys
 
 HEADER = "net,route,from,to,ohm,budget_ohm,ratio"
 FIELDS = HEADER.split(",")
+WIRES_HEADER = "half,terminal,net,ohm,x_nm,y_nm"
+SPLICE_PREFIX = "Rhbt_"
 
 # The file prints its figures to six decimals, so the ratio column may differ
 # from ohm over budget_ohm by the rounding of both.
@@ -70,11 +73,62 @@ def worst_ratio(path):
     return worst
 
 
+def spliced(path):
+    """The Rhbt_ resistors of a netlist, by name."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise Unreadable(f"{path}: cannot read: {error.strerror}") from None
+    found = {}
+    for number_of_line, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words or not words[0].startswith(SPLICE_PREFIX):
+            continue
+        where = f"{path}:{number_of_line}"
+        if len(words) != 4:
+            raise Unreadable(f"{where}: a wire resistor needs two nodes and a value: {line!r}")
+        if words[0] in found:
+            raise Unreadable(f"{where}: {words[0]} is given twice")
+        found[words[0]] = number(words[3], words[0], where)
+    return found
+
+
+def check_netlist(wires_path, netlist_path):
+    """The simulated netlist must carry exactly the npn13G2 wires of this layout."""
+    try:
+        with open(wires_path, encoding="utf-8") as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise Unreadable(f"{wires_path}: cannot read: {error.strerror}") from None
+    if lines and lines[-1] == "":
+        lines.pop()
+    if not lines or lines[0].strip() != WIRES_HEADER:
+        raise Unreadable(f"{wires_path}:1: header is not {WIRES_HEADER!r}")
+    if len(lines) == 1:
+        raise Unreadable(f"{wires_path}: no wires after the header")
+    simulated = spliced(netlist_path)
+    for number_of_line, line in enumerate(lines[1:], start=2):
+        where = f"{wires_path}:{number_of_line}"
+        fields = [f.strip() for f in line.split(",")]
+        if len(fields) != 6 or not fields[0] or not fields[1]:
+            raise Unreadable(f"{where}: not a wire line: {line!r}")
+        ohm = number(fields[3], "ohm", where)
+        name = f"{SPLICE_PREFIX}{fields[0]}_{fields[1]}"
+        if name not in simulated:
+            raise Unreadable(f"{netlist_path}: no {name}, so it is not the stand-in of this layout ({where})")
+        if abs(simulated.pop(name) - ohm) > 1e-5 * max(1.0, ohm):
+            raise Unreadable(f"{netlist_path}: {name} differs from {where}, so it is not the stand-in of this layout")
+    if simulated:
+        raise Unreadable(f"{netlist_path}: {', '.join(sorted(simulated))} not in {wires_path}")
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: route.py ROUTES_CSV", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: route.py ROUTES_CSV WIRES_CSV NETLIST", file=sys.stderr)
         return 2
     try:
+        check_netlist(argv[2], argv[3])
         worst = worst_ratio(argv[1])
     except Unreadable as error:
         print(f"route.py: {error}", file=sys.stderr)
