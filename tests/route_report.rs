@@ -143,6 +143,48 @@ fn landing_is_the_nearest_track_node_in_either_order() {
     }
 }
 
+#[test]
+fn reach_of_a_strip_against_a_hand_count() {
+    // the strip of strip_fed_at_one_end_reads_a_third with a 1 um Metal1 feed,
+    // so that the feed's far end is a node of its own
+    let strip = Rect::new(0, 0, 14_900, 240);
+    let shapes = [shape(METAL1, strip, Some("strip")), shape(METAL1, Rect::new(-2000, -380, 0, 620), None)];
+    let feed = [point("feed", METAL1, -2000, 120)];
+    let network = Network::new(&shapes, &feed).unwrap();
+    let reach = network.reach("n", &["strip"]).unwrap();
+    let end = reach.iter().find(|r| (r.node.x, r.node.y) == (-2000, 120)).expect("node at the feed's end");
+    let hand = M1 * 2000.0 / 1000.0 + M1 * 14_900.0 / 240.0 / 3.0;
+    assert!(near(end.ohm, hand, 0.01), "{} against {hand} by hand", end.ohm);
+    assert_eq!(end.width, 1000);
+    let solved = network.resistance("n", &["strip"], &["feed"]).unwrap();
+    assert!(near(end.ohm, solved, 1e-9), "{} against {solved}", end.ohm);
+    assert!(reach.iter().filter(|r| r.width == 240).all(|r| r.ohm < end.ohm));
+}
+
+#[test]
+fn reach_at_the_landing_is_the_landing_value() {
+    let mut shapes = vec![
+        shape(METAL1, Rect::new(0, 0, 10_000, 300), Some("strip")),
+        shape(METAL2, Rect::new(9700, 0, 10_000, 5500), None),
+        shape(VIA1, Rect::centred(9850, 150, 190, 190), None),
+        Conductor { track: true, ..shape(METAL3, Rect::new(-5000, 5000, 20_000, 5500), None) },
+        shape(VIA2, Rect::centred(9850, 5250, 190, 190), None),
+    ];
+    let end = [point("end", METAL3, -5000, 5250)];
+    for _ in 0..2 {
+        let network = Network::new(&shapes, &end).unwrap();
+        let (node, landing) = network.landing("n", &["strip"]).unwrap();
+        let reach = network.reach("n", &["strip"]).unwrap();
+        let at: Vec<_> = reach.iter().filter(|r| r.node == node).collect();
+        assert_eq!(at.len(), 1);
+        assert!(near(at[0].ohm, landing, 1e-9), "{} against {landing}", at[0].ohm);
+        assert_eq!(at[0].width, 500);
+        let far = reach.iter().find(|r| (r.node.x, r.node.y) == (-5000, 5250)).expect("track end");
+        assert!(near(far.ohm - landing, MX * 14_850.0 / 500.0, 1e-9), "{}", far.ohm - landing);
+        shapes.reverse();
+    }
+}
+
 // ---- Worst route ------------------------------------------------------------
 
 fn line(net: &str, ohm: f64, budget: f64) -> RouteLine {
@@ -233,6 +275,27 @@ fn report_files_of_the_sized_case() {
     let halves: Vec<&str> = lines.map(|l| l.split(',').next().unwrap()).collect();
     assert_eq!(halves.len(), 3 * (8 + 1), "eight halves and the replica, three terminals each");
     assert!(halves.contains(&"QREP") && halves.iter().all(|h| !h.starts_with("DUMMY")));
+
+    let reach = std::fs::read_to_string(b.dir.join(report::REACH_CSV)).unwrap();
+    let mut lines = reach.lines();
+    assert_eq!(lines.next(), Some(report::REACH_HEADER));
+    let rows: Vec<Vec<&str>> = lines.map(|l| l.split(',').collect()).collect();
+    let mut terminals: BTreeMap<(&str, &str), usize> = BTreeMap::new();
+    for row in &rows {
+        assert_eq!(row.len(), 7, "{row:?}");
+        assert!(row[5].parse::<i64>().unwrap() > 0 && row[6].parse::<f64>().unwrap() >= 0.0, "{row:?}");
+        *terminals.entry((row[0], row[1])).or_default() += 1;
+    }
+    assert_eq!(terminals.len(), 3 * (8 + 1), "every terminal of the eight halves and the replica");
+    assert!(terminals.values().all(|&count| count > 1));
+    for wire in wires.lines().skip(1) {
+        let w: Vec<&str> = wire.split(',').collect();
+        let at = rows.iter().filter(|r| r[0] == w[0] && r[1] == w[1] && r[3] == w[4] && r[4] == w[5]);
+        // the landing is on Metal3, and a node of another layer can sit at the same place
+        let values: Vec<f64> = at.map(|r| r[6].parse::<f64>().unwrap()).collect();
+        let landing: f64 = w[3].parse().unwrap();
+        assert!(values.iter().any(|&v| near(v, landing, 1e-5)), "{wire}: {values:?} in {}", report::REACH_CSV);
+    }
 
     let text = std::fs::read_to_string(b.dir.join("route_report.md")).unwrap();
     for section in ["## 1. RF routes", "## 2. Wires to the npn13G2 pins", "## 3. Pins of every net", "each given against pin vss"] {

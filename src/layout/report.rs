@@ -20,6 +20,8 @@ pub const ROUTES_CSV: &str = "routes.csv";
 pub const HBT_CSV: &str = "hbt_wires.csv";
 pub const ROUTES_HEADER: &str = "net,route,from,to,ohm,budget_ohm,ratio";
 pub const HBT_HEADER: &str = "half,terminal,net,ohm,x_nm,y_nm";
+pub const REACH_CSV: &str = "hbt_reach.csv";
+pub const REACH_HEADER: &str = "half,terminal,net,x_nm,y_nm,width_nm,ohm";
 
 /// Nets with more pins than this list each pin against the net's reference
 /// pin instead of every pair.
@@ -53,6 +55,18 @@ pub struct HbtWire {
     pub y: i64,
 }
 
+/// Resistance from one npn13G2 half's terminal strip to one node of its net.
+#[derive(Debug, Clone, PartialEq)]
+pub struct HbtReach {
+    pub half: String,
+    pub terminal: String,
+    pub net: String,
+    pub x: i64,
+    pub y: i64,
+    pub width: i64,
+    pub ohm: f64,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct NetTable {
     pub net: String,
@@ -66,6 +80,7 @@ pub struct NetTable {
 pub struct Report {
     pub routes: Vec<RouteLine>,
     pub wires: Vec<HbtWire>,
+    pub reach: Vec<HbtReach>,
     pub nets: Vec<NetTable>,
     pub budgets: bool,
 }
@@ -240,6 +255,7 @@ pub fn build(network: &Network, plan: &Floorplan, leaves: &BTreeMap<String, Leaf
     sort_worst_first(&mut lines);
 
     let mut wires = Vec::new();
+    let mut reach = Vec::new();
     for p in plan.placed.iter().filter(|p| p.device.is_some()) {
         if leaves.get(&p.leaf).map(|l| l.kind.as_str()) != Some("npn") {
             continue;
@@ -249,6 +265,17 @@ pub fn build(network: &Network, plan: &Floorplan, leaves: &BTreeMap<String, Leaf
             let pin = format!("{}.{terminal}", p.name);
             let (node, ohm) = network.landing(net, &[pin.as_str()]).with_context(|| format!("wire of {pin}"))?;
             wires.push(HbtWire { half: p.name.clone(), terminal: terminal.to_string(), net: net.clone(), ohm, x: node.x, y: node.y });
+            for r in network.reach(net, &[pin.as_str()]).with_context(|| format!("reach of {pin}"))? {
+                reach.push(HbtReach {
+                    half: p.name.clone(),
+                    terminal: terminal.to_string(),
+                    net: net.clone(),
+                    x: r.node.x,
+                    y: r.node.y,
+                    width: r.width,
+                    ohm: r.ohm,
+                });
+            }
         }
     }
 
@@ -279,7 +306,7 @@ pub fn build(network: &Network, plan: &Floorplan, leaves: &BTreeMap<String, Leaf
         };
         nets.push(NetTable { net: net.to_string(), pins: pins.len(), reference, values });
     }
-    Ok(Report { routes: lines, wires, nets, budgets: routes.is_some() })
+    Ok(Report { routes: lines, wires, reach, nets, budgets: routes.is_some() })
 }
 
 // ---- Files ------------------------------------------------------------------
@@ -300,6 +327,14 @@ pub fn hbt_csv(report: &Report) -> String {
     let mut out = format!("{HBT_HEADER}\n");
     for w in &report.wires {
         let _ = writeln!(out, "{},{},{},{:.6},{},{}", w.half, w.terminal, w.net, w.ohm, w.x, w.y);
+    }
+    out
+}
+
+pub fn reach_csv(report: &Report) -> String {
+    let mut out = format!("{REACH_HEADER}\n");
+    for r in &report.reach {
+        let _ = writeln!(out, "{},{},{},{},{},{},{:.6}", r.half, r.terminal, r.net, r.x, r.y, r.width, r.ohm);
     }
     out
 }
@@ -332,7 +367,9 @@ pub fn markdown(report: &Report) -> String {
     out.push_str(
         "The signoff extraction takes no resistance in the wires to an npn13G2. The following table gives, for each \
          terminal strip of each half, the resistance from the strip to the node of its net's track that is nearest \
-         in resistance (the landing), and the landing's place in the top cell.\n\n",
+         in resistance (the landing), and the landing's place in the top cell. The same resistance from each strip \
+         to every node of its net's network, with the node's place and the width of the widest piece under it, \
+         is written to hbt_reach.csv for the stand-in netlist.\n\n",
     );
     out.push_str("| half | terminal | net | ohm | x (um) | y (um) |\n|---|---|---|---:|---:|---:|\n");
     for w in &report.wires {
@@ -366,7 +403,7 @@ pub fn markdown(report: &Report) -> String {
 
 /// Removes the report files of an earlier run.
 pub fn clear(dir: &Path) -> Result<()> {
-    for name in [REPORT, ROUTES_CSV, HBT_CSV] {
+    for name in [REPORT, ROUTES_CSV, HBT_CSV, REACH_CSV] {
         let path = dir.join(name);
         if path.exists() {
             std::fs::remove_file(&path).with_context(|| format!("{}: cannot remove", path.display()))?;
@@ -375,9 +412,10 @@ pub fn clear(dir: &Path) -> Result<()> {
     Ok(())
 }
 
-/// Writes the three files, each whole or not at all.
+/// Writes the four files, each whole or not at all.
 pub fn write(dir: &Path, report: &Report) -> Result<()> {
-    for (name, text) in [(ROUTES_CSV, routes_csv(report)), (HBT_CSV, hbt_csv(report)), (REPORT, markdown(report))] {
+    let files = [(ROUTES_CSV, routes_csv(report)), (HBT_CSV, hbt_csv(report)), (REACH_CSV, reach_csv(report)), (REPORT, markdown(report))];
+    for (name, text) in files {
         let path = dir.join(name);
         let part = dir.join(format!("{name}.part"));
         std::fs::write(&part, text).with_context(|| format!("{}: cannot write", part.display()))?;

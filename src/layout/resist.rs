@@ -284,12 +284,23 @@ pub struct Node {
     pub y: i64,
 }
 
+/// A node of a net with the resistance to it from a set of pins.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Reach {
+    pub node: Node,
+    /// Width of the widest piece that the node sits on.
+    pub width: i64,
+    pub ohm: f64,
+}
+
 struct Factor {
     /// Lower triangle of the grounded Laplacian's Cholesky factor, row-major.
     lower: Vec<f64>,
     /// Node to row; the ground node has none.
     row: Vec<Option<usize>>,
     size: usize,
+    /// Diagonal of the grounded Laplacian's inverse, by row.
+    inverse_diagonal: OnceCell<Vec<f64>>,
 }
 
 struct Component {
@@ -299,6 +310,7 @@ struct Component {
 
 struct NetGraph {
     nodes: Vec<Node>,
+    widths: Vec<i64>,
     /// Resistors (node, node, ohm).
     edges: Vec<(usize, usize, f64)>,
     /// Nodes of each pin with the length of shape that each stands for.
@@ -422,6 +434,26 @@ impl Network {
             None => bail!("net {net}: no track node is joined to {}", from.join("+")),
         }
     }
+
+    /// Resistance from a set of pins to every node of their component, with
+    /// unit current spread evenly over the pins' shapes.
+    pub fn reach(&self, net: &str, from: &[&str]) -> Result<Vec<Reach>> {
+        let g = self.graph(net)?;
+        let a = g.spread(from)?;
+        let Some(first) = a.keys().next() else { bail!("{}: no nodes", from.join("+")) };
+        let component = g.component_of[*first];
+        let factor = g.factor(component)?;
+        let x = factor.solve(&a);
+        let self_term: f64 = a.iter().map(|(node, w)| w * factor.value(&x, *node)).sum();
+        let diagonal = factor.diagonals();
+        let mut out = Vec::new();
+        for &k in &g.components[component].nodes {
+            let own = factor.row[k].map(|r| diagonal[r]).unwrap_or(0.0);
+            let ohm = (self_term - 2.0 * factor.value(&x, k) + own).max(0.0);
+            out.push(Reach { node: g.nodes[k], width: g.widths[k], ohm });
+        }
+        Ok(out)
+    }
 }
 
 impl NetGraph {
@@ -504,7 +536,7 @@ fn factorise(nodes: &[usize], edges: &[(usize, usize, f64)], total: usize) -> Re
             a[i * size + j] = s / d;
         }
     }
-    Ok(Factor { lower: a, row, size })
+    Ok(Factor { lower: a, row, size, inverse_diagonal: OnceCell::new() })
 }
 
 impl Factor {
@@ -551,6 +583,28 @@ impl Factor {
             y[i] = -s / self.lower[i * n + i];
         }
         y.iter().map(|v| v * v).sum()
+    }
+
+    /// Every diagonal term of the inverse, each the squared norm of one column
+    /// of the factor's inverse, in about half the work of the factorisation.
+    fn diagonals(&self) -> &[f64] {
+        self.inverse_diagonal.get_or_init(|| {
+            let n = self.size;
+            let mut out = vec![0.0; n];
+            let mut y = vec![0.0; n];
+            for r in 0..n {
+                y[r] = 1.0 / self.lower[r * n + r];
+                let mut sum = y[r] * y[r];
+                for i in r + 1..n {
+                    let row = &self.lower[i * n..i * n + i];
+                    let s: f64 = row[r..i].iter().zip(&y[r..i]).map(|(l, v)| l * v).sum();
+                    y[i] = -s / self.lower[i * n + i];
+                    sum += y[i] * y[i];
+                }
+                out[r] = sum;
+            }
+            out
+        })
     }
 }
 
@@ -676,14 +730,20 @@ fn net_graph(net: &str, conductors: &[Conductor], list: &[usize], points: &[&Poi
     }
     let mut rep = vec![0; nodes.len()];
     let mut kept: Vec<Node> = Vec::new();
+    let mut widths: Vec<i64> = Vec::new();
     let mut new_of_root: BTreeMap<usize, usize> = BTreeMap::new();
     for k in 0..nodes.len() {
         let root = find(&mut parent, k);
         let id = *new_of_root.entry(root).or_insert_with(|| {
             kept.push(nodes[root]);
+            widths.push(0);
             kept.len() - 1
         });
         rep[k] = id;
+    }
+    for ((p, _), &k) in &index {
+        let width = &mut widths[rep[k]];
+        *width = (*width).max(across(&pieces[*p].1.rect));
     }
 
     // resistors along each piece and through the cuts
@@ -747,7 +807,7 @@ fn net_graph(net: &str, conductors: &[Conductor], list: &[usize], points: &[&Poi
         components[id].nodes.push(k);
         component_of[k] = id;
     }
-    Ok(NetGraph { nodes: kept, edges, pins, track, component_of, components })
+    Ok(NetGraph { nodes: kept, widths, edges, pins, track, component_of, components })
 }
 
 #[cfg(test)]
@@ -766,6 +826,11 @@ mod tests {
         let x = f.solve(&Spread::from([(0, 1.0)]));
         assert!((f.value(&x, 0) - 3.0).abs() < 1e-12);
         assert!((f.diagonal(1) - 2.0).abs() < 1e-12);
+        let all = f.diagonals();
+        assert_eq!(all.len(), 3);
+        for (r, expected) in [3.0, 2.0, 1.0].iter().enumerate() {
+            assert!((all[r] - expected).abs() < 1e-12, "row {r}: {}", all[r]);
+        }
     }
 
     #[test]

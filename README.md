@@ -39,7 +39,7 @@ The commands of bitwain are listed in the following table. Each reads and writes
 |---|---|
 | `bitwain size --spec FILE --kit ihp-sg13g2 --out DIR` | DIR/design.toml, DIR/size_report.md |
 | `bitwain netlist DIR --corner NAME` | DIR/bda.spice, DIR/decks/NAME/ |
-| `bitwain gds DIR` | DIR/bda.gds, DIR/route_report.md, DIR/routes.csv, DIR/hbt_wires.csv |
+| `bitwain gds DIR` | DIR/bda.gds, DIR/route_report.md, DIR/routes.csv, DIR/hbt_wires.csv, DIR/hbt_reach.csv |
 | `bitwain probe DIR --node NET` | not built yet, exits non-zero |
 | `bitwain lef DIR` | not built yet, exits non-zero |
 | `bitwain sheet DIR` | not built yet, exits non-zero |
