@@ -32,10 +32,10 @@ views: tool
 	$(SIGNOFF) extract -D standin= signoff/bda.toml bda
 	python3 scripts/standin.py splice --netlist build/extracted/bda.spice \
 	    --res-ext $(MAGIC_RC)/flat.res.ext --log $(MAGIC_RC)/extract.log \
-	    --wires $(BUILD)/hbt_wires.csv --out $(BUILD)/bda_extracted.spice
+	    --reach $(BUILD)/hbt_reach.csv --out $(BUILD)/bda_extracted.spice
 	python3 scripts/standin.py check --netlist build/extracted/bda.spice \
 	    --res-ext $(MAGIC_RC)/flat.res.ext --log $(MAGIC_RC)/extract.log \
-	    --wires $(BUILD)/hbt_wires.csv --standin $(BUILD)/bda_extracted.spice
+	    --reach $(BUILD)/hbt_reach.csv --standin $(BUILD)/bda_extracted.spice
 	python3 scripts/standin.py symmetry --netlist $(BUILD)/bda_extracted.spice --report $(BUILD)/route_report.md
 
 # ---- Tests and sign-off ---------------------------------------------------------

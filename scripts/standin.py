@@ -3,9 +3,15 @@
 # standin.py  Extracted netlist with the npn13G2 wire resistances
 # ----------------------------------------------------------------------------
 # Run as:
-#   standin.py splice   --netlist N --res-ext F --log L --wires W --out O
-#   standin.py check    --netlist N --res-ext F --log L --wires W --standin S
+#   standin.py splice   --netlist N --res-ext F --log L --reach H --out O
+#   standin.py check    --netlist N --res-ext F --log L --reach H --standin S
 #   standin.py symmetry --netlist N --report R
+#
+# A Magic node of a net is taken to be at the nearest node of the route
+# report's network whose distance is at most sqrt(2) times the width of the
+# widest drawn piece under that node plus one Magic unit, because Magic puts
+# its nodes on the corners and edges of tiles of shapes that meet there while
+# the route report's nodes lie on the centre lines of the shapes.
 
 import argparse
 import csv
@@ -15,7 +21,7 @@ import re
 import sys
 import tempfile
 
-WIRES_HEADER = ["half", "terminal", "net", "ohm", "x_nm", "y_nm"]
+REACH_HEADER = ["half", "terminal", "net", "x_nm", "y_nm", "width_nm", "ohm"]
 TERMINALS = ("c", "b", "e")
 HBT_MODEL = "npn13g2"
 DUMMY_NET = "vss"
@@ -262,12 +268,14 @@ class Places:
         return places
 
 
-def nearest(places, x, y):
-    ranked = sorted((math.hypot(px - x, py - y), node) for node, (px, py) in places.items())
-    return ranked[0]
+# ---- Resistance from each strip to the nodes of its net ------------------------
 
+class Terminal:
+    def __init__(self, net, line):
+        self.net = net
+        self.line = line
+        self.nodes = []
 
-# ---- Wire resistances -----------------------------------------------------------
 
 class Half:
     def __init__(self, name, line):
@@ -276,41 +284,38 @@ class Half:
         self.terminals = {}
 
     def nets(self):
-        return tuple(self.terminals[t][0] for t in TERMINALS)
-
-    def ohms(self):
-        return tuple(self.terminals[t][1] for t in TERMINALS)
+        return tuple(self.terminals[t].net for t in TERMINALS)
 
 
-def read_wires(path):
+def read_reach(path):
     text = read_text(path)
     rows = list(csv.reader(text.splitlines()))
-    if not rows or rows[0] != WIRES_HEADER:
-        raise InputError(path, 1, f"header must be {','.join(WIRES_HEADER)}")
+    if not rows or rows[0] != REACH_HEADER:
+        raise InputError(path, 1, f"header must be {','.join(REACH_HEADER)}")
     halves = {}
     for number, row in enumerate(rows[1:], start=2):
         if not row:
             continue
-        if len(row) != len(WIRES_HEADER):
-            raise InputError(path, number, f"expected {len(WIRES_HEADER)} fields, found {len(row)}")
-        name, terminal, net, ohm_text, x_text, y_text = (field.strip() for field in row)
+        if len(row) != len(REACH_HEADER):
+            raise InputError(path, number, f"expected {len(REACH_HEADER)} fields, found {len(row)}")
+        name, terminal, net, x_text, y_text, width_text, ohm_text = (field.strip() for field in row)
         if not name or not net:
             raise InputError(path, number, "empty half or net")
         if terminal not in TERMINALS:
             raise InputError(path, number, f"terminal '{terminal}' is not c, b or e")
-        try:
-            ohm = float(ohm_text)
-        except ValueError:
-            raise InputError(path, number, f"ohm '{ohm_text}' is not a number")
-        # A zero would be no wire at all, and ngspice sets it to 1e-12 ohm
-        if not math.isfinite(ohm) or ohm <= 0:
-            raise InputError(path, number, f"resistance {ohm_text} ohm is not finite and positive")
         x = parse_number(x_text, path, number, "x_nm")
         y = parse_number(y_text, path, number, "y_nm")
+        width = parse_number(width_text, path, number, "width_nm")
+        if width <= 0:
+            raise InputError(path, number, f"width {width_text} nm is not positive")
+        ohm = parse_number(ohm_text, path, number, "ohm")
+        if ohm < 0:
+            raise InputError(path, number, f"resistance {ohm_text} ohm is negative")
         half = halves.setdefault(name, Half(name, number))
-        if terminal in half.terminals:
-            raise InputError(path, number, f"{name} {terminal} appears twice")
-        half.terminals[terminal] = (net, ohm, x, y, number)
+        place = half.terminals.setdefault(terminal, Terminal(net, number))
+        if place.net != net:
+            raise InputError(path, number, f"{name} {terminal} is on {net} here and on {place.net} at line {place.line}")
+        place.nodes.append((x, y, width, ohm))
     if not halves:
         raise InputError(path, None, "no npn13G2 halves")
     for half in halves.values():
@@ -320,9 +325,42 @@ def read_wires(path):
     return halves
 
 
+def tolerance(width, unit):
+    return math.sqrt(2.0) * width + unit
+
+
+def ours_at(nodes, x, y, unit):
+    """The nearest of our nodes that a Magic node at (x, y) is taken to be at,
+    the least resistance first among nodes at one place, or None."""
+    best = None
+    for px, py, width, ohm in nodes:
+        distance = math.hypot(px - x, py - y)
+        if distance > tolerance(width, unit):
+            continue
+        if best is None or (distance, ohm) < (best[0], best[1]):
+            best = (distance, ohm)
+    return best
+
+
+def choose(terminal, places, unit, reach_path):
+    """Magic node with the least resistance from the strip: (ohm, node, distance)."""
+    chosen = None
+    for node, (x, y) in sorted(places.items()):
+        found = ours_at(terminal.nodes, x, y, unit)
+        if found is None:
+            continue
+        distance, ohm = found
+        if chosen is None or ohm < chosen[0]:
+            chosen = (ohm, node, distance)
+    if chosen is None:
+        raise InputError(reach_path, terminal.line,
+                         f"no Magic node of net {terminal.net} lies within tolerance of a node of the route report's network")
+    return chosen
+
+
 # ---- Assignment of halves to npn13G2 lines --------------------------------------
 
-def assign(netlist, wires_path, halves):
+def assign(netlist, reach_path, halves):
     """Pairs of (npn13G2 element, half), by the nets of c, b and e."""
     lines = {}
     for element in netlist.elements:
@@ -347,17 +385,17 @@ def assign(netlist, wires_path, halves):
         if len(elements) > len(group):
             element = elements[len(group)]
             raise InputError(netlist.path, element.line,
-                             f"npn13G2 {element.name} ({' '.join(key)}) has no hbt_wires half in {wires_path}")
+                             f"npn13G2 {element.name} ({' '.join(key)}) has no half in {reach_path}")
         if len(group) > len(elements):
             half = group[len(elements)]
-            raise InputError(wires_path, half.line,
+            raise InputError(reach_path, half.line,
                              f"half {half.name} ({' '.join(key)}) matches no npn13G2 line of {netlist.path}")
         pairs.extend(zip(elements, group))
 
     for key, group in by_nets.items():
         if key not in lines:
             half = sorted(group, key=lambda half: half.name)[0]
-            raise InputError(wires_path, half.line,
+            raise InputError(reach_path, half.line,
                              f"half {half.name} ({' '.join(key)}) matches no npn13G2 line of {netlist.path}")
     return pairs
 
@@ -371,8 +409,8 @@ def format_ohm(value):
 def splice(args):
     netlist = Netlist(args.netlist)
     places = Places(args.res_ext, args.log)
-    halves = read_wires(args.wires)
-    pairs = assign(netlist, args.wires, halves)
+    halves = read_reach(args.reach)
+    pairs = assign(netlist, args.reach, halves)
     net_nodes = netlist.net_nodes()
     taken_nodes = netlist.nodes()
     taken_names = {element.name.lower() for element in netlist.elements}
@@ -383,10 +421,14 @@ def splice(args):
     for element, half in pairs:
         nodes = list(element.nodes)
         for index, terminal in enumerate(TERMINALS):
-            net, ohm, x, y, row = half.terminals[terminal]
+            place = half.terminals[terminal]
+            net = place.net
             if net not in net_nodes:
-                raise InputError(args.wires, row, f"net {net} has no node in {args.netlist}")
-            distance, target = nearest(places.of_net(netlist, net, net_nodes[net]), x, y)
+                raise InputError(args.reach, place.line, f"net {net} has no node in {args.netlist}")
+            ohm, target, distance = choose(place, places.of_net(netlist, net, net_nodes[net]), places.nm, args.reach)
+            if ohm <= 0:
+                # a zero would be no wire at all, and ngspice sets it to 1e-12 ohm
+                raise InputError(args.reach, place.line, f"{half.name} {terminal} reaches {target} through {ohm:g} ohm, which is not positive")
 
             node = f"{net}__{half.name}_{terminal}"
             name = f"{SPLICE_PREFIX}{half.name}_{terminal}"
@@ -398,7 +440,7 @@ def splice(args):
             nodes[index] = node
             added.append(f"{name} {node} {target} {format_ohm(ohm)}")
             print(f"{half.name:<6} {terminal}  {element.name:<8} {net:<10} {ohm:9.4f} ohm  "
-                  f"to {target:<28} {distance / 1000.0:8.3f} um from the landing")
+                  f"to {target:<28} {distance / 1000.0:8.3f} um from our node")
             if distance > largest[0]:
                 largest = (distance, f"{half.name} {terminal}")
         rewritten[element.name] = " ".join([element.name] + nodes + [element.model] + element.params)
@@ -412,7 +454,7 @@ def splice(args):
             out.append(rewritten.get(item.name, item.text))
         else:
             out.append(item)
-    out.append("* npn13G2 wires from the route report")
+    out.append("* npn13G2 wires from the route report's network")
     out.extend(added)
     out.append(netlist.ends_line)
     out.extend(netlist.tail)
@@ -428,7 +470,7 @@ def splice(args):
             os.unlink(temporary)
         raise
 
-    print(f"largest distance {largest[0] / 1000.0:.3f} um ({largest[1]})")
+    print(f"largest distance to our node {largest[0] / 1000.0:.3f} um ({largest[1]})")
     print(f"standin: {len(added)} resistors spliced into {len(pairs)} npn13G2, {args.out} written")
 
 
@@ -438,7 +480,7 @@ def check(args):
     source = Netlist(args.netlist)
     standin = Netlist(args.standin)
     places = Places(args.res_ext, args.log)
-    halves = read_wires(args.wires)
+    halves = read_reach(args.reach)
     source_nodes = source.nodes()
     net_nodes = source.net_nodes()
     problems = []
@@ -499,36 +541,39 @@ def check(args):
             problems.append(f"{element.name} joins no spliced npn13G2 pin")
 
     # Values and far ends against the halves
+    expected = {}
+    for half in halves.values():
+        ends = []
+        for terminal in TERMINALS:
+            place = half.terminals[terminal]
+            if place.net not in net_nodes:
+                raise InputError(args.reach, place.line, f"net {place.net} has no node in {source.path}")
+            ohm, target, _ = choose(place, places.of_net(source, place.net, net_nodes[place.net]), places.nm, args.reach)
+            ends.append((target, ohm))
+        expected[half.name] = ends
     unused = dict(halves)
     for name, (ohms, ends) in pins.items():
         key = tuple(net_of(node) for node in spliced[name].nodes[:3])
         matched = None
         for half in sorted(unused.values(), key=lambda half: half.name):
-            if half.nets() != key or any(abs(a - b) > 1e-9 * max(1.0, abs(b)) for a, b in zip(ohms, half.ohms())):
+            if half.nets() != key:
                 continue
-            good = True
-            for index, terminal in enumerate(TERMINALS):
-                net, _, x, y, _ = half.terminals[terminal]
-                node_places = places.of_net(source, net, net_nodes[net])
-                best, _ = nearest(node_places, x, y)
-                px, py = node_places[ends[index]]
-                if math.hypot(px - x, py - y) > best + 1e-6:
-                    good = False
-            if good:
+            if all(far == target and abs(value - ohm) <= 1e-9 * max(1.0, abs(ohm))
+                   for value, far, (target, ohm) in zip(ohms, ends, expected[half.name])):
                 matched = half
                 break
         if matched is None:
-            problems.append(f"{name}: resistances {', '.join(f'{v:g}' for v in ohms)} ohm and their far ends match no half of {args.wires}")
+            problems.append(f"{name}: resistances {', '.join(f'{v:g}' for v in ohms)} ohm to {', '.join(ends)} match no half of {args.reach}")
         else:
             del unused[matched.name]
     for half in sorted(unused.values(), key=lambda half: half.name):
-        problems.append(f"half {half.name} of {args.wires} is not in {standin.path}")
+        problems.append(f"half {half.name} of {args.reach} is not in {standin.path}")
 
     if problems:
         for problem in problems:
             print(f"standin: {args.standin}: {problem}")
         raise CheckFailure(f"{len(problems)} problems")
-    print(f"standin: {standin.path} is {source.path} with {len(extra)} resistors of {args.wires}")
+    print(f"standin: {standin.path} is {source.path} with {len(extra)} resistors of {args.reach}")
 
 
 # ---- Symmetry table ---------------------------------------------------------------
@@ -670,7 +715,7 @@ def main():
         command.add_argument("--netlist", required=True)
         command.add_argument("--res-ext", required=True)
         command.add_argument("--log", required=True)
-        command.add_argument("--wires", required=True)
+        command.add_argument("--reach", required=True)
         command.add_argument("--out" if name == "splice" else "--standin", required=True)
     command = commands.add_parser("symmetry")
     command.add_argument("--netlist", required=True)

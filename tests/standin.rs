@@ -51,7 +51,7 @@ struct Inputs {
 impl Inputs {
     fn new() -> Inputs {
         let dir = tempfile::tempdir().expect("temporary folder");
-        for name in ["netlist.spice", "flat.res.ext", "extract.log", "hbt_wires.csv"] {
+        for name in ["netlist.spice", "flat.res.ext", "extract.log", "hbt_reach.csv"] {
             fs::copy(case(name), dir.path().join(name)).expect("case copied");
         }
         Inputs { dir }
@@ -65,6 +65,12 @@ impl Inputs {
         let text = read(&self.path(name));
         assert!(text.contains(from), "{name} holds no '{from}'");
         fs::write(self.path(name), text.replacen(from, to, 1)).expect("case written");
+    }
+
+    fn edit_all(&self, name: &str, from: &str, to: &str) {
+        let text = read(&self.path(name));
+        assert!(text.contains(from), "{name} holds no '{from}'");
+        fs::write(self.path(name), text.replace(from, to)).expect("case written");
     }
 
     fn out(&self) -> PathBuf {
@@ -84,8 +90,8 @@ impl Inputs {
             self.path("flat.res.ext").to_str().unwrap(),
             "--log",
             self.path("extract.log").to_str().unwrap(),
-            "--wires",
-            self.path("hbt_wires.csv").to_str().unwrap(),
+            "--reach",
+            self.path("hbt_reach.csv").to_str().unwrap(),
             "--out",
             out.to_str().unwrap(),
         ])
@@ -100,8 +106,8 @@ impl Inputs {
             self.path("flat.res.ext").to_str().unwrap(),
             "--log",
             self.path("extract.log").to_str().unwrap(),
-            "--wires",
-            self.path("hbt_wires.csv").to_str().unwrap(),
+            "--reach",
+            self.path("hbt_reach.csv").to_str().unwrap(),
             "--standin",
             standin.to_str().unwrap(),
         ])
@@ -161,23 +167,23 @@ fn net(node: &str) -> &str {
     node.rsplit_once("__").map_or(node, |(net, _)| net)
 }
 
-struct Wire {
-    half: String,
-    terminal: String,
-    net: String,
-    ohm: f64,
-}
-
-fn wires(text: &str) -> Vec<Wire> {
-    text.lines()
-        .skip(1)
-        .filter(|l| !l.trim().is_empty())
-        .map(|line| {
-            let f: Vec<&str> = line.split(',').collect();
-            Wire { half: f[0].into(), terminal: f[1].into(), net: f[2].into(), ohm: f[3].parse().unwrap() }
-        })
-        .collect()
-}
+// Hand choice in the case: for each terminal, the Magic node of its net with
+// the least resistance from the strip once every Magic node is put at the
+// nearest node of the reach file within tolerance.
+const JOINS: [(&str, &str, &str, f64); 12] = [
+    ("Q1a", "c", "a_p__label0xn0", 1.25),
+    ("Q1a", "b", "base_1", 2.75),
+    ("Q1a", "e", "tail", 0.35),
+    ("Q1b", "c", "a_p__label0xn0", 1.5),
+    ("Q1b", "b", "base_1__label2xt0", 3.0),
+    ("Q1b", "e", "tail__label4xt0", 0.4),
+    ("Q2a", "c", "a_n__label1xn0", 1.3),
+    ("Q2a", "b", "base_2", 2.8),
+    ("Q2a", "e", "tail", 0.36),
+    ("Q2b", "c", "a_n__label1xn0", 1.55),
+    ("Q2b", "b", "base_2__label3xt0", 3.05),
+    ("Q2b", "e", "tail__label4xt0", 0.41),
+];
 
 fn added(input: &[Element], output: &[Element]) -> Vec<(String, Vec<String>, f64)> {
     let names: HashSet<&str> = input.iter().map(|e| e.name.as_str()).collect();
@@ -234,9 +240,8 @@ fn standin_adds_exactly_the_wire_resistances() {
     assert_ok(&inputs.splice());
     let input = elements(&read(&inputs.path("netlist.spice")));
     let output = elements(&read(&inputs.out()));
-    let listed = wires(&read(&inputs.path("hbt_wires.csv")));
     let extra = added(&input, &output);
-    assert_eq!(extra.len(), listed.len(), "one resistor for each line of hbt_wires.csv");
+    assert_eq!(extra.len(), JOINS.len(), "one resistor for each terminal of each half");
 
     // Each resistor sits between the right pin of an npn13G2 and its net
     let mut pins: HashMap<&str, (&str, &str)> = HashMap::new();
@@ -251,15 +256,15 @@ fn standin_adds_exactly_the_wire_resistances() {
         let (pin, far) = if pins.contains_key(nodes[0].as_str()) { (&nodes[0], &nodes[1]) } else { (&nodes[1], &nodes[0]) };
         let (device, terminal) = pins.get(pin.as_str()).unwrap_or_else(|| panic!("{name} is on no npn13G2 pin"));
         assert!(!pins.contains_key(far.as_str()), "{name} joins two pins");
-        seen.entry((net(far).to_string(), terminal.to_string())).or_default().push(*value);
+        seen.entry((far.to_string(), terminal.to_string())).or_default().push(*value);
         devices_of.entry(device).or_default().insert(terminal);
     }
     assert!(devices_of.values().all(|t| t.len() == 3), "every spliced npn13G2 gets c, b and e: {devices_of:?}");
     assert_eq!(devices_of.len(), 4, "the dummy is not spliced");
 
     let mut expected: BTreeMap<(String, String), Vec<f64>> = BTreeMap::new();
-    for wire in &listed {
-        expected.entry((wire.net.clone(), wire.terminal.clone())).or_default().push(wire.ohm);
+    for (_, terminal, far, ohm) in JOINS {
+        expected.entry((far.to_string(), terminal.to_string())).or_default().push(ohm);
     }
     for values in seen.values_mut().chain(expected.values_mut()) {
         values.sort_by(f64::total_cmp);
@@ -272,7 +277,6 @@ fn halves_keep_their_three_values_together() {
     let inputs = Inputs::new();
     assert_ok(&inputs.splice());
     let output = read(&inputs.out());
-    let listed = wires(&read(&inputs.path("hbt_wires.csv")));
     for device in elements(&output).iter().filter(|e| e.rest.first().map(String::as_str) == Some("npn13g2")) {
         let halves: HashSet<&str> =
             device.nodes[..3].iter().filter_map(|n| n.rsplit_once("__")).map(|(_, p)| &p[..p.len() - 2]).collect();
@@ -282,12 +286,13 @@ fn halves_keep_their_three_values_together() {
         assert_eq!(halves.len(), 1, "{} takes pins of several halves: {:?}", device.name, device.nodes);
         let half = halves.into_iter().next().unwrap();
         for (node, terminal) in device.nodes.iter().zip(["c", "b", "e"]) {
-            let wire = listed.iter().find(|w| w.half == half && w.terminal == terminal).unwrap();
+            let (_, _, far, ohm) = JOINS.iter().find(|j| j.0 == half && j.1 == terminal).unwrap();
             let line = output
                 .lines()
                 .find(|l| l.starts_with('R') && l.split_whitespace().nth(1) == Some(node.as_str()))
                 .unwrap();
-            assert_eq!(line.split_whitespace().nth(3).unwrap().parse::<f64>().unwrap(), wire.ohm, "{line}");
+            assert_eq!(line.split_whitespace().nth(2).unwrap(), *far, "{line}");
+            assert_eq!(line.split_whitespace().nth(3).unwrap().parse::<f64>().unwrap(), *ohm, "{line}");
         }
     }
 }
@@ -300,46 +305,141 @@ fn far_end(standin: &str, resistor: &str) -> String {
     line.split_whitespace().nth(2).unwrap().to_string()
 }
 
-// Nodes of base_1: the bare node at (4000, 1000) nm and t0 at (4000, 3000) nm
+fn resistor(standin: &str, name: &str) -> (String, f64) {
+    let line = standin
+        .lines()
+        .find(|l| l.split_whitespace().next() == Some(name))
+        .unwrap_or_else(|| panic!("no {name}"));
+    let fields: Vec<&str> = line.split_whitespace().collect();
+    (fields[2].to_string(), fields[3].parse().unwrap())
+}
+
+// Magic nodes of base_1: the bare node at (4000, 1000) nm and t0 at (4000, 3000) nm
 #[test]
-fn nearest_node_when_bare_node_is_nearer() {
+fn least_resistance_picks_the_bare_node() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_wires.csv", "Q1a,b,base_1,2.75,4000,1500", "Q1a,b,base_1,2.75,4000,1900");
-    let run = inputs.splice();
-    assert_ok(&run);
-    assert_eq!(far_end(&read(&inputs.out()), "Rhbt_Q1a_b"), "base_1");
-    assert!(run.stdout.contains("0.900 um from the landing"), "{}", run.stdout);
+    assert_ok(&inputs.splice());
+    assert_eq!(resistor(&read(&inputs.out()), "Rhbt_Q1a_b"), ("base_1".to_string(), 2.75));
 }
 
 #[test]
-fn nearest_node_when_piece_is_nearer() {
+fn least_resistance_picks_the_piece() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_wires.csv", "Q1a,b,base_1,2.75,4000,1500", "Q1a,b,base_1,2.75,4000,2100");
-    let run = inputs.splice();
-    assert_ok(&run);
-    assert_eq!(far_end(&read(&inputs.out()), "Rhbt_Q1a_b"), "base_1__label2xt0");
-    assert!(run.stdout.contains("0.900 um from the landing"), "{}", run.stdout);
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,1000,1000,2.75", "Q1a,b,base_1,4000,1000,1000,3.5");
+    assert_ok(&inputs.splice());
+    assert_eq!(resistor(&read(&inputs.out()), "Rhbt_Q1a_b"), ("base_1__label2xt0".to_string(), 3.25));
 }
 
-// Hand count of the case: the largest distance is Q1a b or Q2a b, 0.5 um
 #[test]
-fn largest_distance_is_printed() {
+fn least_resistance_in_the_other_order() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_reach.csv", "Q1b,b,base_1,4000,1000,1000,3.5", "Q1b,b,base_1,4000,1000,1000,2.9");
+    assert_ok(&inputs.splice());
+    assert_eq!(resistor(&read(&inputs.out()), "Rhbt_Q1b_b"), ("base_1".to_string(), 2.9));
+}
+
+#[test]
+fn node_without_magic_node_is_never_taken() {
+    // 1.0 ohm at (4000, 2000) nm is the least of Q1a b, but no Magic node is near it
     let inputs = Inputs::new();
     let run = inputs.splice();
     assert_ok(&run);
-    assert!(run.stdout.contains("largest distance 0.500 um"), "{}", run.stdout);
-    assert_eq!(run.stdout.lines().filter(|l| l.contains("um from the landing")).count(), 12, "{}", run.stdout);
+    assert_ne!(resistor(&read(&inputs.out()), "Rhbt_Q1a_b").1, 1.0);
 }
 
-// Magic reduces away the part of a track that leads to npn13G2 pins only, so a
-// landing there is joined to a node far along the net, and the track between
-// them has no resistance in the stand-in.
+// The tolerance at a 1000 nm wide node is sqrt(2) * 1000 + 5 = 1419.2 nm
 #[test]
-#[ignore = "listed miss: a landing far from every node of Magic's network is spliced without the track between them (60.6 um for Q1b b and Q3b b on the BDA)"]
-fn landing_far_from_every_magic_node_is_refused() {
+fn magic_node_just_inside_the_tolerance_is_taken() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_wires.csv", "Q1b,b,base_1,3.0,4000,2600", "Q1b,b,base_1,3.0,4000,63000");
-    assert_ne!(inputs.splice().code, Some(0), "a landing 60 um from every node was spliced");
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,1000,1000,2.75", "Q1a,b,base_1,4000,3000,1000,3.5");
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,3000,1000,3.25", "Q1a,b,base_1,4000,-419,1000,2.5");
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,2000,1000,1.0", "Q1a,b,base_1,4000,5000,1000,1.0");
+    let run = inputs.splice();
+    assert_ok(&run);
+    assert_eq!(resistor(&read(&inputs.out()), "Rhbt_Q1a_b"), ("base_1".to_string(), 2.5));
+    assert!(run.stdout.contains("1.419 um from our node"), "{}", run.stdout);
+}
+
+#[test]
+fn magic_node_just_outside_the_tolerance_is_not_taken() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,1000,1000,2.75", "Q1a,b,base_1,4000,3000,1000,3.5");
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,3000,1000,3.25", "Q1a,b,base_1,4000,-420,1000,2.5");
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,2000,1000,1.0", "Q1a,b,base_1,4000,5000,1000,1.0");
+    assert_ok(&inputs.splice());
+    assert_eq!(resistor(&read(&inputs.out()), "Rhbt_Q1a_b"), ("base_1__label2xt0".to_string(), 3.5));
+}
+
+#[test]
+fn narrower_node_has_a_narrower_tolerance() {
+    // at 500 nm wide the tolerance is 712.1 nm, so -419 nm is too far
+    let inputs = Inputs::new();
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,1000,1000,2.75", "Q1a,b,base_1,4000,3000,1000,3.5");
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,3000,1000,3.25", "Q1a,b,base_1,4000,-419,500,2.5");
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,2000,1000,1.0", "Q1a,b,base_1,4000,5000,1000,1.0");
+    assert_ok(&inputs.splice());
+    assert_eq!(resistor(&read(&inputs.out()), "Rhbt_Q1a_b").0, "base_1__label2xt0");
+}
+
+#[test]
+fn net_with_no_magic_node_in_tolerance_fails() {
+    let inputs = Inputs::new();
+    inputs.edit_all("hbt_reach.csv", ",4000,1000,1000,", ",9000,1000,1000,");
+    inputs.edit_all("hbt_reach.csv", ",4000,3000,1000,", ",9000,3000,1000,");
+    inputs.edit_all("hbt_reach.csv", ",4000,2000,1000,", ",9000,2000,1000,");
+    assert_splice_error(&inputs, "hbt_reach.csv", "no Magic node of net base_1 lies within tolerance");
+}
+
+#[test]
+fn stacked_nodes_give_the_least_resistance() {
+    // a second node at the place of Magic's t0, as a cut's far side would be
+    let inputs = Inputs::new();
+    let text = read(&inputs.path("hbt_reach.csv")) + "Q1b,b,base_1,4000,3000,300,12.0\n";
+    fs::write(inputs.path("hbt_reach.csv"), text).unwrap();
+    assert_ok(&inputs.splice());
+    assert_eq!(resistor(&read(&inputs.out()), "Rhbt_Q1b_b"), ("base_1__label2xt0".to_string(), 3.0));
+}
+
+#[test]
+fn every_resistor_is_printed_with_its_magic_node() {
+    let inputs = Inputs::new();
+    let run = inputs.splice();
+    assert_ok(&run);
+    let printed: Vec<&str> = run.stdout.lines().filter(|l| l.contains("um from our node")).collect();
+    assert_eq!(printed.len(), 12, "{}", run.stdout);
+    assert!(printed.iter().any(|l| l.starts_with("Q1b    b") && l.contains("3.0000 ohm") && l.contains("to base_1__label2xt0") && l.contains("0.000 um")), "{}", run.stdout);
+    // Magic's n0 of a_p sits 300 nm from our node
+    assert!(run.stdout.contains("largest distance to our node 0.300 um"), "{}", run.stdout);
+}
+
+// Magic reduces away the part of a track that leads to npn13G2 pins only, so
+// the Magic nodes of a net can all lie far from the strip. The wire is then
+// joined at a Magic node with our whole resistance to it, track included.
+#[test]
+fn strip_far_from_every_magic_node_gets_the_track_between() {
+    let inputs = Inputs::new();
+    let text = read(&inputs.path("hbt_reach.csv")) + "Q1b,b,base_1,4000,63000,300,0.05\n";
+    fs::write(inputs.path("hbt_reach.csv"), text).unwrap();
+    let run = inputs.splice();
+    assert_ok(&run);
+    assert_eq!(resistor(&read(&inputs.out()), "Rhbt_Q1b_b"), ("base_1__label2xt0".to_string(), 3.0));
+}
+
+// A Magic node on a narrow wire beside a wide plate is put at the plate's node
+// when our network has no node of the wire near it, so the wire between them
+// is left out of the stand-in.
+#[test]
+#[ignore = "listed miss: the tolerance of a wide plate's node reaches Magic nodes on narrow wires beside the plate"]
+fn magic_node_on_a_narrow_wire_beside_a_wide_plate_is_refused() {
+    let inputs = Inputs::new();
+    // base_1 t0 (4000, 3000) nm lies on a 300 nm wire 20 um from the centre of a 20 um plate
+    inputs.edit("hbt_reach.csv", "Q1b,b,base_1,4000,3000,1000,3.0", "Q1b,b,base_1,4000,23000,20000,2.0");
+    inputs.edit("hbt_reach.csv", "Q1b,b,base_1,4000,2000,1000,1.2", "Q1b,b,base_1,9000,2000,1000,1.2");
+    let run = inputs.splice();
+    if run.code == Some(0) {
+        let (far, ohm) = resistor(&read(&inputs.out()), "Rhbt_Q1b_b");
+        assert!(!(far == "base_1__label2xt0" && ohm == 2.0), "t0 joined to a node 20 um away:\n{}", run.stdout);
+    }
 }
 
 // ---- Check of a stand-in against its inputs --------------------------------------
@@ -434,10 +534,18 @@ fn missing_log_fails() {
 }
 
 #[test]
-fn missing_wires_fails() {
+fn missing_reach_fails() {
     let inputs = Inputs::new();
-    fs::remove_file(inputs.path("hbt_wires.csv")).unwrap();
-    assert_splice_error(&inputs, "hbt_wires.csv", "cannot be read");
+    fs::remove_file(inputs.path("hbt_reach.csv")).unwrap();
+    assert_splice_error(&inputs, "hbt_reach.csv", "cannot be read");
+}
+
+#[test]
+fn missing_reach_fails_the_check() {
+    let inputs = Inputs::new();
+    assert_ok(&inputs.splice());
+    fs::remove_file(inputs.path("hbt_reach.csv")).unwrap();
+    assert_error(&inputs.check(&inputs.out()), "hbt_reach.csv", "cannot be read");
 }
 
 #[test]
@@ -519,83 +627,128 @@ fn net_without_label_fails() {
 }
 
 #[test]
-fn wires_header_fails() {
+fn reach_header_fails() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_wires.csv", "half,terminal,net,ohm,x_nm,y_nm", "half,terminal,net,ohm,x,y");
-    assert_splice_error(&inputs, "hbt_wires.csv:1", "header must be");
+    inputs.edit("hbt_reach.csv", "half,terminal,net,x_nm,y_nm,width_nm,ohm", "half,terminal,net,x_nm,y_nm,ohm");
+    assert_splice_error(&inputs, "hbt_reach.csv:1", "header must be");
 }
 
 #[test]
-fn wires_short_line_fails() {
+fn empty_reach_fails() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_wires.csv", "Q1b,c,a_p,1.5,100,1900", "Q1b,c,a_p,1.5,100");
-    assert_splice_error(&inputs, "hbt_wires.csv:5", "expected 6 fields");
+    fs::write(inputs.path("hbt_reach.csv"), "").unwrap();
+    assert_splice_error(&inputs, "hbt_reach.csv:1", "header must be");
 }
 
 #[test]
-fn wires_unknown_terminal_fails() {
+fn reach_with_no_rows_fails() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_wires.csv", "Q1b,c,a_p", "Q1b,s,a_p");
-    assert_splice_error(&inputs, "hbt_wires.csv:5", "is not c, b or e");
+    fs::write(inputs.path("hbt_reach.csv"), "half,terminal,net,x_nm,y_nm,width_nm,ohm\n").unwrap();
+    assert_splice_error(&inputs, "hbt_reach.csv", "no npn13G2 halves");
 }
 
 #[test]
-fn wires_half_without_a_terminal_fails() {
+fn reach_short_line_fails() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_wires.csv", "Q2b,e,tail,0.41,7900,-1000\n", "");
-    assert_splice_error(&inputs, "hbt_wires.csv:11", "Q2b has no line for terminal e");
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,2000,1000,1.0", "Q1a,b,base_1,4000,2000,1.0");
+    assert_splice_error(&inputs, "hbt_reach.csv:8", "expected 7 fields");
 }
 
 #[test]
-fn wires_terminal_twice_fails() {
+fn reach_garbled_number_fails() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_wires.csv", "Q2b,e,tail,0.41", "Q2b,b,tail,0.41");
-    assert_splice_error(&inputs, "hbt_wires.csv:13", "Q2b b appears twice");
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,2000,1000,1.0", "Q1a,b,base_1,4000,2o00,1000,1.0");
+    assert_splice_error(&inputs, "hbt_reach.csv:8", "y_nm '2o00' is not a number");
+}
+
+#[test]
+fn garbled_reach_fails_the_check() {
+    let inputs = Inputs::new();
+    assert_ok(&inputs.splice());
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,2000,1000,1.0", "Q1a,b,base_1,4000,2000,1000,1.O");
+    assert_error(&inputs.check(&inputs.out()), "hbt_reach.csv:8", "ohm '1.O' is not a number");
+}
+
+#[test]
+fn reach_unknown_terminal_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_reach.csv", "Q1b,c,a_p,-10000", "Q1b,s,a_p,-10000");
+    assert_splice_error(&inputs, "hbt_reach.csv:13", "is not c, b or e");
+}
+
+#[test]
+fn reach_zero_width_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,2000,1000,1.0", "Q1a,b,base_1,4000,2000,0,1.0");
+    assert_splice_error(&inputs, "hbt_reach.csv:8", "width 0 nm is not positive");
+}
+
+#[test]
+fn reach_terminal_on_two_nets_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,2000", "Q1a,b,base_2,4000,2000");
+    assert_splice_error(&inputs, "hbt_reach.csv:8", "Q1a b is on base_2 here and on base_1 at line 7");
+}
+
+#[test]
+fn reach_half_missing_a_terminal_fails() {
+    let inputs = Inputs::new();
+    let kept: String = read(&inputs.path("hbt_reach.csv")).lines().filter(|l| !l.starts_with("Q2b,e,")).map(|l| format!("{l}\n")).collect();
+    fs::write(inputs.path("hbt_reach.csv"), kept).unwrap();
+    assert_splice_error(&inputs, "hbt_reach.csv:35", "Q2b has no line for terminal e");
 }
 
 #[test]
 fn npn_line_without_half_fails() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_wires.csv", "Q2b,c,a_n,1.55,100,-3900\nQ2b,b,base_2,3.05,4000,-4600\nQ2b,e,tail,0.41,7900,-1000\n", "");
-    assert_splice_error(&inputs, "netlist.spice:7", "npn13G2 X4 (a_n base_2 tail) has no hbt_wires half");
+    let kept: String = read(&inputs.path("hbt_reach.csv")).lines().filter(|l| !l.starts_with("Q2b,")).map(|l| format!("{l}\n")).collect();
+    fs::write(inputs.path("hbt_reach.csv"), kept).unwrap();
+    assert_splice_error(&inputs, "netlist.spice:7", "npn13G2 X4 (a_n base_2 tail) has no half in");
 }
 
 #[test]
 fn half_without_npn_line_fails() {
     let inputs = Inputs::new();
-    let text = read(&inputs.path("hbt_wires.csv")) + "Q2c,c,a_n,1.5,0,0\nQ2c,b,base_2,3.0,0,0\nQ2c,e,tail,0.4,0,0\n";
-    fs::write(inputs.path("hbt_wires.csv"), text).unwrap();
-    assert_splice_error(&inputs, "hbt_wires.csv:14", "half Q2c (a_n base_2 tail) matches no npn13G2 line");
+    let text = read(&inputs.path("hbt_reach.csv")) + "Q2c,c,a_n,0,0,500,1.5\nQ2c,b,base_2,0,0,500,3.0\nQ2c,e,tail,0,0,500,0.4\n";
+    fs::write(inputs.path("hbt_reach.csv"), text).unwrap();
+    assert_splice_error(&inputs, "hbt_reach.csv:46", "half Q2c (a_n base_2 tail) matches no npn13G2 line");
 }
 
 #[test]
 fn half_on_other_nets_fails() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_wires.csv", "Q2b,b,base_2", "Q2b,b,base_1");
+    inputs.edit_all("hbt_reach.csv", "Q2b,b,base_2", "Q2b,b,base_1");
     let run = inputs.splice();
     assert_eq!(run.code, Some(2), "{}{}", run.stdout, run.stderr);
-    assert!(run.stderr.contains("(a_n base_2 tail) has no hbt_wires half"), "{}", run.stderr);
+    assert!(run.stderr.contains("(a_n base_2 tail) has no half in"), "{}", run.stderr);
     assert!(!inputs.out().exists());
 }
 
 #[test]
 fn negative_resistance_fails() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_wires.csv", "Q1a,e,tail,0.35", "Q1a,e,tail,-1e-9");
-    assert_splice_error(&inputs, "hbt_wires.csv:4", "is not finite and positive");
+    inputs.edit("hbt_reach.csv", "Q1a,e,tail,7000,-1000,2000,0.2", "Q1a,e,tail,7000,-1000,2000,-1e-9");
+    assert_splice_error(&inputs, "hbt_reach.csv:11", "is negative");
 }
 
 #[test]
-fn zero_resistance_fails() {
+fn zero_resistance_to_the_chosen_node_fails() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_wires.csv", "Q1a,e,tail,0.35", "Q1a,e,tail,0");
-    assert_splice_error(&inputs, "hbt_wires.csv:4", "is not finite and positive");
+    inputs.edit("hbt_reach.csv", "Q1a,e,tail,6000,-1000,2000,0.35", "Q1a,e,tail,6000,-1000,2000,0");
+    assert_splice_error(&inputs, "hbt_reach.csv:10", "Q1a e reaches tail through 0 ohm, which is not positive");
+}
+
+#[test]
+fn zero_resistance_elsewhere_passes() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_reach.csv", "Q1a,e,tail,7000,-1000,2000,0.2", "Q1a,e,tail,7000,-1000,2000,0");
+    assert_ok(&inputs.splice());
 }
 
 #[test]
 fn smallest_positive_resistance_passes() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_wires.csv", "Q1a,e,tail,0.35", "Q1a,e,tail,1e-9");
+    inputs.edit("hbt_reach.csv", "Q1a,e,tail,6000,-1000,2000,0.35", "Q1a,e,tail,6000,-1000,2000,1e-9");
     assert_ok(&inputs.splice());
     assert!(read(&inputs.out()).contains("Rhbt_Q1a_e tail__Q1a_e tail 1e-09\n"));
 }
@@ -603,22 +756,22 @@ fn smallest_positive_resistance_passes() {
 #[test]
 fn infinite_resistance_fails() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_wires.csv", "Q1a,e,tail,0.35", "Q1a,e,tail,inf");
-    assert_splice_error(&inputs, "hbt_wires.csv:4", "is not finite and positive");
+    inputs.edit("hbt_reach.csv", "Q1a,e,tail,7000,-1000,2000,0.2", "Q1a,e,tail,7000,-1000,2000,inf");
+    assert_splice_error(&inputs, "hbt_reach.csv:11", "is not finite");
 }
 
 #[test]
 fn nan_resistance_fails() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_wires.csv", "Q1a,e,tail,0.35", "Q1a,e,tail,nan");
-    assert_splice_error(&inputs, "hbt_wires.csv:4", "is not finite and positive");
+    inputs.edit("hbt_reach.csv", "Q1a,e,tail,7000,-1000,2000,0.2", "Q1a,e,tail,7000,-1000,2000,nan");
+    assert_splice_error(&inputs, "hbt_reach.csv:11", "is not finite");
 }
 
 #[test]
 fn old_output_is_kept_after_an_error() {
     let inputs = Inputs::new();
     fs::write(inputs.out(), "old\n").unwrap();
-    inputs.edit("hbt_wires.csv", "Q1a,e,tail,0.35", "Q1a,e,tail,nan");
+    inputs.edit("hbt_reach.csv", "Q1a,e,tail,7000,-1000,2000,0.2", "Q1a,e,tail,7000,-1000,2000,nan");
     assert_eq!(inputs.splice().code, Some(2));
     assert_eq!(read(&inputs.out()), "old\n");
 }

@@ -68,6 +68,6 @@ The copied .spiceinit sets PDK and PDK_ROOT with `setcs`, so the environment nee
 
 ## 5. Extracted netlist
 
-The BDA is signed off on a stand-in netlist, build/bda/bda_extracted.spice, which signoff/bda.toml names as the cell's `extracted` netlist. signoff's Magic extraction (R and C) puts every npn13G2 pin on the bare node of its net, so the wires to the HBTs, the PCell's own strips included, carry no resistance there. `make views` therefore runs `signoff extract` with the stand-in unset, and scripts/standin.py then moves the c, b and e pins of every npn13G2 but the dummies to a node of their own. Each new node is joined by the resistance of hbt_wires.csv to the node of Magic's network nearest the wire's landing on the track. Every spec row at every corner, the mismatch samples and the planted faults are simulated on this netlist.
+The BDA is signed off on a stand-in netlist, build/bda/bda_extracted.spice, which signoff/bda.toml names as the cell's `extracted` netlist. signoff's Magic extraction (R and C) puts every npn13G2 pin on the bare node of its net, so the wires to the HBTs, the PCell's own strips included, carry no resistance there. `make views` therefore runs `signoff extract` with the stand-in unset, and scripts/standin.py then moves the c, b and e pins of every npn13G2 but the dummies to a node of their own. Each new node is joined to the node of Magic's network on the same net with the least resistance from the terminal strip, as hbt_reach.csv gives it for every node of the route report's network. A Magic node counts only where it lies within sqrt(2) times the drawn width of a node of that network (plus one Magic unit), and it then takes that node's resistance, so the track that Magic reduces away is in the value. Every spec row at every corner, the mismatch samples and the planted faults are simulated on this netlist.
 
 The same script appends a symmetry section to build/bda/route_report.md, with the capacitance of each RF net and chosen couplings, p against n and side A against side B. `standin.py check` compares a stand-in with its inputs, and tests/standin.rs drives the script on the cases in tests/cases/standin/.
