@@ -10,7 +10,7 @@ const CASES: &str = "tests/cases/route";
 
 fn run_with(path: &Path, netlist: &str) -> (bool, String, String) {
     let cases = Path::new(CASES);
-    let output = Command::new("python3").arg(SCRIPT).arg(path).arg(cases.join("wires.csv")).arg(cases.join(netlist)).output().expect("python3 did not start");
+    let output = Command::new("python3").arg(SCRIPT).arg(path).arg(cases.join("reach.csv")).arg(cases.join(netlist)).output().expect("python3 did not start");
     (output.status.success(), String::from_utf8_lossy(&output.stdout).into_owned(), String::from_utf8_lossy(&output.stderr).into_owned())
 }
 
@@ -75,10 +75,10 @@ fn netlist_refused(netlist: &str, says: &str) {
 
 #[test]
 fn netlist_without_this_layouts_wires_fails() {
-    netlist_refused("netlist_stale.spice", "Rhbt_Q1a_b differs");
+    netlist_refused("netlist_stale.spice", "which no node of");
     netlist_refused("netlist_missing.spice", "no Rhbt_Q1a_b");
     netlist_refused("netlist_extra.spice", "Rhbt_Q9a_c");
-    netlist_refused("netlist_magic.spice", "no Rhbt_Q1a_c");
+    netlist_refused("netlist_magic.spice", "no Rhbt_Q1a_");
     netlist_refused("no_such_netlist.spice", "cannot read");
 }
 
@@ -87,4 +87,11 @@ fn wrong_argument_count_fails() {
     let output = Command::new("python3").arg(SCRIPT).arg(Path::new(CASES).join("worst_first.csv")).output().expect("python3 did not start");
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stdout).is_empty());
+}
+
+#[test]
+fn wire_joined_at_any_node_of_its_terminal_passes() {
+    let (ok, out, err) = run_with(&Path::new(CASES).join("worst_first.csv"), "netlist_far.spice");
+    assert!(ok, "{err}");
+    assert!(out.contains("worst_ratio = 1.5"), "{out}");
 }

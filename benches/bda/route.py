@@ -2,15 +2,15 @@
 # ----------------------------------------------------------------------------
 # route.py  Worst RF route resistance against its budget
 # ----------------------------------------------------------------------------
-"""Usage: route.py ROUTES_CSV WIRES_CSV NETLIST, with the routes.csv and
-hbt_wires.csv that `bitwain gds` writes and the netlist that signoff simulates."""
+"""Usage: route.py ROUTES_CSV REACH_CSV NETLIST, with the routes.csv and
+hbt_reach.csv that `bitwain gds` writes and the netlist that signoff simulates."""
 
 import math
 import sys
 
 HEADER = "net,route,from,to,ohm,budget_ohm,ratio"
 FIELDS = HEADER.split(",")
-WIRES_HEADER = "half,terminal,net,ohm,x_nm,y_nm"
+REACH_HEADER = "half,terminal,net,x_nm,y_nm,width_nm,ohm"
 SPLICE_PREFIX = "Rhbt_"
 
 # The file prints its figures to six decimals, so the ratio column may differ
@@ -94,38 +94,41 @@ def spliced(path):
     return found
 
 
-def check_netlist(wires_path, netlist_path):
-    """The simulated netlist must carry exactly the npn13G2 wires of this layout."""
+def check_netlist(reach_path, netlist_path):
+    """The simulated netlist must carry a wire for every npn13G2 terminal of
+    this layout, each with one of the terminal's resistances in the reach file."""
     try:
-        with open(wires_path, encoding="utf-8") as handle:
+        with open(reach_path, encoding="utf-8") as handle:
             lines = handle.read().split("\n")
     except OSError as error:
-        raise Unreadable(f"{wires_path}: cannot read: {error.strerror}") from None
+        raise Unreadable(f"{reach_path}: cannot read: {error.strerror}") from None
     if lines and lines[-1] == "":
         lines.pop()
-    if not lines or lines[0].strip() != WIRES_HEADER:
-        raise Unreadable(f"{wires_path}:1: header is not {WIRES_HEADER!r}")
+    if not lines or lines[0].strip() != REACH_HEADER:
+        raise Unreadable(f"{reach_path}:1: header is not {REACH_HEADER!r}")
     if len(lines) == 1:
-        raise Unreadable(f"{wires_path}: no wires after the header")
-    simulated = spliced(netlist_path)
+        raise Unreadable(f"{reach_path}: no terminals after the header")
+    reach = {}
     for number_of_line, line in enumerate(lines[1:], start=2):
-        where = f"{wires_path}:{number_of_line}"
+        where = f"{reach_path}:{number_of_line}"
         fields = [f.strip() for f in line.split(",")]
-        if len(fields) != 6 or not fields[0] or not fields[1]:
-            raise Unreadable(f"{where}: not a wire line: {line!r}")
-        ohm = number(fields[3], "ohm", where)
-        name = f"{SPLICE_PREFIX}{fields[0]}_{fields[1]}"
+        if len(fields) != 7 or not fields[0] or not fields[1]:
+            raise Unreadable(f"{where}: not a reach line: {line!r}")
+        reach.setdefault(f"{SPLICE_PREFIX}{fields[0]}_{fields[1]}", []).append(number(fields[6], "ohm", where))
+    simulated = spliced(netlist_path)
+    for name, values in sorted(reach.items()):
         if name not in simulated:
-            raise Unreadable(f"{netlist_path}: no {name}, so it is not the stand-in of this layout ({where})")
-        if abs(simulated.pop(name) - ohm) > 1e-5 * max(1.0, ohm):
-            raise Unreadable(f"{netlist_path}: {name} differs from {where}, so it is not the stand-in of this layout")
+            raise Unreadable(f"{netlist_path}: no {name}, so it is not the stand-in of this layout ({reach_path})")
+        ohm = simulated.pop(name)
+        if not any(abs(ohm - value) <= 1e-5 * max(1.0, value) for value in values):
+            raise Unreadable(f"{netlist_path}: {name} is {ohm} ohm, which no node of {reach_path} gives, so it is not the stand-in of this layout")
     if simulated:
-        raise Unreadable(f"{netlist_path}: {', '.join(sorted(simulated))} not in {wires_path}")
+        raise Unreadable(f"{netlist_path}: {', '.join(sorted(simulated))} not in {reach_path}")
 
 
 def main(argv):
     if len(argv) != 4:
-        print("usage: route.py ROUTES_CSV WIRES_CSV NETLIST", file=sys.stderr)
+        print("usage: route.py ROUTES_CSV REACH_CSV NETLIST", file=sys.stderr)
         return 2
     try:
         check_netlist(argv[2], argv[3])

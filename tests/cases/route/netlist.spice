@@ -1,4 +1,4 @@
-* netlist.spice  Stand-in with the two wires of wires.csv
+* netlist.spice  Stand-in with the two wires of reach.csv
 .subckt bda a_p a_n b_p b_n dir vcc vss
 X1 b_p__Q1a_c base_1__Q1a_b tail_fwd vss npn13g2 nx=8
 Rhbt_Q1a_c b_p__Q1a_c b_p 2.5

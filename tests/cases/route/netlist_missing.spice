@@ -1,4 +1,4 @@
-* netlist_missing.spice  One wire of wires.csv left out
+* netlist_missing.spice  One wire of reach.csv left out
 .subckt bda a_p a_n b_p b_n dir vcc vss
 X1 b_p__Q1a_c base_1__Q1a_b tail_fwd vss npn13g2 nx=8
 Rhbt_Q1a_c b_p__Q1a_c b_p 2.5
