@@ -66,7 +66,20 @@ cd build/bda/decks/typ && ngspice -b sp.sp
 
 The copied .spiceinit sets PDK and PDK_ROOT with `setcs`, so the environment needs neither. ngspice takes its own variables ahead of the environment's, which matters on machines that export another PDK.
 
-## 5. Extracted netlist
+## 5. Route report
+
+The RF wiring is drawn for its resistance. `bitwain size` gives every RF route a resistance budget (section 11 of size_report.md, `[routes]` in design.toml), from the share of the noise-figure margin, gain and return loss at the slow corner that the routes together may spend. `bitwain gds` builds a resistor network of every net from the drawn shapes, with the kit's nominal sheet and cut resistances, and writes build/bda/route_report.md with every RF route against its budget, the wire to every npn13G2 terminal strip, and the resistance between the pins of every net. A device pin is its terminal shapes with the current spread evenly over them, so a PCell strip counts as a distributed wire. The RF routes are listed in the following table.
+
+| route | between |
+|---|---|
+| port_pin | the port pin and the port node (the collector strips of both halves on the port) |
+| port_cc, port_cn, port_rf, port_rl | the port node and the port-side terminal of Cc, Cn, RF and RL |
+| base_cc, base_rb | the base plate of Cc, or the base end of Rb, and the base strips of both halves |
+| emitter | the emitter strips of one device and those of the other device of its pair |
+
+The route bench (benches/bda/route.py) prints the worst ratio of resistance to budget, which the row layout_route of signoff/bda.toml holds at 1 or less. It refuses a simulated netlist that does not carry the npn13G2 wires of the same report.
+
+## 6. Extracted netlist
 
 The BDA is signed off on a stand-in netlist, build/bda/bda_extracted.spice, which signoff/bda.toml names as the cell's `extracted` netlist. signoff's Magic extraction (R and C) puts every npn13G2 pin on the bare node of its net, so the wires to the HBTs, the PCell's own strips included, carry no resistance there. `make views` therefore runs `signoff extract` with the stand-in unset, and scripts/standin.py then moves the c, b and e pins of every npn13G2 but the dummies to a node of their own. Each new node is joined to the node of Magic's network on the same net with the least resistance from the terminal strip, as hbt_reach.csv gives it for every node of the route report's network. A Magic node counts only where it lies within sqrt(2) times the drawn width of a node of that network (plus one Magic unit), and it then takes that node's resistance, so the track that Magic reduces away is in the value. Every spec row at every corner, the mismatch samples and the planted faults are simulated on this netlist.
 
