@@ -228,3 +228,50 @@ following table with the test or run that covers each.
      - The test route_report shows a strip fed at one end reading a third of
        its end-to-end resistance. The route report's section 2 gives every
        strip's wire, which the stand-in splices in.
+
+4. Second review of the plan
+============================
+
+A second reading of the plan and the specification, with nothing simulated,
+gave three cases. Each held for the plan, and they are listed in the following
+table with what the project does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - case
+     - failing case
+     - handling
+     - covered by
+   * - 1
+     - A PTAT law referenced to an rppd gives delta-VBE/R, which follows 1/R at
+       every temperature, so the tail at bcs and at wcs stands 1.22 times
+       apart at 85 C whatever the law in temperature. With 0.3 mA for the
+       bias, the 8 mA row leaves 7.7 mA at bcs and at most 6.3 mA of tail at
+       wcs, where the plan's own scan with 6.2 mA at slow gives 10.0 dB of
+       gain before extraction.
+     - Still open. The bias issue must budget the slow corner at 6.3 mA of
+       tail or less, or carry part of the collector current in the switched
+       PMOS assist, and show it with real devices.
+     - The row bitwain:bias_rppd_ratio on signoff/pending, and the gain and
+       idd rows of ``signoff run signoff/bda.toml``.
+   * - 2
+     - The mu rows see the differential mode only. In common mode Cn adds to
+       the collector-base capacitance, the user's transformer or wiring sets
+       an inductive termination that no bench applies, and no CI step runs
+       the S-probe.
+     - Not built yet. The rows probe_cm_mu (common-mode mu with open, shorted,
+       25 ohm and inductive port terminations and 0 to 2 nH supply leads)
+       and probe_cm_loop (no encirclement at load_ct, bias_ct and the tails)
+       are written in signoff/bda.toml.
+     - Both rows stand on signoff/pending until the probe issue builds their
+       bench.
+   * - 3
+     - A noise figure taken with the source resistor at the circuit
+       temperature reads 358/290 times too little amplifier noise at 85 C.
+     - Already handled. The noise bench terminates both ports without noise
+       and divides by the noise of 100 ohm at 290 K at every corner.
+     - The test bench_noise_hand runs the noise bench on a matched 6.02 dB
+       pad in place of the BDA: 6.7256 dB at 85 C and 6.133 dB at 27 C, each
+       equal to 1 + (L - 1) T / 290 within 0.01 dB.
