@@ -264,8 +264,20 @@ fn report_files_of_the_sized_case() {
         assert!(ohm > 0.0 && near(ratio, ohm / budget, 1e-4), "{row:?}");
         worst = worst.max(ratio);
     }
-    let out = Command::new("python3").arg("benches/bda/route.py").arg(b.dir.join("routes.csv")).current_dir(root()).output().unwrap();
-    assert!(out.status.success());
+    // a netlist with one wire of each terminal at a resistance the reach file gives
+    let reach = std::fs::read_to_string(b.dir.join("hbt_reach.csv")).unwrap();
+    let mut wires: Vec<String> = Vec::new();
+    for line in reach.lines().skip(1) {
+        let fields: Vec<&str> = line.split(',').collect();
+        let name = format!("Rhbt_{}_{}", fields[0], fields[1]);
+        if !wires.iter().any(|w| w.starts_with(&format!("{name} "))) {
+            wires.push(format!("{name} x_{name} {} {}", fields[2], fields[6]));
+        }
+    }
+    let netlist = b.dir.join("wires.spice");
+    std::fs::write(&netlist, wires.join("\n") + "\n").unwrap();
+    let out = Command::new("python3").arg("benches/bda/route.py").arg(b.dir.join("routes.csv")).arg(b.dir.join("hbt_reach.csv")).arg(&netlist).current_dir(root()).output().unwrap();
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
     let printed: f64 = String::from_utf8_lossy(&out.stdout).trim().strip_prefix("worst_ratio = ").unwrap().parse().unwrap();
     assert!(near(printed, worst, 1e-6));
 
