@@ -84,10 +84,38 @@ pub fn faults(pieces: &[Piece]) -> Vec<String> {
     }
     for nets in root_nets.values() {
         if nets.len() > 1 {
-            found.push(format!("short: nets {} are joined", nets.join(", ")));
+            found.push(format!("short: nets {} are joined{}", nets.join(", "), first_short(pieces)));
         }
     }
     found
+}
+
+/// Where the first short is made, found again by joining the pieces one pair at a time.
+fn first_short(pieces: &[Piece]) -> String {
+    let n = pieces.len();
+    let mut parent: Vec<usize> = (0..n).collect();
+    let mut net_of: Vec<Option<String>> = pieces.iter().map(|p| p.net.clone()).collect();
+    for i in 0..n {
+        for j in i + 1..n {
+            if !joined(&pieces[i], &pieces[j]) {
+                continue;
+            }
+            let (a, b) = (find(&mut parent, i), find(&mut parent, j));
+            if a == b {
+                continue;
+            }
+            if let (Some(x), Some(y)) = (&net_of[a], &net_of[b]) {
+                if x != y {
+                    return format!(", first where {} {:?} {:?} meets {} {:?} {:?}", pieces[i].what, pieces[i].layer, pieces[i].rect, pieces[j].what, pieces[j].layer, pieces[j].rect);
+                }
+            }
+            parent[a] = b;
+            if net_of[b].is_none() {
+                net_of[b] = net_of[a].clone();
+            }
+        }
+    }
+    String::new()
 }
 
 #[cfg(test)]

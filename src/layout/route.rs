@@ -25,6 +25,13 @@ const PIN_SIZE: i64     = 1500;
 const CUT_SPACE: i64    = 220;
 const CUT_ENCLOSURE: i64 = 50;
 const SIGNAL_SPACE: i64 = 1500;
+const PLATE_GAP: i64    = 700;
+const ISLAND: i64       = 2100;
+const TOP_VIA_ENCLOSURE: i64 = 420;
+const STRIP_INNER: i64  = 5;
+const STRIP_BAR: i64    = 760;
+/// Stub widths of port, base and tail signal terminals, widest first.
+const RF_WIDTHS: [i64; 3] = [4000, 2500, 1200];
 
 // ---- Current capacity -------------------------------------------------------
 // The kit's documents on this machine give no metal current density in a form
@@ -155,36 +162,6 @@ pub fn terminal_flow(t: &Terminal) -> f64 {
     let current = terminal_current(t);
     let emitter = t.owner.starts_with('Q') && t.name == "e";
     if t.owner.starts_with("RL") || emitter { current } else { -current }
-}
-
-/// A port track as a narrow spine with full-width pads under the current-carrying
-/// stubs and, between them, segments as wide as the current that crosses them.
-/// None where the net is not a port node or its currents do not balance.
-pub fn graded_track(net: &str, full: &Rect, y: i64, flows: &[(i64, f64)]) -> Option<(Rect, Vec<Rect>)> {
-    if !matches!(net, "a_p" | "a_n" | "b_p" | "b_n") || flows.is_empty() {
-        return None;
-    }
-    if flows.iter().map(|(_, f)| f).sum::<f64>().abs() > 1e-6 {
-        return None;
-    }
-    let band = |x0: i64, x1: i64, width: i64| Rect::new(x0, y - width / 2, x1, y - width / 2 + width);
-    let spine = band(full.x0, full.x1, TRACK_WIDTH);
-    let mut shapes = vec![spine];
-
-    let mut sorted: Vec<(i64, f64)> = flows.to_vec();
-    sorted.sort_by_key(|(x, _)| *x);
-    for (x, flow) in &sorted {
-        let half = wire_width(flow.abs()) / 2;
-        shapes.push(Rect::new(x - half, full.y0, x + half, full.y1));
-    }
-    let mut crossing = 0.0;
-    for pair in sorted.windows(2) {
-        crossing += pair[0].1;
-        if crossing.abs() > 1e-6 && pair[1].0 > pair[0].0 {
-            shapes.push(band(pair[0].0, pair[1].0, wire_width(crossing.abs()).min(full.height())));
-        }
-    }
-    Some((spine, shapes))
 }
 
 /// Cuts needed for a current.
@@ -323,29 +300,109 @@ fn stack(from: usize, to: usize, x: i64, y: i64) -> Vec<(Layer, Rect)> {
     shapes
 }
 
-/// A wide stub with via arrays, for a terminal that carries DC current.
-fn reach_wide(t: &Terminal, x: i64, track: (i64, i64), stub: usize, width: i64) -> Vec<(Layer, Rect)> {
-    let mut shapes = Vec::new();
+/// One of the strips of a quad half (collector, base or emitter).
+pub fn hbt_strip(t: &Terminal) -> bool {
+    let owner = t.owner.as_str();
+    owner.starts_with('Q') && owner.len() == 3 && (owner.ends_with('a') || owner.ends_with('b')) && matches!(t.name.as_str(), "c" | "b" | "e")
+}
+
+/// Cut row along a thin Metal1 strip, one cut on its centre line every pitch.
+fn strip_row(via: Layer, strip: &Rect) -> Vec<(Layer, Rect)> {
+    let y = snap(strip.centre().1);
+    let count = (strip.width() - 2 * CUT_ENCLOSURE + CUT_SPACE) / (VIA + CUT_SPACE);
+    let span = count * (VIA + CUT_SPACE) - CUT_SPACE;
+    let x0 = snap(strip.x0 + (strip.width() - span) / 2);
+    (0..count).map(|k| (via, Rect::new(x0 + k * (VIA + CUT_SPACE), y - VIA / 2, x0 + k * (VIA + CUT_SPACE) + VIA, y - VIA / 2 + VIA))).collect()
+}
+
+/// Landing of a route on a terminal: the metal level and window where its stub
+/// starts, and the shapes that join the window to the terminal.
+fn landing(t: &Terminal, x: i64, y_track: i64, width: i64) -> (usize, Rect, Vec<(Layer, Rect)>) {
     let r = t.rect;
+    let up = y_track > r.centre().1;
+    let sign = if up { 1 } else { -1 };
+    let mut shapes = Vec::new();
+    if t.layer == TOPMETAL1 {
+        // top plate: a TopMetal1 tab out over an island of Metal5 beyond the bottom plate
+        let plate = t.plate.unwrap_or(r);
+        let edge = if up { plate.y1 } else { plate.y0 };
+        let island = Rect::new(x - width / 2, edge + sign * PLATE_GAP, x + width / 2, edge + sign * (PLATE_GAP + ISLAND));
+        let inner = if up { r.y1 - 1000 } else { r.y0 + 1000 };
+        let far = if up { island.y1 } else { island.y0 };
+        shapes.push((TOPMETAL1, Rect::new(x - width / 2, inner, x + width / 2, far)));
+        shapes.extend(top_cut_array(&island.grow(-TOP_VIA_ENCLOSURE)));
+        shapes.push((METAL5, island));
+        return (5, island, shapes);
+    }
+    if t.layer == METAL5 {
+        // bottom plate: an extension beyond the plate edge holds the cuts
+        let edge = if up { r.y1 } else { r.y0 };
+        let window = Rect::new(x - width / 2, edge, x + width / 2, edge + sign * ISLAND);
+        shapes.push((METAL5, Rect::new(x - width / 2, edge - sign * 300, x + width / 2, edge + sign * ISLAND)));
+        return (5, window, shapes);
+    }
     let from = level(t.layer).unwrap_or(1);
-    let y_track = (track.0 + track.1) / 2;
+    if hbt_strip(t) && from == 1 {
+        // a Metal2 bar over the whole strip, on its side away from the emitter
+        let outward = if t.outline.centre().1 > r.centre().1 { -1 } else { 1 };
+        let (near, far) = if outward > 0 { (r.y0 + STRIP_INNER, r.y1 + STRIP_BAR) } else { (r.y1 - STRIP_INNER, r.y0 - STRIP_BAR) };
+        let bar = Rect::new(r.x0, near, r.x1, far);
+        shapes.extend(strip_row(VIA1, &r));
+        shapes.push((METAL2, bar));
+        return (2, bar, shapes);
+    }
+    if hbt_strip(t) {
+        return (from, r, shapes);
+    }
     // A short terminal gets a window of one cut row in its middle, so that the
     // pads keep clear of the device's other terminals.
     let window_height = if r.height() < 1000 { r.height().min(VIA + 2 * CUT_ENCLOSURE + 10) } else { r.height().min(width.max(600)) };
     let window_height = window_height / 10 * 10;
     let y0 = snap(y_track.clamp(r.y0 + window_height / 2, r.y1 - window_height / 2) - window_height / 2).max(r.y0).min(r.y1 - window_height);
-    let window = Rect::new((x - width / 2).max(r.x0), y0, (x + width / 2).min(r.x1), y0 + window_height);
-    for k in from.min(stub)..from.max(stub) {
-        shapes.extend(cut_array(VIAS[k - 1], &window));
-        if k > from.min(stub) {
-            shapes.push((metal(k), window));
+    (from, Rect::new((x - width / 2).max(r.x0), y0, (x + width / 2).min(r.x1), y0 + window_height), shapes)
+}
+
+/// A wide stub with via arrays at both ends.
+fn reach_wide(t: &Terminal, x: i64, track: (i64, i64), stub: usize, width: i64) -> Vec<(Layer, Rect)> {
+    let y_track = (track.0 + track.1) / 2;
+    let (from, window, mut shapes) = landing(t, x, y_track, width);
+    let stub_rect = Rect::new(x - width / 2, window.y0.min(track.0), x + width / 2, window.y1.max(track.1));
+    // A whole-strip window keeps its pads below the stub's level, and the cuts
+    // into the stub stay under it.
+    let under = Rect::new(window.x0.max(stub_rect.x0), window.y0, window.x1.min(stub_rect.x1), window.y1);
+    let (low, high) = (from.min(stub), from.max(stub));
+    for k in low..high {
+        let next = if stub > from { k + 1 } else { k };
+        shapes.extend(cut_array(VIAS[k - 1], if next == stub { &under } else { &window }));
+        if k > low {
+            shapes.push((metal(k), if k == stub { under } else { window }));
         }
     }
-    let stub_rect = Rect::new(x - width / 2, window.y0.min(track.0), x + width / 2, window.y1.max(track.1));
     shapes.push((metal(stub), stub_rect));
     let landing = Rect::new(x - width / 2, track.0, x + width / 2, track.1);
-    shapes.extend(cut_array(VIAS[stub.min(3) - 1], &landing));
+    for k in stub.min(3)..stub.max(3) {
+        shapes.extend(cut_array(VIAS[k - 1], &landing));
+        if k > stub.min(3) {
+            shapes.push((metal(k), landing));
+        }
+    }
     shapes
+}
+
+/// TopVia1 cuts filling an area.
+fn top_cut_array(area: &Rect) -> Vec<(Layer, Rect)> {
+    let fit = |span: i64| ((span + TOP_VIA) / (2 * TOP_VIA)).max(1);
+    let (columns, rows) = (fit(area.width()), fit(area.height()));
+    let x0 = snap(area.x0 + (area.width() - (2 * columns - 1) * TOP_VIA) / 2);
+    let y0 = snap(area.y0 + (area.height() - (2 * rows - 1) * TOP_VIA) / 2);
+    let mut cuts = Vec::new();
+    for row in 0..rows {
+        for column in 0..columns {
+            let (x, y) = (x0 + 2 * column * TOP_VIA, y0 + 2 * row * TOP_VIA);
+            cuts.push((TOPVIA1, Rect::new(x, y, x + TOP_VIA, y + TOP_VIA)));
+        }
+    }
+    cuts
 }
 
 /// The shapes that join a terminal at x to a track at y_track over stub layer `stub`.
@@ -422,6 +479,12 @@ fn x_range(t: &Terminal) -> (i64, i64) {
     }
 }
 
+/// Horizontal extent of the shapes that reach the height y.
+fn span_at(shapes: &[(Layer, Rect)], y: i64) -> Option<(i64, i64)> {
+    let at: Vec<&Rect> = shapes.iter().map(|(_, r)| r).filter(|r| r.y0 <= y && y <= r.y1).collect();
+    Some((at.iter().map(|r| r.x0).min()?, at.iter().map(|r| r.x1).max()?))
+}
+
 /// Shapes reflected about x = 0.
 pub fn mirror_shapes(shapes: &[(Layer, Rect)]) -> Vec<(Layer, Rect)> {
     shapes.iter().map(|(layer, rect)| (*layer, rect.mirrored())).collect()
@@ -434,53 +497,34 @@ fn try_terminal(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn]) ->
 /// As try_terminal; with a partner net, the mirror image of the shapes must be free for it too.
 fn try_mirrored(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn], partner: Option<&str>) -> Option<(i64, Vec<(Layer, Rect)>)> {
     let current = terminal_current(t);
-    let width = wire_width(current);
-    let half_track = track_width(&t.net) / 2;
-    let track = (y_track - half_track, y_track - half_track + track_width(&t.net));
-    let (lo, hi) = if current > 0.0 {
-        // keep the stub over the terminal, or centred on it when the terminal is narrower
-        let (a, b) = (t.rect.x0 + width / 2, t.rect.x1 - width / 2);
-        if a <= b { (a, b) } else { (t.rect.centre().0, t.rect.centre().0) }
+    // Signal terminals of port and base nets take the widest stub that fits;
+    // a width of zero is the narrow stub with single cuts.
+    let widths: Vec<i64> = if current > 0.0 {
+        vec![wire_width(current)]
+    } else if rf_terminal(t) {
+        RF_WIDTHS.iter().copied().chain([0]).collect()
     } else {
-        x_range(t)
+        vec![0]
     };
-    // A stub that crosses its own device or any other takes Metal4 at every free
-    // x before it falls back to Metal2. Metal2 is the only way out of a narrow
-    // Metal1 terminal, and a foreign Metal2 stub over it leaves it unreachable.
-    let up = y_track > t.rect.centre().1;
-    let own = if up { t.outline.y1 > t.rect.y1 + 1000 } else { t.outline.y0 < t.rect.y0 - 1000 };
-    let path = if up { Rect::new(lo.min(hi), t.rect.y1, lo.max(hi), y_track) } else { Rect::new(lo.min(hi), y_track, lo.max(hi), t.rect.y0) };
-    let foreign = router.outlines.iter().any(|(name, r)| *name != t.owner && !t.outline.contains(r) && overlaps(r, &path.grow(STUB_WIDTH)));
-    let crosses = own || foreign;
-    let xs = candidates(lo, hi, t.rect.centre().0);
-    // a stub across the lower feedback resistor leaves Metal2 to its terminal
-    let layers: &[usize] = if own && t.owner.starts_with("RF") { &[4] } else { &[4, 2] };
-    let mut tries: Vec<(i64, usize)> = if crosses {
-        layers.iter().flat_map(|&stub| xs.iter().map(move |&x| (x, stub))).collect()
-    } else {
-        xs.iter().flat_map(|&x| [(x, 2), (x, 4)]).collect()
-    };
-    // Metal5 is the last way past a crossover near the axis, for a signal stub
-    if current == 0.0 {
-        tries.extend(xs.iter().map(|&x| (x, 5)));
-    }
     // A stub of a port, base or tail net first keeps a wide space from the
     // stubs of other nets, because long stubs side by side add most of a port
     // node's coupling.
     // The wide space never overrides the order of layers across a device, nor
-    // moves a stub up to Metal5.
+    // moves a stub up to Metal5. Within a layer and a space the widest stub wins.
     let passes: &[i64] = if paired(&t.net) { &[SIGNAL_SPACE, 0] } else { &[0] };
-    let groups: Vec<Vec<(i64, usize)>> = if crosses {
-        let mut layers: Vec<usize> = tries.iter().map(|&(_, stub)| stub).collect();
-        layers.dedup();
-        layers.iter().map(|&layer| tries.iter().copied().filter(|&(_, stub)| stub == layer).collect()).collect()
-    } else {
-        let (last, first): (Vec<(i64, usize)>, Vec<(i64, usize)>) = tries.iter().partition(|&&(_, stub)| stub == 5);
-        vec![first, last]
-    };
-    let tries: Vec<(i64, (i64, usize))> = groups.iter().flat_map(|group| passes.iter().flat_map(move |&space| group.iter().map(move |&attempt| (space, attempt)))).collect();
-    for (space, (x, stub)) in tries {
-        let shapes = if current > 0.0 && t.layer != TOPMETAL1 && t.layer != METAL5 {
+    let mut tries = Vec::new();
+    for (width_rank, &width) in widths.iter().enumerate() {
+        for (group, x, stub) in stub_places(router, t, y_track, width) {
+            for (space_rank, &space) in passes.iter().enumerate() {
+                tries.push(((group, space_rank, width_rank), x, stub, width, space));
+            }
+        }
+    }
+    tries.sort_by_key(|attempt| attempt.0);
+    let half_track = track_width(&t.net) / 2;
+    let track = (y_track - half_track, y_track - half_track + track_width(&t.net));
+    for (_, x, stub, width, space) in tries {
+        let shapes = if width > 0 {
             reach_wide(t, x, track, stub, width)
         } else {
             reach(t, x, y_track, stub)
@@ -501,6 +545,53 @@ fn try_mirrored(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn], pa
         return Some((x, shapes));
     }
     None
+}
+
+/// Signal terminal of a port or base net whose route resistance has a tight budget.
+pub fn rf_terminal(t: &Terminal) -> bool {
+    (is_port(&t.net) || t.net.starts_with("base_")) && !t.owner.starts_with("RB") && terminal_current(t) == 0.0
+}
+
+/// Places a stub of one width may take, as (layer group, x, stub level) in order of preference.
+fn stub_places(router: &Router, t: &Terminal, y_track: i64, width: i64) -> Vec<(usize, i64, usize)> {
+    let current = terminal_current(t);
+    let (lo, hi) = if hbt_strip(t) {
+        // the landing covers the whole strip, so the stub may leave anywhere along it
+        (t.rect.x0 + width / 2, t.rect.x1 - width / 2)
+    } else if width > 0 && matches!(t.layer, TOPMETAL1 | METAL5) {
+        let margin = if t.layer == TOPMETAL1 { 1200 } else { 500 };
+        (t.rect.x0 + margin + width / 2, t.rect.x1 - margin - width / 2)
+    } else if width > 0 {
+        // keep the stub over the terminal, or centred on it when the terminal is narrower
+        let (a, b) = (t.rect.x0 + width / 2, t.rect.x1 - width / 2);
+        if a <= b { (a, b) } else { (t.rect.centre().0, t.rect.centre().0) }
+    } else {
+        x_range(t)
+    };
+    if hi < lo && (hbt_strip(t) || matches!(t.layer, TOPMETAL1 | METAL5)) {
+        return Vec::new();
+    }
+    // A stub that crosses its own device or any other takes Metal4 at every free
+    // x before it falls back to Metal2. Metal2 is the only way out of a narrow
+    // Metal1 terminal, and a foreign Metal2 stub over it leaves it unreachable.
+    let up = y_track > t.rect.centre().1;
+    let own = if up { t.outline.y1 > t.rect.y1 + 1000 } else { t.outline.y0 < t.rect.y0 - 1000 };
+    let path = if up { Rect::new(lo.min(hi), t.rect.y1, lo.max(hi), y_track) } else { Rect::new(lo.min(hi), y_track, lo.max(hi), t.rect.y0) };
+    let foreign = router.outlines.iter().any(|(name, r)| *name != t.owner && !t.outline.contains(r) && overlaps(r, &path.grow(STUB_WIDTH.max(width))));
+    let crosses = own || foreign;
+    let xs = candidates(lo, hi, t.rect.centre().0);
+    // a stub across the lower feedback resistor leaves Metal2 to its terminal
+    let layers: &[usize] = if own && t.owner.starts_with("RF") { &[4] } else { &[4, 2] };
+    let mut places: Vec<(usize, i64, usize)> = if crosses {
+        layers.iter().enumerate().flat_map(|(group, &stub)| xs.iter().map(move |&x| (group, x, stub))).collect()
+    } else {
+        xs.iter().flat_map(|&x| [(0, x, 2), (0, x, 4)]).collect()
+    };
+    // Metal5 is the last way past a crossover near the axis, for a signal stub
+    if current == 0.0 && width == 0 {
+        places.extend(xs.iter().map(|&x| (layers.len(), x, 5)));
+    }
+    places
 }
 
 pub fn track_width(net: &str) -> i64 {
@@ -714,37 +805,35 @@ fn pair_wiring(router: &Router, first: &str, second: &str, list: &[&Terminal], (
     let left_of = |t: &Terminal| t.rect.centre().0 < 0;
 
     // stubs
+    // Terminals that carry DC current have the least room to move, so they go first.
+    let mut ordered: Vec<&Terminal> = list.to_vec();
+    ordered.sort_by_key(|t| terminal_current(t) == 0.0);
     let mut hits = Vec::new();
-    for t in list {
+    for t in ordered {
         let y = if left_of(t) { y_left } else { y_right };
         let (x, shapes) = try_mirrored(router, t, y, &extra, Some(second))?;
         extra.extend(labelled(first, &shapes));
         extra.extend(labelled(second, &mirror_shapes(&shapes)));
-        hits.push((x, terminal_flow(t), left_of(t), 300.max(wire_width(terminal_current(t)) / 2)));
+        let (x0, x1) = span_at(&shapes, y).unwrap_or((x - 300, x + 300));
+        hits.push((left_of(t), (x0.min(x - 300), x1.max(x + 300))));
     }
 
     // tracks, each side with the crossover as one more terminal
     let track_w = track_width(first);
     let width = wire_width(passing.abs());
     let mut spines = Vec::new();
-    for (left, y, cross_x, cross_flow) in [(true, y_left, -end, -passing), (false, y_right, end, passing)] {
-        let mut flows: Vec<(i64, f64)> = hits.iter().filter(|h| h.2 == left && h.1 != 0.0).map(|h| (h.0, h.1)).collect();
-        if cross_flow != 0.0 {
-            flows.push((cross_x, cross_flow));
-        }
-        let ends: Vec<(i64, i64)> = hits.iter().filter(|h| h.2 == left).map(|h| (h.0, h.3)).chain([(cross_x, width / 2)]).collect();
-        let x0 = ends.iter().map(|(x, reach)| x - reach).min().unwrap_or(0);
-        let x1 = ends.iter().map(|(x, reach)| x + reach).max().unwrap_or(0);
+    for (left, y, cross_x) in [(true, y_left, -end), (false, y_right, end)] {
+        let ends: Vec<(i64, i64)> = hits.iter().filter(|h| h.0 == left).map(|h| h.1).chain([(cross_x - width / 2, cross_x + width / 2)]).collect();
+        let x0 = ends.iter().map(|e| e.0).min().unwrap_or(0);
+        let x1 = ends.iter().map(|e| e.1).max().unwrap_or(0);
         let full = Rect::new(x0, y - track_w / 2, x1, y - track_w / 2 + track_w);
-        let (spine, shapes) = graded_track(first, &full, y, &flows).unwrap_or((full, vec![full]));
-        let mut drawn: Vec<(Layer, Rect)> = shapes.iter().filter(|r| **r != spine).map(|r| (METAL3, *r)).collect();
-        drawn.insert(0, (METAL3, spine));
+        let drawn = vec![(METAL3, full)];
         if !router.all_free(&drawn, first, &extra) || !router.all_free(&mirror_shapes(&drawn), second, &extra) {
             return None;
         }
         extra.extend(labelled(first, &drawn));
         extra.extend(labelled(second, &mirror_shapes(&drawn)));
-        spines.push(spine);
+        spines.push(full);
     }
     Some((extra, spines))
 }
@@ -787,7 +876,6 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
     let y_main = slot_y(&plan.channels[main], used[main], slots);
     used[main] += slots;
     let mut main_xs: Vec<i64> = results.iter().flatten().map(|(x, _)| *x).collect();
-    let flows: Vec<(i64, f64)> = list.iter().zip(&results).filter_map(|(t, r)| r.as_ref().map(|(x, _)| (*x, terminal_flow(t)))).filter(|(_, f)| *f != 0.0).collect();
 
     // secondary tracks
     let mut secondary: Vec<(usize, i64, Vec<i64>)> = Vec::new();
@@ -854,7 +942,6 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
 
     // tracks
     let width = track_width(net);
-    let single = secondary.is_empty();
     let mut tracks = vec![(main, y_main, main_xs)];
     tracks.extend(secondary.into_iter());
     for (c, y, xs) in &tracks {
@@ -865,16 +952,8 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
         if router.clashes(METAL3, &rect, net, &extra) {
             bail!("net {net}: its track in channel {c} clashes on Metal3");
         }
-        match graded_track(net, &rect, *y, &flows) {
-            Some((spine, shapes)) if single => {
-                extra.extend(shapes.into_iter().map(|r| Drawn { layer: METAL3, rect: r, net: Some(net.to_string()) }));
-                routed.tracks.push(Track { net: net.to_string(), channel: *c, rect: spine });
-            }
-            _ => {
-                extra.push(Drawn { layer: METAL3, rect, net: Some(net.to_string()) });
-                routed.tracks.push(Track { net: net.to_string(), channel: *c, rect });
-            }
-        }
+        extra.push(Drawn { layer: METAL3, rect, net: Some(net.to_string()) });
+        routed.tracks.push(Track { net: net.to_string(), channel: *c, rect });
     }
     router.shapes.extend(extra);
     routed.channel_of.insert(net.to_string(), main);
@@ -1029,54 +1108,6 @@ mod tests {
             assert!(area.grow(-CUT_ENCLOSURE).contains(&cut));
         }
         assert_eq!(cut_array(VIA1, &Rect::new(0, 0, 250, 250)).len(), 1, "a small area keeps one centred cut");
-    }
-
-    fn port_track(flows: &[(i64, f64)]) -> Option<(Rect, Vec<Rect>)> {
-        let width = track_width("a_p");
-        let full = Rect::new(-40_000, 10_000 - width / 2, 40_000, 10_000 - width / 2 + width);
-        graded_track("a_p", &full, 10_000, flows)
-    }
-
-    fn width_at(shapes: &[Rect], x: i64) -> i64 {
-        shapes.iter().filter(|r| r.x0 < x && x < r.x1).map(|r| r.height()).max().unwrap_or(0)
-    }
-
-    #[test]
-    fn port_track_is_wide_only_where_current_flows() {
-        let load = TAIL_MA / 2.0;
-        let flows = [(-30_000, -load / 2.0), (-7_000, load), (30_000, -load / 2.0)];
-        let (spine, shapes) = port_track(&flows).expect("balanced port flows");
-        assert_eq!(spine.height(), TRACK_WIDTH);
-        assert_eq!(spine.width(), 80_000);
-        assert_eq!(width_at(&shapes, -35_000), TRACK_WIDTH, "beyond the last collector");
-        assert_eq!(width_at(&shapes, -20_000), wire_width(load / 2.0));
-        assert_eq!(width_at(&shapes, 10_000), wire_width(load / 2.0));
-        assert_eq!(width_at(&shapes, -7_000), track_width("a_p"), "full pad under the load stub");
-        assert_eq!(width_at(&shapes, 35_000), TRACK_WIDTH);
-    }
-
-    #[test]
-    fn port_track_grades_in_either_order() {
-        let load = TAIL_MA / 2.0;
-        let forward = [(-30_000, -load / 4.0), (-7_000, load), (20_000, -load * 3.0 / 4.0)];
-        let mut backward = forward;
-        backward.reverse();
-        let (_, a) = port_track(&forward).unwrap();
-        let (_, b) = port_track(&backward).unwrap();
-        assert_eq!(a, b);
-        assert_eq!(width_at(&a, -20_000), wire_width(load / 4.0));
-        assert_eq!(width_at(&a, 0), wire_width(load * 3.0 / 4.0));
-        assert!(width_at(&a, 0) > width_at(&a, -20_000));
-    }
-
-    #[test]
-    fn unbalanced_or_foreign_track_stays_full_width() {
-        let load = TAIL_MA / 2.0;
-        assert!(port_track(&[(-7_000, load), (30_000, -load / 2.0)]).is_none());
-        assert!(port_track(&[(-7_000, load), (30_000, -load / 2.0 - 0.01), (-30_000, -load / 2.0)]).is_none());
-        assert!(port_track(&[]).is_none());
-        let full = Rect::new(0, 0, 1000, 1000);
-        assert!(graded_track("load_ct", &full, 500, &[(0, 1.0), (900, -1.0)]).is_none());
     }
 
     fn stub_layer(outlines: Vec<(String, Rect)>, blocker: Option<Drawn>) -> (i64, Layer) {
