@@ -20,6 +20,7 @@ const PAD_LONG: i64     = 700;
 const PAD_SHORT: i64    = 210;
 const TRACK_WIDTH: i64  = 500;
 const POWER_TRACK: i64  = 1000;
+const BASE_TRACK: i64   = 3000;
 const STEP: i64         = 250;
 const PIN_SIZE: i64     = 1500;
 const CUT_SPACE: i64    = 220;
@@ -365,6 +366,9 @@ fn landing(t: &Terminal, x: i64, y_track: i64, width: i64) -> (usize, Rect, Vec<
 /// A wide stub with via arrays at both ends.
 fn reach_wide(t: &Terminal, x: i64, track: (i64, i64), stub: usize, width: i64) -> Vec<(Layer, Rect)> {
     let y_track = (track.0 + track.1) / 2;
+    if t.layer == TOPMETAL1 && stub == 6 {
+        return reach_top(t, x, track, width);
+    }
     let (from, window, mut shapes) = landing(t, x, y_track, width);
     let stub_rect = Rect::new(x - width / 2, window.y0.min(track.0), x + width / 2, window.y1.max(track.1));
     // A whole-strip window keeps its pads below the stub's level, and the cuts
@@ -386,6 +390,23 @@ fn reach_wide(t: &Terminal, x: i64, track: (i64, i64), stub: usize, width: i64) 
             shapes.push((metal(k), landing));
         }
     }
+    shapes
+}
+
+/// A TopMetal1 stub straight from a top plate to a track, with a stack of
+/// via arrays down to Metal3 at the track.
+fn reach_top(t: &Terminal, x: i64, track: (i64, i64), width: i64) -> Vec<(Layer, Rect)> {
+    let r = t.rect;
+    let up = (track.0 + track.1) / 2 > r.centre().1;
+    let inner = if up { r.y1 - 1000 } else { r.y0 + 1000 };
+    let outer = if up { track.1 } else { track.0 };
+    let landing = Rect::new(x - width / 2, track.0, x + width / 2, track.1);
+    let mut shapes = vec![(TOPMETAL1, Rect::new(x - width / 2, inner, x + width / 2, outer))];
+    shapes.extend(top_cut_array(&landing.grow(-TOP_VIA_ENCLOSURE)));
+    shapes.push((METAL5, landing));
+    shapes.extend(cut_array(VIA4, &landing));
+    shapes.push((METAL4, landing));
+    shapes.extend(cut_array(VIA3, &landing));
     shapes
 }
 
@@ -591,6 +612,14 @@ fn stub_places(router: &Router, t: &Terminal, y_track: i64, width: i64) -> Vec<(
     if current == 0.0 && width == 0 {
         places.extend(xs.iter().map(|&x| (layers.len(), x, 5)));
     }
+    // A wide stub from a MIM plate stays on the plate's own level first, above
+    // every stub of the lower metals.
+    if width > 0 && matches!(t.layer, TOPMETAL1 | METAL5) {
+        let direct = level(t.layer).unwrap_or(5);
+        let mut first: Vec<(usize, i64, usize)> = xs.iter().map(|&x| (0, x, direct)).collect();
+        first.extend(places.into_iter().map(|(group, x, stub)| (group + 1, x, stub)));
+        places = first;
+    }
     places
 }
 
@@ -598,6 +627,8 @@ pub fn track_width(net: &str) -> i64 {
     let current = net_current(net);
     if current > 0.0 {
         wire_width(current).max(POWER_TRACK)
+    } else if net.starts_with("base_") {
+        BASE_TRACK
     } else {
         TRACK_WIDTH
     }
@@ -1148,7 +1179,7 @@ mod tests {
         assert_eq!(terminal_current(&terminal("MTR", "g", "gate_rev")), 0.0);
         assert_eq!(terminal_current(&terminal("RF1", "1", "a_p")), 0.0);
         assert!(track_slots("vss") > track_slots("a_p") && track_slots("a_p") > track_slots("base_1"));
-        assert_eq!(track_slots("base_1"), 1);
+        assert!(track_width("base_1") >= 6 * TRACK_WIDTH, "base tracks are drawn for resistance");
     }
 
     // ---- Crossovers and pairs ---------------------------------------------
