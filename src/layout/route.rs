@@ -31,8 +31,12 @@ const ISLAND: i64       = 2100;
 const TOP_VIA_ENCLOSURE: i64 = 420;
 const STRIP_INNER: i64  = 5;
 const STRIP_BAR: i64    = 760;
+/// Reach of a resistor end pad past its device edge; rows keep 2 um between devices.
+const END_PAD: i64      = 800;
 /// Stub widths of port, base and tail signal terminals, widest first.
-const RF_WIDTHS: [i64; 3] = [4000, 2500, 1200];
+const RF_WIDTHS: [i64; 4] = [4000, 2500, 1200, 800];
+/// Least width of a stub from a MIM plate, which must hold TopVia1 cuts.
+const PLATE_STUB: i64   = 1200;
 
 // ---- Current capacity -------------------------------------------------------
 // The kit's documents on this machine give no metal current density in a form
@@ -307,6 +311,16 @@ pub fn hbt_strip(t: &Terminal) -> bool {
     owner.starts_with('Q') && owner.len() == 3 && (owner.ends_with('a') || owner.ends_with('b')) && matches!(t.name.as_str(), "c" | "b" | "e")
 }
 
+/// Metal1 pad of a tall, narrow Metal1 resistor terminal of a port net, grown
+/// outward past its device edge.
+fn end_pad(t: &Terminal) -> Option<Rect> {
+    let r = t.rect;
+    if t.layer != METAL1 || !rf_terminal(t) || r.height() < 3 * r.width() {
+        return None;
+    }
+    Some(if t.outline.centre().0 > r.centre().0 { Rect::new(t.outline.x0 - END_PAD, r.y0, r.x1, r.y1) } else { Rect::new(r.x0, r.y0, t.outline.x1 + END_PAD, r.y1) })
+}
+
 /// Cut row along a thin Metal1 strip, one cut on its centre line every pitch.
 fn strip_row(via: Layer, strip: &Rect) -> Vec<(Layer, Rect)> {
     let y = snap(strip.centre().1);
@@ -354,6 +368,14 @@ fn landing(t: &Terminal, x: i64, y_track: i64, width: i64) -> (usize, Rect, Vec<
     }
     if hbt_strip(t) {
         return (from, r, shapes);
+    }
+    if let Some(pad) = end_pad(t) {
+        // a tall, narrow resistor end: Metal1 out past the device edge holds a cut array
+        shapes.push((METAL1, pad));
+        shapes.extend(cut_array(VIA1, &pad));
+        let window = Rect::new((x - width / 2).min(pad.x0), r.y0, (x + width / 2).max(pad.x1), r.y1);
+        shapes.push((METAL2, window));
+        return (2, window, shapes);
     }
     // A short terminal gets a window of one cut row in its middle, so that the
     // pads keep clear of the device's other terminals.
@@ -579,6 +601,8 @@ fn stub_places(router: &Router, t: &Terminal, y_track: i64, width: i64) -> Vec<(
     let (lo, hi) = if hbt_strip(t) {
         // the landing covers the whole strip, so the stub may leave anywhere along it
         (t.rect.x0 + width / 2, t.rect.x1 - width / 2)
+    } else if let (Some(pad), true) = (end_pad(t), width > 0) {
+        if pad.width() >= width { (pad.centre().0, pad.centre().0) } else { (pad.x1 - width / 2, pad.x0 + width / 2) }
     } else if width > 0 && matches!(t.layer, TOPMETAL1 | METAL5) {
         let margin = if t.layer == TOPMETAL1 { 1200 } else { 500 };
         (t.rect.x0 + margin + width / 2, t.rect.x1 - margin - width / 2)
@@ -589,7 +613,10 @@ fn stub_places(router: &Router, t: &Terminal, y_track: i64, width: i64) -> Vec<(
     } else {
         x_range(t)
     };
-    if hi < lo && (hbt_strip(t) || matches!(t.layer, TOPMETAL1 | METAL5)) {
+    if width > 0 && width < PLATE_STUB && matches!(t.layer, TOPMETAL1 | METAL5) {
+        return Vec::new();
+    }
+    if hi < lo && width > 0 && (hbt_strip(t) || end_pad(t).is_some() || matches!(t.layer, TOPMETAL1 | METAL5)) {
         return Vec::new();
     }
     // A stub that crosses its own device or any other takes Metal4 at every free
@@ -597,17 +624,24 @@ fn stub_places(router: &Router, t: &Terminal, y_track: i64, width: i64) -> Vec<(
     // Metal1 terminal, and a foreign Metal2 stub over it leaves it unreachable.
     let up = y_track > t.rect.centre().1;
     let own = if up { t.outline.y1 > t.rect.y1 + 1000 } else { t.outline.y0 < t.rect.y0 - 1000 };
-    let path = if up { Rect::new(lo.min(hi), t.rect.y1, lo.max(hi), y_track) } else { Rect::new(lo.min(hi), y_track, lo.max(hi), t.rect.y0) };
-    let foreign = router.outlines.iter().any(|(name, r)| *name != t.owner && !t.outline.contains(r) && overlaps(r, &path.grow(STUB_WIDTH.max(width))));
-    let crosses = own || foreign;
+    let reach_x = width.max(STUB_WIDTH) / 2 + STUB_WIDTH;
+    let crosses = |x: i64| {
+        let path = if up { Rect::new(x - reach_x, t.rect.y1, x + reach_x, y_track) } else { Rect::new(x - reach_x, y_track, x + reach_x, t.rect.y0) };
+        own || router.outlines.iter().any(|(name, r)| *name != t.owner && !t.outline.contains(r) && overlaps(r, &path))
+    };
     let xs = candidates(lo, hi, t.rect.centre().0);
     // a stub across the lower feedback resistor leaves Metal2 to its terminal
     let layers: &[usize] = if own && t.owner.starts_with("RF") { &[4] } else { &[4, 2] };
-    let mut places: Vec<(usize, i64, usize)> = if crosses {
-        layers.iter().enumerate().flat_map(|(group, &stub)| xs.iter().map(move |&x| (group, x, stub))).collect()
-    } else {
-        xs.iter().flat_map(|&x| [(0, x, 2), (0, x, 4)]).collect()
-    };
+    let mut places: Vec<(usize, i64, usize)> = Vec::new();
+    for (group, &stub) in layers.iter().enumerate() {
+        for &x in &xs {
+            if crosses(x) {
+                places.push((group, x, stub));
+            } else if group == 0 {
+                places.extend([(0, x, 2), (0, x, 4)]);
+            }
+        }
+    }
     // Metal5 is the last way past a crossover near the axis, for a signal stub
     if current == 0.0 && width == 0 {
         places.extend(xs.iter().map(|&x| (layers.len(), x, 5)));
