@@ -27,10 +27,13 @@ const CUT_SPACE: i64    = 220;
 const CUT_ENCLOSURE: i64 = 50;
 const SIGNAL_SPACE: i64 = 1500;
 const PLATE_GAP: i64    = 700;
+/// Widest gap between the emitter strips of neighbouring halves that is bridged.
+const BRIDGE_GAP: i64   = 8000;
 const ISLAND: i64       = 2100;
 const TOP_VIA_ENCLOSURE: i64 = 420;
 const STRIP_INNER: i64  = 5;
 const STRIP_BAR: i64    = 760;
+const SOURCE_BAR: i64   = 2000;
 /// Reach of a resistor end pad past its device edge; rows keep 2 um between devices.
 const END_PAD: i64      = 800;
 /// Stub widths of port, base and tail signal terminals, widest first.
@@ -134,6 +137,32 @@ pub fn terminals(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Result<Ve
         list.push(Terminal { owner: "RING".to_string(), name: format!("bias {k} bottom"), net: "vss".to_string(), layer: METAL1, rect, plate: None, outline: rect });
     }
     Ok(list)
+}
+
+// ---- Emitter bridges ----------------------------------------------------------
+
+/// Metal2 and Metal3 straps between the emitter strips of neighbouring quad
+/// halves on one tail, with a Via2 array in the gap. The two devices of a pair
+/// sit side by side in each row, so the strap is the short way between them.
+pub fn emitter_bridges(terms: &[Terminal]) -> Vec<Drawn> {
+    let emitters: Vec<&Terminal> = terms.iter().filter(|t| hbt_strip(t) && t.name == "e").collect();
+    let mut shapes = Vec::new();
+    for left in &emitters {
+        let right = emitters.iter().filter(|o| o.net == left.net && o.rect.y0 == left.rect.y0 && o.rect.x0 > left.rect.x1).min_by_key(|o| o.rect.x0);
+        let Some(right) = right else { continue };
+        if right.rect.x0 - left.rect.x1 > BRIDGE_GAP {
+            continue;
+        }
+        let (y0, y1) = (left.rect.y0, left.rect.y1);
+        let gap = Rect::new(left.rect.x1, y0, right.rect.x0, y1);
+        let net = Some(left.net.clone());
+        shapes.push(Drawn { layer: METAL2, rect: gap, net: net.clone() });
+        shapes.push(Drawn { layer: METAL3, rect: Rect::new(left.rect.x0, y0, right.rect.x1, y1), net: net.clone() });
+        for (layer, rect) in cut_array(VIA2, &Rect::new(gap.x0 + 300, y0, gap.x1 - 300, y1)) {
+            shapes.push(Drawn { layer, rect, net: net.clone() });
+        }
+    }
+    shapes
 }
 
 // ---- Currents ---------------------------------------------------------------
@@ -321,6 +350,13 @@ fn end_pad(t: &Terminal) -> Option<Rect> {
     Some(if t.outline.centre().0 > r.centre().0 { Rect::new(t.outline.x0 - END_PAD, r.y0, r.x1, r.y1) } else { Rect::new(r.x0, r.y0, t.outline.x1 + END_PAD, r.y1) })
 }
 
+/// A long terminal strip landed along its whole length: the strips of the quad
+/// halves, and the source strip of a tail transistor, which collects the tail
+/// current of every finger.
+pub fn strip_terminal(t: &Terminal) -> bool {
+    hbt_strip(t) || (matches!(t.owner.as_str(), "MTF" | "MTR") && t.name == "s")
+}
+
 /// Cut row along a thin Metal1 strip, one cut on its centre line every pitch.
 fn strip_row(via: Layer, strip: &Rect) -> Vec<(Layer, Rect)> {
     let y = snap(strip.centre().1);
@@ -357,16 +393,17 @@ fn landing(t: &Terminal, x: i64, y_track: i64, width: i64) -> (usize, Rect, Vec<
         return (5, window, shapes);
     }
     let from = level(t.layer).unwrap_or(1);
-    if hbt_strip(t) && from == 1 {
-        // a Metal2 bar over the whole strip, on its side away from the emitter
+    if strip_terminal(t) && from == 1 {
+        // a Metal2 bar over the whole strip, on its side away from the device's middle
         let outward = if t.outline.centre().1 > r.centre().1 { -1 } else { 1 };
-        let (near, far) = if outward > 0 { (r.y0 + STRIP_INNER, r.y1 + STRIP_BAR) } else { (r.y1 - STRIP_INNER, r.y0 - STRIP_BAR) };
+        let bar = if hbt_strip(t) { STRIP_BAR } else { SOURCE_BAR };
+        let (near, far) = if outward > 0 { (r.y0 + STRIP_INNER, r.y1 + bar) } else { (r.y1 - STRIP_INNER, r.y0 - bar) };
         let bar = Rect::new(r.x0, near, r.x1, far);
         shapes.extend(strip_row(VIA1, &r));
         shapes.push((METAL2, bar));
         return (2, bar, shapes);
     }
-    if hbt_strip(t) {
+    if strip_terminal(t) {
         return (from, r, shapes);
     }
     if let Some(pad) = end_pad(t) {
@@ -598,7 +635,7 @@ pub fn rf_terminal(t: &Terminal) -> bool {
 /// Places a stub of one width may take, as (layer group, x, stub level) in order of preference.
 fn stub_places(router: &Router, t: &Terminal, y_track: i64, width: i64) -> Vec<(usize, i64, usize)> {
     let current = terminal_current(t);
-    let (lo, hi) = if hbt_strip(t) {
+    let (lo, hi) = if strip_terminal(t) {
         // the landing covers the whole strip, so the stub may leave anywhere along it
         (t.rect.x0 + width / 2, t.rect.x1 - width / 2)
     } else if let (Some(pad), true) = (end_pad(t), width > 0) {
@@ -616,7 +653,7 @@ fn stub_places(router: &Router, t: &Terminal, y_track: i64, width: i64) -> Vec<(
     if width > 0 && width < PLATE_STUB && matches!(t.layer, TOPMETAL1 | METAL5) {
         return Vec::new();
     }
-    if hi < lo && width > 0 && (hbt_strip(t) || end_pad(t).is_some() || matches!(t.layer, TOPMETAL1 | METAL5)) {
+    if hi < lo && width > 0 && (strip_terminal(t) || end_pad(t).is_some() || matches!(t.layer, TOPMETAL1 | METAL5)) {
         return Vec::new();
     }
     // A stub that crosses its own device or any other takes Metal4 at every free
@@ -699,6 +736,7 @@ fn net_rank(net: &str) -> (u8, String) {
 pub fn route(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, fixed: &BTreeMap<String, usize>, pins: &[&str]) -> Result<Routed> {
     let mut router = Router::new(plan, leaves);
     let terms = terminals(plan, leaves)?;
+    router.shapes.extend(emitter_bridges(&terms));
     let mut by_net: BTreeMap<String, Vec<&Terminal>> = BTreeMap::new();
     for t in &terms {
         by_net.entry(t.net.clone()).or_default().push(t);
