@@ -34,6 +34,8 @@ const TOP_VIA_ENCLOSURE: i64 = 420;
 const STRIP_INNER: i64  = 5;
 const STRIP_BAR: i64    = 760;
 const SOURCE_BAR: i64   = 2000;
+const SOURCE_PIECES: i64 = 3;
+const PIECE_GAP: i64    = 600;
 /// Reach of a resistor end pad past its device edge; rows keep 2 um between devices.
 const END_PAD: i64      = 800;
 /// Stub widths of port, base and tail signal terminals, widest first.
@@ -116,7 +118,17 @@ pub fn terminals(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Result<Ve
             let Some(shapes) = leaf.terminals.get(name) else { bail!("{}: leaf {} has no terminal {name}", p.name, p.leaf) };
             let shape = &shapes[0];
             let plate = if shape.layer == TOPMETAL1 { leaf.terminals.get("minus").map(|s| p.trans.rect(&s[0].rect)) } else { None };
-            list.push(Terminal { owner: p.name.clone(), name: name.clone(), net: net.clone(), layer: shape.layer, rect: p.trans.rect(&shape.rect), plate, outline: p.bbox });
+            let rect = p.trans.rect(&shape.rect);
+            // The source strip of a tail transistor is reached in several places, so
+            // that the tail current runs a short way along it.
+            let pieces = if matches!(p.name.as_str(), "MTF" | "MTR") && name == "s" { SOURCE_PIECES } else { 1 };
+            for k in 0..pieces {
+                let (x0, x1) = (rect.x0 + rect.width() * k / pieces, rect.x0 + rect.width() * (k + 1) / pieces);
+                let left = if k > 0 { PIECE_GAP / 2 } else { 0 };
+                let right = if k + 1 < pieces { PIECE_GAP / 2 } else { 0 };
+                let piece = Rect::new(snap(x0 + left), rect.y0, snap(x1 - right), rect.y1);
+                list.push(Terminal { owner: p.name.clone(), name: name.clone(), net: net.clone(), layer: shape.layer, rect: piece, plate, outline: p.bbox });
+            }
         }
     }
     // The feedback resistors are stacked on the axis, so that a stub of the upper
