@@ -749,6 +749,13 @@ pub fn route(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, fixed: &BTreeMap
     let mut router = Router::new(plan, leaves);
     let terms = terminals(plan, leaves)?;
     router.shapes.extend(emitter_bridges(&terms));
+    // No wire under a MIM plate, so that no net couples to one plate of a pair
+    // alone (a vcc strap under one Cc once gave its base 18 fF to vcc).
+    for p in plan.placed.iter().filter(|p| p.leaf.starts_with("cmim")) {
+        for layer in [METAL2, METAL3, METAL4] {
+            router.reserved.push(Drawn { layer, rect: p.bbox, net: None });
+        }
+    }
     let mut by_net: BTreeMap<String, Vec<&Terminal>> = BTreeMap::new();
     for t in &terms {
         by_net.entry(t.net.clone()).or_default().push(t);
@@ -994,6 +1001,7 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
 
     // secondary tracks
     let mut secondary: Vec<(usize, i64, Vec<i64>)> = Vec::new();
+    let mut secondary_current: BTreeMap<usize, f64> = BTreeMap::new();
     for (t, result) in list.iter().zip(&results) {
         if result.is_some() {
             continue;
@@ -1010,6 +1018,7 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
             };
             if let Some((x, shapes)) = try_terminal(router, t, y, &extra) {
                 extra.extend(shapes.into_iter().map(|(layer, rect)| Drawn { layer, rect, net: Some(net.to_string()) }));
+                *secondary_current.entry(c).or_default() += terminal_current(t);
                 match secondary.iter_mut().find(|s| s.0 == c) {
                     Some(s) => s.2.push(x),
                     None => {
@@ -1028,9 +1037,16 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
 
     // trunks from each secondary track to the main one
     let half = plan.placed.iter().map(|p| p.bbox.x0.abs().max(p.bbox.x1.abs())).max().unwrap_or(0);
-    let trunk_width = wire_width(net_current(net));
     let track_half = track_width(net) / 2;
+    // the tracks reach past their outermost stubs by half the widest stub
+    let mut reach_out = 300.max(wire_width(net_current(net)) / 2);
     for (c, y, xs) in secondary.iter_mut() {
+        // A trunk is as wide as the current of its secondary track. The vss
+        // trunks keep the whole net's width, because they also carry the
+        // substrate rings' return.
+        let current = if net == "vss" { net_current(net) } else { secondary_current.get(c).copied().unwrap_or(0.0) };
+        let trunk_width = wire_width(current);
+        reach_out = reach_out.max(trunk_width / 2);
         let centre = xs.iter().sum::<i64>() / xs.len() as i64;
         let mut joined = false;
         'search: for x in candidates(-half, half, centre) {
@@ -1060,7 +1076,6 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
     let mut tracks = vec![(main, y_main, main_xs)];
     tracks.extend(secondary.into_iter());
     for (c, y, xs) in &tracks {
-        let reach_out = 300.max(trunk_width / 2);
         let x0 = xs.iter().min().copied().unwrap_or(0) - reach_out;
         let x1 = xs.iter().max().copied().unwrap_or(0) + reach_out;
         let rect = Rect::new(x0, y - width / 2, x1, y - width / 2 + width);
