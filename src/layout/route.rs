@@ -1281,6 +1281,100 @@ mod tests {
         assert!(track_width("base_1") >= 6 * TRACK_WIDTH, "base tracks are drawn for resistance");
     }
 
+    // ---- Landings for resistance -------------------------------------------
+
+    fn half(owner: &str, name: &str, net: &str, rect: Rect) -> Terminal {
+        let outline = Rect::new(rect.x0 - 2425, -3330, rect.x1 + 2425, 3780);
+        Terminal { owner: owner.to_string(), name: name.to_string(), net: net.to_string(), layer: METAL1, rect, plate: None, outline }
+    }
+
+    #[test]
+    fn base_strip_lands_along_its_whole_length() {
+        let strip = Rect::new(-975, -1260, 13925, -1020);
+        let t = half("Q1a", "b", "base_1", strip);
+        let (from, bar, shapes) = landing(&t, 6000, 20_000, 2500);
+        assert_eq!(from, 2);
+        let cuts = on(&shapes, VIA1);
+        assert_eq!(cuts.len() as i64, (strip.width() - 2 * CUT_ENCLOSURE + CUT_SPACE) / (VIA + CUT_SPACE));
+        assert!(cuts.iter().all(|c| strip.contains(c)), "cuts stay on the strip");
+        let span = cuts.iter().map(|c| c.x1).max().unwrap() - cuts.iter().map(|c| c.x0).min().unwrap();
+        assert!(span > strip.width() - 2 * (VIA + CUT_SPACE), "the row runs the whole strip, {span}");
+        assert_eq!((bar.x0, bar.x1), (strip.x0, strip.x1));
+        // the bar keeps the Metal2 space from the emitter, which is above the base strip
+        assert!(-785 - bar.y1 >= spacing(METAL2) && bar.y0 < strip.y0);
+    }
+
+    #[test]
+    fn collector_bar_grows_away_from_the_emitter() {
+        let strip = Rect::new(-925, 1020, 13875, 1460);
+        let (_, bar, _) = landing(&half("Q3a", "c", "a_p", strip), 6000, -20_000, 2000);
+        assert!(bar.y0 - 770 >= spacing(METAL2) && bar.y1 > strip.y1);
+    }
+
+    #[test]
+    fn wide_stub_cuts_into_the_stub_stay_under_it() {
+        let strip = Rect::new(-925, 1020, 13875, 1460);
+        let t = half("Q3a", "c", "a_p", strip);
+        let shapes = reach_wide(&t, 6000, (20_000, 24_000), 4, 2000);
+        let stub = Rect::new(5000, 0, 7000, 30_000);
+        assert!(on(&shapes, VIA3).iter().all(|c| c.x0 >= stub.x0 && c.x1 <= stub.x1), "Via3 outside the Metal4 stub");
+        assert!(on(&shapes, METAL4).iter().all(|r| r.x0 >= stub.x0 && r.x1 <= stub.x1));
+        assert!(on(&shapes, VIA2).len() > on(&shapes, VIA3).len() / 2 * 3, "Via2 fills the whole bar");
+    }
+
+    #[test]
+    fn feedback_end_pad_grows_outward_only_for_port_nets() {
+        let rect = Rect::new(-3040, -1000, -2740, 960);
+        let outline = Rect::new(-3220, -1200, 3230, 1200);
+        let t = Terminal { owner: "RF1".to_string(), name: "1".to_string(), net: "a_p".to_string(), layer: METAL1, rect, plate: None, outline };
+        let pad = end_pad(&t).expect("a port end gets a pad");
+        assert_eq!((pad.x0, pad.x1), (outline.x0 - END_PAD, rect.x1), "left end grows left");
+        let right = Terminal { rect: rect.mirrored(), net: "b_p".to_string(), ..t.clone() };
+        let pad = end_pad(&right).unwrap();
+        assert_eq!((pad.x0, pad.x1), (-rect.x1, outline.x1 + END_PAD), "right end grows right");
+        assert!(end_pad(&Terminal { net: "load_ct".to_string(), ..t.clone() }).is_none());
+        let square = Terminal { rect: Rect::new(-3040, -1000, -2740, -100), ..t.clone() };
+        assert!(end_pad(&square).is_some(), "exactly three times as tall as wide");
+        let flat = Terminal { rect: Rect::new(-3040, -1000, -2740, -110), ..t };
+        assert!(end_pad(&flat).is_none(), "a terminal just under three times as tall as wide");
+    }
+
+    fn emitter(owner: &str, net: &str, x0: i64) -> Terminal {
+        Terminal { name: "e".to_string(), layer: METAL2, ..half(owner, "e", net, Rect::new(x0, -785, x0 + 14_800, 770)) }
+    }
+
+    #[test]
+    fn emitter_bridges_join_neighbours_of_one_tail_in_either_order() {
+        let pitch = 14_800 + 5850;
+        let list = vec![emitter("Q1a", "tail_fwd", 0), emitter("Q2a", "tail_fwd", pitch), emitter("Q4a", "tail_rev", 2 * pitch)];
+        let bridges = emitter_bridges(&list);
+        let metal2: Vec<&Drawn> = bridges.iter().filter(|d| d.layer == METAL2).collect();
+        assert_eq!(metal2.len(), 1, "only the two tail_fwd halves are bridged");
+        assert_eq!((metal2[0].rect.x0, metal2[0].rect.x1), (14_800, pitch));
+        assert!(bridges.iter().all(|d| d.net.as_deref() == Some("tail_fwd")));
+        assert!(bridges.iter().filter(|d| d.layer == VIA2).all(|d| d.rect.x0 >= 14_800 + 300 && d.rect.x1 <= pitch - 300));
+        let mut reversed = list.clone();
+        reversed.reverse();
+        assert_eq!(emitter_bridges(&reversed).len(), bridges.len());
+    }
+
+    #[test]
+    fn emitters_just_past_the_bridge_gap_stay_apart() {
+        let at = |gap: i64| emitter_bridges(&[emitter("Q1a", "tail_fwd", 0), emitter("Q2a", "tail_fwd", 14_800 + gap)]).len();
+        assert!(at(BRIDGE_GAP) > 0);
+        assert_eq!(at(BRIDGE_GAP + 5), 0);
+        assert_eq!(emitter_bridges(&[]).len(), 0);
+    }
+
+    #[test]
+    fn only_port_and_base_signal_terminals_take_wide_stubs() {
+        assert!(rf_terminal(&terminal("CC1", "plus", "a_p")));
+        assert!(rf_terminal(&terminal("CC1", "minus", "base_1")));
+        assert!(!rf_terminal(&terminal("RB1", "2", "base_1")), "Rb is 4 kohm");
+        assert!(!rf_terminal(&terminal("RL1", "1", "a_p")), "load ends carry current and take its width");
+        assert!(!rf_terminal(&terminal("RREF", "1", "vcc")));
+    }
+
     // ---- Crossovers and pairs ---------------------------------------------
 
     fn on(shapes: &[(Layer, Rect)], layer: Layer) -> Vec<Rect> {
