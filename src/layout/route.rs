@@ -196,7 +196,8 @@ pub fn terminal_current(t: &Terminal) -> f64 {
     match (owner, t.name.as_str()) {
         _ if half_device && (t.name == "c" || t.name == "e") => TAIL_MA / 4.0,
         ("RCM", _) => TAIL_MA,
-        ("MTF" | "MTR", "d" | "s") => TAIL_MA,
+        ("MTF" | "MTR", "d") => TAIL_MA,
+        ("MTF" | "MTR", "s") => TAIL_MA / SOURCE_PIECES as f64,
         _ if owner.starts_with("RL") || owner.starts_with("RE") => TAIL_MA / 2.0,
         _ => 0.0,
     }
@@ -591,7 +592,10 @@ fn try_mirrored(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn], pa
     let current = terminal_current(t);
     // Signal terminals of port and base nets take the widest stub that fits;
     // a width of zero is the narrow stub with single cuts.
-    let widths: Vec<i64> = if current > 0.0 {
+    let widths: Vec<i64> = if current > 0.0 && strip_terminal(t) {
+        // a strip is landed along its length, so its stub need not be wider than it
+        vec![wire_width(current).min(t.rect.width() / 10 * 10)]
+    } else if current > 0.0 {
         vec![wire_width(current)]
     } else if rf_terminal(t) {
         RF_WIDTHS.iter().copied().chain([0]).collect()
@@ -978,6 +982,10 @@ fn attempt(router: &Router, list: &[&Terminal], y: i64, net: &str) -> Attempt {
 /// Routes one net to a main track; terminals that cannot reach it go to a
 /// secondary track in another channel, joined to the main one by a trunk.
 fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &mut [usize], net: &str, list: &[&Terminal], order: &[usize]) -> Result<()> {
+    // terminals that carry DC current take their wide stubs first
+    let mut list: Vec<&Terminal> = list.to_vec();
+    list.sort_by_key(|t| terminal_current(t) == 0.0);
+    let list = list.as_slice();
     let slots = track_slots(net);
     let mut best: Option<(usize, usize, Attempt)> = None;
     for &k in order {
@@ -1048,24 +1056,40 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
         let trunk_width = wire_width(current);
         reach_out = reach_out.max(trunk_width / 2);
         let centre = xs.iter().sum::<i64>() / xs.len() as i64;
+        // Where no column is free, the trunk may pass under a MIM plate after all,
+        // so the keep-outs are lifted for a second search. Metal5 is the last
+        // layer of each search.
+        let keep_outs: Vec<Drawn> = router.reserved.iter().filter(|d| d.net.is_none()).cloned().collect();
+        let (low, high) = ((*y).min(y_main), (*y).max(y_main));
         let mut joined = false;
-        'search: for x in candidates(-half, half, centre) {
-            for stub in [4, 2] {
-                let (low, high) = ((*y).min(y_main), (*y).max(y_main));
-                let mut shapes = vec![(metal(stub), Rect::new(x - trunk_width / 2, low - track_half, x + trunk_width / 2, high + track_half))];
-                for end in [*y, y_main] {
-                    let landing = Rect::new(x - trunk_width / 2, end - track_half, x + trunk_width / 2, end - track_half + track_width(net));
-                    shapes.extend(cut_array(VIAS[stub.min(3) - 1], &landing));
-                }
-                if router.all_free(&shapes, net, &extra) {
-                    extra.extend(shapes.into_iter().map(|(layer, rect)| Drawn { layer, rect, net: Some(net.to_string()) }));
-                    xs.push(x);
-                    main_xs.push(x);
-                    joined = true;
-                    break 'search;
+        'search: for pass in 0..2 {
+            if pass == 1 {
+                router.reserved.retain(|d| d.net.is_some());
+            }
+            for x in candidates(-half, half, centre) {
+                for stub in [4, 2, 5] {
+                    let mut shapes = vec![(metal(stub), Rect::new(x - trunk_width / 2, low - track_half, x + trunk_width / 2, high + track_half))];
+                    for end in [*y, y_main] {
+                        let landing = Rect::new(x - trunk_width / 2, end - track_half, x + trunk_width / 2, end - track_half + track_width(net));
+                        for k in stub.min(3)..stub.max(3) {
+                            shapes.extend(cut_array(VIAS[k - 1], &landing));
+                            if k > 3 {
+                                shapes.push((metal(k), landing));
+                            }
+                        }
+                    }
+                    if router.all_free(&shapes, net, &extra) {
+                        extra.extend(shapes.into_iter().map(|(layer, rect)| Drawn { layer, rect, net: Some(net.to_string()) }));
+                        xs.push(x);
+                        main_xs.push(x);
+                        joined = true;
+                        break 'search;
+                    }
                 }
             }
         }
+        router.reserved.retain(|d| d.net.is_some());
+        router.reserved.extend(keep_outs);
         if !joined {
             bail!("net {net}: no free trunk from channel {c} to channel {main}");
         }
