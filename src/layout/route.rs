@@ -21,11 +21,28 @@ const PAD_LONG: i64     = 700;
 const PAD_SHORT: i64    = 210;
 const TRACK_WIDTH: i64  = 500;
 const POWER_TRACK: i64  = 1000;
+const BASE_TRACK: i64   = 3000;
 const STEP: i64         = 250;
 const PIN_SIZE: i64     = 1500;
 const CUT_SPACE: i64    = 220;
 const CUT_ENCLOSURE: i64 = 50;
 const SIGNAL_SPACE: i64 = 1500;
+const PLATE_GAP: i64    = 700;
+/// Widest gap between the emitter strips of neighbouring halves that is bridged.
+const BRIDGE_GAP: i64   = 8000;
+const ISLAND: i64       = 2100;
+const TOP_VIA_ENCLOSURE: i64 = 420;
+const STRIP_INNER: i64  = 5;
+const STRIP_BAR: i64    = 760;
+const SOURCE_BAR: i64   = 2000;
+const SOURCE_PIECES: i64 = 3;
+const PIECE_GAP: i64    = 600;
+/// Reach of a resistor end pad past its device edge; rows keep 2 um between devices.
+const END_PAD: i64      = 800;
+/// Stub widths of port, base and tail signal terminals, widest first.
+const RF_WIDTHS: [i64; 4] = [4000, 2500, 1200, 800];
+/// Least width of a stub from a MIM plate, which must hold TopVia1 cuts.
+const PLATE_STUB: i64   = 1200;
 
 // ---- Current capacity -------------------------------------------------------
 // The kit's documents on this machine give no metal current density in a form
@@ -102,7 +119,17 @@ pub fn terminals(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Result<Ve
             let Some(shapes) = leaf.terminals.get(name) else { bail!("{}: leaf {} has no terminal {name}", p.name, p.leaf) };
             let shape = &shapes[0];
             let plate = if shape.layer == TOPMETAL1 { leaf.terminals.get("minus").map(|s| p.trans.rect(&s[0].rect)) } else { None };
-            list.push(Terminal { owner: p.name.clone(), name: name.clone(), net: net.clone(), layer: shape.layer, rect: p.trans.rect(&shape.rect), plate, outline: p.bbox });
+            let rect = p.trans.rect(&shape.rect);
+            // The source strip of a tail transistor is reached in several places, so
+            // that the tail current runs a short way along it.
+            let pieces = if matches!(p.name.as_str(), "MTF" | "MTR") && name == "s" { SOURCE_PIECES } else { 1 };
+            for k in 0..pieces {
+                let (x0, x1) = (rect.x0 + rect.width() * k / pieces, rect.x0 + rect.width() * (k + 1) / pieces);
+                let left = if k > 0 { PIECE_GAP / 2 } else { 0 };
+                let right = if k + 1 < pieces { PIECE_GAP / 2 } else { 0 };
+                let piece = Rect::new(snap(x0 + left), rect.y0, snap(x1 - right), rect.y1);
+                list.push(Terminal { owner: p.name.clone(), name: name.clone(), net: net.clone(), layer: shape.layer, rect: piece, plate, outline: p.bbox });
+            }
         }
     }
     // The feedback resistors are stacked on the axis, so that a stub of the upper
@@ -115,6 +142,32 @@ pub fn terminals(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Result<Ve
     }
     // The rings reach vss over the substrate module's straps, not as terminals.
     Ok(list)
+}
+
+// ---- Emitter bridges ----------------------------------------------------------
+
+/// Metal2 and Metal3 straps between the emitter strips of neighbouring quad
+/// halves on one tail, with a Via2 array in the gap. The two devices of a pair
+/// sit side by side in each row, so the strap is the short way between them.
+pub fn emitter_bridges(terms: &[Terminal]) -> Vec<Drawn> {
+    let emitters: Vec<&Terminal> = terms.iter().filter(|t| hbt_strip(t) && t.name == "e").collect();
+    let mut shapes = Vec::new();
+    for left in &emitters {
+        let right = emitters.iter().filter(|o| o.net == left.net && o.rect.y0 == left.rect.y0 && o.rect.x0 > left.rect.x1).min_by_key(|o| o.rect.x0);
+        let Some(right) = right else { continue };
+        if right.rect.x0 - left.rect.x1 > BRIDGE_GAP {
+            continue;
+        }
+        let (y0, y1) = (left.rect.y0, left.rect.y1);
+        let gap = Rect::new(left.rect.x1, y0, right.rect.x0, y1);
+        let net = Some(left.net.clone());
+        shapes.push(Drawn { layer: METAL2, rect: gap, net: net.clone() });
+        shapes.push(Drawn { layer: METAL3, rect: Rect::new(left.rect.x0, y0, right.rect.x1, y1), net: net.clone() });
+        for (layer, rect) in cut_array(VIA2, &Rect::new(gap.x0 + 300, y0, gap.x1 - 300, y1)) {
+            shapes.push(Drawn { layer, rect, net: net.clone() });
+        }
+    }
+    shapes
 }
 
 // ---- Currents ---------------------------------------------------------------
@@ -136,7 +189,8 @@ pub fn terminal_current(t: &Terminal) -> f64 {
     match (owner, t.name.as_str()) {
         _ if half_device && (t.name == "c" || t.name == "e") => TAIL_MA / 4.0,
         ("RCM", _) => TAIL_MA,
-        ("MTF" | "MTR", "d" | "s") => TAIL_MA,
+        ("MTF" | "MTR", "d") => TAIL_MA,
+        ("MTF" | "MTR", "s") => TAIL_MA / SOURCE_PIECES as f64,
         _ if owner.starts_with("RL") || owner.starts_with("RE") => TAIL_MA / 2.0,
         _ => 0.0,
     }
@@ -148,36 +202,6 @@ pub fn terminal_flow(t: &Terminal) -> f64 {
     let current = terminal_current(t);
     let emitter = t.owner.starts_with('Q') && t.name == "e";
     if t.owner.starts_with("RL") || emitter { current } else { -current }
-}
-
-/// A port track as a narrow spine with full-width pads under the current-carrying
-/// stubs and, between them, segments as wide as the current that crosses them.
-/// None where the net is not a port node or its currents do not balance.
-pub fn graded_track(net: &str, full: &Rect, y: i64, flows: &[(i64, f64)]) -> Option<(Rect, Vec<Rect>)> {
-    if !matches!(net, "a_p" | "a_n" | "b_p" | "b_n") || flows.is_empty() {
-        return None;
-    }
-    if flows.iter().map(|(_, f)| f).sum::<f64>().abs() > 1e-6 {
-        return None;
-    }
-    let band = |x0: i64, x1: i64, width: i64| Rect::new(x0, y - width / 2, x1, y - width / 2 + width);
-    let spine = band(full.x0, full.x1, TRACK_WIDTH);
-    let mut shapes = vec![spine];
-
-    let mut sorted: Vec<(i64, f64)> = flows.to_vec();
-    sorted.sort_by_key(|(x, _)| *x);
-    for (x, flow) in &sorted {
-        let half = wire_width(flow.abs()) / 2;
-        shapes.push(Rect::new(x - half, full.y0, x + half, full.y1));
-    }
-    let mut crossing = 0.0;
-    for pair in sorted.windows(2) {
-        crossing += pair[0].1;
-        if crossing.abs() > 1e-6 && pair[1].0 > pair[0].0 {
-            shapes.push(band(pair[0].0, pair[1].0, wire_width(crossing.abs()).min(full.height())));
-        }
-    }
-    Some((spine, shapes))
 }
 
 /// Cuts needed for a current.
@@ -316,29 +340,155 @@ fn stack(from: usize, to: usize, x: i64, y: i64) -> Vec<(Layer, Rect)> {
     shapes
 }
 
-/// A wide stub with via arrays, for a terminal that carries DC current.
-fn reach_wide(t: &Terminal, x: i64, track: (i64, i64), stub: usize, width: i64) -> Vec<(Layer, Rect)> {
-    let mut shapes = Vec::new();
+/// One of the strips of a quad half (collector, base or emitter).
+pub fn hbt_strip(t: &Terminal) -> bool {
+    let owner = t.owner.as_str();
+    owner.starts_with('Q') && owner.len() == 3 && (owner.ends_with('a') || owner.ends_with('b')) && matches!(t.name.as_str(), "c" | "b" | "e")
+}
+
+/// Metal1 pad of a tall, narrow Metal1 resistor terminal of a port net, grown
+/// outward past its device edge.
+fn end_pad(t: &Terminal) -> Option<Rect> {
     let r = t.rect;
+    if t.layer != METAL1 || !rf_terminal(t) || r.height() < 3 * r.width() {
+        return None;
+    }
+    Some(if t.outline.centre().0 > r.centre().0 { Rect::new(t.outline.x0 - END_PAD, r.y0, r.x1, r.y1) } else { Rect::new(r.x0, r.y0, t.outline.x1 + END_PAD, r.y1) })
+}
+
+/// A long terminal strip landed along its whole length: the strips of the quad
+/// halves, and the source strip of a tail transistor, which collects the tail
+/// current of every finger.
+pub fn strip_terminal(t: &Terminal) -> bool {
+    hbt_strip(t) || (matches!(t.owner.as_str(), "MTF" | "MTR") && t.name == "s")
+}
+
+/// Cut row along a thin Metal1 strip, one cut on its centre line every pitch.
+fn strip_row(via: Layer, strip: &Rect) -> Vec<(Layer, Rect)> {
+    let y = snap(strip.centre().1);
+    let count = (strip.width() - 2 * CUT_ENCLOSURE + CUT_SPACE) / (VIA + CUT_SPACE);
+    let span = count * (VIA + CUT_SPACE) - CUT_SPACE;
+    let x0 = snap(strip.x0 + (strip.width() - span) / 2);
+    (0..count).map(|k| (via, Rect::new(x0 + k * (VIA + CUT_SPACE), y - VIA / 2, x0 + k * (VIA + CUT_SPACE) + VIA, y - VIA / 2 + VIA))).collect()
+}
+
+/// Landing of a route on a terminal: the metal level and window where its stub
+/// starts, and the shapes that join the window to the terminal.
+fn landing(t: &Terminal, x: i64, y_track: i64, width: i64) -> (usize, Rect, Vec<(Layer, Rect)>) {
+    let r = t.rect;
+    let up = y_track > r.centre().1;
+    let sign = if up { 1 } else { -1 };
+    let mut shapes = Vec::new();
+    if t.layer == TOPMETAL1 {
+        // top plate: a TopMetal1 tab out over an island of Metal5 beyond the bottom plate
+        let plate = t.plate.unwrap_or(r);
+        let edge = if up { plate.y1 } else { plate.y0 };
+        let island = Rect::new(x - width / 2, edge + sign * PLATE_GAP, x + width / 2, edge + sign * (PLATE_GAP + ISLAND));
+        let inner = if up { r.y1 - 1000 } else { r.y0 + 1000 };
+        let far = if up { island.y1 } else { island.y0 };
+        shapes.push((TOPMETAL1, Rect::new(x - width / 2, inner, x + width / 2, far)));
+        shapes.extend(top_cut_array(&island.grow(-TOP_VIA_ENCLOSURE)));
+        shapes.push((METAL5, island));
+        return (5, island, shapes);
+    }
+    if t.layer == METAL5 {
+        // bottom plate: an extension beyond the plate edge holds the cuts
+        let edge = if up { r.y1 } else { r.y0 };
+        let window = Rect::new(x - width / 2, edge, x + width / 2, edge + sign * ISLAND);
+        shapes.push((METAL5, Rect::new(x - width / 2, edge - sign * 300, x + width / 2, edge + sign * ISLAND)));
+        return (5, window, shapes);
+    }
     let from = level(t.layer).unwrap_or(1);
-    let y_track = (track.0 + track.1) / 2;
+    if strip_terminal(t) && from == 1 {
+        // a Metal2 bar over the whole strip, on its side away from the device's middle
+        let outward = if t.outline.centre().1 > r.centre().1 { -1 } else { 1 };
+        let bar = if hbt_strip(t) { STRIP_BAR } else { SOURCE_BAR };
+        let (near, far) = if outward > 0 { (r.y0 + STRIP_INNER, r.y1 + bar) } else { (r.y1 - STRIP_INNER, r.y0 - bar) };
+        let bar = Rect::new(r.x0, near, r.x1, far);
+        shapes.extend(strip_row(VIA1, &r));
+        shapes.push((METAL2, bar));
+        return (2, bar, shapes);
+    }
+    if strip_terminal(t) {
+        return (from, r, shapes);
+    }
+    if let Some(pad) = end_pad(t) {
+        // a tall, narrow resistor end: Metal1 out past the device edge holds a cut array
+        shapes.push((METAL1, pad));
+        shapes.extend(cut_array(VIA1, &pad));
+        let window = Rect::new((x - width / 2).min(pad.x0), r.y0, (x + width / 2).max(pad.x1), r.y1);
+        shapes.push((METAL2, window));
+        return (2, window, shapes);
+    }
     // A short terminal gets a window of one cut row in its middle, so that the
     // pads keep clear of the device's other terminals.
     let window_height = if r.height() < 1000 { r.height().min(VIA + 2 * CUT_ENCLOSURE + 10) } else { r.height().min(width.max(600)) };
     let window_height = window_height / 10 * 10;
     let y0 = snap(y_track.clamp(r.y0 + window_height / 2, r.y1 - window_height / 2) - window_height / 2).max(r.y0).min(r.y1 - window_height);
-    let window = Rect::new((x - width / 2).max(r.x0), y0, (x + width / 2).min(r.x1), y0 + window_height);
-    for k in from.min(stub)..from.max(stub) {
-        shapes.extend(cut_array(VIAS[k - 1], &window));
-        if k > from.min(stub) {
-            shapes.push((metal(k), window));
+    (from, Rect::new((x - width / 2).max(r.x0), y0, (x + width / 2).min(r.x1), y0 + window_height), shapes)
+}
+
+/// A wide stub with via arrays at both ends.
+fn reach_wide(t: &Terminal, x: i64, track: (i64, i64), stub: usize, width: i64) -> Vec<(Layer, Rect)> {
+    let y_track = (track.0 + track.1) / 2;
+    if t.layer == TOPMETAL1 && stub == 6 {
+        return reach_top(t, x, track, width);
+    }
+    let (from, window, mut shapes) = landing(t, x, y_track, width);
+    let stub_rect = Rect::new(x - width / 2, window.y0.min(track.0), x + width / 2, window.y1.max(track.1));
+    // A whole-strip window keeps its pads below the stub's level, and the cuts
+    // into the stub stay under it.
+    let under = Rect::new(window.x0.max(stub_rect.x0), window.y0, window.x1.min(stub_rect.x1), window.y1);
+    let (low, high) = (from.min(stub), from.max(stub));
+    for k in low..high {
+        let next = if stub > from { k + 1 } else { k };
+        shapes.extend(cut_array(VIAS[k - 1], if next == stub { &under } else { &window }));
+        if k > low {
+            shapes.push((metal(k), if k == stub { under } else { window }));
         }
     }
-    let stub_rect = Rect::new(x - width / 2, window.y0.min(track.0), x + width / 2, window.y1.max(track.1));
     shapes.push((metal(stub), stub_rect));
     let landing = Rect::new(x - width / 2, track.0, x + width / 2, track.1);
-    shapes.extend(cut_array(VIAS[stub.min(3) - 1], &landing));
+    for k in stub.min(3)..stub.max(3) {
+        shapes.extend(cut_array(VIAS[k - 1], &landing));
+        if k > stub.min(3) {
+            shapes.push((metal(k), landing));
+        }
+    }
     shapes
+}
+
+/// A TopMetal1 stub straight from a top plate to a track, with a stack of
+/// via arrays down to Metal3 at the track.
+fn reach_top(t: &Terminal, x: i64, track: (i64, i64), width: i64) -> Vec<(Layer, Rect)> {
+    let r = t.rect;
+    let up = (track.0 + track.1) / 2 > r.centre().1;
+    let inner = if up { r.y1 - 1000 } else { r.y0 + 1000 };
+    let outer = if up { track.1 } else { track.0 };
+    let landing = Rect::new(x - width / 2, track.0, x + width / 2, track.1);
+    let mut shapes = vec![(TOPMETAL1, Rect::new(x - width / 2, inner, x + width / 2, outer))];
+    shapes.extend(top_cut_array(&landing.grow(-TOP_VIA_ENCLOSURE)));
+    shapes.push((METAL5, landing));
+    shapes.extend(cut_array(VIA4, &landing));
+    shapes.push((METAL4, landing));
+    shapes.extend(cut_array(VIA3, &landing));
+    shapes
+}
+
+/// TopVia1 cuts filling an area.
+fn top_cut_array(area: &Rect) -> Vec<(Layer, Rect)> {
+    let fit = |span: i64| ((span + TOP_VIA) / (2 * TOP_VIA)).max(1);
+    let (columns, rows) = (fit(area.width()), fit(area.height()));
+    let x0 = snap(area.x0 + (area.width() - (2 * columns - 1) * TOP_VIA) / 2);
+    let y0 = snap(area.y0 + (area.height() - (2 * rows - 1) * TOP_VIA) / 2);
+    let mut cuts = Vec::new();
+    for row in 0..rows {
+        for column in 0..columns {
+            let (x, y) = (x0 + 2 * column * TOP_VIA, y0 + 2 * row * TOP_VIA);
+            cuts.push((TOPVIA1, Rect::new(x, y, x + TOP_VIA, y + TOP_VIA)));
+        }
+    }
+    cuts
 }
 
 /// The shapes that join a terminal at x to a track at y_track over stub layer `stub`.
@@ -415,6 +565,12 @@ fn x_range(t: &Terminal) -> (i64, i64) {
     }
 }
 
+/// Horizontal extent of the shapes that reach the height y.
+fn span_at(shapes: &[(Layer, Rect)], y: i64) -> Option<(i64, i64)> {
+    let at: Vec<&Rect> = shapes.iter().map(|(_, r)| r).filter(|r| r.y0 <= y && y <= r.y1).collect();
+    Some((at.iter().map(|r| r.x0).min()?, at.iter().map(|r| r.x1).max()?))
+}
+
 /// Shapes reflected about x = 0.
 pub fn mirror_shapes(shapes: &[(Layer, Rect)]) -> Vec<(Layer, Rect)> {
     shapes.iter().map(|(layer, rect)| (*layer, rect.mirrored())).collect()
@@ -427,53 +583,37 @@ fn try_terminal(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn]) ->
 /// As try_terminal; with a partner net, the mirror image of the shapes must be free for it too.
 fn try_mirrored(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn], partner: Option<&str>) -> Option<(i64, Vec<(Layer, Rect)>)> {
     let current = terminal_current(t);
-    let width = wire_width(current);
-    let half_track = track_width(&t.net) / 2;
-    let track = (y_track - half_track, y_track - half_track + track_width(&t.net));
-    let (lo, hi) = if current > 0.0 {
-        // keep the stub over the terminal, or centred on it when the terminal is narrower
-        let (a, b) = (t.rect.x0 + width / 2, t.rect.x1 - width / 2);
-        if a <= b { (a, b) } else { (t.rect.centre().0, t.rect.centre().0) }
+    // Signal terminals of port and base nets take the widest stub that fits;
+    // a width of zero is the narrow stub with single cuts.
+    let widths: Vec<i64> = if current > 0.0 && strip_terminal(t) {
+        // a strip is landed along its length, so its stub need not be wider than it
+        vec![wire_width(current).min(t.rect.width() / 10 * 10)]
+    } else if current > 0.0 {
+        vec![wire_width(current)]
+    } else if rf_terminal(t) {
+        RF_WIDTHS.iter().copied().chain([0]).collect()
     } else {
-        x_range(t)
+        vec![0]
     };
-    // A stub that crosses its own device or any other takes Metal4 at every free
-    // x before it falls back to Metal2. Metal2 is the only way out of a narrow
-    // Metal1 terminal, and a foreign Metal2 stub over it leaves it unreachable.
-    let up = y_track > t.rect.centre().1;
-    let own = if up { t.outline.y1 > t.rect.y1 + 1000 } else { t.outline.y0 < t.rect.y0 - 1000 };
-    let path = if up { Rect::new(lo.min(hi), t.rect.y1, lo.max(hi), y_track) } else { Rect::new(lo.min(hi), y_track, lo.max(hi), t.rect.y0) };
-    let foreign = router.outlines.iter().any(|(name, r)| *name != t.owner && !t.outline.contains(r) && overlaps(r, &path.grow(STUB_WIDTH)));
-    let crosses = own || foreign;
-    let xs = candidates(lo, hi, t.rect.centre().0);
-    // a stub across the lower feedback resistor leaves Metal2 to its terminal
-    let layers: &[usize] = if own && t.owner.starts_with("RF") { &[4] } else { &[4, 2] };
-    let mut tries: Vec<(i64, usize)> = if crosses {
-        layers.iter().flat_map(|&stub| xs.iter().map(move |&x| (x, stub))).collect()
-    } else {
-        xs.iter().flat_map(|&x| [(x, 2), (x, 4)]).collect()
-    };
-    // Metal5 is the last way past a crossover near the axis, for a signal stub
-    if current == 0.0 {
-        tries.extend(xs.iter().map(|&x| (x, 5)));
-    }
     // A stub of a port, base or tail net first keeps a wide space from the
     // stubs of other nets, because long stubs side by side add most of a port
     // node's coupling.
     // The wide space never overrides the order of layers across a device, nor
-    // moves a stub up to Metal5.
+    // moves a stub up to Metal5. Within a layer and a space the widest stub wins.
     let passes: &[i64] = if paired(&t.net) { &[SIGNAL_SPACE, 0] } else { &[0] };
-    let groups: Vec<Vec<(i64, usize)>> = if crosses {
-        let mut layers: Vec<usize> = tries.iter().map(|&(_, stub)| stub).collect();
-        layers.dedup();
-        layers.iter().map(|&layer| tries.iter().copied().filter(|&(_, stub)| stub == layer).collect()).collect()
-    } else {
-        let (last, first): (Vec<(i64, usize)>, Vec<(i64, usize)>) = tries.iter().partition(|&&(_, stub)| stub == 5);
-        vec![first, last]
-    };
-    let tries: Vec<(i64, (i64, usize))> = groups.iter().flat_map(|group| passes.iter().flat_map(move |&space| group.iter().map(move |&attempt| (space, attempt)))).collect();
-    for (space, (x, stub)) in tries {
-        let shapes = if current > 0.0 && t.layer != TOPMETAL1 && t.layer != METAL5 {
+    let mut tries = Vec::new();
+    for (width_rank, &width) in widths.iter().enumerate() {
+        for (group, x, stub) in stub_places(router, t, y_track, width) {
+            for (space_rank, &space) in passes.iter().enumerate() {
+                tries.push(((group, space_rank, width_rank), x, stub, width, space));
+            }
+        }
+    }
+    tries.sort_by_key(|attempt| attempt.0);
+    let half_track = track_width(&t.net) / 2;
+    let track = (y_track - half_track, y_track - half_track + track_width(&t.net));
+    for (_, x, stub, width, space) in tries {
+        let shapes = if width > 0 {
             reach_wide(t, x, track, stub, width)
         } else {
             reach(t, x, y_track, stub)
@@ -496,10 +636,79 @@ fn try_mirrored(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn], pa
     None
 }
 
+/// Signal terminal of a port or base net whose route resistance has a tight budget.
+pub fn rf_terminal(t: &Terminal) -> bool {
+    (is_port(&t.net) || t.net.starts_with("base_")) && !t.owner.starts_with("RB") && terminal_current(t) == 0.0
+}
+
+/// Places a stub of one width may take, as (layer group, x, stub level) in order of preference.
+fn stub_places(router: &Router, t: &Terminal, y_track: i64, width: i64) -> Vec<(usize, i64, usize)> {
+    let current = terminal_current(t);
+    let (lo, hi) = if strip_terminal(t) {
+        // the landing covers the whole strip, so the stub may leave anywhere along it
+        (t.rect.x0 + width / 2, t.rect.x1 - width / 2)
+    } else if let (Some(pad), true) = (end_pad(t), width > 0) {
+        if pad.width() >= width { (pad.centre().0, pad.centre().0) } else { (pad.x1 - width / 2, pad.x0 + width / 2) }
+    } else if width > 0 && matches!(t.layer, TOPMETAL1 | METAL5) {
+        let margin = if t.layer == TOPMETAL1 { 1200 } else { 500 };
+        (t.rect.x0 + margin + width / 2, t.rect.x1 - margin - width / 2)
+    } else if width > 0 {
+        // keep the stub over the terminal, or centred on it when the terminal is narrower
+        let (a, b) = (t.rect.x0 + width / 2, t.rect.x1 - width / 2);
+        if a <= b { (a, b) } else { (t.rect.centre().0, t.rect.centre().0) }
+    } else {
+        x_range(t)
+    };
+    if width > 0 && width < PLATE_STUB && matches!(t.layer, TOPMETAL1 | METAL5) {
+        return Vec::new();
+    }
+    if hi < lo && width > 0 && (strip_terminal(t) || end_pad(t).is_some() || matches!(t.layer, TOPMETAL1 | METAL5)) {
+        return Vec::new();
+    }
+    // A stub that crosses its own device or any other takes Metal4 at every free
+    // x before it falls back to Metal2. Metal2 is the only way out of a narrow
+    // Metal1 terminal, and a foreign Metal2 stub over it leaves it unreachable.
+    let up = y_track > t.rect.centre().1;
+    let own = if up { t.outline.y1 > t.rect.y1 + 1000 } else { t.outline.y0 < t.rect.y0 - 1000 };
+    let reach_x = width.max(STUB_WIDTH) / 2 + STUB_WIDTH;
+    let crosses = |x: i64| {
+        let path = if up { Rect::new(x - reach_x, t.rect.y1, x + reach_x, y_track) } else { Rect::new(x - reach_x, y_track, x + reach_x, t.rect.y0) };
+        own || router.outlines.iter().any(|(name, r)| *name != t.owner && !t.outline.contains(r) && overlaps(r, &path))
+    };
+    let xs = candidates(lo, hi, t.rect.centre().0);
+    // a stub across the lower feedback resistor leaves Metal2 to its terminal
+    let layers: &[usize] = if own && t.owner.starts_with("RF") { &[4] } else { &[4, 2] };
+    let mut places: Vec<(usize, i64, usize)> = Vec::new();
+    for (group, &stub) in layers.iter().enumerate() {
+        for &x in &xs {
+            if crosses(x) {
+                places.push((group, x, stub));
+            } else if group == 0 {
+                places.extend([(0, x, 2), (0, x, 4)]);
+            }
+        }
+    }
+    // Metal5 is the last way past a crossover near the axis, for a signal stub
+    if current == 0.0 && width == 0 {
+        places.extend(xs.iter().map(|&x| (layers.len(), x, 5)));
+    }
+    // A wide stub from a MIM plate stays on the plate's own level first, above
+    // every stub of the lower metals.
+    if width > 0 && matches!(t.layer, TOPMETAL1 | METAL5) {
+        let direct = level(t.layer).unwrap_or(5);
+        let mut first: Vec<(usize, i64, usize)> = xs.iter().map(|&x| (0, x, direct)).collect();
+        first.extend(places.into_iter().map(|(group, x, stub)| (group + 1, x, stub)));
+        places = first;
+    }
+    places
+}
+
 pub fn track_width(net: &str) -> i64 {
     let current = net_current(net);
     if current > 0.0 {
         wire_width(current).max(POWER_TRACK)
+    } else if net.starts_with("base_") {
+        BASE_TRACK
     } else {
         TRACK_WIDTH
     }
@@ -536,6 +745,14 @@ fn net_rank(net: &str) -> (u8, String) {
 pub fn route(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, fixed: &BTreeMap<String, usize>, pins: &[&str]) -> Result<Routed> {
     let mut router = Router::new(plan, leaves);
     let terms = terminals(plan, leaves)?;
+    router.shapes.extend(emitter_bridges(&terms));
+    // No wire under a MIM plate, so that no net couples to one plate of a pair
+    // alone (a vcc strap under one Cc once gave its base 18 fF to vcc).
+    for p in plan.placed.iter().filter(|p| p.leaf.starts_with("cmim")) {
+        for layer in [METAL2, METAL3, METAL4] {
+            router.reserved.push(Drawn { layer, rect: p.bbox, net: None });
+        }
+    }
     let mut by_net: BTreeMap<String, Vec<&Terminal>> = BTreeMap::new();
     for t in &terms {
         by_net.entry(t.net.clone()).or_default().push(t);
@@ -713,37 +930,35 @@ fn pair_wiring(router: &Router, first: &str, second: &str, list: &[&Terminal], (
     let left_of = |t: &Terminal| t.rect.centre().0 < 0;
 
     // stubs
+    // Terminals that carry DC current have the least room to move, so they go first.
+    let mut ordered: Vec<&Terminal> = list.to_vec();
+    ordered.sort_by_key(|t| terminal_current(t) == 0.0);
     let mut hits = Vec::new();
-    for t in list {
+    for t in ordered {
         let y = if left_of(t) { y_left } else { y_right };
         let (x, shapes) = try_mirrored(router, t, y, &extra, Some(second))?;
         extra.extend(labelled(first, &shapes));
         extra.extend(labelled(second, &mirror_shapes(&shapes)));
-        hits.push((x, terminal_flow(t), left_of(t), 300.max(wire_width(terminal_current(t)) / 2)));
+        let (x0, x1) = span_at(&shapes, y).unwrap_or((x - 300, x + 300));
+        hits.push((left_of(t), (x0.min(x - 300), x1.max(x + 300))));
     }
 
     // tracks, each side with the crossover as one more terminal
     let track_w = track_width(first);
     let width = wire_width(passing.abs());
     let mut spines = Vec::new();
-    for (left, y, cross_x, cross_flow) in [(true, y_left, -end, -passing), (false, y_right, end, passing)] {
-        let mut flows: Vec<(i64, f64)> = hits.iter().filter(|h| h.2 == left && h.1 != 0.0).map(|h| (h.0, h.1)).collect();
-        if cross_flow != 0.0 {
-            flows.push((cross_x, cross_flow));
-        }
-        let ends: Vec<(i64, i64)> = hits.iter().filter(|h| h.2 == left).map(|h| (h.0, h.3)).chain([(cross_x, width / 2)]).collect();
-        let x0 = ends.iter().map(|(x, reach)| x - reach).min().unwrap_or(0);
-        let x1 = ends.iter().map(|(x, reach)| x + reach).max().unwrap_or(0);
+    for (left, y, cross_x) in [(true, y_left, -end), (false, y_right, end)] {
+        let ends: Vec<(i64, i64)> = hits.iter().filter(|h| h.0 == left).map(|h| h.1).chain([(cross_x - width / 2, cross_x + width / 2)]).collect();
+        let x0 = ends.iter().map(|e| e.0).min().unwrap_or(0);
+        let x1 = ends.iter().map(|e| e.1).max().unwrap_or(0);
         let full = Rect::new(x0, y - track_w / 2, x1, y - track_w / 2 + track_w);
-        let (spine, shapes) = graded_track(first, &full, y, &flows).unwrap_or((full, vec![full]));
-        let mut drawn: Vec<(Layer, Rect)> = shapes.iter().filter(|r| **r != spine).map(|r| (METAL3, *r)).collect();
-        drawn.insert(0, (METAL3, spine));
+        let drawn = vec![(METAL3, full)];
         if !router.all_free(&drawn, first, &extra) || !router.all_free(&mirror_shapes(&drawn), second, &extra) {
             return None;
         }
         extra.extend(labelled(first, &drawn));
         extra.extend(labelled(second, &mirror_shapes(&drawn)));
-        spines.push(spine);
+        spines.push(full);
     }
     Some((extra, spines))
 }
@@ -766,6 +981,10 @@ fn attempt(router: &Router, list: &[&Terminal], y: i64, net: &str) -> Attempt {
 /// Routes one net to a main track; terminals that cannot reach it go to a
 /// secondary track in another channel, joined to the main one by a trunk.
 fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &mut [usize], net: &str, list: &[&Terminal], order: &[usize]) -> Result<()> {
+    // terminals that carry DC current take their wide stubs first
+    let mut list: Vec<&Terminal> = list.to_vec();
+    list.sort_by_key(|t| terminal_current(t) == 0.0);
+    let list = list.as_slice();
     let slots = track_slots(net);
     let mut best: Option<(usize, usize, Attempt)> = None;
     for &k in order {
@@ -786,10 +1005,10 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
     let y_main = slot_y(&plan.channels[main], used[main], slots);
     used[main] += slots;
     let mut main_xs: Vec<i64> = results.iter().flatten().map(|(x, _)| *x).collect();
-    let flows: Vec<(i64, f64)> = list.iter().zip(&results).filter_map(|(t, r)| r.as_ref().map(|(x, _)| (*x, terminal_flow(t)))).filter(|(_, f)| *f != 0.0).collect();
 
     // secondary tracks
     let mut secondary: Vec<(usize, i64, Vec<i64>)> = Vec::new();
+    let mut secondary_current: BTreeMap<usize, f64> = BTreeMap::new();
     for (t, result) in list.iter().zip(&results) {
         if result.is_some() {
             continue;
@@ -806,6 +1025,7 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
             };
             if let Some((x, shapes)) = try_terminal(router, t, y, &extra) {
                 extra.extend(shapes.into_iter().map(|(layer, rect)| Drawn { layer, rect, net: Some(net.to_string()) }));
+                *secondary_current.entry(c).or_default() += terminal_current(t);
                 match secondary.iter_mut().find(|s| s.0 == c) {
                     Some(s) => s.2.push(x),
                     None => {
@@ -824,28 +1044,51 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
 
     // trunks from each secondary track to the main one
     let half = plan.placed.iter().map(|p| p.bbox.x0.abs().max(p.bbox.x1.abs())).max().unwrap_or(0);
-    let trunk_width = wire_width(net_current(net));
     let track_half = track_width(net) / 2;
+    // the tracks reach past their outermost stubs by half the widest stub
+    let mut reach_out = 300.max(wire_width(net_current(net)) / 2);
     for (c, y, xs) in secondary.iter_mut() {
+        // A trunk is as wide as the current of its secondary track. The vss
+        // trunks keep the whole net's width, because they also carry the
+        // substrate rings' return.
+        let current = if net == "vss" { net_current(net) } else { secondary_current.get(c).copied().unwrap_or(0.0) };
+        let trunk_width = wire_width(current);
+        reach_out = reach_out.max(trunk_width / 2);
         let centre = xs.iter().sum::<i64>() / xs.len() as i64;
+        // Where no column is free, the trunk may pass under a MIM plate after all,
+        // so the keep-outs are lifted for a second search. Metal5 is the last
+        // layer of each search.
+        let keep_outs: Vec<Drawn> = router.reserved.iter().filter(|d| d.net.is_none()).cloned().collect();
+        let (low, high) = ((*y).min(y_main), (*y).max(y_main));
         let mut joined = false;
-        'search: for x in candidates(-half, half, centre) {
-            for stub in [4, 2] {
-                let (low, high) = ((*y).min(y_main), (*y).max(y_main));
-                let mut shapes = vec![(metal(stub), Rect::new(x - trunk_width / 2, low - track_half, x + trunk_width / 2, high + track_half))];
-                for end in [*y, y_main] {
-                    let landing = Rect::new(x - trunk_width / 2, end - track_half, x + trunk_width / 2, end - track_half + track_width(net));
-                    shapes.extend(cut_array(VIAS[stub.min(3) - 1], &landing));
-                }
-                if router.all_free(&shapes, net, &extra) {
-                    extra.extend(shapes.into_iter().map(|(layer, rect)| Drawn { layer, rect, net: Some(net.to_string()) }));
-                    xs.push(x);
-                    main_xs.push(x);
-                    joined = true;
-                    break 'search;
+        'search: for pass in 0..2 {
+            if pass == 1 {
+                router.reserved.retain(|d| d.net.is_some());
+            }
+            for x in candidates(-half, half, centre) {
+                for stub in [4, 2, 5] {
+                    let mut shapes = vec![(metal(stub), Rect::new(x - trunk_width / 2, low - track_half, x + trunk_width / 2, high + track_half))];
+                    for end in [*y, y_main] {
+                        let landing = Rect::new(x - trunk_width / 2, end - track_half, x + trunk_width / 2, end - track_half + track_width(net));
+                        for k in stub.min(3)..stub.max(3) {
+                            shapes.extend(cut_array(VIAS[k - 1], &landing));
+                            if k > 3 {
+                                shapes.push((metal(k), landing));
+                            }
+                        }
+                    }
+                    if router.all_free(&shapes, net, &extra) {
+                        extra.extend(shapes.into_iter().map(|(layer, rect)| Drawn { layer, rect, net: Some(net.to_string()) }));
+                        xs.push(x);
+                        main_xs.push(x);
+                        joined = true;
+                        break 'search;
+                    }
                 }
             }
         }
+        router.reserved.retain(|d| d.net.is_some());
+        router.reserved.extend(keep_outs);
         if !joined {
             bail!("net {net}: no free trunk from channel {c} to channel {main}");
         }
@@ -853,27 +1096,17 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
 
     // tracks
     let width = track_width(net);
-    let single = secondary.is_empty();
     let mut tracks = vec![(main, y_main, main_xs)];
     tracks.extend(secondary.into_iter());
     for (c, y, xs) in &tracks {
-        let reach_out = 300.max(trunk_width / 2);
         let x0 = xs.iter().min().copied().unwrap_or(0) - reach_out;
         let x1 = xs.iter().max().copied().unwrap_or(0) + reach_out;
         let rect = Rect::new(x0, y - width / 2, x1, y - width / 2 + width);
         if router.clashes(METAL3, &rect, net, &extra) {
             bail!("net {net}: its track in channel {c} clashes on Metal3");
         }
-        match graded_track(net, &rect, *y, &flows) {
-            Some((spine, shapes)) if single => {
-                extra.extend(shapes.into_iter().map(|r| Drawn { layer: METAL3, rect: r, net: Some(net.to_string()) }));
-                routed.tracks.push(Track { net: net.to_string(), channel: *c, rect: spine });
-            }
-            _ => {
-                extra.push(Drawn { layer: METAL3, rect, net: Some(net.to_string()) });
-                routed.tracks.push(Track { net: net.to_string(), channel: *c, rect });
-            }
-        }
+        extra.push(Drawn { layer: METAL3, rect, net: Some(net.to_string()) });
+        routed.tracks.push(Track { net: net.to_string(), channel: *c, rect });
     }
     router.shapes.extend(extra);
     routed.channel_of.insert(net.to_string(), main);
@@ -1030,54 +1263,6 @@ mod tests {
         assert_eq!(cut_array(VIA1, &Rect::new(0, 0, 250, 250)).len(), 1, "a small area keeps one centred cut");
     }
 
-    fn port_track(flows: &[(i64, f64)]) -> Option<(Rect, Vec<Rect>)> {
-        let width = track_width("a_p");
-        let full = Rect::new(-40_000, 10_000 - width / 2, 40_000, 10_000 - width / 2 + width);
-        graded_track("a_p", &full, 10_000, flows)
-    }
-
-    fn width_at(shapes: &[Rect], x: i64) -> i64 {
-        shapes.iter().filter(|r| r.x0 < x && x < r.x1).map(|r| r.height()).max().unwrap_or(0)
-    }
-
-    #[test]
-    fn port_track_is_wide_only_where_current_flows() {
-        let load = TAIL_MA / 2.0;
-        let flows = [(-30_000, -load / 2.0), (-7_000, load), (30_000, -load / 2.0)];
-        let (spine, shapes) = port_track(&flows).expect("balanced port flows");
-        assert_eq!(spine.height(), TRACK_WIDTH);
-        assert_eq!(spine.width(), 80_000);
-        assert_eq!(width_at(&shapes, -35_000), TRACK_WIDTH, "beyond the last collector");
-        assert_eq!(width_at(&shapes, -20_000), wire_width(load / 2.0));
-        assert_eq!(width_at(&shapes, 10_000), wire_width(load / 2.0));
-        assert_eq!(width_at(&shapes, -7_000), track_width("a_p"), "full pad under the load stub");
-        assert_eq!(width_at(&shapes, 35_000), TRACK_WIDTH);
-    }
-
-    #[test]
-    fn port_track_grades_in_either_order() {
-        let load = TAIL_MA / 2.0;
-        let forward = [(-30_000, -load / 4.0), (-7_000, load), (20_000, -load * 3.0 / 4.0)];
-        let mut backward = forward;
-        backward.reverse();
-        let (_, a) = port_track(&forward).unwrap();
-        let (_, b) = port_track(&backward).unwrap();
-        assert_eq!(a, b);
-        assert_eq!(width_at(&a, -20_000), wire_width(load / 4.0));
-        assert_eq!(width_at(&a, 0), wire_width(load * 3.0 / 4.0));
-        assert!(width_at(&a, 0) > width_at(&a, -20_000));
-    }
-
-    #[test]
-    fn unbalanced_or_foreign_track_stays_full_width() {
-        let load = TAIL_MA / 2.0;
-        assert!(port_track(&[(-7_000, load), (30_000, -load / 2.0)]).is_none());
-        assert!(port_track(&[(-7_000, load), (30_000, -load / 2.0 - 0.01), (-30_000, -load / 2.0)]).is_none());
-        assert!(port_track(&[]).is_none());
-        let full = Rect::new(0, 0, 1000, 1000);
-        assert!(graded_track("load_ct", &full, 500, &[(0, 1.0), (900, -1.0)]).is_none());
-    }
-
     fn stub_layer(outlines: Vec<(String, Rect)>, blocker: Option<Drawn>) -> (i64, Layer) {
         let rect = Rect::new(0, 0, 2000, 300);
         let t = Terminal { owner: "RB1".to_string(), name: "2".to_string(), net: "base_1".to_string(), layer: METAL1, rect, plate: None, outline: Rect::new(-200, -600, 2200, 8000) };
@@ -1116,7 +1301,101 @@ mod tests {
         assert_eq!(terminal_current(&terminal("MTR", "g", "gate_rev")), 0.0);
         assert_eq!(terminal_current(&terminal("RF1", "1", "a_p")), 0.0);
         assert!(track_slots("vss") > track_slots("a_p") && track_slots("a_p") > track_slots("base_1"));
-        assert_eq!(track_slots("base_1"), 1);
+        assert!(track_width("base_1") >= 6 * TRACK_WIDTH, "base tracks are drawn for resistance");
+    }
+
+    // ---- Landings for resistance -------------------------------------------
+
+    fn half(owner: &str, name: &str, net: &str, rect: Rect) -> Terminal {
+        let outline = Rect::new(rect.x0 - 2425, -3330, rect.x1 + 2425, 3780);
+        Terminal { owner: owner.to_string(), name: name.to_string(), net: net.to_string(), layer: METAL1, rect, plate: None, outline }
+    }
+
+    #[test]
+    fn base_strip_lands_along_its_whole_length() {
+        let strip = Rect::new(-975, -1260, 13925, -1020);
+        let t = half("Q1a", "b", "base_1", strip);
+        let (from, bar, shapes) = landing(&t, 6000, 20_000, 2500);
+        assert_eq!(from, 2);
+        let cuts = on(&shapes, VIA1);
+        assert_eq!(cuts.len() as i64, (strip.width() - 2 * CUT_ENCLOSURE + CUT_SPACE) / (VIA + CUT_SPACE));
+        assert!(cuts.iter().all(|c| strip.contains(c)), "cuts stay on the strip");
+        let span = cuts.iter().map(|c| c.x1).max().unwrap() - cuts.iter().map(|c| c.x0).min().unwrap();
+        assert!(span > strip.width() - 2 * (VIA + CUT_SPACE), "the row runs the whole strip, {span}");
+        assert_eq!((bar.x0, bar.x1), (strip.x0, strip.x1));
+        // the bar keeps the Metal2 space from the emitter, which is above the base strip
+        assert!(-785 - bar.y1 >= spacing(METAL2) && bar.y0 < strip.y0);
+    }
+
+    #[test]
+    fn collector_bar_grows_away_from_the_emitter() {
+        let strip = Rect::new(-925, 1020, 13875, 1460);
+        let (_, bar, _) = landing(&half("Q3a", "c", "a_p", strip), 6000, -20_000, 2000);
+        assert!(bar.y0 - 770 >= spacing(METAL2) && bar.y1 > strip.y1);
+    }
+
+    #[test]
+    fn wide_stub_cuts_into_the_stub_stay_under_it() {
+        let strip = Rect::new(-925, 1020, 13875, 1460);
+        let t = half("Q3a", "c", "a_p", strip);
+        let shapes = reach_wide(&t, 6000, (20_000, 24_000), 4, 2000);
+        let stub = Rect::new(5000, 0, 7000, 30_000);
+        assert!(on(&shapes, VIA3).iter().all(|c| c.x0 >= stub.x0 && c.x1 <= stub.x1), "Via3 outside the Metal4 stub");
+        assert!(on(&shapes, METAL4).iter().all(|r| r.x0 >= stub.x0 && r.x1 <= stub.x1));
+        assert!(on(&shapes, VIA2).len() > on(&shapes, VIA3).len() / 2 * 3, "Via2 fills the whole bar");
+    }
+
+    #[test]
+    fn feedback_end_pad_grows_outward_only_for_port_nets() {
+        let rect = Rect::new(-3040, -1000, -2740, 960);
+        let outline = Rect::new(-3220, -1200, 3230, 1200);
+        let t = Terminal { owner: "RF1".to_string(), name: "1".to_string(), net: "a_p".to_string(), layer: METAL1, rect, plate: None, outline };
+        let pad = end_pad(&t).expect("a port end gets a pad");
+        assert_eq!((pad.x0, pad.x1), (outline.x0 - END_PAD, rect.x1), "left end grows left");
+        let right = Terminal { rect: rect.mirrored(), net: "b_p".to_string(), ..t.clone() };
+        let pad = end_pad(&right).unwrap();
+        assert_eq!((pad.x0, pad.x1), (-rect.x1, outline.x1 + END_PAD), "right end grows right");
+        assert!(end_pad(&Terminal { net: "load_ct".to_string(), ..t.clone() }).is_none());
+        let square = Terminal { rect: Rect::new(-3040, -1000, -2740, -100), ..t.clone() };
+        assert!(end_pad(&square).is_some(), "exactly three times as tall as wide");
+        let flat = Terminal { rect: Rect::new(-3040, -1000, -2740, -110), ..t };
+        assert!(end_pad(&flat).is_none(), "a terminal just under three times as tall as wide");
+    }
+
+    fn emitter(owner: &str, net: &str, x0: i64) -> Terminal {
+        Terminal { name: "e".to_string(), layer: METAL2, ..half(owner, "e", net, Rect::new(x0, -785, x0 + 14_800, 770)) }
+    }
+
+    #[test]
+    fn emitter_bridges_join_neighbours_of_one_tail_in_either_order() {
+        let pitch = 14_800 + 5850;
+        let list = vec![emitter("Q1a", "tail_fwd", 0), emitter("Q2a", "tail_fwd", pitch), emitter("Q4a", "tail_rev", 2 * pitch)];
+        let bridges = emitter_bridges(&list);
+        let metal2: Vec<&Drawn> = bridges.iter().filter(|d| d.layer == METAL2).collect();
+        assert_eq!(metal2.len(), 1, "only the two tail_fwd halves are bridged");
+        assert_eq!((metal2[0].rect.x0, metal2[0].rect.x1), (14_800, pitch));
+        assert!(bridges.iter().all(|d| d.net.as_deref() == Some("tail_fwd")));
+        assert!(bridges.iter().filter(|d| d.layer == VIA2).all(|d| d.rect.x0 >= 14_800 + 300 && d.rect.x1 <= pitch - 300));
+        let mut reversed = list.clone();
+        reversed.reverse();
+        assert_eq!(emitter_bridges(&reversed).len(), bridges.len());
+    }
+
+    #[test]
+    fn emitters_just_past_the_bridge_gap_stay_apart() {
+        let at = |gap: i64| emitter_bridges(&[emitter("Q1a", "tail_fwd", 0), emitter("Q2a", "tail_fwd", 14_800 + gap)]).len();
+        assert!(at(BRIDGE_GAP) > 0);
+        assert_eq!(at(BRIDGE_GAP + 5), 0);
+        assert_eq!(emitter_bridges(&[]).len(), 0);
+    }
+
+    #[test]
+    fn only_port_and_base_signal_terminals_take_wide_stubs() {
+        assert!(rf_terminal(&terminal("CC1", "plus", "a_p")));
+        assert!(rf_terminal(&terminal("CC1", "minus", "base_1")));
+        assert!(!rf_terminal(&terminal("RB1", "2", "base_1")), "Rb is 4 kohm");
+        assert!(!rf_terminal(&terminal("RL1", "1", "a_p")), "load ends carry current and take its width");
+        assert!(!rf_terminal(&terminal("RREF", "1", "vcc")));
     }
 
     // ---- Crossovers and pairs ---------------------------------------------
