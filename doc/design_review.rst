@@ -108,8 +108,8 @@ this project.
        for the halves. VCE is read from labelled nets.
      - The lvs check of ``signoff run signoff/bda.toml`` on the generated
        layout. The test design_seed checks that the netlist carries m = 2. The
-       dir_pin_swapped fault is not entered yet, and its row stands on
-       signoff/pending.
+       fault dir_pin_swapped is refused by ``make views``, because
+       ``bitwain gds`` finds the dir_b label on no shape of its net.
    * - DR9
      - low
      - The quad order Q1a Q2a Q3a Q4a over Q4b Q3b Q2b Q1b maps Q1 onto Q4
@@ -228,6 +228,57 @@ following table with the test or run that covers each.
      - The test route_report shows a strip fed at one end reading a third of
        its end-to-end resistance. The route report's section 2 gives every
        strip's wire, which the stand-in splices in.
+
+3. Layout findings of the second round
+======================================
+
+The same review read the extracted netlist of the first layout and named six
+layout faults. Each is listed in the following table with what was done. The
+capacitances after the change are those of the symmetry section of
+build/bda/route_report.md, written by ``make views`` on the merged layout of
+this issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 38 32
+
+   * - finding
+     - handling
+     - figure after the change
+   * - A vcc Metal4 strap on the B side alone ran under the b_p coupling
+       capacitor's plate (base_3 to vcc 18.3 fF, base_1 to vcc 0.12 fF).
+     - Fixed. No Metal2, Metal3 or Metal4 of any net runs under a MIM plate.
+     - base_1 to vcc 0.54 fF, base_3 to vcc 0.66 fF.
+   * - Within a port the p line ran nearer the tails than the n line (a_n to
+       tail_rev 5.64 fF, a_p 3.88 fF).
+     - Still open. The emitter straps beside the collector wiring raised both.
+     - a_p to tail_rev 13.98 fF, a_n to tail_rev 15.76 fF (12 percent apart);
+       the same on side B.
+   * - Every A-side net crossed the axis on Metal2 and every B-side net on
+       Metal4.
+     - Answered. Two nets that exchange sides must cross each other at the
+       axis, so one takes each level there. The cut counts are equal, so the
+       resistance is equal on both sides. An alternation of the levels
+       between pairs was tried and left the vcc trunk without a free column.
+     - A against B totals within 0.5 percent (a_p, b_p), 1.2 percent (a_n,
+       b_n), 0.1 percent (base_1, base_3) and 3.2 percent (base_2, base_4).
+   * - bias_ct coupled 1.4 to 1.9 fF to b_p, a_n and b_n but 0.42 fF to a_p.
+     - Fixed between the sides, open between p and n.
+     - bias_ct to a_p and to b_p 4.31 fF each, to a_n and to b_n 0.75 fF each.
+   * - The quad ring reached vss through two single-cut via stacks and 0.3 um
+       Metal4 lines.
+     - Fixed. Each side of the ring has a 4 um Metal1 flange with Via1 to Via3
+       arrays up to a 4 um Metal4 strap that lands on the vss track with a
+       Via3 array, and ``bitwain gds`` refuses straps off the A and B mirror.
+     - The test layout_taps counts the cuts of every strap.
+   * - The top 105 um of the cell had no substrate tap.
+     - Fixed for the quad and the rows above it. p+ taps run around the
+       capacitor and resistor rows, and ``bitwain gds`` refuses a layout with
+       a device there more than 20 um from a tap (the kit's latch-up
+       distance).
+     - Worst distance 11.90 um. The bias row below the quad is not checked,
+       and parts of it are 45.1 um from a tap (a listed miss in the test
+       layout_taps).
 
 4. Second review of the plan
 ============================
