@@ -473,7 +473,7 @@ fn every_cut_counted_twice_fails_against_magic() {
 }
 
 #[test]
-#[ignore = "listed miss: the route is 38 of its 50 ohm in single cuts and the net's widest wire, a 4 um track pad, carries none of its current, so a twice-wide copy still agrees with Magic"]
+#[ignore = "listed miss: no wire of the route holds half of its 0.94 ohm (Metal3 track about 0.40, cut arrays 0.42, TopMetal1 stub 0.13), so a twice-wide copy of any one wire moves it by less than the agreement limit"]
 fn widest_wire_at_twice_its_width_fails_against_magic() {
     let b = built();
     let mut shapes = conductors(&b.top);
