@@ -15,7 +15,7 @@ pub struct Piece {
     pub what: String,
 }
 
-fn find(parent: &mut [usize], k: usize) -> usize {
+pub(crate) fn find(parent: &mut [usize], k: usize) -> usize {
     let mut root = k;
     while parent[root] != root {
         root = parent[root];

@@ -7,6 +7,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{bail, Result};
 
+use super::connect::find;
 use super::geom::*;
 
 // ---- Kit resistances (Magic nominal rules) ----------------------------------
@@ -87,20 +88,6 @@ fn joined(a: &Conductor, b: &Conductor) -> bool {
         None => false,
     };
     through(a, b) || through(b, a)
-}
-
-fn find(parent: &mut [usize], k: usize) -> usize {
-    let mut root = k;
-    while parent[root] != root {
-        root = parent[root];
-    }
-    let mut k = k;
-    while parent[k] != root {
-        let next = parent[k];
-        parent[k] = root;
-        k = next;
-    }
-    root
 }
 
 /// Drops repeated shapes, keeping the pin and track marks of every copy.
