@@ -81,6 +81,6 @@ The route bench (benches/bda/route.py) prints the worst ratio of resistance to b
 
 ## 6. Extracted netlist
 
-The BDA is signed off on a stand-in netlist, build/bda/bda_extracted.spice, which signoff/bda.toml names as the cell's `extracted` netlist. signoff's Magic extraction (R and C) puts every npn13G2 pin on the bare node of its net, so the wires to the HBTs, the PCell's own strips included, carry no resistance there. `make views` therefore runs `signoff extract` with the stand-in unset, and scripts/standin.py then moves the c, b and e pins of every npn13G2 but the dummies to a node of their own. Each new node is joined to the node of Magic's network on the same net with the least resistance from the terminal strip, as hbt_reach.csv gives it for every node of the route report's network. A Magic node counts only where it lies within sqrt(2) times the drawn width of a node of that network (plus one Magic unit), and it then takes that node's resistance, so the track that Magic reduces away is in the value. Every spec row at every corner, the mismatch samples and the planted faults are simulated on this netlist.
+The BDA is signed off on a stand-in netlist, build/bda/bda_extracted.spice, which signoff/bda.toml names as the cell's `extracted` netlist. signoff's Magic extraction (R and C) puts every npn13G2 pin on the bare node of its net, so the wires to the HBTs, the PCell's own strips included, carry no resistance there. `make views` therefore runs `signoff extract` with the stand-in unset, and scripts/standin.py then moves the c, b and e pins of every npn13G2 but the dummies to a node of their own. Each new node is joined to the node of Magic's network on the same net with the least resistance from the terminal strip, as hbt_reach.csv gives it for every node of the route report's network. A Magic node counts only where it lies within sqrt(2) times the drawn width of a node of that network (plus one Magic unit), and it then takes that node's resistance, so the track that Magic reduces away is in the value. Every spec row at every corner, the mismatch samples and the planted faults are simulated on this netlist. The stand-in errs on the high side where two npn13G2 pins of one net are joined by a short wire of their own, because their current then runs through the Magic node that each is joined to. The emitter link of a pair is 0.215 ohm in the route report and 0.87 ohm in the stand-in, while the base and port routes agree within 10 percent (both from `make views` at the merge of this layout).
 
 The same script appends a symmetry section to build/bda/route_report.md, with the capacitance of each RF net and chosen couplings, p against n and side A against side B. `standin.py check` compares a stand-in with its inputs, and tests/standin.rs drives the script on the cases in tests/cases/standin/.
