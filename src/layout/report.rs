@@ -142,7 +142,9 @@ fn budget(routes: Option<&Routes>, route: &str) -> Option<f64> {
         "port_rl" => r.port_rl_ohm,
         "base_cc" => r.base_cc_ohm,
         "base_rb" => r.base_rb_ohm,
-        _ => r.emitter_ohm,
+        "emitter" => r.emitter_ohm,
+        // an unknown route gets no budget, which the route bench refuses
+        _ => return None,
     })
 }
 
