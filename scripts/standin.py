@@ -49,6 +49,20 @@ def read_text(path):
         raise InputError(path, None, "is not UTF-8 text")
 
 
+def write_whole(path, lines):
+    """Writes through a temporary file and a rename, so a failure leaves the old file."""
+    directory = os.path.dirname(os.path.abspath(path))
+    handle, temporary = tempfile.mkstemp(prefix="." + os.path.basename(path) + ".", dir=directory)
+    try:
+        with os.fdopen(handle, "w", encoding="utf-8") as stream:
+            stream.write("\n".join(lines) + "\n")
+        os.replace(temporary, path)
+    except BaseException:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+        raise
+
+
 def parse_number(text, path, line, what):
     try:
         value = float(text)
@@ -459,16 +473,7 @@ def splice(args):
     out.append(netlist.ends_line)
     out.extend(netlist.tail)
 
-    directory = os.path.dirname(os.path.abspath(args.out))
-    handle, temporary = tempfile.mkstemp(prefix=".standin.", dir=directory)
-    try:
-        with os.fdopen(handle, "w", encoding="utf-8") as stream:
-            stream.write("\n".join(out) + "\n")
-        os.replace(temporary, args.out)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
+    write_whole(args.out, out)
 
     print(f"largest distance to our node {largest[0] / 1000.0:.3f} um ({largest[1]})")
     print(f"standin: {len(added)} resistors spliced into {len(pairs)} npn13G2, {args.out} written")
@@ -692,16 +697,7 @@ def symmetry(args):
         rest = report[end:] if end is not None else []
         body = report[:start] + section + ([""] + rest if rest else [])
 
-    directory = os.path.dirname(os.path.abspath(args.report))
-    handle, temporary = tempfile.mkstemp(prefix=".route_report.", dir=directory)
-    try:
-        with os.fdopen(handle, "w", encoding="utf-8") as stream:
-            stream.write("\n".join(body) + "\n")
-        os.replace(temporary, args.report)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
+    write_whole(args.report, body)
     print("\n".join(section))
 
 

@@ -34,12 +34,16 @@ def number(text, name, where):
     return value
 
 
-def worst_ratio(path):
+def read_lines(path):
     try:
         with open(path, encoding="utf-8") as handle:
-            lines = handle.read().split("\n")
+            return handle.read().split("\n")
     except OSError as error:
         raise Unreadable(f"{path}: cannot read: {error.strerror}") from None
+
+
+def worst_ratio(path):
+    lines = read_lines(path)
     if lines and lines[-1] == "":
         lines.pop()
     if not lines:
@@ -75,11 +79,7 @@ def worst_ratio(path):
 
 def spliced(path):
     """The Rhbt_ resistors of a netlist, by name."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            lines = handle.read().split("\n")
-    except OSError as error:
-        raise Unreadable(f"{path}: cannot read: {error.strerror}") from None
+    lines = read_lines(path)
     found = {}
     for number_of_line, line in enumerate(lines, start=1):
         words = line.split()
@@ -97,11 +97,7 @@ def spliced(path):
 def check_netlist(reach_path, netlist_path):
     """The simulated netlist must carry a wire for every npn13G2 terminal of
     this layout, each with one of the terminal's resistances in the reach file."""
-    try:
-        with open(reach_path, encoding="utf-8") as handle:
-            lines = handle.read().split("\n")
-    except OSError as error:
-        raise Unreadable(f"{reach_path}: cannot read: {error.strerror}") from None
+    lines = read_lines(reach_path)
     if lines and lines[-1] == "":
         lines.pop()
     if not lines or lines[0].strip() != REACH_HEADER:
