@@ -26,6 +26,8 @@ The following tools must be installed, with the IHP SG13G2 kit under `$PDK_ROOT/
 | Rust (cargo) | builds bitwain |
 | ngspice-45 or later | benches; the `sp` analysis needs version 45 |
 | KLayout | PCell leaves of the layout |
+| Magic | R and C extraction, run by signoff (`make views` runs it for the stand-in netlist) |
+| netgen | LVS, run by signoff |
 | Python 3 | the op bench's VCE script and the stand-in netlist (standard library only) |
 | signoff | sign-off of every block |
 
