@@ -11,6 +11,7 @@ use serde::{Deserialize, Serialize};
 use crate::devices::{CapCmim, LvNmos, LvPmos, Mos, Npn13G2, RangeError, Rppd};
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Design {
     pub block: String,
     pub kit: String,
@@ -78,6 +79,7 @@ pub struct Predicted {
 
 /// Amplifier core: the two anti-parallel pairs and their passive network.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Core {
     pub q: Npn13G2,
     pub rl: Rppd,
@@ -97,6 +99,7 @@ pub struct Core {
 
 /// First bias: resistor reference, switched tail mirrors, replica for bias_ct.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Bias {
     pub r_ref: Rppd,
     pub m_ref: LvNmos,
@@ -150,6 +153,9 @@ impl Design {
         let design: Design = toml::from_str(&text).with_context(|| format!("{}: malformed design file", path.display()))?;
         if design.kit != crate::kit::KIT {
             bail!("{}: kit {:?} is not supported (only {})", path.display(), design.kit, crate::kit::KIT);
+        }
+        for corner in design.predicted.keys() {
+            crate::kit::corner(corner).with_context(|| format!("{}: [predicted.{corner}]", path.display()))?;
         }
         design.validate().with_context(|| format!("{}: device out of range", path.display()))?;
         Ok(design)

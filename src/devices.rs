@@ -27,6 +27,7 @@ fn within(device: &'static str, param: &'static str, value: f64, min: f64, max: 
 
 /// One HBT of the kit, `m` equal halves of `nx` emitters each.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Npn13G2 {
     pub nx: u32,
     pub m: u32,
@@ -52,6 +53,7 @@ impl Npn13G2 {
 
 /// Unsalicided p+ poly resistor; w and l in um, b bends.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Rppd {
     pub w: f64,
     pub l: f64,
@@ -82,6 +84,7 @@ impl Rppd {
 
 /// MIM capacitor; w and l in um.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct CapCmim {
     pub w: f64,
     pub l: f64,
@@ -106,6 +109,7 @@ impl CapCmim {
 
 /// Thin-oxide MOS; w is the total width in um over ng fingers, l in um.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Mos {
     pub w: f64,
     pub l: f64,

@@ -1,0 +1,28 @@
+# ----------------------------------------------------------------------------
+# mos_width.toml  Seed design with a width key under the tail MOS
+# ----------------------------------------------------------------------------
+
+block = "bda"
+kit = "ihp-sg13g2"
+spec = "specs/bda_2g4.toml"
+
+[core]
+q      = { nx = 8, m = 2 }
+rl     = { w = 4.0,  l = 2.0,  b = 0 }
+rf     = { w = 2.0,  l = 4.6,  b = 0 }
+rb     = { w = 0.5,  l = 7.7,  b = 0 }
+rcm    = { w = 10.0, l = 0.5,  b = 0 }
+cc     = { w = 36.5, l = 36.5 }
+cn     = { w = 6.3,  l = 6.3 }
+m_tail = { w = 300.0, l = 0.3, ng = 30, width = 600.0 }
+
+[bias]
+r_ref  = { w = 1.0, l = 25.0, b = 2 }
+m_ref  = { w = 5.0, l = 0.3, ng = 1 }
+m_pass = { w = 2.0, l = 0.13, ng = 1 }
+m_off  = { w = 1.0, l = 0.13, ng = 1 }
+q_rep  = { nx = 1, m = 1 }
+r_rep  = { w = 1.0, l = 12.0, b = 0 }
+m_rep  = { w = 5.0, l = 0.3, ng = 1 }
+inv_n  = { w = 1.0, l = 0.13, ng = 1 }
+inv_p  = { w = 2.0, l = 0.13, ng = 1 }
