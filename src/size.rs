@@ -12,6 +12,7 @@ use num_complex::Complex64;
 use crate::design::{Bias, Core, Design, Predicted, Routes};
 use crate::devices::{CapCmim, Mos, Npn13G2, Rppd};
 use crate::kit::{self, Corner};
+use crate::ngspice::{self, Extreme};
 use crate::spec::Spec;
 
 // ---- Physical constants -----------------------------------------------------
@@ -955,6 +956,16 @@ pub struct Figures {
     pub centre: SmallSignal,
 }
 
+/// The lesser of two figures. A figure that is not a number is kept, because
+/// f64::min would drop it and report the other one as the worst.
+fn least(a: f64, b: f64) -> f64 {
+    if a.is_nan() || b.is_nan() {
+        f64::NAN
+    } else {
+        a.min(b)
+    }
+}
+
 /// Gain and return loss over the band; mu is left at infinity.
 pub fn band_figures(half: &HalfCircuit, spec: &Spec) -> Figures {
     let z0 = spec.z_side();
@@ -965,8 +976,8 @@ pub fn band_figures(half: &HalfCircuit, spec: &Spec) -> Figures {
     for k in 0..=20 {
         let f = (band.low_ghz + (band.high_ghz - band.low_ghz) * k as f64 / 20.0) * 1e9;
         let s = half.at(f, z0);
-        rl_in = rl_in.min(-db(s.s11.norm()));
-        rl_out = rl_out.min(-db(s.s22.norm()));
+        rl_in = least(rl_in, -db(s.s11.norm()));
+        rl_out = least(rl_out, -db(s.s22.norm()));
     }
     Figures {
         gain_db: db(centre.s21.norm()),
@@ -985,7 +996,7 @@ pub fn figures(half: &HalfCircuit, spec: &Spec) -> Figures {
     let mut fig = band_figures(half, spec);
     for k in 0..=40 {
         let f = 0.1e9 * (200.0f64).powf(k as f64 / 40.0);
-        fig.mu_min = fig.mu_min.min(half.at(f, z0).mu());
+        fig.mu_min = least(fig.mu_min, half.at(f, z0).mu());
     }
     fig
 }
@@ -1412,26 +1423,68 @@ pub struct Sized {
     pub tail_typ: f64,
 }
 
-/// Largest tail current at typ with the supply current inside the budget at every corner.
+/// Largest supply current over the given corners and crossings, and the
+/// corner that draws it; the first of equal currents is taken.
+pub fn worst_supply(design: &Design, corners: &[Conditions]) -> Result<(String, f64)> {
+    let currents: Vec<(&str, f64)> = corners
+        .iter()
+        .map(|at| {
+            let bias = bias_point(design, at);
+            (at.corner.name.as_str(), bias.i_ref + bias.i_tail + bias.i_rep)
+        })
+        .collect();
+    let (name, idd) = ngspice::worst(&currents, Extreme::Greatest).context("supply current")?;
+    Ok((name.to_string(), idd))
+}
+
+/// Largest tail current at typ with the supply current inside the budget at
+/// every corner. A budget that even the least tail current breaks is an error,
+/// while one that only the margin breaks is a missed aim.
 fn size_tail(design: &mut Design, spec: &Spec, corners: &[Conditions], typ: &Conditions) -> Result<(f64, bool)> {
     let limit = (spec.supply.budget_ma - spec.sizing.current_margin_ma) * 1e-3;
-    let worst = |d: &Design| corners.iter().map(|c| bias_point(d, c)).map(|b| b.i_ref + b.i_tail + b.i_rep).fold(0.0, f64::max);
+    let worst = |d: &Design| worst_supply(d, corners).map(|(_, idd)| idd);
     size_bias(design, TAIL_MAX, typ)?;
-    if worst(design) <= limit {
+    if worst(design)? <= limit {
         return Ok((TAIL_MAX, true));
     }
     let (mut low, mut high) = (TAIL_MIN, TAIL_MAX);
     for _ in 0..20 {
         let mid = 0.5 * (low + high);
         size_bias(design, mid, typ)?;
-        if worst(design) <= limit {
+        if worst(design)? <= limit {
             low = mid;
         } else {
             high = mid;
         }
     }
     size_bias(design, low, typ)?;
-    Ok((low, worst(design) <= limit))
+    let (corner, idd) = worst_supply(design, corners)?;
+    if idd > spec.supply.budget_ma * 1e-3 {
+        bail!(
+            "supply.budget_ma = {} mA cannot be met: with the least tail current that sizing takes, {:.3} mA at typ, the supply current is {:.3} mA at {corner}",
+            spec.supply.budget_ma,
+            low * 1e3,
+            idd * 1e3
+        );
+    }
+    Ok((low, idd <= limit))
+}
+
+/// Least margin in dB of the gain and both return losses over their sizing aims.
+pub fn aim_margin(fig: &Figures, spec: &Spec) -> Result<f64> {
+    let margin = least(
+        least(fig.gain_db - spec.sizing.gain_min_db, fig.rl_in_db - spec.sizing.return_loss_min_db),
+        fig.rl_out_db - spec.sizing.return_loss_min_db,
+    );
+    if margin.is_nan() {
+        bail!(
+            "gain {} dB, return loss in {} dB and out {} dB: a figure is not a number",
+            fig.gain_db,
+            fig.rl_in_db,
+            fig.rl_out_db
+        );
+    }
+    Ok(margin)
 }
 
 /// RL, RF and their score: least margin in dB and whether the VCE aims hold.
@@ -1442,7 +1495,7 @@ pub fn keep_better(best: &mut Option<Candidate>, candidate: Candidate) {
     let (_, _, (margin, vce_ok)) = candidate;
     let better = match *best {
         None => true,
-        Some((_, _, (m, ok))) => (vce_ok && !ok) || (vce_ok == ok && margin > m),
+        Some((_, _, (m, ok))) => (vce_ok && !ok) || (vce_ok == ok && (margin > m || m.is_nan())),
     };
     if better {
         *best = Some(candidate);
@@ -1479,9 +1532,7 @@ pub fn size(spec: &Spec, spec_name: &str) -> Result<Sized> {
             let vce_ok = op.vce_on >= spec.sizing.vce_on_min_v
                 && op_from_bias(&trial, &hot_low, &bias_hot_low).vce_on >= spec.targets.vce_on_min_v;
             let fig = band_figures(&HalfCircuit::new(&trial, &aim, &op, 0.0).with_routes(routes), spec);
-            let margin = (fig.gain_db - spec.sizing.gain_min_db)
-                .min(fig.rl_in_db - spec.sizing.return_loss_min_db)
-                .min(fig.rl_out_db - spec.sizing.return_loss_min_db);
+            let margin = aim_margin(&fig, spec).with_context(|| format!("RL {rl:.1} ohm and RF {rf:.1} ohm at {}", aim.corner.name))?;
             Ok((margin, vce_ok))
         };
         let mut best: Option<Candidate> = None;
@@ -1653,13 +1704,8 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
         state(sized.current_aim_met)
     )
     .unwrap();
-    let (mut worst_name, mut worst_idd) = ("", 0.0);
-    for name in kit::corner_names() {
-        let idd = op_point(design, &Conditions::named(name)?).idd;
-        if idd > worst_idd {
-            (worst_name, worst_idd) = (name, idd);
-        }
-    }
+    let every: Vec<Conditions> = kit::corner_names().iter().map(|n| Conditions::named(n)).collect::<Result<_>>()?;
+    let (worst_name, worst_idd) = worst_supply(design, &every)?;
     writeln!(
         t,
         "\nThe tail current at typ is {:.3} mA, where sizing stops at {:.1} mA or at the current limit, whichever comes first. The largest supply current is {:.3} mA at {worst_name}.\n",

@@ -105,6 +105,100 @@ fn keep_better_puts_headroom_before_margin() {
 }
 
 #[test]
+fn keep_better_never_keeps_a_margin_that_is_not_a_number() {
+    let lost = (100.0, 500.0, (f64::NAN, true));
+    let kept = (130.0, 600.0, (-2.0, true));
+    for order in [[lost, kept], [kept, lost]] {
+        let mut best = None;
+        for candidate in order {
+            size::keep_better(&mut best, candidate);
+        }
+        assert_eq!(best.map(|(rl, rf, _)| (rl, rf)), Some((130.0, 600.0)));
+    }
+}
+
+// ---- Figures ----------------------------------------------------------------
+
+// A load that is not a number must leave the return loss and mu not numbers,
+// never the infinity that a least-of pick starts from.
+#[test]
+fn figures_that_are_not_numbers_stay_so() {
+    let text = std::fs::read_to_string("tests/cases/design_seed.toml").unwrap();
+    let design: bitwain::design::Design = toml::from_str(&text).unwrap();
+    let spec = Spec::load(std::path::Path::new("tests/cases/spec_good.toml")).unwrap();
+    let typ = Conditions::named("typ").unwrap();
+    let mut half = size::HalfCircuit::new(&design, &typ, &size::op_point(&design, &typ), 0.0);
+    let fig = size::figures(&half, &spec);
+    assert!(fig.rl_in_db.is_finite() && fig.rl_out_db.is_finite() && fig.mu_min.is_finite(), "{fig:?}");
+    half.rl = f64::NAN;
+    let fig = size::figures(&half, &spec);
+    assert!(fig.rl_in_db.is_nan(), "return loss in {}", fig.rl_in_db);
+    assert!(fig.rl_out_db.is_nan(), "return loss out {}", fig.rl_out_db);
+    assert!(fig.mu_min.is_nan(), "mu {}", fig.mu_min);
+}
+
+fn seed_figures() -> (size::Figures, Spec) {
+    let text = std::fs::read_to_string("tests/cases/design_seed.toml").unwrap();
+    let design: bitwain::design::Design = toml::from_str(&text).unwrap();
+    let spec = Spec::load(std::path::Path::new("tests/cases/spec_good.toml")).unwrap();
+    let typ = Conditions::named("typ").unwrap();
+    let half = size::HalfCircuit::new(&design, &typ, &size::op_point(&design, &typ), 0.0);
+    (size::figures(&half, &spec), spec)
+}
+
+// The aims of spec_good.toml are 10.5 dB of gain and of return loss.
+#[test]
+fn aim_margin_is_the_least_in_every_order() {
+    let (mut fig, spec) = seed_figures();
+    for (gain, rl_in, rl_out, least) in [
+        (9.5, 11.5, 10.5, -1.0),
+        (11.5, 9.5, 10.5, -1.0),
+        (11.5, 10.5, 9.5, -1.0),
+        (10.5, 11.5, 12.0, 0.0),
+    ] {
+        (fig.gain_db, fig.rl_in_db, fig.rl_out_db) = (gain, rl_in, rl_out);
+        let margin = size::aim_margin(&fig, &spec).unwrap();
+        assert!((margin - least).abs() < 1e-9, "{gain}, {rl_in}, {rl_out}: {margin}");
+    }
+}
+
+#[test]
+fn aim_margin_of_a_figure_that_is_not_a_number_fails() {
+    let (fig, spec) = seed_figures();
+    assert!(size::aim_margin(&fig, &spec).is_ok());
+    for k in 0..3 {
+        let mut bad = fig.clone();
+        *[&mut bad.gain_db, &mut bad.rl_in_db, &mut bad.rl_out_db][k] = f64::NAN;
+        assert!(size::aim_margin(&bad, &spec).is_err(), "figure {k}");
+    }
+}
+
+// The seed design draws most at fast_hot_low and least at slow_cold.
+#[test]
+fn worst_supply_in_either_order() {
+    let text = std::fs::read_to_string("tests/cases/design_seed.toml").unwrap();
+    let design: bitwain::design::Design = toml::from_str(&text).unwrap();
+    let hot = Conditions::named("fast_hot_low").unwrap();
+    let cold = Conditions::named("slow_cold").unwrap();
+    let most = size::op_point(&design, &hot).idd;
+    assert!(most > size::op_point(&design, &cold).idd);
+    for order in [[hot.clone(), cold.clone()], [cold.clone(), hot.clone()]] {
+        let (name, idd) = size::worst_supply(&design, &order).unwrap();
+        assert_eq!((name.as_str(), idd), ("fast_hot_low", most));
+    }
+}
+
+#[test]
+fn worst_supply_that_is_not_a_number_or_of_nothing_fails() {
+    let text = std::fs::read_to_string("tests/cases/design_seed.toml").unwrap();
+    let mut design: bitwain::design::Design = toml::from_str(&text).unwrap();
+    assert!(size::worst_supply(&design, &[]).is_err());
+    design.bias.r_ref.l = f64::NAN;
+    let error = size::worst_supply(&design, &[Conditions::named("typ").unwrap()]).unwrap_err();
+    assert!(format!("{error:#}").contains("typ"), "{error:#}");
+}
+
+#[test]
 fn sized_design_keeps_the_budget_and_the_plan_ranges() {
     let spec = Spec::load(std::path::Path::new("tests/cases/spec_good.toml")).unwrap();
     let sized = size::size(&spec, "tests/cases/spec_good.toml").unwrap();
