@@ -40,6 +40,15 @@ const TABLE: [(&str, &str, &str, &str, &str, f64, f64); 7] = [
 
 pub const MAIN_CORNERS: [&str; 3] = ["typ", "slow", "fast"];
 
+/// Supply of the main corners, which all share one value.
+pub fn main_supply() -> Result<f64> {
+    let supplies: Vec<f64> = MAIN_CORNERS.iter().map(|name| corner(name).map(|c| c.vdd)).collect::<Result<_>>()?;
+    if supplies.iter().any(|&vdd| vdd != supplies[0]) {
+        bail!("the main corners {} differ in supply", MAIN_CORNERS.join(", "));
+    }
+    Ok(supplies[0])
+}
+
 pub fn corner_names() -> Vec<&'static str> {
     TABLE.iter().map(|row| row.0).collect()
 }
@@ -84,5 +93,13 @@ mod tests {
         assert!(corner("tepid").is_err());
         assert_eq!(corner("slow").unwrap().temp, 85.0);
         assert_eq!(corner("fast_hot_low").unwrap().vdd, 1.14);
+    }
+
+    #[test]
+    fn main_supply_is_that_of_every_main_corner() {
+        assert_eq!(main_supply().unwrap(), 1.2);
+        for name in MAIN_CORNERS {
+            assert_eq!(corner(name).unwrap().vdd, main_supply().unwrap(), "{name}");
+        }
     }
 }

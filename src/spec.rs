@@ -85,8 +85,35 @@ impl Spec {
         if !KINDS.contains(&self.kind.as_str()) {
             bail!("kind {:?} is not a known block (known: {})", self.kind, KINDS.join(", "));
         }
-        let band = &self.band;
-        positive("band.low_ghz", band.low_ghz)?;
+        let (band, supply, targets, sizing) = (&self.band, &self.supply, &self.targets, &self.sizing);
+
+        // Single fields. The mu row asks for mu above 1, so a floor below 1 is
+        // refused.
+        //  field                          value                          rule
+        let table = [
+            ("band.low_ghz",               band.low_ghz,                  Rule::Positive),
+            ("band.centre_ghz",            band.centre_ghz,               Rule::Finite),
+            ("band.high_ghz",              band.high_ghz,                 Rule::Finite),
+            ("ports.z_diff_ohm",           self.ports.z_diff_ohm,         Rule::Positive),
+            ("supply.vcc_v",               supply.vcc_v,                  Rule::Finite),
+            ("supply.budget_ma",           supply.budget_ma,              Rule::Positive),
+            ("targets.gain_min_db",        targets.gain_min_db,           Rule::Positive),
+            ("targets.return_loss_min_db", targets.return_loss_min_db,    Rule::Positive),
+            ("targets.nf_max_db",          targets.nf_max_db,             Rule::Positive),
+            ("targets.mu_min",             targets.mu_min,                Rule::AtLeast(1.0)),
+            ("targets.gain_delta_max_db",  targets.gain_delta_max_db,     Rule::AtLeast(0.0)),
+            ("targets.vce_on_min_v",       targets.vce_on_min_v,          Rule::Positive),
+            ("targets.vce_max_v",          targets.vce_max_v,             Rule::Finite),
+            ("sizing.gain_min_db",         sizing.gain_min_db,            Rule::Finite),
+            ("sizing.return_loss_min_db",  sizing.return_loss_min_db,     Rule::Finite),
+            ("sizing.vce_on_min_v",        sizing.vce_on_min_v,           Rule::Finite),
+            ("sizing.current_margin_ma",   sizing.current_margin_ma,      Rule::AtLeast(0.0)),
+        ];
+        for (name, value, rule) in table {
+            rule.check(name, value)?;
+        }
+
+        // band
         if !(band.low_ghz < band.centre_ghz && band.centre_ghz < band.high_ghz) {
             bail!(
                 "band.centre_ghz = {} must lie between band.low_ghz = {} and band.high_ghz = {}",
@@ -95,18 +122,35 @@ impl Spec {
                 band.high_ghz
             );
         }
-        positive("ports.z_diff_ohm", self.ports.z_diff_ohm)?;
-        positive("supply.vcc_v", self.supply.vcc_v)?;
-        positive("supply.budget_ma", self.supply.budget_ma)?;
-        let targets = &self.targets;
-        positive("targets.nf_max_db", targets.nf_max_db)?;
-        positive("targets.mu_min", targets.mu_min)?;
-        positive("targets.vce_on_min_v", targets.vce_on_min_v)?;
+
+        // Supply. The sizer and every bench run at the supply of the kit's
+        // main corners, so another value is refused rather than ignored.
+        let kit_supply = crate::kit::main_supply()?;
+        if supply.vcc_v != kit_supply {
+            bail!("supply.vcc_v = {} V is not the supply of the kit's main corners, {kit_supply} V", supply.vcc_v);
+        }
+        if sizing.current_margin_ma >= supply.budget_ma {
+            bail!(
+                "sizing.current_margin_ma = {} must lie below supply.budget_ma = {}",
+                sizing.current_margin_ma,
+                supply.budget_ma
+            );
+        }
+
+        // targets
         if targets.vce_max_v <= targets.vce_on_min_v {
             bail!("targets.vce_max_v = {} must exceed targets.vce_on_min_v = {}", targets.vce_max_v, targets.vce_on_min_v);
         }
-        let sizing = &self.sizing;
-        crate::kit::corner(&sizing.corner).context("sizing.corner")?;
+
+        // sizing aims
+        if !crate::kit::MAIN_CORNERS.contains(&sizing.corner.as_str()) {
+            crate::kit::corner(&sizing.corner).context("sizing.corner")?;
+            bail!(
+                "sizing.corner = {:?} is a crossing, not one of the main corners ({})",
+                sizing.corner,
+                crate::kit::MAIN_CORNERS.join(", ")
+            );
+        }
         if sizing.gain_min_db < targets.gain_min_db {
             bail!("sizing.gain_min_db = {} is below targets.gain_min_db = {}", sizing.gain_min_db, targets.gain_min_db);
         }
@@ -120,8 +164,8 @@ impl Spec {
         if sizing.vce_on_min_v < targets.vce_on_min_v {
             bail!("sizing.vce_on_min_v = {} is below targets.vce_on_min_v = {}", sizing.vce_on_min_v, targets.vce_on_min_v);
         }
-        if !(sizing.current_margin_ma >= 0.0 && sizing.current_margin_ma < self.supply.budget_ma) {
-            bail!("sizing.current_margin_ma = {} must lie between 0 and supply.budget_ma", sizing.current_margin_ma);
+        if sizing.vce_on_min_v >= targets.vce_max_v {
+            bail!("sizing.vce_on_min_v = {} must lie below targets.vce_max_v = {}", sizing.vce_on_min_v, targets.vce_max_v);
         }
         Ok(())
     }
@@ -132,9 +176,25 @@ impl Spec {
     }
 }
 
-fn positive(name: &str, value: f64) -> Result<()> {
-    if !(value.is_finite() && value > 0.0) {
-        bail!("{name} = {value} must be a positive number");
+/// Range of one number of the file.
+#[derive(Debug, Clone, Copy)]
+enum Rule {
+    Finite,
+    Positive,
+    AtLeast(f64),
+}
+
+impl Rule {
+    fn check(self, name: &str, value: f64) -> Result<()> {
+        if !value.is_finite() {
+            bail!("{name} = {value} is not a finite number");
+        }
+        match self {
+            Rule::Finite => {}
+            Rule::Positive if value <= 0.0 => bail!("{name} = {value} must be above 0"),
+            Rule::AtLeast(floor) if value < floor => bail!("{name} = {value} must be at least {floor}"),
+            Rule::Positive | Rule::AtLeast(_) => {}
+        }
+        Ok(())
     }
-    Ok(())
 }
