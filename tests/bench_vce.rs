@@ -175,6 +175,99 @@ fn netlist_without_the_cell_or_its_hbts_fails() {
     assert!(!script(&unclosed, &case("forward.raw"), &case("reverse.raw")).0);
 }
 
+// ---- Cut and miscounted raw files -----------------------------------------------------
+
+fn forward_text() -> String {
+    std::fs::read_to_string(case("forward.raw")).unwrap()
+}
+
+fn read_as_forward(name: &str, bytes: &[u8]) -> (bool, String, PathBuf, tempfile::TempDir) {
+    let folder = tempfile::tempdir().unwrap();
+    let path = folder.path().join(name);
+    std::fs::write(&path, bytes).unwrap();
+    let (ok, text) = script(&case("netlist.spice"), &path, &case("reverse.raw"));
+    (ok, text, path, folder)
+}
+
+fn assert_refused(name: &str, bytes: &[u8], reason: &str) {
+    let (ok, text, path, _folder) = read_as_forward(name, bytes);
+    assert!(!ok, "{name} was read:\n{text}");
+    assert!(!text.contains("vce_max_v ="), "{text}");
+    assert!(text.contains(&format!("{}: ", path.display())), "{name}: the file is not named in:\n{text}");
+    assert!(text.contains(reason), "{name}: no '{reason}' in:\n{text}");
+}
+
+#[test]
+fn whole_raw_file_is_read_with_or_without_the_closing_blank_line() {
+    // ngspice ends every point with a blank line, the hand cases have none
+    for (name, text) in [("plain.raw", forward_text()), ("blank.raw", forward_text() + "\n")] {
+        let (ok, output, _, _folder) = read_as_forward(name, text.as_bytes());
+        assert!(ok, "{name}: {output}");
+        let figures = ngspice::parse_expecting(&output, &FIGURES).unwrap();
+        assert!(close(figures.get("vce_max_v").unwrap(), 0.90), "{name}");
+        assert!(close(figures.get("off_pair_rev_ua").unwrap(), 0.009), "{name}");
+    }
+}
+
+#[test]
+fn raw_file_cut_inside_its_last_value_fails() {
+    // The last value is 1.000000000000000e-05. Both cuts still read as 1.0.
+    let text = forward_text();
+    assert!(text.ends_with("\t1.000000000000000e-05\n"));
+    let in_exponent = &text[..text.len() - 2];
+    let in_mantissa = &text[..text.len() - 14];
+    assert!(in_exponent.ends_with("e-0") && in_mantissa.ends_with("\t1.000000"));
+    assert_refused("exponent.raw", in_exponent.as_bytes(), "ends inside its last line");
+    assert_refused("mantissa.raw", in_mantissa.as_bytes(), "ends inside its last line");
+}
+
+#[test]
+fn raw_file_missing_its_last_line_fails() {
+    let text = forward_text();
+    let cut = text.trim_end_matches('\n').rfind('\n').unwrap() + 1;
+    assert_refused("short.raw", text[..cut].as_bytes(), "17 variables need 17 value lines, the file holds 16");
+}
+
+#[test]
+fn raw_file_with_a_value_line_too_many_fails() {
+    let text = forward_text() + "\t2.000000000000000e-05\n";
+    assert_refused("long.raw", text.as_bytes(), "17 variables need 17 value lines, the file holds 18");
+}
+
+#[test]
+fn raw_header_count_one_larger_fails() {
+    let text = forward_text();
+    let variables = text.replacen("No. Variables: 17\n", "No. Variables: 18\n", 1);
+    assert_refused("variables.raw", variables.as_bytes(), "the header gives 18 variables, 17 are listed");
+    let points = text.replacen("No. Points: 1\n", "No. Points: 2\n", 1);
+    assert_refused("points.raw", points.as_bytes(), "the header gives 2 points");
+}
+
+#[test]
+fn raw_header_count_one_smaller_or_missing_fails() {
+    let text = forward_text();
+    let variables = text.replacen("No. Variables: 17\n", "No. Variables: 16\n", 1);
+    assert_refused("variables.raw", variables.as_bytes(), "the header gives 16 variables, 17 are listed");
+    let points = text.replacen("No. Points: 1\n", "No. Points: 0\n", 1);
+    assert_refused("points.raw", points.as_bytes(), "the header gives 0 points");
+    let missing = text.replacen("No. Points: 1\n", "", 1);
+    assert_refused("missing.raw", missing.as_bytes(), "no 'No. Points:' line");
+    let garbled = text.replacen("No. Points: 1\n", "No. Points: one\n", 1);
+    assert_refused("garbled.raw", garbled.as_bytes(), "is not a count");
+}
+
+#[test]
+fn binary_raw_file_fails() {
+    // The deck sets filetype=ascii, so binary values mean that setting was lost.
+    let text = forward_text();
+    let head = &text[..text.find("Values:\n").unwrap()];
+    let mut bytes = format!("{head}Binary:\n").into_bytes();
+    for _ in 0..17 {
+        bytes.extend_from_slice(&1.0f64.to_le_bytes());
+    }
+    assert_refused("binary.raw", &bytes, "a binary raw file");
+}
+
 // ---- Through ngspice ---------------------------------------------------------------
 
 fn seed_cell() -> circuit::Cell {

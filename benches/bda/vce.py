@@ -103,33 +103,83 @@ def hbts(text, top=TOP_CELL):
 
 
 # ---- Raw file ------------------------------------------------------------------
+# ngspice writes every value of an ASCII raw file as %.15e on a line of its own,
+# the first of a point after the point's index, and a blank line after each point.
+VALUE = re.compile(r"[-+]?\d\.\d+e[-+]\d+")
+
+
+def header_count(fields, name, path):
+    text = fields.get(name)
+    if text is None:
+        raise Unreadable(f"{path}: no '{name}:' line in the header")
+    if not text.isdigit():
+        raise Unreadable(f"{path}: '{name}: {text}' is not a count")
+    return int(text)
+
 
 def operating_point(path):
     """{vector name: value} of an ASCII raw file holding one point."""
     try:
-        text = open(path).read()
+        with open(path, "rb") as file:
+            data = file.read()
     except OSError as error:
         raise Unreadable(f"{path}: {error.strerror}") from None
-    lines = text.split("\n")
+    head, found, body = data.partition(b"\nValues:\n")
+    if not found:
+        if b"\nBinary:\n" in data:
+            raise Unreadable(f"{path}: a binary raw file, the op bench writes ASCII (set filetype=ascii)")
+        raise Unreadable(f"{path}: not an ASCII raw file (no 'Values:' line)")
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:")
-        values = lines.index("Values:")
-    except (StopIteration, ValueError):
-        raise Unreadable(f"{path}: not an ASCII raw file") from None
+        head, body = head.decode("ascii"), body.decode("ascii")
+    except UnicodeDecodeError:
+        raise Unreadable(f"{path}: not an ASCII raw file (bytes that are not ASCII)") from None
+
+    # header
+    lines = head.split("\n")
+    if "Variables:" not in lines:
+        raise Unreadable(f"{path}: no 'Variables:' line ahead of the values")
+    start = lines.index("Variables:")
+    fields = {}
+    for line in lines[:start]:
+        name, colon, text = line.partition(":")
+        if colon:
+            fields[name.strip()] = text.strip()
+    count = header_count(fields, "No. Variables", path)
+    points = header_count(fields, "No. Points", path)
+    if fields.get("Flags") != "real":
+        raise Unreadable(f"{path}: flags '{fields.get('Flags', '')}', an op raw file is real")
+    if points != 1:
+        raise Unreadable(f"{path}: the header gives {points} points, an op raw file holds one")
+
+    # variables
+    listed = lines[start + 1:]
+    if len(listed) != count:
+        raise Unreadable(f"{path}: the header gives {count} variables, {len(listed)} are listed")
     names = []
-    for line in lines[start + 1:start + 1 + count]:
+    for index, line in enumerate(listed):
         words = line.split()
-        if len(words) < 2:
+        if len(words) != 3 or words[0] != str(index):
             raise Unreadable(f"{path}: garbled variable line {line!r}")
         names.append(words[1].lower())
-    words = " ".join(lines[values + 1:]).split()
-    if len(words) < count + 1:
-        raise Unreadable(f"{path}: {count} variables but {len(words) - 1} values")
-    try:
-        numbers = [float(word) for word in words[1:count + 1]]
-    except ValueError as error:
-        raise Unreadable(f"{path}: {error}") from None
+
+    # values
+    if body and not body.endswith("\n"):
+        raise Unreadable(f"{path}: the file ends inside its last line, so the last value may be cut")
+    rows = body.split("\n")[:-1]
+    if rows and rows[-1] == "":
+        rows.pop()
+    if len(rows) != count:
+        raise Unreadable(f"{path}: {count} variables need {count} value lines, the file holds {len(rows)}")
+    numbers = []
+    for index, row in enumerate(rows):
+        words = row.split()
+        if index == 0:
+            if len(words) != 2 or words[0] != "0":
+                raise Unreadable(f"{path}: the first value line {row!r} is not the point index and a value")
+            words = words[1:]
+        if len(words) != 1 or not VALUE.fullmatch(words[0]):
+            raise Unreadable(f"{path}: value {index} of {names[index]} is {row.strip()!r}, not a whole value")
+        numbers.append(float(words[0]))
     return dict(zip(names, numbers))
 
 
