@@ -83,11 +83,26 @@ fn check(gds: &Path, top: &str) -> Run {
     check_with(&[format!("gds={}", gds.display()), format!("top={top}")])
 }
 
-fn assert_pass(run: &Run, total: usize) {
+/// Why a run is not a pass over exactly `total` npn13G2, or None.
+fn pass_fault(run: &Run, total: usize) -> Option<String> {
     let last = format!("guard_ring: {total} of {total} npn13G2 enclosed by a closed vss ring");
-    assert_eq!(run.code, Some(0), "expected a pass:\n{}{}", run.stdout, run.stderr);
-    assert_eq!(run.stdout.lines().last(), Some(last.as_str()), "{}", run.stdout);
-    assert_eq!(run.stdout.lines().count(), total + 1, "{}", run.stdout);
+    if run.code != Some(0) {
+        return Some(format!("expected a pass, exit {:?}:\n{}{}", run.code, run.stdout, run.stderr));
+    }
+    if run.stdout.lines().last() != Some(last.as_str()) {
+        return Some(format!("expected '{last}' last:\n{}", run.stdout));
+    }
+    let listed = run.stdout.lines().filter(|line| line.starts_with("npn13G2 at")).count();
+    if listed != total || run.stdout.lines().count() != total + 1 {
+        return Some(format!("expected {total} npn13G2 lines and the summary, found {listed} among {} lines:\n{}", run.stdout.lines().count(), run.stdout));
+    }
+    None
+}
+
+fn assert_pass(run: &Run, total: usize) {
+    if let Some(fault) = pass_fault(run, total) {
+        panic!("{fault}");
+    }
 }
 
 fn assert_miss(run: &Run, enclosed: usize, total: usize, reason: &str) {
@@ -262,15 +277,203 @@ fn bitwain(args: &[&str]) {
     );
 }
 
+/// The npn13G2 of the netlist's bda cell, each counted m times.
+fn netlist_hbts(path: &Path) -> Result<usize, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    let mut cards: Vec<String> = Vec::new();
+    for line in text.lines() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        match line.strip_prefix('+') {
+            Some(rest) => cards.last_mut().ok_or(format!("{}: continuation with nothing before it", path.display()))?.push_str(&format!(" {rest}")),
+            None => cards.push(line.to_string()),
+        }
+    }
+    let subcircuits: Vec<String> = cards
+        .iter()
+        .filter_map(|card| card.to_ascii_lowercase().strip_prefix(".subckt ").and_then(|rest| rest.split_whitespace().next().map(str::to_string)))
+        .collect();
+
+    let mut inside = false;
+    let mut found = false;
+    let mut total = 0;
+    for card in &cards {
+        let lower = card.to_ascii_lowercase();
+        let words: Vec<&str> = lower.split_whitespace().collect();
+        match words[0] {
+            ".subckt" => {
+                inside = words.get(1) == Some(&"bda");
+                found |= inside;
+            }
+            ".ends" => inside = false,
+            name if inside && name.starts_with('x') => {
+                let nodes: Vec<&&str> = words[1..].iter().filter(|word| !word.contains('=')).collect();
+                let Some(model) = nodes.last() else { return Err(format!("{}: {card}: no model", path.display())) };
+                if subcircuits.iter().any(|cell| cell == *model) {
+                    return Err(format!("{}: {card}: a subcircuit inside bda, whose npn13G2 are not counted here", path.display()));
+                }
+                if **model != "npn13g2" {
+                    continue;
+                }
+                let m = match words.iter().find_map(|word| word.strip_prefix("m=")) {
+                    None => 1,
+                    Some(value) => match value.parse::<usize>() {
+                        Ok(m) if m > 0 => m,
+                        _ => return Err(format!("{}: {card}: m={value} is not a whole number above 0", path.display())),
+                    },
+                };
+                total += m;
+            }
+            _ => {}
+        }
+    }
+    if !found {
+        return Err(format!("{}: no subcircuit bda", path.display()));
+    }
+    if total == 0 {
+        return Err(format!("{}: no npn13G2 in bda", path.display()));
+    }
+    Ok(total)
+}
+
+/// The npn13G2 that the floorplan places for the netlist's devices, and its dummies.
+fn floorplan_hbts(dir: &Path) -> Result<(usize, usize), String> {
+    use bitwain::layout::{self, leaves};
+    let design = bitwain::design::Design::load(dir).map_err(|error| format!("{error:#}"))?;
+    let cell = bitwain::circuit::bda(&design);
+    let requests = layout::leaf_requests(&cell);
+    let path = dir.join("leaves_shapes.json");
+    let text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
+    let shapes = leaves::parse_shapes(&text, &requests).map_err(|error| format!("{error:#}"))?;
+    let (plan, _) = layout::build(&cell, &shapes).map_err(|error| format!("{error:#}"))?;
+    let hbts: Vec<_> = plan.placed.iter().filter(|placed| placed.leaf.starts_with("npn13G2")).collect();
+    let dummies = hbts.iter().filter(|placed| placed.device.is_none()).count();
+    Ok((hbts.len() - dummies, dummies))
+}
+
+/// The npn13G2 that the check must find in the drawn BDA of a build folder.
+fn expected_hbts(dir: &Path) -> Result<usize, String> {
+    let devices = netlist_hbts(&dir.join("bda.spice"))?;
+    let (placed, dummies) = floorplan_hbts(dir)?;
+    if placed != devices {
+        return Err(format!("the floorplan places {placed} npn13G2 for the netlist's {devices}"));
+    }
+    Ok(devices + dummies)
+}
+
+struct Bda {
+    _dir: tempfile::TempDir,
+    run: Run,
+    expected: usize,
+}
+
+// The BDA is sized, netlisted and drawn once per test binary.
+fn bda() -> &'static Bda {
+    static BDA: OnceLock<Bda> = OnceLock::new();
+    BDA.get_or_init(|| {
+        let dir = tempfile::tempdir().expect("temporary folder");
+        let out = dir.path().to_str().expect("temporary folder path is UTF-8");
+        bitwain(&["size", "--spec", "specs/bda_2g4.toml", "--kit", "ihp-sg13g2", "--out", out]);
+        bitwain(&["netlist", out, "--corner", "typ"]);
+        bitwain(&["gds", out]);
+        let expected = expected_hbts(dir.path()).unwrap_or_else(|error| panic!("{error}"));
+        let run = check(&dir.path().join("bda.gds"), "bda");
+        Bda { _dir: dir, run, expected }
+    })
+}
+
+/// The BDA's check output with one npn13G2 line dropped or repeated, and the summary to match.
+fn bda_output_with(total: usize) -> Run {
+    let bda = bda();
+    let mut lines: Vec<&str> = bda.run.stdout.lines().filter(|line| line.starts_with("npn13G2 at")).collect();
+    lines.resize(total, lines[0]);
+    let mut stdout: String = lines.iter().map(|line| format!("{line}\n")).collect();
+    stdout.push_str(&format!("guard_ring: {total} of {total} npn13G2 enclosed by a closed vss ring\n"));
+    Run { code: Some(0), stdout, stderr: String::new() }
+}
+
 #[test]
 fn bda_passes() {
-    let dir = tempfile::tempdir().expect("temporary folder");
-    let out = dir.path().to_str().expect("temporary folder path is UTF-8");
-    bitwain(&["size", "--spec", "specs/bda_2g4.toml", "--kit", "ihp-sg13g2", "--out", out]);
-    bitwain(&["gds", out]);
+    let bda = bda();
+    println!("{} npn13G2 expected from the netlist and the floorplan", bda.expected);
+    assert_pass(&bda.run, bda.expected);
+}
 
-    let run = check(&dir.path().join("bda.gds"), "bda");
-    let total = run.stdout.lines().filter(|l| l.starts_with("npn13G2 at")).count();
-    assert!(total >= 10, "the quad and its dummies hold 10 npn13G2 at least:\n{}", run.stdout);
-    assert_pass(&run, total);
+#[test]
+fn bda_check_one_short_fails() {
+    let bda = bda();
+    let short = bda_output_with(bda.expected - 1);
+    // taken from the output itself, the total would let it through
+    assert!(pass_fault(&short, bda.expected - 1).is_none());
+    let fault = pass_fault(&short, bda.expected).expect("a check that lost one npn13G2 must fail");
+    assert!(fault.contains(&format!("expected 'guard_ring: {0} of {0}", bda.expected)), "{fault}");
+}
+
+#[test]
+fn bda_check_one_over_fails() {
+    let bda = bda();
+    let over = bda_output_with(bda.expected + 1);
+    assert!(pass_fault(&over, bda.expected).is_some(), "a check that found one npn13G2 too many must fail");
+    assert!(pass_fault(&bda_output_with(bda.expected), bda.expected).is_none());
+}
+
+#[test]
+fn bda_check_without_summary_fails() {
+    let bda = bda();
+    let mut cut = bda_output_with(bda.expected);
+    let keep = cut.stdout.lines().count() - 1;
+    cut.stdout = cut.stdout.lines().take(keep).map(|line| format!("{line}\n")).collect();
+    assert!(pass_fault(&cut, bda.expected).is_some());
+}
+
+// ---- Expected count from bad inputs ---------------------------------------------
+
+fn netlist_case(text: &str) -> Result<usize, String> {
+    let dir = tempfile::tempdir().expect("temporary folder");
+    let path = dir.path().join("bda.spice");
+    std::fs::write(&path, text).expect("case written");
+    netlist_hbts(&path)
+}
+
+const NETLIST: &str = "\
+* count case
+.subckt bda a_p a_n b_p b_n dir vcc vss
+XQ1 b_p base_1 tail_fwd vss npn13G2 Nx=8 m=2
+XQ3 a_p base_3 tail_rev vss npn13G2 Nx=8
++ m=3
+XQREP bias_ct bias_ct tail_rep vss npn13G2 Nx=1 m=1
+XRL1 a_p load_ct vss rppd w=4u l=2u b=0
+.ends bda
+";
+
+#[test]
+fn netlist_count_takes_every_m() {
+    assert_eq!(netlist_case(NETLIST), Ok(6));
+    assert_eq!(netlist_case(&NETLIST.replace(" m=1", "")), Ok(6));
+    assert_eq!(netlist_case(&NETLIST.replace("+ m=3", "+ m=1")), Ok(4));
+}
+
+#[test]
+fn netlist_count_from_bad_input_fails() {
+    let dir = tempfile::tempdir().expect("temporary folder");
+    assert!(netlist_hbts(&dir.path().join("absent.spice")).is_err());
+    assert!(netlist_case("").is_err());
+    assert!(netlist_case(&NETLIST.replace(".subckt bda", ".subckt amp")).is_err());
+    assert!(netlist_case(&NETLIST.replace("npn13G2", "npn13G3")).is_err());
+    for m in ["m=two", "m=0", "m=2.5", "m="] {
+        assert!(netlist_case(&NETLIST.replace("m=2", m)).is_err(), "{m}");
+    }
+    let nested = format!(".subckt pair c e\nXQN c b e vss npn13G2 Nx=1 m=1\n.ends pair\n{}", NETLIST.replace(".ends bda", "XP a_p vss pair\n.ends bda"));
+    assert!(netlist_case(&nested).is_err());
+}
+
+#[test]
+fn floorplan_count_without_a_drawn_build_fails() {
+    let dir = tempfile::tempdir().expect("temporary folder");
+    assert!(floorplan_hbts(dir.path()).is_err());
+    std::fs::copy("tests/cases/design_seed.toml", dir.path().join("design.toml")).expect("design copied");
+    let error = floorplan_hbts(dir.path()).unwrap_err();
+    assert!(error.contains("leaves_shapes.json"), "{error}");
 }
