@@ -461,7 +461,7 @@ fn netlist_count_from_bad_input_fails() {
     assert!(netlist_hbts(&dir.path().join("absent.spice")).is_err());
     assert!(netlist_case("").is_err());
     assert!(netlist_case(&NETLIST.replace(".subckt bda", ".subckt amp")).is_err());
-    assert!(netlist_case(&NETLIST.replace("npn13G2", "npn13G3")).is_err());
+    assert!(netlist_case(&NETLIST.replace("npn13G2", "nomodel")).is_err());
     for m in ["m=two", "m=0", "m=2.5", "m="] {
         assert!(netlist_case(&NETLIST.replace("m=2", m)).is_err(), "{m}");
     }
