@@ -65,6 +65,12 @@ pub struct Sizing {
 
 pub const KINDS: [&str; 1] = ["bda"];
 
+/// Band edges and centre of the sp and noise benches (low, centre, high).
+pub const BENCH_BAND_GHZ: (f64, f64, f64) = (1.0, 2.4, 3.0);
+
+/// Differential port impedance of the sp and noise benches.
+pub const BENCH_Z_DIFF_OHM: f64 = 100.0;
+
 impl Spec {
     /// Reads and checks a specification file; every error names the file.
     pub fn load(path: &Path) -> Result<Spec> {
@@ -113,14 +119,19 @@ impl Spec {
             rule.check(name, value)?;
         }
 
-        // band
-        if !(band.low_ghz < band.centre_ghz && band.centre_ghz < band.high_ghz) {
-            bail!(
-                "band.centre_ghz = {} must lie between band.low_ghz = {} and band.high_ghz = {}",
-                band.centre_ghz,
-                band.low_ghz,
-                band.high_ghz
-            );
+        // Band and ports. The benches take gain and noise at the centre,
+        // return loss over the band and 100 ohm ports, so a spec that differs
+        // would be sized for figures that no bench measures.
+        let bench = [
+            ("band.low_ghz",     band.low_ghz,          BENCH_BAND_GHZ.0, "GHz"),
+            ("band.centre_ghz",  band.centre_ghz,       BENCH_BAND_GHZ.1, "GHz"),
+            ("band.high_ghz",    band.high_ghz,         BENCH_BAND_GHZ.2, "GHz"),
+            ("ports.z_diff_ohm", self.ports.z_diff_ohm, BENCH_Z_DIFF_OHM, "ohm"),
+        ];
+        for (name, value, taken, unit) in bench {
+            if value != taken {
+                bail!("{name} = {value} {unit} is not the benches' {taken} {unit}");
+            }
         }
 
         // Supply. The sizer and every bench run at the supply of the kit's

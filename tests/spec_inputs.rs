@@ -209,3 +209,19 @@ fn least_supply_current_agrees_with_ngspice() {
         assert!((measured - predicted * 1e3).abs() <= 0.02 * measured, "{figure}: ngspice {measured} mA, size {} mA", predicted * 1e3);
     }
 }
+
+// ---- Bench conditions -------------------------------------------------------
+
+#[test]
+fn the_bench_band_and_ports_are_those_of_the_sp_and_noise_benches() {
+    let (low, centre, high) = bitwain::spec::BENCH_BAND_GHZ;
+    let z = bitwain::spec::BENCH_Z_DIFF_OHM;
+    let sp = std::fs::read_to_string("benches/bda/sp.sp").unwrap();
+    let noise = std::fs::read_to_string("benches/bda/noise.sp").unwrap();
+    for needle in [format!("at={centre}e9"), format!("from={low}e9 to={high}e9"), format!("z0 {z}")] {
+        assert!(sp.contains(&needle), "sp.sp does not hold {needle:?}");
+    }
+    for needle in [format!("lin 1 {centre}g {centre}g"), format!("Rsa  sa_in sa {z} "), format!("Rsb  sb_in sb {z} ")] {
+        assert!(noise.contains(&needle), "noise.sp does not hold {needle:?}");
+    }
+}

@@ -9,25 +9,27 @@
 
 # ---- Band and ports ---------------------------------------------------------
 
+# The benches measure at 1, 2.4 and 3 GHz with 100 ohm ports, so each of these
+# takes that one value.
 [[field]]
 name   = "band.low_ghz"
-inside = [0.001, 2.399]
-past   = [0.0, -0.001, 2.4]
+inside = [1.0]
+past   = [0.999, 1.001, 0.0]
 
 [[field]]
 name   = "band.centre_ghz"
-inside = [1.001, 2.999]
-past   = [1.0, 3.0]
+inside = [2.4]
+past   = [2.399, 2.401, 1.0, 3.0]
 
 [[field]]
 name   = "band.high_ghz"
-inside = [2.401]
-past   = [2.4, 1.0]
+inside = [3.0]
+past   = [2.999, 3.001, 2.4]
 
 [[field]]
 name   = "ports.z_diff_ohm"
-inside = [0.001]
-past   = [0.0, -100.0]
+inside = [100.0]
+past   = [99.999, 100.001, 50.0, 0.0]
 
 # ---- Supply -----------------------------------------------------------------
 
