@@ -1910,22 +1910,14 @@ pub fn run(spec_path: &Path, kit_name: &str, out: &Path) -> Result<()> {
     write_all(out, &[("design.toml", text), ("size_report.md", report)])
 }
 
-/// Writes every file beside its target first, then renames them all in place.
+/// Stages every file, then renames them all in place or none.
 fn write_all(out: &Path, files: &[(&str, String)]) -> Result<()> {
-    std::fs::create_dir_all(out).with_context(|| format!("{}: cannot create the build folder", out.display()))?;
-    let mut staged = Vec::new();
+    use crate::stage::{Kind, Stage};
+
+    let names: Vec<(&str, Kind)> = files.iter().map(|(name, _)| (*name, Kind::File)).collect();
+    let mut stage = Stage::new(out, &names)?;
     for (name, text) in files {
-        let part = out.join(format!(".{name}.partial"));
-        if let Err(error) = std::fs::write(&part, text) {
-            for (p, _) in &staged {
-                let _ = std::fs::remove_file(p);
-            }
-            return Err(error).with_context(|| format!("{}: cannot write", part.display()));
-        }
-        staged.push((part, out.join(name)));
+        stage.write(name, text)?;
     }
-    for (part, target) in &staged {
-        std::fs::rename(part, target).with_context(|| format!("{}: cannot write", target.display()))?;
-    }
-    Ok(())
+    stage.commit()
 }
