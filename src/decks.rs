@@ -9,6 +9,7 @@ use anyhow::{bail, Context, Result};
 
 use crate::circuit::Cell;
 use crate::kit::{Corner, KIT};
+use crate::stage::{Kind, Stage};
 
 pub const BENCH_DIR: &str = "benches/bda";
 pub const NETLIST_FROM_DECK: &str = "../../bda.spice";
@@ -117,10 +118,22 @@ pub fn write(dir: &Path, corner: &Corner, cell: &Cell) -> Result<()> {
     write_from(Path::new(BENCH_DIR), dir, corner, cell)
 }
 
-/// Writes DIR/decks/CORNER/ from the benches in `benches`. The folder is built
-/// beside the old one and swapped in at the end, so a failed run leaves the
-/// earlier decks as they were.
+/// The corner's deck folder, relative to the build folder.
+pub fn folder_name(corner: &Corner) -> String {
+    format!("decks/{}", corner.name)
+}
+
+/// Writes DIR/decks/CORNER/ from the benches in `benches`, replacing the
+/// earlier folder whole or leaving it as it was.
 pub fn write_from(benches: &Path, dir: &Path, corner: &Corner, cell: &Cell) -> Result<()> {
+    let name = folder_name(corner);
+    let mut stage = Stage::new(dir, &[(name.as_str(), Kind::Folder)])?;
+    fill(&stage.folder(&name)?, benches, corner, cell)?;
+    stage.commit()
+}
+
+/// Fills an empty folder with the start-up file, the decks and their scripts.
+pub fn fill(folder: &Path, benches: &Path, corner: &Corner, cell: &Cell) -> Result<()> {
     let init = spiceinit_text()?;
     let bodies = bench_bodies(benches)?;
     let mut decks = Vec::new();
@@ -128,37 +141,17 @@ pub fn write_from(benches: &Path, dir: &Path, corner: &Corner, cell: &Cell) -> R
         decks.push((name.clone(), standalone(name, body, corner, cell, NETLIST_FROM_DECK)?));
     }
 
-    let parent = dir.join("decks");
-    let target = parent.join(&corner.name);
-    let staged = parent.join(format!(".{}.partial", corner.name));
-    if staged.exists() {
-        fs::remove_dir_all(&staged).with_context(|| format!("{}: cannot clear", staged.display()))?;
+    fs::write(folder.join(".spiceinit"), &init).with_context(|| format!("{}: cannot write .spiceinit", folder.display()))?;
+    for (name, deck) in &decks {
+        let path = folder.join(format!("{name}.sp"));
+        fs::write(&path, deck).with_context(|| format!("{}: cannot write", path.display()))?;
     }
-    fs::create_dir_all(&staged).with_context(|| format!("{}: cannot create", staged.display()))?;
-
-    let filled = (|| -> Result<()> {
-        fs::write(staged.join(".spiceinit"), &init).with_context(|| format!("{}: cannot write .spiceinit", staged.display()))?;
-        for (name, deck) in &decks {
-            let path = staged.join(format!("{name}.sp"));
-            fs::write(&path, deck).with_context(|| format!("{}: cannot write", path.display()))?;
+    for (bench, script, _) in POST {
+        if decks.iter().any(|(name, _)| name == bench) {
+            let source = benches.join(script);
+            fs::copy(&source, folder.join(script)).with_context(|| format!("{}: cannot copy", source.display()))?;
         }
-        for (bench, script, _) in POST {
-            if decks.iter().any(|(name, _)| name == bench) {
-                let source = benches.join(script);
-                fs::copy(&source, staged.join(script)).with_context(|| format!("{}: cannot copy", source.display()))?;
-            }
-        }
-        Ok(())
-    })();
-    if let Err(error) = filled {
-        let _ = fs::remove_dir_all(&staged);
-        return Err(error);
     }
-
-    if target.exists() {
-        fs::remove_dir_all(&target).with_context(|| format!("{}: cannot replace", target.display()))?;
-    }
-    fs::rename(&staged, &target).with_context(|| format!("{}: cannot write", target.display()))?;
     Ok(())
 }
 

@@ -4,11 +4,12 @@
 
 use std::path::Path;
 
-use anyhow::{Context, Result};
+use anyhow::Result;
 
 use crate::circuit::{self, Cell};
 use crate::design::Design;
-use crate::kit;
+use crate::stage::{Kind, Stage};
+use crate::{decks, kit};
 
 pub const NETLIST_FILE: &str = "bda.spice";
 
@@ -26,16 +27,9 @@ pub fn run(dir: &Path, corner_name: &str) -> Result<()> {
     let design = Design::load(dir)?;
     let cell = circuit::bda(&design);
 
-    // The netlist goes to a side file first and replaces bda.spice only after
-    // the decks are written, so a failed run leaves the build folder as it was.
-    let path = dir.join(NETLIST_FILE);
-    let staged = dir.join(format!(".{NETLIST_FILE}.partial"));
-    std::fs::write(&staged, spice_text(&cell)).with_context(|| format!("{}: cannot write", staged.display()))?;
-
-    if let Err(error) = crate::decks::write(dir, &corner, &cell) {
-        let _ = std::fs::remove_file(&staged);
-        return Err(error);
-    }
-    std::fs::rename(&staged, &path).with_context(|| format!("{}: cannot write", path.display()))?;
-    Ok(())
+    let deck_folder = decks::folder_name(&corner);
+    let mut stage = Stage::new(dir, &[(NETLIST_FILE, Kind::File), (deck_folder.as_str(), Kind::Folder)])?;
+    stage.write(NETLIST_FILE, spice_text(&cell))?;
+    decks::fill(&stage.folder(&deck_folder)?, Path::new(decks::BENCH_DIR), &corner, &cell)?;
+    stage.commit()
 }
