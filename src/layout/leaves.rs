@@ -14,6 +14,10 @@ use super::geom::{Layer, Rect};
 use crate::circuit::Device;
 use crate::devices::fmt_um;
 
+pub const LIST_FILE: &str = "leaves.json";
+pub const GDS_FILE: &str = "leaves.gds";
+pub const SHAPES_FILE: &str = "leaves_shapes.json";
+
 /// One request to the PCell script.
 #[derive(Debug, Clone, PartialEq)]
 pub struct LeafRequest {
@@ -169,9 +173,9 @@ pub fn draw(dir: &Path, requests: &[LeafRequest]) -> Result<BTreeMap<String, Lea
         bail!("{}: the kit's KLayout folder is missing", klayout_path.display());
     }
 
-    let list = dir.join("leaves.json");
-    let gds = dir.join("leaves.gds");
-    let shapes = dir.join("leaves_shapes.json");
+    let list = dir.join(LIST_FILE);
+    let gds = dir.join(GDS_FILE);
+    let shapes = dir.join(SHAPES_FILE);
     std::fs::write(&list, requests_json(requests)).with_context(|| format!("{}: cannot write", list.display()))?;
     let _ = std::fs::remove_file(&shapes);
 

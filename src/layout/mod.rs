@@ -20,6 +20,7 @@ use anyhow::{bail, Result};
 
 use crate::circuit::{self, Cell};
 use crate::design::Design;
+use crate::stage::{Kind, Stage};
 use floorplan::{Floorplan, ring_shapes};
 use leaves::{Leaf, LeafRequest};
 use route::Routed;
@@ -103,10 +104,15 @@ pub struct Top {
 
 /// Draws the leaves, places and routes the top cell and checks it.
 pub fn top(dir: &Path) -> Result<Top> {
+    top_drawn_in(dir, dir)
+}
+
+/// As `top`, with the leaf files drawn into `work` instead of DIR.
+pub fn top_drawn_in(dir: &Path, work: &Path) -> Result<Top> {
     let design = Design::load(dir)?;
     let cell = circuit::bda(&design);
     let requests = leaf_requests(&cell);
-    let leaves = leaves::draw(dir, &requests)?;
+    let leaves = leaves::draw(work, &requests)?;
 
     let (plan, routed) = build(&cell, &leaves)?;
     let misfits = mirror::misfits(&plan, &leaves);
@@ -149,23 +155,42 @@ pub fn network(top: &Top) -> Result<resist::Network> {
     resist::Network::new(&conductors, &report::points(&top.labels, &named))
 }
 
+pub const TOP_FILE: &str = "bda.gds";
+
+/// Every file `bitwain gds` writes, in the order they are committed.
+pub const OUTPUTS: [&str; 8] = [
+    leaves::LIST_FILE,
+    leaves::GDS_FILE,
+    leaves::SHAPES_FILE,
+    TOP_FILE,
+    report::REPORT,
+    report::ROUTES_CSV,
+    report::HBT_CSV,
+    report::REACH_CSV,
+];
+
 pub fn run(dir: &Path) -> Result<()> {
-    report::clear(dir)?;
-    let top = top(dir)?;
+    let mut stage = Stage::new(dir, &OUTPUTS.map(|name| (name, Kind::File)))?;
+
+    // KLayout writes the leaf files straight into the staging folder
+    let work = stage.area("")?;
+    let top = top_drawn_in(dir, &work)?;
     let network = network(&top)?;
     let routes = report::build(&network, &top.plan, &top.leaves, top.design.routes.as_ref())?;
 
     let Top { plan, routed, shapes, labels, tap_distance, .. } = top;
     let top_cell = gds_out::TopCell { name: "bda", placed: &plan.placed, shapes, labels, pins: &routed.pins };
-    let out = dir.join("bda.gds");
-    gds_out::write(&dir.join("leaves.gds"), &out, &top_cell)?;
-    report::write(dir, &routes)?;
+    gds_out::write(&work.join(leaves::GDS_FILE), &stage.path(TOP_FILE)?, &top_cell)?;
+    for (name, text) in report::files(&routes) {
+        stage.write(name, text)?;
+    }
+    stage.commit()?;
 
     let outline = routed.outline;
     let (width, height) = (outline.width() as f64 / 1000.0, outline.height() as f64 / 1000.0);
     println!(
         "bitwain gds: {} written, {} instances, {} nets on {} tracks, {:.2} um by {:.2} um, {:.4} mm2, substrate at most {:.2} um from a tap",
-        out.display(),
+        dir.join(TOP_FILE).display(),
         plan.placed.len(),
         routed.channel_of.len(),
         routed.tracks.len(),

@@ -4,7 +4,6 @@
 
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
-use std::path::Path;
 
 use anyhow::{bail, Context, Result};
 
@@ -403,25 +402,7 @@ pub fn markdown(report: &Report) -> String {
     out
 }
 
-/// Removes the report files of an earlier run.
-pub fn clear(dir: &Path) -> Result<()> {
-    for name in [REPORT, ROUTES_CSV, HBT_CSV, REACH_CSV] {
-        let path = dir.join(name);
-        if path.exists() {
-            std::fs::remove_file(&path).with_context(|| format!("{}: cannot remove", path.display()))?;
-        }
-    }
-    Ok(())
-}
-
-/// Writes the four files, each whole or not at all.
-pub fn write(dir: &Path, report: &Report) -> Result<()> {
-    let files = [(ROUTES_CSV, routes_csv(report)), (HBT_CSV, hbt_csv(report)), (REACH_CSV, reach_csv(report)), (REPORT, markdown(report))];
-    for (name, text) in files {
-        let path = dir.join(name);
-        let part = dir.join(format!("{name}.part"));
-        std::fs::write(&part, text).with_context(|| format!("{}: cannot write", part.display()))?;
-        std::fs::rename(&part, &path).with_context(|| format!("{}: cannot write", path.display()))?;
-    }
-    Ok(())
+/// The four report files, named, in the order they are committed.
+pub fn files(report: &Report) -> [(&'static str, String); 4] {
+    [(REPORT, markdown(report)), (ROUTES_CSV, routes_csv(report)), (HBT_CSV, hbt_csv(report)), (REACH_CSV, reach_csv(report))]
 }
