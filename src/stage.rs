@@ -214,9 +214,9 @@ impl Stage {
                 }
                 let failures = roll_back(&undo);
                 if failures.is_empty() {
-                    return Err(error.context("the outputs already renamed were put back"));
+                    bail!("{error:#}. The outputs already renamed were put back");
                 }
-                bail!("{error:#}, and putting back the earlier outputs failed: {}", failures.join("; "));
+                bail!("{error:#}. Putting back the outputs already renamed failed at {}", failures.join(", "));
             }
         }
 
