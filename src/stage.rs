@@ -79,7 +79,7 @@ impl Stage {
     /// Every failure that can be seen before the first rename: a file or
     /// folder of the other kind in the way, or a read-only folder. The modes
     /// are read as well as tried, because root is never refused a write.
-    pub fn check(&self) -> Result<()> {
+    fn check(&self) -> Result<()> {
         for output in &self.outputs {
             check_parent(&output.target)?;
             match fs::symlink_metadata(&output.target) {
@@ -211,6 +211,9 @@ impl Stage {
                     if !restored.contains(&self.outputs[other].backup) {
                         let _ = fs::remove_file(&self.outputs[other].backup);
                     }
+                }
+                if undo.is_empty() {
+                    return Err(error);
                 }
                 let failures = roll_back(&undo);
                 if failures.is_empty() {
