@@ -39,10 +39,12 @@ The commands of bitwain are listed in the following table. Each reads and writes
 |---|---|
 | `bitwain size --spec FILE --kit ihp-sg13g2 --out DIR` | DIR/design.toml, DIR/size_report.md |
 | `bitwain netlist DIR --corner NAME` | DIR/bda.spice, DIR/decks/NAME/ |
-| `bitwain gds DIR` | DIR/bda.gds, DIR/route_report.md, DIR/routes.csv, DIR/hbt_wires.csv, DIR/hbt_reach.csv |
+| `bitwain gds DIR` | DIR/leaves.json, DIR/leaves.gds, DIR/leaves_shapes.json, DIR/bda.gds, DIR/route_report.md, DIR/routes.csv, DIR/hbt_wires.csv, DIR/hbt_reach.csv |
 | `bitwain probe DIR --node NET` | not built yet, exits non-zero |
 | `bitwain lef DIR` | not built yet, exits non-zero |
 | `bitwain sheet DIR` | not built yet, exits non-zero |
+
+A command writes all of its outputs or none of them. The outputs are first written into a hidden staging folder beside their targets (.bitwain-PID-N.partial) and are renamed into place only when every one is written. A target of the wrong kind (a folder where a file goes, or the reverse) or a read-only folder is refused before anything is renamed, for root as well. If a rename still fails, the outputs already renamed are put back from backups taken before, so a failed command leaves the build folder as it found it. A process that is killed can leave its staging folder behind, and it may be removed by hand.
 
 The corner names are typ, slow and fast, and the crossings slow_cold, fast_hot_low, res_low_hbt_slow and res_high_hbt_fast.
 
