@@ -22,7 +22,8 @@ fn netlist_writes_the_schematic_and_decks() {
     assert!(text.contains(".subckt bda a_p a_n b_p b_n dir vcc vss\n"));
     assert!(text.trim_end().ends_with(".ends bda"));
     assert!(build.path().join("decks/typ").is_dir());
-    assert!(!build.path().join(".bda.spice.partial").exists());
+    let hidden: Vec<String> = std::fs::read_dir(build.path()).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).filter(|name| name.starts_with('.')).collect();
+    assert!(hidden.is_empty(), "staging left {hidden:?}");
 }
 
 #[test]

@@ -127,5 +127,6 @@ fn size_writes_design_and_report() {
     for corner in bitwain::kit::corner_names() {
         assert!(report.contains(&format!("| {corner} |")), "report lacks the current at {corner}");
     }
-    assert!(!out.join(".design.toml.partial").exists());
+    let hidden: Vec<String> = std::fs::read_dir(&out).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).filter(|name| name.starts_with('.')).collect();
+    assert!(hidden.is_empty(), "staging left {hidden:?}");
 }
