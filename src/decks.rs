@@ -84,8 +84,12 @@ pub fn standalone(name: &str, body: &str, corner: &Corner, cell: &Cell, netlist:
         deck.push_str(line);
         deck.push('\n');
     }
+    // ngspice's shell ignores the script's exit status and only sets
+    // $shellstatus, so the deck quits with its own status on a failure.
     if let Some((_, script, outputs)) = POST.iter().find(|(bench, _, _)| *bench == name) {
-        deck.push_str(&format!(".control\nshell python3 {script} {netlist} {outputs}\n.endc\n"));
+        deck.push_str(&format!(
+            ".control\nshell python3 {script} {netlist} {outputs}\nif $shellstatus ne 0\n  quit 1\nend\n.endc\n"
+        ));
     }
     deck.push_str(".end\n");
     Ok(deck)
@@ -186,7 +190,7 @@ mod tests {
     fn op_deck_calls_its_script() {
         let corner = kit::corner("typ").unwrap();
         let deck = standalone("op", BODY, &corner, &cell(), "../../bda.spice").unwrap();
-        assert!(deck.contains("shell python3 vce.py ../../bda.spice op_fwd.raw op_rev.raw\n"));
+        assert!(deck.contains("shell python3 vce.py ../../bda.spice op_fwd.raw op_rev.raw\nif $shellstatus ne 0\n  quit 1\nend\n"));
         let other = standalone("sp", BODY, &corner, &cell(), "../../bda.spice").unwrap();
         assert!(!other.contains("shell"));
     }

@@ -78,7 +78,7 @@ fn empty_bench_folder_fails() {
     assert!(decks::write_from(&benches.path().join("absent"), build.path(), &corner, &cell).is_err());
 }
 
-// ---- Op deck run through vce.py --------------------------------------------------
+// ---- Op deck run as the README gives it ------------------------------------------
 
 fn typ_decks() -> tempfile::TempDir {
     let cell = seed_cell();
@@ -88,25 +88,24 @@ fn typ_decks() -> tempfile::TempDir {
     build
 }
 
-// As the README gives it: python3 vce.py --deck op.sp in the corner's folder.
-fn run_deck(folder: &Path, deck: &str) -> (Option<i32>, String) {
-    let output = Command::new("python3")
-        .args(["vce.py", "--deck", deck])
+// ngspice -b op.sp in the corner's folder.
+fn run_op_deck(folder: &Path) -> (Option<i32>, String) {
+    let output = Command::new("ngspice")
+        .args(["-b", "op.sp"])
         .current_dir(folder)
         .env("OMP_NUM_THREADS", "1")
         .env_remove("SIGNOFF_NETLIST")
         .env_remove("SIGNOFF_DIR")
         .output()
-        .expect("python3 did not start");
+        .expect("ngspice did not start");
     let text = String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr);
     (output.status.code(), text)
 }
 
 #[test]
-fn op_deck_through_vce_passes() {
+fn op_deck_with_its_vce_passes() {
     let build = typ_decks();
-    let folder = build.path().join("decks/typ");
-    let (code, text) = run_deck(&folder, "op.sp");
+    let (code, text) = run_op_deck(&build.path().join("decks/typ"));
     assert_eq!(code, Some(0), "{text}");
     let figures = ngspice::parse_expecting(&text, &OP).unwrap();
     println!("vce_max_v = {:.4}", figures.get("vce_max_v").unwrap());
@@ -125,33 +124,7 @@ fn op_deck_with_a_failing_vce_exits_non_zero() {
     let build = typ_decks();
     let folder = build.path().join("decks/typ");
     break_vce(&folder);
-
-    let (code, text) = run_deck(&folder, "op.sp");
+    let (code, text) = run_op_deck(&folder);
     assert!(code.is_some_and(|code| code != 0), "exit {code:?}:\n{text}");
     assert!(text.contains("vce.py: error: no npn13G2 under bda"), "{text}");
-    assert!(text.contains("vce.py: error: vce.py failed in op.sp"), "{text}");
-}
-
-#[test]
-fn deck_without_a_vce_call_fails() {
-    let build = typ_decks();
-    let folder = build.path().join("decks/typ");
-    std::fs::write(folder.join("plain.sp"), "* deck without vce.py\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n").unwrap();
-    let (code, text) = run_deck(&folder, "plain.sp");
-    assert!(code.is_some_and(|code| code != 0), "exit {code:?}:\n{text}");
-    assert!(text.contains("without a verdict from vce.py"), "{text}");
-
-    let (code, text) = run_deck(&folder, "absent.sp");
-    assert!(code.is_some_and(|code| code != 0), "exit {code:?}:\n{text}");
-    assert!(text.contains("ngspice -b absent.sp exited"), "{text}");
-}
-
-#[test]
-#[ignore = "listed miss: ngspice's shell ignores the exit status of vce.py, and src/decks.rs follows the call with no check of $shellstatus, so plain ngspice -b op.sp exits 0 when vce.py fails"]
-fn plain_ngspice_on_the_op_deck_with_a_failing_vce_exits_non_zero() {
-    let build = typ_decks();
-    let folder = build.path().join("decks/typ");
-    break_vce(&folder);
-    let output = Command::new("ngspice").args(["-b", "op.sp"]).current_dir(&folder).output().expect("ngspice did not start");
-    assert!(!output.status.success(), "ngspice -b op.sp exited 0 with vce.py failing");
 }

@@ -3,16 +3,12 @@
 # vce.py  HBT collector-emitter figures of the op bench
 # ----------------------------------------------------------------------------
 """Usage: vce.py [NETLIST FORWARD_RAW REVERSE_RAW]. Without arguments the files
-come from $SIGNOFF_NETLIST and $SIGNOFF_DIR, as signoff runs a post script.
-vce.py --deck op.sp runs the standalone op deck, which calls vce.py, and exits
-non-zero when ngspice or that call fails."""
+come from $SIGNOFF_NETLIST and $SIGNOFF_DIR, as signoff runs a post script."""
 
 import math
 import os
 import re
-import subprocess
 import sys
-import tempfile
 
 TOP_CELL = "bda"
 INSTANCE = "xdut"
@@ -239,45 +235,7 @@ def figures(netlist_text, points):
     }
 
 
-# ---- Standalone deck -------------------------------------------------------------
-# ngspice's shell ignores the exit status of its command, so the deck's call of
-# this script appends its verdict to the file named by $VCE_VERDICT, and the run
-# passes only when every call of that run wrote "pass".
-VERDICT = "VCE_VERDICT"
-
-
-def record(verdict):
-    path = os.environ.get(VERDICT)
-    if path:
-        with open(path, "a") as file:
-            file.write(verdict + "\n")
-
-
-def run_deck(deck):
-    with tempfile.TemporaryDirectory() as folder:
-        verdicts = os.path.join(folder, "verdicts")
-        try:
-            status = subprocess.run(["ngspice", "-b", deck], env=dict(os.environ, **{VERDICT: verdicts})).returncode
-        except OSError as error:
-            raise Unreadable(f"ngspice did not start: {error.strerror}") from None
-        if status != 0:
-            raise Unreadable(f"ngspice -b {deck} exited with status {status}")
-        try:
-            lines = open(verdicts).read().split()
-        except OSError:
-            raise Unreadable(f"{deck} ran without a verdict from vce.py") from None
-    if not lines or any(line != "pass" for line in lines):
-        raise Unreadable(f"vce.py failed in {deck}")
-
-
 def main(arguments):
-    if len(arguments) == 2 and arguments[0] == "--deck":
-        try:
-            run_deck(arguments[1])
-        except Unreadable as error:
-            print(f"vce.py: error: {error}", file=sys.stderr)
-            return 1
-        return 0
     if len(arguments) == 3:
         netlist, forward, reverse = arguments
     elif not arguments and "SIGNOFF_NETLIST" in os.environ and "SIGNOFF_DIR" in os.environ:
@@ -285,7 +243,7 @@ def main(arguments):
         forward = os.path.join(os.environ["SIGNOFF_DIR"], "op_fwd.raw")
         reverse = os.path.join(os.environ["SIGNOFF_DIR"], "op_rev.raw")
     else:
-        print("usage: vce.py NETLIST FORWARD_RAW REVERSE_RAW (or $SIGNOFF_NETLIST and $SIGNOFF_DIR), or vce.py --deck DECK", file=sys.stderr)
+        print("usage: vce.py NETLIST FORWARD_RAW REVERSE_RAW (or $SIGNOFF_NETLIST and $SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
         try:
@@ -296,13 +254,11 @@ def main(arguments):
         results = figures(text, points)
     except Unreadable as error:
         print(f"vce.py: error: {error}", file=sys.stderr)
-        record("fail")
         return 1
     # The leading newline keeps the first figure off a progress line of ngspice.
     print()
     for name, value in results.items():
         print(f"{name} = {value:.6e}")
-    record("pass")
     return 0
 
 

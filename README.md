@@ -62,7 +62,7 @@ The benches in benches/bda/ are plain ngspice decks that signoff runs on the ext
 
 The ports are fed through ideal baluns whose centre node floats, so the ports keep the collector DC level of the core. Gain and isolation are taken at 2.4 GHz, return loss is the least over 1 to 3 GHz and mu the least over 0.1 to 20 GHz, each from the input port of the mode. The noise figure is referred to 290 K. The VCE figures come from benches/bda/vce.py, which reads every npn13G2 of the simulated netlist, so a device added later is counted.
 
-`bitwain netlist DIR --corner NAME` puts the corner's libraries, temperature, supply and the schematic in front of each bench and writes the decks to DIR/decks/NAME/, with a copy of the kit's .spiceinit. The sp and noise decks run as written:
+`bitwain netlist DIR --corner NAME` puts the corner's libraries, temperature, supply and the schematic in front of each bench and writes the decks to DIR/decks/NAME/, with a copy of the kit's .spiceinit. They run as written:
 
 ```
 cd build/bda/decks/typ && ngspice -b sp.sp
@@ -70,11 +70,7 @@ cd build/bda/decks/typ && ngspice -b sp.sp
 
 The copied .spiceinit sets PDK and PDK_ROOT with `setcs`, so the environment needs neither. ngspice takes its own variables ahead of the environment's, which matters on machines that export another PDK.
 
-The op deck ends by calling vce.py, which is copied beside the decks, through ngspice's `shell`. ngspice ignores the exit status of that call, so `ngspice -b op.sp` exits 0 even where vce.py fails. The op deck is therefore run through vce.py, which starts ngspice on it and exits non-zero when ngspice fails or when the deck's call of vce.py does not pass:
-
-```
-cd build/bda/decks/typ && python3 vce.py --deck op.sp
-```
+The op deck ends by calling vce.py, which is copied beside the decks, through ngspice's `shell`. ngspice ignores the exit status of that call and only sets `$shellstatus`, so the deck reads it and quits with status 1 when vce.py fails.
 
 ## 5. Route report
 
