@@ -918,3 +918,29 @@ fn section_in_the_middle_is_replaced_in_place() {
     let again = read(&report.report());
     assert_eq!(again, text);
 }
+
+// ---- File mode ----------------------------------------------------------------
+
+#[test]
+fn the_standin_takes_the_mode_of_a_new_file() {
+    use std::os::unix::fs::PermissionsExt;
+    for (umask, mode) in [("022", 0o644), ("077", 0o600)] {
+        let inputs = Inputs::new();
+        let args: Vec<String> = ["netlist.spice", "flat.res.ext", "extract.log", "hbt_reach.csv"]
+            .iter()
+            .map(|name| inputs.path(name).to_str().unwrap().to_string())
+            .collect();
+        let command = format!(
+            "umask {umask} && exec python3 {SCRIPT} splice --netlist {} --res-ext {} --log {} --reach {} --out {}",
+            args[0],
+            args[1],
+            args[2],
+            args[3],
+            inputs.out().display()
+        );
+        let output = Command::new("sh").arg("-c").arg(&command).current_dir(root()).output().expect("sh runs");
+        assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+        let written = fs::metadata(inputs.out()).unwrap().permissions().mode() & 0o777;
+        assert_eq!(written, mode, "umask {umask}: mode {written:o}");
+    }
+}
