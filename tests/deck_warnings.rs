@@ -1,0 +1,155 @@
+// ----------------------------------------------------------------------------
+// deck_warnings.rs  Corner decks reach their operating points cleanly
+// ----------------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use anyhow::{bail, Context, Result};
+use bitwain::{kit, ngspice};
+
+const SPEC: &str = "specs/bda_2g4.toml";
+const CASES: &str = "tests/cases/deck_warnings";
+const DEFAULT_PDK_ROOT: &str = "/opt/pdk";
+
+const DECKS: [(&str, &[&str]); 3] = [
+    ("op.sp", &["idd_fwd_ma", "idd_rev_ma", "vce_max_v", "vce_on_min_v", "off_pair_fwd_ua", "off_pair_rev_ua"]),
+    ("sp.sp", &["gain_fwd_db", "gain_rev_db", "rl_in_fwd_db", "rl_in_rev_db", "mu_fwd_min", "mu_rev_min"]),
+    ("noise.sp", &["nf_fwd_db", "nf_rev_db"]),
+];
+
+// ---- Message list ----------------------------------------------------------------
+
+fn messages_from(path: &Path) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("{}: cannot read", path.display()))?;
+    let messages: Vec<String> = text
+        .lines()
+        .map(str::trim)
+        .filter(|line| !line.is_empty() && !line.starts_with('#'))
+        .map(str::to_ascii_lowercase)
+        .collect();
+    if messages.is_empty() {
+        bail!("{}: no message listed", path.display());
+    }
+    Ok(messages)
+}
+
+fn messages() -> Vec<String> {
+    messages_from(&Path::new(CASES).join("messages.txt")).unwrap()
+}
+
+/// Lines of a log that hold a listed message.
+fn flagged<'a>(log: &'a str, messages: &[String]) -> Vec<&'a str> {
+    log.lines()
+        .filter(|line| {
+            let lower = line.to_ascii_lowercase();
+            messages.iter().any(|message| lower.contains(message.as_str()))
+        })
+        .collect()
+}
+
+// ---- Runs ------------------------------------------------------------------------
+
+fn pdk_root() -> String {
+    std::env::var("PDK_ROOT").ok().filter(|root| !root.is_empty()).unwrap_or(DEFAULT_PDK_ROOT.to_string())
+}
+
+fn bitwain(args: &[&str]) -> Result<()> {
+    let output = Command::new(env!("CARGO_BIN_EXE_bitwain"))
+        .args(args)
+        .env("PDK_ROOT", pdk_root())
+        .output()
+        .context("bitwain did not start")?;
+    if !output.status.success() {
+        bail!("bitwain {} failed: {}", args.join(" "), String::from_utf8_lossy(&output.stderr));
+    }
+    Ok(())
+}
+
+/// Sizes the block from its specification and writes one corner's decks.
+fn corner_decks(build: &Path, corner: &str) -> Result<PathBuf> {
+    let dir = build.to_str().context("build folder is not UTF-8")?;
+    bitwain(&["size", "--spec", SPEC, "--kit", kit::KIT, "--out", dir])?;
+    bitwain(&["netlist", dir, "--corner", corner])?;
+    Ok(build.join("decks").join(corner))
+}
+
+/// Runs op, sp and noise at a corner. Each deck must print its figures and
+/// none of the listed messages.
+fn check_corner(corner: &str) {
+    let build = tempfile::tempdir().unwrap();
+    let folder = corner_decks(build.path(), corner).unwrap();
+    let messages = messages();
+
+    let mut faults = Vec::new();
+    for (deck, expected) in DECKS {
+        let log = ngspice::run(&folder, deck).unwrap();
+        for line in flagged(&log, &messages) {
+            faults.push(format!("{corner} {deck}: {}", line.trim()));
+        }
+        if faults.is_empty() {
+            ngspice::parse_expecting(&log, expected).unwrap_or_else(|error| panic!("{corner} {deck}: {error:#}"));
+        }
+    }
+    assert!(faults.is_empty(), "{} listed messages:\n{}", faults.len(), faults.join("\n"));
+}
+
+macro_rules! corners {
+    ($($test:ident => $corner:literal),* $(,)?) => {
+        const TESTED: &[&str] = &[$($corner),*];
+        $(
+            #[test]
+            fn $test() {
+                check_corner($corner);
+            }
+        )*
+    };
+}
+
+corners! {
+    typ               => "typ",
+    slow              => "slow",
+    fast              => "fast",
+    slow_cold         => "slow_cold",
+    fast_hot_low      => "fast_hot_low",
+    res_low_hbt_slow  => "res_low_hbt_slow",
+    res_high_hbt_fast => "res_high_hbt_fast",
+}
+
+#[test]
+fn every_corner_of_the_table_is_run() {
+    assert_eq!(TESTED, kit::corner_names().as_slice());
+}
+
+// ---- Scanner cases -----------------------------------------------------------------
+
+#[test]
+fn unstarted_log_is_flagged() {
+    let log = std::fs::read_to_string(Path::new(CASES).join("unstarted.log")).unwrap();
+    let lines = flagged(&log, &messages());
+    assert_eq!(lines.iter().filter(|line| line.contains("vmax")).count(), 2);
+    assert_eq!(lines.iter().filter(|line| line.contains("received NaN")).count(), 1);
+    assert_eq!(lines.iter().filter(|line| line.contains("gmin stepping")).count(), 4);
+}
+
+#[test]
+fn clean_log_is_not_flagged() {
+    let log = std::fs::read_to_string(Path::new(CASES).join("clean.log")).unwrap();
+    assert!(flagged(&log, &messages()).is_empty());
+}
+
+#[test]
+fn message_case_does_not_matter() {
+    let messages = messages();
+    assert_eq!(flagged("NOTE: STARTING SOURCE STEPPING\n", &messages).len(), 1);
+    assert_eq!(flagged("Warning : Nodeset on non-existent node - xdut.nosuch, ignored\n", &messages).len(), 1);
+}
+
+#[test]
+fn missing_or_empty_message_list_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    assert!(messages_from(&folder.path().join("absent.txt")).is_err());
+    let empty = folder.path().join("empty.txt");
+    std::fs::write(&empty, "# only a comment\n\n").unwrap();
+    assert!(messages_from(&empty).is_err());
+}
