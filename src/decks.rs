@@ -9,6 +9,7 @@ use anyhow::{bail, Context, Result};
 
 use crate::circuit::Cell;
 use crate::kit::{Corner, KIT};
+use crate::start::{self, Nodeset};
 
 pub const BENCH_DIR: &str = "benches/bda";
 pub const NETLIST_FROM_DECK: &str = "../../bda.spice";
@@ -48,8 +49,8 @@ pub fn spiceinit_text() -> Result<String> {
 // ---- Deck text ------------------------------------------------------------------
 
 /// A standalone deck: the bench's title, the corner's models, temperature and
-/// supply, the schematic, then the rest of the bench body.
-pub fn standalone(name: &str, body: &str, corner: &Corner, cell: &Cell, netlist: &str) -> Result<String> {
+/// supply, the schematic and its nodesets, then the rest of the bench body.
+pub fn standalone(name: &str, body: &str, corner: &Corner, cell: &Cell, netlist: &str, nodesets: &[Nodeset]) -> Result<String> {
     let mut lines = body.lines();
     let title = lines.next().unwrap_or("");
     if title.trim().is_empty() || title.trim_start().starts_with('.') {
@@ -62,20 +63,23 @@ pub fn standalone(name: &str, body: &str, corner: &Corner, cell: &Cell, netlist:
             bail!("bench {name}: {line:?} belongs to the deck writer and signoff, not to the bench body");
         }
     }
-    let instantiates = rest.iter().any(|line| {
+    let instance = rest.iter().find_map(|line| {
         let words: Vec<&str> = line.split_whitespace().collect();
-        words.first().is_some_and(|first| first.to_ascii_lowercase().starts_with('x'))
-            && words.iter().skip(1).any(|word| word.eq_ignore_ascii_case(&cell.name))
+        let first = *words.first()?;
+        (first.to_ascii_lowercase().starts_with('x') && words.iter().skip(1).any(|word| word.eq_ignore_ascii_case(&cell.name)))
+            .then_some(first)
     });
-    if !instantiates {
+    let Some(instance) = instance else {
         bail!("bench {name} does not instantiate {}", cell.name);
-    }
+    };
+    start::check(nodesets, cell, corner)?;
 
     let mut deck = String::new();
     deck.push_str(title);
     deck.push('\n');
     deck.push_str(&corner.lib_lines());
     deck.push_str(&format!(".temp {}\n.param vdd={}\n.include {netlist}\n", corner.temp, corner.vdd));
+    deck.push_str(&start::deck_lines(nodesets, instance));
     for line in rest {
         if line.trim().eq_ignore_ascii_case(".end") {
             continue;
@@ -113,19 +117,19 @@ pub fn bench_bodies(benches: &Path) -> Result<Vec<(String, String)>> {
 // ---- Writer ---------------------------------------------------------------------
 
 /// Writes DIR/decks/CORNER/ from the benches in benches/bda.
-pub fn write(dir: &Path, corner: &Corner, cell: &Cell) -> Result<()> {
-    write_from(Path::new(BENCH_DIR), dir, corner, cell)
+pub fn write(dir: &Path, corner: &Corner, cell: &Cell, nodesets: &[Nodeset]) -> Result<()> {
+    write_from(Path::new(BENCH_DIR), dir, corner, cell, nodesets)
 }
 
 /// Writes DIR/decks/CORNER/ from the benches in `benches`. The folder is built
 /// beside the old one and swapped in at the end, so a failed run leaves the
 /// earlier decks as they were.
-pub fn write_from(benches: &Path, dir: &Path, corner: &Corner, cell: &Cell) -> Result<()> {
+pub fn write_from(benches: &Path, dir: &Path, corner: &Corner, cell: &Cell, nodesets: &[Nodeset]) -> Result<()> {
     let init = spiceinit_text()?;
     let bodies = bench_bodies(benches)?;
     let mut decks = Vec::new();
     for (name, body) in &bodies {
-        decks.push((name.clone(), standalone(name, body, corner, cell, NETLIST_FROM_DECK)?));
+        decks.push((name.clone(), standalone(name, body, corner, cell, NETLIST_FROM_DECK, nodesets)?));
     }
 
     let parent = dir.join("decks");
@@ -176,7 +180,7 @@ mod tests {
     #[test]
     fn deck_order_title_models_supply_netlist_body() {
         let corner = kit::corner("slow").unwrap();
-        let deck = standalone("sp", BODY, &corner, &cell(), "../../bda.spice").unwrap();
+        let deck = standalone("sp", BODY, &corner, &cell(), "../../bda.spice", &[]).unwrap();
         let lines: Vec<&str> = deck.lines().collect();
         assert_eq!(lines[0], "* title line");
         assert_eq!(lines[1], ".lib cornerMOSlv.lib mos_ss");
@@ -192,24 +196,42 @@ mod tests {
     #[test]
     fn op_deck_calls_its_script() {
         let corner = kit::corner("typ").unwrap();
-        let deck = standalone("op", BODY, &corner, &cell(), "../../bda.spice").unwrap();
+        let deck = standalone("op", BODY, &corner, &cell(), "../../bda.spice", &[]).unwrap();
         assert!(deck.contains("shell python3 vce.py ../../bda.spice op_fwd.raw op_rev.raw\n"));
-        let other = standalone("sp", BODY, &corner, &cell(), "../../bda.spice").unwrap();
+        let other = standalone("sp", BODY, &corner, &cell(), "../../bda.spice", &[]).unwrap();
         assert!(!other.contains("shell"));
+    }
+
+    #[test]
+    fn nodesets_follow_the_netlist_under_the_bench_instance() {
+        let corner = kit::corner("typ").unwrap();
+        let nodesets = [Nodeset { node: "a".to_string(), volts: 0.5 }];
+        let deck = standalone("sp", BODY, &corner, &cell(), "../../bda.spice", &nodesets).unwrap();
+        let lines: Vec<&str> = deck.lines().collect();
+        assert_eq!(lines[7], ".include ../../bda.spice");
+        assert_eq!(lines[9], ".nodeset v(xdut.a)=0.5000");
+        assert_eq!(lines[10], "Vcc vcc 0 dc {vdd}");
+    }
+
+    #[test]
+    fn nodeset_on_an_unknown_net_fails() {
+        let corner = kit::corner("typ").unwrap();
+        let nodesets = [Nodeset { node: "b".to_string(), volts: 0.5 }];
+        assert!(standalone("sp", BODY, &corner, &cell(), "../../bda.spice", &nodesets).is_err());
     }
 
     #[test]
     fn body_without_title_fails() {
         let corner = kit::corner("typ").unwrap();
-        assert!(standalone("sp", ".control\nop\n.endc\n", &corner, &cell(), "x").is_err());
-        assert!(standalone("sp", "", &corner, &cell(), "x").is_err());
+        assert!(standalone("sp", ".control\nop\n.endc\n", &corner, &cell(), "x", &[]).is_err());
+        assert!(standalone("sp", "", &corner, &cell(), "x", &[]).is_err());
     }
 
     #[test]
     fn body_without_the_cell_fails() {
         let corner = kit::corner("typ").unwrap();
         let body = "* title\nXdut a b c d e f 0 other\n";
-        assert!(standalone("sp", body, &corner, &cell(), "x").is_err());
+        assert!(standalone("sp", body, &corner, &cell(), "x", &[]).is_err());
     }
 
     #[test]
@@ -217,7 +239,7 @@ mod tests {
         let corner = kit::corner("typ").unwrap();
         for line in [".lib cornerHBT.lib hbt_typ", ".temp 85", ".include other.spice"] {
             let body = format!("* title\n{line}\nXdut a b c d e f 0 bda\n");
-            assert!(standalone("sp", &body, &corner, &cell(), "x").is_err(), "{line}");
+            assert!(standalone("sp", &body, &corner, &cell(), "x", &[]).is_err(), "{line}");
         }
     }
 }

@@ -37,6 +37,8 @@ impl Npn13G2 {
     pub const NX_MIN: u32 = 1;
     pub const NX_MAX: u32 = 10;
     pub const M_MAX: u32 = 16;
+    /// Node of the VBIC self-heating network inside the kit's subcircuit
+    pub const THERMAL_NODE: &'static str = "t";
 
     pub fn validate(&self) -> Result<(), RangeError> {
         within(Self::KIT_NAME, "nx", self.nx as f64, Self::NX_MIN as f64, Self::NX_MAX as f64)?;

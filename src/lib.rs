@@ -12,3 +12,4 @@ pub mod netlist;
 pub mod ngspice;
 pub mod size;
 pub mod spec;
+pub mod start;

@@ -9,6 +9,7 @@ use anyhow::{Context, Result};
 use crate::circuit::{self, Cell};
 use crate::design::Design;
 use crate::kit;
+use crate::start;
 
 pub const NETLIST_FILE: &str = "bda.spice";
 
@@ -25,6 +26,7 @@ pub fn run(dir: &Path, corner_name: &str) -> Result<()> {
     let corner = kit::corner(corner_name)?;
     let design = Design::load(dir)?;
     let cell = circuit::bda(&design);
+    let nodesets = start::nodesets(&design, &corner, &cell)?;
 
     // The netlist goes to a side file first and replaces bda.spice only after
     // the decks are written, so a failed run leaves the build folder as it was.
@@ -32,7 +34,7 @@ pub fn run(dir: &Path, corner_name: &str) -> Result<()> {
     let staged = dir.join(format!(".{NETLIST_FILE}.partial"));
     std::fs::write(&staged, spice_text(&cell)).with_context(|| format!("{}: cannot write", staged.display()))?;
 
-    if let Err(error) = crate::decks::write(dir, &corner, &cell) {
+    if let Err(error) = crate::decks::write(dir, &corner, &cell, &nodesets) {
         let _ = std::fs::remove_file(&staged);
         return Err(error);
     }

@@ -27,7 +27,7 @@ fn bench(corner: &str) -> Result<ngspice::Figures> {
     let build = tempfile::tempdir()?;
     std::fs::write(build.path().join("bda.spice"), std::fs::read_to_string(CASE)?)?;
     let cell = Cell { name: "bda".to_string(), pins: Vec::new(), instances: Vec::new() };
-    decks::write(build.path(), &kit::corner(corner)?, &cell)?;
+    decks::write(build.path(), &kit::corner(corner)?, &cell, &[])?;
     let _running = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let log = ngspice::run(&build.path().join(format!("decks/{corner}")), "noise.sp")?;
     ngspice::parse_expecting(&log, &["nf_fwd_db", "nf_rev_db"])
@@ -66,7 +66,7 @@ fn pad_at_27_c_reads_its_hand_noise_figure() {
 fn missing_cell_fails() {
     let build = tempfile::tempdir().unwrap();
     let cell = Cell { name: "bda".to_string(), pins: Vec::new(), instances: Vec::new() };
-    decks::write(build.path(), &kit::corner("typ").unwrap(), &cell).unwrap();
+    decks::write(build.path(), &kit::corner("typ").unwrap(), &cell, &[]).unwrap();
     let _running = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let run = ngspice::run(&build.path().join("decks/typ"), "noise.sp");
     assert!(run.is_err() || ngspice::parse_expecting(&run.unwrap(), &["nf_fwd_db", "nf_rev_db"]).is_err());

@@ -229,7 +229,7 @@ fn bench_log(cell_text: Option<&str>) -> Result<String> {
         std::fs::write(build.path().join("bda.spice"), text)?;
     }
     let cell = Cell { name: "bda".to_string(), pins: Vec::new(), instances: Vec::new() };
-    decks::write(build.path(), &kit::corner("typ")?, &cell)?;
+    decks::write(build.path(), &kit::corner("typ")?, &cell, &[])?;
     let _running = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     ngspice::run(&build.path().join("decks/typ"), "sp.sp")
 }

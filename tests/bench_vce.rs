@@ -187,7 +187,7 @@ fn op_figures(cell: &circuit::Cell) -> ngspice::Figures {
     let build = tempfile::tempdir().unwrap();
     std::fs::write(build.path().join("bda.spice"), cell.to_spice()).unwrap();
     let corner = kit::corner("typ").unwrap();
-    decks::write(build.path(), &corner, cell).unwrap();
+    decks::write(build.path(), &corner, cell, &[]).unwrap();
     let folder = build.path().join("decks/typ");
     let mut expected = vec!["idd_fwd_ma", "idd_rev_ma"];
     expected.extend(FIGURES);

@@ -17,12 +17,12 @@ fn unset_or_wrong_pdk_root_fails() {
     let build = tempfile::tempdir().unwrap();
 
     std::env::remove_var("PDK_ROOT");
-    let error = decks::write(build.path(), &corner, &cell).unwrap_err();
+    let error = decks::write(build.path(), &corner, &cell, &[]).unwrap_err();
     assert!(error.to_string().contains("PDK_ROOT"), "{error}");
 
     let empty_kit = tempfile::tempdir().unwrap();
     std::env::set_var("PDK_ROOT", empty_kit.path());
-    let error = decks::write(build.path(), &corner, &cell).unwrap_err();
+    let error = decks::write(build.path(), &corner, &cell, &[]).unwrap_err();
     assert!(error.to_string().contains(".spiceinit"), "{error}");
     assert!(!build.path().join("decks/typ").exists());
 }

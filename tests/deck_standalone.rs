@@ -4,7 +4,7 @@
 
 use bitwain::circuit;
 use bitwain::design::Design;
-use bitwain::{decks, kit, ngspice};
+use bitwain::{decks, kit, ngspice, start};
 
 const SP: [&str; 11] = [
     "gain_fwd_db", "gain_rev_db", "rl_in_fwd_db", "rl_out_fwd_db", "rl_in_rev_db", "rl_out_rev_db",
@@ -13,10 +13,13 @@ const SP: [&str; 11] = [
 const NOISE: [&str; 2] = ["nf_fwd_db", "nf_rev_db"];
 const OP: [&str; 6] = ["idd_fwd_ma", "idd_rev_ma", "vce_max_v", "vce_on_min_v", "off_pair_fwd_ua", "off_pair_rev_ua"];
 
-fn seed_cell() -> circuit::Cell {
+fn seed_design() -> Design {
     let text = std::fs::read_to_string("tests/cases/design_seed.toml").unwrap();
-    let design: Design = toml::from_str(&text).unwrap();
-    circuit::bda(&design)
+    toml::from_str(&text).unwrap()
+}
+
+fn seed_cell() -> circuit::Cell {
+    circuit::bda(&seed_design())
 }
 
 #[test]
@@ -24,7 +27,9 @@ fn every_bench_runs_at_typ() {
     let cell = seed_cell();
     let build = tempfile::tempdir().unwrap();
     std::fs::write(build.path().join("bda.spice"), cell.to_spice()).unwrap();
-    decks::write(build.path(), &kit::corner("typ").unwrap(), &cell).unwrap();
+    let corner = kit::corner("typ").unwrap();
+    let nodesets = start::nodesets(&seed_design(), &corner, &cell).unwrap();
+    decks::write(build.path(), &corner, &cell, &nodesets).unwrap();
     let folder = build.path().join("decks/typ");
     assert!(folder.join(".spiceinit").is_file());
 
@@ -41,10 +46,10 @@ fn rewrite_replaces_the_corner_folder() {
     let cell = seed_cell();
     let build = tempfile::tempdir().unwrap();
     let corner = kit::corner("slow").unwrap();
-    decks::write(build.path(), &corner, &cell).unwrap();
+    decks::write(build.path(), &corner, &cell, &[]).unwrap();
     let stale = build.path().join("decks/slow/stale.sp");
     std::fs::write(&stale, "* left from an old run\n").unwrap();
-    decks::write(build.path(), &corner, &cell).unwrap();
+    decks::write(build.path(), &corner, &cell, &[]).unwrap();
     assert!(!stale.exists());
     let deck = std::fs::read_to_string(build.path().join("decks/slow/sp.sp")).unwrap();
     assert!(deck.contains(".lib cornerHBT.lib hbt_wcs\n.lib cornerRES.lib res_wcs\n"));
@@ -56,12 +61,12 @@ fn failed_write_keeps_the_old_decks() {
     let cell = seed_cell();
     let build = tempfile::tempdir().unwrap();
     let corner = kit::corner("typ").unwrap();
-    decks::write(build.path(), &corner, &cell).unwrap();
+    decks::write(build.path(), &corner, &cell, &[]).unwrap();
     let before = std::fs::read_to_string(build.path().join("decks/typ/sp.sp")).unwrap();
 
     let benches = tempfile::tempdir().unwrap();
     std::fs::write(benches.path().join("sp.sp"), ".control\nop\n.endc\n").unwrap();
-    assert!(decks::write_from(benches.path(), build.path(), &corner, &cell).is_err());
+    assert!(decks::write_from(benches.path(), build.path(), &corner, &cell, &[]).is_err());
     assert_eq!(std::fs::read_to_string(build.path().join("decks/typ/sp.sp")).unwrap(), before);
 }
 
@@ -71,6 +76,6 @@ fn empty_bench_folder_fails() {
     let build = tempfile::tempdir().unwrap();
     let benches = tempfile::tempdir().unwrap();
     let corner = kit::corner("typ").unwrap();
-    assert!(decks::write_from(benches.path(), build.path(), &corner, &cell).is_err());
-    assert!(decks::write_from(&benches.path().join("absent"), build.path(), &corner, &cell).is_err());
+    assert!(decks::write_from(benches.path(), build.path(), &corner, &cell, &[]).is_err());
+    assert!(decks::write_from(&benches.path().join("absent"), build.path(), &corner, &cell, &[]).is_err());
 }

@@ -32,14 +32,14 @@ fn noise_bench_agrees_with_sp_noise_at_typ() {
 
     let build = tempfile::tempdir().unwrap();
     std::fs::write(build.path().join("bda.spice"), cell.to_spice()).unwrap();
-    decks::write(build.path(), &corner, &cell).unwrap();
+    decks::write(build.path(), &corner, &cell, &[]).unwrap();
     let folder = build.path().join("decks/typ");
     let bench = ngspice::run_figures(&folder, "noise.sp", &["nf_fwd_db", "nf_rev_db"]).unwrap();
 
     for (direction, figure) in [("fwd", "nf_fwd_db"), ("rev", "nf_rev_db")] {
         let name = format!("sp_noise_{direction}");
         let body = std::fs::read_to_string(format!("tests/cases/{name}.sp")).unwrap();
-        let deck = decks::standalone(&name, &body, &corner, &cell, decks::NETLIST_FROM_DECK).unwrap();
+        let deck = decks::standalone(&name, &body, &corner, &cell, decks::NETLIST_FROM_DECK, &[]).unwrap();
         std::fs::write(folder.join(format!("{name}.sp")), deck).unwrap();
         let sp = ngspice::run_figures(&folder, &format!("{name}.sp"), &["nf_sp_db"]).unwrap();
 

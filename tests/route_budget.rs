@@ -201,7 +201,7 @@ fn simulate(folder: &Path, corner: &kit::Corner, cell: &circuit::Cell, name: &st
     for (bench, expected) in [("sp", &["gain_db", "rl_in_db", "rl_out_db"][..]), ("noise", &["nf_db"][..])] {
         let body = std::fs::read_to_string(Path::new(CASES).join(format!("{bench}.sp")))?;
         let deck_name = format!("{name}_{bench}.sp");
-        let deck = decks::standalone(bench, &body, corner, cell, &netlist_file)?;
+        let deck = decks::standalone(bench, &body, corner, cell, &netlist_file, &[])?;
         std::fs::write(folder.join(&deck_name), deck)?;
         figures.push(ngspice::run_figures(folder, &deck_name, expected).with_context(|| format!("run {name}"))?);
     }

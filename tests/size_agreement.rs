@@ -204,7 +204,7 @@ fn write_agreement_deck(folder: &Path, name: &str, design: &Design, corner: &kit
     let (title, rest) = body.split_once('\n').with_context(|| format!("{}: no title line", path.display()))?;
     let body = format!("{title}\n.param q_nx={} q_m={}\n{rest}", design.core.q.nx, design.core.q.m);
     let cell = circuit::bda(design);
-    let deck = decks::standalone(name, &body, corner, &cell, decks::NETLIST_FROM_DECK)?;
+    let deck = decks::standalone(name, &body, corner, &cell, decks::NETLIST_FROM_DECK, &[])?;
     std::fs::write(folder.join(format!("{name}.sp")), deck).with_context(|| format!("{}: cannot write", folder.display()))?;
     Ok(())
 }

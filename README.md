@@ -66,6 +66,8 @@ cd build/bda/decks/typ && ngspice -b sp.sp
 
 The copied .spiceinit sets PDK and PDK_ROOT with `setcs`, so the environment needs neither. ngspice takes its own variables ahead of the environment's, which matters on machines that export another PDK.
 
+Each deck starts its DC operating points from .nodeset lines after the schematic. The bias nodes nref, tail_rep, bias_ct and load_ct are set to the size model's operating point at the deck's corner, both tails to the on-pair tail voltage, and the thermal node of every npn13G2 to zero rise. Without them, the first Newton steps from ngspice's junction start put the VBIC thermal nodes hundreds of kelvin high and the bias nodes hundreds of volts out. ngspice then prints the thermal limiter's NaN message and falls back to gmin stepping, and in some reverse runs the r3_cmc model reports rppd nodes past its vmax of 9.9e9 V. ngspice holds nodesets only through its first iterations, so the operating point itself does not move. tests/deck_warnings.rs runs every deck at every corner and fails on any message listed in tests/cases/deck_warnings/messages.txt. signoff runs the bench bodies without these lines.
+
 ## 5. Route report
 
 The RF wiring is drawn for its resistance. `bitwain size` gives every RF route a resistance budget (section 11 of size_report.md, `[routes]` in design.toml), from the share of the noise-figure margin, gain and return loss at the slow corner that the routes together may spend. `bitwain gds` builds a resistor network of every net from the drawn shapes, with the kit's nominal sheet and cut resistances, and writes build/bda/route_report.md with every RF route against its budget, the wire to every npn13G2 terminal strip, and the resistance between the pins of every net. A device pin is its terminal shapes with the current spread evenly over them, so a PCell strip counts as a distributed wire. The RF routes are listed in the following table.
