@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use anyhow::{bail, Context, Result};
+use bitwain::devices::Npn13G2;
 use bitwain::{kit, ngspice};
 
 const SPEC: &str = "specs/bda_2g4.toml";
@@ -119,6 +120,65 @@ corners! {
 #[test]
 fn every_corner_of_the_table_is_run() {
     assert_eq!(TESTED, kit::corner_names().as_slice());
+}
+
+// ---- Same operating point --------------------------------------------------------
+
+/// The off-pair current follows the floating tail of the off pair, which
+/// ngspice settles only to its node tolerance, so it may move by 1 nA between
+/// two starts. Every other figure may move by 1e-5 of its value.
+const LOOSE: [(&str, f64); 2] = [("off_pair_fwd_ua", 1e-3), ("off_pair_rev_ua", 1e-3)];
+const RELATIVE: f64 = 1e-5;
+
+fn without_nodesets(deck: &str) -> String {
+    deck.lines().filter(|line| !line.starts_with(".nodeset")).map(|line| format!("{line}\n")).collect()
+}
+
+#[test]
+fn nodesets_do_not_move_the_operating_point() {
+    let corner = "fast_hot_low";
+    let build = tempfile::tempdir().unwrap();
+    let folder = corner_decks(build.path(), corner).unwrap();
+    let bare = build.path().join("decks").join("bare");
+    std::fs::create_dir_all(&bare).unwrap();
+    for entry in std::fs::read_dir(&folder).unwrap() {
+        let path = entry.unwrap().path();
+        let name = path.file_name().unwrap().to_owned();
+        let text = std::fs::read_to_string(&path).unwrap();
+        std::fs::write(bare.join(name), without_nodesets(&text)).unwrap();
+    }
+    assert!(std::fs::read_to_string(folder.join("sp.sp")).unwrap().contains(".nodeset"));
+    assert!(!std::fs::read_to_string(bare.join("sp.sp")).unwrap().contains(".nodeset"));
+
+    for (deck, expected) in DECKS {
+        let started = ngspice::run_figures(&folder, deck, expected).unwrap();
+        let plain = ngspice::run_figures(&bare, deck, expected).unwrap();
+        for name in started.names() {
+            let (with, without) = (started.get(name).unwrap(), plain.get(name).unwrap());
+            let allowed = match LOOSE.iter().find(|(loose, _)| *loose == name) {
+                Some((_, absolute)) => *absolute,
+                None => RELATIVE * without.abs(),
+            };
+            assert!((with - without).abs() <= allowed, "{corner} {deck} {name}: {with} with nodesets, {without} without");
+        }
+    }
+}
+
+// ---- Kit ---------------------------------------------------------------------------
+
+/// The thermal node that the nodesets name must be the one the kit's npn13G2
+/// subcircuit hands to its VBIC device.
+#[test]
+fn kit_npn13g2_has_the_thermal_node() {
+    let path = Path::new(&pdk_root()).join(kit::KIT).join("libs.tech/ngspice/models/sg13g2_hbt_mod.lib");
+    let bytes = std::fs::read(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+    let text = String::from_utf8_lossy(&bytes);
+    let mut lines = text.lines().skip_while(|line| !line.to_ascii_lowercase().starts_with(".subckt npn13g2 "));
+    let header: Vec<&str> = lines.next().expect("no npn13G2 subcircuit").split_whitespace().collect();
+    assert_eq!(header[2..6], ["c", "b", "e", "bn"]);
+    let device = lines.find(|line| line.starts_with('Q') || line.starts_with('q')).expect("no device line");
+    let nodes: Vec<&str> = device.split_whitespace().collect();
+    assert_eq!(nodes[5], Npn13G2::THERMAL_NODE, "{device}");
 }
 
 // ---- Scanner cases -----------------------------------------------------------------
