@@ -13,3 +13,4 @@ pub mod ngspice;
 pub mod size;
 pub mod spec;
 pub mod stage;
+pub mod start;

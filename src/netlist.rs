@@ -9,7 +9,7 @@ use anyhow::Result;
 use crate::circuit::{self, Cell};
 use crate::design::Design;
 use crate::stage::{Kind, Stage};
-use crate::{decks, kit};
+use crate::{decks, kit, start};
 
 pub const NETLIST_FILE: &str = "bda.spice";
 
@@ -26,10 +26,11 @@ pub fn run(dir: &Path, corner_name: &str) -> Result<()> {
     let corner = kit::corner(corner_name)?;
     let design = Design::load(dir)?;
     let cell = circuit::bda(&design);
+    let nodesets = start::nodesets(&design, &corner, &cell)?;
 
     let deck_folder = decks::folder_name(&corner);
     let mut stage = Stage::new(dir, &[(NETLIST_FILE, Kind::File), (deck_folder.as_str(), Kind::Folder)])?;
     stage.write(NETLIST_FILE, spice_text(&cell))?;
-    decks::fill(&stage.folder(&deck_folder)?, Path::new(decks::BENCH_DIR), &corner, &cell)?;
+    decks::fill(&stage.folder(&deck_folder)?, Path::new(decks::BENCH_DIR), &corner, &cell, &nodesets)?;
     stage.commit()
 }

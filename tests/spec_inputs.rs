@@ -201,7 +201,8 @@ fn least_supply_current_agrees_with_ngspice() {
 
     let cell = circuit::bda(&design);
     std::fs::write(out.join("bda.spice"), cell.to_spice()).unwrap();
-    decks::write(&out, &corner, &cell).unwrap();
+    let nodesets = bitwain::start::nodesets(&design, &corner, &cell).unwrap();
+    decks::write(&out, &corner, &cell, &nodesets).unwrap();
     let figures = ngspice::run_figures(&out.join("decks/fast_hot_low"), "op.sp", &["idd_fwd_ma", "idd_rev_ma"]).unwrap();
     for figure in ["idd_fwd_ma", "idd_rev_ma"] {
         let measured = figures.get(figure).unwrap();

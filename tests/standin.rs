@@ -297,14 +297,6 @@ fn halves_keep_their_three_values_together() {
     }
 }
 
-fn far_end(standin: &str, resistor: &str) -> String {
-    let line = standin
-        .lines()
-        .find(|l| l.split_whitespace().next() == Some(resistor))
-        .unwrap_or_else(|| panic!("no {resistor}"));
-    line.split_whitespace().nth(2).unwrap().to_string()
-}
-
 fn resistor(standin: &str, name: &str) -> (String, f64) {
     let line = standin
         .lines()
