@@ -369,7 +369,7 @@ impl Network {
         }
         let factor = g.factor(component)?;
         let x = factor.solve(&drive);
-        Ok(drive.iter().map(|(node, w)| w * factor.value(&x, *node)).sum::<f64>().max(0.0))
+        settled(drive.iter().map(|(node, w)| w * factor.value(&x, *node)).sum::<f64>(), net)
     }
 
     /// Resistance from each pin of `pins` to each other, as a matrix.
@@ -392,7 +392,7 @@ impl Network {
             for j in 0..n {
                 if i != j {
                     let r = dot(&spreads[i], &solved[i]) - 2.0 * dot(&spreads[i], &solved[j]) + dot(&spreads[j], &solved[j]);
-                    out[i][j] = r.max(0.0);
+                    out[i][j] = settled(r, net)?;
                 }
             }
         }
@@ -411,7 +411,7 @@ impl Network {
         let self_term: f64 = a.iter().map(|(node, w)| w * factor.value(&x, *node)).sum();
         let mut best: Option<(usize, f64)> = None;
         for &k in g.track.iter().filter(|&&k| g.component_of[k] == component) {
-            let r = (self_term - 2.0 * factor.value(&x, k) + factor.diagonal(k)).max(0.0);
+            let r = settled(self_term - 2.0 * factor.value(&x, k) + factor.diagonal(k), net)?;
             if best.is_none_or(|(_, least)| r < least) {
                 best = Some((k, r));
             }
@@ -436,7 +436,7 @@ impl Network {
         let mut out = Vec::new();
         for &k in &g.components[component].nodes {
             let own = factor.row[k].map(|r| diagonal[r]).unwrap_or(0.0);
-            let ohm = (self_term - 2.0 * factor.value(&x, k) + own).max(0.0);
+            let ohm = settled(self_term - 2.0 * factor.value(&x, k) + own, net)?;
             out.push(Reach { node: g.nodes[k], width: g.widths[k], ohm });
         }
         Ok(out)
@@ -797,9 +797,28 @@ fn net_graph(net: &str, conductors: &[Conductor], list: &[usize], points: &[&Poi
     Ok(NetGraph { nodes: kept, widths, edges, pins, track, component_of, components })
 }
 
+
+/// A solved resistance, with rounding below zero taken as zero. A value that
+/// is not finite fails, since `max` would turn a NaN into a zero that passes
+/// every budget.
+fn settled(ohm: f64, net: &str) -> Result<f64> {
+    if !ohm.is_finite() {
+        bail!("net {net}: solved resistance {ohm} is not finite");
+    }
+    Ok(ohm.max(0.0))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn solved_resistance_that_is_not_finite_fails() {
+        assert!(settled(f64::NAN, "n").is_err());
+        assert!(settled(f64::INFINITY, "n").is_err());
+        assert_eq!(settled(-1e-15, "n").unwrap(), 0.0);
+        assert_eq!(settled(1.5, "n").unwrap(), 1.5);
+    }
 
     fn wire(layer: Layer, rect: Rect, pin: Option<&str>) -> Conductor {
         Conductor { layer, rect, net: Some("n".to_string()), pin: pin.map(str::to_string), track: false }
