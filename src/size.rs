@@ -14,6 +14,7 @@ use crate::devices::{CapCmim, Mos, Npn13G2, Rppd};
 use crate::kit::{self, Corner};
 use crate::ngspice::{self, Extreme};
 use crate::spec::Spec;
+use crate::stage::{Kind, Stage};
 
 // ---- Physical constants -----------------------------------------------------
 
@@ -1958,8 +1959,6 @@ pub fn run(spec_path: &Path, kit_name: &str, out: &Path) -> Result<()> {
 
 /// Stages every file, then renames them all in place or none.
 fn write_all(out: &Path, files: &[(&str, String)]) -> Result<()> {
-    use crate::stage::{Kind, Stage};
-
     let names: Vec<(&str, Kind)> = files.iter().map(|(name, _)| (*name, Kind::File)).collect();
     let mut stage = Stage::new(out, &names)?;
     for (name, text) in files {
