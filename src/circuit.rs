@@ -104,8 +104,9 @@ impl Cell {
 pub const BDA_PINS: [&str; 7] = ["a_p", "a_n", "b_p", "b_n", "dir", "vcc", "vss"];
 
 /// Nets that a bench or the probe reads; each is labelled in the top cell.
-pub const BDA_NAMED_NETS: [&str; 11] = [
-    "tail_fwd", "tail_rev", "bias_ct", "load_ct", "base_1", "base_2", "base_3", "base_4", "dir_b", "nref", "tail_rep",
+pub const BDA_NAMED_NETS: [&str; 15] = [
+    "tail_fwd", "tail_rev", "bias_ct", "load_ct", "base_1", "base_2", "base_3", "base_4", "dir_b", "nref", "ptat_a", "ptat_e", "pg", "rep_e",
+    "su",
 ];
 
 fn add(cell: &mut Cell, name: &str, device: Device, nets: &[&str]) {
@@ -186,8 +187,22 @@ pub fn bda(design: &Design) -> Cell {
     add(&mut cell, "MTF", tail.clone(), &["tail_fwd", "gate_fwd", "vss", "vss"]);
     add(&mut cell, "MTR", tail, &["tail_rev", "gate_rev", "vss", "vss"]);
 
-    // reference and direction switches
-    add(&mut cell, "RREF", Device::Rppd(bias.r_ref), &["vcc", "nref", "vss"]);
+    // PTAT reference: QPB has eight times the emitter of QPA, and RPTAT takes
+    // the difference of their VBE at equal currents
+    let mirror = Device::Pmos(bias.p_mirror);
+    add(&mut cell, "MPA", mirror.clone(), &["ptat_a", "pg", "vcc", "vcc"]);
+    add(&mut cell, "MPB", mirror, &["pg", "pg", "vcc", "vcc"]);
+    add(&mut cell, "QPA", Device::Npn(bias.q_ptat_a), &["ptat_a", "ptat_a", "vss", "vss"]);
+    add(&mut cell, "QPB", Device::Npn(bias.q_ptat_b), &["pg", "ptat_a", "ptat_e", "vss"]);
+    add(&mut cell, "RPTAT", Device::Rppd(bias.r_ptat), &["ptat_e", "vss", "vss"]);
+
+    // start-up: MSU pulls the mirror gates down until QPA conducts
+    add(&mut cell, "MSL", Device::Pmos(bias.start_load), &["su", "vss", "vcc", "vcc"]);
+    add(&mut cell, "MSU", Device::Nmos(bias.start_pull), &["pg", "su", "vss", "vss"]);
+    add(&mut cell, "MSS", Device::Nmos(bias.start_sense), &["su", "ptat_a", "vss", "vss"]);
+
+    // tail reference and direction switches
+    add(&mut cell, "MPC", Device::Pmos(bias.p_ref), &["nref", "pg", "vcc", "vcc"]);
     add(&mut cell, "MREF", Device::Nmos(bias.m_ref), &["nref", "nref", "vss", "vss"]);
     let pass = Device::Nmos(bias.m_pass);
     let off = Device::Nmos(bias.m_off);
@@ -195,13 +210,18 @@ pub fn bda(design: &Design) -> Cell {
     add(&mut cell, "MOF", off.clone(), &["gate_fwd", "dir_b", "vss", "vss"]);
     add(&mut cell, "MPR", pass, &["gate_rev", "dir_b", "nref", "vss"]);
     add(&mut cell, "MOR", off, &["gate_rev", "dir", "vss", "vss"]);
+    // The off tail is held at vcc, so the off pair's emitters sit above its
+    // bases and the tail's leakage comes from the supply, not through the pair.
+    let hold = Device::Pmos(bias.m_hold);
+    add(&mut cell, "MHF", hold.clone(), &["tail_fwd", "dir", "vcc", "vcc"]);
+    add(&mut cell, "MHR", hold, &["tail_rev", "dir_b", "vcc", "vcc"]);
     add(&mut cell, "MIP", Device::Pmos(bias.inv_p), &["dir_b", "dir", "vcc", "vcc"]);
     add(&mut cell, "MIN", Device::Nmos(bias.inv_n), &["dir_b", "dir", "vss", "vss"]);
 
-    // replica for bias_ct
-    add(&mut cell, "RREP", Device::Rppd(bias.r_rep), &["vcc", "bias_ct", "vss"]);
-    add(&mut cell, "QREP", Device::Npn(bias.q_rep), &["bias_ct", "bias_ct", "tail_rep", "vss"]);
-    add(&mut cell, "MREP", Device::Nmos(bias.m_rep), &["tail_rep", "nref", "vss", "vss"]);
+    // replica of one half for bias_ct, fed by the PTAT mirror
+    add(&mut cell, "MPD", Device::Pmos(bias.p_drive), &["bias_ct", "pg", "vcc", "vcc"]);
+    add(&mut cell, "QREP", Device::Npn(bias.q_rep), &["bias_ct", "bias_ct", "rep_e", "vss"]);
+    add(&mut cell, "RREP", Device::Rppd(bias.r_rep), &["rep_e", "vss", "vss"]);
 
     cell
 }

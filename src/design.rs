@@ -97,17 +97,26 @@ pub struct Core {
     pub m_tail: LvNmos,
 }
 
-/// First bias: resistor reference, switched tail mirrors, replica for bias_ct.
+/// Bias: PTAT reference with its start-up, switched tail mirrors, and the
+/// replica of one half that drives bias_ct.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Bias {
-    pub r_ref: Rppd,
+    pub q_ptat_a: Npn13G2,
+    pub q_ptat_b: Npn13G2,
+    pub r_ptat: Rppd,
+    pub p_mirror: LvPmos,
+    pub p_ref: LvPmos,
+    pub p_drive: LvPmos,
     pub m_ref: LvNmos,
-    pub m_pass: LvNmos,
-    pub m_off: LvNmos,
     pub q_rep: Npn13G2,
     pub r_rep: Rppd,
-    pub m_rep: LvNmos,
+    pub start_load: LvPmos,
+    pub start_pull: LvNmos,
+    pub start_sense: LvNmos,
+    pub m_pass: LvNmos,
+    pub m_off: LvNmos,
+    pub m_hold: LvPmos,
     pub inv_n: LvNmos,
     pub inv_p: LvPmos,
 }
@@ -133,13 +142,18 @@ impl Design {
         core.m_tail.validate(Mos::NMOS_KIT_NAME)?;
 
         let bias = &self.bias;
-        bias.r_ref.validate()?;
-        bias.r_rep.validate()?;
-        bias.q_rep.validate()?;
-        for m in [&bias.m_ref, &bias.m_pass, &bias.m_off, &bias.m_rep, &bias.inv_n] {
+        for r in [&bias.r_ptat, &bias.r_rep] {
+            r.validate()?;
+        }
+        for q in [&bias.q_ptat_a, &bias.q_ptat_b, &bias.q_rep] {
+            q.validate()?;
+        }
+        for m in [&bias.m_ref, &bias.start_pull, &bias.start_sense, &bias.m_pass, &bias.m_off, &bias.inv_n] {
             m.validate(Mos::NMOS_KIT_NAME)?;
         }
-        bias.inv_p.validate(Mos::PMOS_KIT_NAME)?;
+        for m in [&bias.p_mirror, &bias.p_ref, &bias.p_drive, &bias.start_load, &bias.m_hold, &bias.inv_p] {
+            m.validate(Mos::PMOS_KIT_NAME)?;
+        }
         Ok(())
     }
 

@@ -28,14 +28,20 @@ const T_NOM_C: f64 = 27.0;
 //  name              value       unit
 const CORE_NX: u32 = 8;
 const CORE_HALVES: u32 = 2;
-const TAIL_V: f64 = 0.19; //      V at typ
+const TAIL_V: f64 = 0.22; //      V at typ
 const TAIL_MAX: f64 = 6.5e-3; //  A, upper end of the plan's second scan
 const TAIL_MIN: f64 = 3.0e-3; //  A
-const REF_I: f64 = 0.1e-3; //     A
-const MOS_L: f64 = 0.3; //        um, tail, reference and replica sink
+const PTAT_NX: u32 = 8; //        emitters of QPB over the one of QPA
+const PMOS_L: f64 = 1.0; //       um, every mirror of the PTAT current
+const PMOS_FINGER: f64 = 10.0; // um
+const MIRROR_FINGERS: u32 = 2; // MPA and MPB each
+const REF_FINGERS: u32 = 12; //   MPC, into MREF
+const DRIVE_FINGERS: u32 = 20; // MPD, into the replica
+const MOS_L: f64 = 0.3; //        um, tail and reference
 const TAIL_W: f64 = 600.0; //     um
+const TAIL_FINGERS: u32 = 100; // MREF is one of them
 const RB_OHM: f64 = 4000.0;
-const RCM_OHM: f64 = 12.0;
+const RCM_OHM: f64 = 10.0;
 const CC_RATIO: f64 = 20.0; //    Cc over the base input capacitance
 const OFF_VBE: f64 = 0.45; //     V, off pair with its emitters floating
 const RE_TRIAL: f64 = 5.0; //     ohm, emitter degeneration priced in the report
@@ -45,7 +51,7 @@ const W_RL: f64 = 4.0;
 const W_RF: f64 = 2.0;
 const W_RB: f64 = 0.5;
 const W_RCM: f64 = 20.0;
-const W_RREF: f64 = 1.0;
+const W_RPTAT: f64 = 1.0;
 const W_RREP: f64 = 1.0;
 
 // ---- Kit: rppd (resistors_mod.lib, cornerRES.lib) ---------------------------
@@ -357,6 +363,30 @@ impl MosFit {
     }
 }
 
+// ---- Kit: sg13_lv_pmos ------------------------------------------------------
+
+/// The same form fitted to sg13_lv_pmos at L = 1 um, with gate and drain
+/// voltages taken from the source as magnitudes. The table is the output of
+/// scripts/fit_pmos.py (scripts/fit_pmos.txt).
+fn pmos_fit(process: &str, temp_c: f64) -> Result<MosFit> {
+    // process  temp    vth    n     isq         lambda
+    const TABLE: [(&str, f64, f64, f64, f64, f64); 9] = [
+        ("tt",  27.0, 0.335, 1.13, 1.1922e-7, 0.062),
+        ("tt",  85.0, 0.298, 1.14, 1.4759e-7, 0.028),
+        ("tt", -40.0, 0.369, 1.12, 8.8143e-8, 0.102),
+        ("ss",  27.0, 0.382, 1.14, 1.1978e-7, 0.067),
+        ("ss",  85.0, 0.345, 1.15, 1.4658e-7, 0.035),
+        ("ss", -40.0, 0.415, 1.13, 8.8667e-8, 0.112),
+        ("ff",  27.0, 0.288, 1.12, 1.2192e-7, 0.049),
+        ("ff",  85.0, 0.251, 1.13, 1.5191e-7, 0.015),
+        ("ff", -40.0, 0.321, 1.11, 8.7562e-8, 0.102),
+    ];
+    match TABLE.iter().find(|row| row.0 == process && row.1 == temp_c) {
+        Some(&(_, _, vth, n, isq, lambda)) => Ok(MosFit { vth, n, isq, lambda }),
+        None => bail!("no sg13_lv_pmos fit for process {process:?} at {temp_c} C"),
+    }
+}
+
 // ---- Corner conditions ------------------------------------------------------
 
 /// Everything the equations need at one corner.
@@ -369,6 +399,7 @@ pub struct Conditions {
     pub cap_factor: f64,
     hbt: HbtFactors,
     pub mos: MosFit,
+    pub pmos: MosFit,
 }
 
 impl Conditions {
@@ -381,6 +412,7 @@ impl Conditions {
             cap_factor: cmim_factor(&corner.cap)?,
             hbt: hbt_factors(&corner.hbt)?,
             mos: mos_fit(&corner.process, corner.temp)?,
+            pmos: pmos_fit(&corner.process, corner.temp)?,
         })
     }
 
@@ -401,15 +433,20 @@ impl Conditions {
 
 #[derive(Debug, Clone)]
 pub struct OpPoint {
+    pub ptat: Ptat,
     pub i_ref: f64,
     pub vgs_ref: f64,
     pub i_tail: f64,
+    pub i_drive: f64,
     pub i_rep: f64,
+    pub i_bias: f64,
     pub idd: f64,
     pub bias_ct: f64,
-    pub v_tail: f64,
-    pub v_tail_rep: f64,
+    pub v_rep_e: f64,
     pub vbe_rep: f64,
+    pub v_tail: f64,
+    pub tail_dropout: f64,
+    pub drive_dropout: f64,
     pub core: HbtBias,
     pub load_ct: f64,
     pub rcm_drop: f64,
@@ -430,7 +467,7 @@ pub struct Resistors {
     pub rf: f64,
     pub rb: f64,
     pub rcm: f64,
-    pub r_ref: f64,
+    pub r_ptat: f64,
     pub r_rep: f64,
 }
 
@@ -441,7 +478,7 @@ impl Resistors {
             rf: rppd_ohm(&design.core.rf, at),
             rb: rppd_ohm(&design.core.rb, at),
             rcm: rppd_ohm(&design.core.rcm, at),
-            r_ref: rppd_ohm(&design.bias.r_ref, at),
+            r_ptat: rppd_ohm(&design.bias.r_ptat, at),
             r_rep: rppd_ohm(&design.bias.r_rep, at),
         }
     }
@@ -464,30 +501,102 @@ fn falling_root(mut low: f64, mut high: f64, f: impl Fn(f64) -> f64) -> f64 {
     0.5 * (low + high)
 }
 
+/// Root of a decreasing function of a current, bisected on its logarithm
+/// between 1 nA and 0.1 A.
+fn falling_current(f: impl Fn(f64) -> f64) -> f64 {
+    10f64.powf(falling_root(-9.0, -1.0, |x| f(10f64.powf(x))))
+}
+
+/// Drain-source voltage below which a saturated device has lost 5 percent of
+/// its current, by the fit without its output factor.
+pub fn dropout(fit: &MosFit, vgs: f64, vt: f64) -> f64 {
+    let sat = fit.id(1.0, vgs, 2.0, vt) / (1.0 + fit.lambda * 2.0);
+    falling_root(0.0, 2.0, |v| 0.95 - fit.id(1.0, vgs, v, vt) / (1.0 + fit.lambda * v) / sat)
+}
+
+/// The PTAT pair at one corner. MPA and MPB are equal, so QPA and QPB carry
+/// nearly equal currents, and RPTAT takes the difference of their VBE.
+#[derive(Debug, Clone, Copy)]
+pub struct Ptat {
+    /// current of MPB, the collector current of QPB
+    pub i_b: f64,
+    /// current of MPA into QPA and both bases
+    pub i_a: f64,
+    /// source-gate voltage of the mirror; pg sits at vcc less this
+    pub vsg: f64,
+    /// ptat_a, the VBE of QPA
+    pub vbe_a: f64,
+    /// ptat_e, the drop across RPTAT
+    pub v_e: f64,
+}
+
+/// PTAT pair with its mirror for a given MPB current, and the gap between
+/// QPA's VBE and QPB's VBE plus the RPTAT drop, which the loop takes to zero.
+fn ptat_at(design: &Design, at: &Conditions, r_ptat: f64, i_b: f64) -> (Ptat, f64) {
+    let vt = at.vt();
+    let pmos = at.pmos;
+    let sq = squares(&design.bias.p_mirror);
+    let qa = Hbt::new(&design.bias.q_ptat_a, at);
+    let qb = Hbt::new(&design.bias.q_ptat_b, at);
+    let vsg = falling_root(0.0, at.vcc, |v| i_b - pmos.id(sq, v, v, vt));
+    let b = qb.bias(i_b, 0.0);
+    let ie_b = b.ic + b.ib;
+    let mut vbe_a = b.vbe;
+    let mut i_a = i_b;
+    for _ in 0..6 {
+        i_a = pmos.id(sq, vsg, at.vcc - vbe_a, vt);
+        vbe_a = qa.bias((i_a - b.ib).max(1e-12), 0.0).vbe;
+    }
+    let v_e = ie_b * r_ptat;
+    (Ptat { i_b, i_a, vsg, vbe_a, v_e }, vbe_a - b.vbe - v_e)
+}
+
+/// The live solution of the PTAT loop at a corner.
+pub fn ptat_point(design: &Design, at: &Conditions, r_ptat: f64) -> Ptat {
+    let i_b = falling_current(|i| ptat_at(design, at, r_ptat, i).1);
+    ptat_at(design, at, r_ptat, i_b).0
+}
+
 /// Bias part of the operating point, which RL, RF and RCM do not change.
 #[derive(Debug, Clone)]
 pub struct BiasPoint {
+    pub ptat: Ptat,
     pub i_ref: f64,
     pub vgs_ref: f64,
     pub i_tail: f64,
+    pub i_drive: f64,
     pub i_rep: f64,
     pub bias_ct: f64,
+    pub v_rep_e: f64,
+    pub vbe_rep: f64,
     pub v_tail: f64,
-    pub v_tail_rep: f64,
     pub core: HbtBias,
+}
+
+impl BiasPoint {
+    /// Reference, replica and start-up together. MSL's leak is left out.
+    pub fn i_bias(&self) -> f64 {
+        self.ptat.i_a + self.ptat.i_b + self.i_ref + self.i_drive
+    }
+
+    pub fn idd(&self) -> f64 {
+        self.i_bias() + self.i_tail
+    }
 }
 
 pub fn bias_point(design: &Design, at: &Conditions) -> BiasPoint {
     let r = Resistors::of(design, at);
     let vt = at.vt();
-    let mos = at.mos;
+    let (mos, pmos) = (at.mos, at.pmos);
     let core_q = Hbt::new(&design.core.q, at);
     let rep_q = Hbt::new(&design.bias.q_rep, at);
+    let ptat = ptat_point(design, at, r.r_ptat);
 
-    // reference
+    // MPC into the MREF diode
     let ref_sq = squares(&design.bias.m_ref);
-    let vgs_ref = falling_root(0.0, at.vcc, |v| (at.vcc - v) / r.r_ref - mos.id(ref_sq, v, v, vt));
-    let i_ref = (at.vcc - vgs_ref) / r.r_ref;
+    let pref_sq = squares(&design.bias.p_ref);
+    let vgs_ref = falling_root(0.0, at.vcc, |v| pmos.id(pref_sq, ptat.vsg, at.vcc - v, vt) - mos.id(ref_sq, v, v, vt));
+    let i_ref = mos.id(ref_sq, vgs_ref, vgs_ref, vt);
 
     // core at a given bias_ct: the tail node settles where the mirror and the pair agree
     let tail_sq = squares(&design.core.m_tail);
@@ -501,25 +610,20 @@ pub fn bias_point(design: &Design, at: &Conditions) -> BiasPoint {
         (v_tail, i_tail, core_q.bias(0.5 * i_tail, 0.0))
     };
 
-    // replica at a given bias_ct
-    let rep_sq = squares(&design.bias.m_rep);
-    let rep_at = |bias_ct: f64| {
-        let v_rep = falling_root(0.0, bias_ct, |v| {
-            let i_rep = mos.id(rep_sq, vgs_ref, v, vt);
-            bias_ct - rep_q.bias(i_rep, 0.0).vbe - v
-        });
-        (v_rep, mos.id(rep_sq, vgs_ref, v_rep, vt))
-    };
+    // replica current that puts its diode and RREP at a given bias_ct
+    let rep_at = |bias_ct: f64| falling_current(|i| bias_ct - rep_q.bias(i, 0.0).vbe - i * r.r_rep);
 
-    // bias_ct: the RREP drop carries the replica and both on-pair base currents
+    // bias_ct: MPD feeds the replica and both on-pair base currents
+    let drive_sq = squares(&design.bias.p_drive);
     let bias_ct = falling_root(0.3, at.vcc, |b| {
         let (_, _, q) = core_at(b);
-        let (_, i_rep) = rep_at(b);
-        at.vcc - r.r_rep * (i_rep + 2.0 * q.ib) - b
+        pmos.id(drive_sq, ptat.vsg, at.vcc - b, vt) - 2.0 * q.ib - rep_at(b)
     });
     let (v_tail, i_tail, core) = core_at(bias_ct);
-    let (v_tail_rep, i_rep) = rep_at(bias_ct);
-    BiasPoint { i_ref, vgs_ref, i_tail, i_rep, bias_ct, v_tail, v_tail_rep, core }
+    let i_rep = rep_at(bias_ct);
+    let i_drive = pmos.id(drive_sq, ptat.vsg, at.vcc - bias_ct, vt);
+    let v_rep_e = i_rep * r.r_rep;
+    BiasPoint { ptat, i_ref, vgs_ref, i_tail, i_drive, i_rep, bias_ct, v_rep_e, vbe_rep: bias_ct - v_rep_e, v_tail, core }
 }
 
 /// DC operating point of the forward direction at a corner.
@@ -530,6 +634,7 @@ pub fn op_point(design: &Design, at: &Conditions) -> OpPoint {
 pub fn op_from_bias(design: &Design, at: &Conditions, bias: &BiasPoint) -> OpPoint {
     let r = Resistors::of(design, at);
     let core = bias.core;
+    let vt = at.vt();
 
     // port nodes: the on collector pulls b_p down, a_p follows through RF
     let rcm_drop = r.rcm * 2.0 * core.ic;
@@ -541,15 +646,20 @@ pub fn op_from_bias(design: &Design, at: &Conditions, bias: &BiasPoint) -> OpPoi
     let v_base = bias.bias_ct - core.ib * r.rb;
 
     OpPoint {
+        ptat: bias.ptat,
         i_ref: bias.i_ref,
         vgs_ref: bias.vgs_ref,
         i_tail: bias.i_tail,
+        i_drive: bias.i_drive,
         i_rep: bias.i_rep,
-        idd: bias.i_ref + bias.i_tail + bias.i_rep,
+        i_bias: bias.i_bias(),
+        idd: bias.idd(),
         bias_ct: bias.bias_ct,
+        v_rep_e: bias.v_rep_e,
+        vbe_rep: bias.vbe_rep,
         v_tail: bias.v_tail,
-        v_tail_rep: bias.v_tail_rep,
-        vbe_rep: bias.bias_ct - bias.v_tail_rep,
+        tail_dropout: dropout(&at.mos, bias.vgs_ref, vt),
+        drive_dropout: dropout(&at.pmos, bias.ptat.vsg, vt),
         core,
         load_ct,
         rcm_drop,
@@ -1319,15 +1429,9 @@ fn snap(um: f64) -> f64 {
     (um * 200.0).round() / 200.0
 }
 
-/// MOS fingers on a 10 nm grid, so that the PCell centres its contacts and
-/// the straps on the 5 nm drawing grid.
-fn snap_finger(um: f64) -> f64 {
-    (um * 100.0).round() / 100.0
-}
-
-fn nmos(w: f64, l: f64) -> Mos {
-    let ng = (w / Mos::FINGER_W_MAX).ceil().max(1.0) as u32;
-    Mos { w: snap(snap_finger(w / ng as f64) * ng as f64), l, ng }
+/// A PMOS mirror device of whole fingers, so that every ratio is a finger count.
+fn pmos(fingers: u32) -> Mos {
+    Mos { w: PMOS_FINGER * fingers as f64, l: PMOS_L, ng: fingers }
 }
 
 /// The seed design of fixed devices that sizing starts from.
@@ -1349,16 +1453,24 @@ fn skeleton(spec: &Spec) -> Design {
             re: None,
             rx: None,
             cx: None,
-            m_tail: nmos(TAIL_W, MOS_L),
+            m_tail: Mos { w: TAIL_W, l: MOS_L, ng: TAIL_FINGERS },
         },
         bias: Bias {
-            r_ref: placeholder,
-            m_ref: nmos(1.0, MOS_L),
-            m_pass: Mos { w: 2.0, l: 0.13, ng: 1 },
-            m_off: Mos { w: 1.0, l: 0.13, ng: 1 },
+            q_ptat_a: Npn13G2 { nx: 1, m: 1 },
+            q_ptat_b: Npn13G2 { nx: PTAT_NX, m: 1 },
+            r_ptat: placeholder,
+            p_mirror: pmos(MIRROR_FINGERS),
+            p_ref: pmos(REF_FINGERS),
+            p_drive: pmos(DRIVE_FINGERS),
+            m_ref: Mos { w: TAIL_W / TAIL_FINGERS as f64, l: MOS_L, ng: 1 },
             q_rep: Npn13G2 { nx: 1, m: 1 },
             r_rep: placeholder,
-            m_rep: nmos(1.0, MOS_L),
+            start_load: Mos { w: 0.3, l: 10.0, ng: 1 },
+            start_pull: Mos { w: 0.5, l: 0.13, ng: 1 },
+            start_sense: Mos { w: 1.0, l: 0.13, ng: 1 },
+            m_pass: Mos { w: 2.0, l: 0.13, ng: 1 },
+            m_off: Mos { w: 1.0, l: 0.13, ng: 1 },
+            m_hold: Mos { w: 1.0, l: 0.13, ng: 1 },
             inv_n: Mos { w: 1.0, l: 0.13, ng: 1 },
             inv_p: Mos { w: 2.0, l: 0.13, ng: 1 },
         },
@@ -1367,40 +1479,39 @@ fn skeleton(spec: &Spec) -> Design {
     }
 }
 
-/// First bias for a tail current at typ: reference, mirror ratio and replica.
-/// MREF and MREP are single fingers of the tail's own finger width, so the
-/// mirror ratio is a finger count and the kit's width dependence cancels.
+/// Bias for a tail current at typ. MREF is one finger of the tail, so the
+/// mirror ratio is a finger count and the kit's width dependence cancels. The
+/// reference current that gives the tail current at TAIL_V sets the PTAT
+/// current and so RPTAT, and RREP holds bias_ct at TAIL_V above the pair.
 fn size_bias(design: &mut Design, i_tail: f64, typ: &Conditions) -> Result<()> {
     let vt = typ.vt();
-    let mos = typ.mos;
+    let (mos, pmos) = (typ.mos, typ.pmos);
     let core_q = Hbt::new(&design.core.q, typ);
     let rep_q = Hbt::new(&design.bias.q_rep, typ);
     let rb = rppd_ohm(&design.core.rb, typ);
 
-    // tail node at TAIL_V sets bias_ct
+    // reference current for the tail current at TAIL_V
+    let tail_sq = squares(&design.core.m_tail);
+    let vgs = falling_root(0.0, typ.vcc, |v| i_tail - mos.id(tail_sq, v, TAIL_V, vt));
+    let i_ref = mos.id(squares(&design.bias.m_ref), vgs, vgs, vt);
+
+    // PTAT current that MPC turns into it, then RPTAT: with 1 ohm the drop is
+    // QPB's emitter current, and the gap is the VBE difference less that drop
+    let ref_sq = squares(&design.bias.p_ref);
+    let i_b = falling_current(|i| i_ref - pmos.id(ref_sq, ptat_at(design, typ, 1.0, i).0.vsg, typ.vcc - vgs, vt));
+    let (trial, gap) = ptat_at(design, typ, 1.0, i_b);
+    design.bias.r_ptat = rppd_sized((gap + trial.v_e) / trial.v_e, W_RPTAT, typ)?;
+
+    // RREP: bias_ct is TAIL_V, the pair's VBE and the RB drop; the replica
+    // takes MPD's current less both on-pair base currents
     let q = core_q.bias(0.5 * i_tail, 0.0);
     let bias_ct = TAIL_V + q.vbe + q.ib * rb;
-
-    // gate voltage for the tail current at TAIL_V, then the finger count for REF_I
-    let vgs = falling_root(0.0, typ.vcc, |v| i_tail - mos.id(TAIL_W / MOS_L, v, TAIL_V, vt));
-    let vds_gain = mos.id(1.0, vgs, TAIL_V, vt) / mos.id(1.0, vgs, vgs, vt);
-    let fewest = (TAIL_W / Mos::FINGER_W_MAX).ceil();
-    let fingers = (i_tail / (REF_I * vds_gain)).round().clamp(fewest, Mos::NG_MAX as f64) as u32;
-    let finger_w = snap_finger(TAIL_W / fingers as f64);
-    let unit = Mos { w: finger_w, l: MOS_L, ng: 1 };
-    design.core.m_tail = Mos { w: snap(finger_w * fingers as f64), l: MOS_L, ng: fingers };
-    design.bias.m_ref = unit;
-    design.bias.m_rep = unit;
-    let i_ref = i_tail / (fingers as f64 * vds_gain);
-    design.bias.r_ref = rppd_sized((typ.vcc - vgs) / i_ref, W_RREF, typ)?;
-
-    // replica current at its own drain voltage, then the resistor that drops vcc to bias_ct
-    let mut i_rep = i_ref;
-    for _ in 0..4 {
-        let v_rep = bias_ct - rep_q.bias(i_rep, 0.0).vbe;
-        i_rep = mos.id(unit.w / MOS_L, vgs, v_rep, vt);
+    let i_rep = pmos.id(squares(&design.bias.p_drive), trial.vsg, typ.vcc - bias_ct, vt) - 2.0 * q.ib;
+    let drop = bias_ct - rep_q.bias(i_rep, 0.0).vbe;
+    if i_rep <= 0.0 || drop <= 0.0 {
+        bail!("the replica cannot hold bias_ct at {bias_ct:.3} V: {:.1} uA through it and {:.3} V across RREP", i_rep * 1e6, drop);
     }
-    design.bias.r_rep = rppd_sized((typ.vcc - bias_ct) / (i_rep + 2.0 * q.ib), W_RREP, typ)?;
+    design.bias.r_rep = rppd_sized(drop / i_rep, W_RREP, typ)?;
     Ok(())
 }
 
@@ -1430,8 +1541,7 @@ pub fn worst_supply(design: &Design, corners: &[Conditions]) -> Result<(String, 
     let currents: Vec<(&str, f64)> = corners
         .iter()
         .map(|at| {
-            let bias = bias_point(design, at);
-            (at.corner.name.as_str(), bias.i_ref + bias.i_tail + bias.i_rep)
+            (at.corner.name.as_str(), bias_point(design, at).idd())
         })
         .collect();
     let (name, idd) = ngspice::worst(&currents, Extreme::Greatest).context("supply current")?;
@@ -1663,13 +1773,22 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
     cap_row(&mut t, "CC1 to CC4", &design.core.cc);
     cap_row(&mut t, "CN1, CN2", &design.core.cn);
     mos_row(&mut t, "MTF, MTR", Mos::NMOS_KIT_NAME, &design.core.m_tail);
-    res_row(&mut t, "RREF", &design.bias.r_ref);
-    mos_row(&mut t, "MREF", Mos::NMOS_KIT_NAME, &design.bias.m_ref);
-    mos_row(&mut t, "MPF, MPR", Mos::NMOS_KIT_NAME, &design.bias.m_pass);
-    mos_row(&mut t, "MOF, MOR", Mos::NMOS_KIT_NAME, &design.bias.m_off);
-    writeln!(t, "| QREP | npn13G2 | Nx {}, m {} | |", design.bias.q_rep.nx, design.bias.q_rep.m).unwrap();
-    res_row(&mut t, "RREP", &design.bias.r_rep);
-    mos_row(&mut t, "MREP", Mos::NMOS_KIT_NAME, &design.bias.m_rep);
+    let bias = &design.bias;
+    writeln!(t, "| QPA | npn13G2 | Nx {}, m {} | |", bias.q_ptat_a.nx, bias.q_ptat_a.m).unwrap();
+    writeln!(t, "| QPB | npn13G2 | Nx {}, m {} | |", bias.q_ptat_b.nx, bias.q_ptat_b.m).unwrap();
+    res_row(&mut t, "RPTAT", &bias.r_ptat);
+    mos_row(&mut t, "MPA, MPB", Mos::PMOS_KIT_NAME, &bias.p_mirror);
+    mos_row(&mut t, "MPC", Mos::PMOS_KIT_NAME, &bias.p_ref);
+    mos_row(&mut t, "MPD", Mos::PMOS_KIT_NAME, &bias.p_drive);
+    mos_row(&mut t, "MSL", Mos::PMOS_KIT_NAME, &bias.start_load);
+    mos_row(&mut t, "MSU", Mos::NMOS_KIT_NAME, &bias.start_pull);
+    mos_row(&mut t, "MSS", Mos::NMOS_KIT_NAME, &bias.start_sense);
+    mos_row(&mut t, "MREF", Mos::NMOS_KIT_NAME, &bias.m_ref);
+    mos_row(&mut t, "MPF, MPR", Mos::NMOS_KIT_NAME, &bias.m_pass);
+    mos_row(&mut t, "MOF, MOR", Mos::NMOS_KIT_NAME, &bias.m_off);
+    mos_row(&mut t, "MHF, MHR", Mos::PMOS_KIT_NAME, &bias.m_hold);
+    writeln!(t, "| QREP | npn13G2 | Nx {}, m {} | |", bias.q_rep.nx, bias.q_rep.m).unwrap();
+    res_row(&mut t, "RREP", &bias.r_rep);
     mos_row(&mut t, "MIN", Mos::NMOS_KIT_NAME, &design.bias.inv_n);
     mos_row(&mut t, "MIP", Mos::PMOS_KIT_NAME, &design.bias.inv_p);
     writeln!(t).unwrap();
@@ -1737,34 +1856,58 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
     row(&mut t, "RF", "ohm", &each(&|i| format!("{:.1}", ops[i].r.rf)));
     row(&mut t, "RB", "ohm", &each(&|i| format!("{:.0}", ops[i].r.rb)));
     row(&mut t, "RCM", "ohm", &each(&|i| format!("{:.2}", ops[i].r.rcm)));
-    row(&mut t, "RREF", "ohm", &each(&|i| format!("{:.0}", ops[i].r.r_ref)));
+    row(&mut t, "RPTAT", "ohm", &each(&|i| format!("{:.0}", ops[i].r.r_ptat)));
     row(&mut t, "RREP", "ohm", &each(&|i| format!("{:.0}", ops[i].r.r_rep)));
     row(&mut t, "CC", "fF", &each(&|i| format!("{:.0}", halves[i].cc * 1e15)));
     row(&mut t, "CN", "fF", &each(&|i| format!("{:.1}", halves[i].cn * 1e15)));
     writeln!(t).unwrap();
 
     // bias
-    writeln!(t, "## 5. First bias and supply current\n").unwrap();
-    writeln!(t, "RREF sets the reference (vcc - VGS) / RREF, and MTF and MREP mirror it. RREP drops vcc to bias_ct with the replica and both on-pair base currents. The tail node is where the mirror current and the pair's VBE agree. The figures are listed in the following table.\n").unwrap();
+    writeln!(t, "## 5. Bias and supply current\n").unwrap();
+    writeln!(
+        t,
+        "QPA and QPB ({} emitters to one) carry the equal currents of the mirror MPA and MPB, and RPTAT takes the difference of their VBE, so the reference follows VT over RPTAT (the law T/R). MPC ({} fingers to the mirror's {}) feeds MREF, which the tails mirror. MPD ({} fingers) feeds the replica QREP and RREP, whose node is bias_ct, and both on-pair base currents through RB. The replica runs one emitter at a lower current density than the core, and RREP carries the PTAT current, so its drop makes up the VBE that the replica loses and adds the tail voltage. MSU pulls the mirror gates down until QPA conducts and MSS turns it off. The dropout of MPD and of the tail device is the drain-source voltage at which the fitted current has fallen by 5 percent. The figures are listed in the following table.\n",
+        bias.q_ptat_b.nx, bias.p_ref.ng, bias.p_mirror.ng, bias.p_drive.ng
+    )
+    .unwrap();
     header(&mut t, "quantity", &names);
-    row(&mut t, "VGS of MREF (nref)", "V", &each(&|i| format!("{:.4}", ops[i].vgs_ref)));
-    row(&mut t, "reference current", "mA", &each(&|i| format!("{:.4}", ops[i].i_ref * 1e3)));
-    row(&mut t, "mirror ratio MTF/MREF", "", &each(&|_| format!("{:.2}", design.core.m_tail.w / design.bias.m_ref.w)));
+    row(&mut t, "PTAT current (MPB)", "uA", &each(&|i| format!("{:.2}", ops[i].ptat.i_b * 1e6)));
+    row(&mut t, "ptat_a (VBE of QPA)", "V", &each(&|i| format!("{:.4}", ops[i].ptat.vbe_a)));
+    row(&mut t, "ptat_e (RPTAT drop)", "V", &each(&|i| format!("{:.4}", ops[i].ptat.v_e)));
+    row(&mut t, "pg (vcc less VSG of MPB)", "V", &each(&|i| format!("{:.4}", conditions[i].vcc - ops[i].ptat.vsg)));
+    row(&mut t, "reference current (MPC)", "uA", &each(&|i| format!("{:.2}", ops[i].i_ref * 1e6)));
+    row(&mut t, "nref (VGS of MREF)", "V", &each(&|i| format!("{:.4}", ops[i].vgs_ref)));
     row(&mut t, "tail current", "mA", &each(&|i| format!("{:.3}", ops[i].i_tail * 1e3)));
-    row(&mut t, "replica current", "mA", &each(&|i| format!("{:.4}", ops[i].i_rep * 1e3)));
-    row(&mut t, "supply current", "mA", &each(&|i| format!("{:.3}", ops[i].idd * 1e3)));
+    row(&mut t, "tail node (VDS of MTF)", "V", &each(&|i| format!("{:.4}", ops[i].v_tail)));
+    row(&mut t, "tail dropout", "V", &each(&|i| format!("{:.4}", ops[i].tail_dropout)));
+    row(&mut t, "driver current (MPD)", "uA", &each(&|i| format!("{:.2}", ops[i].i_drive * 1e6)));
+    row(&mut t, "replica current", "uA", &each(&|i| format!("{:.2}", ops[i].i_rep * 1e6)));
     row(&mut t, "bias_ct", "V", &each(&|i| format!("{:.4}", ops[i].bias_ct)));
     row(&mut t, "VBE of QREP", "V", &each(&|i| format!("{:.4}", ops[i].vbe_rep)));
-    row(&mut t, "tail_rep (VDS of MREP)", "V", &each(&|i| format!("{:.4}", ops[i].v_tail_rep)));
-    row(&mut t, "tail node (VDS of MTF)", "V", &each(&|i| format!("{:.4}", ops[i].v_tail)));
+    row(&mut t, "rep_e (RREP drop)", "V", &each(&|i| format!("{:.4}", ops[i].v_rep_e)));
+    row(&mut t, "vcc less bias_ct", "V", &each(&|i| format!("{:.4}", conditions[i].vcc - ops[i].bias_ct)));
+    row(&mut t, "driver dropout", "V", &each(&|i| format!("{:.4}", ops[i].drive_dropout)));
+    row(&mut t, "reference, replica and start-up", "mA", &each(&|i| format!("{:.4}", ops[i].i_bias * 1e3)));
+    row(&mut t, "supply current", "mA", &each(&|i| format!("{:.3}", ops[i].idd * 1e3)));
     writeln!(t).unwrap();
 
-    writeln!(t, "The supply current at every corner and crossing is listed in the following table.\n").unwrap();
-    writeln!(t, "| corner | tail (mA) | supply (mA) | tail node (V) | on-pair VCE (V) |\n|---|---|---|---|---|").unwrap();
+    writeln!(t, "The currents and margins at every corner and crossing are listed in the following table. The headroom of the driver is vcc less bias_ct less its dropout.\n").unwrap();
+    writeln!(t, "| corner | tail (mA) | total (mA) | bias (mA) | tail node (V) | tail dropout (V) | on-pair VCE (V) | driver headroom (V) |\n|---|---|---|---|---|---|---|---|").unwrap();
     for name in kit::corner_names() {
         let at = Conditions::named(name)?;
         let op = op_point(design, &at);
-        writeln!(t, "| {name} | {:.3} | {:.3} | {:.3} | {:.3} |", op.i_tail * 1e3, op.idd * 1e3, op.v_tail, op.vce_on).unwrap();
+        writeln!(
+            t,
+            "| {name} | {:.3} | {:.3} | {:.4} | {:.3} | {:.3} | {:.3} | {:.3} |",
+            op.i_tail * 1e3,
+            op.idd * 1e3,
+            op.i_bias * 1e3,
+            op.v_tail,
+            op.tail_dropout,
+            op.vce_on,
+            at.vcc - op.bias_ct - op.drive_dropout
+        )
+        .unwrap();
     }
     writeln!(t).unwrap();
 

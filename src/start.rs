@@ -31,8 +31,12 @@ pub fn nodesets(design: &Design, corner: &Corner, cell: &Cell) -> Result<Vec<Nod
     // One deck solves both directions with the same nodesets, so both tails
     // start at the on-pair value.
     let bias = [
+        ("pg", corner.vdd - op.ptat.vsg),
+        ("ptat_a", op.ptat.vbe_a),
+        ("ptat_e", op.ptat.v_e),
+        ("su", 0.0),
         ("nref", op.vgs_ref),
-        ("tail_rep", op.v_tail_rep),
+        ("rep_e", op.v_rep_e),
         ("bias_ct", op.bias_ct),
         ("load_ct", op.load_ct),
         ("tail_fwd", op.v_tail),

@@ -49,9 +49,9 @@ fn every_table_refuses_an_unknown_key() {
     let mut paths = Vec::new();
     table_paths(&root, Vec::new(), &mut paths);
 
-    // the top level, core and its 11 devices, bias and its 9, routes,
+    // the top level, core and its 11 devices, bias and its 17, routes,
     // predicted and its one corner
-    assert_eq!(paths.len(), 26, "{paths:?}");
+    assert_eq!(paths.len(), 34, "{paths:?}");
 
     for path in paths {
         let mut design = root.clone();

@@ -209,8 +209,10 @@ fn sized_design_keeps_the_budget_and_the_plan_ranges() {
         assert!(op.idd <= (spec.supply.budget_ma - spec.sizing.current_margin_ma) * 1e-3, "{name}: {op:?}");
     }
     let typ = size::op_point(design, &Conditions::named("typ").unwrap());
-    assert!(typ.i_tail >= 5.8e-3 && typ.i_tail <= 6.5e-3 * 1.001, "tail {}", typ.i_tail);
-    assert!((typ.v_tail - 0.19).abs() < 0.005, "tail node {}", typ.v_tail);
+    // a T/R law within 8 mA at fast_hot_low leaves at most about 5.9 mA at typ
+    assert!(typ.i_tail >= 5.0e-3 && typ.i_tail <= 5.9e-3, "tail {}", typ.i_tail);
+    assert!((typ.v_tail - 0.22).abs() < 0.005, "tail node {}", typ.v_tail);
+    assert!(typ.i_bias <= 0.3e-3, "reference, replica and start-up {}", typ.i_bias);
     assert!(design.core.m_tail.w / design.core.m_tail.ng as f64 <= 10.0);
     assert_eq!(design.core.m_tail.l, 0.3);
     let predicted = &design.predicted["typ"];

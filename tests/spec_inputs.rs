@@ -160,13 +160,13 @@ fn supply_other_than_the_kit_corners_is_refused() {
     }
 }
 
-// The least supply current is 3.590 mA at fast_hot_low with the tail at its
+// The least supply current is 4.288 mA at fast_hot_low with the tail at its
 // 3 mA floor (size_report.md section 2 of the budget_above_least.toml run).
 #[test]
 fn budget_below_the_least_current_is_refused() {
-    for (name, budget) in [("budget_impossible.toml", "0.3"), ("budget_below_least.toml", "3.58")] {
+    for (name, budget) in [("budget_impossible.toml", "0.3"), ("budget_below_least.toml", "4.28")] {
         let error = refused(name);
-        for needle in ["supply.budget_ma", budget, "3.590 mA", "fast_hot_low"] {
+        for needle in ["supply.budget_ma", budget, "4.288 mA", "fast_hot_low"] {
             assert!(error.contains(needle), "{name}: error {error:?} does not name {needle}");
         }
     }
@@ -182,8 +182,8 @@ fn budget_just_above_the_least_current_is_sized() {
     assert!(stderr.contains("a sizing aim is missed"), "the 0.2 mA margin cannot be kept, yet no aim is missed: {stderr}");
     Design::load(&out).unwrap();
     let report = std::fs::read_to_string(out.join("size_report.md")).unwrap();
-    assert!(report.contains("| supply current at most 3.4 mA at every corner and crossing | missed |"), "{report}");
-    assert!(report.contains("The largest supply current is 3.590 mA at fast_hot_low."), "{report}");
+    assert!(report.contains("| supply current at most 4.1 mA at every corner and crossing | missed |"), "{report}");
+    assert!(report.contains("The largest supply current is 4.288 mA at fast_hot_low."), "{report}");
 }
 
 // The supply current of the refusal against ngspice's op bench, on the design

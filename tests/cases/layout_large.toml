@@ -14,12 +14,20 @@ cn     = { w = 8.0,  l = 8.0 }
 m_tail = { w = 600.0, l = 0.3, ng = 60 }
 
 [bias]
-r_ref  = { w = 1.0, l = 30.0, b = 2 }
-m_ref  = { w = 10.0, l = 0.3, ng = 2 }
-m_pass = { w = 2.0, l = 0.13, ng = 1 }
-m_off  = { w = 1.0, l = 0.13, ng = 1 }
-q_rep  = { nx = 1, m = 1 }
-r_rep  = { w = 1.0, l = 15.0, b = 0 }
-m_rep  = { w = 10.0, l = 0.3, ng = 2 }
-inv_n  = { w = 1.0, l = 0.13, ng = 1 }
-inv_p  = { w = 2.0, l = 0.13, ng = 1 }
+q_ptat_a    = { nx = 1, m = 1 }
+q_ptat_b    = { nx = 8, m = 1 }
+r_ptat      = { w = 1.0, l = 30.0, b = 2 }
+p_mirror    = { w = 20.0, l = 1.0, ng = 2 }
+p_ref       = { w = 40.0, l = 1.0, ng = 4 }
+p_drive     = { w = 200.0, l = 1.0, ng = 20 }
+m_ref       = { w = 10.0, l = 0.3, ng = 2 }
+m_pass      = { w = 2.0, l = 0.13, ng = 1 }
+m_off       = { w = 1.0, l = 0.13, ng = 1 }
+m_hold      = { w = 1.0, l = 0.13, ng = 1 }
+q_rep       = { nx = 1, m = 1 }
+r_rep       = { w = 1.0, l = 15.0, b = 0 }
+start_load  = { w = 0.3, l = 10.0, ng = 1 }
+start_pull  = { w = 0.5, l = 0.13, ng = 1 }
+start_sense = { w = 1.0, l = 0.13, ng = 1 }
+inv_n       = { w = 1.0, l = 0.13, ng = 1 }
+inv_p       = { w = 2.0, l = 0.13, ng = 1 }

@@ -42,14 +42,61 @@ w = 600.21
 l = 0.3
 ng = 81
 
-[bias.r_ref]
+[bias.q_ptat_a]
+nx = 1
+m = 1
+
+[bias.q_ptat_b]
+nx = 8
+m = 1
+
+[bias.r_ptat]
 w = 1.0
-l = 29.12
+l = 21.215
 b = 0
 
+[bias.p_mirror]
+w = 20.0
+l = 1.0
+ng = 2
+
+[bias.p_ref]
+w = 40.0
+l = 1.0
+ng = 4
+
+[bias.p_drive]
+w = 200.0
+l = 1.0
+ng = 20
+
 [bias.m_ref]
-w = 7.41
+w = 2.98
 l = 0.3
+ng = 1
+
+[bias.q_rep]
+nx = 1
+m = 1
+
+[bias.r_rep]
+w = 1.0
+l = 12.225
+b = 0
+
+[bias.start_load]
+w = 0.15
+l = 10.0
+ng = 1
+
+[bias.start_pull]
+w = 0.5
+l = 0.13
+ng = 1
+
+[bias.start_sense]
+w = 1.0
+l = 0.13
 ng = 1
 
 [bias.m_pass]
@@ -60,20 +107,6 @@ ng = 1
 [bias.m_off]
 w = 1.0
 l = 0.13
-ng = 1
-
-[bias.q_rep]
-nx = 1
-m = 1
-
-[bias.r_rep]
-w = 1.0
-l = 7.205
-b = 0
-
-[bias.m_rep]
-w = 7.41
-l = 0.3
 ng = 1
 
 [bias.inv_n]

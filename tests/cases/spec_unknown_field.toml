@@ -39,4 +39,4 @@ corner             = "slow"
 gain_min_db        = 10.5
 return_loss_min_db = 10.5
 vce_on_min_v       = 0.45
-current_margin_ma  = 0.2
+current_margin_ma  = 0.4

@@ -16,7 +16,7 @@ z_diff_ohm = 100.0
 
 [supply]
 vcc_v      = 1.2
-budget_ma  = 3.60
+budget_ma  = 4.30
 
 # ---- Specification targets --------------------------------------------------
 
