@@ -49,6 +49,10 @@ pub fn spiceinit_text() -> Result<String> {
 
 // ---- Deck text ------------------------------------------------------------------
 
+/// Benches that must find their own start. The startup bench ramps the supply
+/// from zero, and a nodeset at the live point would hide a dead reference.
+pub const UNSTARTED: [&str; 1] = ["startup"];
+
 /// A standalone deck: the bench's title, the corner's models, temperature and
 /// supply, the schematic and its nodesets, then the rest of the bench body.
 pub fn standalone(name: &str, body: &str, corner: &Corner, cell: &Cell, netlist: &str, nodesets: &[Nodeset]) -> Result<String> {
@@ -80,7 +84,9 @@ pub fn standalone(name: &str, body: &str, corner: &Corner, cell: &Cell, netlist:
     deck.push('\n');
     deck.push_str(&corner.lib_lines());
     deck.push_str(&format!(".temp {}\n.param vdd={}\n.include {netlist}\n", corner.temp, corner.vdd));
-    deck.push_str(&start::deck_lines(nodesets, instance));
+    if !UNSTARTED.contains(&name) {
+        deck.push_str(&start::deck_lines(nodesets, instance));
+    }
     for line in rest {
         if line.trim().eq_ignore_ascii_case(".end") {
             continue;

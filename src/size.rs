@@ -1515,6 +1515,49 @@ fn size_bias(design: &mut Design, i_tail: f64, typ: &Conditions) -> Result<()> {
     Ok(())
 }
 
+/// A law of the tail current over corners, against its value at typ.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Law {
+    /// absolute temperature alone
+    T,
+    /// absolute temperature over the rppd value, as VT over RPTAT gives
+    TOverR,
+}
+
+impl Law {
+    pub fn name(self) -> &'static str {
+        match self {
+            Law::T => "T",
+            Law::TOverR => "T/R",
+        }
+    }
+
+    pub fn factor(self, design: &Design, at: &Conditions, typ: &Conditions) -> f64 {
+        let t = at.temp_k() / typ.temp_k();
+        match self {
+            Law::T => t,
+            Law::TOverR => t * rppd_ohm(&design.bias.r_ptat, typ) / rppd_ohm(&design.bias.r_ptat, at),
+        }
+    }
+}
+
+/// The bias point with another tail current, the tail node kept.
+pub fn with_tail(design: &Design, at: &Conditions, bias: &BiasPoint, i_tail: f64) -> BiasPoint {
+    BiasPoint { i_tail, core: Hbt::new(&design.core.q, at).bias(0.5 * i_tail, 0.0), ..bias.clone() }
+}
+
+/// Largest tail current at typ under a law with the supply current at most
+/// `limit` at every corner, the bias current of the design added; and the
+/// corner that sets it.
+pub fn law_tail(law: Law, design: &Design, corners: &[Conditions], typ: &Conditions, limit: f64) -> Result<(f64, String)> {
+    let allowed: Vec<(&str, f64)> = corners
+        .iter()
+        .map(|at| (at.corner.name.as_str(), (limit - bias_point(design, at).i_bias()) / law.factor(design, at, typ)))
+        .collect();
+    let (name, tail) = ngspice::worst(&allowed, Extreme::Least).context("tail current under a law")?;
+    Ok((tail, name.to_string()))
+}
+
 /// Neutralisation and coupling capacitors from the typ operating point.
 fn size_caps(design: &mut Design, typ: &Conditions, bias: &BiasPoint) -> Result<(f64, f64)> {
     let op = op_from_bias(design, typ, bias);
@@ -1890,6 +1933,33 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
     row(&mut t, "reference, replica and start-up", "mA", &each(&|i| format!("{:.4}", ops[i].i_bias * 1e3)));
     row(&mut t, "supply current", "mA", &each(&|i| format!("{:.3}", ops[i].idd * 1e3)));
     writeln!(t).unwrap();
+
+    // bias law
+    let limit = (spec.supply.budget_ma - spec.sizing.current_margin_ma) * 1e-3;
+    let aim = Conditions::named(&spec.sizing.corner)?;
+    let routes = design.routes.clone().unwrap_or(Routes::ZERO);
+    let bias_aim = bias_point(design, &aim);
+    writeln!(
+        t,
+        "The law of the tail current is chosen between T and T/R, each scaled to the largest tail at typ that keeps the supply current within {:.1} mA at every corner and crossing. The gain and return loss at {} are those of the half circuit with that tail and every route at its budget. The figures are listed in the following table.\n",
+        limit * 1e3,
+        spec.sizing.corner
+    )
+    .unwrap();
+    writeln!(t, "| law | tail at typ (mA) | set by | tail at {0} (mA) | gain at {0} (dB) | return loss in at {0} (dB) |\n|---|---|---|---|---|---|", spec.sizing.corner).unwrap();
+    for law in [Law::TOverR, Law::T] {
+        let (tail, by) = law_tail(law, design, &every, typ, limit)?;
+        let slow_tail = tail * law.factor(design, &aim, typ);
+        let op = op_from_bias(design, &aim, &with_tail(design, &aim, &bias_aim, slow_tail));
+        let fig = band_figures(&HalfCircuit::new(design, &aim, &op, 0.0).with_routes(&routes), spec);
+        writeln!(t, "| {} | {:.3} | {by} | {:.3} | {:.2} | {:.2} |", law.name(), tail * 1e3, slow_tail * 1e3, fig.gain_db, fig.rl_in_db).unwrap();
+    }
+    writeln!(
+        t,
+        "\nThe design takes T/R, which VT over RPTAT gives. Both {} and fast_hot_low are at 85 C, so a law of T, or T/R with a clamp, buys current at {} only with a reference or a clamp level that does not follow the rppd corner. No element of the kit does that here, because rppd, the MOS devices and the npn13G2 are all at their slow end at {} and at their fast end at fast_hot_low. The row T shows what such a reference would buy. The tail of the design itself also follows the NMOS mirror, which loses current near its dropout at {}.\n",
+        spec.sizing.corner, spec.sizing.corner, spec.sizing.corner, spec.sizing.corner
+    )
+    .unwrap();
 
     writeln!(t, "The currents and margins at every corner and crossing are listed in the following table. The headroom of the driver is vcc less bias_ct less its dropout.\n").unwrap();
     writeln!(t, "| corner | tail (mA) | total (mA) | bias (mA) | tail node (V) | tail dropout (V) | on-pair VCE (V) | driver headroom (V) |\n|---|---|---|---|---|---|---|---|").unwrap();

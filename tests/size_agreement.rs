@@ -55,8 +55,9 @@ struct Quantity {
     scale: Scale,
 }
 
-const QUANTITIES: [Quantity; 6] = [
+const QUANTITIES: [Quantity; 7] = [
     Quantity { label: "tail current",          unit: "mA",  predicted: "tail_ma", measured: "tail_ma",     scale: Scale::Linear },
+    Quantity { label: "supply current",        unit: "mA",  predicted: "idd_ma",  measured: "idd_fwd_ma",  scale: Scale::Linear },
     Quantity { label: "gm of Q1",              unit: "S",   predicted: "gm_s",    measured: "gm_s",        scale: Scale::Linear },
     Quantity { label: "Cbc of Q1 and Q3",      unit: "fF",  predicted: "cbc_ff",  measured: "cbc_ff",      scale: Scale::Linear },
     Quantity { label: "gain |S21| at 2.4 GHz", unit: "V/V", predicted: "gain_db", measured: "gain_fwd_db", scale: Scale::VoltageDb },
@@ -227,6 +228,7 @@ fn size_report_agrees_with_ngspice_at_typ() {
     let bench_folder = build.path().join("decks").join(CORNER);
     let sp_log = ngspice::run(&bench_folder, "sp.sp").unwrap();
     let noise_log = ngspice::run(&bench_folder, "noise.sp").unwrap();
+    let op_log = ngspice::run(&bench_folder, "op.sp").unwrap();
 
     // agreement benches in a folder of their own, at the same depth
     let own_folder: PathBuf = build.path().join("agreement").join(CORNER);
@@ -243,7 +245,7 @@ fn size_report_agrees_with_ngspice_at_typ() {
     }
     copies_match(&device).unwrap();
 
-    let measured = measured_from(&[&sp_log, &noise_log, &device_log, &input_log]).unwrap();
+    let measured = measured_from(&[&sp_log, &noise_log, &op_log, &device_log, &input_log]).unwrap();
     let rows = compare(&predicted, &measured).unwrap();
     print_rows(&rows);
     check(&rows).unwrap();
@@ -287,7 +289,7 @@ fn measured_with(predicted: &toml::Table, scaled: Option<(&str, f64)>) -> BTreeM
 
 #[test]
 fn case_logs_agree_with_case_prediction() {
-    let logs = [case("sp.out"), case("noise.out"), case("device.out"), case("input.out")];
+    let logs = [case("sp.out"), case("noise.out"), case("op.out"), case("device.out"), case("input.out")];
     let measured = measured_from(&logs.iter().map(String::as_str).collect::<Vec<_>>()).unwrap();
     let rows = compare(&case_predicted(), &measured).unwrap();
     print_rows(&rows);
@@ -374,14 +376,16 @@ fn missing_or_garbled_prediction_fails() {
 
 #[test]
 fn missing_or_garbled_ngspice_figure_fails() {
-    let (sp, noise, input) = (case("sp.out"), case("noise.out"), case("input.out"));
+    let (sp, noise, op, input) = (case("sp.out"), case("noise.out"), case("op.out"), case("input.out"));
     let without_cbc = case("device_without_cbc.out");
-    let error = measured_from(&[&sp, &noise, &without_cbc, &input]).unwrap_err().to_string();
+    let error = measured_from(&[&sp, &noise, &op, &without_cbc, &input]).unwrap_err().to_string();
     assert!(error.contains("cbc_ff"), "{error}");
-    assert!(measured_from(&[&sp, &noise, &case("device_complex_cbc.out"), &input]).is_err());
-    assert!(measured_from(&[&sp, &noise, &case("device.out")]).is_err());
-    assert!(measured_from(&[&sp, &noise, &case("device.out"), &input, &input]).is_err());
-    assert!(measured_from(&[&sp, &noise, "", &input]).is_err());
+    let error = measured_from(&[&sp, &noise, &case("device.out"), &input]).unwrap_err().to_string();
+    assert!(error.contains("idd_fwd_ma"), "{error}");
+    assert!(measured_from(&[&sp, &noise, &op, &case("device_complex_cbc.out"), &input]).is_err());
+    assert!(measured_from(&[&sp, &noise, &op, &case("device.out")]).is_err());
+    assert!(measured_from(&[&sp, &noise, &op, &case("device.out"), &input, &input]).is_err());
+    assert!(measured_from(&[&sp, &noise, &op, "", &input]).is_err());
 
     let mut measured = measured_with(&case_predicted(), None);
     measured.remove("nf_fwd_db");

@@ -70,7 +70,7 @@ cd build/bda/decks/typ && ngspice -b sp.sp
 
 The copied .spiceinit sets PDK and PDK_ROOT with `setcs`, so the environment needs neither. ngspice takes its own variables ahead of the environment's, which matters on machines that export another PDK.
 
-Each deck starts its DC operating points from .nodeset lines after the schematic. The bias nodes nref, tail_rep, bias_ct and load_ct are set to the size model's operating point at the deck's corner, both tails to the on-pair tail voltage, and the thermal node of every npn13G2 to zero rise. Without them, the first Newton steps from ngspice's junction start put the VBIC thermal nodes hundreds of kelvin high and the bias nodes hundreds of volts out. ngspice then prints the thermal limiter's NaN message and falls back to gmin stepping, and in some reverse runs the r3_cmc model reports rppd nodes past its vmax of 9.9e9 V. ngspice holds nodesets only through its first iterations, so the operating point itself does not move. tests/deck_warnings.rs runs every deck at every corner and fails on any message listed in tests/cases/deck_warnings/messages.txt. signoff runs the bench bodies on the stand-in without these lines, so its logs still show the messages, while its figures are those of the converged point. Start-up lines inside the stand-in's subcircuit were tried on copies of the stand-in with `signoff sim signoff/bda.toml sp noise op`. They cleared every typ and fast run, the mismatch samples included, but no run at slow, because a dummy npn13G2 with all four pins on vss needs gmin stepping at 85 C with its thermal node started at zero rise, and the figures moved by at most 1.6e-5 relative. They were therefore not kept.
+Each deck but startup starts its DC operating points from .nodeset lines after the schematic. The bias nodes pg, ptat_a, ptat_e, nref, rep_e, bias_ct and load_ct are set to the size model's operating point at the deck's corner, su to zero, both tails to the on-pair tail voltage, and the thermal node of every npn13G2 to zero rise. The startup deck has none, because it ramps the supply from zero and a nodeset at the live point would hide a dead reference. Without them, the first Newton steps from ngspice's junction start put the VBIC thermal nodes hundreds of kelvin high and the bias nodes hundreds of volts out. ngspice then prints the thermal limiter's NaN message and falls back to gmin stepping, and in some reverse runs the r3_cmc model reports rppd nodes past its vmax of 9.9e9 V. ngspice holds nodesets only through its first iterations, so the operating point itself does not move. tests/deck_warnings.rs runs every deck at every corner and fails on any message listed in tests/cases/deck_warnings/messages.txt. signoff runs the bench bodies on the stand-in without these lines, so its logs still show the messages, while its figures are those of the converged point. Start-up lines inside the stand-in's subcircuit were tried on copies of the stand-in with `signoff sim signoff/bda.toml sp noise op`. They cleared every typ and fast run, the mismatch samples included, but no run at slow, because a dummy npn13G2 with all four pins on vss needs gmin stepping at 85 C with its thermal node started at zero rise, and the figures moved by at most 1.6e-5 relative. They were therefore not kept.
 
 The op deck ends by calling vce.py, which is copied beside the decks, through ngspice's `shell`. ngspice ignores the exit status of that call and only sets `$shellstatus`, so the deck reads it and quits with status 1 when vce.py fails.
 
