@@ -45,6 +45,7 @@ const RCM_OHM: f64 = 10.0;
 const CC_RATIO: f64 = 20.0; //    Cc over the base input capacitance
 const OFF_VBE: f64 = 0.45; //     V, off pair with its emitters floating
 const RE_TRIAL: f64 = 5.0; //     ohm, emitter degeneration priced in the report
+const VCE_ALLOWANCE: f64 = 0.015; // V, the model's VCE reads 10 mV high at fast_hot_low
 
 //  rppd widths in um
 const W_RL: f64 = 4.0;
@@ -1684,7 +1685,7 @@ pub fn size(spec: &Spec, spec_name: &str) -> Result<Sized> {
             size_caps(&mut trial, &typ, &bias_typ)?;
             let op = op_from_bias(&trial, &aim, &bias_aim);
             let vce_ok = op.vce_on >= spec.sizing.vce_on_min_v
-                && op_from_bias(&trial, &hot_low, &bias_hot_low).vce_on >= spec.targets.vce_on_min_v;
+                && op_from_bias(&trial, &hot_low, &bias_hot_low).vce_on >= spec.targets.vce_on_min_v + VCE_ALLOWANCE;
             let fig = band_figures(&HalfCircuit::new(&trial, &aim, &op, 0.0).with_routes(routes), spec);
             let margin = aim_margin(&fig, spec).with_context(|| format!("RL {rl:.1} ohm and RF {rf:.1} ohm at {}", aim.corner.name))?;
             Ok((margin, vce_ok))
@@ -1856,7 +1857,7 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
         "| on-pair VCE at least {} V at {} and {} V at fast_hot_low | {} |",
         spec.sizing.vce_on_min_v,
         spec.sizing.corner,
-        spec.targets.vce_on_min_v,
+        round(spec.targets.vce_on_min_v + VCE_ALLOWANCE, 3),
         state(sized.vce_aim_met)
     )
     .unwrap();
