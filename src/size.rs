@@ -489,11 +489,16 @@ fn squares(m: &Mos) -> f64 {
     m.w / m.l
 }
 
-/// Root of a decreasing function on an interval by bisection.
+/// Root of a decreasing function on an interval by bisection; NaN where the
+/// function is not a number.
 fn falling_root(mut low: f64, mut high: f64, f: impl Fn(f64) -> f64) -> f64 {
     for _ in 0..40 {
         let mid = 0.5 * (low + high);
-        if f(mid) > 0.0 {
+        let value = f(mid);
+        if value.is_nan() {
+            return f64::NAN;
+        }
+        if value > 0.0 {
             low = mid;
         } else {
             high = mid;

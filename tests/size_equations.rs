@@ -193,9 +193,16 @@ fn worst_supply_that_is_not_a_number_or_of_nothing_fails() {
     let text = std::fs::read_to_string("tests/cases/design_seed.toml").unwrap();
     let mut design: bitwain::design::Design = toml::from_str(&text).unwrap();
     assert!(size::worst_supply(&design, &[]).is_err());
-    design.bias.r_ref.l = f64::NAN;
+    let clean = design.clone();
+    design.bias.r_ptat.l = f64::NAN;
     let error = size::worst_supply(&design, &[Conditions::named("typ").unwrap()]).unwrap_err();
     assert!(format!("{error:#}").contains("typ"), "{error:#}");
+    let mut design = clean.clone();
+    design.bias.r_rep.l = f64::NAN;
+    assert!(size::worst_supply(&design, &[Conditions::named("typ").unwrap()]).is_err());
+    let mut design = clean;
+    design.bias.p_drive.w = f64::NAN;
+    assert!(size::worst_supply(&design, &[Conditions::named("typ").unwrap()]).is_err());
 }
 
 #[test]
@@ -207,14 +214,39 @@ fn sized_design_keeps_the_budget_and_the_plan_ranges() {
     for name in bitwain::kit::corner_names() {
         let op = size::op_point(design, &Conditions::named(name).unwrap());
         assert!(op.idd <= (spec.supply.budget_ma - spec.sizing.current_margin_ma) * 1e-3, "{name}: {op:?}");
+        assert!(op.i_bias <= 0.3e-3, "{name}: reference, replica and start-up take {} A", op.i_bias);
     }
     let typ = size::op_point(design, &Conditions::named("typ").unwrap());
     // a T/R law within 8 mA at fast_hot_low leaves at most about 5.9 mA at typ
     assert!(typ.i_tail >= 5.0e-3 && typ.i_tail <= 5.9e-3, "tail {}", typ.i_tail);
     assert!((typ.v_tail - 0.22).abs() < 0.005, "tail node {}", typ.v_tail);
-    assert!(typ.i_bias <= 0.3e-3, "reference, replica and start-up {}", typ.i_bias);
     assert!(design.core.m_tail.w / design.core.m_tail.ng as f64 <= 10.0);
     assert_eq!(design.core.m_tail.l, 0.3);
     let predicted = &design.predicted["typ"];
     assert!(close(predicted.cbc_ff, 60.0, 0.2), "{predicted:?}");
+}
+
+// ---- PMOS fit -----------------------------------------------------------------
+
+fn table_rows(text: &str) -> Vec<String> {
+    text.lines().map(str::trim).filter(|line| line.starts_with("(\"")).map(|line| line.split_whitespace().collect::<String>()).collect()
+}
+
+#[test]
+fn pmos_table_is_the_generated_one() {
+    let generated = table_rows(&std::fs::read_to_string("scripts/fit_pmos.txt").unwrap());
+    let source = std::fs::read_to_string("src/size.rs").unwrap();
+    let start = source.find("fn pmos_fit").unwrap();
+    let end = start + source[start..].find("];").unwrap();
+    assert_eq!(generated.len(), 9);
+    assert_eq!(table_rows(&source[start..end]), generated);
+}
+
+// The fit file gives the 10 uA mirror diode of 10 squares at 0.4980 V at typ.
+#[test]
+fn pmos_fit_gives_the_mirror_diode_current() {
+    let typ = Conditions::named("typ").unwrap();
+    let id = typ.pmos.id(10.0, 0.4980, 0.4980, typ.vt());
+    assert!(close(id, 10.001e-6, 0.05), "{id}");
+    assert!(!close(2.0 * id, 10.001e-6, 0.05) && !close(0.5 * id, 10.001e-6, 0.05));
 }
