@@ -331,21 +331,67 @@ pub struct MosFit {
     pub lambda: f64,
 }
 
-fn mos_fit(process: &str, temp_c: f64) -> Result<MosFit> {
-    // process  temp    vth    n     isq         lambda
-    const TABLE: [(&str, f64, f64, f64, f64, f64); 7] = [
-        ("tt",  27.0, 0.264, 1.06, 2.4433e-7, 0.942),
-        ("tt",  85.0, 0.215, 1.01, 2.4116e-7, 0.931),
-        ("tt", -40.0, 0.312, 1.13, 2.1795e-7, 0.970),
-        ("ss",  85.0, 0.263, 1.00, 2.2292e-7, 0.932),
-        ("ss", -40.0, 0.357, 1.07, 1.8144e-7, 0.972),
-        ("ff",  85.0, 0.170, 1.01, 2.5785e-7, 0.915),
-        ("ff", -40.0, 0.267, 1.14, 2.3888e-7, 0.958),
-    ];
-    match TABLE.iter().find(|row| row.0 == process && row.1 == temp_c) {
-        Some(&(_, _, vth, n, isq, lambda)) => Ok(MosFit { vth, n, isq, lambda }),
-        None => bail!("no sg13_lv_nmos fit for process {process:?} at {temp_c} C"),
+/// One fitted row: process, temperature in C and the fitted values.
+pub type FitRow<const N: usize> = (&'static str, f64, [f64; N]);
+
+pub const NMOS_FITS: [FitRow<4>; 7] = [
+    // process  temp   vth    n     isq        lambda
+    ("tt",  27.0, [0.264, 1.06, 2.4433e-7, 0.942]),
+    ("tt",  85.0, [0.215, 1.01, 2.4116e-7, 0.931]),
+    ("tt", -40.0, [0.312, 1.13, 2.1795e-7, 0.970]),
+    ("ss",  85.0, [0.263, 1.00, 2.2292e-7, 0.932]),
+    ("ss", -40.0, [0.357, 1.07, 1.8144e-7, 0.972]),
+    ("ff",  85.0, [0.170, 1.01, 2.5785e-7, 0.915]),
+    ("ff", -40.0, [0.267, 1.14, 2.3888e-7, 0.958]),
+];
+
+/// The fitted values of a process at a temperature. A temperature of the
+/// table gives its row exactly, and one between two of the process's
+/// temperatures gives each value on the line through those two rows.
+pub fn fit_at<const N: usize>(table: &[FitRow<N>], process: &str, temp_c: f64) -> Result<[f64; N]> {
+    let mut rows: Vec<&FitRow<N>> = table.iter().filter(|row| row.0 == process).collect();
+    if rows.is_empty() {
+        bail!("no fit for process {process:?}");
     }
+    rows.sort_by(|a, b| a.1.total_cmp(&b.1));
+    if rows.windows(2).any(|pair| pair[0].1 == pair[1].1) {
+        bail!("the fit of process {process:?} has two rows at one temperature");
+    }
+    if let Some(row) = rows.iter().find(|row| row.1 == temp_c) {
+        return Ok(row.2);
+    }
+
+    let (coldest, hottest) = (rows[0].1, rows[rows.len() - 1].1);
+    if !(temp_c > coldest && temp_c < hottest) {
+        bail!("no fit for process {process:?} at {temp_c} C: its rows span {coldest} to {hottest} C");
+    }
+    let above = rows.iter().position(|row| row.1 > temp_c).expect("a row above a temperature inside the span");
+    let (low, high) = (rows[above - 1], rows[above]);
+    let share = (temp_c - low.1) / (high.1 - low.1);
+    Ok(std::array::from_fn(|index| low.2[index] + share * (high.2[index] - low.2[index])))
+}
+
+/// The sg13_lv_nmos fit at a process and temperature.
+///
+/// The fit is of the NMOS alone, so sf takes the ss rows and fs the ff rows.
+/// Note that mos_sf and mos_fs of cornerMOSlv.lib set the NMOS parameters
+/// about half way between mos_tt and mos_ss or mos_ff, so those rows are the
+/// bounds of the mixed corners' NMOS, not their values.
+///
+/// ss and ff have rows at -40 and 85 C only. On tt the line through those two
+/// rows lies 4 mV below the fitted 27 C row in vth and 6 percent below it in
+/// isq, which moves the nodesets of the seed design at typ by less than 2 mV
+/// (tests/mos_fit.rs). The nodesets are all that a temperature off the rows
+/// feeds, and ngspice drops them after its first iterations.
+pub fn mos_fit(process: &str, temp_c: f64) -> Result<MosFit> {
+    let nmos = match process {
+        "tt" => "tt",
+        "ss" | "sf" => "ss",
+        "ff" | "fs" => "ff",
+        other => bail!("no sg13_lv_nmos fit for process {other:?}"),
+    };
+    let [vth, n, isq, lambda] = fit_at(&NMOS_FITS, nmos, temp_c).context("sg13_lv_nmos fit")?;
+    Ok(MosFit { vth, n, isq, lambda })
 }
 
 impl MosFit {

@@ -46,8 +46,13 @@ fn cmim_matches_the_kit_model() {
 
 #[test]
 fn corners_outside_the_fit_are_refused() {
+    for temp in [-40.1, 85.1] {
+        let mut corner = bitwain::kit::corner("typ").unwrap();
+        corner.temp = temp;
+        assert!(Conditions::new(&corner).is_err(), "{temp}");
+    }
     let mut corner = bitwain::kit::corner("typ").unwrap();
-    corner.temp = 50.0;
+    corner.process = "nokit".to_string();
     assert!(Conditions::new(&corner).is_err());
     let mut corner = bitwain::kit::corner("typ").unwrap();
     corner.res = "mid".to_string();
