@@ -5,6 +5,7 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
+use bitwain::kit::Overrides;
 use clap::{Parser, Subcommand};
 
 #[derive(Parser)]
@@ -28,8 +29,27 @@ enum Command {
     /// Write the schematic netlist and the corner decks
     Netlist {
         dir: PathBuf,
+        /// Corner or crossing, changed by the options below
         #[arg(long, default_value = "typ")]
         corner: String,
+        /// Process corner of the MOS libraries: tt, ss, ff, sf or fs
+        #[arg(long)]
+        process: Option<String>,
+        /// rppd library corner: typ, bcs or wcs
+        #[arg(long)]
+        res: Option<String>,
+        /// cap_cmim library corner: typ, bcs or wcs
+        #[arg(long)]
+        cap: Option<String>,
+        /// npn13G2 library corner: typ, bcs or wcs
+        #[arg(long)]
+        hbt: Option<String>,
+        /// Temperature in C
+        #[arg(long, value_name = "C", allow_hyphen_values = true)]
+        temp: Option<String>,
+        /// Supply in V
+        #[arg(long, value_name = "V", allow_hyphen_values = true)]
+        vdd: Option<String>,
     },
     /// Cut a net and report the S-probe loop
     Probe {
@@ -57,7 +77,10 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
         Command::Size { spec, kit, out } => bitwain::size::run(&spec, &kit, &out),
-        Command::Netlist { dir, corner } => bitwain::netlist::run(&dir, &corner),
+        Command::Netlist { dir, corner, process, res, cap, hbt, temp, vdd } => {
+            let overrides = Overrides { process, res, cap, hbt, temp, vdd };
+            bitwain::netlist::run_with(&dir, &corner, &overrides)
+        }
         Command::Gds { dir } => bitwain::layout::run(&dir),
         Command::Probe { .. } => not_built("probe"),
         Command::Lef { .. } => not_built("lef"),

@@ -8,6 +8,7 @@ use anyhow::Result;
 
 use crate::circuit::{self, Cell};
 use crate::design::Design;
+use crate::kit::Overrides;
 use crate::stage::{Kind, Stage};
 use crate::{decks, kit, start};
 
@@ -23,7 +24,13 @@ pub fn spice_text(cell: &Cell) -> String {
 }
 
 pub fn run(dir: &Path, corner_name: &str) -> Result<()> {
-    let corner = kit::corner(corner_name)?;
+    run_with(dir, corner_name, &Overrides::default())
+}
+
+/// Writes the netlist and the decks of a named corner with single fields
+/// overridden, in DIR/decks/NAME/ or DIR/decks/NAME-FIELD_VALUE-.../.
+pub fn run_with(dir: &Path, corner_name: &str, overrides: &Overrides) -> Result<()> {
+    let corner = kit::corner_with(corner_name, overrides)?;
     let design = Design::load(dir)?;
     let cell = circuit::bda(&design);
     let nodesets = start::nodesets(&design, &corner, &cell)?;
