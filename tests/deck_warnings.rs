@@ -69,27 +69,40 @@ fn bitwain(args: &[&str]) -> Result<()> {
 
 /// Sizes the block from its specification and writes one corner's decks.
 fn corner_decks(build: &Path, corner: &str) -> Result<PathBuf> {
+    overridden_decks(build, corner, &[], corner)
+}
+
+/// As corner_decks, with single overrides that put the decks in `folder`.
+fn overridden_decks(build: &Path, corner: &str, overrides: &[&str], folder: &str) -> Result<PathBuf> {
     let dir = build.to_str().context("build folder is not UTF-8")?;
     bitwain(&["size", "--spec", SPEC, "--kit", kit::KIT, "--out", dir])?;
-    bitwain(&["netlist", dir, "--corner", corner])?;
-    Ok(build.join("decks").join(corner))
+    bitwain(&[&["netlist", dir, "--corner", corner][..], overrides].concat())?;
+    let path = build.join("decks").join(folder);
+    if !path.is_dir() {
+        bail!("{}: no deck folder", path.display());
+    }
+    Ok(path)
 }
 
 /// Runs op, sp and noise at a corner. Each deck must print its figures and
 /// none of the listed messages.
 fn check_corner(corner: &str) {
+    check_overridden(corner, &[], corner);
+}
+
+fn check_overridden(corner: &str, overrides: &[&str], name: &str) {
     let build = tempfile::tempdir().unwrap();
-    let folder = corner_decks(build.path(), corner).unwrap();
+    let folder = overridden_decks(build.path(), corner, overrides, name).unwrap();
     let messages = messages();
 
     let mut faults = Vec::new();
     for (deck, expected) in DECKS {
         let log = ngspice::run(&folder, deck).unwrap();
         for line in flagged(&log, &messages) {
-            faults.push(format!("{corner} {deck}: {}", line.trim()));
+            faults.push(format!("{name} {deck}: {}", line.trim()));
         }
         if faults.is_empty() {
-            ngspice::parse_expecting(&log, expected).unwrap_or_else(|error| panic!("{corner} {deck}: {error:#}"));
+            ngspice::parse_expecting(&log, expected).unwrap_or_else(|error| panic!("{name} {deck}: {error:#}"));
         }
     }
     assert!(faults.is_empty(), "{} listed messages:\n{}", faults.len(), faults.join("\n"));
@@ -120,6 +133,24 @@ corners! {
 #[test]
 fn every_corner_of_the_table_is_run() {
     assert_eq!(TESTED, kit::corner_names().as_slice());
+}
+
+// Corners off the table: ss between its two fit rows, the mixed processes,
+// whose nodesets come from the ss or ff fit, and the top of the supply range
+// of the VCE row.
+#[test]
+fn slow_at_50_c() {
+    check_overridden("slow", &["--temp", "50"], "slow-temp_50");
+}
+
+#[test]
+fn typ_process_sf() {
+    check_overridden("typ", &["--process", "sf"], "typ-process_sf");
+}
+
+#[test]
+fn fast_process_fs_at_1_26_v() {
+    check_overridden("fast", &["--process", "fs", "--vdd", "1.26"], "fast-process_fs-vdd_1.26");
 }
 
 // ---- Same operating point --------------------------------------------------------
