@@ -137,8 +137,11 @@ this project.
      - ``netlist --corner`` takes the four named crossings, and process, res,
        cap, hbt, temperature and supply one by one.
      - The corner table takes the four crossings by name, and an unknown name
-       is refused (test unknown_corner_is_refused). The one-by-one options and
-       the crossing report come with the bias issue.
+       is refused (test unknown_corner_is_refused). ``netlist`` takes
+       ``--process``, ``--res``, ``--cap``, ``--hbt``, ``--temp`` and ``--vdd``
+       one by one, and the test every_crossing_is_reached_by_overrides writes
+       each crossing's decks alike from a main corner and its overrides. The
+       crossing report comes with the bias issue.
    * - DR12
      - low
      - The requirements ask for .noise for the noise figure, and the plan used

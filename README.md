@@ -40,7 +40,7 @@ The commands of bitwain are listed in the following table. Each reads and writes
 | command | writes |
 |---|---|
 | `bitwain size --spec FILE --kit ihp-sg13g2 --out DIR` | DIR/design.toml, DIR/size_report.md |
-| `bitwain netlist DIR --corner NAME` | DIR/bda.spice, DIR/decks/NAME/ |
+| `bitwain netlist DIR --corner NAME` and the overrides below | DIR/bda.spice, DIR/decks/NAME/ or DIR/decks/NAME-FIELD_VALUE.../ |
 | `bitwain gds DIR` | DIR/leaves.json, DIR/leaves.gds, DIR/leaves_shapes.json, DIR/bda.gds, DIR/route_report.md, DIR/routes.csv, DIR/hbt_wires.csv, DIR/hbt_reach.csv |
 | `bitwain probe DIR --node NET` | not built yet, exits non-zero |
 | `bitwain lef DIR` | not built yet, exits non-zero |
@@ -48,7 +48,16 @@ The commands of bitwain are listed in the following table. Each reads and writes
 
 A command writes all of its outputs or none of them. The outputs are first written into a hidden staging folder beside their targets (.bitwain-PID-N.partial) and are renamed into place only when every one is written. A target of the wrong kind (a folder where a file goes, or the reverse) or a read-only folder is refused before anything is renamed, for root as well. If a rename still fails, the outputs already renamed are put back from backups taken before, so a failed command leaves the build folder as it found it. A process that is killed can leave its staging folder behind, and it may be removed by hand.
 
-The corner names are typ, slow and fast, and the crossings slow_cold, fast_hot_low, res_low_hbt_slow and res_high_hbt_fast.
+The corner names are typ, slow and fast, and the crossings slow_cold, fast_hot_low, res_low_hbt_slow and res_high_hbt_fast. `bitwain netlist` also takes the options in the following table, each of which replaces one field of the corner named by `--corner` (typ when none is given).
+
+| option | values |
+|---|---|
+| `--process` | tt, ss, ff, sf, fs |
+| `--res`, `--cap`, `--hbt` | typ, bcs, wcs |
+| `--temp` | -40 to 85 C, in steps of 0.1 C |
+| `--vdd` | 0.4 to 1.5 V, in steps of 1 mV |
+
+The npn13G2 model card is stated for -40 to 125 C, and the temperature stops at 85 C because the sg13_lv_nmos fit of the size model ends there. The supply range ends at the largest drain-source voltage of the lv MOS cards (1.5 V) and at the least VCE of the npn13G2 card (0.4 V). The decks of an overridden corner are written to a folder named after the corner and each changed field, in the order of the table, so `--corner slow --res bcs --temp -40` writes DIR/decks/slow-res_bcs-temp_-40/. An option equal to the corner's own value changes nothing and is left out of the name. Every crossing can be reached from a main corner, and `--corner slow --temp -40 --vdd 1.14` writes the same decks as `--corner slow_cold`. A value outside its list or range, or one that is not a number, is refused with an error that names the option, and the build folder is left as it was.
 
 ## 4. Benches
 
@@ -70,7 +79,7 @@ cd build/bda/decks/typ && ngspice -b sp.sp
 
 The copied .spiceinit sets PDK and PDK_ROOT with `setcs`, so the environment needs neither. ngspice takes its own variables ahead of the environment's, which matters on machines that export another PDK.
 
-Each deck starts its DC operating points from .nodeset lines after the schematic. The bias nodes nref, tail_rep, bias_ct and load_ct are set to the size model's operating point at the deck's corner, both tails to the on-pair tail voltage, and the thermal node of every npn13G2 to zero rise. Without them, the first Newton steps from ngspice's junction start put the VBIC thermal nodes hundreds of kelvin high and the bias nodes hundreds of volts out. ngspice then prints the thermal limiter's NaN message and falls back to gmin stepping, and in some reverse runs the r3_cmc model reports rppd nodes past its vmax of 9.9e9 V. ngspice holds nodesets only through its first iterations, so the operating point itself does not move. tests/deck_warnings.rs runs every deck at every corner and fails on any message listed in tests/cases/deck_warnings/messages.txt. signoff runs the bench bodies on the stand-in without these lines, so its logs still show the messages, while its figures are those of the converged point. Start-up lines inside the stand-in's subcircuit were tried on copies of the stand-in with `signoff sim signoff/bda.toml sp noise op`. They cleared every typ and fast run, the mismatch samples included, but no run at slow, because a dummy npn13G2 with all four pins on vss needs gmin stepping at 85 C with its thermal node started at zero rise, and the figures moved by at most 1.6e-5 relative. They were therefore not kept.
+Each deck starts its DC operating points from .nodeset lines after the schematic. The bias nodes nref, tail_rep, bias_ct and load_ct are set to the size model's operating point at the deck's corner, both tails to the on-pair tail voltage, and the thermal node of every npn13G2 to zero rise. Without them, the first Newton steps from ngspice's junction start put the VBIC thermal nodes hundreds of kelvin high and the bias nodes hundreds of volts out. ngspice then prints the thermal limiter's NaN message and falls back to gmin stepping, and in some reverse runs the r3_cmc model reports rppd nodes past its vmax of 9.9e9 V. ngspice holds nodesets only through its first iterations, so the operating point itself does not move. Between the temperatures of its sg13_lv_nmos fit (-40, 27 and 85 C at tt, -40 and 85 C at ss and ff), the size model takes each fitted value on the line through the two nearest rows. The fit is of the NMOS alone, so sf takes the ss rows and fs the ff rows. The kit's mos_sf and mos_fs put the NMOS half way between tt and ss or ff, so at 27 C the fit puts the gate of a 10 um diode at 100 uA 26 mV from ngspice-45 at sf and 22 mV at fs (the listed miss of tests/mos_fit.rs). tests/deck_warnings.rs runs every deck at every corner, and at three corners off the table (slow at 50 C, typ at sf, fast at fs and 1.26 V), and fails on any message listed in tests/cases/deck_warnings/messages.txt. signoff runs the bench bodies on the stand-in without these lines, so its logs still show the messages, while its figures are those of the converged point. Start-up lines inside the stand-in's subcircuit were tried on copies of the stand-in with `signoff sim signoff/bda.toml sp noise op`. They cleared every typ and fast run, the mismatch samples included, but no run at slow, because a dummy npn13G2 with all four pins on vss needs gmin stepping at 85 C with its thermal node started at zero rise, and the figures moved by at most 1.6e-5 relative. They were therefore not kept.
 
 The op deck ends by calling vce.py, which is copied beside the decks, through ngspice's `shell`. ngspice ignores the exit status of that call and only sets `$shellstatus`, so the deck reads it and quits with status 1 when vce.py fails.
 
