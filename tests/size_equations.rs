@@ -46,8 +46,13 @@ fn cmim_matches_the_kit_model() {
 
 #[test]
 fn corners_outside_the_fit_are_refused() {
+    for temp in [-40.1, 85.1] {
+        let mut corner = bitwain::kit::corner("typ").unwrap();
+        corner.temp = temp;
+        assert!(Conditions::new(&corner).is_err(), "{temp}");
+    }
     let mut corner = bitwain::kit::corner("typ").unwrap();
-    corner.temp = 50.0;
+    corner.process = "nokit".to_string();
     assert!(Conditions::new(&corner).is_err());
     let mut corner = bitwain::kit::corner("typ").unwrap();
     corner.res = "mid".to_string();
@@ -229,14 +234,18 @@ fn sized_design_keeps_the_budget_and_the_plan_ranges() {
 // ---- PMOS fit -----------------------------------------------------------------
 
 fn table_rows(text: &str) -> Vec<String> {
-    text.lines().map(str::trim).filter(|line| line.starts_with("(\"")).map(|line| line.split_whitespace().collect::<String>()).collect()
+    text.lines()
+        .map(str::trim)
+        .filter(|line| line.starts_with("(\""))
+        .map(|line| line.split_whitespace().collect::<String>().replace(['[', ']'], ""))
+        .collect()
 }
 
 #[test]
 fn pmos_table_is_the_generated_one() {
     let generated = table_rows(&std::fs::read_to_string("scripts/fit_pmos.txt").unwrap());
     let source = std::fs::read_to_string("src/size.rs").unwrap();
-    let start = source.find("fn pmos_fit").unwrap();
+    let start = source.find("pub const PMOS_FITS").unwrap();
     let end = start + source[start..].find("];").unwrap();
     assert_eq!(generated.len(), 9);
     assert_eq!(table_rows(&source[start..end]), generated);
