@@ -18,7 +18,7 @@ pub const NETLIST_FROM_DECK: &str = "../../bda.spice";
 /// Benches whose figures come partly from a script that reads the netlist.
 /// The script is copied beside the decks and called after the bench's own
 /// control block, as signoff calls it after its run.
-const POST: [(&str, &str, &str); 1] = [("op", "vce.py", "op_fwd.raw op_rev.raw")];
+const POST: [(&str, &str, &str); 1] = [("op", "vce.py", "op_fwd.raw op_rev.raw op_fwd.show op_rev.show")];
 
 // ---- Kit start-up file ------------------------------------------------------------
 
@@ -194,7 +194,7 @@ mod tests {
     fn op_deck_calls_its_script() {
         let corner = kit::corner("typ").unwrap();
         let deck = standalone("op", BODY, &corner, &cell(), "../../bda.spice", &[]).unwrap();
-        assert!(deck.contains("shell python3 vce.py ../../bda.spice op_fwd.raw op_rev.raw\nif $shellstatus ne 0\n  quit 1\nend\n"));
+        assert!(deck.contains("shell python3 vce.py ../../bda.spice op_fwd.raw op_rev.raw op_fwd.show op_rev.show\nif $shellstatus ne 0\n  quit 1\nend\n"));
         let other = standalone("sp", BODY, &corner, &cell(), "../../bda.spice", &[]).unwrap();
         assert!(!other.contains("shell"));
     }

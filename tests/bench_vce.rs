@@ -1,23 +1,35 @@
 // ----------------------------------------------------------------------------
-// bench_vce.rs  HBT figures of the op bench read from the netlist
+// bench_vce.rs  HBT and tail-source figures of the op bench
 // ----------------------------------------------------------------------------
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use bitwain::circuit::{self, Device, Instance};
+use bitwain::circuit::{self, Device, Instance, BDA_PINS};
 use bitwain::design::Design;
 use bitwain::devices::Npn13G2;
 use bitwain::{decks, kit, ngspice};
 
 const SCRIPT: &str = "benches/bda/vce.py";
 const CASES: &str = "tests/cases/vce";
-const FIGURES: [&str; 4] = ["vce_max_v", "vce_on_min_v", "off_pair_fwd_ua", "off_pair_rev_ua"];
+const DRAFT: &str = "tests/fixtures/bias_draft.spice";
+const FIGURES: [&str; 6] =
+    ["vce_max_v", "vce_on_min_v", "off_pair_fwd_ua", "off_pair_rev_ua", "tail_vds_margin_v", "bias_ct_headroom_v"];
+const PARTS: [&str; 12] = [
+    "tail_vds_margin_fwd_v", "tail_vds_fwd_v", "tail_vdss_fwd_v", "bias_ct_headroom_fwd_v", "bias_ct_vsd_fwd_v",
+    "bias_ct_vdss_fwd_v", "tail_vds_margin_rev_v", "tail_vds_rev_v", "tail_vdss_rev_v", "bias_ct_headroom_rev_v",
+    "bias_ct_vsd_rev_v", "bias_ct_vdss_rev_v",
+];
 
+/// vce.py on a netlist and raw files, with the hand case's device listings.
 fn script(netlist: &Path, forward: &Path, reverse: &Path) -> (bool, String) {
+    script_with(netlist, forward, reverse, &case("forward.show"), &case("reverse.show"))
+}
+
+fn script_with(netlist: &Path, forward: &Path, reverse: &Path, forward_show: &Path, reverse_show: &Path) -> (bool, String) {
     let output = Command::new("python3")
         .arg(SCRIPT)
-        .args([netlist, forward, reverse])
+        .args([netlist, forward, reverse, forward_show, reverse_show])
         .env_remove("SIGNOFF_NETLIST")
         .env_remove("SIGNOFF_DIR")
         .output()
@@ -53,6 +65,25 @@ fn hand_case_figures() {
 }
 
 #[test]
+fn hand_case_tail_and_driver_figures() {
+    let (ok, text) = script(&case("netlist.spice"), &case("forward.raw"), &case("reverse.raw"));
+    assert!(ok, "{text}");
+    let figures = ngspice::parse_expecting(&text, &[&FIGURES[..], &PARTS[..]].concat()).unwrap();
+    // MTF2 is the worse forward finger, 0.20 - 0.17 V; MTR gives 0.20 - 0.16 V in reverse
+    assert!(close(figures.get("tail_vds_margin_v").unwrap(), 0.03));
+    assert!(close(figures.get("tail_vds_margin_fwd_v").unwrap(), 0.03));
+    assert!(close(figures.get("tail_vds_fwd_v").unwrap(), 0.20));
+    assert!(close(figures.get("tail_vdss_fwd_v").unwrap(), 0.17));
+    assert!(close(figures.get("tail_vds_margin_rev_v").unwrap(), 0.04));
+    // MPD has 1.2 - 1.0 V across it, with VDSS 0.12 V forward and 0.15 V reverse
+    assert!(close(figures.get("bias_ct_headroom_v").unwrap(), 0.05));
+    assert!(close(figures.get("bias_ct_headroom_fwd_v").unwrap(), 0.08));
+    assert!(close(figures.get("bias_ct_vsd_fwd_v").unwrap(), 0.20));
+    assert!(close(figures.get("bias_ct_vdss_fwd_v").unwrap(), 0.12));
+    assert!(close(figures.get("bias_ct_headroom_rev_v").unwrap(), 0.05));
+}
+
+#[test]
 fn device_order_does_not_change_the_worst() {
     let text = std::fs::read_to_string(case("netlist.spice")).unwrap();
     let mut lines: Vec<&str> = text.lines().collect();
@@ -73,9 +104,20 @@ fn device_order_does_not_change_the_worst() {
 #[test]
 fn directions_exchanged_pick_the_other_extremes() {
     // forward data read as reverse and back: the on pairs swap, the extremes stay
-    let figures = figures_of(&case("netlist.spice"), &case("reverse.raw"), &case("forward.raw"));
+    let (ok, text) = script_with(
+        &case("netlist.spice"),
+        &case("reverse.raw"),
+        &case("forward.raw"),
+        &case("reverse.show"),
+        &case("forward.show"),
+    );
+    assert!(ok, "{text}");
+    let figures = ngspice::parse_expecting(&text, &FIGURES).unwrap();
     assert!(close(figures.get("vce_max_v").unwrap(), 0.90));
     assert!(close(figures.get("vce_on_min_v").unwrap(), 0.50));
+    // the off tail fingers and the other tail device are read as on now
+    assert!(close(figures.get("tail_vds_margin_v").unwrap(), 0.49));
+    assert!(close(figures.get("bias_ct_headroom_v").unwrap(), 0.05));
 }
 
 #[test]
@@ -268,6 +310,225 @@ fn binary_raw_file_fails() {
     assert_refused("binary.raw", &bytes, "a binary raw file");
 }
 
+// ---- Tail sources and the bias_ct driver ----------------------------------------
+
+/// A copy of a case file with one exact piece of text replaced.
+fn edited(folder: &Path, name: &str, old: &str, new: &str) -> PathBuf {
+    let text = std::fs::read_to_string(case(name)).unwrap();
+    assert_eq!(text.matches(old).count(), 1, "{old:?} in {name}");
+    let path = folder.join(name);
+    std::fs::write(&path, text.replace(old, new)).unwrap();
+    path
+}
+
+fn run_edited(netlist: &Path, forward_show: &Path, reverse_show: &Path) -> (bool, String) {
+    script_with(netlist, &case("forward.raw"), &case("reverse.raw"), forward_show, reverse_show)
+}
+
+fn figure(text: &str, name: &str) -> f64 {
+    ngspice::parse_expecting(text, &[name]).unwrap().get(name).unwrap()
+}
+
+fn assert_fails(ok: bool, text: &str, reason: &str) {
+    assert!(!ok, "read:\n{text}");
+    assert!(!text.contains("tail_vds_margin_v ="), "{text}");
+    assert!(text.contains(reason), "no '{reason}' in:\n{text}");
+}
+
+// The forward vdss row of MTF2 and MTF1, and the reverse one of MPD, MOF and MTR.
+const FORWARD_TAIL_VDSS: &str = "vdss                  0.17                  0.15";
+const REVERSE_DRIVER_VDSS: &str = "vdss                  0.15                   0.5                  0.16";
+
+#[test]
+fn tail_margin_just_past_zero_each_way() {
+    let folder = tempfile::tempdir().unwrap();
+    for (vdss, expected) in [("0.2001", -1e-4), ("0.1999", 1e-4)] {
+        let show = edited(folder.path(), "forward.show", FORWARD_TAIL_VDSS, &format!("vdss {vdss} 0.15"));
+        let (ok, text) = run_edited(&case("netlist.spice"), &show, &case("reverse.show"));
+        assert!(ok, "{text}");
+        let margin = figure(&text, "tail_vds_margin_v");
+        assert!(close(margin, expected), "vdss {vdss}: {margin}");
+    }
+}
+
+#[test]
+fn driver_headroom_just_past_zero_each_way() {
+    let folder = tempfile::tempdir().unwrap();
+    for (vdss, expected) in [("0.2001", -1e-4), ("0.1999", 1e-4)] {
+        let show = edited(folder.path(), "reverse.show", REVERSE_DRIVER_VDSS, &format!("vdss {vdss} 0.5 0.16"));
+        let (ok, text) = run_edited(&case("netlist.spice"), &case("forward.show"), &show);
+        assert!(ok, "{text}");
+        let headroom = figure(&text, "bias_ct_headroom_v");
+        assert!(close(headroom, expected), "vdss {vdss}: {headroom}");
+    }
+}
+
+#[test]
+fn least_finger_in_either_order() {
+    let folder = tempfile::tempdir().unwrap();
+
+    // the worse finger listed second (the hand case) or first
+    let swapped = edited(folder.path(), "forward.show", FORWARD_TAIL_VDSS, "vdss 0.15 0.17");
+    let (ok, text) = run_edited(&case("netlist.spice"), &swapped, &case("reverse.show"));
+    assert!(ok, "{text}");
+    assert!(close(figure(&text, "tail_vds_margin_fwd_v"), 0.03));
+
+    // the fingers in the other order in the netlist
+    let netlist = std::fs::read_to_string(case("netlist.spice")).unwrap();
+    let first = "XMTF1 tail_fwd gate_fwd vss vss sg13_lv_nmos w=7.41u l=0.3u ng=1\n";
+    let second = "XMTF2 vss gate_fwd tail_fwd vss sg13_lv_nmos w=7.41u l=0.3u ng=1\n";
+    let reordered = folder.path().join("reordered.spice");
+    std::fs::write(&reordered, netlist.replace(&format!("{first}{second}"), &format!("{second}{first}"))).unwrap();
+    assert_ne!(std::fs::read_to_string(&reordered).unwrap(), netlist);
+    for show in [case("forward.show"), swapped] {
+        let (ok, text) = run_edited(&reordered, &show, &case("reverse.show"));
+        assert!(ok, "{text}");
+        assert!(close(figure(&text, "tail_vds_margin_fwd_v"), 0.03));
+    }
+}
+
+#[test]
+fn least_direction_in_either_order() {
+    let folder = tempfile::tempdir().unwrap();
+
+    // the hand case has the least tail margin forward, this copy in reverse
+    let reverse = edited(folder.path(), "reverse.show", REVERSE_DRIVER_VDSS, "vdss 0.15 0.5 0.18");
+    let (ok, text) = run_edited(&case("netlist.spice"), &case("forward.show"), &reverse);
+    assert!(ok, "{text}");
+    assert!(close(figure(&text, "tail_vds_margin_v"), 0.02));
+
+    // the hand case has the least headroom in reverse, this copy forward
+    let forward = edited(folder.path(), "forward.show", "vdss                  0.12 ", "vdss 0.17 ");
+    let (ok, text) = run_edited(&case("netlist.spice"), &forward, &case("reverse.show"));
+    assert!(ok, "{text}");
+    assert!(close(figure(&text, "bias_ct_headroom_v"), 0.03));
+}
+
+#[test]
+fn tail_and_driver_on_pieces_of_their_nets() {
+    // an rc extraction puts a finger's ends on tail_fwd__N and vss__N, and
+    // the raw file then holds their voltages
+    let folder = tempfile::tempdir().unwrap();
+    let netlist = edited(
+        folder.path(),
+        "netlist.spice",
+        "XMTF2 vss gate_fwd tail_fwd vss",
+        "XMTF2 vss__label17xt26 gate_fwd tail_fwd__label0xt5 vss__label17xt25",
+    );
+    let mut raws = Vec::new();
+    for (name, tail) in [("forward.raw", "2.000000000000000e-01"), ("reverse.raw", "6.000000000000000e-01")] {
+        let text = std::fs::read_to_string(case(name)).unwrap();
+        let text = text
+            .replacen("No. Variables: 17\n", "No. Variables: 19\n", 1)
+            .replacen(
+                "Values:\n",
+                "\t17\tv(xdut.tail_fwd__label0xt5)\tvoltage\n\t18\tv(xdut.vss__label17xt26)\tvoltage\nValues:\n",
+                1,
+            )
+            + &format!("\t{tail}\n\t0.000000000000000e+00\n");
+        let path = folder.path().join(name);
+        std::fs::write(&path, text).unwrap();
+        raws.push(path);
+    }
+    let (ok, text) = script_with(&netlist, &raws[0], &raws[1], &case("forward.show"), &case("reverse.show"));
+    assert!(ok, "{text}");
+    assert!(close(figure(&text, "tail_vds_margin_fwd_v"), 0.03));
+}
+
+#[test]
+fn missing_show_file_fails() {
+    let absent = case("absent.show");
+    let (ok, text) = run_edited(&case("netlist.spice"), &case("forward.show"), &absent);
+    assert_fails(ok, &text, &format!("{}: ", absent.display()));
+}
+
+#[test]
+fn device_missing_from_the_listing_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let netlist = edited(
+        folder.path(),
+        "netlist.spice",
+        ".ends bda",
+        "XMTF3 tail_fwd gate_fwd vss vss sg13_lv_nmos w=7.41u l=0.3u ng=1\n.ends bda",
+    );
+    let (ok, text) = run_edited(&netlist, &case("forward.show"), &case("reverse.show"));
+    assert_fails(ok, &text, "n.xdut.xmtf3.nsg13_lv_nmos is not listed");
+}
+
+#[test]
+fn missing_tail_or_driver_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let netlist = edited(folder.path(), "netlist.spice", "XMPD bias_ct pg vcc vcc sg13_lv_pmos w=100u l=1u ng=10\n", "");
+    let (ok, text) = run_edited(&netlist, &case("forward.show"), &case("reverse.show"));
+    assert_fails(ok, &text, "no sg13_lv_pmos between vcc and xdut.bias_ct");
+
+    let netlist = edited(folder.path(), "netlist.spice", "XMTR tail_rev gate_rev vss", "XMTR tail_rev gate_rev vcc");
+    let (ok, text) = run_edited(&netlist, &case("forward.show"), &case("reverse.show"));
+    assert_fails(ok, &text, "no sg13_lv_nmos between 0 and xdut.tail_rev");
+}
+
+#[test]
+fn cut_name_that_fits_two_devices_fails() {
+    // Instance names of 15 characters are cut inside the name, so
+    // n.xdut.xmtf_finger_00 fits both fingers.
+    let folder = tempfile::tempdir().unwrap();
+    let text = std::fs::read_to_string(case("netlist.spice")).unwrap();
+    let netlist = folder.path().join("long.spice");
+    let long = text.replace("XMTF1 ", "XMTF_FINGER_001 ").replace("XMOF ", "XMTF_FINGER_002 ");
+    std::fs::write(&netlist, long).unwrap();
+    let mut shows = Vec::new();
+    for name in ["forward.show", "reverse.show"] {
+        let text = std::fs::read_to_string(case(name)).unwrap();
+        let path = folder.path().join(name);
+        std::fs::write(&path, text.replace("n.xdut.xmtf1.nsg13_lv", "n.xdut.xmtf_finger_00")).unwrap();
+        shows.push(path);
+    }
+    let (ok, text) = run_edited(&netlist, &shows[0], &shows[1]);
+    assert_fails(ok, &text, "the listed name n.xdut.xmtf_finger_00 is cut and fits");
+
+    // both cut names listed: the same name twice
+    let twice = edited(folder.path(), "forward.show", "n.xdut.xmof.nsg13_lv_", "n.xdut.xmtf_finger_00");
+    let twice = std::fs::read_to_string(&twice).unwrap().replace("n.xdut.xmtf1.nsg13_lv", "n.xdut.xmtf_finger_00");
+    std::fs::write(&shows[0], twice).unwrap();
+    let (ok, text) = run_edited(&netlist, &shows[0], &shows[1]);
+    assert_fails(ok, &text, "n.xdut.xmtf_finger_00 is listed twice");
+}
+
+#[test]
+fn garbled_listing_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let cases = [
+        ("short row", FORWARD_TAIL_VDSS, "vdss 0.17", "garbled line"),
+        ("no value", "vds                   0.2                   0.2", "vds 0.2 ?????????", "not a number"),
+        ("unit", "vds                   0.2                   0.2", "vds 0.2 0.2V", "not a number"),
+        ("nan", "vds                   0.2                   0.2", "vds 0.2 nan", "not a number"),
+        ("no device line", "     device n.xdut.xmtf2.nsg13_lv n.xdut.xmtf1.nsg13_lv\n", "", "garbled device line"),
+        ("row twice", FORWARD_TAIL_VDSS, &format!("{FORWARD_TAIL_VDSS}\n       {FORWARD_TAIL_VDSS}"), "listed twice"),
+    ];
+    for (label, old, new, reason) in cases {
+        let show = edited(folder.path(), "forward.show", old, new);
+        let (ok, text) = run_edited(&case("netlist.spice"), &show, &case("reverse.show"));
+        assert!(!ok, "{label}: read:\n{text}");
+        assert!(text.contains(reason), "{label}: no '{reason}' in:\n{text}");
+    }
+    for (label, bytes) in [("empty", &b""[..]), ("text", &b"no listing here\n"[..]), ("binary", &[0xff, 0xfe, 0x00][..])] {
+        let show = folder.path().join("other.show");
+        std::fs::write(&show, bytes).unwrap();
+        let (ok, text) = run_edited(&case("netlist.spice"), &show, &case("reverse.show"));
+        assert_fails(ok, &text, &format!("{}: ", show.display()));
+        println!("{label}: {}", text.trim());
+    }
+}
+
+#[test]
+fn listing_of_another_run_fails() {
+    // MTF1's vds no longer matches tail_fwd in the raw file
+    let folder = tempfile::tempdir().unwrap();
+    let show = edited(folder.path(), "forward.show", "vds                   0.2                   0.2", "vds 0.2 0.25");
+    let (ok, text) = run_edited(&case("netlist.spice"), &show, &case("reverse.show"));
+    assert_fails(ok, &text, "so the files are not of one run");
+}
+
 // ---- Through ngspice ---------------------------------------------------------------
 
 fn seed_cell() -> circuit::Cell {
@@ -306,3 +567,57 @@ fn added_npn_is_picked_up() {
     assert!(before < 1.1, "{before}");
     assert!((after - 1.2).abs() < 1e-3, "{after}");
 }
+
+/// Decks of the draft bias netlist at one corner. The draft is not written by
+/// the tool yet, so the cell is given by its name and pins alone.
+fn draft_decks(corner: &kit::Corner) -> tempfile::TempDir {
+    let build = tempfile::tempdir().unwrap();
+    std::fs::copy(DRAFT, build.path().join("bda.spice")).unwrap();
+    let cell = circuit::Cell {
+        name: "bda".to_string(),
+        pins: BDA_PINS.iter().map(|pin| pin.to_string()).collect(),
+        instances: Vec::new(),
+    };
+    decks::write(build.path(), corner, &cell, &[]).unwrap();
+    let body = std::fs::read_to_string(case("second_source.sp")).unwrap();
+    let deck = decks::standalone("second_source", &body, corner, &cell, decks::NETLIST_FROM_DECK, &[]).unwrap();
+    std::fs::write(build.path().join(decks::folder_name(corner)).join("second_source.sp"), deck).unwrap();
+    build
+}
+
+#[test]
+fn tail_and_driver_figures_agree_with_the_devices_by_name() {
+    // slow, where the draft's tail margin is negative and its headroom positive
+    let corner = kit::corner("slow").unwrap();
+    let build = draft_decks(&corner);
+    let folder = build.path().join(decks::folder_name(&corner));
+    let bench = ngspice::run_figures(&folder, "op.sp", &[&FIGURES[..], &PARTS[..]].concat()).unwrap();
+    let second = ngspice::run(&folder, "second_source.sp").unwrap();
+    let second = ngspice::parse(&second).unwrap();
+
+    let mut least_margin = f64::INFINITY;
+    let mut least_headroom = f64::INFINITY;
+    for side in ["fwd", "rev"] {
+        let get = |name: &str| second.get(&format!("{name}_{side}")).unwrap();
+        let margin = get("tail_vds_by_name") - get("tail_vdss_by_name");
+        let headroom = get("driver_vds_by_name") - get("driver_vdss_by_name").abs();
+        let pairs = [
+            ("tail_vds_margin", margin),
+            ("tail_vds", get("tail_node")),
+            ("tail_vdss", get("tail_vdss_by_name")),
+            ("bias_ct_headroom", headroom),
+            ("bias_ct_vsd", get("driver_nodes")),
+            ("bias_ct_vdss", get("driver_vdss_by_name").abs()),
+        ];
+        for (name, expected) in pairs {
+            let value = bench.get(&format!("{name}_{side}_v")).unwrap();
+            println!("{name}_{side}_v = {value:.6} V, by name or node {expected:.6} V");
+            assert!((value - expected).abs() < 1e-5, "{name}_{side}_v {value} against {expected}");
+        }
+        least_margin = least_margin.min(margin);
+        least_headroom = least_headroom.min(headroom);
+    }
+    assert!((bench.get("tail_vds_margin_v").unwrap() - least_margin).abs() < 1e-5);
+    assert!((bench.get("bias_ct_headroom_v").unwrap() - least_headroom).abs() < 1e-5);
+}
+

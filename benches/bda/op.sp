@@ -1,10 +1,11 @@
 * BDA operating-point bench
 * ----------------------------------------------------------------------------
-* op.sp  Supply current and HBT bias, forward and reverse
+* op.sp  Supply current, HBT and tail-source bias, forward and reverse
 * ----------------------------------------------------------------------------
 
 * The node voltages and device currents of each direction are written to
-* op_fwd.raw and op_rev.raw, where vce.py reads them against the netlist.
+* op_fwd.raw and op_rev.raw, and the MOS operating points to op_fwd.show and
+* op_rev.show, where vce.py reads them against the netlist.
 .option savecurrents
 
 Vcc  vcc 0 dc {vdd}
@@ -19,6 +20,7 @@ op
 let idd_fwd_ma = -1000*i(vcc)
 print idd_fwd_ma
 write op_fwd.raw
+show n : ids vds vgs vth vdss > op_fwd.show
 
 * ---- Reverse, dir low -----------------------------------------------------------
 alter vdir dc = 0
@@ -26,4 +28,5 @@ op
 let idd_rev_ma = -1000*i(vcc)
 print idd_rev_ma
 write op_rev.raw
+show n : ids vds vgs vth vdss > op_rev.show
 .endc

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# vce.py  HBT collector-emitter figures of the op bench
+# vce.py  HBT and tail-source bias figures of the op bench
 # ----------------------------------------------------------------------------
-"""Usage: vce.py [NETLIST FORWARD_RAW REVERSE_RAW]. Without arguments the files
-come from $SIGNOFF_NETLIST and $SIGNOFF_DIR, as signoff runs a post script."""
+"""Usage: vce.py [NETLIST FORWARD_RAW REVERSE_RAW FORWARD_SHOW REVERSE_SHOW].
+Without arguments the files come from $SIGNOFF_NETLIST and $SIGNOFF_DIR, as
+signoff runs a post script."""
 
 import math
 import os
@@ -18,6 +19,12 @@ HBT = "npn13g2"
 # The op bench instantiates bda as Xdut a_p a_n b_p b_n dir vcc 0, port by port.
 BENCH_NODES = ["a_p", "a_n", "b_p", "b_n", "dir", "vcc", "0"]
 OUTPUTS = {"forward": {"b_p", "b_n"}, "reverse": {"a_p", "a_n"}}
+TAILS = {"forward": "tail_fwd", "reverse": "tail_rev"}
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+# ngspice cuts the names of a `show` listing to this many characters.
+LISTED_WIDTH = 21
 
 
 class Unreadable(Exception):
@@ -66,8 +73,9 @@ def subcircuits(text):
     return found
 
 
-def hbts(text, top=TOP_CELL):
-    """Every npn13G2 under the top cell, as (instance path, collector node, emitter node)."""
+def kit_devices(text, top=TOP_CELL):
+    """Every npn13G2, sg13_lv_nmos and sg13_lv_pmos under the top cell, as
+    (model, instance path, nodes), and the top cell's {port: bench node}."""
     cells = subcircuits(text)
     if top not in cells:
         raise Unreadable(f"the netlist defines no subcircuit {top}")
@@ -89,14 +97,25 @@ def hbts(text, top=TOP_CELL):
             if model == HBT:
                 if len(mapped) != 4:
                     raise Unreadable(f"{name}: an npn13G2 takes c b e bn, found {len(mapped)} nodes")
-                found.append((name, mapped[0], mapped[2]))
+                found.append((model, name, mapped))
+            elif model in (NMOS, PMOS):
+                if len(mapped) != 4:
+                    raise Unreadable(f"{name}: an {model} takes d g s b, found {len(mapped)} nodes")
+                found.append((model, name, mapped))
             elif model in cells:
                 inner_ports = cells[model][0]
                 if len(inner_ports) != len(mapped):
                     raise Unreadable(f"{name}: {model} has {len(inner_ports)} ports, given {len(mapped)}")
                 walk(model, name, dict(zip(inner_ports, mapped)), depth + 1)
 
-    walk(top, INSTANCE, dict(zip(ports, BENCH_NODES)), 0)
+    port_nodes = dict(zip(ports, BENCH_NODES))
+    walk(top, INSTANCE, port_nodes, 0)
+    return found, port_nodes
+
+
+def hbts(text, top=TOP_CELL):
+    """Every npn13G2 under the top cell, as (instance path, collector node, emitter node)."""
+    found = [(name, nodes[0], nodes[2]) for model, name, nodes in kit_devices(text, top)[0] if model == HBT]
     if not found:
         raise Unreadable(f"no npn13G2 under {top}")
     return found
@@ -199,51 +218,189 @@ def collector_current(point, device, path):
     return value
 
 
+# ---- Device listing --------------------------------------------------------------
+# `show n : ... > FILE` lists the kit's OSDI devices in blocks of up to three:
+# a title line, a device line of names, then one line a parameter. The PSP
+# model of the MOS devices reports vds, vgs and vdss in the sense in which the
+# device conducts, so they are positive for either kind and either order of
+# drain and source.
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+def device_listing(path):
+    """{listed name: {parameter: text}} of a `show` listing."""
+    try:
+        with open(path, encoding="ascii") as file:
+            text = file.read()
+    except OSError as error:
+        raise Unreadable(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise Unreadable(f"{path}: not a device listing (bytes that are not ASCII)") from None
+
+    listing = {}
+    blocks = [block for block in re.split(r"\n\s*\n", text) if block.strip()]
+    if not blocks:
+        raise Unreadable(f"{path}: no device is listed")
+    for block in blocks:
+        lines = block.strip("\n").split("\n")
+        if ":" not in lines[0] or len(lines) < 2:
+            raise Unreadable(f"{path}: garbled block starting {lines[0].strip()!r}")
+        names = lines[1].split()
+        if len(names) < 2 or names[0] != "device":
+            raise Unreadable(f"{path}: garbled device line {lines[1]!r}")
+        names = names[1:]
+        columns = [{} for _ in names]
+        for line in lines[2:]:
+            words = line.split()
+            if len(words) != len(names) + 1:
+                raise Unreadable(f"{path}: garbled line {line!r}, {len(names)} devices need {len(names)} values")
+            if words[0] in columns[0]:
+                raise Unreadable(f"{path}: {words[0]} is listed twice for {', '.join(names)}")
+            for column, word in zip(columns, words[1:]):
+                column[words[0]] = word
+        for name, column in zip(names, columns):
+            if name in listing:
+                raise Unreadable(f"{path}: {name} is listed twice")
+            listing[name] = column
+    return listing
+
+
+def listed_name(device, model):
+    """The full name of the kit's MOS element inside an instance."""
+    return f"n.{device}.n{model}"
+
+
+def fits(listed, full):
+    return listed == full or (len(listed) == LISTED_WIDTH and full.startswith(listed))
+
+
+def listed_values(listing, device, model, every_name, path):
+    """{parameter: value} of one device. A name cut so short that it fits
+    two devices of the netlist is refused, as is a device listed twice."""
+    full = listed_name(device, model)
+    found = [listed for listed in listing if fits(listed, full)]
+    if not found:
+        raise Unreadable(f"{path}: {full} is not listed")
+    if len(found) > 1:
+        raise Unreadable(f"{path}: {full} is listed twice, as {' and '.join(found)}")
+    listed = found[0]
+    rivals = [name for name in every_name if fits(listed, name)]
+    if len(rivals) > 1:
+        raise Unreadable(f"{path}: the listed name {listed} is cut and fits {' and '.join(rivals)}")
+    values = {}
+    for parameter in ("vds", "vdss"):
+        text = listing[listed].get(parameter)
+        if text is None:
+            raise Unreadable(f"{path}: no {parameter} listed for {listed}")
+        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
+            raise Unreadable(f"{path}: {parameter} of {listed} is {text!r}, not a number")
+        values[parameter] = float(text)
+    return values
+
+
 # ---- Figures -------------------------------------------------------------------
 
-def net_of(node):
+def net_of(node, ports):
     """The net of a node. An rc extraction names a net's other pieces NET__N,
     and the pieces of a port net lie inside the instance."""
     if "__" not in node:
         return node
     net = re.sub(r"__\w+$", "", node)
     inside = net.removeprefix(f"{INSTANCE}.")
-    return inside if inside in BENCH_NODES else net
+    return ports.get(inside, net)
 
 
-def figures(netlist_text, points):
-    """points: {"forward": (op point, file name), "reverse": (...)}."""
-    devices = hbts(netlist_text)
+def between(devices, model, ends, ports):
+    """The devices of a model whose drain and source lie on the two nets, in
+    either order."""
+    return [
+        (name, nodes)
+        for kind, name, nodes in devices
+        if kind == model and {net_of(nodes[0], ports), net_of(nodes[2], ports)} == ends
+    ]
+
+
+def mos_bias(devices, ports, point, raw, listing, show, model, ends):
+    """(vds, vdss, name) of every device between the two nets. The listed vds
+    must be the drop between the device's nodes in the raw file, so that both
+    files come from one run."""
+    every_name = [listed_name(name, kind) for kind, name, _ in devices if kind in (NMOS, PMOS)]
+    found = between(devices, model, ends, ports)
+    if not found:
+        raise Unreadable(f"no {model} between {' and '.join(sorted(ends))}")
+    result = []
+    for name, nodes in found:
+        values = listed_values(listing, name, model, every_name, show)
+        drop = abs(voltage(point, nodes[0], raw) - voltage(point, nodes[2], raw))
+        if abs(values["vds"] - drop) > 1e-5 + 1e-5 * drop:
+            raise Unreadable(
+                f"{show}: {name} has vds {values['vds']} V, the nodes in {raw} are {drop:.6g} V apart, so the files are not of one run"
+            )
+        result.append((values["vds"], values["vdss"], name))
+    return result
+
+
+def figures(netlist_text, points, listings):
+    """points: {"forward": (op point, raw file name), "reverse": (...)};
+    listings: {"forward": (device listing, show file name), "reverse": (...)}."""
+    devices, ports = kit_devices(netlist_text)
+    hbt_list = hbts(netlist_text)
     every, on, off = [], [], {}
+    results = {}
     for direction, (point, path) in points.items():
         others = OUTPUTS["reverse" if direction == "forward" else "forward"]
-        on_pair = [device for device in devices if net_of(device[1]) in OUTPUTS[direction]]
-        off_pair = [device for device in devices if net_of(device[1]) in others]
+        on_pair = [device for device in hbt_list if net_of(device[1], ports) in OUTPUTS[direction]]
+        off_pair = [device for device in hbt_list if net_of(device[1], ports) in others]
         if not on_pair or not off_pair:
             raise Unreadable(f"no npn13G2 has its collector on the {direction} output or input port")
-        for name, collector, emitter in devices:
+        for name, collector, emitter in hbt_list:
             vce = voltage(point, collector, path) - voltage(point, emitter, path)
             every.append(vce)
             if (name, collector, emitter) in on_pair:
                 on.append(vce)
         off[direction] = sum(collector_current(point, name, path) for name, _, _ in off_pair)
+
+        # on tail and bias_ct driver
+        listing, show = listings[direction]
+        short = "fwd" if direction == "forward" else "rev"
+        tail = {f"{INSTANCE}.{TAILS[direction]}", "0"}
+        fingers = mos_bias(devices, ports, point, path, listing, show, NMOS, tail)
+        vds, vdss, _ = min(fingers, key=lambda finger: finger[0] - finger[1])
+        results[f"tail_vds_margin_{short}_v"] = vds - vdss
+        results[f"tail_vds_{short}_v"] = vds
+        results[f"tail_vdss_{short}_v"] = vdss
+        driver = {f"{INSTANCE}.bias_ct", "vcc"}
+        drivers = mos_bias(devices, ports, point, path, listing, show, PMOS, driver)
+        vsd, vdss, _ = min(drivers, key=lambda finger: finger[0] - abs(finger[1]))
+        results[f"bias_ct_headroom_{short}_v"] = vsd - abs(vdss)
+        results[f"bias_ct_vsd_{short}_v"] = vsd
+        results[f"bias_ct_vdss_{short}_v"] = abs(vdss)
+
     return {
         "vce_max_v": max(every),
         "vce_on_min_v": min(on),
         "off_pair_fwd_ua": 1e6 * off["forward"],
         "off_pair_rev_ua": 1e6 * off["reverse"],
+        "tail_vds_margin_v": min(results["tail_vds_margin_fwd_v"], results["tail_vds_margin_rev_v"]),
+        "bias_ct_headroom_v": min(results["bias_ct_headroom_fwd_v"], results["bias_ct_headroom_rev_v"]),
+        **results,
     }
 
 
 def main(arguments):
-    if len(arguments) == 3:
-        netlist, forward, reverse = arguments
+    if len(arguments) == 5:
+        netlist, forward, reverse, forward_show, reverse_show = arguments
     elif not arguments and "SIGNOFF_NETLIST" in os.environ and "SIGNOFF_DIR" in os.environ:
         netlist = os.environ["SIGNOFF_NETLIST"]
         forward = os.path.join(os.environ["SIGNOFF_DIR"], "op_fwd.raw")
         reverse = os.path.join(os.environ["SIGNOFF_DIR"], "op_rev.raw")
+        forward_show = os.path.join(os.environ["SIGNOFF_DIR"], "op_fwd.show")
+        reverse_show = os.path.join(os.environ["SIGNOFF_DIR"], "op_rev.show")
     else:
-        print("usage: vce.py NETLIST FORWARD_RAW REVERSE_RAW (or $SIGNOFF_NETLIST and $SIGNOFF_DIR)", file=sys.stderr)
+        print(
+            "usage: vce.py NETLIST FORWARD_RAW REVERSE_RAW FORWARD_SHOW REVERSE_SHOW (or $SIGNOFF_NETLIST and $SIGNOFF_DIR)",
+            file=sys.stderr,
+        )
         return 2
     try:
         try:
@@ -251,7 +408,11 @@ def main(arguments):
         except OSError as error:
             raise Unreadable(f"{netlist}: {error.strerror}") from None
         points = {"forward": (operating_point(forward), forward), "reverse": (operating_point(reverse), reverse)}
-        results = figures(text, points)
+        listings = {
+            "forward": (device_listing(forward_show), forward_show),
+            "reverse": (device_listing(reverse_show), reverse_show),
+        }
+        results = figures(text, points, listings)
     except Unreadable as error:
         print(f"vce.py: error: {error}", file=sys.stderr)
         return 1
