@@ -58,9 +58,14 @@ The benches in benches/bda/ are plain ngspice decks that signoff runs on the ext
 |---|---|---|
 | sp | S-parameters from 0.1 to 20 GHz, dir high and low | gain_fwd_db, gain_rev_db, rl_in_fwd_db, rl_out_fwd_db, rl_in_rev_db, rl_out_rev_db, mu_fwd_min, mu_rev_min, iso_fwd_db, iso_rev_db, gain_delta_db |
 | noise | .noise at 2.4 GHz, dir high and low | nf_fwd_db, nf_rev_db |
-| op | .op, dir high and low | idd_fwd_ma, idd_rev_ma, vce_max_v, vce_on_min_v, off_pair_fwd_ua, off_pair_rev_ua |
+| op | .op, dir high and low | idd_fwd_ma, idd_rev_ma, vce_max_v, vce_on_min_v, off_pair_fwd_ua, off_pair_rev_ua, tail_vds_margin_v, bias_ct_headroom_v |
+| startup | transient: vcc ramped from 0 in 1 us and in 1 ms, dir low and high, then one dir toggle | tail_ratio |
 
 The ports are fed through ideal baluns whose centre node floats, so the ports keep the collector DC level of the core. Gain and isolation are taken at 2.4 GHz, return loss is the least over 1 to 3 GHz and mu the least over 0.1 to 20 GHz, each from the input port of the mode. The noise figure is referred to 290 K. The VCE figures come from benches/bda/vce.py, which reads every npn13G2 of the simulated netlist, so a device added later is counted.
+
+The same script gives the headroom of the tail sources and of the bias_ct driver. The op deck writes the operating point of every MOS device with `show n : ids vds vgs vth vdss` to op_fwd.show and op_rev.show. vce.py finds the on tail as every sg13_lv_nmos with one end on tail_fwd (or tail_rev) and the other on vss, so the fingers of an extracted tail count with drain and source in either order, and the bias_ct driver as the sg13_lv_pmos between bias_ct and vcc. The PSP model reports vds and vdss in the sense in which a device conducts, so both are positive for either kind. tail_vds_margin_v is the least vds minus vdss over the fingers of the on tail in both directions, and bias_ct_headroom_v the least source-drain voltage of the driver minus the magnitude of its vdss. ngspice cuts the names of the listing to 21 characters, and a cut name that fits two devices of the netlist is refused. Each device's vds must also equal the drop between its nodes in the raw file of the same direction, so a listing from another run is refused.
+
+The start-up bench ramps vcc from 0 to vdd in 1 us and in 1 ms, once with dir low and once with dir following vcc, toggles dir 5 us after the ramp and leaves it for another 5 us. The tail current is read from the drop across Rcm, which carries the collector current alone, and tail_ratio is the least of the drops at the end of the eight settled intervals as a share of the .op drop in the same direction. A run whose .op has no drop, or in which a settled drop exceeds 1/0.95 of the .op one, fails, because the .op is then not the live state of the reference. The runs use Gear integration with steps of a hundredth of the ramp.
 
 `bitwain netlist DIR --corner NAME` puts the corner's libraries, temperature, supply and the schematic in front of each bench and writes the decks to DIR/decks/NAME/, with a copy of the kit's .spiceinit. They run as written:
 
@@ -72,7 +77,7 @@ The copied .spiceinit sets PDK and PDK_ROOT with `setcs`, so the environment nee
 
 Each deck starts its DC operating points from .nodeset lines after the schematic. The bias nodes nref, tail_rep, bias_ct and load_ct are set to the size model's operating point at the deck's corner, both tails to the on-pair tail voltage, and the thermal node of every npn13G2 to zero rise. Without them, the first Newton steps from ngspice's junction start put the VBIC thermal nodes hundreds of kelvin high and the bias nodes hundreds of volts out. ngspice then prints the thermal limiter's NaN message and falls back to gmin stepping, and in some reverse runs the r3_cmc model reports rppd nodes past its vmax of 9.9e9 V. ngspice holds nodesets only through its first iterations, so the operating point itself does not move. tests/deck_warnings.rs runs every deck at every corner and fails on any message listed in tests/cases/deck_warnings/messages.txt. signoff runs the bench bodies on the stand-in without these lines, so its logs still show the messages, while its figures are those of the converged point. Start-up lines inside the stand-in's subcircuit were tried on copies of the stand-in with `signoff sim signoff/bda.toml sp noise op`. They cleared every typ and fast run, the mismatch samples included, but no run at slow, because a dummy npn13G2 with all four pins on vss needs gmin stepping at 85 C with its thermal node started at zero rise, and the figures moved by at most 1.6e-5 relative. They were therefore not kept.
 
-The op deck ends by calling vce.py, which is copied beside the decks, through ngspice's `shell`. ngspice ignores the exit status of that call and only sets `$shellstatus`, so the deck reads it and quits with status 1 when vce.py fails.
+The op deck ends by calling vce.py, which is copied beside the decks, with the two raw files and the two listings, through ngspice's `shell`. ngspice ignores the exit status of that call and only sets `$shellstatus`, so the deck reads it and quits with status 1 when vce.py fails.
 
 ## 5. Route report
 
