@@ -13,9 +13,10 @@ Vcc  vcc 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Vdir dir 0 dc {vdd*dirhigh} pwl(0 0 {tramp} {vdd*dirhigh} {tramp+tsettle} {vdd*dirhigh} {tramp+tsettle+tedge} {vdd-vdd*dirhigh})
 Xdut a_p a_n b_p b_n dir vcc 0 bda
 
-* Gear integration. With the trapezoidal rule and 200 ns steps, the drop
-* 20 us after the toggle of a 1 ms run at slow_cold stood 0.3 percent off the
-* .op value, a ringing error that Gear or 10 ns steps took below 1e-5.
+* Gear integration. In an ngspice-45 run of this deck on the draft bias at
+* slow_cold with the trapezoidal rule and 200 ns steps, the drop 20 us after
+* the toggle of a 1 ms run stood 0.3 percent off the .op value, a ringing
+* error that Gear or 10 ns steps took below 1e-5.
 .option method=gear
 
 .control
@@ -23,10 +24,10 @@ Xdut a_p a_n b_p b_n dir vcc 0 bda
 * so the drop across it is the on pair's collector current times Rcm. Every
 * share below is a ratio of two drops, so Rcm's value drops out.
 *
-* tsettle must cover the slowest settling after an edge. On the draft bias
-* netlist at every corner and crossing, at 1.14 V and 1.2 V, the drop 0.5 us
-* after each edge was within 2e-4 of its value at 5 us, so 5 us is ten times
-* that.
+* tsettle must cover the slowest settling after an edge. In ngspice-45 runs
+* of this deck on the draft bias at every corner and crossing, at 1.14 V and
+* 1.2 V, the drop 0.5 us after each edge was within 2e-4 of its value at
+* 5 us, so 5 us is ten times that.
 set tsettle = 5u
 set tedge = 1n
 
