@@ -13,10 +13,11 @@ const SPEC: &str = "specs/bda_2g4.toml";
 const CASES: &str = "tests/cases/deck_warnings";
 const DEFAULT_PDK_ROOT: &str = "/opt/pdk";
 
-const DECKS: [(&str, &[&str]); 3] = [
-    ("op.sp", &["idd_fwd_ma", "idd_rev_ma", "vce_max_v", "vce_on_min_v", "off_pair_fwd_ua", "off_pair_rev_ua"]),
+const DECKS: [(&str, &[&str]); 4] = [
+    ("op.sp", &["idd_fwd_ma", "idd_rev_ma", "vce_max_v", "vce_on_min_v", "off_pair_fwd_ua", "off_pair_rev_ua", "tail_vds_margin_v", "bias_ct_headroom_v"]),
     ("sp.sp", &["gain_fwd_db", "gain_rev_db", "rl_in_fwd_db", "rl_in_rev_db", "mu_fwd_min", "mu_rev_min"]),
     ("noise.sp", &["nf_fwd_db", "nf_rev_db"]),
+    ("startup.sp", &["tail_ratio"]),
 ];
 
 // ---- Message list ----------------------------------------------------------------
@@ -155,10 +156,12 @@ fn fast_process_fs_at_1_26_v() {
 
 // ---- Same operating point --------------------------------------------------------
 
-/// The off-pair current follows the floating tail of the off pair, which
-/// ngspice settles only to its node tolerance, so it may move by 1 nA between
-/// two starts. Every other figure may move by 1e-5 of its value.
-const LOOSE: [(&str, f64); 2] = [("off_pair_fwd_ua", 1e-3), ("off_pair_rev_ua", 1e-3)];
+/// The off-pair current is a leakage that ngspice settles only to its node
+/// tolerance, so it may move by 1 nA between two starts, and a margin near
+/// zero by 10 uV. Every other figure may move by
+/// 1e-5 of its value.
+const LOOSE: [(&str, f64); 4] =
+    [("off_pair_fwd_ua", 1e-3), ("off_pair_rev_ua", 1e-3), ("tail_vds_margin_v", 1e-5), ("bias_ct_headroom_v", 1e-5)];
 const RELATIVE: f64 = 1e-5;
 
 fn without_nodesets(deck: &str) -> String {

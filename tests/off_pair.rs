@@ -5,16 +5,16 @@
 use std::path::Path;
 
 use anyhow::{bail, Context, Result};
-use bitwain::circuit::{Cell, BDA_PINS};
+use bitwain::circuit::{self, Cell};
 use bitwain::decks;
+use bitwain::design::Design;
 use bitwain::devices::Rppd;
 use bitwain::kit::{self, Corner};
 use bitwain::ngspice::{self, Extreme};
 use bitwain::size::{self, Conditions};
 
-// The tool does not write the PTAT bias yet, so the op bench runs on the
-// draft of its netlist.
-const DRAFT: &str = "tests/fixtures/bias_draft.spice";
+// A design as `bitwain size` writes it for specs/bda_2g4.toml.
+const SIZED: &str = "tests/cases/bias/sized.toml";
 const LIMIT: f64 = 0.05;
 
 // ---- Check -------------------------------------------------------------------------
@@ -64,8 +64,9 @@ fn feedback_rppd(text: &str) -> Result<Rppd> {
 
 // ---- Runs --------------------------------------------------------------------------
 
-fn draft_cell() -> Cell {
-    Cell { name: "bda".to_string(), pins: BDA_PINS.iter().map(|pin| pin.to_string()).collect(), instances: Vec::new() }
+fn sized_cell() -> Cell {
+    let design: Design = toml::from_str(&std::fs::read_to_string(SIZED).unwrap()).unwrap();
+    circuit::bda(&design)
 }
 
 /// The resistance of one rppd in ngspice at a corner, from 0.1 V across it.
@@ -82,17 +83,18 @@ fn simulated_rppd(folder: &Path, corner: &Corner, r: &Rppd) -> f64 {
     ngspice::run_figures(folder, "rppd.sp", &["rf_ohm"]).unwrap().get("rf_ohm").unwrap()
 }
 
-/// Runs the op bench on the draft at a corner and returns g RF forward and reverse.
+/// Runs the op bench on the sized design at a corner and returns g RF forward and reverse.
 fn g_rf_at(name: &str) -> (f64, f64) {
     let corner = kit::corner(name).unwrap();
     let build = tempfile::tempdir().unwrap();
-    std::fs::copy(DRAFT, build.path().join("bda.spice")).unwrap();
-    decks::write(build.path(), &corner, &draft_cell(), &[]).unwrap();
+    let cell = sized_cell();
+    std::fs::write(build.path().join("bda.spice"), cell.to_spice()).unwrap();
+    decks::write(build.path(), &corner, &cell, &[]).unwrap();
     let folder = build.path().join(decks::folder_name(&corner));
     let figures = ngspice::run_figures(&folder, "op.sp", &["off_pair_fwd_ua", "off_pair_rev_ua"]).unwrap();
 
     let at = Conditions::new(&corner).unwrap();
-    let rf = feedback_rppd(&std::fs::read_to_string(DRAFT).unwrap()).unwrap();
+    let rf = feedback_rppd(&cell.to_spice()).unwrap();
     let rf_ohm = size::rppd_ohm(&rf, &at);
     let simulated = simulated_rppd(&folder, &corner, &rf);
     assert!((rf_ohm / simulated - 1.0).abs() < 0.01, "RF {rf_ohm:.2} ohm, ngspice {simulated:.2} ohm");
@@ -120,8 +122,9 @@ fn off_pair_holds_at_res_low_hbt_slow() {
     check(forward, reverse).unwrap();
 }
 
+// The draft bias of this test, without MHF and MHR, passed 5.88 uA through
+// the off pair here (g RF 0.123): the off tail leaked at ff and 85 C.
 #[test]
-#[ignore = "listed miss: the draft's off tail passes 5.88 uA through the off pair at fast_hot_low (ff, bcs, 85 C, 1.14 V), g RF 0.123"]
 fn off_pair_holds_at_fast_hot_low() {
     let (forward, reverse) = g_rf_at("fast_hot_low");
     check(forward, reverse).unwrap();
@@ -172,12 +175,15 @@ fn missing_or_garbled_values_fail() {
 
 #[test]
 fn feedback_rppd_is_read_from_the_netlist() {
-    let text = std::fs::read_to_string(DRAFT).unwrap();
-    assert_eq!(feedback_rppd(&text).unwrap(), Rppd { w: 2.0, l: 5.225, b: 0 });
-    let unequal = text.replace("XRF2 a_n b_n vss rppd w=2u l=5.225u", "XRF2 a_n b_n vss rppd w=2u l=5.3u");
-    assert!(feedback_rppd(&unequal).is_err());
+    let design: Design = toml::from_str(&std::fs::read_to_string(SIZED).unwrap()).unwrap();
+    let text = circuit::bda(&design).to_spice();
+    assert_eq!(feedback_rppd(&text).unwrap(), design.core.rf);
+    let rf2 = text.lines().find(|line| line.starts_with("XRF2 ")).unwrap();
+    let longer = rf2.replace(" l=", " l=1");
+    assert!(feedback_rppd(&text.replace(rf2, &longer)).is_err());
     let without: String = text.lines().filter(|line| !line.starts_with("XRF")).map(|line| format!("{line}\n")).collect();
     assert!(feedback_rppd(&without).is_err());
-    let garbled = text.replace("XRF1 a_p b_p vss rppd w=2u", "XRF1 a_p b_p vss rppd w=2um");
-    assert!(feedback_rppd(&garbled).is_err());
+    let rf1 = text.lines().find(|line| line.starts_with("XRF1 ")).unwrap();
+    let garbled = rf1.replacen("u ", "um ", 1);
+    assert!(feedback_rppd(&text.replace(rf1, &garbled)).is_err());
 }

@@ -1,14 +1,16 @@
 // ----------------------------------------------------------------------------
-// startup.rs  Start-up bench on a stand-in and the draft bias
+// startup.rs  Start-up bench on a stand-in and the sized bias
 // ----------------------------------------------------------------------------
 
 use std::path::Path;
 use std::process::Command;
 
-use bitwain::circuit::{Cell, BDA_PINS};
+use bitwain::circuit::{self, Cell, BDA_PINS};
+use bitwain::design::Design;
 use bitwain::{decks, kit, ngspice};
 
-const DRAFT: &str = "tests/fixtures/bias_draft.spice";
+// A design as `bitwain size` writes it for specs/bda_2g4.toml.
+const SIZED: &str = "tests/cases/bias/sized.toml";
 const CASES: &str = "tests/cases/startup";
 const ROW: f64 = 0.95;
 
@@ -126,16 +128,17 @@ fn netlist_without_load_ct_fails() {
     assert!(startup(&renamed, 1.2).is_err());
 }
 
-// ---- Draft bias ----------------------------------------------------------------------
+// ---- Sized bias ----------------------------------------------------------------------
 
-fn draft() -> String {
-    std::fs::read_to_string(DRAFT).unwrap()
+fn sized() -> String {
+    let design: Design = toml::from_str(&std::fs::read_to_string(SIZED).unwrap()).unwrap();
+    bitwain::netlist::spice_text(&circuit::bda(&design))
 }
 
-/// The draft with the start-up device MSU deleted by the patch, as git applies it.
-fn draft_without_startup_device() -> String {
+/// The sized netlist with the start-up device MSU deleted by the patch, as git applies it.
+fn sized_without_startup_device() -> String {
     let folder = tempfile::tempdir().unwrap();
-    std::fs::write(folder.path().join("bda.spice"), draft()).unwrap();
+    std::fs::write(folder.path().join("bda.spice"), sized()).unwrap();
     let patch = Path::new(env!("CARGO_MANIFEST_DIR")).join(CASES).join("no_startup_device.patch");
     let applied = Command::new("git").arg("apply").arg(&patch).current_dir(folder.path()).output().expect("git did not start");
     assert!(applied.status.success(), "{}", String::from_utf8_lossy(&applied.stderr));
@@ -145,24 +148,24 @@ fn draft_without_startup_device() -> String {
 }
 
 #[test]
-fn draft_bias_starts_at_typ() {
+fn sized_bias_starts_at_typ() {
     for vdd in [1.2, 1.14] {
-        let figures = startup(&draft(), vdd).unwrap();
-        println!("draft at typ, {vdd} V: tail_ratio {:.6}", tail_ratio(&figures));
+        let figures = startup(&sized(), vdd).unwrap();
+        println!("sized at typ, {vdd} V: tail_ratio {:.6}", tail_ratio(&figures));
         assert!(tail_ratio(&figures) >= ROW);
     }
 }
 
 #[test]
-#[ignore = "listed miss: without MSU the draft's reference still starts at typ, tail_ratio 1.000000 at 1.2 V and 1.14 V"]
+#[ignore = "listed miss: without MSU the reference still starts at typ, tail_ratio 1.000000 at 1.2 V and 1.14 V"]
 fn startup_device_is_needed() {
     let mut live = Vec::new();
     for vdd in [1.2, 1.14] {
-        let figures = startup(&draft(), vdd).unwrap();
+        let figures = startup(&sized(), vdd).unwrap();
         assert!(tail_ratio(&figures) >= ROW, "with MSU at {vdd} V: {}", tail_ratio(&figures));
 
         // A dead .op voids the run, which reports the dead state as well.
-        let dead = match startup(&draft_without_startup_device(), vdd) {
+        let dead = match startup(&sized_without_startup_device(), vdd) {
             Ok(figures) => {
                 println!("without MSU at {vdd} V: tail_ratio {:.6}", tail_ratio(&figures));
                 tail_ratio(&figures) < ROW
