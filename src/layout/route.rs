@@ -346,6 +346,11 @@ pub fn hbt_strip(t: &Terminal) -> bool {
     owner.starts_with('Q') && owner.len() == 3 && (owner.ends_with('a') || owner.ends_with('b')) && matches!(t.name.as_str(), "c" | "b" | "e")
 }
 
+/// A terminal of an npn13G2 of the bias cell, which has a single device of its own.
+pub fn bias_hbt(t: &Terminal) -> bool {
+    t.owner.starts_with('Q') && !hbt_strip(t) && matches!(t.name.as_str(), "c" | "b" | "e")
+}
+
 /// Metal1 pad of a tall, narrow Metal1 resistor terminal of a port net, grown
 /// outward past its device edge.
 fn end_pad(t: &Terminal) -> Option<Rect> {
@@ -675,7 +680,15 @@ fn stub_places(router: &Router, t: &Terminal, y_track: i64, width: i64) -> Vec<(
         let path = if up { Rect::new(x - reach_x, t.rect.y1, x + reach_x, y_track) } else { Rect::new(x - reach_x, y_track, x + reach_x, t.rect.y0) };
         own || router.outlines.iter().any(|(name, r)| *name != t.owner && !t.outline.contains(r) && overlaps(r, &path))
     };
-    let xs = candidates(lo, hi, t.rect.centre().0);
+    // The emitter strip of a bias HBT lies between its base and collector strips,
+    // so the base stub leaves from the left end and the collector stub from the
+    // right end, which keeps the middle column free for the emitter.
+    let prefer = match (bias_hbt(t), t.name.as_str()) {
+        (true, "b") => lo,
+        (true, "c") => hi,
+        _ => t.rect.centre().0,
+    };
+    let xs = candidates(lo, hi, prefer);
     // a stub across the lower feedback resistor leaves Metal2 to its terminal
     let layers: &[usize] = if own && t.owner.starts_with("RF") { &[4] } else { &[4, 2] };
     let mut places: Vec<(usize, i64, usize)> = Vec::new();
