@@ -241,6 +241,10 @@ pub fn join(substrate: &Substrate, router: &mut Router, routed: &Routed) -> Resu
             shapes.push((METAL3, Rect::new(drop.x0.min(track.x0), track.y0, drop.x1.max(track.x1), track.y1)));
         }
     }
+    // A vss stub that comes down inside a strap has its own cut to the track
+    // already, so the strap's cuts next to it are left out.
+    let own_cut = |layer: Layer, rect: &Rect| VIAS.contains(&layer) && router.shapes.iter().any(|d| d.layer == layer && d.net.as_deref() == Some("vss") && (d.rect.touches(rect) || d.rect.gap(rect) < 300));
+    shapes.retain(|(layer, rect)| !own_cut(*layer, rect));
     let conductors: Vec<(Layer, Rect)> = shapes.iter().copied().filter(|(layer, _)| level(*layer).map_or(VIAS.contains(layer), |l| l >= 2)).collect();
     if !router.all_free(&conductors, "vss", &[]) {
         let blocked = conductors.iter().find(|s| !router.all_free(&[**s], "vss", &[])).map(|(l, r)| format!("{l:?} {r:?}")).unwrap_or_default();
