@@ -249,6 +249,32 @@ fn ours(shapes: &[Conductor], points: &[Point]) -> f64 {
 }
 
 #[test]
+fn named_nets_are_labelled_on_their_own_shapes() {
+    let b = built();
+    let shapes = conductors(&b.top);
+    let labelled = points(&b.top);
+    for net in bitwain::circuit::BDA_NAMED_NETS {
+        assert_eq!(labelled.iter().filter(|p| p.net == net).count(), 1, "named net {net} has no single label");
+    }
+    Network::new(&shapes, &labelled).expect("every label sits on a shape of its net");
+
+    // the rep_e label moved onto the bias_ct track, and moved just past the end of its own
+    let track = |net: &str| b.top.routed.tracks.iter().find(|t| t.net == net).unwrap().rect;
+    let mut moved = labelled.clone();
+    let rep_e = moved.iter_mut().find(|p| p.net == "rep_e").unwrap();
+    let (x, y) = track("bias_ct").centre();
+    (rep_e.x, rep_e.y) = (x, y);
+    let error = Network::new(&shapes, &moved).err().expect("a label on another net's track must fail").to_string();
+    assert!(error.contains("no shape of net rep_e"), "{error}");
+    let mut past = labelled.clone();
+    let own = track("rep_e");
+    let rep_e = past.iter_mut().find(|p| p.net == "rep_e").unwrap();
+    rep_e.x = shapes.iter().filter(|c| c.net.as_deref() == Some("rep_e") && c.layer == METAL3 && c.rect.y0 <= own.y0 && own.y1 <= c.rect.y1).map(|c| c.rect.x1).max().unwrap() + 5;
+    rep_e.y = own.centre().1;
+    assert!(Network::new(&shapes, &past).is_err(), "a label 5 nm past the end of its track must fail");
+}
+
+#[test]
 fn report_files_of_the_sized_case() {
     let b = built();
     let routes = std::fs::read_to_string(b.dir.join("routes.csv")).unwrap();
