@@ -217,6 +217,12 @@ fn rows(cell: &Cell) -> Result<Vec<Row>> {
             }
         }
     }
+    // The HBTs of the cluster sit together in its middle, so that their ring
+    // straps keep clear of the quad's straps, which pass the bias row further out.
+    let (hbts, others): (Vec<Item>, Vec<Item>) = cluster.into_iter().partition(|it| ringed(it));
+    let mut cluster = others;
+    let middle = cluster.len() / 2;
+    cluster.splice(middle..middle, hbts);
     if !cluster.is_empty() {
         bias.centre.push(cluster);
     }
