@@ -45,6 +45,7 @@ const RCM_OHM: f64 = 10.0;
 const CC_RATIO: f64 = 20.0; //    Cc over the base input capacitance
 const OFF_VBE: f64 = 0.45; //     V, off pair with its emitters floating
 const RE_TRIAL: f64 = 5.0; //     ohm, emitter degeneration priced in the report
+const VCE_ALLOWANCE: f64 = 0.015; // V, the model's VCE reads 10 mV high at fast_hot_low
 
 //  rppd widths in um
 const W_RL: f64 = 4.0;
@@ -337,21 +338,78 @@ pub struct MosFit {
     pub lambda: f64,
 }
 
-fn mos_fit(process: &str, temp_c: f64) -> Result<MosFit> {
-    // process  temp    vth    n     isq         lambda
-    const TABLE: [(&str, f64, f64, f64, f64, f64); 7] = [
-        ("tt",  27.0, 0.264, 1.06, 2.4433e-7, 0.942),
-        ("tt",  85.0, 0.215, 1.01, 2.4116e-7, 0.931),
-        ("tt", -40.0, 0.312, 1.13, 2.1795e-7, 0.970),
-        ("ss",  85.0, 0.263, 1.00, 2.2292e-7, 0.932),
-        ("ss", -40.0, 0.357, 1.07, 1.8144e-7, 0.972),
-        ("ff",  85.0, 0.170, 1.01, 2.5785e-7, 0.915),
-        ("ff", -40.0, 0.267, 1.14, 2.3888e-7, 0.958),
-    ];
-    match TABLE.iter().find(|row| row.0 == process && row.1 == temp_c) {
-        Some(&(_, _, vth, n, isq, lambda)) => Ok(MosFit { vth, n, isq, lambda }),
-        None => bail!("no sg13_lv_nmos fit for process {process:?} at {temp_c} C"),
+/// One fitted row: process, temperature in C and the fitted values.
+pub type FitRow<const N: usize> = (&'static str, f64, [f64; N]);
+
+pub const NMOS_FITS: [FitRow<4>; 7] = [
+    // process  temp   vth    n     isq        lambda
+    ("tt",  27.0, [0.264, 1.06, 2.4433e-7, 0.942]),
+    ("tt",  85.0, [0.215, 1.01, 2.4116e-7, 0.931]),
+    ("tt", -40.0, [0.312, 1.13, 2.1795e-7, 0.970]),
+    ("ss",  85.0, [0.263, 1.00, 2.2292e-7, 0.932]),
+    ("ss", -40.0, [0.357, 1.07, 1.8144e-7, 0.972]),
+    ("ff",  85.0, [0.170, 1.01, 2.5785e-7, 0.915]),
+    ("ff", -40.0, [0.267, 1.14, 2.3888e-7, 0.958]),
+];
+
+/// The fitted values of a process at a temperature. A temperature of the
+/// table gives its row exactly, and one between two of the process's
+/// temperatures gives each value on the line through those two rows.
+pub fn fit_at<const N: usize>(table: &[FitRow<N>], process: &str, temp_c: f64) -> Result<[f64; N]> {
+    let mut rows: Vec<&FitRow<N>> = table.iter().filter(|row| row.0 == process).collect();
+    if rows.is_empty() {
+        bail!("no fit for process {process:?}");
     }
+    rows.sort_by(|a, b| a.1.total_cmp(&b.1));
+    if rows.windows(2).any(|pair| pair[0].1 == pair[1].1) {
+        bail!("the fit of process {process:?} has two rows at one temperature");
+    }
+    if let Some(row) = rows.iter().find(|row| row.1 == temp_c) {
+        return Ok(row.2);
+    }
+
+    let (coldest, hottest) = (rows[0].1, rows[rows.len() - 1].1);
+    if !(temp_c > coldest && temp_c < hottest) {
+        bail!("no fit for process {process:?} at {temp_c} C: its rows span {coldest} to {hottest} C");
+    }
+    let above = rows.iter().position(|row| row.1 > temp_c).expect("a row above a temperature inside the span");
+    let (low, high) = (rows[above - 1], rows[above]);
+    let share = (temp_c - low.1) / (high.1 - low.1);
+    Ok(std::array::from_fn(|index| low.2[index] + share * (high.2[index] - low.2[index])))
+}
+
+/// The sg13_lv_nmos fit at a process and temperature.
+///
+/// mos_sf and mos_fs of cornerMOSlv.lib set each device about half way
+/// between mos_tt and its own slow or fast corner, so a mixed corner takes
+/// the mean of the tt fit and that of the device's own end.
+///
+/// ss and ff have rows at -40 and 85 C only. On tt the line through those two
+/// rows lies 4 mV below the fitted 27 C row in vth and 6 percent below it in
+/// isq, which moves the nodesets of the seed design at typ by less than 2 mV
+/// (tests/mos_fit.rs). The nodesets are all that a temperature off the rows
+/// feeds, and ngspice drops them after its first iterations.
+pub fn mos_fit(process: &str, temp_c: f64) -> Result<MosFit> {
+    let own = match process {
+        "sf" => "ss",
+        "fs" => "ff",
+        other => other,
+    };
+    fit_of(&NMOS_FITS, process, own, temp_c).context("sg13_lv_nmos fit")
+}
+
+/// A fit at a process, or at a mixed corner the mean of tt and `own`.
+fn fit_of(table: &[FitRow<4>], process: &str, own: &str, temp_c: f64) -> Result<MosFit> {
+    let values = match process {
+        "tt" | "ss" | "ff" => fit_at(table, process, temp_c)?,
+        "sf" | "fs" => {
+            let (typical, end) = (fit_at(table, "tt", temp_c)?, fit_at(table, own, temp_c)?);
+            std::array::from_fn(|index| 0.5 * (typical[index] + end[index]))
+        }
+        other => bail!("no fit for process {other:?}"),
+    };
+    let [vth, n, isq, lambda] = values;
+    Ok(MosFit { vth, n, isq, lambda })
 }
 
 impl MosFit {
@@ -366,25 +424,29 @@ impl MosFit {
 // ---- Kit: sg13_lv_pmos ------------------------------------------------------
 
 /// The same form fitted to sg13_lv_pmos at L = 1 um, with gate and drain
-/// voltages taken from the source as magnitudes. The table is the output of
+/// voltages taken from the source as magnitudes. The rows are the output of
 /// scripts/fit_pmos.py (scripts/fit_pmos.txt).
-fn pmos_fit(process: &str, temp_c: f64) -> Result<MosFit> {
-    // process  temp    vth    n     isq         lambda
-    const TABLE: [(&str, f64, f64, f64, f64, f64); 9] = [
-        ("tt",  27.0, 0.335, 1.13, 1.1922e-7, 0.062),
-        ("tt",  85.0, 0.298, 1.14, 1.4759e-7, 0.028),
-        ("tt", -40.0, 0.369, 1.12, 8.8143e-8, 0.102),
-        ("ss",  27.0, 0.382, 1.14, 1.1978e-7, 0.067),
-        ("ss",  85.0, 0.345, 1.15, 1.4658e-7, 0.035),
-        ("ss", -40.0, 0.415, 1.13, 8.8667e-8, 0.112),
-        ("ff",  27.0, 0.288, 1.12, 1.2192e-7, 0.049),
-        ("ff",  85.0, 0.251, 1.13, 1.5191e-7, 0.015),
-        ("ff", -40.0, 0.321, 1.11, 8.7562e-8, 0.102),
-    ];
-    match TABLE.iter().find(|row| row.0 == process && row.1 == temp_c) {
-        Some(&(_, _, vth, n, isq, lambda)) => Ok(MosFit { vth, n, isq, lambda }),
-        None => bail!("no sg13_lv_pmos fit for process {process:?} at {temp_c} C"),
-    }
+pub const PMOS_FITS: [FitRow<4>; 9] = [
+    // process  temp   vth    n     isq         lambda
+    ("tt",  27.0, [0.335, 1.13, 1.1922e-7, 0.062]),
+    ("tt",  85.0, [0.298, 1.14, 1.4759e-7, 0.028]),
+    ("tt", -40.0, [0.369, 1.12, 8.8143e-8, 0.102]),
+    ("ss",  27.0, [0.382, 1.14, 1.1978e-7, 0.067]),
+    ("ss",  85.0, [0.345, 1.15, 1.4658e-7, 0.035]),
+    ("ss", -40.0, [0.415, 1.13, 8.8667e-8, 0.112]),
+    ("ff",  27.0, [0.288, 1.12, 1.2192e-7, 0.049]),
+    ("ff",  85.0, [0.251, 1.13, 1.5191e-7, 0.015]),
+    ("ff", -40.0, [0.321, 1.11, 8.7562e-8, 0.102]),
+];
+
+/// The sg13_lv_pmos fit; at sf the PMOS is the fast device, at fs the slow one.
+pub fn pmos_fit(process: &str, temp_c: f64) -> Result<MosFit> {
+    let own = match process {
+        "sf" => "ff",
+        "fs" => "ss",
+        other => other,
+    };
+    fit_of(&PMOS_FITS, process, own, temp_c).context("sg13_lv_pmos fit")
 }
 
 // ---- Corner conditions ------------------------------------------------------
@@ -488,11 +550,16 @@ fn squares(m: &Mos) -> f64 {
     m.w / m.l
 }
 
-/// Root of a decreasing function on an interval by bisection.
+/// Root of a decreasing function on an interval by bisection; NaN where the
+/// function is not a number.
 fn falling_root(mut low: f64, mut high: f64, f: impl Fn(f64) -> f64) -> f64 {
     for _ in 0..40 {
         let mid = 0.5 * (low + high);
-        if f(mid) > 0.0 {
+        let value = f(mid);
+        if value.is_nan() {
+            return f64::NAN;
+        }
+        if value > 0.0 {
             low = mid;
         } else {
             high = mid;
@@ -1515,6 +1582,49 @@ fn size_bias(design: &mut Design, i_tail: f64, typ: &Conditions) -> Result<()> {
     Ok(())
 }
 
+/// A law of the tail current over corners, against its value at typ.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Law {
+    /// absolute temperature alone
+    T,
+    /// absolute temperature over the rppd value, as VT over RPTAT gives
+    TOverR,
+}
+
+impl Law {
+    pub fn name(self) -> &'static str {
+        match self {
+            Law::T => "T",
+            Law::TOverR => "T/R",
+        }
+    }
+
+    pub fn factor(self, design: &Design, at: &Conditions, typ: &Conditions) -> f64 {
+        let t = at.temp_k() / typ.temp_k();
+        match self {
+            Law::T => t,
+            Law::TOverR => t * rppd_ohm(&design.bias.r_ptat, typ) / rppd_ohm(&design.bias.r_ptat, at),
+        }
+    }
+}
+
+/// The bias point with another tail current, the tail node kept.
+pub fn with_tail(design: &Design, at: &Conditions, bias: &BiasPoint, i_tail: f64) -> BiasPoint {
+    BiasPoint { i_tail, core: Hbt::new(&design.core.q, at).bias(0.5 * i_tail, 0.0), ..bias.clone() }
+}
+
+/// Largest tail current at typ under a law with the supply current at most
+/// `limit` at every corner, the bias current of the design added; and the
+/// corner that sets it.
+pub fn law_tail(law: Law, design: &Design, corners: &[Conditions], typ: &Conditions, limit: f64) -> Result<(f64, String)> {
+    let allowed: Vec<(&str, f64)> = corners
+        .iter()
+        .map(|at| (at.corner.name.as_str(), (limit - bias_point(design, at).i_bias()) / law.factor(design, at, typ)))
+        .collect();
+    let (name, tail) = ngspice::worst(&allowed, Extreme::Least).context("tail current under a law")?;
+    Ok((tail, name.to_string()))
+}
+
 /// Neutralisation and coupling capacitors from the typ operating point.
 fn size_caps(design: &mut Design, typ: &Conditions, bias: &BiasPoint) -> Result<(f64, f64)> {
     let op = op_from_bias(design, typ, bias);
@@ -1641,7 +1751,7 @@ pub fn size(spec: &Spec, spec_name: &str) -> Result<Sized> {
             size_caps(&mut trial, &typ, &bias_typ)?;
             let op = op_from_bias(&trial, &aim, &bias_aim);
             let vce_ok = op.vce_on >= spec.sizing.vce_on_min_v
-                && op_from_bias(&trial, &hot_low, &bias_hot_low).vce_on >= spec.targets.vce_on_min_v;
+                && op_from_bias(&trial, &hot_low, &bias_hot_low).vce_on >= spec.targets.vce_on_min_v + VCE_ALLOWANCE;
             let fig = band_figures(&HalfCircuit::new(&trial, &aim, &op, 0.0).with_routes(routes), spec);
             let margin = aim_margin(&fig, spec).with_context(|| format!("RL {rl:.1} ohm and RF {rf:.1} ohm at {}", aim.corner.name))?;
             Ok((margin, vce_ok))
@@ -1813,7 +1923,7 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
         "| on-pair VCE at least {} V at {} and {} V at fast_hot_low | {} |",
         spec.sizing.vce_on_min_v,
         spec.sizing.corner,
-        spec.targets.vce_on_min_v,
+        round(spec.targets.vce_on_min_v + VCE_ALLOWANCE, 3),
         state(sized.vce_aim_met)
     )
     .unwrap();
@@ -1890,6 +2000,33 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
     row(&mut t, "reference, replica and start-up", "mA", &each(&|i| format!("{:.4}", ops[i].i_bias * 1e3)));
     row(&mut t, "supply current", "mA", &each(&|i| format!("{:.3}", ops[i].idd * 1e3)));
     writeln!(t).unwrap();
+
+    // bias law
+    let limit = (spec.supply.budget_ma - spec.sizing.current_margin_ma) * 1e-3;
+    let aim = Conditions::named(&spec.sizing.corner)?;
+    let routes = design.routes.clone().unwrap_or(Routes::ZERO);
+    let bias_aim = bias_point(design, &aim);
+    writeln!(
+        t,
+        "The law of the tail current is chosen between T and T/R, each scaled to the largest tail at typ that keeps the supply current within {:.1} mA at every corner and crossing. The gain and return loss at {} are those of the half circuit with that tail and every route at its budget. The figures are listed in the following table.\n",
+        limit * 1e3,
+        spec.sizing.corner
+    )
+    .unwrap();
+    writeln!(t, "| law | tail at typ (mA) | set by | tail at {0} (mA) | gain at {0} (dB) | return loss in at {0} (dB) |\n|---|---|---|---|---|---|", spec.sizing.corner).unwrap();
+    for law in [Law::TOverR, Law::T] {
+        let (tail, by) = law_tail(law, design, &every, typ, limit)?;
+        let slow_tail = tail * law.factor(design, &aim, typ);
+        let op = op_from_bias(design, &aim, &with_tail(design, &aim, &bias_aim, slow_tail));
+        let fig = band_figures(&HalfCircuit::new(design, &aim, &op, 0.0).with_routes(&routes), spec);
+        writeln!(t, "| {} | {:.3} | {by} | {:.3} | {:.2} | {:.2} |", law.name(), tail * 1e3, slow_tail * 1e3, fig.gain_db, fig.rl_in_db).unwrap();
+    }
+    writeln!(
+        t,
+        "\nThe design takes T/R, which VT over RPTAT gives. Both {} and fast_hot_low are at 85 C, so a law of T, or T/R with a clamp, buys current at {} only with a reference or a clamp level that does not follow the rppd corner. No element of the kit does that here, because rppd, the MOS devices and the npn13G2 are all at their slow end at {} and at their fast end at fast_hot_low. The row T shows what such a reference would buy. The tail of the design itself also follows the NMOS mirror, which loses current near its dropout at {}.\n",
+        spec.sizing.corner, spec.sizing.corner, spec.sizing.corner, spec.sizing.corner
+    )
+    .unwrap();
 
     writeln!(t, "The currents and margins at every corner and crossing are listed in the following table. The headroom of the driver is vcc less bias_ct less its dropout.\n").unwrap();
     writeln!(t, "| corner | tail (mA) | total (mA) | bias (mA) | tail node (V) | tail dropout (V) | on-pair VCE (V) | driver headroom (V) |\n|---|---|---|---|---|---|---|---|").unwrap();
