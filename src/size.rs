@@ -49,7 +49,7 @@ const VCE_ALLOWANCE: f64 = 0.015; // V, the model's VCE reads 10 mV high at fast
 
 //  rppd widths in um
 const W_RL: f64 = 4.0;
-const W_RF: f64 = 2.0;
+const W_RF: f64 = 1.4; //          RF2's end stubs pass RF1's ends only up to about 5.2 um of length
 const W_RB: f64 = 0.5;
 const W_RCM: f64 = 20.0;
 const W_RPTAT: f64 = 1.0;
@@ -1532,7 +1532,7 @@ fn skeleton(spec: &Spec) -> Design {
             m_ref: Mos { w: TAIL_W / TAIL_FINGERS as f64, l: MOS_L, ng: 1 },
             q_rep: Npn13G2 { nx: 1, m: 1 },
             r_rep: placeholder,
-            start_load: Mos { w: 0.3, l: 10.0, ng: 1 },
+            start_load: Mos { w: 1.0, l: 10.0, ng: 1 },
             start_pull: Mos { w: 0.5, l: 0.13, ng: 1 },
             start_sense: Mos { w: 1.0, l: 0.13, ng: 1 },
             m_pass: Mos { w: 2.0, l: 0.13, ng: 1 },
