@@ -223,8 +223,14 @@ fn rows(cell: &Cell) -> Result<Vec<Row>> {
     let mut cluster = others;
     let middle = cluster.len() / 2;
     cluster.splice(middle..middle, hbts);
-    if !cluster.is_empty() {
-        bias.centre.push(cluster);
+
+    // The PMOS devices and the inverter go in a second line below the rest,
+    // which keeps the bias row narrow.
+    let (second, first): (Vec<Item>, Vec<Item>) = cluster.into_iter().partition(|it| it.leaf.starts_with("pmos") || it.name == "MIN");
+    for line in [first, second] {
+        if !line.is_empty() {
+            bias.centre.push(line);
+        }
     }
     Ok(vec![caps, res, quad_top, quad_bottom, bias])
 }
