@@ -1533,7 +1533,7 @@ fn skeleton(spec: &Spec) -> Design {
             q_rep: Npn13G2 { nx: 1, m: 1 },
             r_rep: placeholder,
             start_load: Mos { w: 1.0, l: 10.0, ng: 1 },
-            start_pull: Mos { w: 0.5, l: 0.13, ng: 1 },
+            start_pull: Mos { w: 1.0, l: 0.13, ng: 1 },
             start_sense: Mos { w: 1.0, l: 0.13, ng: 1 },
             m_pass: Mos { w: 2.0, l: 0.13, ng: 1 },
             m_off: Mos { w: 1.0, l: 0.13, ng: 1 },

@@ -27,7 +27,7 @@ m_hold      = { w = 1.0, l = 0.13, ng = 1 }
 q_rep       = { nx = 1, m = 1 }
 r_rep       = { w = 1.0, l = 12.0, b = 0 }
 start_load  = { w = 1.0, l = 10.0, ng = 1 }
-start_pull  = { w = 0.5, l = 0.13, ng = 1 }
+start_pull  = { w = 1.0, l = 0.13, ng = 1 }
 start_sense = { w = 1.0, l = 0.13, ng = 1 }
 inv_n       = { w = 1.0, l = 0.13, ng = 1 }
 inv_p       = { w = 2.0, l = 0.13, ng = 1 }
