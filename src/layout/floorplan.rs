@@ -217,8 +217,20 @@ fn rows(cell: &Cell) -> Result<Vec<Row>> {
             }
         }
     }
-    if !cluster.is_empty() {
-        bias.centre.push(cluster);
+    // The HBTs of the cluster sit together in its middle, so that their ring
+    // straps keep clear of the quad's straps, which pass the bias row further out.
+    let (hbts, others): (Vec<Item>, Vec<Item>) = cluster.into_iter().partition(|it| ringed(it));
+    let mut cluster = others;
+    let middle = cluster.len() / 2;
+    cluster.splice(middle..middle, hbts);
+
+    // The PMOS devices and the inverter go in a second line below the rest,
+    // which keeps the bias row narrow.
+    let (second, first): (Vec<Item>, Vec<Item>) = cluster.into_iter().partition(|it| it.leaf.starts_with("pmos") || it.name == "MIN");
+    for line in [first, second] {
+        if !line.is_empty() {
+            bias.centre.push(line);
+        }
     }
     Ok(vec![caps, res, quad_top, quad_bottom, bias])
 }
