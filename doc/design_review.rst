@@ -45,9 +45,12 @@ this project.
        9.5 mA in all. A replica at the core's density adds 0.44 mA.
      - The current is budgeted at bcs and 85 C. ``size`` chooses the bias law
        between T and T/R or clamps it. The replica runs near IC/32.
-     - The idd_fwd and idd_rev rows of the op bench at the three corners. The
-       PTAT law, the low-density replica and the fast_hot_low crossing run come
-       with the bias issue.
+     - The idd_fwd and idd_rev rows of the op bench at the three corners, and
+       the fast_hot_low run of doc/crossings_bda.md. ``size`` prints the tail
+       under the laws T and T/R (size report section 5) and builds T/R with
+       VT over RPTAT. The replica QREP runs one emitter near IC/32, and the test
+       sized_design_keeps_the_budget_and_the_plan_ranges holds reference,
+       replica and start-up within 0.3 mA at every corner and crossing.
    * - DR3
      - high
      - At 85 C and 1.14 V the on-pair VCE is 0.29 V to 0.34 V, below the 0.4 V
@@ -56,9 +59,10 @@ this project.
      - Binding row vce_on_min of at least 0.4 V. ``size`` checks VCE at slow
        and at the crossing. The op bench prints the tail VDS margin and the
        driver headroom.
-     - The vce_on_min row (op bench, vce.py). The driver headroom, the tail
-       VDS margin and the slow_cold and fast_hot_low runs come with the bias
-       issue.
+     - The vce_on_min row (op bench, vce.py), which also prints
+       tail_vds_margin_v and bias_ct_headroom_v. ``size`` aims at 0.45 V at
+       slow and at 0.415 V at fast_hot_low, and doc/crossings_bda.md gives
+       the slow_cold and fast_hot_low runs.
    * - DR4
      - high
      - ``sheet`` read a values file that does not exist before ``signoff run``
@@ -76,19 +80,21 @@ this project.
        while powered was untested.
      - Start-up device in the reference. Startup bench with supply ramps of
        1 us and 1 ms, both dir levels and a toggle. Binding row startup.
-     - The first bias of this release is a resistor reference into a
-       diode-connected NMOS, which has no zero-current state. The PTAT
-       reference, its start-up device and the startup bench come with the bias
-       issue. The row bda:spec:startup stands on signoff/pending.
+     - The PTAT reference has the start-up device MSU, and the startup bench
+       gives the row startup at 1.14 V and 1.2 V. The test
+       startup_device_is_needed, which deletes MSU by a patch, is a listed
+       miss: without MSU the reference still starts in ngspice.
    * - DR6
      - medium
      - A keep-alive current in the off pair is a reverse transconductance that
        cancels RF. At 1 percent of the tail the return loss fell from 14.4 dB to
        8.8 dB at low frequency.
-     - No keep-alive. The gate of the off tail is pulled to vss by MOF or MOR.
-       Any off-pair current keeps g times RF at most 0.05.
-     - The op bench prints the off-pair current in both directions (vce.py).
-       The test that holds g times RF at most 0.05 comes with the bias issue.
+     - No keep-alive. The gate of the off tail is pulled to vss by MOF or MOR,
+       and the off tail is held at vcc by MHF or MHR, so the off pair's VBE is
+       reverse. Any off-pair current keeps g times RF at most 0.05.
+     - The op bench prints the off-pair current in both directions (vce.py),
+       and tests/off_pair.rs holds g times RF at most 0.05 at slow,
+       fast_hot_low and res_low_hbt_slow.
    * - DR7
      - medium
      - A gain equation without the emitter resistance overstates gain by about
@@ -141,7 +147,7 @@ this project.
        ``--process``, ``--res``, ``--cap``, ``--hbt``, ``--temp`` and ``--vdd``
        one by one, and the test every_crossing_is_reached_by_overrides writes
        each crossing's decks alike from a main corner and its overrides. The
-       crossing report comes with the bias issue.
+       op and startup benches at the crossings are in doc/crossings_bda.md.
    * - DR12
      - low
      - The requirements ask for .noise for the noise figure, and the plan used

@@ -157,7 +157,7 @@ fn sized_bias_starts_at_typ() {
 }
 
 #[test]
-#[ignore = "listed miss: without MSU the reference still starts at typ, tail_ratio 1.000000 at 1.2 V and 1.14 V"]
+#[ignore = "listed miss: without MSU the reference still starts at typ, tail_ratio 1.000000 at 1.2 V and 0.992 at 1.14 V"]
 fn startup_device_is_needed() {
     let mut live = Vec::new();
     for vdd in [1.2, 1.14] {
