@@ -119,7 +119,9 @@ mod tests {
         let (design, cell) = seed();
         let list = nodesets(&design, &kit::corner("typ").unwrap(), &cell).unwrap();
         let thermal: Vec<&str> = list.iter().filter(|n| n.node.ends_with(".t")).map(|n| n.node.as_str()).collect();
-        assert_eq!(thermal, ["xq1.t", "xq2.t", "xq3.t", "xq4.t", "xqrep.t"]);
+        assert_eq!(thermal, ["xq1.t", "xq2.t", "xq3.t", "xq4.t", "xqpa.t", "xqpb.t", "xqrep.t"]);
+        assert!(volts(&list, "ptat_e") < volts(&list, "ptat_a") && volts(&list, "ptat_a") < volts(&list, "pg"));
+        assert!(volts(&list, "rep_e") < volts(&list, "bias_ct") && volts(&list, "nref") < volts(&list, "bias_ct"));
         assert_eq!(volts(&list, "tail_fwd"), volts(&list, "tail_rev"));
         assert!(volts(&list, "tail_fwd") < volts(&list, "bias_ct"));
         assert!(volts(&list, "bias_ct") < volts(&list, "load_ct"));

@@ -5,14 +5,15 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use bitwain::circuit::{self, Device, Instance, BDA_PINS};
+use bitwain::circuit::{self, Device, Instance};
 use bitwain::design::Design;
 use bitwain::devices::Npn13G2;
 use bitwain::{decks, kit, ngspice};
 
 const SCRIPT: &str = "benches/bda/vce.py";
 const CASES: &str = "tests/cases/vce";
-const DRAFT: &str = "tests/fixtures/bias_draft.spice";
+// A design as `bitwain size` writes it for specs/bda_2g4.toml.
+const SIZED: &str = "tests/cases/bias/sized.toml";
 const FIGURES: [&str; 6] =
     ["vce_max_v", "vce_on_min_v", "off_pair_fwd_ua", "off_pair_rev_ua", "tail_vds_margin_v", "bias_ct_headroom_v"];
 const PARTS: [&str; 12] = [
@@ -568,16 +569,12 @@ fn added_npn_is_picked_up() {
     assert!((after - 1.2).abs() < 1e-3, "{after}");
 }
 
-/// Decks of the draft bias netlist at one corner. The draft is not written by
-/// the tool yet, so the cell is given by its name and pins alone.
-fn draft_decks(corner: &kit::Corner) -> tempfile::TempDir {
+/// Decks of the sized design at one corner, without nodesets.
+fn sized_decks(corner: &kit::Corner) -> tempfile::TempDir {
     let build = tempfile::tempdir().unwrap();
-    std::fs::copy(DRAFT, build.path().join("bda.spice")).unwrap();
-    let cell = circuit::Cell {
-        name: "bda".to_string(),
-        pins: BDA_PINS.iter().map(|pin| pin.to_string()).collect(),
-        instances: Vec::new(),
-    };
+    let design: Design = toml::from_str(&std::fs::read_to_string(SIZED).unwrap()).unwrap();
+    let cell = circuit::bda(&design);
+    std::fs::write(build.path().join("bda.spice"), cell.to_spice()).unwrap();
     decks::write(build.path(), corner, &cell, &[]).unwrap();
     let body = std::fs::read_to_string(case("second_source.sp")).unwrap();
     let deck = decks::standalone("second_source", &body, corner, &cell, decks::NETLIST_FROM_DECK, &[]).unwrap();
@@ -587,9 +584,9 @@ fn draft_decks(corner: &kit::Corner) -> tempfile::TempDir {
 
 #[test]
 fn tail_and_driver_figures_agree_with_the_devices_by_name() {
-    // slow, where the draft's tail margin is negative and its headroom positive
-    let corner = kit::corner("slow").unwrap();
-    let build = draft_decks(&corner);
+    // fast_hot_low, where the driver's headroom is negative
+    let corner = kit::corner("fast_hot_low").unwrap();
+    let build = sized_decks(&corner);
     let folder = build.path().join(decks::folder_name(&corner));
     let bench = ngspice::run_figures(&folder, "op.sp", &[&FIGURES[..], &PARTS[..]].concat()).unwrap();
     let second = ngspice::run(&folder, "second_source.sp").unwrap();

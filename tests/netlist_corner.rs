@@ -140,7 +140,7 @@ fn every_crossing_is_reached_by_overrides() {
         netlist::run_with(build.path(), base, &overrides(pairs)).unwrap();
         let named = files(&build.path().join("decks").join(crossing));
         let reached = files(&build.path().join("decks").join(folder));
-        assert_eq!(named.keys().collect::<Vec<_>>(), [".spiceinit", "noise.sp", "op.sp", "sp.sp", "vce.py"], "{crossing}");
+        assert_eq!(named.keys().collect::<Vec<_>>(), [".spiceinit", "noise.sp", "op.sp", "sp.sp", "startup.sp", "vce.py"], "{crossing}");
         assert!(named == reached, "{folder} differs from {crossing}");
     }
 }

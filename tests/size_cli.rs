@@ -121,7 +121,7 @@ fn size_writes_design_and_report() {
 
     let report = std::fs::read_to_string(out.join("size_report.md")).unwrap();
     assert!(report.contains("| quantity | unit | typ | slow | fast |"));
-    for section in ["First bias", "Core device", "Neutralisation", "Headroom", "Gain, match and noise", "emitter degeneration"] {
+    for section in ["Bias and supply current", "Core device", "Neutralisation", "Headroom", "Gain, match and noise", "emitter degeneration"] {
         assert!(report.contains(section), "report lacks {section}");
     }
     for corner in bitwain::kit::corner_names() {

@@ -38,11 +38,11 @@ name   = "supply.vcc_v"
 inside = [1.2]
 past   = [1.19, 1.21, 1.14, 3.3]
 
-# The sizing margin of spec_good.toml is 0.2 mA.
+# The sizing margin of spec_good.toml is 0.4 mA.
 [[field]]
 name   = "supply.budget_ma"
-inside = [0.201]
-past   = [0.2, 0.0]
+inside = [0.401]
+past   = [0.4, 0.0]
 
 # ---- Specification targets --------------------------------------------------
 

@@ -28,7 +28,7 @@ The following tools must be installed, with the IHP SG13G2 kit under `$PDK_ROOT/
 | KLayout | PCell leaves of the layout |
 | Magic | R and C extraction, run by signoff (`make views` runs it for the stand-in netlist) |
 | netgen | LVS, run by signoff |
-| Python 3 | the op bench's VCE script and the stand-in netlist (standard library only) |
+| Python 3 | the op bench's VCE script, the stand-in netlist and the PMOS fit of the size model (standard library only) |
 | signoff | sign-off of every block |
 
 `signoff` is the project's sign-off and is not part of this repository. A run ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending, which is the list of what is not met or not built yet.
@@ -85,6 +85,10 @@ cd build/bda/decks/typ && ngspice -b sp.sp
 The copied .spiceinit sets PDK and PDK_ROOT with `setcs`, so the environment needs neither. ngspice takes its own variables ahead of the environment's, which matters on machines that export another PDK.
 
 Each deck but startup starts its DC operating points from .nodeset lines after the schematic. The bias nodes pg, ptat_a, ptat_e, nref, rep_e, bias_ct and load_ct are set to the size model's operating point at the deck's corner, su to zero, both tails to the on-pair tail voltage, and the thermal node of every npn13G2 to zero rise. The startup deck has none, because it ramps the supply from zero and a nodeset at the live point would hide a dead reference. Without them, the first Newton steps from ngspice's junction start put the VBIC thermal nodes hundreds of kelvin high and the bias nodes hundreds of volts out. ngspice then prints the thermal limiter's NaN message and falls back to gmin stepping, and in some reverse runs the r3_cmc model reports rppd nodes past its vmax of 9.9e9 V. ngspice holds nodesets only through its first iterations, so the operating point itself does not move. Between the temperatures of its MOS fits (-40, 27 and 85 C at tt, -40 and 85 C at ss and ff for sg13_lv_nmos), the size model takes each fitted value on the line through the two nearest rows. The kit's mos_sf and mos_fs put each device half way between tt and its own slow or fast corner, so sf takes the mean of the tt and ss fits for the NMOS and of the tt and ff fits for the PMOS, and fs the reverse. tests/deck_warnings.rs runs every deck at every corner, and at three corners off the table (slow at 50 C, typ at sf, fast at fs and 1.26 V), and fails on any message listed in tests/cases/deck_warnings/messages.txt. signoff runs the bench bodies on the stand-in without these lines, so its logs still show the messages, while its figures are those of the converged point. Start-up lines inside the stand-in's subcircuit were tried on copies of the stand-in with `signoff sim signoff/bda.toml sp noise op`. They cleared every typ and fast run, the mismatch samples included, but no run at slow, because a dummy npn13G2 with all four pins on vss needs gmin stepping at 85 C with its thermal node started at zero rise, and the figures moved by at most 1.6e-5 relative. They were therefore not kept.
+
+The crossings slow_cold, fast_hot_low, res_low_hbt_slow and res_high_hbt_fast are run outside CI with `scripts/crossings_bda.sh`, which writes each crossing's decks with `bitwain netlist` and runs op.sp and startup.sp on the stand-in netlist of build/bda. doc/crossings_bda.md gives the figures of the last run beside their rows.
+
+The size model takes its sg13_lv_pmos fit from scripts/fit_pmos.txt, which `python3 scripts/fit_pmos.py --out scripts/fit_pmos.txt` writes from ngspice runs of a 10 um PMOS at L = 1 um, and tests/size_equations.rs holds the table in src/size.rs equal to it.
 
 The op deck ends by calling vce.py, which is copied beside the decks, with the two raw files and the two listings, through ngspice's `shell`. ngspice ignores the exit status of that call and only sets `$shellstatus`, so the deck reads it and quits with status 1 when vce.py fails.
 
