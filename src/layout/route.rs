@@ -978,10 +978,20 @@ fn pair_wiring(router: &Router, first: &str, second: &str, list: &[&Terminal], (
 
 type Attempt = (Vec<Option<(i64, Vec<(Layer, Rect)>)>>, Vec<Drawn>);
 
+/// Farthest a vcc terminal reaches the main track by its own stub (nm). A
+/// terminal farther away takes a secondary track near it, whose trunk is as
+/// wide as the net's, because a long single stub puts tens of ohms in the
+/// supply of one PMOS mirror device and not of the next.
+const SUPPLY_STUB_MAX: i64 = 40_000;
+
 fn attempt(router: &Router, list: &[&Terminal], y: i64, net: &str) -> Attempt {
     let mut extra: Vec<Drawn> = Vec::new();
     let mut results = Vec::new();
     for t in list {
+        if net == "vcc" && (y - t.rect.centre().1).abs() > SUPPLY_STUB_MAX {
+            results.push(None);
+            continue;
+        }
         let hit = try_terminal(router, t, y, &extra);
         if let Some((_, shapes)) = &hit {
             extra.extend(shapes.iter().map(|(layer, rect)| Drawn { layer: *layer, rect: *rect, net: Some(net.to_string()) }));
@@ -1063,8 +1073,9 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
     for (c, y, xs) in secondary.iter_mut() {
         // A trunk is as wide as the current of its secondary track. The vss
         // trunks keep the whole net's width, because they also carry the
-        // substrate rings' return.
-        let current = if net == "vss" { net_current(net) } else { secondary_current.get(c).copied().unwrap_or(0.0) };
+        // substrate rings' return, and so do the vcc trunks, because the PMOS
+        // mirrors of the bias compare their source voltages through them.
+        let current = if net == "vss" || net == "vcc" { net_current(net) } else { secondary_current.get(c).copied().unwrap_or(0.0) };
         let trunk_width = wire_width(current);
         reach_out = reach_out.max(trunk_width / 2);
         let centre = xs.iter().sum::<i64>() / xs.len() as i64;
