@@ -11,12 +11,12 @@ m = 2
 
 [core.rl]
 w = 4.0
-l = 2.135
+l = 1.765
 b = 0
 
 [core.rf]
-w = 2.0
-l = 5.225
+w = 1.4
+l = 5.215
 b = 0
 
 [core.rb]
@@ -26,21 +26,21 @@ b = 0
 
 [core.rcm]
 w = 20.0
-l = 0.655
+l = 0.5
 b = 0
 
 [core.cc]
-w = 34.49
-l = 34.49
+w = 33.96
+l = 33.96
 
 [core.cn]
-w = 6.355
-l = 6.355
+w = 6.295
+l = 6.295
 
 [core.m_tail]
-w = 600.21
+w = 600.0
 l = 0.3
-ng = 81
+ng = 100
 
 [bias.q_ptat_a]
 nx = 1
@@ -52,7 +52,7 @@ m = 1
 
 [bias.r_ptat]
 w = 1.0
-l = 21.215
+l = 20.56
 b = 0
 
 [bias.p_mirror]
@@ -61,9 +61,9 @@ l = 1.0
 ng = 2
 
 [bias.p_ref]
-w = 40.0
+w = 120.0
 l = 1.0
-ng = 4
+ng = 12
 
 [bias.p_drive]
 w = 200.0
@@ -71,7 +71,7 @@ l = 1.0
 ng = 20
 
 [bias.m_ref]
-w = 2.98
+w = 6.0
 l = 0.3
 ng = 1
 
@@ -81,16 +81,16 @@ m = 1
 
 [bias.r_rep]
 w = 1.0
-l = 12.225
+l = 10.3
 b = 0
 
 [bias.start_load]
-w = 0.15
+w = 1.0
 l = 10.0
 ng = 1
 
 [bias.start_pull]
-w = 0.5
+w = 1.0
 l = 0.13
 ng = 1
 
@@ -105,6 +105,11 @@ l = 0.13
 ng = 1
 
 [bias.m_off]
+w = 1.0
+l = 0.13
+ng = 1
+
+[bias.m_hold]
 w = 1.0
 l = 0.13
 ng = 1
@@ -130,31 +135,31 @@ base_rb_ohm  = 20.0
 emitter_ohm  = 0.2
 
 [predicted.fast]
-gm_s = 0.15745
-tail_ma = 7.154
-idd_ma = 7.36
-cbc_ff = 56.35
-gain_db = 12.89
-rl_in_db = 15.74
-rin_ohm = 131.4
-nf_db = 2.59
+gm_s = 0.10783
+tail_ma = 4.753
+idd_ma = 4.913
+cbc_ff = 54.77
+gain_db = 10.66
+rl_in_db = 12.53
+rin_ohm = 152.2
+nf_db = 2.9
 
 [predicted.slow]
-gm_s = 0.08324
-tail_ma = 5.722
-idd_ma = 5.886
-cbc_ff = 66.45
-gain_db = 9.58
-rl_in_db = 9.6
-rin_ohm = 179.7
-nf_db = 4.16
+gm_s = 0.0813
+tail_ma = 5.579
+idd_ma = 5.777
+cbc_ff = 65.78
+gain_db = 9.31
+rl_in_db = 9.32
+rin_ohm = 182.6
+nf_db = 4.31
 
 [predicted.typ]
-gm_s = 0.11192
-tail_ma = 6.501
-idd_ma = 6.685
-cbc_ff = 61.59
-gain_db = 11.19
-rl_in_db = 11.82
-rin_ohm = 157.0
-nf_db = 3.4
+gm_s = 0.09448
+tail_ma = 5.413
+idd_ma = 5.597
+cbc_ff = 60.45
+gain_db = 10.06
+rl_in_db = 10.7
+rin_ohm = 167.9
+nf_db = 3.64
