@@ -1608,6 +1608,29 @@ impl Law {
     }
 }
 
+/// T/R below a clamp that follows the rppd corner alone, the clamp at the
+/// largest level that keeps the supply current within `limit` at every corner
+/// and the T/R part at TAIL_MAX at typ. Gives the tail at typ and at `aim`,
+/// and the corner that sets the clamp.
+pub fn clamped_tail(design: &Design, corners: &[Conditions], typ: &Conditions, aim: &Conditions, limit: f64) -> Result<(f64, f64, String)> {
+    let r_of = |at: &Conditions| rppd_ohm(&design.bias.r_ptat, at);
+    // only a corner where the T/R part breaks the limit bounds the clamp
+    let mut levels: Vec<(&str, f64)> = Vec::new();
+    for at in corners {
+        let allowed = limit - bias_point(design, at).i_bias();
+        if TAIL_MAX * Law::TOverR.factor(design, at, typ) > allowed || allowed.is_nan() {
+            levels.push((at.corner.name.as_str(), allowed * r_of(at) / r_of(typ)));
+        }
+    }
+    if levels.is_empty() {
+        return Ok((TAIL_MAX, TAIL_MAX * Law::TOverR.factor(design, aim, typ), "none".to_string()));
+    }
+    let (name, clamp) = ngspice::worst(&levels, Extreme::Least).context("clamp of the tail current")?;
+    let at_typ = TAIL_MAX.min(clamp);
+    let at_aim = (TAIL_MAX * Law::TOverR.factor(design, aim, typ)).min(clamp * r_of(typ) / r_of(aim));
+    Ok((at_typ, at_aim, name.to_string()))
+}
+
 /// The bias point with another tail current, the tail node kept.
 pub fn with_tail(design: &Design, at: &Conditions, bias: &BiasPoint, i_tail: f64) -> BiasPoint {
     BiasPoint { i_tail, core: Hbt::new(&design.core.q, at).bias(0.5 * i_tail, 0.0), ..bias.clone() }
@@ -2014,17 +2037,22 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
     )
     .unwrap();
     writeln!(t, "| law | tail at typ (mA) | set by | tail at {0} (mA) | gain at {0} (dB) | return loss in at {0} (dB) |\n|---|---|---|---|---|---|", spec.sizing.corner).unwrap();
+    let mut rows = Vec::new();
     for law in [Law::TOverR, Law::T] {
         let (tail, by) = law_tail(law, design, &every, typ, limit)?;
-        let slow_tail = tail * law.factor(design, &aim, typ);
-        let op = op_from_bias(design, &aim, &with_tail(design, &aim, &bias_aim, slow_tail));
+        rows.push((law.name().to_string(), tail, by, tail * law.factor(design, &aim, typ)));
+    }
+    let (tail, clamped, by) = clamped_tail(design, &every, typ, &aim, limit)?;
+    rows.push((format!("T/R clamped, {:.1} mA at typ", TAIL_MAX * 1e3), tail, by, clamped));
+    for (name, tail, by, aim_tail) in rows {
+        let op = op_from_bias(design, &aim, &with_tail(design, &aim, &bias_aim, aim_tail));
         let fig = band_figures(&HalfCircuit::new(design, &aim, &op, 0.0).with_routes(&routes), spec);
-        writeln!(t, "| {} | {:.3} | {by} | {:.3} | {:.2} | {:.2} |", law.name(), tail * 1e3, slow_tail * 1e3, fig.gain_db, fig.rl_in_db).unwrap();
+        writeln!(t, "| {name} | {:.3} | {by} | {:.3} | {:.2} | {:.2} |", tail * 1e3, aim_tail * 1e3, fig.gain_db, fig.rl_in_db).unwrap();
     }
     writeln!(
         t,
-        "\nThe design takes T/R, which VT over RPTAT gives. Both {} and fast_hot_low are at 85 C, so a law of T, or T/R with a clamp, buys current at {} only with a reference or a clamp level that does not follow the rppd corner. No element of the kit does that here, because rppd, the MOS devices and the npn13G2 are all at their slow end at {} and at their fast end at fast_hot_low. The row T shows what such a reference would buy. The tail of the design itself also follows the NMOS mirror, which loses current near its dropout at {}.\n",
-        spec.sizing.corner, spec.sizing.corner, spec.sizing.corner, spec.sizing.corner
+        "\nThe design takes T/R, which VT over RPTAT gives. Both {} and fast_hot_low are at 85 C, so a law of T, or T/R with a clamp, buys current at {} only with a reference or a clamp level that does not follow the rppd corner. No element of the kit does that here, because rppd, the MOS devices and the npn13G2 are all at their slow end at {} and at their fast end at fast_hot_low. The row T shows what such a reference would buy. A clamp whose level follows the rppd corner alone leaves {} where T/R puts it, but lets the tail at typ and at -40 C rise to the T/R value below the clamp, which the last row shows; it needs a second reference and a current minimum, which are not built. The tail of the design itself also follows the NMOS mirror, which loses current near its dropout at {}.\n",
+        spec.sizing.corner, spec.sizing.corner, spec.sizing.corner, spec.sizing.corner, spec.sizing.corner
     )
     .unwrap();
 

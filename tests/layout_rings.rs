@@ -21,21 +21,31 @@ fn seed_plan() -> (Floorplan, BTreeMap<String, Leaf>) {
     (plan, leaves)
 }
 
+const BIAS_HBTS: [&str; 3] = ["QPA", "QPB", "QREP"];
+
 #[test]
 fn bias_hbt_has_its_own_ring() {
     let (plan, _) = seed_plan();
-    let qrep = plan.placed.iter().find(|p| p.name == "QREP").expect("QREP placed");
-    assert!(qrep.bias);
-    assert_eq!(plan.bias_rings, vec![qrep.bbox.grow(RING_GAP + RING_WIDTH)]);
-    assert!(!plan.ring.touches(&plan.bias_rings[0]), "the quad's ring and the bias ring are apart");
+    let mut expected = Vec::new();
+    for p in plan.placed.iter().filter(|p| BIAS_HBTS.contains(&p.name.as_str())) {
+        assert!(p.bias, "{}", p.name);
+        expected.push(p.bbox.grow(RING_GAP + RING_WIDTH));
+    }
+    assert_eq!(expected.len(), BIAS_HBTS.len());
+    assert_eq!(plan.bias_rings, expected);
+    for ring in &plan.bias_rings {
+        assert!(!plan.ring.touches(ring), "the quad's ring and the bias ring {ring:?} are apart");
+    }
 }
 
 #[test]
 fn bias_ring_keeps_clear_of_other_devices() {
     let (plan, _) = seed_plan();
-    let ring = plan.bias_rings[0];
-    for p in plan.placed.iter().filter(|p| p.name != "QREP") {
-        assert!(ring.gap(&p.bbox) >= 1000, "{} is {} nm from the bias ring", p.name, ring.gap(&p.bbox));
+    for owner in plan.placed.iter().filter(|p| BIAS_HBTS.contains(&p.name.as_str())) {
+        let ring = owner.bbox.grow(RING_GAP + RING_WIDTH);
+        for p in plan.placed.iter().filter(|p| p.name != owner.name) {
+            assert!(ring.gap(&p.bbox) >= 1000, "{} is {} nm from the ring of {}", p.name, ring.gap(&p.bbox), owner.name);
+        }
     }
 }
 

@@ -4,7 +4,7 @@
 
 use std::collections::BTreeMap;
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 
 use super::floorplan::{Channel, Floorplan, TRACK_PITCH};
 use super::geom::*;
@@ -825,7 +825,16 @@ pub fn route(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, fixed: &BTreeMap
             order.insert(0, k);
         }
 
-        route_net(plan, &mut router, &mut routed, &mut used, net, list, &order)?;
+        // vcc first keeps its far terminals off the main track; where no trunk
+        // joins their own track, they take long stubs to the main one after all
+        let saved = used.clone();
+        if let Err(error) = route_net(plan, &mut router, &mut routed, &mut used, net, list, &order, true) {
+            if net != "vcc" {
+                return Err(error);
+            }
+            used.copy_from_slice(&saved);
+            route_net(plan, &mut router, &mut routed, &mut used, net, list, &order, false).with_context(|| format!("after {error:#}"))?;
+        }
     }
 
     substrate::join(&substrate, &mut router, &routed)?;
@@ -984,11 +993,11 @@ type Attempt = (Vec<Option<(i64, Vec<(Layer, Rect)>)>>, Vec<Drawn>);
 /// supply of one PMOS mirror device and not of the next.
 const SUPPLY_STUB_MAX: i64 = 40_000;
 
-fn attempt(router: &Router, list: &[&Terminal], y: i64, net: &str) -> Attempt {
+fn attempt(router: &Router, list: &[&Terminal], y: i64, net: &str, near_supply: bool) -> Attempt {
     let mut extra: Vec<Drawn> = Vec::new();
     let mut results = Vec::new();
     for t in list {
-        if net == "vcc" && (y - t.rect.centre().1).abs() > SUPPLY_STUB_MAX {
+        if near_supply && net == "vcc" && (y - t.rect.centre().1).abs() > SUPPLY_STUB_MAX {
             results.push(None);
             continue;
         }
@@ -1003,7 +1012,8 @@ fn attempt(router: &Router, list: &[&Terminal], y: i64, net: &str) -> Attempt {
 
 /// Routes one net to a main track; terminals that cannot reach it go to a
 /// secondary track in another channel, joined to the main one by a trunk.
-fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &mut [usize], net: &str, list: &[&Terminal], order: &[usize]) -> Result<()> {
+#[allow(clippy::too_many_arguments)]
+fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &mut [usize], net: &str, list: &[&Terminal], order: &[usize], near_supply: bool) -> Result<()> {
     // terminals that carry DC current take their wide stubs first
     let mut list: Vec<&Terminal> = list.to_vec();
     list.sort_by_key(|t| terminal_current(t) == 0.0);
@@ -1015,7 +1025,7 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
             continue;
         }
         let y = slot_y(&plan.channels[k], used[k], slots);
-        let tried = attempt(router, list, y, net);
+        let tried = attempt(router, list, y, net, near_supply);
         let misses = tried.0.iter().filter(|r| r.is_none()).count();
         if best.as_ref().map_or(true, |b| misses < b.1) {
             best = Some((k, misses, tried));
@@ -1075,9 +1085,13 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
         // trunks keep the whole net's width, because they also carry the
         // substrate rings' return, and so do the vcc trunks, because the PMOS
         // mirrors of the bias compare their source voltages through them.
+        // A vcc trunk that finds no column at the net's width takes its own
+        // current's width.
         let current = if net == "vss" || net == "vcc" { net_current(net) } else { secondary_current.get(c).copied().unwrap_or(0.0) };
-        let trunk_width = wire_width(current);
-        reach_out = reach_out.max(trunk_width / 2);
+        let mut widths = vec![wire_width(current)];
+        if net == "vcc" {
+            widths.push(wire_width(secondary_current.get(c).copied().unwrap_or(0.0)));
+        }
         let centre = xs.iter().sum::<i64>() / xs.len() as i64;
         // Where no column is free, the trunk may pass under a MIM plate after all,
         // so the keep-outs are lifted for a second search. Metal5 is the last
@@ -1085,9 +1099,10 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
         let keep_outs: Vec<Drawn> = router.reserved.iter().filter(|d| d.net.is_none()).cloned().collect();
         let (low, high) = ((*y).min(y_main), (*y).max(y_main));
         let mut joined = false;
-        'search: for pass in 0..2 {
-            if pass == 1 {
-                router.reserved.retain(|d| d.net.is_some());
+        'search: for (pass, &trunk_width) in widths.iter().flat_map(|width| [0, 1].into_iter().map(move |pass| (pass, width))) {
+            router.reserved.retain(|d| d.net.is_some());
+            if pass == 0 {
+                router.reserved.extend(keep_outs.iter().cloned());
             }
             for x in candidates(-half, half, centre) {
                 for stub in [4, 2, 5] {
@@ -1105,6 +1120,7 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
                         extra.extend(shapes.into_iter().map(|(layer, rect)| Drawn { layer, rect, net: Some(net.to_string()) }));
                         xs.push(x);
                         main_xs.push(x);
+                        reach_out = reach_out.max(trunk_width / 2);
                         joined = true;
                         break 'search;
                     }
