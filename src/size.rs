@@ -49,7 +49,7 @@ const VCE_ALLOWANCE: f64 = 0.015; // V, the model's VCE reads 10 mV high at fast
 
 //  rppd widths in um
 const W_RL: f64 = 4.0;
-const W_RF: f64 = 1.4; //          RF2's end stubs pass RF1's ends only up to about 5.2 um of length
+const L_RF: f64 = 5.2; //          RF is drawn this long, with its width for its value
 const W_RB: f64 = 0.5;
 const W_RCM: f64 = 20.0;
 const W_RPTAT: f64 = 1.0;
@@ -104,6 +104,20 @@ fn rppd_sized(target: f64, w: f64, at: &Conditions) -> Result<Rppd> {
     let l = snap(body * (w + RPPD_XW) / at.rsh);
     let r = Rppd { w, l, b: 0 };
     r.validate().with_context(|| format!("rppd for {target:.1} ohm"))?;
+    Ok(r)
+}
+
+/// An rppd of a given length, its width found for the value. RF is drawn at
+/// one length, because the crossover of RF2 over RF1 and the port tracks
+/// beside them route only near it.
+fn rppd_of_length(target: f64, l: f64, at: &Conditions) -> Result<Rppd> {
+    let w = falling_root(Rppd::W_MIN, Rppd::W_MAX, |w| rppd_ohm(&Rppd { w, l, b: 0 }, at) - target);
+    let r = Rppd { w: snap(w), l, b: 0 };
+    r.validate().with_context(|| format!("rppd for {target:.1} ohm at {l} um long"))?;
+    let drawn = rppd_ohm(&r, at);
+    if !((drawn / target - 1.0).abs() <= 0.01) {
+        bail!("rppd for {target:.1} ohm at {l} um long: the widths from {} to {} um give {drawn:.1} ohm at best", Rppd::W_MIN, Rppd::W_MAX);
+    }
     Ok(r)
 }
 
@@ -1758,7 +1772,7 @@ pub fn size(spec: &Spec, spec_name: &str) -> Result<Sized> {
     design.core.rb = rppd_sized(RB_OHM, W_RB, &typ)?;
     design.core.rcm = rppd_sized(RCM_OHM, W_RCM, &typ)?;
     design.core.rl = rppd_sized(130.0, W_RL, &typ)?;
-    design.core.rf = rppd_sized(600.0, W_RF, &typ)?;
+    design.core.rf = rppd_of_length(600.0, L_RF, &typ)?;
     let (tail_typ, current_aim_met) = size_tail(&mut design, spec, &corners, &typ)?;
 
     // RL and RF on a coarse grid, then a fine one around the best point, keeping
@@ -1770,7 +1784,7 @@ pub fn size(spec: &Spec, spec_name: &str) -> Result<Sized> {
         let score = |rl: f64, rf: f64| -> Result<(f64, bool)> {
             let mut trial = seed.clone();
             trial.core.rl = rppd_sized(rl, W_RL, &typ)?;
-            trial.core.rf = rppd_sized(rf, W_RF, &typ)?;
+            trial.core.rf = rppd_of_length(rf, L_RF, &typ)?;
             size_caps(&mut trial, &typ, &bias_typ)?;
             let op = op_from_bias(&trial, &aim, &bias_aim);
             let vce_ok = op.vce_on >= spec.sizing.vce_on_min_v
@@ -1805,7 +1819,7 @@ pub fn size(spec: &Spec, spec_name: &str) -> Result<Sized> {
     for _ in 0..ROUTE_PASSES {
         let (rl, rf, score) = choose(&routes)?;
         design.core.rl = rppd_sized(rl, W_RL, &typ)?;
-        design.core.rf = rppd_sized(rf, W_RF, &typ)?;
+        design.core.rf = rppd_of_length(rf, L_RF, &typ)?;
         size_caps(&mut design, &typ, &bias_typ)?;
         let op = op_from_bias(&design, &aim, &bias_aim);
         let budgets = route_budgets(&HalfCircuit::new(&design, &aim, &op, 0.0), spec)?;

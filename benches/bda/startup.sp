@@ -64,8 +64,10 @@ foreach high 1 0
 end
 
 * ---- Ramps and toggles -----------------------------------------------------------
-* Steps are held to a hundredth of the ramp. The 1 us ramp failed to converge
-* in the reference HBTs at typ with the trapezoidal rule and steps of 200 ns.
+* Steps are held to a hundredth of the ramp and to at most 1 us. The 1 us ramp
+* failed to converge in the reference HBTs at typ with the trapezoidal rule and
+* steps of 200 ns, and the 1 ms ramp with dir low in QPB at res_high_hbt_fast
+* on the stand-in with steps of 10 us.
 foreach ramp 1u 1m
   foreach high 1 0
     if $high = 1
@@ -76,6 +78,9 @@ foreach ramp 1u 1m
       set second = fwd
     end
     let step = $ramp/100
+    if step gt 1u
+      let step = 1u
+    end
     let time_toggle = $ramp + $tsettle
     let time_end = time_toggle + $tsettle
     let time_stop = time_end + step
