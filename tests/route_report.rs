@@ -311,8 +311,8 @@ fn report_files_of_the_sized_case() {
     let mut lines = wires.lines();
     assert_eq!(lines.next(), Some(report::HBT_HEADER));
     let halves: Vec<&str> = lines.map(|l| l.split(',').next().unwrap()).collect();
-    assert_eq!(halves.len(), 3 * (8 + 1), "eight halves and the replica, three terminals each");
-    assert!(halves.contains(&"QREP") && halves.iter().all(|h| !h.starts_with("DUMMY")));
+    assert_eq!(halves.len(), 3 * (8 + 3), "eight halves and the three bias HBTs, three terminals each");
+    assert!(["QPA", "QPB", "QREP"].iter().all(|q| halves.contains(q)) && halves.iter().all(|h| !h.starts_with("DUMMY")));
 
     let reach = std::fs::read_to_string(b.dir.join(report::REACH_CSV)).unwrap();
     let mut lines = reach.lines();
@@ -324,7 +324,7 @@ fn report_files_of_the_sized_case() {
         assert!(row[5].parse::<i64>().unwrap() > 0 && row[6].parse::<f64>().unwrap() >= 0.0, "{row:?}");
         *terminals.entry((row[0], row[1])).or_default() += 1;
     }
-    assert_eq!(terminals.len(), 3 * (8 + 1), "every terminal of the eight halves and the replica");
+    assert_eq!(terminals.len(), 3 * (8 + 3), "every terminal of the eight halves and the three bias HBTs");
     assert!(terminals.values().all(|&count| count > 1));
     for wire in wires.lines().skip(1) {
         let w: Vec<&str> = wire.split(',').collect();
@@ -347,9 +347,9 @@ fn port_route_against_a_hand_count() {
     // down to the track, a 4 um by 4 um landing of 16 TopVia1, 64 Via4 and 64
     // Via3 cuts, and the 4 um Metal3 track from the landing to the pin.
     let (top_sheet, wide) = (0.018, 4.0);
-    let stub = top_sheet * (78.11 - 48.855) / wide;
+    let stub = top_sheet * (77.58 - 49.16) / wide;
     let cuts = 2.2 / 16.0 + CUT / 64.0 + CUT / 64.0;
-    let track = MX * (89.83 - 71.735) / wide;
+    let track = MX * (128.38 - 70.94) / wide;
     let hand = stub + cuts + track;
     let b = built();
     let r = ours(&conductors(&b.top), &points(&b.top));

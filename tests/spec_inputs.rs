@@ -160,13 +160,13 @@ fn supply_other_than_the_kit_corners_is_refused() {
     }
 }
 
-// The least supply current is 4.293 mA at fast_hot_low with the tail at its
+// The least supply current is 4.288 mA at fast_hot_low with the tail at its
 // 3 mA floor (size_report.md section 2 of the budget_above_least.toml run).
 #[test]
 fn budget_below_the_least_current_is_refused() {
     for (name, budget) in [("budget_impossible.toml", "0.3"), ("budget_below_least.toml", "4.28")] {
         let error = refused(name);
-        for needle in ["supply.budget_ma", budget, "4.293 mA", "fast_hot_low"] {
+        for needle in ["supply.budget_ma", budget, "4.288 mA", "fast_hot_low"] {
             assert!(error.contains(needle), "{name}: error {error:?} does not name {needle}");
         }
     }
@@ -183,13 +183,13 @@ fn budget_just_above_the_least_current_is_sized() {
     Design::load(&out).unwrap();
     let report = std::fs::read_to_string(out.join("size_report.md")).unwrap();
     assert!(report.contains("| supply current at most 4.1 mA at every corner and crossing | missed |"), "{report}");
-    assert!(report.contains("The largest supply current is 4.293 mA at fast_hot_low."), "{report}");
+    assert!(report.contains("The largest supply current is 4.288 mA at fast_hot_low."), "{report}");
 }
 
 // The supply current of the refusal against ngspice's op bench, on the design
 // that sizing makes at the 3 mA floor of the tail.
 #[test]
-#[ignore = "listed miss: the size model reads the PTAT bias 2.3 percent low at fast_hot_low (4.293 against 4.392 mA), past the 2 percent of this test"]
+#[ignore = "listed miss: the size model reads the PTAT bias 2.3 percent low at fast_hot_low (4.288 against 4.390 mA), past the 2 percent of this test"]
 fn least_supply_current_agrees_with_ngspice() {
     let scratch = tempfile::tempdir().unwrap();
     let out = scratch.path().join("build");

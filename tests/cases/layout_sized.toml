@@ -15,8 +15,8 @@ l = 1.765
 b = 0
 
 [core.rf]
-w = 1.4
-l = 5.215
+w = 1.395
+l = 5.2
 b = 0
 
 [core.rb]
@@ -131,7 +131,7 @@ idd_ma = 4.913
 cbc_ff = 54.77
 gain_db = 10.66
 rl_in_db = 12.53
-rin_ohm = 152.2
+rin_ohm = 152.3
 nf_db = 2.9
 
 [predicted.slow]
@@ -151,5 +151,5 @@ idd_ma = 5.597
 cbc_ff = 60.45
 gain_db = 10.06
 rl_in_db = 10.7
-rin_ohm = 167.9
+rin_ohm = 168.0
 nf_db = 3.64
