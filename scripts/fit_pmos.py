@@ -23,6 +23,8 @@ import subprocess
 import sys
 import tempfile
 
+from standin import write_whole
+
 KIT = "ihp-sg13g2"
 MODEL = "sg13_lv_pmos"
 
@@ -497,23 +499,6 @@ def report(results, version, command):
             f"{result['held_out'][0] * 100:+6.2f}  {result['all'][1]}"
         )
     return lines
-
-
-def write_whole(path, lines):
-    """Writes through a temporary file and a rename, so a failure leaves the old file."""
-    directory = os.path.dirname(os.path.abspath(path))
-    handle, temporary = tempfile.mkstemp(prefix="." + os.path.basename(path) + ".", dir=directory)
-    try:
-        with os.fdopen(handle, "w", encoding="utf-8") as stream:
-            stream.write("\n".join(lines) + "\n")
-        mask = os.umask(0)
-        os.umask(mask)
-        os.chmod(temporary, 0o666 & ~mask)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.remove(temporary)
-        raise
 
 
 # ---- Main ---------------------------------------------------------------------
