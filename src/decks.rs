@@ -197,6 +197,22 @@ mod tests {
     }
 
     #[test]
+    fn startup_deck_has_no_nodesets() {
+        let corner = kit::corner("typ").unwrap();
+        let nodesets = [Nodeset { node: "bias_ct".to_string(), volts: 1.0 }];
+        let mut cell = cell();
+        cell.instances.push(crate::circuit::Instance {
+            name: "RX".to_string(),
+            device: crate::circuit::Device::Rppd(crate::devices::Rppd { w: 1.0, l: 2.0, b: 0 }),
+            nets: ["bias_ct", "vss", "vss"].iter().map(|net| net.to_string()).collect(),
+        });
+        let op = standalone("op", BODY, &corner, &cell, "../../bda.spice", &nodesets).unwrap();
+        let startup = standalone("startup", BODY, &corner, &cell, "../../bda.spice", &nodesets).unwrap();
+        assert!(op.contains(".nodeset"), "{op}");
+        assert!(!startup.contains(".nodeset"), "{startup}");
+    }
+
+    #[test]
     fn op_deck_calls_its_script() {
         let corner = kit::corner("typ").unwrap();
         let deck = standalone("op", BODY, &corner, &cell(), "../../bda.spice", &[]).unwrap();
