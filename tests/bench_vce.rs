@@ -104,11 +104,18 @@ fn device_order_does_not_change_the_worst() {
 
 #[test]
 fn directions_exchanged_pick_the_other_extremes() {
-    // forward data read as reverse and back: the on pairs swap, the extremes stay
+    // forward data read as reverse and back: the on pairs swap, the extremes stay.
+    // The dir levels are exchanged with the data, since vce.py reads each run's
+    // direction from dir.
+    let folder = tempfile::tempdir().unwrap();
+    let as_forward = folder.path().join("as_forward.raw");
+    let as_reverse = folder.path().join("as_reverse.raw");
+    std::fs::write(&as_forward, with_value(&std::fs::read_to_string(case("reverse.raw")).unwrap(), "v(dir)", HIGH)).unwrap();
+    std::fs::write(&as_reverse, with_value(&forward_text(), "v(dir)", LOW)).unwrap();
     let (ok, text) = script_with(
         &case("netlist.spice"),
-        &case("reverse.raw"),
-        &case("forward.raw"),
+        &as_forward,
+        &as_reverse,
         &case("reverse.show"),
         &case("forward.show"),
     );
@@ -128,7 +135,19 @@ fn nested_device_is_counted() {
     let folder = tempfile::tempdir().unwrap();
     let path = folder.path().join("without.spice");
     std::fs::write(&path, without).unwrap();
-    let figures = figures_of(&path, &case("forward.raw"), &case("reverse.raw"));
+    // the run without XB1 holds no current of its npn13G2
+    let mut raws = Vec::new();
+    for name in ["forward.raw", "reverse.raw"] {
+        let text = std::fs::read_to_string(case(name)).unwrap();
+        let last = "\t16\ti(@q.xdut.xb1.xqn.qnpn13g2[ic])\tcurrent\n";
+        assert_eq!(text.matches(last).count(), 1);
+        let cut = text.trim_end_matches('\n').rfind('\n').unwrap() + 1;
+        let text = text[..cut].replacen(last, "", 1).replacen("No. Variables: 17\n", "No. Variables: 16\n", 1);
+        let copy = folder.path().join(name);
+        std::fs::write(&copy, text).unwrap();
+        raws.push(copy);
+    }
+    let figures = figures_of(&path, &raws[0], &raws[1]);
     assert!(close(figures.get("vce_max_v").unwrap(), 0.77));
 }
 
@@ -309,6 +328,150 @@ fn binary_raw_file_fails() {
         bytes.extend_from_slice(&1.0f64.to_le_bytes());
     }
     assert_refused("binary.raw", &bytes, "a binary raw file");
+}
+
+// ---- Runs against the netlist ---------------------------------------------------
+
+// Values of a raw file as ngspice writes them.
+const HIGH: &str = "1.200000000000000e+00";
+const LOW: &str = "0.000000000000000e+00";
+
+/// A raw file's text with the value of one vector replaced.
+fn with_value(text: &str, vector: &str, value: &str) -> String {
+    let (head, body) = text.split_once("Values:\n").unwrap();
+    let index = head
+        .lines()
+        .find_map(|line| {
+            let fields: Vec<&str> = line.split('\t').collect();
+            (fields.len() == 4 && fields[2] == vector).then(|| fields[1].parse::<usize>().unwrap())
+        })
+        .unwrap_or_else(|| panic!("no {vector}"));
+    let mut lines: Vec<String> = body.lines().map(String::from).collect();
+    lines[index] = if index == 0 { format!(" 0\t{value}") } else { format!("\t{value}") };
+    format!("{head}Values:\n{}\n", lines.join("\n"))
+}
+
+fn refused_naming(ok: bool, text: &str, says: &[&str]) {
+    assert!(!ok, "read:\n{text}");
+    assert!(!text.contains("vce_max_v ="), "{text}");
+    assert!(!text.contains("Traceback"), "{text}");
+    for part in says {
+        assert!(text.contains(part), "no '{part}' in:\n{text}");
+    }
+}
+
+#[test]
+fn netlist_without_a_device_of_the_run_fails() {
+    let netlist = case("netlist_no_qrep.spice");
+    let (ok, text) = script(&netlist, &case("forward.raw"), &case("reverse.raw"));
+    let raw = case("forward.raw").display().to_string();
+    refused_naming(ok, &text, &[&format!("{raw}: xdut.xqrep is an npn13G2 of the run but not of {}", netlist.display())]);
+}
+
+#[test]
+fn run_without_a_device_of_the_netlist_fails() {
+    let netlist = case("netlist_added_npn.spice");
+    let (ok, text) = script(&netlist, &case("forward.raw"), &case("reverse.raw"));
+    let raw = case("forward.raw").display().to_string();
+    refused_naming(ok, &text, &[&format!("{raw}: no collector current of xdut.xqadd, an npn13G2 of {}", netlist.display())]);
+}
+
+#[test]
+fn raw_file_with_an_extra_npn_fails() {
+    let raw = case("forward_extra_npn.raw");
+    let (ok, text) = script(&case("netlist.spice"), &raw, &case("reverse.raw"));
+    let netlist = case("netlist.spice").display().to_string();
+    refused_naming(ok, &text, &[&format!("{}: xdut.xqx is an npn13G2 of the run but not of {netlist}", raw.display())]);
+}
+
+#[test]
+fn raw_files_exchanged_fail() {
+    let (ok, text) = script_with(
+        &case("netlist.spice"),
+        &case("reverse.raw"),
+        &case("forward.raw"),
+        &case("reverse.show"),
+        &case("forward.show"),
+    );
+    let raw = case("reverse.raw").display().to_string();
+    refused_naming(ok, &text, &[&format!("{raw}: dir is 0 V with vcc at 1.2 V, so it is a reverse run, given as the forward raw file")]);
+}
+
+#[test]
+fn both_raw_files_of_one_direction_fail() {
+    let (ok, text) = script_with(
+        &case("netlist.spice"),
+        &case("forward.raw"),
+        &case("forward.raw"),
+        &case("forward.show"),
+        &case("forward.show"),
+    );
+    let raw = case("forward.raw").display().to_string();
+    refused_naming(ok, &text, &[&format!("{raw}: dir is 1.2 V with vcc at 1.2 V, so it is a forward run, given as the reverse raw file")]);
+
+    let (ok, text) = script_with(
+        &case("netlist.spice"),
+        &case("reverse.raw"),
+        &case("reverse.raw"),
+        &case("reverse.show"),
+        &case("reverse.show"),
+    );
+    let raw = case("reverse.raw").display().to_string();
+    refused_naming(ok, &text, &[&format!("{raw}: dir is 0 V with vcc at 1.2 V, so it is a reverse run, given as the forward raw file")]);
+}
+
+#[test]
+fn dir_level_just_past_each_limit() {
+    // vcc is 1.2 V, so dir is high above 0.84 V and low below 0.36 V
+    let folder = tempfile::tempdir().unwrap();
+    let reverse_text = std::fs::read_to_string(case("reverse.raw")).unwrap();
+    let cases = [
+        ("forward", "8.401000000000000e-01", true),
+        ("forward", "8.399000000000000e-01", false),
+        ("reverse", "3.599000000000000e-01", true),
+        ("reverse", "3.601000000000000e-01", false),
+    ];
+    for (direction, level, read) in cases {
+        let path = folder.path().join(format!("{direction}_{level}.raw"));
+        let (forward, reverse) = if direction == "forward" {
+            std::fs::write(&path, with_value(&forward_text(), "v(dir)", level)).unwrap();
+            (path.clone(), case("reverse.raw"))
+        } else {
+            std::fs::write(&path, with_value(&reverse_text, "v(dir)", level)).unwrap();
+            (case("forward.raw"), path.clone())
+        };
+        let (ok, text) = script(&case("netlist.spice"), &forward, &reverse);
+        if read {
+            assert!(ok, "{direction} dir {level}: {text}");
+            assert!(close(figure(&text, "vce_max_v"), 0.90), "{text}");
+        } else {
+            refused_naming(ok, &text, &[&format!("{}: dir is ", path.display()), "neither high (above 0.7 vcc) nor low (below 0.3 vcc)"]);
+        }
+    }
+
+    let path = folder.path().join("no_supply.raw");
+    std::fs::write(&path, with_value(&forward_text(), "v(vcc)", LOW)).unwrap();
+    let (ok, text) = script(&case("netlist.spice"), &path, &case("reverse.raw"));
+    refused_naming(ok, &text, &[&format!("{}: dir is 1.2 V with vcc at 0 V, so dir has no level", path.display())]);
+}
+
+#[test]
+fn binary_or_non_utf8_netlist_fails_with_one_line() {
+    for (name, says) in [("netlist_binary.spice", "a binary file, not a netlist"), ("netlist_latin1.spice", "not a netlist (bytes that are not UTF-8)")] {
+        let netlist = case(name);
+        let output = Command::new("python3")
+            .arg(SCRIPT)
+            .args([netlist.clone(), case("forward.raw"), case("reverse.raw"), case("forward.show"), case("reverse.show")])
+            .env_remove("SIGNOFF_NETLIST")
+            .env_remove("SIGNOFF_DIR")
+            .output()
+            .expect("python3 did not start");
+        let err = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(1), "{name}: {err}");
+        assert!(output.stdout.is_empty(), "{name}");
+        assert_eq!(err.lines().count(), 1, "{name}: {err}");
+        assert!(err.contains(&format!("{}: {says}", netlist.display())), "{name}: {err}");
+    }
 }
 
 // ---- Tail sources and the bias_ct driver ----------------------------------------

@@ -218,6 +218,42 @@ def collector_current(point, device, path):
     return value
 
 
+# ---- Runs against the netlist ----------------------------------------------------
+# dir counts as high above 0.7 vcc and low below 0.3 vcc, the usual CMOS input
+# levels. A level in between is refused, since the direction is then undefined.
+DIR_HIGH = 0.7
+DIR_LOW = 0.3
+RUN_DEVICE = re.compile(r"i\(@q\.(.+)\.q" + HBT + r"\[\w+\]\)")
+
+
+def direction_of(point, path):
+    """The direction of a run, from its dir node against vcc."""
+    supply = voltage(point, "vcc", path)
+    level = voltage(point, "dir", path)
+    where = f"{path}: dir is {level:.6g} V with vcc at {supply:.6g} V"
+    if supply <= 0:
+        raise Unreadable(f"{where}, so dir has no level")
+    if level > DIR_HIGH * supply:
+        return "forward", where
+    if level < DIR_LOW * supply:
+        return "reverse", where
+    raise Unreadable(f"{where}, neither high (above {DIR_HIGH} vcc) nor low (below {DIR_LOW} vcc)")
+
+
+def match_devices(hbt_list, point, raw, netlist):
+    """Every npn13G2 of the netlist must be in the run and every npn13G2 of
+    the run in the netlist, so that no device is left out of the figures."""
+    names = {name for name, _, _ in hbt_list}
+    for name in sorted(names):
+        value = point.get(f"i(@q.{name}.q{HBT}[ic])")
+        if value is None or not math.isfinite(value):
+            raise Unreadable(f"{raw}: no collector current of {name}, an npn13G2 of {netlist}, so the files are not of one circuit")
+    for vector in sorted(point):
+        match = RUN_DEVICE.fullmatch(vector)
+        if match and match.group(1) not in names:
+            raise Unreadable(f"{raw}: {match.group(1)} is an npn13G2 of the run but not of {netlist}, so the files are not of one circuit")
+
+
 # ---- Device listing --------------------------------------------------------------
 # `show n : ... > FILE` lists the kit's OSDI devices in blocks of up to three:
 # a title line, a device line of names, then one line a parameter. The PSP
@@ -387,6 +423,20 @@ def figures(netlist_text, points, listings):
     }
 
 
+def netlist_text(path):
+    try:
+        with open(path, "rb") as file:
+            data = file.read()
+    except OSError as error:
+        raise Unreadable(f"{path}: {error.strerror}") from None
+    if b"\0" in data:
+        raise Unreadable(f"{path}: a binary file, not a netlist")
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError:
+        raise Unreadable(f"{path}: not a netlist (bytes that are not UTF-8)") from None
+
+
 def main(arguments):
     if len(arguments) == 5:
         netlist, forward, reverse, forward_show, reverse_show = arguments
@@ -403,11 +453,14 @@ def main(arguments):
         )
         return 2
     try:
-        try:
-            text = open(netlist).read()
-        except OSError as error:
-            raise Unreadable(f"{netlist}: {error.strerror}") from None
+        text = netlist_text(netlist)
         points = {"forward": (operating_point(forward), forward), "reverse": (operating_point(reverse), reverse)}
+        hbt_list = hbts(text)
+        for direction, (point, path) in points.items():
+            found, where = direction_of(point, path)
+            if found != direction:
+                raise Unreadable(f"{where}, so it is a {found} run, given as the {direction} raw file")
+            match_devices(hbt_list, point, path, netlist)
         listings = {
             "forward": (device_listing(forward_show), forward_show),
             "reverse": (device_listing(reverse_show), reverse_show),
