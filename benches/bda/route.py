@@ -2,8 +2,9 @@
 # ----------------------------------------------------------------------------
 # route.py  Worst RF route resistance against its budget
 # ----------------------------------------------------------------------------
-"""Usage: route.py ROUTES_CSV REACH_CSV NETLIST, with the routes.csv and
-hbt_reach.csv that `bitwain gds` writes and the netlist that signoff simulates."""
+"""Usage: route.py ROUTES_CSV REACH_CSV NETLIST SCHEMATIC, with the routes.csv
+and hbt_reach.csv that `bitwain gds` writes, the netlist that signoff simulates
+and the schematic netlist (bda.spice) of the same design."""
 
 import math
 import sys
@@ -40,9 +41,12 @@ def read_lines(path):
             return handle.read().split("\n")
     except OSError as error:
         raise Unreadable(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise Unreadable(f"{path}: not UTF-8 text (byte {error.start})") from None
 
 
-def worst_ratio(path):
+def read_routes(path):
+    """The worst ratio of routes.csv, and the line of every row by its route."""
     lines = read_lines(path)
     if lines and lines[-1] == "":
         lines.pop()
@@ -54,6 +58,7 @@ def worst_ratio(path):
         raise Unreadable(f"{path}: no routes after the header")
 
     worst = None
+    rows = {}
     for number_of_line, line in enumerate(lines[1:], start=2):
         where = f"{path}:{number_of_line}"
         fields = line.split(",")
@@ -74,8 +79,163 @@ def worst_ratio(path):
             raise Unreadable(f"{where}: ratio {ratio} is not ohm over budget_ohm ({ohm / budget:.6f})")
         if worst is None or ohm / budget > worst:
             worst = ohm / budget
-    return worst
+        key = route_key(row["net"], row["route"], row["from"], row["to"])
+        if key in rows:
+            raise Unreadable(f"{where}: {describe(key)} is given twice, first at line {rows[key]}")
+        rows[key] = number_of_line
+    return worst, rows
 
+
+# ---- Routes of the design ----------------------------------------------------
+# The set of routes follows route_pins in src/layout/report.rs. A route's ends
+# are pin names, or terminal strips joined by '+', whose order is left open.
+PORTS = ("a_p", "a_n", "b_p", "b_n")
+PORT_ROUTES = (("port_cc", "CC"), ("port_cn", "CN"), ("port_rf", "RF"), ("port_rl", "RL"))
+BASE_ROUTES = (("base_cc", "CC"), ("base_rb", "RB"))
+TERMINALS = {
+    "npn13g2": ("c", "b", "e"),
+    "rppd": ("1", "2"),
+    "cap_cmim": ("plus", "minus"),
+    "sg13_lv_nmos": ("d", "g", "s", "b"),
+    "sg13_lv_pmos": ("d", "g", "s", "b"),
+}
+
+
+def route_key(net, route, start, end):
+    return (net, route, frozenset(start.split("+")), frozenset(end.split("+")))
+
+
+def describe(key):
+    net, route, start, end = key
+    return f"route {route} of {net} from {'+'.join(sorted(start))} to {'+'.join(sorted(end))}"
+
+
+class Device:
+    def __init__(self, name, model, nets, copies):
+        self.name = name
+        self.nets = dict(zip(TERMINALS[model], nets))
+        # the layout draws an npn13G2 of m = 2 as two halves, a and b
+        self.parts = [f"{name}a", f"{name}b"] if copies == 2 else [name]
+        self.model = model
+
+
+def schematic_devices(path):
+    """The devices of the top cell bda of a schematic netlist, in its order."""
+    logical = []
+    for number_of_line, raw in enumerate(read_lines(path), start=1):
+        line = raw.split(";")[0].strip()
+        if line.startswith("+"):
+            if not logical:
+                raise Unreadable(f"{path}:{number_of_line}: continuation with nothing before it")
+            logical[-1][1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            logical.append([number_of_line, line])
+
+    devices, inside, found = [], False, False
+    for number_of_line, line in logical:
+        where = f"{path}:{number_of_line}"
+        words = line.split()
+        card = words[0].lower()
+        if card == ".subckt":
+            inside = len(words) > 1 and words[1] == "bda"
+            if inside and found:
+                raise Unreadable(f"{where}: a second subcircuit bda")
+            found = found or inside
+            continue
+        if card == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if card[0] != "x":
+            raise Unreadable(f"{where}: {words[0]} is no instance of a kit device")
+        positional = [word for word in words[1:] if "=" not in word]
+        model = positional[-1].lower() if positional else ""
+        if model not in TERMINALS:
+            raise Unreadable(f"{where}: {words[0]} is of {model or 'no model'}, which is no kit device of the layout")
+        nets = positional[:-1]
+        if len(nets) < len(TERMINALS[model]):
+            raise Unreadable(f"{where}: {words[0]} gives {len(nets)} of the {len(TERMINALS[model])} nodes of {model}")
+        copies = 1
+        for word in words[1:]:
+            name, _, value = word.partition("=")
+            if name.lower() == "m":
+                if value not in ("1", "2"):
+                    raise Unreadable(f"{where}: {words[0]} has m = {value}, the layout draws m = 1 or 2")
+                copies = int(value)
+        devices.append(Device(words[0][1:], model, nets, copies))
+    if not found:
+        raise Unreadable(f"{path}: no subcircuit bda")
+    return devices
+
+
+def design_routes(path):
+    """Every route that route_pins gives for the schematic."""
+    devices = schematic_devices(path)
+    hbts = [device for device in devices if device.model == "npn13g2"]
+
+    def terminals_on(prefix, net):
+        return [
+            f"{device.name}.{terminal}"
+            for device in devices
+            if device.name.startswith(prefix)
+            for terminal, on in device.nets.items()
+            if on == net
+        ]
+
+    def strips(terminal, net):
+        return "+".join(f"{part}.{terminal}" for device in hbts if device.nets[terminal] == net for part in device.parts)
+
+    routes = []
+    for port in PORTS:
+        node = strips("c", port)
+        if not node:
+            raise Unreadable(f"{path}: port {port} has no npn13G2 collector")
+        routes.append(route_key(port, "port_pin", f"pin {port}", node))
+        for route, prefix in PORT_ROUTES:
+            ends = terminals_on(prefix, port)
+            if not ends:
+                raise Unreadable(f"{path}: port {port} has no {prefix} terminal")
+            routes.extend(route_key(port, route, node, end) for end in ends)
+
+    # core devices, with their collectors on a port
+    core = {device.name: device for device in hbts if device.nets["c"] in PORTS}
+    for base in sorted({device.nets["b"] for device in core.values()}):
+        strip = strips("b", base)
+        for route, prefix in BASE_ROUTES:
+            ends = terminals_on(prefix, base)
+            if not ends:
+                raise Unreadable(f"{path}: base net {base} has no {prefix} terminal")
+            routes.extend(route_key(base, route, end, strip) for end in ends)
+
+    by_emitter = {}
+    for name in sorted(core):
+        by_emitter.setdefault(core[name].nets["e"], []).append(core[name])
+    for net, pair in by_emitter.items():
+        emitters = ["+".join(f"{part}.e" for part in device.parts) for device in pair]
+        resistors = terminals_on("RE", net)
+        if resistors:
+            routes.extend(route_key(net, "emitter", strip, end) for strip in emitters for end in resistors)
+        elif len(pair) == 2:
+            routes.append(route_key(net, "emitter", emitters[0], emitters[1]))
+        else:
+            raise Unreadable(f"{path}: emitter net {net} joins {len(pair)} devices and no RE")
+    return routes
+
+
+def check_routes(rows, routes_path, schematic_path):
+    """routes.csv must hold every route of the design once and no other."""
+    expected = set(design_routes(schematic_path))
+    for key, number_of_line in sorted(rows.items(), key=lambda item: item[1]):
+        if key not in expected:
+            raise Unreadable(f"{routes_path}:{number_of_line}: {describe(key)} is not a route of {schematic_path}")
+    missing = sorted(expected - set(rows), key=describe)
+    if missing:
+        more = f" and {len(missing) - 1} more" if len(missing) > 1 else ""
+        raise Unreadable(f"{routes_path}: no {describe(missing[0])}{more}, which {schematic_path} has")
+
+
+# ---- Simulated netlist -------------------------------------------------------
 
 def spliced(path):
     """The Rhbt_ resistors of a netlist, by name."""
@@ -123,12 +283,13 @@ def check_netlist(reach_path, netlist_path):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: route.py ROUTES_CSV REACH_CSV NETLIST", file=sys.stderr)
+    if len(argv) != 5:
+        print("usage: route.py ROUTES_CSV REACH_CSV NETLIST SCHEMATIC", file=sys.stderr)
         return 2
     try:
         check_netlist(argv[2], argv[3])
-        worst = worst_ratio(argv[1])
+        worst, rows = read_routes(argv[1])
+        check_routes(rows, argv[1], argv[4])
     except Unreadable as error:
         print(f"route.py: {error}", file=sys.stderr)
         return 1

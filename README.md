@@ -105,7 +105,7 @@ The RF wiring is drawn for its resistance. `bitwain size` gives every RF route a
 | base_cc, base_rb | the base plate of Cc, or the base end of Rb, and the base strips of both halves |
 | emitter | the emitter strips of one device and those of the other device of its pair |
 
-The route bench (benches/bda/route.py) prints the worst ratio of resistance to budget, which the row layout_route of signoff/bda.toml holds at 1 or less. It refuses a simulated netlist that does not carry the npn13G2 wires of the same report.
+The route bench (benches/bda/route.py) prints the worst ratio of resistance to budget, which the row layout_route of signoff/bda.toml holds at 1 or less. It refuses a simulated netlist that does not carry the npn13G2 wires of the same report. The bench also derives the routes of the design from the schematic netlist (build/bda/bda.spice) as `bitwain gds` does. These are the port_pin route of each port, one route for each terminal of Cc, Cn, RF or RL on a port and of Cc or Rb on a base net, and one emitter route for each pair, or for each device and Re terminal where an Re is on the emitter net. A routes.csv in which a route is missing, given twice or not of the design is refused.
 
 ## 6. Extracted netlist
 
