@@ -67,6 +67,22 @@ def write_whole(path, lines):
         raise
 
 
+def check_output(path):
+    """Refuses an output path that names a folder or lies in a missing one, ahead of the work."""
+    if os.path.isdir(path):
+        raise InputError(path, None, "cannot be written (it is a folder)")
+    folder = os.path.dirname(os.path.abspath(path))
+    if not os.path.isdir(folder):
+        raise InputError(path, None, f"cannot be written (no folder {folder})")
+
+
+def write_output(path, lines):
+    try:
+        write_whole(path, lines)
+    except OSError as error:
+        raise InputError(path, None, f"cannot be written ({error.strerror})")
+
+
 def parse_number(text, path, line, what):
     try:
         value = float(text)
@@ -425,6 +441,7 @@ def format_ohm(value):
 
 
 def splice(args):
+    check_output(args.out)
     netlist = Netlist(args.netlist)
     places = Places(args.res_ext, args.log)
     halves = read_reach(args.reach)
@@ -477,7 +494,7 @@ def splice(args):
     out.append(netlist.ends_line)
     out.extend(netlist.tail)
 
-    write_whole(args.out, out)
+    write_output(args.out, out)
 
     print(f"largest distance to our node {largest[0] / 1000.0:.3f} um ({largest[1]})")
     print(f"standin: {len(added)} resistors spliced into {len(pairs)} npn13G2, {args.out} written")
@@ -701,7 +718,7 @@ def symmetry(args):
         rest = report[end:] if end is not None else []
         body = report[:start] + section + ([""] + rest if rest else [])
 
-    write_whole(args.report, body)
+    write_output(args.report, body)
     print("\n".join(section))
 
 

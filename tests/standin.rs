@@ -768,6 +768,54 @@ fn old_output_is_kept_after_an_error() {
     assert_eq!(read(&inputs.out()), "old\n");
 }
 
+// ---- Output that cannot be written ----------------------------------------------
+
+fn listing(folder: &Path) -> Vec<String> {
+    let mut names: Vec<String> = fs::read_dir(folder).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
+    names.sort();
+    names
+}
+
+fn assert_one_line_error(run: &Run, file: &Path, message: &str) {
+    assert_error(run, &format!("{}: {message}", file.display()), message);
+    assert_eq!(run.stderr.lines().count(), 1, "{}", run.stderr);
+    assert!(!run.stderr.contains("Traceback"), "{}", run.stderr);
+}
+
+#[test]
+fn out_naming_a_folder_fails() {
+    let inputs = Inputs::new();
+    let folder = inputs.path("standin");
+    fs::create_dir(&folder).unwrap();
+    let before = listing(inputs.dir.path());
+    let run = inputs.splice_to(&folder);
+    assert_one_line_error(&run, &folder, "cannot be written (it is a folder)");
+    assert_eq!(listing(inputs.dir.path()), before);
+    assert!(listing(&folder).is_empty());
+}
+
+#[test]
+fn out_in_a_missing_folder_fails() {
+    let inputs = Inputs::new();
+    let out = inputs.path("absent").join("standin.spice");
+    let before = listing(inputs.dir.path());
+    let run = inputs.splice_to(&out);
+    assert_one_line_error(&run, &out, "cannot be written (no folder");
+    assert_eq!(listing(inputs.dir.path()), before);
+}
+
+#[test]
+fn out_that_the_system_refuses_fails() {
+    // The temporary file's name is longer than the output's, so it exceeds
+    // the 255 bytes of a file name while the output's own name does not.
+    let inputs = Inputs::new();
+    let out = inputs.path(&format!("{}.spice", "s".repeat(244)));
+    let before = listing(inputs.dir.path());
+    let run = inputs.splice_to(&out);
+    assert_one_line_error(&run, &out, "cannot be written (");
+    assert_eq!(listing(inputs.dir.path()), before);
+}
+
 // ---- Symmetry table ------------------------------------------------------------
 
 struct Report {
