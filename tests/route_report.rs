@@ -302,7 +302,7 @@ fn report_files_of_the_sized_case() {
     }
     let netlist = b.dir.join("wires.spice");
     std::fs::write(&netlist, wires.join("\n") + "\n").unwrap();
-    let out = Command::new("python3").arg("benches/bda/route.py").arg(b.dir.join("routes.csv")).arg(b.dir.join("hbt_reach.csv")).arg(&netlist).current_dir(root()).output().unwrap();
+    let out = Command::new("python3").arg("benches/bda/route.py").arg(b.dir.join("routes.csv")).arg(b.dir.join("hbt_reach.csv")).arg(&netlist).arg(b.dir.join("bda.spice")).current_dir(root()).output().unwrap();
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
     let printed: f64 = String::from_utf8_lossy(&out.stdout).trim().strip_prefix("worst_ratio = ").unwrap().parse().unwrap();
     assert!(near(printed, worst, 1e-6));
