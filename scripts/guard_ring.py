@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
 # guard_ring.py  Closed vss substrate ring around every npn13G2
 # ----------------------------------------------------------------------------
-# Run as: klayout -zz -r scripts/guard_ring.py -rd gds=FILE -rd top=CELL
+# Run as: klayout -zz -r scripts/guard_ring.py -rd gds=FILE -rd top=CELL -rd expect=N
 # The kit's technology is not needed, so KLAYOUT_PATH may be left unset.
+# N is the count of npn13G2 that the layout must hold, dummies included.
 
 import os
 import sys
@@ -54,7 +55,7 @@ def fail(message):
 def setting(name):
     value = globals().get(name)
     if value is None or str(value) == "":
-        fail("no %s given (run with -rd gds=FILE -rd top=CELL)" % name)
+        fail("no %s given (run with -rd gds=FILE -rd top=CELL -rd expect=N)" % name)
     return str(value)
 
 
@@ -90,6 +91,10 @@ def encloses(polygon, region):
 # ---- Input ------------------------------------------------------------------
 gds_path = setting("gds")
 top_name = setting("top")
+expect_text = setting("expect")
+if not expect_text or any(c not in "0123456789" for c in expect_text) or int(expect_text) == 0:
+    fail("expect = %r is not a count of npn13G2 above zero" % expect_text)
+expected = int(expect_text)
 
 if not os.path.isfile(gds_path):
     fail("%s: no such file" % gds_path)
@@ -228,5 +233,7 @@ for device in devices:
         print("%s: not enclosed, no p+ ring with Cont and Metal1 around it" % title)
 
 print("guard_ring: %d of %d npn13G2 enclosed by a closed %s ring" % (enclosed, len(devices), SUPPLY))
+if len(devices) != expected:
+    print("guard_ring: the layout holds %d npn13G2, %d expected" % (len(devices), expected))
 sys.stdout.flush()
-os._exit(0 if enclosed == len(devices) else 1)
+os._exit(0 if enclosed == len(devices) == expected else 1)

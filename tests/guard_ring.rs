@@ -79,8 +79,13 @@ fn check_with(args: &[String]) -> Run {
     }
 }
 
+fn check_counted(gds: &Path, top: &str, expect: usize) -> Run {
+    check_with(&[format!("gds={}", gds.display()), format!("top={top}"), format!("expect={expect}")])
+}
+
+/// The check of a case that must hold one npn13G2.
 fn check(gds: &Path, top: &str) -> Run {
-    check_with(&[format!("gds={}", gds.display()), format!("top={top}")])
+    check_counted(gds, top, 1)
 }
 
 /// Why a run is not a pass over exactly `total` npn13G2, or None.
@@ -183,7 +188,7 @@ fn ring_5nm_into_body_fails() {
 
 #[test]
 fn two_hbts_left_enclosed_fails() {
-    let run = check(&case("two_left_enclosed"), "case");
+    let run = check_counted(&case("two_left_enclosed"), "case", 2);
     assert_miss(&run, 1, 2, "no p+ ring");
     let lines: Vec<&str> = run.stdout.lines().collect();
     assert!(lines[0].starts_with("npn13G2 at (0.000,") && lines[0].contains(": enclosed"), "{}", run.stdout);
@@ -192,7 +197,7 @@ fn two_hbts_left_enclosed_fails() {
 
 #[test]
 fn two_hbts_right_enclosed_fails() {
-    let run = check(&case("two_right_enclosed"), "case");
+    let run = check_counted(&case("two_right_enclosed"), "case", 2);
     assert_miss(&run, 1, 2, "no p+ ring");
     let lines: Vec<&str> = run.stdout.lines().collect();
     assert!(lines[0].starts_with("npn13G2 at (0.000,") && lines[0].contains("not enclosed"), "{}", run.stdout);
@@ -257,8 +262,44 @@ fn vss_label_on_no_metal_fails() {
 #[test]
 fn missing_arguments_fail() {
     let gds = case("closed");
-    assert_error(&check_with(&["top=case".to_string()]), "no gds given");
-    assert_error(&check_with(&[format!("gds={}", gds.display())]), "no top given");
+    assert_error(&check_with(&["top=case".to_string(), "expect=1".to_string()]), "no gds given");
+    assert_error(&check_with(&[format!("gds={}", gds.display()), "expect=1".to_string()]), "no top given");
+    assert_error(&check_with(&[format!("gds={}", gds.display()), "top=case".to_string()]), "no expect given");
+}
+
+#[test]
+fn garbled_count_fails() {
+    let gds = case("closed");
+    for expect in ["0", "-1", "1.0", "one", " 1", "\u{b9}"] {
+        let run = check_with(&[format!("gds={}", gds.display()), "top=case".to_string(), format!("expect={expect}")]);
+        assert_error(&run, "is not a count of npn13G2");
+    }
+}
+
+// ---- Expected count ---------------------------------------------------------
+
+fn assert_count_miss(run: &Run, held: usize, expect: usize) {
+    let last = format!("guard_ring: the layout holds {held} npn13G2, {expect} expected");
+    assert_eq!(run.code, Some(1), "expected a count miss:\n{}{}", run.stdout, run.stderr);
+    assert_eq!(run.stdout.lines().last(), Some(last.as_str()), "{}", run.stdout);
+    assert!(run.stdout.contains(&format!("guard_ring: {held} of {held} npn13G2 enclosed")), "{}", run.stdout);
+}
+
+#[test]
+fn count_just_past_either_side_fails() {
+    assert_count_miss(&check_counted(&case("closed"), "case", 2), 1, 2);
+    assert_pass(&check_counted(&case("nested_inner_vss"), "case", 1), 1);
+    assert_count_miss(&check_counted(&case("nested_inner_vss"), "case", 2), 1, 2);
+}
+
+#[test]
+fn two_enclosed_against_one_and_three_fail() {
+    let gds = case("two_left_enclosed");
+    for expect in [1, 3] {
+        let run = check_counted(&gds, "case", expect);
+        assert_eq!(run.code, Some(1), "{}", run.stdout);
+        assert_eq!(run.stdout.lines().last(), Some(format!("guard_ring: the layout holds 2 npn13G2, {expect} expected").as_str()), "{}", run.stdout);
+    }
 }
 
 // ---- BDA --------------------------------------------------------------------
@@ -364,7 +405,7 @@ fn expected_hbts(dir: &Path) -> Result<usize, String> {
 }
 
 struct Bda {
-    _dir: tempfile::TempDir,
+    dir: tempfile::TempDir,
     run: Run,
     expected: usize,
 }
@@ -379,8 +420,8 @@ fn bda() -> &'static Bda {
         bitwain(&["netlist", out, "--corner", "typ"]);
         bitwain(&["gds", out]);
         let expected = expected_hbts(dir.path()).unwrap_or_else(|error| panic!("{error}"));
-        let run = check(&dir.path().join("bda.gds"), "bda");
-        Bda { _dir: dir, run, expected }
+        let run = check_counted(&dir.path().join("bda.gds"), "bda", expected);
+        Bda { dir, run, expected }
     })
 }
 
@@ -399,6 +440,68 @@ fn bda_passes() {
     let bda = bda();
     println!("{} npn13G2 expected from the netlist and the floorplan", bda.expected);
     assert_pass(&bda.run, bda.expected);
+}
+
+/// The count that the Makefile's guard-ring step passes, from scripts/hbt_count.py.
+fn script_count(netlist: &Path, report: &Path) -> Result<usize, String> {
+    let output = Command::new("python3").current_dir(root()).arg("scripts/hbt_count.py").arg(netlist).arg(report).output().expect("python3 runs");
+    if !output.status.success() {
+        return Err(String::from_utf8_lossy(&output.stderr).into_owned());
+    }
+    String::from_utf8_lossy(&output.stdout).trim().parse().map_err(|error| format!("{error}"))
+}
+
+#[test]
+fn script_count_agrees_with_the_floorplan() {
+    let bda = bda();
+    let count = script_count(&bda.dir.path().join("bda.spice"), &bda.dir.path().join("route_report.md"));
+    assert_eq!(count, Ok(bda.expected));
+}
+
+/// `make guard-ring` on a copy of the drawn BDA, after EDIT on its GDS.
+fn make_guard_ring(edit: impl Fn(&mut gds21::GdsLibrary)) -> Output {
+    let bda = bda();
+    let copy = tempfile::tempdir().expect("temporary folder");
+    for name in ["bda.spice", "route_report.md"] {
+        std::fs::copy(bda.dir.path().join(name), copy.path().join(name)).expect("build file copied");
+    }
+    let mut library = gds21::GdsLibrary::load(bda.dir.path().join("bda.gds")).expect("bda.gds reads");
+    edit(&mut library);
+    library.save(copy.path().join("bda.gds")).expect("bda.gds written");
+    Command::new("make")
+        .current_dir(root())
+        .arg("--no-print-directory")
+        .arg("guard-ring")
+        .arg(format!("BUILD={}", copy.path().display()))
+        .output()
+        .expect("make runs")
+}
+
+#[test]
+fn make_step_passes_the_drawn_bda() {
+    let output = make_guard_ring(|_| {});
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{stdout}{}", String::from_utf8_lossy(&output.stderr));
+    let expected = bda().expected;
+    assert!(stdout.contains(&format!("guard_ring: {expected} of {expected} npn13G2 enclosed")), "{stdout}");
+}
+
+#[test]
+fn make_step_fails_with_one_hbt_lost() {
+    let output = make_guard_ring(|library| {
+        let top = library.structs.iter_mut().find(|s| s.name == "bda").expect("top cell bda");
+        let first = top
+            .elems
+            .iter()
+            .position(|element| matches!(element, gds21::GdsElement::GdsStructRef(r) if r.name.starts_with("npn13G2")))
+            .expect("an npn13G2 instance");
+        top.elems.remove(first);
+    });
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let expected = bda().expected;
+    assert!(!output.status.success(), "a layout with one npn13G2 lost passed:\n{stdout}");
+    let line = format!("guard_ring: the layout holds {} npn13G2, {expected} expected", expected - 1);
+    assert!(stdout.contains(&line), "no '{line}' in:\n{stdout}");
 }
 
 #[test]
@@ -476,4 +579,60 @@ fn floorplan_count_without_a_drawn_build_fails() {
     std::fs::copy("tests/cases/design_seed.toml", dir.path().join("design.toml")).expect("design copied");
     let error = floorplan_hbts(dir.path()).unwrap_err();
     assert!(error.contains("leaves_shapes.json"), "{error}");
+}
+
+// ---- Count script on written cases --------------------------------------------
+
+const PLACED: &str = "| npn13G2 | placed |\n|---|---:|\n| devices of the netlist | 6 |\n| dummies | 4 |\n";
+
+fn script_case(netlist: &str, report: &str) -> Result<usize, String> {
+    let dir = tempfile::tempdir().expect("temporary folder");
+    let (netlist_path, report_path) = (dir.path().join("bda.spice"), dir.path().join("route_report.md"));
+    std::fs::write(&netlist_path, netlist).expect("case written");
+    std::fs::write(&report_path, report).expect("case written");
+    script_count(&netlist_path, &report_path)
+}
+
+#[test]
+fn script_count_adds_the_dummies() {
+    assert_eq!(script_case(NETLIST, PLACED), Ok(10));
+    assert_eq!(script_case(&NETLIST.replace("+ m=3", "+ m=1"), &PLACED.replace("| 6 |", "| 4 |")), Ok(8));
+}
+
+#[test]
+fn script_count_with_placed_devices_off_the_netlist_fails() {
+    for placed in ["| 5 |", "| 7 |"] {
+        let error = script_case(NETLIST, &PLACED.replace("| 6 |", placed)).unwrap_err();
+        assert!(error.contains("the floorplan places"), "{error}");
+    }
+}
+
+#[test]
+fn script_count_from_bad_input_fails() {
+    let cases = [
+        (NETLIST.to_string(), String::new(), "no 'devices of the netlist' row"),
+        (NETLIST.to_string(), PLACED.replace("| dummies | 4 |\n", ""), "no 'dummies' row"),
+        (NETLIST.to_string(), format!("{PLACED}| dummies | 4 |\n"), "a second 'dummies' row"),
+        (NETLIST.to_string(), PLACED.replace("| 4 |", "| four |"), "is not a whole number"),
+        (NETLIST.to_string(), PLACED.replace("| 4 |", "| -4 |"), "is not a whole number"),
+        (NETLIST.to_string(), PLACED.replace("| 4 |", "|  |"), "is not a whole number"),
+        (NETLIST.replace(".subckt bda", ".subckt amp"), PLACED.to_string(), "no subcircuit bda"),
+        (NETLIST.replace("npn13G2", "nomodel"), PLACED.to_string(), "no npn13G2 in bda"),
+        (NETLIST.replace("m=2", "m=two"), PLACED.to_string(), "is not a whole number"),
+        (NETLIST.replace("m=2", "m=0"), PLACED.to_string(), "m = 0"),
+    ];
+    for (netlist, report, says) in cases {
+        let error = script_case(&netlist, &report).unwrap_err();
+        assert!(error.contains(says), "no '{says}' in: {error}");
+    }
+    let nested = format!(".subckt pair c e\nXQN c b e vss npn13G2 Nx=1 m=1\n.ends pair\n{}", NETLIST.replace(".ends bda", "XP a_p vss pair\n.ends bda"));
+    assert!(script_case(&nested, PLACED).unwrap_err().contains("a subcircuit inside bda"));
+
+    let dir = tempfile::tempdir().expect("temporary folder");
+    let binary = dir.path().join("binary.spice");
+    std::fs::write(&binary, [0xffu8, 0xfe, 0x00, 0x2a]).expect("case written");
+    let report = dir.path().join("route_report.md");
+    std::fs::write(&report, PLACED).expect("case written");
+    assert!(script_count(&binary, &report).unwrap_err().contains("is not UTF-8 text"));
+    assert!(script_count(&dir.path().join("absent.spice"), &report).unwrap_err().contains("cannot be read"));
 }

@@ -82,6 +82,9 @@ pub struct Report {
     pub reach: Vec<HbtReach>,
     pub nets: Vec<NetTable>,
     pub budgets: bool,
+    /// npn13G2 that the floorplan places for devices of the netlist, and its dummies
+    pub hbts_placed: usize,
+    pub hbt_dummies: usize,
 }
 
 // ---- Shapes and pins --------------------------------------------------------
@@ -307,7 +310,9 @@ pub fn build(network: &Network, plan: &Floorplan, leaves: &BTreeMap<String, Leaf
         };
         nets.push(NetTable { net: net.to_string(), pins: pins.len(), reference, values });
     }
-    Ok(Report { routes: lines, wires, reach, nets, budgets: routes.is_some() })
+    let npn: Vec<_> = plan.placed.iter().filter(|p| leaves.get(&p.leaf).is_some_and(|l| l.kind == "npn")).collect();
+    let hbt_dummies = npn.iter().filter(|p| p.device.is_none()).count();
+    Ok(Report { routes: lines, wires, reach, nets, budgets: routes.is_some(), hbts_placed: npn.len() - hbt_dummies, hbt_dummies })
 }
 
 // ---- Files ------------------------------------------------------------------
@@ -372,6 +377,8 @@ pub fn markdown(report: &Report) -> String {
          to every node of its net's network, with the node's place and the width of the widest piece under it, \
          is written to hbt_reach.csv for the stand-in netlist.\n\n",
     );
+    out.push_str("The floorplan places the following npn13G2, each in a substrate ring.\n\n");
+    let _ = writeln!(out, "| npn13G2 | placed |\n|---|---:|\n| devices of the netlist | {} |\n| dummies | {} |\n", report.hbts_placed, report.hbt_dummies);
     out.push_str("| half | terminal | net | ohm | x (um) | y (um) |\n|---|---|---|---:|---:|---:|\n");
     for w in &report.wires {
         let _ = writeln!(out, "| {} | {} | {} | {:.3} | {:.3} | {:.3} |", w.half, w.terminal, w.net, w.ohm, w.x as f64 / 1000.0, w.y as f64 / 1000.0);
