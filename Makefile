@@ -5,14 +5,14 @@
 SHELL    := /bin/bash
 CARGO    ?= cargo
 SIGNOFF  ?= signoff
-JOBS     ?= 2
+JOBS     ?= $(shell nproc)
 BITWAIN  := target/release/bitwain
 BUILD    := build/bda
 MAGIC_RC := build/signoff/bda.extract.bda/cells/bda/rc
 CORNERS  := typ slow fast
 CONFIGS  := signoff/bda.toml signoff/attenuator.toml
 
-.PHONY: all tool views test guard-ring signoff check pending
+.PHONY: all tool design layout views test guard-ring signoff check pending
 
 all: views
 
@@ -21,13 +21,20 @@ all: views
 tool:
 	$(CARGO) build --release --jobs $(JOBS)
 
+# The steps below stop at design, layout or views, so that a planted fault
+# rebuilds only what its patch reaches. `bitwain size` keeps the netlist,
+# decks and layout while design.toml is unchanged.
+design: tool
+	$(BITWAIN) size --spec specs/bda_2g4.toml --kit ihp-sg13g2 --out $(BUILD)
+	for corner in $(CORNERS); do $(BITWAIN) netlist $(BUILD) --corner $$corner || exit 1; done
+
+layout: design
+	$(BITWAIN) gds $(BUILD)
+
 # The BDA is signed off on the stand-in netlist, Magic's extraction with the
 # npn13G2 wire resistances spliced in. Old extraction output is removed first,
 # so a step that fails never leaves a stale stand-in for signoff to read.
-views: tool
-	$(BITWAIN) size --spec specs/bda_2g4.toml --kit ihp-sg13g2 --out $(BUILD)
-	for corner in $(CORNERS); do $(BITWAIN) netlist $(BUILD) --corner $$corner || exit 1; done
-	$(BITWAIN) gds $(BUILD)
+views: layout
 	rm -rf build/extracted/bda.spice $(MAGIC_RC) $(BUILD)/bda_extracted.spice
 	$(SIGNOFF) extract -D standin= signoff/bda.toml bda
 	python3 scripts/standin.py splice --netlist build/extracted/bda.spice \
@@ -40,12 +47,26 @@ views: tool
 
 # ---- Tests and sign-off ---------------------------------------------------------
 
-test:
-	$(CARGO) test --release --jobs $(JOBS) -- --test-threads=$(JOBS)
+# Every test binary is built first, then the binaries run side by side, one
+# make job each, because the layout tests spend minutes in one thread.
+TESTS := lib $(sort $(basename $(notdir $(wildcard tests/*.rs))))
 
-# The check reads no kit technology, so KLAYOUT_PATH is left unset.
+test:
+	$(CARGO) test --release --jobs $(JOBS) --no-run
+	$(MAKE) --no-print-directory -k -j $(JOBS) --output-sync=target $(addprefix test-,$(TESTS))
+
+test-lib:
+	$(CARGO) test --release --lib --bins -- --test-threads=$(JOBS)
+
+test-%:
+	$(CARGO) test --release --test $* -- --test-threads=$(JOBS)
+
+# The check reads no kit technology, so KLAYOUT_PATH is left unset. It must
+# find every npn13G2 of the netlist and every dummy of the floorplan.
 guard-ring:
-	env -u KLAYOUT_PATH klayout -zz -r scripts/guard_ring.py -rd gds=$(BUILD)/bda.gds -rd top=bda
+	@expect=$$(python3 scripts/hbt_count.py $(BUILD)/bda.spice $(BUILD)/route_report.md) || exit 1; \
+	echo "guard-ring: $$expect npn13G2 expected"; \
+	env -u KLAYOUT_PATH klayout -zz -r scripts/guard_ring.py -rd gds=$(BUILD)/bda.gds -rd top=bda -rd expect=$$expect
 
 # Each configuration must end in SIGNOFF PASS or SIGNOFF OPEN.
 signoff:

@@ -100,12 +100,11 @@ fn the_cargo_home_is_removed_after_a_pass_and_after_a_failure() {
 fn the_readme_names_every_tool_that_ci_requires() {
     let ci = fs::read_to_string(Path::new(ROOT).join(".ci/run")).unwrap();
     let readme = fs::read_to_string(Path::new(ROOT).join("README.md")).unwrap();
-    let list = ci
-        .lines()
-        .find(|line| line.starts_with("for tool in cargo "))
-        .expect(".ci/run: no list of the machine's tools");
-    let tools: Vec<&str> = list.trim_start_matches("for tool in ").trim_end_matches("; do").split_whitespace().collect();
-    assert!(tools.len() >= 6, ".ci/run: tool list not read: {list}");
+    let lists: Vec<&str> = ci.lines().filter(|line| line.starts_with("for tool in ")).collect();
+    assert!(lists.iter().any(|line| line.starts_with("for tool in cargo ")), ".ci/run: no list of the machine's tools");
+    assert!(lists.iter().any(|line| line.starts_with("for tool in make ")), ".ci/run: no list of the Debian packages");
+    let tools: Vec<&str> = lists.iter().flat_map(|list| list.trim_start_matches("for tool in ").trim_end_matches("; do").split_whitespace()).collect();
+    assert!(tools.len() >= 8, ".ci/run: tool lists not read: {lists:?}");
 
     let table: Vec<String> = readme
         .split("## 2. Tools")

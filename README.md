@@ -15,7 +15,17 @@ make
 make check
 ```
 
-`make check` runs `cargo test`, the project's own guard-ring check on build/bda/bda.gds (scripts/guard_ring.py), then `signoff run` on signoff/bda.toml and signoff/attenuator.toml, and prints signoff/pending. It fails when a test fails, when a view can't be built or when a configuration ends in anything but SIGNOFF PASS or SIGNOFF OPEN. CI runs the same through `.ci/run`.
+`make check` runs the views, the tests, the project's own guard-ring check on build/bda/bda.gds (scripts/guard_ring.py), then `signoff run` on signoff/bda.toml and signoff/attenuator.toml, and prints signoff/pending. It fails when a test fails, when a view can't be built or when a configuration ends in anything but SIGNOFF PASS or SIGNOFF OPEN. CI runs the same through `.ci/run`.
+
+Every step uses all cores of the machine unless `JOBS=N` is given: cargo builds with that many jobs, the test binaries run side by side as that many make jobs, and `signoff run -j` shares the cores among its ngspice runs, each of which takes one thread. The views are made in three steps, which a planted fault can stop at, so that it rebuilds only what its patch reaches. The steps are listed in the following table.
+
+| target | runs | writes |
+|---|---|---|
+| `make design` | `cargo build`, `bitwain size`, `bitwain netlist` at typ, slow and fast | build/bda/design.toml, bda.spice, decks/ |
+| `make layout` | `make design`, `bitwain gds` | the layout and the route report |
+| `make views` (`make`) | `make layout`, `signoff extract`, scripts/standin.py | build/bda/bda_extracted.spice |
+
+The guard-ring step is given the count of npn13G2 that the layout must hold, from scripts/hbt_count.py. That count is the npn13G2 of build/bda/bda.spice, each taken m times, plus the dummies of the floorplan from the table of placed npn13G2 in section 2 of the route report. A layout that lost an npn13G2, or holds one too many, fails the step even where every device it holds is enclosed.
 
 ## 2. Tools
 
@@ -23,12 +33,13 @@ The following tools must be installed, with the IHP SG13G2 kit under `$PDK_ROOT/
 
 | tool | use |
 |---|---|
+| GNU Make (make) | runs the build, the tests and sign-off |
 | Rust (cargo) | builds bitwain |
 | ngspice-45 or later | benches; the `sp` analysis needs version 45 |
 | KLayout | PCell leaves of the layout |
 | Magic | R and C extraction, run by signoff (`make views` runs it for the stand-in netlist) |
 | netgen | LVS, run by signoff |
-| Python 3 | the op bench's VCE script, the stand-in netlist and the PMOS fit of the size model (standard library only) |
+| Python 3 (python3) | the op and route benches, the npn13G2 count of the guard-ring step, the stand-in netlist and the PMOS fit of the size model (standard library only) |
 | signoff | sign-off of every block |
 
 `signoff` is the project's sign-off and is not part of this repository. A run ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending, which is the list of what is not met or not built yet.
