@@ -157,7 +157,8 @@ impl Design {
         Ok(())
     }
 
-    /// Reads DIR/design.toml and checks every device against its range.
+    /// Reads DIR/design.toml and checks its block, kit, route budgets and
+    /// every device against its range.
     pub fn load(dir: &Path) -> Result<Design> {
         let path = dir.join("design.toml");
         if !path.is_file() {
@@ -165,9 +166,24 @@ impl Design {
         }
         let text = std::fs::read_to_string(&path).with_context(|| format!("{}: cannot read", path.display()))?;
         let design: Design = toml::from_str(&text).with_context(|| format!("{}: malformed design file", path.display()))?;
+        if !crate::spec::KINDS.contains(&design.block.as_str()) {
+            bail!("{}: block {:?} is not built by bitwain (only {})", path.display(), design.block, crate::spec::KINDS.join(", "));
+        }
         if design.kit != crate::kit::KIT {
             bail!("{}: kit {:?} is not supported (only {})", path.display(), design.kit, crate::kit::KIT);
         }
+
+        // The route report ranks the routes by their share of the budget, and
+        // a zero, negative or NaN budget would rank the worst route as the best.
+        if let Some(routes) = &design.routes {
+            for route in crate::size::Route::ALL {
+                let ohm = route.of(routes);
+                if !(ohm.is_finite() && ohm > 0.0) {
+                    bail!("{}: routes.{} = {ohm} is not a finite budget above 0 ohm", path.display(), route.key());
+                }
+            }
+        }
+
         for corner in design.predicted.keys() {
             crate::kit::corner(corner).with_context(|| format!("{}: [predicted.{corner}]", path.display()))?;
         }

@@ -235,6 +235,29 @@ fn gds_failing_without_klayout_leaves_the_folder_as_found() {
     assert_unchanged(&before, dir.path(), "no klayout");
 }
 
+// ---- Refused designs --------------------------------------------------------------
+
+#[test]
+fn refused_designs_leave_the_folder_as_found() {
+    let cases = [
+        ("design/routes_port_pin_nan.toml", "routes.port_pin_ohm = NaN "),
+        ("design/routes_port_pin_negative.toml", "routes.port_pin_ohm = -0.72 "),
+        ("design/block_lna.toml", "block \"lna\""),
+    ];
+    for (case, needle) in cases {
+        for command in ["netlist", "gds"] {
+            let dir = build_with(Some(case), &["bda.spice", "decks/typ/sp.sp", "bda.gds", "routes.csv"]);
+            let design = dir.path().join("design.toml");
+            let before = snapshot(dir.path());
+            let output = bitwain(&[command, dir.path().to_str().unwrap()], None);
+            let what = format!("{command} {case}");
+            assert_refused(&output, &design, &before, dir.path(), &what);
+            let stderr = String::from_utf8_lossy(&output.stderr);
+            assert!(stderr.contains(needle), "{what}: message does not name {needle:?}: {stderr}");
+        }
+    }
+}
+
 // ---- Read-only folders ------------------------------------------------------------
 
 /// Permissions do not stop root, so the mode of a folder is checked as well.

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// design_inputs.rs  Unknown keys in every table of design.toml
+// design_inputs.rs  Unknown keys, route budgets and block of design.toml
 // ----------------------------------------------------------------------------
 
 use std::path::Path;
@@ -91,4 +91,50 @@ fn predicted_figures_at_an_unknown_corner_are_refused() {
     let build = build_with(&case_text("predicted_unknown_corner.toml"));
     let error = Design::load(build.path()).unwrap_err();
     assert!(format!("{error:#}").contains("tepid"), "{error:#}");
+}
+
+// ---- Route budgets and block -----------------------------------------------
+
+/// every_table.toml with one route budget set to `ohm`.
+fn with_budget(key: &str, ohm: f64) -> tempfile::TempDir {
+    let mut design: toml::Table = toml::from_str(&case_text("every_table.toml")).unwrap();
+    let routes = design["routes"].as_table_mut().unwrap();
+    assert!(routes.contains_key(key), "every_table.toml has no routes.{key}");
+    routes.insert(key.to_string(), toml::Value::Float(ohm));
+    build_with(&toml::to_string(&design).unwrap())
+}
+
+#[test]
+fn route_budgets_must_be_finite_and_above_zero() {
+    let mut misses = Vec::new();
+    for key in bitwain::size::Route::ALL.map(|route| route.key()) {
+        let build = with_budget(key, 1e-12);
+        if let Err(error) = Design::load(build.path()) {
+            misses.push(format!("routes.{key} = 1e-12 was refused: {error:#}"));
+        }
+        for (ohm, shown) in [(0.0, "0"), (-0.72, "-0.72"), (f64::NAN, "NaN"), (f64::INFINITY, "inf"), (f64::NEG_INFINITY, "-inf")] {
+            let build = with_budget(key, ohm);
+            let file = build.path().join("design.toml").display().to_string();
+            let needle = format!("routes.{key} = {shown} ");
+            match Design::load(build.path()) {
+                Ok(_) => misses.push(format!("routes.{key} = {shown} was taken")),
+                Err(error) => {
+                    let text = format!("{error:#}");
+                    if !text.contains(&file) || !text.contains(&needle) {
+                        misses.push(format!("routes.{key} = {shown}: error {text:?} does not name {file} and {needle:?}"));
+                    }
+                }
+            }
+        }
+    }
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
+}
+
+#[test]
+fn block_other_than_the_bda_is_refused() {
+    let build = build_with(&case_text("block_lna.toml"));
+    let error = format!("{:#}", Design::load(build.path()).unwrap_err());
+    let file = build.path().join("design.toml").display().to_string();
+    assert!(error.contains(&file) && error.contains("block \"lna\""), "{error}");
+    assert!(Design::load(build_with(&case_text("block_lna.toml").replace("\"lna\"", "\"bda\"")).path()).is_ok());
 }
