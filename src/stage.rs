@@ -23,6 +23,13 @@ struct Output {
     backup: PathBuf,
 }
 
+/// An earlier output that the commit removes, if it is there.
+struct Removal {
+    kind: Kind,
+    target: PathBuf,
+    backup: PathBuf,
+}
+
 /// A step of the commit that can be undone.
 enum Undo {
     /// The earlier output is at `backup` and goes back to `target`.
@@ -37,6 +44,7 @@ pub struct Stage {
     dir: PathBuf,
     tag: String,
     outputs: Vec<Output>,
+    removals: Vec<Removal>,
     areas: Vec<PathBuf>,
     made: Vec<PathBuf>,
     committed: bool,
@@ -48,28 +56,47 @@ impl Stage {
     /// A stage for the outputs of DIR, named relative to it and committed in
     /// this order. Fails, with nothing written, if a target cannot be written.
     pub fn new(dir: &Path, outputs: &[(&str, Kind)]) -> Result<Stage> {
+        Stage::removing(dir, outputs, &[])
+    }
+
+    /// As `new`, with earlier outputs of DIR that the commit also removes,
+    /// where they exist. They are checked as the targets are, and a failed
+    /// commit puts them back with the rest.
+    pub fn removing(dir: &Path, outputs: &[(&str, Kind)], removals: &[(&str, Kind)]) -> Result<Stage> {
         let tag = format!("bitwain-{}-{}", std::process::id(), STAGES.fetch_add(1, Ordering::Relaxed));
+        let mut names: Vec<&Path> = Vec::new();
         let mut list: Vec<Output> = Vec::new();
-        for (name, kind) in outputs {
+        let mut gone: Vec<Removal> = Vec::new();
+        for (index, (name, kind)) in outputs.iter().chain(removals).enumerate() {
             let name = Path::new(name);
             let plain = name.components().all(|part| matches!(part, Component::Normal(_)));
             let Some(file_name) = name.file_name().filter(|_| plain) else {
                 bail!("{}: an output must be a plain path inside the build folder", name.display());
             };
-            if let Some(other) = list.iter().find(|other| other.name.starts_with(name) || name.starts_with(&other.name)) {
-                bail!("outputs {} and {} overlap", other.name.display(), name.display());
+            if let Some(other) = names.iter().find(|other| other.starts_with(name) || name.starts_with(other)) {
+                bail!("outputs {} and {} overlap", other.display(), name.display());
             }
+            names.push(name);
+
             let target = dir.join(name);
             let parent = target.parent().expect("an output has a parent").to_path_buf();
-            list.push(Output {
-                name: name.to_path_buf(),
-                kind: *kind,
-                staged: parent.join(format!(".{tag}.partial")).join(file_name),
-                backup: parent.join(format!(".{}.{tag}.backup", file_name.to_string_lossy())),
-                target,
-            });
+            let backup = parent.join(format!(".{}.{tag}.backup", file_name.to_string_lossy()));
+            if index < outputs.len() {
+                let staged = parent.join(format!(".{tag}.partial")).join(file_name);
+                list.push(Output { name: name.to_path_buf(), kind: *kind, target, staged, backup });
+            } else {
+                gone.push(Removal { kind: *kind, target, backup });
+            }
         }
-        let stage = Stage { dir: dir.to_path_buf(), tag, outputs: list, areas: Vec::new(), made: Vec::new(), committed: false };
+        let stage = Stage {
+            dir: dir.to_path_buf(),
+            tag,
+            outputs: list,
+            removals: gone,
+            areas: Vec::new(),
+            made: Vec::new(),
+            committed: false,
+        };
         stage.check()?;
         Ok(stage)
     }
@@ -77,20 +104,17 @@ impl Stage {
     // ---- Checks -----------------------------------------------------------------
 
     /// Every failure that can be seen before the first rename: a file or
-    /// folder of the other kind in the way, or a read-only folder. The modes
-    /// are read as well as tried, because root is never refused a write.
+    /// folder of the other kind in the way, a read-only file or a read-only
+    /// folder. The modes are read as well as tried, because root is never
+    /// refused a write.
     fn check(&self) -> Result<()> {
         for output in &self.outputs {
-            check_parent(&output.target)?;
-            match fs::symlink_metadata(&output.target) {
-                Ok(meta) => match output.kind {
-                    Kind::File if meta.is_dir() => bail!("{}: a folder is in the way of the file", output.target.display()),
-                    Kind::Folder if !meta.is_dir() => bail!("{}: a file is in the way of the folder", output.target.display()),
-                    Kind::Folder => check_tree(&output.target)?,
-                    Kind::File => {}
-                },
+            check_target(&output.target, output.kind)?;
+        }
+        for removal in &self.removals {
+            match fs::symlink_metadata(&removal.target) {
                 Err(error) if error.kind() == ErrorKind::NotFound => {}
-                Err(error) => return Err(error).with_context(|| format!("{}: cannot be read", output.target.display())),
+                _ => check_target(&removal.target, removal.kind)?,
             }
         }
         Ok(())
@@ -164,9 +188,10 @@ impl Stage {
 
     // ---- Commit -----------------------------------------------------------------
 
-    /// Checks the targets again, then renames every output into place. If a
-    /// rename fails, the outputs already renamed are put back from their
-    /// backups and the folder is left as it was found.
+    /// Checks the targets again, then renames every output into place and
+    /// moves every removal aside. If a rename fails, the outputs already
+    /// renamed or removed are put back from their backups and the folder is
+    /// left as it was found.
     pub fn commit(self) -> Result<()> {
         self.check()?;
         self.commit_checked()
@@ -198,29 +223,27 @@ impl Stage {
         }
 
         let mut undo: Vec<Undo> = Vec::new();
-        for (index, output) in self.outputs.iter().enumerate() {
-            if let Err(error) = place(output, linked.contains(&index), &mut undo) {
-                let restored: Vec<PathBuf> = undo
-                    .iter()
-                    .filter_map(|step| match step {
-                        Undo::Restore { backup, .. } => Some(backup.clone()),
-                        Undo::Remove { .. } => None,
-                    })
-                    .collect();
-                for &other in &linked {
-                    if !restored.contains(&self.outputs[other].backup) {
-                        let _ = fs::remove_file(&self.outputs[other].backup);
-                    }
+        if let Err(error) = self.rename_all(&linked, &mut undo) {
+            let restored: Vec<PathBuf> = undo
+                .iter()
+                .filter_map(|step| match step {
+                    Undo::Restore { backup, .. } => Some(backup.clone()),
+                    Undo::Remove { .. } => None,
+                })
+                .collect();
+            for &other in &linked {
+                if !restored.contains(&self.outputs[other].backup) {
+                    let _ = fs::remove_file(&self.outputs[other].backup);
                 }
-                if undo.is_empty() {
-                    return Err(error);
-                }
-                let failures = roll_back(&undo);
-                if failures.is_empty() {
-                    bail!("{error:#}. The outputs already renamed were put back");
-                }
-                bail!("{error:#}. Putting back the outputs already renamed failed at {}", failures.join(", "));
             }
+            if undo.is_empty() {
+                return Err(error);
+            }
+            let failures = roll_back(&undo);
+            if failures.is_empty() {
+                bail!("{error:#}. The outputs already renamed or removed were put back");
+            }
+            bail!("{error:#}. Putting back the outputs already renamed or removed failed at {}", failures.join(", "));
         }
 
         self.committed = true;
@@ -231,6 +254,17 @@ impl Stage {
                     eprintln!("bitwain: warning: {}: the earlier output could not be removed: {error}", backup.display());
                 }
             }
+        }
+        Ok(())
+    }
+
+    /// Every rename of the commit, outputs first, noting how to undo each.
+    fn rename_all(&self, linked: &[usize], undo: &mut Vec<Undo>) -> Result<()> {
+        for (index, output) in self.outputs.iter().enumerate() {
+            place(output, linked.contains(&index), undo)?;
+        }
+        for removal in &self.removals {
+            set_aside(removal, undo)?;
         }
         Ok(())
     }
@@ -271,6 +305,23 @@ fn check_parent(target: &Path) -> Result<()> {
     Ok(())
 }
 
+/// A target that exists must be of its kind, and writable by its mode.
+fn check_target(target: &Path, kind: Kind) -> Result<()> {
+    check_parent(target)?;
+    match fs::symlink_metadata(target) {
+        Ok(meta) => match kind {
+            Kind::File if meta.is_dir() => bail!("{}: a folder is in the way of the file", target.display()),
+            Kind::File if meta.permissions().readonly() => bail!("{}: the file is read-only", target.display()),
+            Kind::Folder if !meta.is_dir() => bail!("{}: a file is in the way of the folder", target.display()),
+            Kind::Folder => check_tree(target)?,
+            Kind::File => {}
+        },
+        Err(error) if error.kind() == ErrorKind::NotFound => {}
+        Err(error) => return Err(error).with_context(|| format!("{}: cannot be read", target.display())),
+    }
+    Ok(())
+}
+
 /// A folder to be replaced must have no read-only folder in it.
 fn check_tree(folder: &Path) -> Result<()> {
     let meta = fs::symlink_metadata(folder).with_context(|| format!("{}: cannot be read", folder.display()))?;
@@ -306,6 +357,18 @@ fn place(output: &Output, backed_up: bool, undo: &mut Vec<Undo>) -> Result<()> {
             undo.push(Undo::Remove { target, kind: Kind::Folder });
         }
     }
+    Ok(())
+}
+
+/// Moves an earlier output aside, to be deleted once the commit is done.
+fn set_aside(removal: &Removal, undo: &mut Vec<Undo>) -> Result<()> {
+    match fs::symlink_metadata(&removal.target) {
+        Ok(_) => {}
+        Err(error) if error.kind() == ErrorKind::NotFound => return Ok(()),
+        Err(error) => return Err(error).with_context(|| format!("{}: cannot be read", removal.target.display())),
+    }
+    fs::rename(&removal.target, &removal.backup).with_context(|| format!("{}: cannot remove", removal.target.display()))?;
+    undo.push(Undo::Restore { backup: removal.backup.clone(), target: removal.target.clone(), kind: removal.kind });
     Ok(())
 }
 
@@ -460,6 +523,81 @@ mod tests {
         assert!(stage.folder("a").is_err());
     }
 
+    #[test]
+    fn read_only_file_is_found_before_anything_is_written() {
+        let dir = earlier();
+        let path = dir.path().join("a.txt");
+        fs::set_permissions(&path, fs::Permissions::from_mode(0o444)).unwrap();
+        let before = snapshot(dir.path());
+        let error = Stage::new(dir.path(), &OUTPUTS).err().expect("a read-only a.txt is refused");
+        assert_eq!(format!("{error:#}"), format!("{}: the file is read-only", path.display()));
+        assert_eq!(snapshot(dir.path()), before);
+    }
+
+    // ---- Removals ---------------------------------------------------------------
+
+    const REMOVALS: [(&str, Kind); 3] = [("old.txt", Kind::File), ("sub/gone", Kind::Folder), ("absent.txt", Kind::File)];
+
+    /// The earlier build folder with an old.txt and a full sub/gone to remove.
+    fn earlier_with_removals() -> tempfile::TempDir {
+        let dir = earlier();
+        fs::write(dir.path().join("old.txt"), "old\n").unwrap();
+        fs::create_dir_all(dir.path().join("sub/gone/deep")).unwrap();
+        fs::write(dir.path().join("sub/gone/deep/x"), "old x\n").unwrap();
+        dir
+    }
+
+    fn staged_with_removals(dir: &Path) -> Stage {
+        let mut stage = Stage::removing(dir, &OUTPUTS, &REMOVALS).unwrap();
+        stage.write("a.txt", "new a\n").unwrap();
+        stage.folder("sub/b").unwrap();
+        stage.write("c.txt", "new c\n").unwrap();
+        stage
+    }
+
+    #[test]
+    fn commit_removes_the_listed_outputs_that_exist() {
+        let dir = earlier_with_removals();
+        staged_with_removals(dir.path()).commit().unwrap();
+        let names: Vec<String> = snapshot(dir.path()).keys().map(|name| name.display().to_string()).collect();
+        assert_eq!(names, ["a.txt", "c.txt", "sub", "sub/b", "sub/keep"]);
+    }
+
+    #[test]
+    fn removals_are_checked_as_the_outputs_are() {
+        type Block = fn(&Path);
+        let cases: [(&str, &str, Block); 4] = [
+            ("old.txt", "the file is read-only", |path| fs::set_permissions(path, fs::Permissions::from_mode(0o444)).unwrap()),
+            ("sub/gone/deep", "the folder is read-only", |path| fs::set_permissions(path, fs::Permissions::from_mode(0o555)).unwrap()),
+            ("sub/gone", "a file is in the way of the folder", |path| {
+                fs::remove_dir_all(path).unwrap();
+                fs::write(path, "in the way\n").unwrap();
+            }),
+            ("old.txt", "a folder is in the way of the file", |path| {
+                fs::remove_file(path).unwrap();
+                fs::create_dir(path).unwrap();
+            }),
+        ];
+        for (blocked, message, block) in cases {
+            let dir = earlier_with_removals();
+            let path = dir.path().join(blocked);
+            block(&path);
+            let before = snapshot(dir.path());
+            let error = Stage::removing(dir.path(), &OUTPUTS, &REMOVALS).err().unwrap_or_else(|| panic!("{blocked}: not refused"));
+            assert_eq!(format!("{error:#}"), format!("{}: {message}", path.display()));
+            assert_eq!(snapshot(dir.path()), before, "{blocked}");
+            fs::set_permissions(&path, fs::Permissions::from_mode(0o755)).unwrap();
+        }
+    }
+
+    #[test]
+    fn removals_overlapping_the_outputs_are_refused() {
+        let dir = tempfile::tempdir().unwrap();
+        assert!(Stage::removing(dir.path(), &[("a", Kind::File)], &[("a", Kind::File)]).is_err());
+        assert!(Stage::removing(dir.path(), &[("sub/b", Kind::File)], &[("sub", Kind::Folder)]).is_err());
+        assert!(Stage::removing(dir.path(), &[("a", Kind::File)], &[("../a", Kind::File)]).is_err());
+    }
+
     // ---- Rename failing part way ------------------------------------------------
 
     /// A folder put at c.txt after the check makes its rename fail, after
@@ -494,6 +632,25 @@ mod tests {
         let error = stage.commit_checked().unwrap_err();
         let text = format!("{error:#}");
         assert!(text.contains("sub/b: cannot move the old folder aside") && text.contains("put back"), "{text}");
+        fs::remove_dir_all(&backup).unwrap();
+        assert_eq!(snapshot(dir.path()), found);
+    }
+
+    /// A full folder at the backup name of sub/gone, put there after the
+    /// check, stops its removal after every output is in place and old.txt
+    /// is moved aside.
+    #[test]
+    fn removal_failing_puts_back_every_output_and_removal() {
+        let dir = earlier_with_removals();
+        let found = snapshot(dir.path());
+        let stage = staged_with_removals(dir.path());
+        stage.check().unwrap();
+        let backup = dir.path().join(format!("sub/.gone.{}.backup", stage.tag));
+        fs::create_dir(&backup).unwrap();
+        fs::write(backup.join("keep"), "in the way\n").unwrap();
+        let error = stage.commit_checked().unwrap_err();
+        let text = format!("{error:#}");
+        assert!(text.contains("sub/gone: cannot remove") && text.contains("put back"), "{text}");
         fs::remove_dir_all(&backup).unwrap();
         assert_eq!(snapshot(dir.path()), found);
     }

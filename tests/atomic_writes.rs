@@ -258,6 +258,34 @@ fn refused_designs_leave_the_folder_as_found() {
     }
 }
 
+// ---- Read-only files --------------------------------------------------------------
+
+/// Permissions do not stop root, so the mode of a target file is read.
+#[test]
+fn read_only_files_are_refused_before_any_write() {
+    let mut cases: Vec<(&str, &str)> = SIZE_OUTPUTS.iter().map(|name| ("size", *name)).collect();
+    cases.push(("netlist", "bda.spice"));
+    cases.extend(GDS_OUTPUTS.iter().map(|name| ("gds", *name)));
+    for (command, blocked) in cases {
+        let dir = match command {
+            "size" => build_with(None, &SIZE_OUTPUTS),
+            "netlist" => netlist_build(),
+            _ => build_with(Some("design_seed.toml"), &GDS_OUTPUTS),
+        };
+        let target = dir.path().join(blocked);
+        fs::set_permissions(&target, fs::Permissions::from_mode(0o444)).unwrap();
+        let before = snapshot(dir.path());
+        let output = match command {
+            "size" => run(&size_args(dir.path()), None),
+            "netlist" => bitwain(&["netlist", dir.path().to_str().unwrap(), "--corner", "typ"], None),
+            _ => bitwain(&["gds", dir.path().to_str().unwrap()], None),
+        };
+        let what = format!("{command} {blocked}");
+        assert_refused(&output, &target, &before, dir.path(), &what);
+        assert!(String::from_utf8_lossy(&output.stderr).contains("read-only"), "{what}");
+    }
+}
+
 // ---- Read-only folders ------------------------------------------------------------
 
 /// Permissions do not stop root, so the mode of a folder is checked as well.
