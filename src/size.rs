@@ -2279,12 +2279,47 @@ pub fn run(spec_path: &Path, kit_name: &str, out: &Path) -> Result<()> {
     write_all(out, &[("design.toml", text), ("size_report.md", report)])
 }
 
-/// Stages every file, then renames them all in place or none.
+/// Stages every file, then renames them all in place or none. A design.toml
+/// that differs from the one in OUT takes the outputs made from the earlier
+/// design away in the same commit.
 fn write_all(out: &Path, files: &[(&str, String)]) -> Result<()> {
     let names: Vec<(&str, Kind)> = files.iter().map(|(name, _)| (*name, Kind::File)).collect();
-    let mut stage = Stage::new(out, &names)?;
+
+    // earlier design
+    let design = out.join("design.toml");
+    let earlier = match std::fs::read(&design) {
+        Ok(bytes) => Some(bytes),
+        Err(_) if !design.is_file() => None,
+        Err(error) => return Err(error).with_context(|| format!("{}: cannot read", design.display())),
+    };
+    let same = files.iter().any(|(name, text)| *name == "design.toml" && earlier.as_deref() == Some(text.as_bytes()));
+
+    // Outputs of the later steps, with the stand-in netlist that `make views`
+    // writes into the build folder. One that cannot be looked up is listed
+    // too, so the stage reports it.
+    let mut derived = vec![(crate::netlist::NETLIST_FILE, Kind::File), ("decks", Kind::Folder)];
+    derived.extend(crate::layout::OUTPUTS.map(|name| (name, Kind::File)));
+    derived.push(("bda_extracted.spice", Kind::File));
+    let removals: Vec<(&str, Kind)> = match same {
+        true => Vec::new(),
+        false => derived
+            .into_iter()
+            .filter(|(name, _)| !matches!(std::fs::symlink_metadata(out.join(name)), Err(error) if error.kind() == std::io::ErrorKind::NotFound))
+            .collect(),
+    };
+
+    let mut stage = Stage::removing(out, &names, &removals)?;
     for (name, text) in files {
         stage.write(name, text)?;
     }
-    stage.commit()
+    stage.commit()?;
+
+    if !removals.is_empty() {
+        let list: Vec<String> = removals
+            .iter()
+            .map(|(name, kind)| if *kind == Kind::Folder { format!("{name}/") } else { name.to_string() })
+            .collect();
+        println!("bitwain size: removed the outputs of the earlier design from {}: {}", out.display(), list.join(", "));
+    }
+    Ok(())
 }

@@ -235,6 +235,64 @@ fn gds_failing_without_klayout_leaves_the_folder_as_found() {
     assert_unchanged(&before, dir.path(), "no klayout");
 }
 
+// ---- Outputs of an earlier design ------------------------------------------------
+
+const DERIVED: [&str; 13] = [
+    "bda.spice", "decks/typ/.spiceinit", "decks/typ/sp.sp", "decks/slow/sp.sp",
+    "leaves.json", "leaves.gds", "leaves_shapes.json", "bda.gds",
+    "route_report.md", "routes.csv", "hbt_wires.csv", "hbt_reach.csv",
+    "bda_extracted.spice",
+];
+
+/// A build folder of the seed design with every output made from it, which
+/// `bitwain size` of another design must remove.
+fn derived_build() -> tempfile::TempDir {
+    build_with(Some("design_seed.toml"), &DERIVED)
+}
+
+#[test]
+fn size_with_a_blocked_earlier_output_leaves_the_folder_as_found() {
+    type Block = fn(&Path);
+    let read_only: Block = |path| fs::set_permissions(path, fs::Permissions::from_mode(0o444)).unwrap();
+    let cases: [(&str, Block); 6] = [
+        ("bda.spice", read_only),
+        ("bda.gds", read_only),
+        ("bda_extracted.spice", read_only),
+        ("bda.spice", block_with_folder),
+        ("decks", |path| {
+            fs::remove_dir_all(path).unwrap();
+            write(path, "in the way\n");
+        }),
+        ("decks/typ", |path| fs::set_permissions(path, fs::Permissions::from_mode(0o555)).unwrap()),
+    ];
+    for (blocked, block) in cases {
+        let dir = derived_build();
+        let target = dir.path().join(blocked);
+        block(&target);
+        let before = snapshot(dir.path());
+        let output = run(&size_args(dir.path()), None);
+        assert_refused(&output, &target, &before, dir.path(), blocked);
+        if target.is_dir() {
+            fs::set_permissions(&target, fs::Permissions::from_mode(0o755)).unwrap();
+        }
+    }
+}
+
+/// The decks folder cannot be moved aside, so design.toml, size_report.md
+/// and bda.spice, already renamed or moved, must be put back.
+#[test]
+fn size_failing_while_removing_puts_back_the_new_outputs() {
+    let dir = derived_build();
+    let target = dir.path().join("decks");
+    let before = snapshot(dir.path());
+    let output = {
+        let _frozen = Immutable::new(&target);
+        run(&size_args(dir.path()), None)
+    };
+    assert_refused(&output, &target, &before, dir.path(), "decks immutable");
+    assert!(String::from_utf8_lossy(&output.stderr).contains("put back"), "the failure came before the renames");
+}
+
 // ---- Refused designs --------------------------------------------------------------
 
 #[test]

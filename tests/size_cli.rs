@@ -130,3 +130,87 @@ fn size_writes_design_and_report() {
     let hidden: Vec<String> = std::fs::read_dir(&out).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).filter(|name| name.starts_with('.')).collect();
     assert!(hidden.is_empty(), "staging left {hidden:?}");
 }
+
+// ---- Outputs of an earlier design -------------------------------------------
+
+/// Every output that the later steps make from design.toml, with the
+/// stand-in netlist of `make views`.
+const DERIVED: [&str; 13] = [
+    "bda.spice", "decks/typ/.spiceinit", "decks/typ/sp.sp", "decks/slow/sp.sp",
+    "leaves.json", "leaves.gds", "leaves_shapes.json", "bda.gds",
+    "route_report.md", "routes.csv", "hbt_wires.csv", "hbt_reach.csv",
+    "bda_extracted.spice",
+];
+
+fn write_derived(out: &Path) {
+    for name in DERIVED.iter().chain(&["notes.md"]) {
+        let path = out.join(name);
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(&path, format!("earlier {name}\n")).unwrap();
+    }
+}
+
+fn size_into(out: &Path) -> String {
+    let run = bitwain(&["size", "--spec", "tests/cases/spec_good.toml", "--kit", "ihp-sg13g2", "--out", out.to_str().unwrap()]);
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    String::from_utf8_lossy(&run.stdout).into_owned()
+}
+
+/// Names in OUT, hidden ones included, below folders too.
+fn names_in(out: &Path) -> Vec<String> {
+    let mut found = Vec::new();
+    let mut pending = vec![out.to_path_buf()];
+    while let Some(folder) = pending.pop() {
+        for entry in std::fs::read_dir(&folder).unwrap() {
+            let path = entry.unwrap().path();
+            found.push(path.strip_prefix(out).unwrap().display().to_string());
+            if path.is_dir() {
+                pending.push(path);
+            }
+        }
+    }
+    found.sort();
+    found
+}
+
+#[test]
+fn size_removes_the_outputs_of_another_or_unknown_design() {
+    for earlier in [Some("design_seed.toml"), None] {
+        let scratch = tempfile::tempdir().unwrap();
+        let out = scratch.path();
+        write_derived(out);
+        if let Some(name) = earlier {
+            std::fs::copy(case(name), out.join("design.toml")).unwrap();
+        }
+        let stdout = size_into(out);
+        assert_eq!(names_in(out), ["design.toml", "notes.md", "size_report.md"], "{earlier:?}");
+        assert_eq!(std::fs::read_to_string(out.join("notes.md")).unwrap(), "earlier notes.md\n");
+        let line = format!("bitwain size: removed the outputs of the earlier design from {}: bda.spice, decks/, ", out.display());
+        assert!(stdout.contains(&line) && stdout.trim_end().ends_with(", bda_extracted.spice"), "{earlier:?}: {stdout}");
+        assert_eq!(stdout.lines().count(), 1, "{stdout}");
+    }
+}
+
+#[test]
+fn size_keeps_the_outputs_of_the_same_design_and_only_those() {
+    let scratch = tempfile::tempdir().unwrap();
+    let out = scratch.path();
+    size_into(out);
+    write_derived(out);
+    let found = names_in(out);
+    let stdout = size_into(out);
+    assert!(stdout.is_empty(), "{stdout}");
+    assert_eq!(names_in(out), found);
+    for name in DERIVED {
+        assert_eq!(std::fs::read_to_string(out.join(name)).unwrap(), format!("earlier {name}\n"));
+    }
+
+    // one byte more in design.toml
+    let design = out.join("design.toml");
+    let text = std::fs::read_to_string(&design).unwrap();
+    std::fs::write(&design, format!("{text}\n")).unwrap();
+    let stdout = size_into(out);
+    assert!(stdout.contains("removed the outputs of the earlier design"), "{stdout}");
+    assert_eq!(names_in(out), ["design.toml", "notes.md", "size_report.md"]);
+    assert_eq!(std::fs::read_to_string(&design).unwrap(), text);
+}
