@@ -107,7 +107,13 @@ pub fn standalone(name: &str, body: &str, corner: &Corner, cell: &Cell, netlist:
 
 /// The committed bench bodies, NAME.sp in name order.
 pub fn bench_bodies(benches: &Path) -> Result<Vec<(String, String)>> {
-    let entries = fs::read_dir(benches).with_context(|| format!("{}: cannot list the benches", benches.display()))?;
+    let entries = match fs::read_dir(benches) {
+        Ok(entries) => entries,
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => {
+            bail!("{}: bench folder not found (run bitwain from the project root)", benches.display())
+        }
+        Err(error) => return Err(error).with_context(|| format!("{}: cannot list the benches", benches.display())),
+    };
     let mut paths: Vec<PathBuf> = entries
         .filter_map(|entry| entry.ok().map(|entry| entry.path()))
         .filter(|path| path.extension().is_some_and(|ext| ext == "sp"))

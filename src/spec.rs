@@ -74,8 +74,12 @@ pub const BENCH_Z_DIFF_OHM: f64 = 100.0;
 impl Spec {
     /// Reads and checks a specification file; every error names the file.
     pub fn load(path: &Path) -> Result<Spec> {
-        if !path.is_file() {
-            bail!("{}: no such specification file", path.display());
+        match std::fs::metadata(path) {
+            Ok(meta) if meta.is_file() => {}
+            Ok(meta) if meta.is_dir() => bail!("{}: is a folder, not a specification file", path.display()),
+            Ok(_) => bail!("{}: is not a regular file", path.display()),
+            Err(error) if error.kind() == std::io::ErrorKind::NotFound => bail!("{}: no such specification file", path.display()),
+            Err(error) => return Err(error).with_context(|| format!("{}: cannot be read", path.display())),
         }
         let text = std::fs::read_to_string(path).with_context(|| format!("{}: cannot read", path.display()))?;
         Spec::parse(&text).with_context(|| format!("{}: malformed specification", path.display()))

@@ -316,6 +316,24 @@ fn refused_designs_leave_the_folder_as_found() {
     }
 }
 
+// ---- Outside the project root ----------------------------------------------------
+
+#[test]
+fn netlist_outside_the_project_root_says_where_to_run() {
+    let dir = netlist_build();
+    let elsewhere = tempfile::tempdir().unwrap();
+    let before = snapshot(dir.path());
+    let output = Command::new(env!("CARGO_BIN_EXE_bitwain"))
+        .current_dir(elsewhere.path())
+        .args(["netlist", dir.path().to_str().unwrap(), "--corner", "typ"])
+        .output()
+        .expect("bitwain runs");
+    assert_refused(&output, Path::new("benches/bda"), &before, dir.path(), "netlist elsewhere");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains("run bitwain from the project root"), "{stderr}");
+    assert_eq!(fs::read_dir(elsewhere.path()).unwrap().count(), 0);
+}
+
 // ---- Read-only files --------------------------------------------------------------
 
 /// Permissions do not stop root, so the mode of a target file is read.

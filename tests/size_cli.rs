@@ -48,6 +48,13 @@ fn missing_specification_is_refused() {
 }
 
 #[test]
+fn specification_that_is_not_a_file_is_named_for_what_it_is() {
+    refused(Path::new("tests/cases/spec"), "ihp-sg13g2", "tests/cases/spec: is a folder, not a specification file");
+    refused(Path::new("/dev/null"), "ihp-sg13g2", "/dev/null: is not a regular file");
+    refused(&case("spec_not_there.toml"), "ihp-sg13g2", "spec_not_there.toml: no such specification file");
+}
+
+#[test]
 fn garbled_specification_is_refused() {
     refused(&case("spec_garbled.toml"), "ihp-sg13g2", "spec_garbled.toml");
 }
