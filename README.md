@@ -46,7 +46,11 @@ The commands of bitwain are listed in the following table. Each reads and writes
 | `bitwain lef DIR` | not built yet, exits non-zero |
 | `bitwain sheet DIR` | not built yet, exits non-zero |
 
-A command writes all of its outputs or none of them. The outputs are first written into a hidden staging folder beside their targets (.bitwain-PID-N.partial) and are renamed into place only when every one is written. A target of the wrong kind (a folder where a file goes, or the reverse) or a read-only folder is refused before anything is renamed, for root as well. If a rename still fails, the outputs already renamed are put back from backups taken before, so a failed command leaves the build folder as it found it. A process that is killed can leave its staging folder behind, and it may be removed by hand.
+The commands are run from the project root, because `bitwain netlist` reads the benches in benches/bda and `bitwain gds` runs scripts/leaves.py. `bitwain netlist` and `bitwain gds` read DIR/design.toml and refuse it if its block is not bda or if a budget of its [routes] table is not a finite number above 0 ohm. The error names the file and the value.
+
+A command writes all of its outputs or none of them. The outputs are first written into a hidden staging folder beside their targets (.bitwain-PID-N.partial) and are renamed into place only when every one is written. A target of the wrong kind (a folder where a file goes, or the reverse), a read-only file or a read-only folder is refused before anything is renamed, for root as well. If a rename still fails, the outputs already renamed are put back from backups taken before, so a failed command leaves the build folder as it found it. A process that is killed can leave its staging folder behind, and it may be removed by hand.
+
+When the new design.toml of `bitwain size` differs from the one in DIR, or DIR holds none, the outputs made from the earlier design are removed in the same commit. These are bda.spice, decks/, every output of `bitwain gds` and the stand-in netlist bda_extracted.spice that `make views` writes. The command prints one line that names the outputs it removed. The removed outputs are checked as the targets are, and a failed commit puts them back with the rest. A design.toml equal byte for byte to the earlier one keeps these outputs, because the Makefile runs `bitwain size` on every build.
 
 The corner names are typ, slow and fast, and the crossings slow_cold, fast_hot_low, res_low_hbt_slow and res_high_hbt_fast. `bitwain netlist` also takes the options in the following table, each of which replaces one field of the corner named by `--corner` (typ when none is given).
 
