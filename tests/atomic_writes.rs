@@ -235,6 +235,133 @@ fn gds_failing_without_klayout_leaves_the_folder_as_found() {
     assert_unchanged(&before, dir.path(), "no klayout");
 }
 
+// ---- Outputs of an earlier design ------------------------------------------------
+
+const DERIVED: [&str; 13] = [
+    "bda.spice", "decks/typ/.spiceinit", "decks/typ/sp.sp", "decks/slow/sp.sp",
+    "leaves.json", "leaves.gds", "leaves_shapes.json", "bda.gds",
+    "route_report.md", "routes.csv", "hbt_wires.csv", "hbt_reach.csv",
+    "bda_extracted.spice",
+];
+
+/// A build folder of the seed design with every output made from it, which
+/// `bitwain size` of another design must remove.
+fn derived_build() -> tempfile::TempDir {
+    build_with(Some("design_seed.toml"), &DERIVED)
+}
+
+#[test]
+fn size_with_a_blocked_earlier_output_leaves_the_folder_as_found() {
+    type Block = fn(&Path);
+    let read_only: Block = |path| fs::set_permissions(path, fs::Permissions::from_mode(0o444)).unwrap();
+    let cases: [(&str, Block); 6] = [
+        ("bda.spice", read_only),
+        ("bda.gds", read_only),
+        ("bda_extracted.spice", read_only),
+        ("bda.spice", block_with_folder),
+        ("decks", |path| {
+            fs::remove_dir_all(path).unwrap();
+            write(path, "in the way\n");
+        }),
+        ("decks/typ", |path| fs::set_permissions(path, fs::Permissions::from_mode(0o555)).unwrap()),
+    ];
+    for (blocked, block) in cases {
+        let dir = derived_build();
+        let target = dir.path().join(blocked);
+        block(&target);
+        let before = snapshot(dir.path());
+        let output = run(&size_args(dir.path()), None);
+        assert_refused(&output, &target, &before, dir.path(), blocked);
+        if target.is_dir() {
+            fs::set_permissions(&target, fs::Permissions::from_mode(0o755)).unwrap();
+        }
+    }
+}
+
+/// The decks folder cannot be moved aside, so design.toml, size_report.md
+/// and bda.spice, already renamed or moved, must be put back.
+#[test]
+fn size_failing_while_removing_puts_back_the_new_outputs() {
+    let dir = derived_build();
+    let target = dir.path().join("decks");
+    let before = snapshot(dir.path());
+    let output = {
+        let _frozen = Immutable::new(&target);
+        run(&size_args(dir.path()), None)
+    };
+    assert_refused(&output, &target, &before, dir.path(), "decks immutable");
+    assert!(String::from_utf8_lossy(&output.stderr).contains("put back"), "the failure came before the renames");
+}
+
+// ---- Refused designs --------------------------------------------------------------
+
+#[test]
+fn refused_designs_leave_the_folder_as_found() {
+    let cases = [
+        ("design/routes_port_pin_nan.toml", "routes.port_pin_ohm = NaN "),
+        ("design/routes_port_pin_negative.toml", "routes.port_pin_ohm = -0.72 "),
+        ("design/block_lna.toml", "block \"lna\""),
+    ];
+    for (case, needle) in cases {
+        for command in ["netlist", "gds"] {
+            let dir = build_with(Some(case), &["bda.spice", "decks/typ/sp.sp", "bda.gds", "routes.csv"]);
+            let design = dir.path().join("design.toml");
+            let before = snapshot(dir.path());
+            let output = bitwain(&[command, dir.path().to_str().unwrap()], None);
+            let what = format!("{command} {case}");
+            assert_refused(&output, &design, &before, dir.path(), &what);
+            let stderr = String::from_utf8_lossy(&output.stderr);
+            assert!(stderr.contains(needle), "{what}: message does not name {needle:?}: {stderr}");
+        }
+    }
+}
+
+// ---- Outside the project root ----------------------------------------------------
+
+#[test]
+fn netlist_outside_the_project_root_says_where_to_run() {
+    let dir = netlist_build();
+    let elsewhere = tempfile::tempdir().unwrap();
+    let before = snapshot(dir.path());
+    let output = Command::new(env!("CARGO_BIN_EXE_bitwain"))
+        .current_dir(elsewhere.path())
+        .args(["netlist", dir.path().to_str().unwrap(), "--corner", "typ"])
+        .output()
+        .expect("bitwain runs");
+    assert_refused(&output, Path::new("benches/bda"), &before, dir.path(), "netlist elsewhere");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains("run bitwain from the project root"), "{stderr}");
+    assert_eq!(fs::read_dir(elsewhere.path()).unwrap().count(), 0);
+}
+
+// ---- Read-only files --------------------------------------------------------------
+
+/// Permissions do not stop root, so the mode of a target file is read.
+#[test]
+fn read_only_files_are_refused_before_any_write() {
+    let mut cases: Vec<(&str, &str)> = SIZE_OUTPUTS.iter().map(|name| ("size", *name)).collect();
+    cases.push(("netlist", "bda.spice"));
+    cases.extend(GDS_OUTPUTS.iter().map(|name| ("gds", *name)));
+    for (command, blocked) in cases {
+        let dir = match command {
+            "size" => build_with(None, &SIZE_OUTPUTS),
+            "netlist" => netlist_build(),
+            _ => build_with(Some("design_seed.toml"), &GDS_OUTPUTS),
+        };
+        let target = dir.path().join(blocked);
+        fs::set_permissions(&target, fs::Permissions::from_mode(0o444)).unwrap();
+        let before = snapshot(dir.path());
+        let output = match command {
+            "size" => run(&size_args(dir.path()), None),
+            "netlist" => bitwain(&["netlist", dir.path().to_str().unwrap(), "--corner", "typ"], None),
+            _ => bitwain(&["gds", dir.path().to_str().unwrap()], None),
+        };
+        let what = format!("{command} {blocked}");
+        assert_refused(&output, &target, &before, dir.path(), &what);
+        assert!(String::from_utf8_lossy(&output.stderr).contains("read-only"), "{what}");
+    }
+}
+
 // ---- Read-only folders ------------------------------------------------------------
 
 /// Permissions do not stop root, so the mode of a folder is checked as well.
