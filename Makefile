@@ -73,8 +73,9 @@ signoff:
 	@mkdir -p build/check
 	@set -o pipefail; status=0; \
 	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
+	    name=$$(basename $$config .toml); start=$$SECONDS; \
 	    $(SIGNOFF) run -j $(JOBS) $$config 2>&1 | tee build/check/$$name.log || status=1; \
+	    echo "check: signoff run $$config took $$((SECONDS - start)) s"; \
 	    if ! tail -n 1 build/check/$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)\b'; then \
 	        echo "check: $$config did not end in SIGNOFF PASS or SIGNOFF OPEN"; status=1; \
 	    fi; \
@@ -85,12 +86,15 @@ pending:
 	@cat signoff/pending
 
 # Every step runs even after one fails, so one run shows all that is wrong.
+# Each step's wall time is printed for the CI time budget.
 check:
 	@status=0; \
-	$(MAKE) --no-print-directory all || { echo "check: the views were not built"; status=1; }; \
-	$(MAKE) --no-print-directory test || { echo "check: cargo test failed"; status=1; }; \
-	$(MAKE) --no-print-directory guard-ring || { echo "check: the guard-ring check failed"; status=1; }; \
-	$(MAKE) --no-print-directory signoff || status=1; \
+	step() { local start=$$SECONDS code; $(MAKE) --no-print-directory $$1; code=$$?; \
+	    echo "check: make $$1 took $$((SECONDS - start)) s"; return $$code; }; \
+	step all || { echo "check: the views were not built"; status=1; }; \
+	step test || { echo "check: cargo test failed"; status=1; }; \
+	step guard-ring || { echo "check: the guard-ring check failed"; status=1; }; \
+	step signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	if [ $$status -ne 0 ]; then echo "check: FAILED"; else echo "check: passed"; fi; \
 	exit $$status
