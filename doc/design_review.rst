@@ -335,3 +335,35 @@ table with what the project does about each.
      - The test bench_noise_hand runs the noise bench on a matched 6.02 dB
        pad in place of the BDA: 6.7256 dB at 85 C and 6.133 dB at 27 C, each
        equal to 1 + (L - 1) T / 290 within 0.01 dB.
+
+5. Third round: the slow corner and CI time
+===========================================
+
+The third round of the review read the plan after the first bias landed and
+found five faults, DR18 to DR22. DR18 to DR21 concern the tail current, the
+crossing row, the node capacitance and the headroom stack, and are answered by
+the gain and layout issues. DR22 is answered by the CI repair, as the following
+table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR22
+     - medium
+     - Two jobs on an 8-core machine did not hold the slow steps. The run at
+       c8af356 took 3,009 s without feedback_halved and four benches still to
+       come, and a fault whose build remade only the netlist would keep the
+       old Cn in the extraction and miss neutral_cap_x2p5.
+     - Every step of ``make check`` takes the core count unless JOBS is set,
+       the test binaries run side by side, and each step prints its wall
+       time. The views are made in the steps design, layout and views, and a
+       fault's build stops at the step its patch reaches: neutral_cap_x2p5
+       remakes the views, the layout faults only the GDS.
+     - The fault entries of signoff/bda.toml. The wall time of each step in
+       the CI log, given in each closing note.
