@@ -6,6 +6,7 @@ pub mod connect;
 pub mod floorplan;
 pub mod gds_out;
 pub mod geom;
+pub mod index;
 pub mod leaves;
 pub mod mirror;
 pub mod report;

@@ -8,6 +8,7 @@ use anyhow::{bail, Context, Result};
 
 use super::floorplan::{Channel, Floorplan, TRACK_PITCH};
 use super::geom::*;
+use super::index::ShapeIndex;
 use super::leaves::Leaf;
 use super::substrate;
 use crate::circuit::swap_ports;
@@ -256,7 +257,7 @@ pub fn cut_array(via: Layer, area: &Rect) -> Vec<(Layer, Rect)> {
 // ---- Router -----------------------------------------------------------------
 
 pub struct Router {
-    pub shapes: Vec<Drawn>,
+    pub shapes: ShapeIndex,
     /// Keep-outs held for a net until it is routed; never drawn.
     pub reserved: Vec<Drawn>,
     /// Outline of every placed device, by instance name.
@@ -265,7 +266,7 @@ pub struct Router {
 
 impl Router {
     pub fn new(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>) -> Router {
-        let mut shapes = Vec::new();
+        let mut shapes = ShapeIndex::new();
         for p in &plan.placed {
             let Some(leaf) = leaves.get(&p.leaf) else { continue };
             for (name, list) in &leaf.terminals {
@@ -284,7 +285,7 @@ impl Router {
 
     fn clashes(&self, layer: Layer, rect: &Rect, net: &str, extra: &[Drawn]) -> bool {
         let space = spacing(layer);
-        self.shapes.iter().chain(&self.reserved).chain(extra).any(|d| {
+        let clash = |d: &Drawn| {
             if d.layer != layer {
                 return false;
             }
@@ -298,7 +299,8 @@ impl Router {
             } else {
                 d.rect.gap(rect) < space || d.rect.touches(rect)
             }
-        })
+        };
+        self.shapes.near(layer, rect, space).any(clash) || self.reserved.iter().chain(extra).any(clash)
     }
 
     pub(crate) fn all_free(&self, shapes: &[(Layer, Rect)], net: &str, extra: &[Drawn]) -> bool {
@@ -309,7 +311,8 @@ impl Router {
     fn spaced(&self, shapes: &[(Layer, Rect)], net: &str, extra: &[Drawn], space: i64) -> bool {
         let long = shapes.iter().filter(|(layer, rect)| matches!(*layer, METAL2 | METAL4) && rect.height() > 4 * space);
         long.into_iter().all(|(layer, rect)| {
-            self.shapes.iter().chain(&self.reserved).chain(extra).all(|d| d.layer != *layer || d.net.as_deref() == Some(net) || d.rect.gap(rect) >= space)
+            let apart = |d: &Drawn| d.layer != *layer || d.net.as_deref() == Some(net) || d.rect.gap(rect) >= space;
+            self.shapes.near(*layer, rect, space).all(apart) && self.reserved.iter().chain(extra).all(apart)
         })
     }
 }
@@ -840,7 +843,7 @@ pub fn route(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, fixed: &BTreeMap
     substrate::join(&substrate, &mut router, &routed)?;
     add_pins(plan, &mut router, &mut routed, pins)?;
     routed.slots_used = used;
-    routed.shapes = router.shapes;
+    routed.shapes = router.shapes.into_vec();
     Ok(routed)
 }
 
@@ -1498,13 +1501,13 @@ mod tests {
     #[test]
     fn same_net_cuts_never_merge() {
         let cut = Rect::new(0, 0, VIA, VIA);
-        let router = Router { shapes: vec![Drawn { layer: VIA3, rect: cut, net: Some("dir".to_string()) }], reserved: Vec::new(), outlines: Vec::new() };
+        let router = Router { shapes: vec![Drawn { layer: VIA3, rect: cut, net: Some("dir".to_string()) }].into(), reserved: Vec::new(), outlines: Vec::new() };
         assert!(!router.clashes(VIA3, &cut, "dir", &[]), "the same cut twice is one cut");
         assert!(router.clashes(VIA3, &cut.shift(130, 0), "dir", &[]), "overlapping cuts");
         assert!(router.clashes(VIA3, &cut.shift(VIA + 290, 0), "dir", &[]), "just under the cut space");
         assert!(!router.clashes(VIA3, &cut.shift(VIA + 300, 0), "dir", &[]));
         let wire = Rect::new(0, 0, 300, 5000);
-        let metal = Router { shapes: vec![Drawn { layer: METAL4, rect: wire, net: Some("dir".to_string()) }], reserved: Vec::new(), outlines: Vec::new() };
+        let metal = Router { shapes: vec![Drawn { layer: METAL4, rect: wire, net: Some("dir".to_string()) }].into(), reserved: Vec::new(), outlines: Vec::new() };
         assert!(!metal.clashes(METAL4, &wire.shift(100, 0), "dir", &[]), "metal of one net merges");
     }
 
@@ -1514,7 +1517,7 @@ mod tests {
         let near = Drawn { layer: METAL4, rect: Rect::new(2000 + SIGNAL_SPACE - 10, 0, 4000 + SIGNAL_SPACE, 30_000), net: Some("b_p".to_string()) };
         let far = Drawn { rect: near.rect.shift(10, 0), ..near.clone() };
         let own = Drawn { net: Some("a_p".to_string()), ..near.clone() };
-        let router = |d: &Drawn| Router { shapes: vec![d.clone()], reserved: Vec::new(), outlines: Vec::new() };
+        let router = |d: &Drawn| Router { shapes: vec![d.clone()].into(), reserved: Vec::new(), outlines: Vec::new() };
         assert!(!router(&near).spaced(&[stub], "a_p", &[], SIGNAL_SPACE));
         assert!(router(&far).spaced(&[stub], "a_p", &[], SIGNAL_SPACE));
         assert!(router(&own).spaced(&[stub], "a_p", &[], SIGNAL_SPACE), "its own net is no neighbour");
@@ -1526,7 +1529,7 @@ mod tests {
     fn signal_stub(net: &str, blockers: Vec<Drawn>) -> (i64, Vec<(Layer, Rect)>) {
         let rect = Rect::new(0, 0, 4000, 300);
         let t = Terminal { owner: "RX1".to_string(), name: "1".to_string(), net: net.to_string(), layer: METAL1, rect, plate: None, outline: Rect::new(-200, -600, 4200, 900) };
-        let router = Router { shapes: blockers, reserved: Vec::new(), outlines: Vec::new() };
+        let router = Router { shapes: blockers.into(), reserved: Vec::new(), outlines: Vec::new() };
         try_terminal(&router, &t, -30_000, &[]).expect("terminal reaches the track")
     }
 

@@ -243,7 +243,7 @@ pub fn join(substrate: &Substrate, router: &mut Router, routed: &Routed) -> Resu
     }
     // A vss stub that comes down inside a strap has its own cut to the track
     // already, so the strap's cuts next to it are left out.
-    let own_cut = |layer: Layer, rect: &Rect| VIAS.contains(&layer) && router.shapes.iter().any(|d| d.layer == layer && d.net.as_deref() == Some("vss") && (d.rect.touches(rect) || d.rect.gap(rect) < 300));
+    let own_cut = |layer: Layer, rect: &Rect| VIAS.contains(&layer) && router.shapes.near(layer, rect, 300).any(|d| d.layer == layer && d.net.as_deref() == Some("vss") && (d.rect.touches(rect) || d.rect.gap(rect) < 300));
     shapes.retain(|(layer, rect)| !own_cut(*layer, rect));
     let conductors: Vec<(Layer, Rect)> = shapes.iter().copied().filter(|(layer, _)| level(*layer).map_or(VIAS.contains(layer), |l| l >= 2)).collect();
     if !router.all_free(&conductors, "vss", &[]) {
