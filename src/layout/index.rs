@@ -108,6 +108,15 @@ impl<'a> IntoIterator for &'a ShapeIndex {
     }
 }
 
+impl IntoIterator for ShapeIndex {
+    type Item = Drawn;
+    type IntoIter = std::vec::IntoIter<Drawn>;
+
+    fn into_iter(self) -> Self::IntoIter {
+        self.shapes.into_iter()
+    }
+}
+
 impl Extend<Drawn> for ShapeIndex {
     fn extend<I: IntoIterator<Item = Drawn>>(&mut self, shapes: I) {
         for shape in shapes {

@@ -283,7 +283,7 @@ impl Router {
         Router { shapes, reserved: Vec::new(), outlines }
     }
 
-    fn clashes(&self, layer: Layer, rect: &Rect, net: &str, extra: &[Drawn]) -> bool {
+    fn clashes(&self, layer: Layer, rect: &Rect, net: &str, extra: &ShapeIndex) -> bool {
         let space = spacing(layer);
         let clash = |d: &Drawn| {
             if d.layer != layer {
@@ -300,19 +300,19 @@ impl Router {
                 d.rect.gap(rect) < space || d.rect.touches(rect)
             }
         };
-        self.shapes.near(layer, rect, space).any(clash) || self.reserved.iter().chain(extra).any(clash)
+        self.shapes.near(layer, rect, space).any(clash) || extra.near(layer, rect, space).any(clash) || self.reserved.iter().any(clash)
     }
 
-    pub(crate) fn all_free(&self, shapes: &[(Layer, Rect)], net: &str, extra: &[Drawn]) -> bool {
+    pub(crate) fn all_free(&self, shapes: &[(Layer, Rect)], net: &str, extra: &ShapeIndex) -> bool {
         shapes.iter().all(|(layer, rect)| !self.clashes(*layer, rect, net, extra))
     }
 
     /// No metal of another net on the same layer within `space` of a long shape.
-    fn spaced(&self, shapes: &[(Layer, Rect)], net: &str, extra: &[Drawn], space: i64) -> bool {
+    fn spaced(&self, shapes: &[(Layer, Rect)], net: &str, extra: &ShapeIndex, space: i64) -> bool {
         let long = shapes.iter().filter(|(layer, rect)| matches!(*layer, METAL2 | METAL4) && rect.height() > 4 * space);
         long.into_iter().all(|(layer, rect)| {
             let apart = |d: &Drawn| d.layer != *layer || d.net.as_deref() == Some(net) || d.rect.gap(rect) >= space;
-            self.shapes.near(*layer, rect, space).all(apart) && self.reserved.iter().chain(extra).all(apart)
+            self.shapes.near(*layer, rect, space).all(apart) && extra.near(*layer, rect, space).all(apart) && self.reserved.iter().all(apart)
         })
     }
 }
@@ -584,12 +584,12 @@ pub fn mirror_shapes(shapes: &[(Layer, Rect)]) -> Vec<(Layer, Rect)> {
     shapes.iter().map(|(layer, rect)| (*layer, rect.mirrored())).collect()
 }
 
-fn try_terminal(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn]) -> Option<(i64, Vec<(Layer, Rect)>)> {
+fn try_terminal(router: &Router, t: &Terminal, y_track: i64, extra: &ShapeIndex) -> Option<(i64, Vec<(Layer, Rect)>)> {
     try_mirrored(router, t, y_track, extra, None)
 }
 
 /// As try_terminal; with a partner net, the mirror image of the shapes must be free for it too.
-fn try_mirrored(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn], partner: Option<&str>) -> Option<(i64, Vec<(Layer, Rect)>)> {
+fn try_mirrored(router: &Router, t: &Terminal, y_track: i64, extra: &ShapeIndex, partner: Option<&str>) -> Option<(i64, Vec<(Layer, Rect)>)> {
     let current = terminal_current(t);
     // Signal terminals of port and base nets take the widest stub that fits;
     // a width of zero is the narrow stub with single cuts.
@@ -633,7 +633,7 @@ fn try_mirrored(router: &Router, t: &Terminal, y_track: i64, extra: &[Drawn], pa
             continue;
         }
         if let Some(partner) = partner {
-            let mut with_own: Vec<Drawn> = extra.to_vec();
+            let mut with_own = extra.clone();
             with_own.extend(shapes.iter().map(|(layer, rect)| Drawn { layer: *layer, rect: *rect, net: Some(t.net.clone()) }));
             if !router.all_free(&mirror_shapes(&shapes), partner, &with_own) {
                 continue;
@@ -927,18 +927,18 @@ fn labelled(net: &str, shapes: &[(Layer, Rect)]) -> Vec<Drawn> {
 /// net's track spines, or None where any of them has no room. The track ends
 /// move out from the axis until every piece fits.
 #[allow(clippy::too_many_arguments)]
-fn pair_in(router: &Router, first: &str, second: &str, list: &[&Terminal], y_left: i64, y_right: i64, width: i64, passing: f64) -> Option<(Vec<Drawn>, Vec<Rect>)> {
+fn pair_in(router: &Router, first: &str, second: &str, list: &[&Terminal], y_left: i64, y_right: i64, width: i64, passing: f64) -> Option<(ShapeIndex, Vec<Rect>)> {
     for clear in (0..48).map(|k| CROSS_CLEAR + k * STEP) {
         let cross = crossover(y_left, y_right, width, clear, 2);
-        if !router.all_free(&cross, first, &[]) {
+        if !router.all_free(&cross, first, &ShapeIndex::new()) {
             continue;
         }
         for level in [4, 5] {
             let image = mirror_shapes(&crossover(y_left, y_right, width, clear, level));
-            if !router.all_free(&image, second, &labelled(first, &cross)) {
+            if !router.all_free(&image, second, &labelled(first, &cross).into()) {
                 continue;
             }
-            let mut extra = labelled(first, &cross);
+            let mut extra: ShapeIndex = labelled(first, &cross).into();
             extra.extend(labelled(second, &image));
             if let Some(done) = pair_wiring(router, first, second, list, (y_left, y_right), width / 2 + clear, passing, extra) {
                 return Some(done);
@@ -951,7 +951,7 @@ fn pair_in(router: &Router, first: &str, second: &str, list: &[&Terminal], y_lef
 /// Stubs and tracks of a pair whose crossover is in `extra` and whose track ends
 /// are `end` from the axis.
 #[allow(clippy::too_many_arguments)]
-fn pair_wiring(router: &Router, first: &str, second: &str, list: &[&Terminal], (y_left, y_right): (i64, i64), end: i64, passing: f64, mut extra: Vec<Drawn>) -> Option<(Vec<Drawn>, Vec<Rect>)> {
+fn pair_wiring(router: &Router, first: &str, second: &str, list: &[&Terminal], (y_left, y_right): (i64, i64), end: i64, passing: f64, mut extra: ShapeIndex) -> Option<(ShapeIndex, Vec<Rect>)> {
     let left_of = |t: &Terminal| t.rect.centre().0 < 0;
 
     // stubs
@@ -988,7 +988,7 @@ fn pair_wiring(router: &Router, first: &str, second: &str, list: &[&Terminal], (
     Some((extra, spines))
 }
 
-type Attempt = (Vec<Option<(i64, Vec<(Layer, Rect)>)>>, Vec<Drawn>);
+type Attempt = (Vec<Option<(i64, Vec<(Layer, Rect)>)>>, ShapeIndex);
 
 /// Farthest a vcc terminal reaches the main track by its own stub (nm). A
 /// terminal farther away takes a secondary track near it, whose trunk is as
@@ -997,7 +997,7 @@ type Attempt = (Vec<Option<(i64, Vec<(Layer, Rect)>)>>, Vec<Drawn>);
 const SUPPLY_STUB_MAX: i64 = 40_000;
 
 fn attempt(router: &Router, list: &[&Terminal], y: i64, net: &str, near_supply: bool) -> Attempt {
-    let mut extra: Vec<Drawn> = Vec::new();
+    let mut extra = ShapeIndex::new();
     let mut results = Vec::new();
     for t in list {
         if near_supply && net == "vcc" && (y - t.rect.centre().1).abs() > SUPPLY_STUB_MAX {
@@ -1197,7 +1197,7 @@ fn add_pins(plan: &Floorplan, router: &mut Router, routed: &mut Routed, pins: &[
             "left" | "right" => {
                 let (x0, x1) = if side == "left" { (-half, rect.x0) } else { (rect.x1, half) };
                 let reach = Rect::new(x0, rect.y0, x1, rect.y1);
-                if router.clashes(METAL3, &reach, pin, &[]) {
+                if router.clashes(METAL3, &reach, pin, &ShapeIndex::new()) {
                     bail!("pin {pin}: the way to the {side} edge is blocked on Metal3");
                 }
                 router.shapes.push(Drawn { layer: METAL3, rect: reach, net: Some(pin.to_string()) });
@@ -1222,7 +1222,7 @@ fn add_pins(plan: &Floorplan, router: &mut Router, routed: &mut Routed, pins: &[
                     let mut shapes = vec![(METAL4, riser), (METAL3, pad), (METAL3, extension)];
                     shapes.extend(cut_array(VIA3, &Rect::new(x - width / 2, rect.y0, x + width / 2, rect.y1)));
                     shapes.extend(cut_array(VIA3, &Rect::new(x - width / 2, pad.y0, x + width / 2, pad.y1)));
-                    if router.all_free(&shapes, pin, &[]) {
+                    if router.all_free(&shapes, pin, &ShapeIndex::new()) {
                         for (layer, r) in shapes {
                             router.shapes.push(Drawn { layer, rect: r, net: Some(pin.to_string()) });
                         }
@@ -1310,7 +1310,7 @@ mod tests {
         let rect = Rect::new(0, 0, 2000, 300);
         let t = Terminal { owner: "RB1".to_string(), name: "2".to_string(), net: "base_1".to_string(), layer: METAL1, rect, plate: None, outline: Rect::new(-200, -600, 2200, 8000) };
         let router = Router { shapes: blocker.into_iter().collect(), reserved: Vec::new(), outlines };
-        let (x, shapes) = try_terminal(&router, &t, -20_000, &[]).expect("terminal reaches the track");
+        let (x, shapes) = try_terminal(&router, &t, -20_000, &ShapeIndex::new()).expect("terminal reaches the track");
         let stub = shapes.iter().filter(|(l, r)| (*l == METAL2 || *l == METAL4) && r.height() > 10_000).map(|(l, _)| *l).next().unwrap();
         (x, stub)
     }
@@ -1502,13 +1502,28 @@ mod tests {
     fn same_net_cuts_never_merge() {
         let cut = Rect::new(0, 0, VIA, VIA);
         let router = Router { shapes: vec![Drawn { layer: VIA3, rect: cut, net: Some("dir".to_string()) }].into(), reserved: Vec::new(), outlines: Vec::new() };
-        assert!(!router.clashes(VIA3, &cut, "dir", &[]), "the same cut twice is one cut");
-        assert!(router.clashes(VIA3, &cut.shift(130, 0), "dir", &[]), "overlapping cuts");
-        assert!(router.clashes(VIA3, &cut.shift(VIA + 290, 0), "dir", &[]), "just under the cut space");
-        assert!(!router.clashes(VIA3, &cut.shift(VIA + 300, 0), "dir", &[]));
+        assert!(!router.clashes(VIA3, &cut, "dir", &ShapeIndex::new()), "the same cut twice is one cut");
+        assert!(router.clashes(VIA3, &cut.shift(130, 0), "dir", &ShapeIndex::new()), "overlapping cuts");
+        assert!(router.clashes(VIA3, &cut.shift(VIA + 290, 0), "dir", &ShapeIndex::new()), "just under the cut space");
+        assert!(!router.clashes(VIA3, &cut.shift(VIA + 300, 0), "dir", &ShapeIndex::new()));
         let wire = Rect::new(0, 0, 300, 5000);
         let metal = Router { shapes: vec![Drawn { layer: METAL4, rect: wire, net: Some("dir".to_string()) }].into(), reserved: Vec::new(), outlines: Vec::new() };
-        assert!(!metal.clashes(METAL4, &wire.shift(100, 0), "dir", &[]), "metal of one net merges");
+        assert!(!metal.clashes(METAL4, &wire.shift(100, 0), "dir", &ShapeIndex::new()), "metal of one net merges");
+    }
+
+    #[test]
+    fn placed_and_extra_shapes_clash_alike() {
+        let placed = Drawn { layer: TOPMETAL1, rect: Rect::new(0, 0, 2000, 2000), net: Some("vcc".to_string()) };
+        let full = Router { shapes: vec![placed.clone()].into(), reserved: Vec::new(), outlines: Vec::new() };
+        let empty = Router { shapes: ShapeIndex::new(), reserved: Vec::new(), outlines: Vec::new() };
+        let extra: ShapeIndex = vec![placed].into();
+        let space = spacing(TOPMETAL1);
+        for (offset, net, clash) in [(0, "vss", true), (space - 1, "vss", true), (space, "vss", false), (0, "vcc", false), (space - 1, "vcc", true), (space, "vcc", false)] {
+            for rect in [Rect::new(2000 + offset, 500, 4000 + offset, 1500), Rect::new(500, 2000 + offset, 1500, 4000 + offset)] {
+                assert_eq!(full.clashes(TOPMETAL1, &rect, net, &ShapeIndex::new()), clash, "{net} at {rect:?}");
+                assert_eq!(empty.clashes(TOPMETAL1, &rect, net, &extra), clash, "{net} at {rect:?} in extra");
+            }
+        }
     }
 
     #[test]
@@ -1518,11 +1533,11 @@ mod tests {
         let far = Drawn { rect: near.rect.shift(10, 0), ..near.clone() };
         let own = Drawn { net: Some("a_p".to_string()), ..near.clone() };
         let router = |d: &Drawn| Router { shapes: vec![d.clone()].into(), reserved: Vec::new(), outlines: Vec::new() };
-        assert!(!router(&near).spaced(&[stub], "a_p", &[], SIGNAL_SPACE));
-        assert!(router(&far).spaced(&[stub], "a_p", &[], SIGNAL_SPACE));
-        assert!(router(&own).spaced(&[stub], "a_p", &[], SIGNAL_SPACE), "its own net is no neighbour");
+        assert!(!router(&near).spaced(&[stub], "a_p", &ShapeIndex::new(), SIGNAL_SPACE));
+        assert!(router(&far).spaced(&[stub], "a_p", &ShapeIndex::new(), SIGNAL_SPACE));
+        assert!(router(&own).spaced(&[stub], "a_p", &ShapeIndex::new(), SIGNAL_SPACE), "its own net is no neighbour");
         let other_layer = Drawn { layer: METAL2, ..near.clone() };
-        assert!(router(&other_layer).spaced(&[stub], "a_p", &[], SIGNAL_SPACE));
+        assert!(router(&other_layer).spaced(&[stub], "a_p", &ShapeIndex::new(), SIGNAL_SPACE));
         assert!(is_port("b_n") && !is_port("base_1") && paired("tail_rev") && paired("base_4") && !paired("vcc"));
     }
 
@@ -1530,7 +1545,7 @@ mod tests {
         let rect = Rect::new(0, 0, 4000, 300);
         let t = Terminal { owner: "RX1".to_string(), name: "1".to_string(), net: net.to_string(), layer: METAL1, rect, plate: None, outline: Rect::new(-200, -600, 4200, 900) };
         let router = Router { shapes: blockers.into(), reserved: Vec::new(), outlines: Vec::new() };
-        try_terminal(&router, &t, -30_000, &[]).expect("terminal reaches the track")
+        try_terminal(&router, &t, -30_000, &ShapeIndex::new()).expect("terminal reaches the track")
     }
 
     fn least_gap(shapes: &[(Layer, Rect)], blockers: &[Drawn]) -> i64 {

@@ -6,6 +6,7 @@ use anyhow::{bail, Result};
 
 use super::floorplan::{Floorplan, RING_WIDTH};
 use super::geom::*;
+use super::index::ShapeIndex;
 use super::route::{cut_array, Drawn, Router, Routed};
 
 // ---- Sizes (nm) -------------------------------------------------------------
@@ -246,8 +247,8 @@ pub fn join(substrate: &Substrate, router: &mut Router, routed: &Routed) -> Resu
     let own_cut = |layer: Layer, rect: &Rect| VIAS.contains(&layer) && router.shapes.near(layer, rect, 300).any(|d| d.layer == layer && d.net.as_deref() == Some("vss") && (d.rect.touches(rect) || d.rect.gap(rect) < 300));
     shapes.retain(|(layer, rect)| !own_cut(*layer, rect));
     let conductors: Vec<(Layer, Rect)> = shapes.iter().copied().filter(|(layer, _)| level(*layer).map_or(VIAS.contains(layer), |l| l >= 2)).collect();
-    if !router.all_free(&conductors, "vss", &[]) {
-        let blocked = conductors.iter().find(|s| !router.all_free(&[**s], "vss", &[])).map(|(l, r)| format!("{l:?} {r:?}")).unwrap_or_default();
+    if !router.all_free(&conductors, "vss", &ShapeIndex::new()) {
+        let blocked = conductors.iter().find(|s| !router.all_free(&[**s], "vss", &ShapeIndex::new())).map(|(l, r)| format!("{l:?} {r:?}")).unwrap_or_default();
         bail!("a substrate tap or ring strap clashes with another net's wiring at {blocked}");
     }
     router.shapes.extend(shapes.into_iter().map(|(layer, rect)| Drawn { layer, rect, net: Some("vss".to_string()) }));
