@@ -11,6 +11,8 @@ The report's count of placed devices must equal the schematic's."""
 import re
 import sys
 
+from standin import InputError, read_text
+
 TOP_CELL = "bda"
 HBT = "npn13g2"
 PLACED_ROW = re.compile(r"^\|\s*(devices of the netlist|dummies)\s*\|\s*(\S*)\s*\|\s*$")
@@ -18,16 +20,6 @@ PLACED_ROW = re.compile(r"^\|\s*(devices of the netlist|dummies)\s*\|\s*(\S*)\s*
 
 class Unreadable(Exception):
     pass
-
-
-def read_text(path):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            return handle.read()
-    except OSError as error:
-        raise Unreadable(f"{path}: cannot be read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise Unreadable(f"{path}: is not UTF-8 text") from None
 
 
 def whole(text, what, where):
@@ -108,7 +100,7 @@ def main(arguments):
         placed_devices, dummies = placed(report)
         if placed_devices != devices:
             raise Unreadable(f"{report}: the floorplan places {placed_devices} npn13G2 for the {devices} of {netlist}")
-    except Unreadable as error:
+    except (InputError, Unreadable) as error:
         print(f"hbt_count.py: error: {error}", file=sys.stderr)
         return 1
     print(devices + dummies)
