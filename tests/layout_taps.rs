@@ -148,12 +148,12 @@ fn strap_over_another_net_is_refused() {
     let drop = Rect::new(-4000, -2000, 0, 0);
     let drawn = Substrate { shapes: Vec::new(), taps: Vec::new(), drops: vec![drop] };
     let routed = routed_with_vss(Rect::new(-10_000, -30_000, 10_000, -29_000));
-    let mut router = Router { shapes: Vec::new(), reserved: Vec::new(), outlines: Vec::new() };
+    let mut router = Router { shapes: Vec::new().into(), reserved: Vec::new(), outlines: Vec::new() };
     substrate::join(&drawn, &mut router, &routed).expect("a free column joins");
     assert!(router.shapes.iter().any(|d| d.layer == METAL4 && d.rect == Rect::new(-4000, -30_000, 0, 0)));
 
     let blocker = Drawn { layer: METAL4, rect: Rect::new(-1000, -20_000, -700, -10_000), net: Some("vcc".to_string()) };
-    let mut router = Router { shapes: vec![blocker], reserved: Vec::new(), outlines: Vec::new() };
+    let mut router = Router { shapes: vec![blocker].into(), reserved: Vec::new(), outlines: Vec::new() };
     assert!(substrate::join(&drawn, &mut router, &routed).is_err());
 }
 
@@ -162,7 +162,7 @@ fn strap_beyond_the_track_extends_it() {
     let drop = Rect::new(12_000, -2000, 16_000, 0);
     let drawn = Substrate { shapes: Vec::new(), taps: Vec::new(), drops: vec![drop] };
     let routed = routed_with_vss(Rect::new(-10_000, -30_000, 10_000, -29_000));
-    let mut router = Router { shapes: Vec::new(), reserved: Vec::new(), outlines: Vec::new() };
+    let mut router = Router { shapes: Vec::new().into(), reserved: Vec::new(), outlines: Vec::new() };
     substrate::join(&drawn, &mut router, &routed).unwrap();
     assert!(router.shapes.iter().any(|d| d.layer == METAL3 && d.rect.x1 == 16_000 && d.rect.x0 == -10_000));
 }
@@ -170,6 +170,6 @@ fn strap_beyond_the_track_extends_it() {
 #[test]
 fn no_vss_track_fails() {
     let drawn = Substrate { shapes: Vec::new(), taps: Vec::new(), drops: vec![Rect::new(0, 0, 4000, 1000)] };
-    let mut router = Router { shapes: Vec::new(), reserved: Vec::new(), outlines: Vec::new() };
+    let mut router = Router { shapes: Vec::new().into(), reserved: Vec::new(), outlines: Vec::new() };
     assert!(substrate::join(&drawn, &mut router, &Routed::default()).is_err());
 }
