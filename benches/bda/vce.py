@@ -136,13 +136,17 @@ def header_count(fields, name, path):
     return int(text)
 
 
-def operating_point(path):
-    """{vector name: value} of an ASCII raw file holding one point."""
+def read_bytes(path):
     try:
         with open(path, "rb") as file:
-            data = file.read()
+            return file.read()
     except OSError as error:
         raise Unreadable(f"{path}: {error.strerror}") from None
+
+
+def operating_point(path):
+    """{vector name: value} of an ASCII raw file holding one point."""
+    data = read_bytes(path)
     head, found, body = data.partition(b"\nValues:\n")
     if not found:
         if b"\nBinary:\n" in data:
@@ -424,11 +428,7 @@ def figures(netlist_text, points, listings):
 
 
 def netlist_text(path):
-    try:
-        with open(path, "rb") as file:
-            data = file.read()
-    except OSError as error:
-        raise Unreadable(f"{path}: {error.strerror}") from None
+    data = read_bytes(path)
     if b"\0" in data:
         raise Unreadable(f"{path}: a binary file, not a netlist")
     try:
