@@ -23,7 +23,7 @@ import subprocess
 import sys
 import tempfile
 
-from standin import write_whole
+from standin import InputError, check_output, write_output
 
 KIT = "ihp-sg13g2"
 MODEL = "sg13_lv_pmos"
@@ -534,6 +534,8 @@ def main():
     command = "python3 scripts/fit_pmos.py" + "".join(
         f" --{flag} {value}" for flag, value in [("corners", arguments.corners), ("out", arguments.out)] if value)
     try:
+        if arguments.out:
+            check_output(arguments.out)
         corners = (parse_corners(arguments.corners) if arguments.corners
                    else [(process, temp) for process in PROCESSES for temp in TEMPS])
         results = []
@@ -563,14 +565,13 @@ def main():
                             handle.write(text)
                     results.append(fit_corner(process, temp, text, corner_name(process, temp)))
         lines = report(results, version, command)
-    except FitError as error:
+        if arguments.out:
+            write_output(arguments.out, lines)
+        else:
+            print("\n".join(lines))
+    except (FitError, InputError) as error:
         print(f"fit_pmos.py: {error}", file=sys.stderr)
         return 1
-
-    if arguments.out:
-        write_whole(arguments.out, lines)
-    else:
-        print("\n".join(lines))
     return 0
 
 

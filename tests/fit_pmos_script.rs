@@ -232,3 +232,18 @@ fn failed_run_leaves_no_file() {
     assert_eq!(names, [LOG]);
     assert!(!Path::new(&out).exists());
 }
+
+#[test]
+fn out_naming_a_folder_or_a_missing_folder_fails_with_one_line() {
+    let folder = tempfile::tempdir().unwrap();
+    let missing = folder.path().join("absent").join("table.txt");
+    for out in [folder.path().to_path_buf(), missing] {
+        let result = run(&["--from-logs", CASES, "--corners", "tt:27", "--out", out.to_str().unwrap()]);
+        assert!(!result.ok, "{}", result.stdout);
+        assert!(!result.stderr.contains("Traceback"), "{}", result.stderr);
+        assert_eq!(result.stderr.trim().lines().count(), 1, "{}", result.stderr);
+        assert!(result.stderr.contains(out.to_str().unwrap()) && result.stderr.contains("cannot be written"), "{}", result.stderr);
+    }
+    let names: Vec<_> = fs::read_dir(folder.path()).unwrap().collect();
+    assert!(names.is_empty());
+}
