@@ -36,12 +36,17 @@ const TOP_VIA_ENCLOSURE: i64 = 420;
 const STRIP_INNER: i64  = 5;
 const STRIP_BAR: i64    = 760;
 const SOURCE_BAR: i64   = 2000;
+const MIRROR_BAR: i64   = 1000;
 const SOURCE_PIECES: i64 = 3;
 const PIECE_GAP: i64    = 600;
 /// Reach of a resistor end pad past its device edge; rows keep 2 um between devices.
 const END_PAD: i64      = 800;
+/// Width of the Metal1 pad at a base resistor head.
+const HEAD_PAD: i64     = 1200;
 /// Stub widths of port, base and tail signal terminals, widest first.
 const RF_WIDTHS: [i64; 4] = [4000, 2500, 1200, 800];
+/// Stub widths of the mirror sources and the base resistor heads.
+const BIAS_WIDTHS: [i64; 3] = [2000, 1200, 800];
 /// Least width of a stub from a MIM plate, which must hold TopVia1 cuts.
 const PLATE_STUB: i64   = 1200;
 
@@ -167,8 +172,24 @@ pub fn emitter_bridges(terms: &[Terminal]) -> Vec<Drawn> {
         for (layer, rect) in cut_array(VIA2, &Rect::new(gap.x0 + 300, y0, gap.x1 - 300, y1)) {
             shapes.push(Drawn { layer, rect, net: net.clone() });
         }
+        // The strips themselves are strapped too, so the emitter current leaves
+        // each strip along its length rather than at the stub alone.
+        for strip in [left.rect, right.rect] {
+            for (layer, rect) in cut_array(VIA2, &strip) {
+                shapes.push(Drawn { layer, rect, net: net.clone() });
+            }
+        }
     }
     shapes
+}
+
+/// Emitter terminals under a bridge strap are reached on its Metal3.
+pub fn strapped(terms: &mut [Terminal], bridges: &[Drawn]) {
+    for t in terms.iter_mut().filter(|t| hbt_strip(t) && t.name == "e") {
+        if bridges.iter().any(|d| d.layer == METAL3 && d.net.as_deref() == Some(t.net.as_str()) && d.rect.contains(&t.rect)) {
+            t.layer = METAL3;
+        }
+    }
 }
 
 // ---- Currents ---------------------------------------------------------------
@@ -358,6 +379,12 @@ pub fn bias_hbt(t: &Terminal) -> bool {
 /// outward past its device edge.
 fn end_pad(t: &Terminal) -> Option<Rect> {
     let r = t.rect;
+    if base_head(t) {
+        // a pad outward from the head, wide enough for a cut array
+        let (x, _) = r.centre();
+        let half = HEAD_PAD / 2;
+        return Some(if t.outline.centre().1 > r.centre().1 { Rect::new(x - half, t.outline.y0 - END_PAD, x + half, r.y1) } else { Rect::new(x - half, r.y0, x + half, t.outline.y1 + END_PAD) });
+    }
     if t.layer != METAL1 || !rf_terminal(t) || r.height() < 3 * r.width() {
         return None;
     }
@@ -368,7 +395,18 @@ fn end_pad(t: &Terminal) -> Option<Rect> {
 /// halves, and the source strip of a tail transistor, which collects the tail
 /// current of every finger.
 pub fn strip_terminal(t: &Terminal) -> bool {
-    hbt_strip(t) || (matches!(t.owner.as_str(), "MTF" | "MTR") && t.name == "s")
+    hbt_strip(t) || (matches!(t.owner.as_str(), "MTF" | "MTR") && t.name == "s") || mirror_source(t)
+}
+
+/// Source strip of a current-mirror device of the bias. Its wiring drop
+/// would add to the device's gate-source voltage and set the tail current.
+pub fn mirror_source(t: &Terminal) -> bool {
+    matches!(t.owner.as_str(), "MPA" | "MPB" | "MPC" | "MPD" | "MREF") && t.name == "s"
+}
+
+/// Base end of a base resistor, which is a single short Metal1 head.
+pub fn base_head(t: &Terminal) -> bool {
+    t.owner.starts_with("RB") && t.net.starts_with("base_") && t.layer == METAL1
 }
 
 /// Cut row along a thin Metal1 strip, one cut on its centre line every pitch.
@@ -410,7 +448,13 @@ fn landing(t: &Terminal, x: i64, y_track: i64, width: i64) -> (usize, Rect, Vec<
     if strip_terminal(t) && from == 1 {
         // a Metal2 bar over the whole strip, on its side away from the device's middle
         let outward = if t.outline.centre().1 > r.centre().1 { -1 } else { 1 };
-        let bar = if hbt_strip(t) { STRIP_BAR } else { SOURCE_BAR };
+        let bar = if hbt_strip(t) {
+            STRIP_BAR
+        } else if mirror_source(t) {
+            MIRROR_BAR
+        } else {
+            SOURCE_BAR
+        };
         let (near, far) = if outward > 0 { (r.y0 + STRIP_INNER, r.y1 + bar) } else { (r.y1 - STRIP_INNER, r.y0 - bar) };
         let bar = Rect::new(r.x0, near, r.x1, far);
         shapes.extend(strip_row(VIA1, &r));
@@ -424,7 +468,8 @@ fn landing(t: &Terminal, x: i64, y_track: i64, width: i64) -> (usize, Rect, Vec<
         // a tall, narrow resistor end: Metal1 out past the device edge holds a cut array
         shapes.push((METAL1, pad));
         shapes.extend(cut_array(VIA1, &pad));
-        let window = Rect::new((x - width / 2).min(pad.x0), r.y0, (x + width / 2).max(pad.x1), r.y1);
+        let (y0, y1) = if base_head(t) { (pad.y0, pad.y1) } else { (r.y0, r.y1) };
+        let window = Rect::new((x - width / 2).min(pad.x0), y0, (x + width / 2).max(pad.x1), y1);
         shapes.push((METAL2, window));
         return (2, window, shapes);
     }
@@ -600,6 +645,8 @@ fn try_mirrored(router: &Router, t: &Terminal, y_track: i64, extra: &ShapeIndex,
         vec![wire_width(current)]
     } else if rf_terminal(t) {
         RF_WIDTHS.iter().copied().chain([0]).collect()
+    } else if mirror_source(t) || base_head(t) {
+        BIAS_WIDTHS.iter().copied().chain([0]).collect()
     } else {
         vec![0]
     };
@@ -760,8 +807,10 @@ fn net_rank(net: &str) -> (u8, String) {
 
 pub fn route(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, fixed: &BTreeMap<String, usize>, pins: &[&str]) -> Result<Routed> {
     let mut router = Router::new(plan, leaves);
-    let terms = terminals(plan, leaves)?;
-    router.shapes.extend(emitter_bridges(&terms));
+    let mut terms = terminals(plan, leaves)?;
+    let bridges = emitter_bridges(&terms);
+    strapped(&mut terms, &bridges);
+    router.shapes.extend(bridges);
     // No wire under a MIM plate, so that no net couples to one plate of a pair
     // alone (a vcc strap under one Cc once gave its base 18 fF to vcc).
     for p in plan.placed.iter().filter(|p| p.leaf.starts_with("cmim")) {
@@ -893,9 +942,13 @@ pub fn crossover(y_left: i64, y_right: i64, width: i64, clear: i64, level: usize
 fn route_pair(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &mut [usize], first: &str, second: &str, list: &[&Terminal], order: &[usize]) -> Result<()> {
     let slots = track_slots(first);
     let left_of = |t: &Terminal| t.rect.centre().0 < 0;
-    // crossover as wide as the current that passes the axis
+    // The crossover is as wide as the track, or at least as wide as the
+    // current that passes the axis; a narrower one is taken only where the
+    // track's width finds no room.
     let passing: f64 = list.iter().filter(|t| left_of(t)).map(|t| terminal_flow(t)).sum();
-    let width = wire_width(passing.abs());
+    let least = wire_width(passing.abs());
+    let track = if first.starts_with("base_") { track_width(first) } else { least };
+    let widths: Vec<i64> = [track, track / 2].into_iter().filter(|&w| w > least).chain([least]).collect();
 
     for &k in order {
         if used[k] + 2 * slots > plan.channels[k].slots {
@@ -903,7 +956,7 @@ fn route_pair(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: 
         }
         let y_left = slot_y(&plan.channels[k], used[k], slots);
         let y_right = slot_y(&plan.channels[k], used[k] + slots, slots);
-        let Some((extra, tracks)) = pair_in(router, first, second, list, y_left, y_right, width, passing) else { continue };
+        let Some((extra, tracks)) = widths.iter().find_map(|&width| pair_in(router, first, second, list, y_left, y_right, width)) else { continue };
         used[k] += 2 * slots;
         for rect in &tracks {
             routed.tracks.push(Track { net: first.to_string(), channel: k, rect: *rect });
@@ -927,7 +980,7 @@ fn labelled(net: &str, shapes: &[(Layer, Rect)]) -> Vec<Drawn> {
 /// net's track spines, or None where any of them has no room. The track ends
 /// move out from the axis until every piece fits.
 #[allow(clippy::too_many_arguments)]
-fn pair_in(router: &Router, first: &str, second: &str, list: &[&Terminal], y_left: i64, y_right: i64, width: i64, passing: f64) -> Option<(ShapeIndex, Vec<Rect>)> {
+fn pair_in(router: &Router, first: &str, second: &str, list: &[&Terminal], y_left: i64, y_right: i64, width: i64) -> Option<(ShapeIndex, Vec<Rect>)> {
     for clear in (0..48).map(|k| CROSS_CLEAR + k * STEP) {
         let cross = crossover(y_left, y_right, width, clear, 2);
         if !router.all_free(&cross, first, &ShapeIndex::new()) {
@@ -940,7 +993,7 @@ fn pair_in(router: &Router, first: &str, second: &str, list: &[&Terminal], y_lef
             }
             let mut extra: ShapeIndex = labelled(first, &cross).into();
             extra.extend(labelled(second, &image));
-            if let Some(done) = pair_wiring(router, first, second, list, (y_left, y_right), width / 2 + clear, passing, extra) {
+            if let Some(done) = pair_wiring(router, first, second, list, (y_left, y_right), width / 2 + clear, width, extra) {
                 return Some(done);
             }
         }
@@ -951,7 +1004,7 @@ fn pair_in(router: &Router, first: &str, second: &str, list: &[&Terminal], y_lef
 /// Stubs and tracks of a pair whose crossover is in `extra` and whose track ends
 /// are `end` from the axis.
 #[allow(clippy::too_many_arguments)]
-fn pair_wiring(router: &Router, first: &str, second: &str, list: &[&Terminal], (y_left, y_right): (i64, i64), end: i64, passing: f64, mut extra: ShapeIndex) -> Option<(ShapeIndex, Vec<Rect>)> {
+fn pair_wiring(router: &Router, first: &str, second: &str, list: &[&Terminal], (y_left, y_right): (i64, i64), end: i64, width: i64, mut extra: ShapeIndex) -> Option<(ShapeIndex, Vec<Rect>)> {
     let left_of = |t: &Terminal| t.rect.centre().0 < 0;
 
     // stubs
@@ -970,7 +1023,6 @@ fn pair_wiring(router: &Router, first: &str, second: &str, list: &[&Terminal], (
 
     // tracks, each side with the crossover as one more terminal
     let track_w = track_width(first);
-    let width = wire_width(passing.abs());
     let mut spines = Vec::new();
     for (left, y, cross_x) in [(true, y_left, -end), (false, y_right, end)] {
         let ends: Vec<(i64, i64)> = hits.iter().filter(|h| h.0 == left).map(|h| h.1).chain([(cross_x - width / 2, cross_x + width / 2)]).collect();
