@@ -67,6 +67,13 @@ impl ShapeIndex {
         self.shapes.push(shape);
     }
 
+    /// Gives every shape of one net another net's name; the grid holds places only.
+    pub fn rename(&mut self, from: &str, to: &str) {
+        for d in self.shapes.iter_mut().filter(|d| d.net.as_deref() == Some(from)) {
+            d.net = Some(to.to_string());
+        }
+    }
+
     pub fn into_vec(self) -> Vec<Drawn> {
         self.shapes
     }

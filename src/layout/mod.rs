@@ -193,7 +193,7 @@ pub fn run(dir: &Path) -> Result<()> {
         "bitwain gds: {} written, {} instances, {} nets on {} tracks, {:.2} um by {:.2} um, {:.4} mm2, substrate at most {:.2} um from a tap",
         dir.join(TOP_FILE).display(),
         plan.placed.len(),
-        routed.channel_of.len(),
+        routed.tracks.iter().map(|t| t.net.as_str()).collect::<std::collections::BTreeSet<_>>().len(),
         routed.tracks.len(),
         width,
         height,

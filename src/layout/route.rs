@@ -404,9 +404,18 @@ pub fn mirror_source(t: &Terminal) -> bool {
     matches!(t.owner.as_str(), "MPA" | "MPB" | "MPC" | "MPD" | "MREF") && t.name == "s"
 }
 
-/// Base end of a base resistor, which is a single short Metal1 head.
+/// A short Metal1 resistor head that takes a pad with a cut array: the base
+/// end of a base resistor, and both ends of the PTAT and replica resistors,
+/// whose wiring adds to their value.
 pub fn base_head(t: &Terminal) -> bool {
-    t.owner.starts_with("RB") && t.net.starts_with("base_") && t.layer == METAL1
+    let bias = matches!(t.owner.as_str(), "RPTAT" | "RREP");
+    ((t.owner.starts_with("RB") && t.net.starts_with("base_")) || bias) && t.layer == METAL1
+}
+
+/// A terminal of the bias whose wiring sets a current: the mirror sources,
+/// the PTAT and replica resistors and the bias HBTs.
+pub fn bias_precise(t: &Terminal) -> bool {
+    mirror_source(t) || base_head(t) || bias_hbt(t)
 }
 
 /// Cut row along a thin Metal1 strip, one cut on its centre line every pitch.
@@ -638,14 +647,19 @@ fn try_mirrored(router: &Router, t: &Terminal, y_track: i64, extra: &ShapeIndex,
     let current = terminal_current(t);
     // Signal terminals of port and base nets take the widest stub that fits;
     // a width of zero is the narrow stub with single cuts.
-    let widths: Vec<i64> = if current > 0.0 && strip_terminal(t) {
+    let widths: Vec<i64> = if current > 0.0 && strip_terminal(t) && !hbt_strip(t) {
+        // A tail source piece takes a stub nearly as wide as itself where there
+        // is room, because the drop along its bar would set the tail current.
+        let piece = t.rect.width() / 10 * 10;
+        [piece - 2 * PIECE_GAP, piece / 2].into_iter().filter(|&w| w > wire_width(current)).chain([wire_width(current).min(piece)]).collect()
+    } else if current > 0.0 && strip_terminal(t) {
         // a strip is landed along its length, so its stub need not be wider than it
         vec![wire_width(current).min(t.rect.width() / 10 * 10)]
     } else if current > 0.0 {
         vec![wire_width(current)]
     } else if rf_terminal(t) {
         RF_WIDTHS.iter().copied().chain([0]).collect()
-    } else if mirror_source(t) || base_head(t) {
+    } else if bias_precise(t) {
         BIAS_WIDTHS.iter().copied().chain([0]).collect()
     } else {
         vec![0]
@@ -770,6 +784,8 @@ pub fn track_width(net: &str) -> i64 {
     let current = net_current(net);
     if current > 0.0 {
         wire_width(current).max(POWER_TRACK)
+    } else if net == VSS_BUS || net == VCC_BUS {
+        FEED_WIDTH
     } else if net.starts_with("base_") {
         BASE_TRACK
     } else {
@@ -816,6 +832,13 @@ pub fn route(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, fixed: &BTreeMap
     for p in plan.placed.iter().filter(|p| p.leaf.starts_with("cmim")) {
         for layer in [METAL2, METAL3, METAL4] {
             router.reserved.push(Drawn { layer, rect: p.bbox, net: None });
+        }
+    }
+    // The bias terminals whose supply sets a current take a bus of their own,
+    // joined to the supply at one point only.
+    for t in terms.iter_mut() {
+        if let Some(bus) = quiet_bus(t) {
+            t.net = bus.to_string();
         }
     }
     let mut by_net: BTreeMap<String, Vec<&Terminal>> = BTreeMap::new();
@@ -891,6 +914,11 @@ pub fn route(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, fixed: &BTreeMap
 
     substrate::join(&substrate, &mut router, &routed)?;
     add_pins(plan, &mut router, &mut routed, pins)?;
+    for (bus, net) in [(VSS_BUS, "vss"), (VCC_BUS, "vcc")] {
+        if by_net.contains_key(bus) {
+            join_bus(&mut router, &mut routed, bus, net)?;
+        }
+    }
     routed.slots_used = used;
     routed.shapes = router.shapes.into_vec();
     Ok(routed)
@@ -1206,6 +1234,59 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
     router.shapes.extend(extra);
     routed.channel_of.insert(net.to_string(), main);
     Ok(())
+}
+
+// ---- Quiet supply buses ----------------------------------------------------
+
+pub const VSS_BUS: &str = "vss_bias";
+pub const VCC_BUS: &str = "vcc_bias";
+/// Width of the single feed of a bus.
+const FEED_WIDTH: i64 = 2000;
+
+/// The bus of a terminal whose supply drop would set a bias current: the
+/// mirror sources, and the ground ends of the PTAT cell and its replica.
+pub fn quiet_bus(t: &Terminal) -> Option<&'static str> {
+    let owner = t.owner.as_str();
+    match t.net.as_str() {
+        "vcc" if matches!(owner, "MPA" | "MPB" | "MPC" | "MPD") && matches!(t.name.as_str(), "s" | "b") => Some(VCC_BUS),
+        "vss" if mirror_source(t) || matches!(owner, "RPTAT" | "RREP") || (owner == "QPA" && t.name == "e") => Some(VSS_BUS),
+        _ => None,
+    }
+}
+
+/// Joins a bus to its supply's main track by one trunk, then gives the bus
+/// the supply's name.
+fn join_bus(router: &mut Router, routed: &mut Routed, bus: &str, net: &str) -> Result<()> {
+    router.shapes.rename(bus, net);
+    let Some(&main) = routed.channel_of.get(net) else { bail!("bus {bus}: net {net} has no main track") };
+    let Some(to) = routed.tracks.iter().find(|t| t.net == net && t.channel == main).map(|t| t.rect) else { bail!("bus {bus}: net {net} has no main track") };
+    let Some(from) = routed.tracks.iter().find(|t| t.net == bus).map(|t| t.rect) else { bail!("bus {bus} has no track") };
+    let (low, high) = (from.y0.min(to.y0), from.y1.max(to.y1));
+    let (lo, hi) = (from.x0.max(to.x0) + FEED_WIDTH / 2, from.x1.min(to.x1) - FEED_WIDTH / 2);
+    for x in candidates(lo, hi, 0) {
+        for stub in [4, 2, 5] {
+            let mut shapes = vec![(metal(stub), Rect::new(x - FEED_WIDTH / 2, low, x + FEED_WIDTH / 2, high))];
+            for end in [from, to] {
+                let landing = Rect::new(x - FEED_WIDTH / 2, end.y0, x + FEED_WIDTH / 2, end.y1);
+                for k in stub.min(3)..stub.max(3) {
+                    shapes.extend(cut_array(VIAS[k - 1], &landing));
+                    if k > 3 {
+                        shapes.push((metal(k), landing));
+                    }
+                }
+            }
+            if router.all_free(&shapes, net, &ShapeIndex::new()) {
+                for (layer, rect) in shapes {
+                    router.shapes.push(Drawn { layer, rect, net: Some(net.to_string()) });
+                }
+                for t in routed.tracks.iter_mut().filter(|t| t.net == bus) {
+                    t.net = net.to_string();
+                }
+                return Ok(());
+            }
+        }
+    }
+    bail!("bus {bus}: no free feed from its track to the main track of {net}")
 }
 
 // ---- Pins -------------------------------------------------------------------
