@@ -37,7 +37,10 @@ const STRIP_INNER: i64  = 5;
 const STRIP_BAR: i64    = 760;
 const SOURCE_BAR: i64   = 2000;
 const MIRROR_BAR: i64   = 1000;
-const SOURCE_PIECES: i64 = 3;
+const SOURCE_PIECES: i64 = 6;
+/// Widest stub from a tail source piece: a wider Metal2 stub would make the
+/// source bar a wide line, which must keep 0.6 um from the drain (M2.f).
+const SOURCE_STUB: i64  = 4800;
 const PIECE_GAP: i64    = 600;
 /// Reach of a resistor end pad past its device edge; rows keep 2 um between devices.
 const END_PAD: i64      = 800;
@@ -651,7 +654,7 @@ fn try_mirrored(router: &Router, t: &Terminal, y_track: i64, extra: &ShapeIndex,
         // A tail source piece takes a stub nearly as wide as itself where there
         // is room, because the drop along its bar would set the tail current.
         let piece = t.rect.width() / 10 * 10;
-        [piece - 2 * PIECE_GAP, piece / 2].into_iter().filter(|&w| w > wire_width(current)).chain([wire_width(current).min(piece)]).collect()
+        [SOURCE_STUB.min(piece - 2 * PIECE_GAP), piece / 2].into_iter().filter(|&w| w > wire_width(current)).chain([wire_width(current).min(piece)]).collect()
     } else if current > 0.0 && strip_terminal(t) {
         // a strip is landed along its length, so its stub need not be wider than it
         vec![wire_width(current).min(t.rect.width() / 10 * 10)]
@@ -1162,7 +1165,7 @@ fn route_net(plan: &Floorplan, router: &mut Router, routed: &mut Routed, used: &
     let half = plan.placed.iter().map(|p| p.bbox.x0.abs().max(p.bbox.x1.abs())).max().unwrap_or(0);
     let track_half = track_width(net) / 2;
     // the tracks reach past their outermost stubs by half the widest stub
-    let mut reach_out = 300.max(wire_width(net_current(net)) / 2);
+    let mut reach_out = 300.max(wire_width(net_current(net)) / 2).max(BIAS_WIDTHS[0] / 2);
     for (c, y, xs) in secondary.iter_mut() {
         // A trunk is as wide as the current of its secondary track. The vss
         // trunks keep the whole net's width, because they also carry the
