@@ -12,7 +12,7 @@ MAGIC_RC := build/signoff/bda.extract.bda/cells/bda/rc
 CORNERS  := typ slow fast
 CONFIGS  := signoff/bda.toml signoff/attenuator.toml
 
-.PHONY: all tool design layout views test guard-ring signoff check pending
+.PHONY: all tool design layout views test guard-ring tail-match signoff check pending
 
 all: views
 
@@ -68,6 +68,16 @@ guard-ring:
 	echo "guard-ring: $$expect npn13G2 expected"; \
 	env -u KLAYOUT_PATH klayout -zz -r scripts/guard_ring.py -rd gds=$(BUILD)/bda.gds -rd top=bda -rd expect=$$expect
 
+# The wiring of the bias must not set the tail current: after extraction it
+# stays within 2 percent of the schematic's at typ in both directions.
+TAIL := build/tail
+
+tail-match:
+	@mkdir -p $(TAIL)
+	$(SIGNOFF) sim -j $(JOBS) --out $(TAIL)/schematic --schematic signoff/bda.toml op --corner typ --samples 0 > $(TAIL)/schematic.log 2>&1 || { cat $(TAIL)/schematic.log; exit 1; }
+	$(SIGNOFF) sim -j $(JOBS) --out $(TAIL)/standin signoff/bda.toml op --corner typ --samples 0 > $(TAIL)/standin.log 2>&1 || { cat $(TAIL)/standin.log; exit 1; }
+	python3 scripts/tail_match.py $(TAIL)/schematic.log $(TAIL)/standin.log
+
 # Each configuration must end in SIGNOFF PASS or SIGNOFF OPEN.
 signoff:
 	@mkdir -p build/check
@@ -94,6 +104,7 @@ check:
 	step all || { echo "check: the views were not built"; status=1; }; \
 	step test || { echo "check: cargo test failed"; status=1; }; \
 	step guard-ring || { echo "check: the guard-ring check failed"; status=1; }; \
+	step tail-match || { echo "check: the tail current after extraction is off the schematic's"; status=1; }; \
 	step signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	if [ $$status -ne 0 ]; then echo "check: FAILED"; else echo "check: passed"; fi; \

@@ -16,8 +16,8 @@ const CASES: &str = "tests/cases/vce";
 const SIZED: &str = "tests/cases/bias/sized.toml";
 const FIGURES: [&str; 6] =
     ["vce_max_v", "vce_on_min_v", "off_pair_fwd_ua", "off_pair_rev_ua", "tail_vds_margin_v", "bias_ct_headroom_v"];
-const PARTS: [&str; 12] = [
-    "tail_vds_margin_fwd_v", "tail_vds_fwd_v", "tail_vdss_fwd_v", "bias_ct_headroom_fwd_v", "bias_ct_vsd_fwd_v",
+const PARTS: [&str; 14] = [
+    "tail_fwd_ma", "tail_rev_ma", "tail_vds_margin_fwd_v", "tail_vds_fwd_v", "tail_vdss_fwd_v", "bias_ct_headroom_fwd_v", "bias_ct_vsd_fwd_v",
     "bias_ct_vdss_fwd_v", "tail_vds_margin_rev_v", "tail_vds_rev_v", "tail_vdss_rev_v", "bias_ct_headroom_rev_v",
     "bias_ct_vsd_rev_v", "bias_ct_vdss_rev_v",
 ];
@@ -82,6 +82,9 @@ fn hand_case_tail_and_driver_figures() {
     assert!(close(figures.get("bias_ct_vsd_fwd_v").unwrap(), 0.20));
     assert!(close(figures.get("bias_ct_vdss_fwd_v").unwrap(), 0.12));
     assert!(close(figures.get("bias_ct_headroom_rev_v").unwrap(), 0.05));
+    // MTF1 and MTF2 carry 3.1 mA each forward, MTR 3.1 mA alone in reverse
+    assert!(close(figures.get("tail_fwd_ma").unwrap(), 6.2));
+    assert!(close(figures.get("tail_rev_ma").unwrap(), 3.1));
 }
 
 #[test]
@@ -781,3 +784,32 @@ fn tail_and_driver_figures_agree_with_the_devices_by_name() {
     assert!((bench.get("bias_ct_headroom_v").unwrap() - least_headroom).abs() < 1e-5);
 }
 
+
+// ---- Tail current ----------------------------------------------------------------
+
+// The forward ids row of MTF2 and MTF1.
+const FORWARD_TAIL_IDS: &str = "ids                0.0031                0.0031";
+
+#[test]
+fn tail_current_sums_every_finger() {
+    let folder = tempfile::tempdir().unwrap();
+    let show = edited(folder.path(), "forward.show", FORWARD_TAIL_IDS, "ids 0.0031 0.0052");
+    let (ok, text) = run_edited(&case("netlist.spice"), &show, &case("reverse.show"));
+    assert!(ok, "{text}");
+    assert!(close(figure(&text, "tail_fwd_ma"), 8.3));
+    assert!(close(figure(&text, "tail_rev_ma"), 3.1));
+}
+
+#[test]
+fn garbled_or_missing_tail_current_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let garbled = edited(folder.path(), "forward.show", FORWARD_TAIL_IDS, "ids 0.0031 ?????????");
+    let (ok, text) = run_edited(&case("netlist.spice"), &garbled, &case("reverse.show"));
+    assert_fails(ok, &text, "ids of n.xdut.xmtf1");
+
+    let missing = folder.path().join("missing");
+    std::fs::create_dir(&missing).unwrap();
+    let cut = edited(&missing, "forward.show", &format!("        {FORWARD_TAIL_IDS}\n"), "");
+    let (ok, text) = run_edited(&case("netlist.spice"), &cut, &case("reverse.show"));
+    assert_fails(ok, &text, "no ids listed");
+}

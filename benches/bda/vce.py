@@ -328,7 +328,7 @@ def listed_values(listing, device, model, every_name, path):
     if len(rivals) > 1:
         raise Unreadable(f"{path}: the listed name {listed} is cut and fits {' and '.join(rivals)}")
     values = {}
-    for parameter in ("vds", "vdss"):
+    for parameter in ("ids", "vds", "vdss"):
         text = listing[listed].get(parameter)
         if text is None:
             raise Unreadable(f"{path}: no {parameter} listed for {listed}")
@@ -376,7 +376,7 @@ def mos_bias(devices, ports, point, raw, listing, show, model, ends):
             raise Unreadable(
                 f"{show}: {name} has vds {values['vds']} V, the nodes in {raw} are {drop:.6g} V apart, so the files are not of one run"
             )
-        result.append((values["vds"], values["vdss"], name))
+        result.append((values["vds"], values["vdss"], name, values["ids"]))
     return result
 
 
@@ -405,13 +405,14 @@ def figures(netlist_text, points, listings):
         short = "fwd" if direction == "forward" else "rev"
         tail = {f"{INSTANCE}.{TAILS[direction]}", "0"}
         fingers = mos_bias(devices, ports, point, path, listing, show, NMOS, tail)
-        vds, vdss, _ = min(fingers, key=lambda finger: finger[0] - finger[1])
+        vds, vdss, _, _ = min(fingers, key=lambda finger: finger[0] - finger[1])
+        results[f"tail_{short}_ma"] = 1000 * sum(abs(finger[3]) for finger in fingers)
         results[f"tail_vds_margin_{short}_v"] = vds - vdss
         results[f"tail_vds_{short}_v"] = vds
         results[f"tail_vdss_{short}_v"] = vdss
         driver = {f"{INSTANCE}.bias_ct", "vcc"}
         drivers = mos_bias(devices, ports, point, path, listing, show, PMOS, driver)
-        vsd, vdss, _ = min(drivers, key=lambda finger: finger[0] - abs(finger[1]))
+        vsd, vdss, _, _ = min(drivers, key=lambda finger: finger[0] - abs(finger[1]))
         results[f"bias_ct_headroom_{short}_v"] = vsd - abs(vdss)
         results[f"bias_ct_vsd_{short}_v"] = vsd
         results[f"bias_ct_vdss_{short}_v"] = abs(vdss)

@@ -15,7 +15,7 @@ make
 make check
 ```
 
-`make check` runs the views, the tests, the project's own guard-ring check on build/bda/bda.gds (scripts/guard_ring.py), then `signoff run` on signoff/bda.toml and signoff/attenuator.toml, and prints signoff/pending. It fails when a test fails, when a view can't be built or when a configuration ends in anything but SIGNOFF PASS or SIGNOFF OPEN. CI runs the same through `.ci/run`.
+`make check` runs the views, the tests, the project's own guard-ring check on build/bda/bda.gds (scripts/guard_ring.py), the tail-current check, then `signoff run` on signoff/bda.toml and signoff/attenuator.toml, and prints signoff/pending. It fails when a test fails, when a view can't be built or when a configuration ends in anything but SIGNOFF PASS or SIGNOFF OPEN. CI runs the same through `.ci/run`.
 
 Every step uses all cores of the machine unless `JOBS=N` is given: cargo builds with that many jobs, the test binaries run side by side as that many make jobs, and `signoff run -j` shares the cores among its ngspice runs, each of which takes one thread. The views are made in three steps, which a planted fault can stop at, so that it rebuilds only what its patch reaches. The steps are listed in the following table.
 
@@ -26,6 +26,8 @@ Every step uses all cores of the machine unless `JOBS=N` is given: cargo builds 
 | `make views` (`make`) | `make layout`, `signoff extract`, scripts/standin.py | build/bda/bda_extracted.spice |
 
 The guard-ring step is given the count of npn13G2 that the layout must hold, from scripts/hbt_count.py. That count is the npn13G2 of build/bda/bda.spice, each taken m times, plus the dummies of the floorplan from the table of placed npn13G2 in section 2 of the route report. A layout that lost an npn13G2, or holds one too many, fails the step even where every device it holds is enclosed.
+
+The tail-current step (`make tail-match`) runs the op bench at typ with `signoff sim` on the schematic and on the stand-in netlist, and scripts/tail_match.py compares the tail current of each direction, the sum of the tail device's fingers. The stand-in's must be within 2 percent of the schematic's, so that the wiring of the bias does not set the tail current.
 
 ## 2. Tools
 
