@@ -7,7 +7,7 @@ use std::collections::BTreeMap;
 use bitwain::circuit;
 use bitwain::design::Design;
 use bitwain::layout::floorplan::{Floorplan, Placed};
-use bitwain::layout::geom::{Rect, Trans, ACTIV, METAL3, METAL4, VIA1, VIA3};
+use bitwain::layout::geom::{Rect, Trans, ACTIV, METAL2, METAL3, METAL4, VIA1, VIA3};
 use bitwain::layout::leaves::parse_shapes;
 use bitwain::layout::route::{Drawn, Routed, Router, Track};
 use bitwain::layout::substrate::{self, Substrate, STRAP_WIDTH, TAP_REACH};
@@ -165,6 +165,33 @@ fn strap_beyond_the_track_extends_it() {
     let mut router = Router { shapes: Vec::new().into(), reserved: Vec::new(), outlines: Vec::new() };
     substrate::join(&drawn, &mut router, &routed).unwrap();
     assert!(router.shapes.iter().any(|d| d.layer == METAL3 && d.rect.x1 == 16_000 && d.rect.x0 == -10_000));
+}
+
+fn beside(wire: Rect, net: &str) -> Result<Router, String> {
+    let pad = Rect::new(-4000, -2000, 0, -1400);
+    let drawn = Substrate { shapes: vec![(METAL2, pad)], taps: Vec::new(), drops: Vec::new() };
+    let routed = routed_with_vss(Rect::new(-10_000, -30_000, 10_000, -29_000));
+    let wire = Drawn { layer: METAL2, rect: wire, net: Some(net.to_string()) };
+    let mut router = Router { shapes: vec![wire].into(), reserved: Vec::new(), outlines: Vec::new() };
+    substrate::join(&drawn, &mut router, &routed).map(|_| router).map_err(|e| e.to_string())
+}
+
+fn pads(router: &Router) -> Vec<Rect> {
+    router.shapes.iter().filter(|d| d.layer == METAL2 && d.rect.y1 == -1400).map(|d| d.rect).collect()
+}
+
+#[test]
+fn pad_is_widened_onto_a_vss_wire_on_either_side() {
+    let right = beside(Rect::new(230, -5000, 530, 5000), "vss").expect("a vss wire 230 nm off joins");
+    assert_eq!(pads(&right), vec![Rect::new(-4000, -2000, 230, -1400)]);
+    let left = beside(Rect::new(-4530, -5000, -4230, 5000), "vss").expect("a vss wire 230 nm off joins");
+    assert_eq!(pads(&left), vec![Rect::new(-4230, -2000, 0, -1400)]);
+    // at the metal space the pad keeps its size
+    let apart = beside(Rect::new(240, -5000, 540, 5000), "vss").unwrap();
+    assert_eq!(pads(&apart), vec![Rect::new(-4000, -2000, 0, -1400)]);
+    // and never onto another net
+    let error = beside(Rect::new(230, -5000, 530, 5000), "vcc").err().expect("refused");
+    assert!(error.contains("clashes with another net"), "{error}");
 }
 
 #[test]

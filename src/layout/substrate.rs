@@ -20,6 +20,7 @@ const CONT_SIZE: i64        = 160;
 const CONT_PITCH: i64       = 360;
 const CONT_MARGIN: i64      = 120;
 const PSD_OVER: i64         = 30;
+const METAL_SPACE: i64      = 240;
 
 /// No point of the substrate under a device at or above the quad's ring may lie
 /// further than this from a tap. It is the kit's LU.b latch-up distance from
@@ -44,6 +45,7 @@ fn contacts(area: &Rect) -> Vec<(Layer, Rect)> {
     let fit = |span: i64| ((span - CONT_SIZE) / CONT_PITCH + 1).max(1);
     let (columns, rows) = (fit(inner.width()), fit(inner.height()));
     let (x, y) = area.centre();
+    let (x, y) = (x / 5 * 5, y / 5 * 5);
     let x0 = x - (columns - 1) * CONT_PITCH / 2;
     let y0 = y - (rows - 1) * CONT_PITCH / 2;
     let mut cuts = Vec::new();
@@ -227,6 +229,20 @@ pub fn keep_out(substrate: &Substrate, bottom: i64) -> Vec<Drawn> {
     list
 }
 
+/// The strip that fills the gap between two boxes side by side, if they
+/// face each other along at least the metal space.
+fn bridge(a: &Rect, b: &Rect) -> Option<Rect> {
+    let (y0, y1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+    let (x0, x1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+    if y1 - y0 >= METAL_SPACE && x0 > x1 {
+        Some(Rect::new(x1, y0, x0, y1))
+    } else if x1 - x0 >= METAL_SPACE && y0 > y1 {
+        Some(Rect::new(x0, y1, x1, y0))
+    } else {
+        None
+    }
+}
+
 /// Draws the taps and straps into the routed cell, each strap down to the
 /// main vss track; refuses any that clashes with another net.
 pub fn join(substrate: &Substrate, router: &mut Router, routed: &Routed) -> Result<()> {
@@ -246,6 +262,14 @@ pub fn join(substrate: &Substrate, router: &mut Router, routed: &Routed) -> Resu
     // already, so the strap's cuts next to it are left out.
     let own_cut = |layer: Layer, rect: &Rect| VIAS.contains(&layer) && router.shapes.near(layer, rect, 300).any(|d| d.layer == layer && d.net.as_deref() == Some("vss") && (d.rect.touches(rect) || d.rect.gap(rect) < 300));
     shapes.retain(|(layer, rect)| !own_cut(*layer, rect));
+
+    // A pad is widened onto a vss wire that passes it closer than the metal
+    // space, because the gap between them would be a notch.
+    for (layer, rect) in shapes.iter_mut().filter(|(layer, _)| level(*layer).is_some_and(|l| l >= 2)) {
+        while let Some(fill) = router.shapes.near(*layer, rect, METAL_SPACE).filter(|d| d.layer == *layer && d.net.as_deref() == Some("vss") && !d.rect.touches(rect) && d.rect.gap(rect) < METAL_SPACE).find_map(|d| bridge(rect, &d.rect)) {
+            *rect = rect.union(&fill);
+        }
+    }
     let conductors: Vec<(Layer, Rect)> = shapes.iter().copied().filter(|(layer, _)| level(*layer).map_or(VIAS.contains(layer), |l| l >= 2)).collect();
     if !router.all_free(&conductors, "vss", &ShapeIndex::new()) {
         let blocked = conductors.iter().find(|s| !router.all_free(&[**s], "vss", &ShapeIndex::new())).map(|(l, r)| format!("{l:?} {r:?}")).unwrap_or_default();
@@ -398,6 +422,37 @@ mod tests {
                 assert!(area.grow(-70).contains(cut), "{cut:?} in {area:?}");
             }
         }
+    }
+
+    #[test]
+    fn contacts_stay_on_the_grid() {
+        for area in [Rect::new(34_325, 0, 126_890, 600), Rect::new(-126_890, 3, -34_325, 603)] {
+            for (_, cut) in contacts(&area) {
+                assert!([cut.x0, cut.y0, cut.x1, cut.y1].iter().all(|v| v % 5 == 0), "{cut:?} in {area:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn bridge_fills_a_gap_side_by_side_in_either_order() {
+        let pad = Rect::new(0, 0, 4000, 600);
+        let wire = Rect::new(4230, -5000, 4530, 5000);
+        let fill = Rect::new(4000, 0, 4230, 600);
+        assert_eq!(bridge(&pad, &wire), Some(fill));
+        assert_eq!(bridge(&wire, &pad), Some(fill));
+        let above = Rect::new(1000, 830, 1300, 5000);
+        assert_eq!(bridge(&pad, &above), Some(Rect::new(1000, 600, 1300, 830)));
+        assert_eq!(bridge(&above, &pad), Some(Rect::new(1000, 600, 1300, 830)));
+    }
+
+    #[test]
+    fn bridge_needs_a_face_of_the_metal_space() {
+        let pad = Rect::new(0, 0, 4000, 600);
+        let short = |overlap: i64| Rect::new(4100, 600 - overlap, 4400, 5000);
+        assert!(bridge(&pad, &short(METAL_SPACE)).is_some());
+        assert!(bridge(&pad, &short(METAL_SPACE - 10)).is_none());
+        // corner to corner there is nothing to fill
+        assert!(bridge(&pad, &Rect::new(4100, 700, 4400, 5000)).is_none());
     }
 
     #[test]
