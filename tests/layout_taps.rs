@@ -8,13 +8,14 @@ use bitwain::circuit;
 use bitwain::design::Design;
 use bitwain::layout::floorplan::{Floorplan, Placed};
 use bitwain::layout::geom::{Rect, Trans, ACTIV, METAL2, METAL3, METAL4, VIA1, VIA3};
-use bitwain::layout::leaves::parse_shapes;
+use bitwain::layout::leaves::{self, parse_shapes};
 use bitwain::layout::route::{Drawn, Routed, Router, Track};
 use bitwain::layout::substrate::{self, Substrate, STRAP_WIDTH, TAP_REACH};
 use bitwain::layout::{build, leaf_requests};
 
 const SEED: &str = include_str!("cases/design_seed.toml");
 const SEED_LEAVES: &str = include_str!("cases/layout_seed_leaves.json");
+const SIZED: &str = include_str!("cases/layout_sized.toml");
 
 fn seed() -> (Floorplan, Routed) {
     let design: Design = toml::from_str(SEED).expect("seed design parses");
@@ -80,14 +81,46 @@ fn seed_taps_off_the_mirror_are_caught() {
     assert!(!substrate::misfits(&drawn, &plan).is_empty());
 }
 
+/// Worst tap distance over every placed device, from the check and measured apart.
+fn every_device_in_reach(plan: &Floorplan) -> f64 {
+    let drawn = substrate::draw(plan).unwrap();
+    let devices: Vec<Rect> = plan.placed.iter().map(|p| p.bbox).collect();
+    let (worst, _) = substrate::worst_distance(&devices, &substrate::all_taps(plan, &drawn)).unwrap();
+    assert!(worst <= TAP_REACH as f64, "{worst} nm");
+    let checked = substrate::check(plan, &drawn).expect("every device in reach");
+    assert_eq!(checked, worst, "the check measures every device");
+    worst
+}
+
 #[test]
-#[ignore = "listed miss: the bias row has taps only in the ring of its replica HBT, so parts of that row lie up to 45 um from a tap in the seed design"]
 fn every_device_is_within_reach_of_a_tap() {
     let (plan, _) = seed();
+    every_device_in_reach(&plan);
+}
+
+#[test]
+fn every_device_of_the_sized_case_is_within_reach_of_a_tap() {
+    let design: Design = toml::from_str(SIZED).expect("sized case parses");
+    let cell = circuit::bda(&design);
+    let dir = tempfile::tempdir().expect("temporary folder");
+    let leaves = leaves::draw(dir.path(), &leaf_requests(&cell)).expect("leaves drawn");
+    let (plan, _) = build(&cell, &leaves).expect("sized case routes");
+    every_device_in_reach(&plan);
+}
+
+#[test]
+fn seed_bias_row_taps_meet_the_quad_straps() {
+    let (plan, routed) = seed();
     let drawn = substrate::draw(&plan).unwrap();
-    let devices: Vec<Rect> = plan.placed.iter().map(|p| p.bbox).collect();
-    let (worst, _) = substrate::worst_distance(&devices, &substrate::all_taps(&plan, &drawn)).unwrap();
-    assert!(worst <= TAP_REACH as f64, "{worst} nm");
+    let under = drawn.taps.iter().min_by_key(|t| t.y0).unwrap();
+    assert!(under.y1 < plan.ring.y0, "no tap under the bias row");
+    let via1 = vss(&routed, VIA1);
+    let via3 = vss(&routed, VIA3);
+    for strap in drawn.drops.iter().filter(|d| d.y1 == plan.ring.y1) {
+        let window = Rect::new(strap.x0, under.y0, strap.x1, under.y1);
+        let cuts = |list: &[Rect]| list.iter().filter(|c| window.contains(c)).count();
+        assert!(cuts(&via1) >= 5 && cuts(&via3) >= 5, "{window:?}: {} Via1 and {} Via3", cuts(&via1), cuts(&via3));
+    }
 }
 
 // ---- The check on drawn cases ------------------------------------------------
@@ -126,6 +159,48 @@ fn a_tap_above_brings_the_device_in_reach() {
     drawn.taps.push(Rect::new(-1000, TAP_REACH + 1000, 1000, TAP_REACH + 1600));
     let worst = substrate::check(&plan, &drawn).unwrap();
     assert!(worst < TAP_REACH as f64 / 2.0 + 1000.0, "{worst}");
+}
+
+/// As `case`, with one device above the ring in reach and bias devices
+/// below it that reach `depths` nm under its bottom side.
+fn case_below(depths: &[i64]) -> (Floorplan, Substrate) {
+    let (mut plan, drawn) = case(&[TAP_REACH - 500]);
+    for (k, depth) in depths.iter().enumerate() {
+        let x = 3000 * k as i64;
+        let bbox = Rect::new(x - 1000, plan.ring.y0 - depth, x + 1000, plan.ring.y0 - 1000);
+        plan.placed.push(Placed { bias: true, ..device(&format!("M{k}"), bbox) });
+    }
+    (plan, drawn)
+}
+
+#[test]
+fn bias_row_device_just_past_the_reach_fails() {
+    let (plan, drawn) = case_below(&[TAP_REACH - 10]);
+    let worst = substrate::check(&plan, &drawn).unwrap();
+    assert!((worst - (TAP_REACH - 10) as f64).abs() <= 2.0, "{worst}");
+    let (plan, drawn) = case_below(&[TAP_REACH + 10]);
+    let error = substrate::check(&plan, &drawn).unwrap_err().to_string();
+    assert!(error.starts_with("M0: ") && error.contains("from the nearest tap"), "{error}");
+}
+
+#[test]
+fn farthest_bias_row_device_is_named_in_either_order() {
+    for depths in [[TAP_REACH - 500, TAP_REACH + 10], [TAP_REACH + 10, TAP_REACH - 500]] {
+        let (plan, drawn) = case_below(&depths);
+        let error = substrate::check(&plan, &drawn).unwrap_err().to_string();
+        let far = depths.iter().position(|d| *d > TAP_REACH).unwrap();
+        assert!(error.starts_with(&format!("M{far}: ")), "{depths:?}: {error}");
+    }
+}
+
+#[test]
+fn farther_of_a_device_above_and_one_below_is_named() {
+    for (top, depth, name) in [(TAP_REACH + 10, TAP_REACH + 300, "M0"), (TAP_REACH + 300, TAP_REACH + 10, "R0")] {
+        let (mut plan, drawn) = case_below(&[depth]);
+        plan.placed[0] = device("R0", Rect::new(-1000, 1000, 1000, top));
+        let error = substrate::check(&plan, &drawn).unwrap_err().to_string();
+        assert!(error.starts_with(&format!("{name}: ")), "{error}");
+    }
 }
 
 #[test]

@@ -4,7 +4,7 @@
 
 use anyhow::{bail, Result};
 
-use super::floorplan::{Floorplan, RING_WIDTH};
+use super::floorplan::{Floorplan, Placed, RING_WIDTH};
 use super::geom::*;
 use super::index::ShapeIndex;
 use super::route::{cut_array, Drawn, Router, Routed};
@@ -22,9 +22,9 @@ const CONT_MARGIN: i64      = 120;
 const PSD_OVER: i64         = 30;
 const METAL_SPACE: i64      = 240;
 
-/// No point of the substrate under a device at or above the quad's ring may lie
-/// further than this from a tap. It is the kit's LU.b latch-up distance from
-/// n+ Activ to a p+ tie, so the upper rows get the substrate return the quad gets.
+/// No point of the substrate under a device may lie further than this from a
+/// tap. It is the kit's LU.b latch-up distance from n+ Activ to a p+ tie, so
+/// every row gets the substrate return the quad gets.
 pub const TAP_REACH: i64 = 20_000;
 
 /// Shapes of the taps and of the vss straps that join them and the rings.
@@ -107,8 +107,8 @@ fn mirrored_pair(rect: Rect) -> [Rect; 2] {
     [rect, rect.mirrored()]
 }
 
-/// Taps of the rows above the quad and the straps that tie them and every
-/// ring to vss. Everything but the bias rings' straps is its own mirror.
+/// Taps of the rows above and below the quad and the straps that tie them
+/// and every ring to vss. Everything but the bias rings' straps is its own mirror.
 pub fn draw(plan: &Floorplan) -> Result<Substrate> {
     let ring = plan.ring;
     let mut out = Substrate::default();
@@ -206,6 +206,8 @@ pub fn draw(plan: &Floorplan) -> Result<Substrate> {
         out.drops.push(flip(flange));
     }
 
+    bias_row(plan, &mut out);
+
     // each bias ring: a flange under its bottom side and a strap of its own
     for outer in &plan.bias_rings {
         let x = outer.centre().0 / 5 * 5;
@@ -215,6 +217,55 @@ pub fn draw(plan: &Floorplan) -> Result<Substrate> {
         out.drops.push(flange);
     }
     Ok(out)
+}
+
+/// Taps of the bias row below the quad: a strip over and under the row, a
+/// column at each end, and a strip over and under the pairs beside the bias
+/// cluster. The under strip takes vias up to the quad's straps where they cross it.
+fn bias_row(plan: &Floorplan, out: &mut Substrate) {
+    let ring = plan.ring;
+    let devices: Vec<&Placed> = plan.placed.iter().filter(|p| p.bbox.y1 <= ring.y0).collect();
+    let flanged: Vec<Rect> = plan.bias_rings.iter().filter(|r| r.y1 <= ring.y0).map(|r| r.union(&Rect::new(r.x0, r.y0 - BIAS_FLANGE, r.x1, r.y0))).collect();
+    let mut boxes: Vec<Rect> = devices.iter().map(|p| p.bbox).collect();
+    boxes.extend(flanged.iter().copied());
+
+    // one band, since the row's two lines leave no room for a strip between them
+    if let Some(row) = boxes.iter().copied().reduce(|a, b| a.union(&b)) {
+        let end = row.x0.abs().max(row.x1.abs()) + TAP_GAP;
+        let outer = Rect::new(end, row.y0 - TAP_GAP - TAP_WIDTH, end + TAP_WIDTH, row.y1 + TAP_GAP + TAP_WIDTH);
+        let columns = mirrored_pair(outer);
+        let half = (end + TAP_WIDTH).max(-ring.x0 + STRAP_WIDTH);
+        let over = Rect::new(-half, row.y1 + TAP_GAP, half, row.y1 + TAP_GAP + TAP_WIDTH);
+        let under = Rect::new(-half, row.y0 - TAP_GAP - TAP_WIDTH, half, row.y0 - TAP_GAP);
+        let mut strips = vec![over, under];
+
+        // the pairs sit on the row's centre line, shorter than the cluster
+        let pairs: Vec<Rect> = devices.iter().filter(|p| !p.bias).map(|p| p.bbox).collect();
+        let cluster: Vec<Rect> = devices.iter().filter(|p| p.bias).map(|p| p.bbox).chain(flanged.iter().copied()).collect();
+        if let Some(band) = pairs.iter().copied().reduce(|a, b| a.union(&b)) {
+            for y in [band.y1 + TAP_GAP, band.y0 - TAP_GAP - TAP_WIDTH] {
+                let level = Rect::new(-half, y, half, y + TAP_WIDTH).grow(TAP_GAP);
+                let blocked = cluster.iter().filter(|b| b.y0 < level.y1 && b.y1 > level.y0).map(|b| b.x0.abs().max(b.x1.abs())).max();
+                match blocked {
+                    Some(x) if x + TAP_GAP < end => strips.extend(mirrored_pair(Rect::new(x + TAP_GAP, y, end + TAP_WIDTH, y + TAP_WIDTH))),
+                    Some(_) => {}
+                    None => strips.push(Rect::new(-end - TAP_WIDTH, y, end + TAP_WIDTH, y + TAP_WIDTH)),
+                }
+            }
+        }
+
+        for strip in strips {
+            out.taps.push(strip);
+            out.shapes.extend(tap(strip, &columns));
+        }
+        for column in columns {
+            out.taps.push(column);
+            out.shapes.extend(tap(column, &[]));
+        }
+        for window in mirrored_pair(Rect::new(ring.x0 - STRAP_WIDTH, under.y0, ring.x0, under.y1)) {
+            out.shapes.extend(stack_to_metal4(window));
+        }
+    }
 }
 
 /// Metal that must keep its place until vss is routed, with the straps down
@@ -355,13 +406,14 @@ pub fn all_taps(plan: &Floorplan, substrate: &Substrate) -> Vec<Rect> {
     taps
 }
 
-/// The worst tap distance under the devices at and above the quad's ring (nm);
-/// fails past TAP_REACH.
+/// The worst tap distance under every placed device (nm); fails past TAP_REACH.
 pub fn check(plan: &Floorplan, substrate: &Substrate) -> Result<f64> {
-    let devices: Vec<Rect> = plan.placed.iter().map(|p| p.bbox).filter(|b| b.y0 >= plan.ring.y0).collect();
+    let devices: Vec<Rect> = plan.placed.iter().map(|p| p.bbox).collect();
     let (worst, (x, y)) = worst_distance(&devices, &all_taps(plan, substrate))?;
     if worst > TAP_REACH as f64 {
-        bail!("the substrate at ({:.3}, {:.3}) um is {:.3} um from the nearest tap, over the {:.1} um limit", x / 1000.0, y / 1000.0, worst / 1000.0, TAP_REACH as f64 / 1000.0);
+        let under = |p: &&Placed| (p.bbox.x0 as f64..=p.bbox.x1 as f64).contains(&x) && (p.bbox.y0 as f64..=p.bbox.y1 as f64).contains(&y);
+        let name = plan.placed.iter().find(under).map_or("?", |p| p.name.as_str());
+        bail!("{name}: the substrate at ({:.3}, {:.3}) um is {:.3} um from the nearest tap, over the {:.1} um limit", x / 1000.0, y / 1000.0, worst / 1000.0, TAP_REACH as f64 / 1000.0);
     }
     Ok(worst)
 }
