@@ -4,7 +4,7 @@
 
 use anyhow::{bail, Result};
 
-use super::floorplan::{Floorplan, RING_WIDTH};
+use super::floorplan::{Floorplan, Placed, RING_WIDTH};
 use super::geom::*;
 use super::index::ShapeIndex;
 use super::route::{cut_array, Drawn, Router, Routed};
@@ -20,10 +20,11 @@ const CONT_SIZE: i64        = 160;
 const CONT_PITCH: i64       = 360;
 const CONT_MARGIN: i64      = 120;
 const PSD_OVER: i64         = 30;
+const METAL_SPACE: i64      = 240;
 
-/// No point of the substrate under a device at or above the quad's ring may lie
-/// further than this from a tap. It is the kit's LU.b latch-up distance from
-/// n+ Activ to a p+ tie, so the upper rows get the substrate return the quad gets.
+/// No point of the substrate under a device may lie further than this from a
+/// tap. It is the kit's LU.b latch-up distance from n+ Activ to a p+ tie, so
+/// every row gets the substrate return the quad gets.
 pub const TAP_REACH: i64 = 20_000;
 
 /// Shapes of the taps and of the vss straps that join them and the rings.
@@ -44,6 +45,7 @@ fn contacts(area: &Rect) -> Vec<(Layer, Rect)> {
     let fit = |span: i64| ((span - CONT_SIZE) / CONT_PITCH + 1).max(1);
     let (columns, rows) = (fit(inner.width()), fit(inner.height()));
     let (x, y) = area.centre();
+    let (x, y) = (x / 5 * 5, y / 5 * 5);
     let x0 = x - (columns - 1) * CONT_PITCH / 2;
     let y0 = y - (rows - 1) * CONT_PITCH / 2;
     let mut cuts = Vec::new();
@@ -105,8 +107,8 @@ fn mirrored_pair(rect: Rect) -> [Rect; 2] {
     [rect, rect.mirrored()]
 }
 
-/// Taps of the rows above the quad and the straps that tie them and every
-/// ring to vss. Everything but the bias rings' straps is its own mirror.
+/// Taps of the rows above and below the quad and the straps that tie them
+/// and every ring to vss. Everything but the bias rings' straps is its own mirror.
 pub fn draw(plan: &Floorplan) -> Result<Substrate> {
     let ring = plan.ring;
     let mut out = Substrate::default();
@@ -204,6 +206,8 @@ pub fn draw(plan: &Floorplan) -> Result<Substrate> {
         out.drops.push(flip(flange));
     }
 
+    bias_row(plan, &mut out);
+
     // each bias ring: a flange under its bottom side and a strap of its own
     for outer in &plan.bias_rings {
         let x = outer.centre().0 / 5 * 5;
@@ -213,6 +217,55 @@ pub fn draw(plan: &Floorplan) -> Result<Substrate> {
         out.drops.push(flange);
     }
     Ok(out)
+}
+
+/// Taps of the bias row below the quad: a strip over and under the row, a
+/// column at each end, and a strip over and under the pairs beside the bias
+/// cluster. The under strip takes vias up to the quad's straps where they cross it.
+fn bias_row(plan: &Floorplan, out: &mut Substrate) {
+    let ring = plan.ring;
+    let devices: Vec<&Placed> = plan.placed.iter().filter(|p| p.bbox.y1 <= ring.y0).collect();
+    let flanged: Vec<Rect> = plan.bias_rings.iter().filter(|r| r.y1 <= ring.y0).map(|r| r.union(&Rect::new(r.x0, r.y0 - BIAS_FLANGE, r.x1, r.y0))).collect();
+    let mut boxes: Vec<Rect> = devices.iter().map(|p| p.bbox).collect();
+    boxes.extend(flanged.iter().copied());
+
+    // one band, since the row's two lines leave no room for a strip between them
+    if let Some(row) = boxes.iter().copied().reduce(|a, b| a.union(&b)) {
+        let end = row.x0.abs().max(row.x1.abs()) + TAP_GAP;
+        let outer = Rect::new(end, row.y0 - TAP_GAP - TAP_WIDTH, end + TAP_WIDTH, row.y1 + TAP_GAP + TAP_WIDTH);
+        let columns = mirrored_pair(outer);
+        let half = (end + TAP_WIDTH).max(-ring.x0 + STRAP_WIDTH);
+        let over = Rect::new(-half, row.y1 + TAP_GAP, half, row.y1 + TAP_GAP + TAP_WIDTH);
+        let under = Rect::new(-half, row.y0 - TAP_GAP - TAP_WIDTH, half, row.y0 - TAP_GAP);
+        let mut strips = vec![over, under];
+
+        // the pairs sit on the row's centre line, shorter than the cluster
+        let pairs: Vec<Rect> = devices.iter().filter(|p| !p.bias).map(|p| p.bbox).collect();
+        let cluster: Vec<Rect> = devices.iter().filter(|p| p.bias).map(|p| p.bbox).chain(flanged.iter().copied()).collect();
+        if let Some(band) = pairs.iter().copied().reduce(|a, b| a.union(&b)) {
+            for y in [band.y1 + TAP_GAP, band.y0 - TAP_GAP - TAP_WIDTH] {
+                let level = Rect::new(-half, y, half, y + TAP_WIDTH).grow(TAP_GAP);
+                let blocked = cluster.iter().filter(|b| b.y0 < level.y1 && b.y1 > level.y0).map(|b| b.x0.abs().max(b.x1.abs())).max();
+                match blocked {
+                    Some(x) if x + TAP_GAP < end => strips.extend(mirrored_pair(Rect::new(x + TAP_GAP, y, end + TAP_WIDTH, y + TAP_WIDTH))),
+                    Some(_) => {}
+                    None => strips.push(Rect::new(-end - TAP_WIDTH, y, end + TAP_WIDTH, y + TAP_WIDTH)),
+                }
+            }
+        }
+
+        for strip in strips {
+            out.taps.push(strip);
+            out.shapes.extend(tap(strip, &columns));
+        }
+        for column in columns {
+            out.taps.push(column);
+            out.shapes.extend(tap(column, &[]));
+        }
+        for window in mirrored_pair(Rect::new(ring.x0 - STRAP_WIDTH, under.y0, ring.x0, under.y1)) {
+            out.shapes.extend(stack_to_metal4(window));
+        }
+    }
 }
 
 /// Metal that must keep its place until vss is routed, with the straps down
@@ -225,6 +278,20 @@ pub fn keep_out(substrate: &Substrate, bottom: i64) -> Vec<Drawn> {
         list.push(Drawn { layer: METAL4, rect: Rect::new(drop.x0, bottom, drop.x1, drop.y1), net: Some("vss".to_string()) });
     }
     list
+}
+
+/// The strip that fills the gap between two boxes side by side, if they
+/// face each other along at least the metal space.
+fn bridge(a: &Rect, b: &Rect) -> Option<Rect> {
+    let (y0, y1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+    let (x0, x1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+    if y1 - y0 >= METAL_SPACE && x0 > x1 {
+        Some(Rect::new(x1, y0, x0, y1))
+    } else if x1 - x0 >= METAL_SPACE && y0 > y1 {
+        Some(Rect::new(x0, y1, x1, y0))
+    } else {
+        None
+    }
 }
 
 /// Draws the taps and straps into the routed cell, each strap down to the
@@ -246,6 +313,14 @@ pub fn join(substrate: &Substrate, router: &mut Router, routed: &Routed) -> Resu
     // already, so the strap's cuts next to it are left out.
     let own_cut = |layer: Layer, rect: &Rect| VIAS.contains(&layer) && router.shapes.near(layer, rect, 300).any(|d| d.layer == layer && d.net.as_deref() == Some("vss") && (d.rect.touches(rect) || d.rect.gap(rect) < 300));
     shapes.retain(|(layer, rect)| !own_cut(*layer, rect));
+
+    // A pad is widened onto a vss wire that passes it closer than the metal
+    // space, because the gap between them would be a notch.
+    for (layer, rect) in shapes.iter_mut().filter(|(layer, _)| level(*layer).is_some_and(|l| l >= 2)) {
+        while let Some(fill) = router.shapes.near(*layer, rect, METAL_SPACE).filter(|d| d.layer == *layer && d.net.as_deref() == Some("vss") && !d.rect.touches(rect) && d.rect.gap(rect) < METAL_SPACE).find_map(|d| bridge(rect, &d.rect)) {
+            *rect = rect.union(&fill);
+        }
+    }
     let conductors: Vec<(Layer, Rect)> = shapes.iter().copied().filter(|(layer, _)| level(*layer).map_or(VIAS.contains(layer), |l| l >= 2)).collect();
     if !router.all_free(&conductors, "vss", &ShapeIndex::new()) {
         let blocked = conductors.iter().find(|s| !router.all_free(&[**s], "vss", &ShapeIndex::new())).map(|(l, r)| format!("{l:?} {r:?}")).unwrap_or_default();
@@ -331,13 +406,14 @@ pub fn all_taps(plan: &Floorplan, substrate: &Substrate) -> Vec<Rect> {
     taps
 }
 
-/// The worst tap distance under the devices at and above the quad's ring (nm);
-/// fails past TAP_REACH.
+/// The worst tap distance under every placed device (nm); fails past TAP_REACH.
 pub fn check(plan: &Floorplan, substrate: &Substrate) -> Result<f64> {
-    let devices: Vec<Rect> = plan.placed.iter().map(|p| p.bbox).filter(|b| b.y0 >= plan.ring.y0).collect();
+    let devices: Vec<Rect> = plan.placed.iter().map(|p| p.bbox).collect();
     let (worst, (x, y)) = worst_distance(&devices, &all_taps(plan, substrate))?;
     if worst > TAP_REACH as f64 {
-        bail!("the substrate at ({:.3}, {:.3}) um is {:.3} um from the nearest tap, over the {:.1} um limit", x / 1000.0, y / 1000.0, worst / 1000.0, TAP_REACH as f64 / 1000.0);
+        let under = |p: &&Placed| (p.bbox.x0 as f64..=p.bbox.x1 as f64).contains(&x) && (p.bbox.y0 as f64..=p.bbox.y1 as f64).contains(&y);
+        let name = plan.placed.iter().find(under).map_or("?", |p| p.name.as_str());
+        bail!("{name}: the substrate at ({:.3}, {:.3}) um is {:.3} um from the nearest tap, over the {:.1} um limit", x / 1000.0, y / 1000.0, worst / 1000.0, TAP_REACH as f64 / 1000.0);
     }
     Ok(worst)
 }
@@ -398,6 +474,37 @@ mod tests {
                 assert!(area.grow(-70).contains(cut), "{cut:?} in {area:?}");
             }
         }
+    }
+
+    #[test]
+    fn contacts_stay_on_the_grid() {
+        for area in [Rect::new(34_325, 0, 126_890, 600), Rect::new(-126_890, 3, -34_325, 603)] {
+            for (_, cut) in contacts(&area) {
+                assert!([cut.x0, cut.y0, cut.x1, cut.y1].iter().all(|v| v % 5 == 0), "{cut:?} in {area:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn bridge_fills_a_gap_side_by_side_in_either_order() {
+        let pad = Rect::new(0, 0, 4000, 600);
+        let wire = Rect::new(4230, -5000, 4530, 5000);
+        let fill = Rect::new(4000, 0, 4230, 600);
+        assert_eq!(bridge(&pad, &wire), Some(fill));
+        assert_eq!(bridge(&wire, &pad), Some(fill));
+        let above = Rect::new(1000, 830, 1300, 5000);
+        assert_eq!(bridge(&pad, &above), Some(Rect::new(1000, 600, 1300, 830)));
+        assert_eq!(bridge(&above, &pad), Some(Rect::new(1000, 600, 1300, 830)));
+    }
+
+    #[test]
+    fn bridge_needs_a_face_of_the_metal_space() {
+        let pad = Rect::new(0, 0, 4000, 600);
+        let short = |overlap: i64| Rect::new(4100, 600 - overlap, 4400, 5000);
+        assert!(bridge(&pad, &short(METAL_SPACE)).is_some());
+        assert!(bridge(&pad, &short(METAL_SPACE - 10)).is_none());
+        // corner to corner there is nothing to fill
+        assert!(bridge(&pad, &Rect::new(4100, 700, 4400, 5000)).is_none());
     }
 
     #[test]
