@@ -9,9 +9,9 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 const SIZE_OUTPUTS: [&str; 2] = ["design.toml", "size_report.md"];
-const GDS_OUTPUTS: [&str; 8] = [
+const GDS_OUTPUTS: [&str; 9] = [
     "leaves.json", "leaves.gds", "leaves_shapes.json", "bda.gds",
-    "route_report.md", "routes.csv", "hbt_wires.csv", "hbt_reach.csv",
+    "route_report.md", "routes.csv", "hbt_wires.csv", "hbt_reach.csv", "hbt_pairs.csv",
 ];
 
 fn root() -> PathBuf {
@@ -237,10 +237,10 @@ fn gds_failing_without_klayout_leaves_the_folder_as_found() {
 
 // ---- Outputs of an earlier design ------------------------------------------------
 
-const DERIVED: [&str; 13] = [
+const DERIVED: [&str; 14] = [
     "bda.spice", "decks/typ/.spiceinit", "decks/typ/sp.sp", "decks/slow/sp.sp",
     "leaves.json", "leaves.gds", "leaves_shapes.json", "bda.gds",
-    "route_report.md", "routes.csv", "hbt_wires.csv", "hbt_reach.csv",
+    "route_report.md", "routes.csv", "hbt_wires.csv", "hbt_reach.csv", "hbt_pairs.csv",
     "bda_extracted.spice",
 ];
 

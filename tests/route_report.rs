@@ -341,6 +341,49 @@ fn report_files_of_the_sized_case() {
     }
 }
 
+// Each pair is solved again on its own, with the two strips as the only pins
+#[test]
+fn pairs_file_holds_every_two_strips_of_a_net() {
+    let b = built();
+    let reach = std::fs::read_to_string(b.dir.join(report::REACH_CSV)).unwrap();
+    let mut strips: BTreeMap<String, Vec<String>> = BTreeMap::new();
+    for line in reach.lines().skip(1) {
+        let fields: Vec<&str> = line.split(',').collect();
+        let strip = format!("{}.{}", fields[0], fields[1]);
+        let list = strips.entry(fields[2].to_string()).or_default();
+        if !list.contains(&strip) {
+            list.push(strip);
+        }
+    }
+    let mut expected: Vec<(String, String, String)> = Vec::new();
+    for (net, list) in &strips {
+        for (i, from) in list.iter().enumerate() {
+            for to in &list[i + 1..] {
+                let (a, b) = if from < to { (from, to) } else { (to, from) };
+                expected.push((net.clone(), a.clone(), b.clone()));
+            }
+        }
+    }
+    expected.sort();
+    assert!(expected.iter().any(|(net, a, b)| net == "tail_fwd" && a == "Q1a.e" && b == "Q2a.e"), "{expected:?}");
+
+    let text = std::fs::read_to_string(b.dir.join(report::PAIRS_CSV)).unwrap();
+    let mut lines = text.lines();
+    assert_eq!(lines.next(), Some(report::PAIRS_HEADER));
+    let network = bitwain::layout::network(&b.top).unwrap();
+    let mut found: Vec<(String, String, String)> = Vec::new();
+    for line in lines {
+        let fields: Vec<&str> = line.split(',').collect();
+        assert_eq!(fields.len(), 4, "{line}");
+        let value: f64 = fields[3].parse().unwrap();
+        let solved = network.resistance(fields[0], &[fields[1]], &[fields[2]]).unwrap();
+        assert!(value > 0.0 && (value - solved).abs() <= 1e-6, "{line}: solved {solved}");
+        found.push((fields[0].to_string(), fields[1].to_string(), fields[2].to_string()));
+    }
+    found.sort();
+    assert_eq!(found, expected);
+}
+
 #[test]
 fn port_route_against_a_hand_count() {
     // CC1's top plate to the a_p pin: a 4 um TopMetal1 stub from the plate edge

@@ -142,10 +142,10 @@ fn size_writes_design_and_report() {
 
 /// Every output that the later steps make from design.toml, with the
 /// stand-in netlist of `make views`.
-const DERIVED: [&str; 13] = [
+const DERIVED: [&str; 14] = [
     "bda.spice", "decks/typ/.spiceinit", "decks/typ/sp.sp", "decks/slow/sp.sp",
     "leaves.json", "leaves.gds", "leaves_shapes.json", "bda.gds",
-    "route_report.md", "routes.csv", "hbt_wires.csv", "hbt_reach.csv",
+    "route_report.md", "routes.csv", "hbt_wires.csv", "hbt_reach.csv", "hbt_pairs.csv",
     "bda_extracted.spice",
 ];
 

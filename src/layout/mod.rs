@@ -159,7 +159,7 @@ pub fn network(top: &Top) -> Result<resist::Network> {
 pub const TOP_FILE: &str = "bda.gds";
 
 /// Every file `bitwain gds` writes, in the order they are committed.
-pub const OUTPUTS: [&str; 8] = [
+pub const OUTPUTS: [&str; 9] = [
     leaves::LIST_FILE,
     leaves::GDS_FILE,
     leaves::SHAPES_FILE,
@@ -168,6 +168,7 @@ pub const OUTPUTS: [&str; 8] = [
     report::ROUTES_CSV,
     report::HBT_CSV,
     report::REACH_CSV,
+    report::PAIRS_CSV,
 ];
 
 pub fn run(dir: &Path) -> Result<()> {

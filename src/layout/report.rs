@@ -21,6 +21,8 @@ pub const ROUTES_HEADER: &str = "net,route,from,to,ohm,budget_ohm,ratio";
 pub const HBT_HEADER: &str = "half,terminal,net,ohm,x_nm,y_nm";
 pub const REACH_CSV: &str = "hbt_reach.csv";
 pub const REACH_HEADER: &str = "half,terminal,net,x_nm,y_nm,width_nm,ohm";
+pub const PAIRS_CSV: &str = "hbt_pairs.csv";
+pub const PAIRS_HEADER: &str = "net,from,to,ohm";
 
 /// Nets with more pins than this list each pin against the net's reference
 /// pin instead of every pair.
@@ -66,6 +68,15 @@ pub struct HbtReach {
     pub ohm: f64,
 }
 
+/// Resistance between two npn13G2 terminal strips of one net.
+#[derive(Debug, Clone, PartialEq)]
+pub struct HbtPair {
+    pub net: String,
+    pub from: String,
+    pub to: String,
+    pub ohm: f64,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct NetTable {
     pub net: String,
@@ -80,6 +91,7 @@ pub struct Report {
     pub routes: Vec<RouteLine>,
     pub wires: Vec<HbtWire>,
     pub reach: Vec<HbtReach>,
+    pub pairs: Vec<HbtPair>,
     pub nets: Vec<NetTable>,
     pub budgets: bool,
     /// npn13G2 that the floorplan places for devices of the netlist, and its dummies
@@ -260,6 +272,7 @@ pub fn build(network: &Network, plan: &Floorplan, leaves: &BTreeMap<String, Leaf
 
     let mut wires = Vec::new();
     let mut reach = Vec::new();
+    let mut strips: BTreeMap<String, Vec<String>> = BTreeMap::new();
     for p in plan.placed.iter().filter(|p| p.device.is_some()) {
         if leaves.get(&p.leaf).map(|l| l.kind.as_str()) != Some("npn") {
             continue;
@@ -267,6 +280,7 @@ pub fn build(network: &Network, plan: &Floorplan, leaves: &BTreeMap<String, Leaf
         for terminal in ["c", "b", "e"] {
             let Some(net) = p.nets.get(terminal) else { bail!("{}: terminal {terminal} has no net", p.name) };
             let pin = format!("{}.{terminal}", p.name);
+            strips.entry(net.clone()).or_default().push(pin.clone());
             let (node, ohm) = network.landing(net, &[pin.as_str()]).with_context(|| format!("wire of {pin}"))?;
             wires.push(HbtWire { half: p.name.clone(), terminal: terminal.to_string(), net: net.clone(), ohm, x: node.x, y: node.y });
             for r in network.reach(net, &[pin.as_str()]).with_context(|| format!("reach of {pin}"))? {
@@ -279,6 +293,22 @@ pub fn build(network: &Network, plan: &Floorplan, leaves: &BTreeMap<String, Leaf
                     width: r.width,
                     ohm: r.ohm,
                 });
+            }
+        }
+    }
+
+    // strips of one net against each other
+    let mut pairs = Vec::new();
+    for (net, mut list) in strips {
+        if list.len() < 2 {
+            continue;
+        }
+        list.sort();
+        let sets: Vec<Vec<&str>> = list.iter().map(|s| vec![s.as_str()]).collect();
+        let matrix = network.matrix(&net, &sets).with_context(|| format!("npn13G2 strips of net {net}"))?;
+        for i in 0..list.len() {
+            for j in i + 1..list.len() {
+                pairs.push(HbtPair { net: net.clone(), from: list[i].clone(), to: list[j].clone(), ohm: matrix[i][j] });
             }
         }
     }
@@ -312,7 +342,7 @@ pub fn build(network: &Network, plan: &Floorplan, leaves: &BTreeMap<String, Leaf
     }
     let npn: Vec<_> = plan.placed.iter().filter(|p| leaves.get(&p.leaf).is_some_and(|l| l.kind == "npn")).collect();
     let hbt_dummies = npn.iter().filter(|p| p.device.is_none()).count();
-    Ok(Report { routes: lines, wires, reach, nets, budgets: routes.is_some(), hbts_placed: npn.len() - hbt_dummies, hbt_dummies })
+    Ok(Report { routes: lines, wires, reach, pairs, nets, budgets: routes.is_some(), hbts_placed: npn.len() - hbt_dummies, hbt_dummies })
 }
 
 // ---- Files ------------------------------------------------------------------
@@ -340,7 +370,18 @@ pub fn hbt_csv(report: &Report) -> String {
 pub fn reach_csv(report: &Report) -> String {
     let mut out = format!("{REACH_HEADER}\n");
     for r in &report.reach {
-        let _ = writeln!(out, "{},{},{},{},{},{},{:.6}", r.half, r.terminal, r.net, r.x, r.y, r.width, r.ohm);
+        let _ = writeln!(out, "{},{},{},{},{},{},{:.9}", r.half, r.terminal, r.net, r.x, r.y, r.width, r.ohm);
+    }
+    out
+}
+
+/// The stand-in takes differences of nearly equal sums of the reach and pair
+/// resistances, so both files carry nine decimals to keep its round-off
+/// conductances far below the ones it leaves out.
+pub fn pairs_csv(report: &Report) -> String {
+    let mut out = format!("{PAIRS_HEADER}\n");
+    for p in &report.pairs {
+        let _ = writeln!(out, "{},{},{},{:.9}", p.net, p.from, p.to, p.ohm);
     }
     out
 }
@@ -375,7 +416,8 @@ pub fn markdown(report: &Report) -> String {
          terminal strip of each half, the resistance from the strip to the node of its net's track that is nearest \
          in resistance (the landing), and the landing's place in the top cell. The same resistance from each strip \
          to every node of its net's network, with the node's place and the width of the widest piece under it, \
-         is written to hbt_reach.csv for the stand-in netlist.\n\n",
+         is written to hbt_reach.csv for the stand-in netlist, and the resistance between every two strips of one net \
+         to hbt_pairs.csv.\n\n",
     );
     out.push_str("The floorplan places the following npn13G2, each in a substrate ring.\n\n");
     let _ = writeln!(out, "| npn13G2 | placed |\n|---|---:|\n| devices of the netlist | {} |\n| dummies | {} |\n", report.hbts_placed, report.hbt_dummies);
@@ -409,7 +451,13 @@ pub fn markdown(report: &Report) -> String {
     out
 }
 
-/// The four report files, named, in the order they are committed.
-pub fn files(report: &Report) -> [(&'static str, String); 4] {
-    [(REPORT, markdown(report)), (ROUTES_CSV, routes_csv(report)), (HBT_CSV, hbt_csv(report)), (REACH_CSV, reach_csv(report))]
+/// The five report files, named, in the order they are committed.
+pub fn files(report: &Report) -> [(&'static str, String); 5] {
+    [
+        (REPORT, markdown(report)),
+        (ROUTES_CSV, routes_csv(report)),
+        (HBT_CSV, hbt_csv(report)),
+        (REACH_CSV, reach_csv(report)),
+        (PAIRS_CSV, pairs_csv(report)),
+    ]
 }
