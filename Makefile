@@ -32,17 +32,18 @@ layout: design
 	$(BITWAIN) gds $(BUILD)
 
 # The BDA is signed off on the stand-in netlist, Magic's extraction with the
-# npn13G2 wire resistances spliced in. Old extraction output is removed first,
-# so a step that fails never leaves a stale stand-in for signoff to read.
+# npn13G2 wire resistances and the straps between strips of one net spliced
+# in. Old extraction output is removed first, so a step that fails never
+# leaves a stale stand-in for signoff to read.
 views: layout
 	rm -rf build/extracted/bda.spice $(MAGIC_RC) $(BUILD)/bda_extracted.spice
 	$(SIGNOFF) extract -D standin= signoff/bda.toml bda
 	python3 scripts/standin.py splice --netlist build/extracted/bda.spice \
 	    --res-ext $(MAGIC_RC)/flat.res.ext --log $(MAGIC_RC)/extract.log \
-	    --reach $(BUILD)/hbt_reach.csv --out $(BUILD)/bda_extracted.spice
+	    --reach $(BUILD)/hbt_reach.csv --pairs $(BUILD)/hbt_pairs.csv --out $(BUILD)/bda_extracted.spice
 	python3 scripts/standin.py check --netlist build/extracted/bda.spice \
 	    --res-ext $(MAGIC_RC)/flat.res.ext --log $(MAGIC_RC)/extract.log \
-	    --reach $(BUILD)/hbt_reach.csv --standin $(BUILD)/bda_extracted.spice
+	    --reach $(BUILD)/hbt_reach.csv --pairs $(BUILD)/hbt_pairs.csv --standin $(BUILD)/bda_extracted.spice
 	python3 scripts/standin.py symmetry --netlist $(BUILD)/bda_extracted.spice --report $(BUILD)/route_report.md
 
 # ---- Tests and sign-off ---------------------------------------------------------

@@ -3,9 +3,13 @@
 # standin.py  Extracted netlist with the npn13G2 wire resistances
 # ----------------------------------------------------------------------------
 # Run as:
-#   standin.py splice   --netlist N --res-ext F --log L --reach H --out O
-#   standin.py check    --netlist N --res-ext F --log L --reach H --standin S
+#   standin.py splice   --netlist N --res-ext F --log L --reach H --pairs P --out O
+#   standin.py check    --netlist N --res-ext F --log L --reach H --pairs P --standin S
 #   standin.py symmetry --netlist N --report R
+#
+# The strips of one net are joined at one Magic node of the net, and the
+# network between the strips and that node is spliced in whole (its Kron
+# reduction), so strips that the layout straps together stay strapped.
 #
 # A Magic node of a net is taken to be at the nearest node of the route
 # report's network whose distance is at most sqrt(2) times the width of the
@@ -22,10 +26,14 @@ import sys
 import tempfile
 
 REACH_HEADER = ["half", "terminal", "net", "x_nm", "y_nm", "width_nm", "ohm"]
+PAIRS_HEADER = ["net", "from", "to", "ohm"]
 TERMINALS = ("c", "b", "e")
 HBT_MODEL = "npn13g2"
 DUMMY_NET = "vss"
 SPLICE_PREFIX = "Rhbt_"
+CONDUCTANCE_LEAST = 1e-9
+NEGATIVE_ROUNDING = 1e-6
+SINGULAR_PIVOT = 1e-12
 SECTION_TITLE = "Symmetry of the extracted netlist"
 
 
@@ -434,51 +442,191 @@ def assign(netlist, reach_path, halves):
     return pairs
 
 
+# ---- Strips of one net ----------------------------------------------------------
+
+def strip_name(half, terminal):
+    return f"{half}.{terminal}"
+
+
+def read_pairs(path, halves):
+    """Resistance between two strips of one net, keyed by net and the pair."""
+    text = read_text(path)
+    rows = list(csv.reader(text.splitlines()))
+    if not rows or rows[0] != PAIRS_HEADER:
+        raise InputError(path, 1, f"header must be {','.join(PAIRS_HEADER)}")
+    nets = {}
+    for half in halves.values():
+        for terminal in TERMINALS:
+            nets[strip_name(half.name, terminal)] = half.terminals[terminal].net
+    pairs = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if not row:
+            continue
+        if len(row) != len(PAIRS_HEADER):
+            raise InputError(path, number, f"expected {len(PAIRS_HEADER)} fields, found {len(row)}")
+        net, first, second, ohm_text = (field.strip() for field in row)
+        for strip in (first, second):
+            if nets.get(strip) != net:
+                raise InputError(path, number, f"{strip} is no strip of net {net} in the reach file")
+        if first == second:
+            raise InputError(path, number, f"{first} is paired with itself")
+        ohm = parse_number(ohm_text, path, number, "ohm")
+        if ohm < 0:
+            raise InputError(path, number, f"resistance {ohm_text} ohm is negative")
+        key = (net, frozenset((first, second)))
+        if key in pairs:
+            raise InputError(path, number, f"{first} and {second} are given twice")
+        pairs[key] = ohm
+    return pairs
+
+
+def common_node(net, strips, places, unit, reach_path):
+    """One Magic node for every strip of a net: (node, ohms, distances)."""
+    chosen = [choose(place, places, unit, reach_path) for _, _, place in strips]
+    if len({target for _, target, _ in chosen}) == 1:
+        return chosen[0][1], [ohm for ohm, _, _ in chosen], [distance for _, _, distance in chosen]
+
+    # Strips that chose apart meet at the node of least total resistance
+    best = None
+    for node, (x, y) in sorted(places.items()):
+        found = [ours_at(place.nodes, x, y, unit) for _, _, place in strips]
+        if any(item is None for item in found):
+            continue
+        total = sum(ohm for _, ohm in found)
+        if best is None or total < best[0]:
+            best = (total, node, found)
+    if best is None:
+        raise InputError(reach_path, strips[0][2].line,
+                         f"no Magic node of net {net} lies within tolerance of a node of the route report's network for every strip")
+    _, node, found = best
+    return node, [ohm for _, ohm in found], [distance for distance, _ in found]
+
+
+def inverse(matrix):
+    """Gauss-Jordan inverse with partial pivoting, or None when singular."""
+    size = len(matrix)
+    scale = max(abs(value) for row in matrix for value in row)
+    work = [list(row) + [1.0 if i == j else 0.0 for j in range(size)] for i, row in enumerate(matrix)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(work[row][column]))
+        if abs(work[pivot][column]) <= SINGULAR_PIVOT * scale:
+            return None
+        work[column], work[pivot] = work[pivot], work[column]
+        lead = work[column][column]
+        work[column] = [value / lead for value in work[column]]
+        for row in range(size):
+            if row != column and work[row][column] != 0.0:
+                factor = work[row][column]
+                work[row] = [value - factor * other for value, other in zip(work[row], work[column])]
+    return [row[size:] for row in work]
+
+
+def kron(net, names, ohms, pairs, pairs_path):
+    """Conductances of the network between the strips and the common node:
+    {(i, None): to the node, (i, j): between strips i < j}."""
+    size = len(names)
+    matrix = [[0.0] * size for _ in range(size)]
+    for i in range(size):
+        matrix[i][i] = ohms[i]
+        for j in range(i + 1, size):
+            key = (net, frozenset((names[i], names[j])))
+            if key not in pairs:
+                raise InputError(pairs_path, None, f"no pair {names[i]} {names[j]} of net {net}")
+            matrix[i][j] = matrix[j][i] = (ohms[i] + ohms[j] - pairs[key]) / 2.0
+    reduced = inverse(matrix)
+    if reduced is None:
+        raise InputError(pairs_path, None, f"net {net}: the resistances of strips {' '.join(names)} form a singular matrix")
+
+    conductances = {}
+    for i in range(size):
+        conductances[(i, None)] = sum(reduced[i])
+        for j in range(i + 1, size):
+            conductances[(i, j)] = -(reduced[i][j] + reduced[j][i]) / 2.0
+    largest = max(abs(value) for value in conductances.values())
+    for (i, j), value in sorted(conductances.items(), key=lambda item: item[1]):
+        if value < -NEGATIVE_ROUNDING * largest:
+            other = "the node" if j is None else names[j]
+            raise InputError(pairs_path, None,
+                             f"net {net}: {names[i]} and {other} would be joined by {value:g} S, "
+                             "so the pairs do not fit the reach file")
+    return {key: value for key, value in conductances.items() if value >= CONDUCTANCE_LEAST}
+
+
 # ---- Splice -----------------------------------------------------------------
 
 def format_ohm(value):
     return repr(float(value))
 
 
+class Splice:
+    """The stand-in's new npn13G2 pins and resistors, derived from the inputs."""
+
+    def __init__(self, args, netlist):
+        places = Places(args.res_ext, args.log)
+        halves = read_reach(args.reach)
+        self.devices = assign(netlist, args.reach, halves)
+        pairs = read_pairs(args.pairs, halves)
+        net_nodes = netlist.net_nodes()
+        taken_nodes = netlist.nodes()
+        taken_names = {element.name.lower() for element in netlist.elements}
+
+        # Strips by net
+        strips = {}
+        pins = {}
+        for element, half in self.devices:
+            for terminal in TERMINALS:
+                place = half.terminals[terminal]
+                if place.net not in net_nodes:
+                    raise InputError(args.reach, place.line, f"net {place.net} has no node in {netlist.path}")
+                node = f"{place.net}__{half.name}_{terminal}"
+                if node in taken_nodes:
+                    raise InputError(netlist.path, element.line, f"{node} is already in the netlist")
+                taken_nodes.add(node)
+                pins[(half.name, terminal)] = node
+                strips.setdefault(place.net, []).append((half.name, terminal, place))
+        self.pins = {element.name: [pins[(half.name, t)] for t in TERMINALS] for element, half in self.devices}
+        self.strips = set(pins.values())
+
+        self.resistors = []
+        self.lines = []
+        self.largest = (-1.0, None)
+        for net in sorted(strips):
+            group = sorted(strips[net], key=lambda strip: (strip[0], TERMINALS.index(strip[1])))
+            target, ohms, distances = common_node(net, group, places.of_net(netlist, net, net_nodes[net]), places.nm, args.reach)
+            for (half, terminal, place), ohm in zip(group, ohms):
+                if ohm <= 0:
+                    # a zero would be no wire at all, and ngspice sets it to 1e-12 ohm
+                    raise InputError(args.reach, place.line, f"{half} {terminal} reaches {target} through {ohm:g} ohm, which is not positive")
+            names = [strip_name(half, terminal) for half, terminal, _ in group]
+            conductances = kron(net, names, ohms, pairs, args.pairs)
+
+            # Each strip to the node, then its straps to the strips after it
+            pin_of = [pins[(half, terminal)] for half, terminal, _ in group]
+            for i in range(len(group)):
+                for j in [None] + list(range(i + 1, len(group))):
+                    if (i, j) not in conductances:
+                        continue
+                    name = f"{SPLICE_PREFIX}{group[i][0]}_{group[i][1]}"
+                    if j is not None:
+                        name += f"_{group[j][0]}_{group[j][1]}"
+                    if name.lower() in taken_names:
+                        raise InputError(netlist.path, None, f"{name} is already in the netlist")
+                    taken_names.add(name.lower())
+                    far = target if j is None else pin_of[j]
+                    self.resistors.append((name, pin_of[i], far, 1.0 / conductances[(i, j)]))
+
+            for (half, terminal, _), ohm, distance in zip(group, ohms, distances):
+                element = next(e.name for e, h in self.devices if h.name == half)
+                self.lines.append(f"{half:<6} {terminal}  {element:<8} {net:<10} {ohm:9.4f} ohm  "
+                                  f"to {target:<28} {distance / 1000.0:8.3f} um from our node")
+                if distance > self.largest[0]:
+                    self.largest = (distance, f"{half} {terminal}")
+
+
 def splice(args):
     check_output(args.out)
     netlist = Netlist(args.netlist)
-    places = Places(args.res_ext, args.log)
-    halves = read_reach(args.reach)
-    pairs = assign(netlist, args.reach, halves)
-    net_nodes = netlist.net_nodes()
-    taken_nodes = netlist.nodes()
-    taken_names = {element.name.lower() for element in netlist.elements}
-
-    rewritten = {}
-    added = []
-    largest = (-1.0, None)
-    for element, half in pairs:
-        nodes = list(element.nodes)
-        for index, terminal in enumerate(TERMINALS):
-            place = half.terminals[terminal]
-            net = place.net
-            if net not in net_nodes:
-                raise InputError(args.reach, place.line, f"net {net} has no node in {args.netlist}")
-            ohm, target, distance = choose(place, places.of_net(netlist, net, net_nodes[net]), places.nm, args.reach)
-            if ohm <= 0:
-                # a zero would be no wire at all, and ngspice sets it to 1e-12 ohm
-                raise InputError(args.reach, place.line, f"{half.name} {terminal} reaches {target} through {ohm:g} ohm, which is not positive")
-
-            node = f"{net}__{half.name}_{terminal}"
-            name = f"{SPLICE_PREFIX}{half.name}_{terminal}"
-            if node in taken_nodes or name.lower() in taken_names:
-                raise InputError(args.netlist, element.line, f"{node} or {name} is already in the netlist")
-            taken_nodes.add(node)
-            taken_names.add(name.lower())
-
-            nodes[index] = node
-            added.append(f"{name} {node} {target} {format_ohm(ohm)}")
-            print(f"{half.name:<6} {terminal}  {element.name:<8} {net:<10} {ohm:9.4f} ohm  "
-                  f"to {target:<28} {distance / 1000.0:8.3f} um from our node")
-            if distance > largest[0]:
-                largest = (distance, f"{half.name} {terminal}")
-        rewritten[element.name] = " ".join([element.name] + nodes + [element.model] + element.params)
+    derived = Splice(args, netlist)
 
     out = []
     out.extend(netlist.head)
@@ -486,18 +634,25 @@ def splice(args):
     out.append(netlist.subckt)
     for item in netlist.body:
         if isinstance(item, Element):
-            out.append(rewritten.get(item.name, item.text))
+            if item.name in derived.pins:
+                out.append(" ".join([item.name] + derived.pins[item.name] + [item.nodes[3], item.model] + item.params))
+            else:
+                out.append(item.text)
         else:
             out.append(item)
     out.append("* npn13G2 wires from the route report's network")
-    out.extend(added)
+    out.extend(f"{name} {first} {second} {format_ohm(ohm)}" for name, first, second, ohm in derived.resistors)
     out.append(netlist.ends_line)
     out.extend(netlist.tail)
 
     write_output(args.out, out)
 
-    print(f"largest distance to our node {largest[0] / 1000.0:.3f} um ({largest[1]})")
-    print(f"standin: {len(added)} resistors spliced into {len(pairs)} npn13G2, {args.out} written")
+    for line in derived.lines:
+        print(line)
+    straps = sum(1 for _, first, second, _ in derived.resistors if first in derived.strips and second in derived.strips)
+    print(f"largest distance to our node {derived.largest[0] / 1000.0:.3f} um ({derived.largest[1]})")
+    print(f"standin: {len(derived.resistors)} resistors spliced into {len(derived.devices)} npn13G2, "
+          f"{straps} of them between strips, {args.out} written")
 
 
 # ---- Check ------------------------------------------------------------------
@@ -505,101 +660,53 @@ def splice(args):
 def check(args):
     source = Netlist(args.netlist)
     standin = Netlist(args.standin)
-    places = Places(args.res_ext, args.log)
-    halves = read_reach(args.reach)
-    source_nodes = source.nodes()
-    net_nodes = source.net_nodes()
+    derived = Splice(args, source)
     problems = []
 
     # Every other element unchanged
-    spliced = {}
-    for element in source.elements:
-        if element.is_hbt() and not element.is_dummy():
-            spliced[element.name] = element
     by_name = {element.name: element for element in standin.elements}
     for element in source.elements:
         other = by_name.get(element.name)
         if other is None:
             problems.append(f"{element.name} of {source.path} is missing")
-        elif element.name not in spliced and other.text.split() != element.text.split():
+        elif element.name not in derived.pins and other.text.split() != element.text.split():
             problems.append(f"{element.name} differs from {source.path}")
-    source_names = {element.name for element in source.elements}
-    extra = [element for element in standin.elements if element.name not in source_names]
-    for element in extra:
-        if element.kind != "R" or not element.name.startswith(SPLICE_PREFIX):
-            problems.append(f"{element.name} is not in {source.path} and is no spliced resistor")
 
-    # Each new pin node on exactly one spliced resistor
-    resistors = {}
-    for element in extra:
-        if element.kind == "R":
-            for node in element.nodes:
-                resistors.setdefault(node, []).append(element)
-    pins = {}
-    for name, original in spliced.items():
+    # npn13G2 on their own pins
+    for name, pins in sorted(derived.pins.items()):
         element = by_name.get(name)
         if element is None:
             continue
+        original = next(e for e in source.elements if e.name == name)
         if element.model != original.model or element.params != original.params or element.nodes[3] != original.nodes[3]:
             problems.append(f"{name} changed its model, parameters or substrate node")
-        ohms, ends = [], []
-        for index, terminal in enumerate(TERMINALS):
-            node = element.nodes[index]
-            joined = resistors.get(node, [])
-            uses = sum(node in other.nodes for other in standin.elements)
-            if node in source_nodes or len(joined) != 1 or uses != 2:
-                problems.append(f"{name} {terminal} node {node} is not joined by exactly one spliced resistor")
-                break
-            resistor = joined[0]
-            far = resistor.nodes[1] if resistor.nodes[0] == node else resistor.nodes[0]
-            if net_of(far) != net_of(original.nodes[index]) or far not in source_nodes:
-                problems.append(f"{name} {terminal} is joined to {far}, not to a node of {net_of(original.nodes[index])}")
-                break
-            ohms.append(resistor.value)
-            ends.append(far)
-        else:
-            pins[name] = (tuple(ohms), ends)
-    joined_pins = set()
-    for name in pins:
-        joined_pins.update(by_name[name].nodes[:3])
-    for element in extra:
-        if element.kind == "R" and not any(node in joined_pins for node in element.nodes):
-            problems.append(f"{element.name} joins no spliced npn13G2 pin")
+        if element.nodes[:3] != pins:
+            problems.append(f"{name} is on {' '.join(element.nodes[:3])}, not on {' '.join(pins)}")
 
-    # Values and far ends against the halves
-    expected = {}
-    for half in halves.values():
-        ends = []
-        for terminal in TERMINALS:
-            place = half.terminals[terminal]
-            if place.net not in net_nodes:
-                raise InputError(args.reach, place.line, f"net {place.net} has no node in {source.path}")
-            ohm, target, _ = choose(place, places.of_net(source, place.net, net_nodes[place.net]), places.nm, args.reach)
-            ends.append((target, ohm))
-        expected[half.name] = ends
-    unused = dict(halves)
-    for name, (ohms, ends) in pins.items():
-        key = tuple(net_of(node) for node in spliced[name].nodes[:3])
-        matched = None
-        for half in sorted(unused.values(), key=lambda half: half.name):
-            if half.nets() != key:
-                continue
-            if all(far == target and abs(value - ohm) <= 1e-9 * max(1.0, abs(ohm))
-                   for value, far, (target, ohm) in zip(ohms, ends, expected[half.name])):
-                matched = half
-                break
-        if matched is None:
-            problems.append(f"{name}: resistances {', '.join(f'{v:g}' for v in ohms)} ohm to {', '.join(ends)} match no half of {args.reach}")
-        else:
-            del unused[matched.name]
-    for half in sorted(unused.values(), key=lambda half: half.name):
-        problems.append(f"half {half.name} of {args.reach} is not in {standin.path}")
+    # Spliced resistors against the derived ones
+    source_names = {element.name for element in source.elements}
+    expected = {name: (first, second, ohm) for name, first, second, ohm in derived.resistors}
+    for element in standin.elements:
+        if element.name in source_names:
+            continue
+        if element.kind != "R" or not element.name.startswith(SPLICE_PREFIX):
+            problems.append(f"{element.name} is not in {source.path} and is no spliced resistor")
+        elif element.name not in expected:
+            problems.append(f"{element.name} is no resistor of the splice")
+    for name, (first, second, ohm) in expected.items():
+        element = by_name.get(name)
+        if element is None:
+            problems.append(f"{first} is not joined to {second}, since {name} is missing")
+        elif sorted(element.nodes) != sorted((first, second)):
+            problems.append(f"{name} joins {' '.join(element.nodes)}, not {first} {second}")
+        elif element.kind != "R" or abs(element.value - ohm) > 1e-9 * max(1.0, abs(ohm)):
+            problems.append(f"{name} is {element.value:g} ohm, not the {ohm!r} ohm of {args.reach} and {args.pairs}")
 
     if problems:
         for problem in problems:
             print(f"standin: {args.standin}: {problem}")
         raise CheckFailure(f"{len(problems)} problems")
-    print(f"standin: {standin.path} is {source.path} with {len(extra)} resistors of {args.reach}")
+    print(f"standin: {standin.path} is {source.path} with {len(expected)} resistors of {args.reach} and {args.pairs}")
 
 
 # ---- Symmetry table ---------------------------------------------------------------
@@ -733,6 +840,7 @@ def main():
         command.add_argument("--res-ext", required=True)
         command.add_argument("--log", required=True)
         command.add_argument("--reach", required=True)
+        command.add_argument("--pairs", required=True)
         command.add_argument("--out" if name == "splice" else "--standin", required=True)
     command = commands.add_parser("symmetry")
     command.add_argument("--netlist", required=True)

@@ -2,13 +2,15 @@
 // standin.rs  Stand-in netlist and symmetry table on hand-written cases
 // ----------------------------------------------------------------------------
 
-use std::collections::{BTreeMap, HashMap, HashSet};
+use std::collections::{HashMap, HashSet};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
 const SCRIPT: &str = "scripts/standin.py";
 const CASES: &str = "tests/cases/standin";
+const CHAIN: &str = "tests/cases/standin_chain";
+const INPUTS: [&str; 5] = ["netlist.spice", "flat.res.ext", "extract.log", "hbt_reach.csv", "hbt_pairs.csv"];
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -50,9 +52,13 @@ struct Inputs {
 
 impl Inputs {
     fn new() -> Inputs {
+        Inputs::of(CASES)
+    }
+
+    fn of(folder: &str) -> Inputs {
         let dir = tempfile::tempdir().expect("temporary folder");
-        for name in ["netlist.spice", "flat.res.ext", "extract.log", "hbt_reach.csv"] {
-            fs::copy(case(name), dir.path().join(name)).expect("case copied");
+        for name in INPUTS {
+            fs::copy(root().join(folder).join(name), dir.path().join(name)).expect("case copied");
         }
         Inputs { dir }
     }
@@ -92,6 +98,8 @@ impl Inputs {
             self.path("extract.log").to_str().unwrap(),
             "--reach",
             self.path("hbt_reach.csv").to_str().unwrap(),
+            "--pairs",
+            self.path("hbt_pairs.csv").to_str().unwrap(),
             "--out",
             out.to_str().unwrap(),
         ])
@@ -108,6 +116,8 @@ impl Inputs {
             self.path("extract.log").to_str().unwrap(),
             "--reach",
             self.path("hbt_reach.csv").to_str().unwrap(),
+            "--pairs",
+            self.path("hbt_pairs.csv").to_str().unwrap(),
             "--standin",
             standin.to_str().unwrap(),
         ])
@@ -167,24 +177,6 @@ fn net(node: &str) -> &str {
     node.rsplit_once("__").map_or(node, |(net, _)| net)
 }
 
-// Hand choice in the case: for each terminal, the Magic node of its net with
-// the least resistance from the strip once every Magic node is put at the
-// nearest node of the reach file within tolerance.
-const JOINS: [(&str, &str, &str, f64); 12] = [
-    ("Q1a", "c", "a_p__label0xn0", 1.25),
-    ("Q1a", "b", "base_1", 2.75),
-    ("Q1a", "e", "tail", 0.35),
-    ("Q1b", "c", "a_p__label0xn0", 1.5),
-    ("Q1b", "b", "base_1__label2xt0", 3.0),
-    ("Q1b", "e", "tail__label4xt0", 0.4),
-    ("Q2a", "c", "a_n__label1xn0", 1.3),
-    ("Q2a", "b", "base_2", 2.8),
-    ("Q2a", "e", "tail", 0.36),
-    ("Q2b", "c", "a_n__label1xn0", 1.55),
-    ("Q2b", "b", "base_2__label3xt0", 3.05),
-    ("Q2b", "e", "tail__label4xt0", 0.41),
-];
-
 fn added(input: &[Element], output: &[Element]) -> Vec<(String, Vec<String>, f64)> {
     let names: HashSet<&str> = input.iter().map(|e| e.name.as_str()).collect();
     output
@@ -192,6 +184,89 @@ fn added(input: &[Element], output: &[Element]) -> Vec<(String, Vec<String>, f64
         .filter(|e| !names.contains(e.name.as_str()))
         .map(|e| (e.name.clone(), e.nodes.clone(), e.rest[0].parse::<f64>().unwrap()))
         .collect()
+}
+
+// ---- Own solver of the spliced resistors ----------------------------------------
+
+/// Resistances through the Rhbt_ resistors of a stand-in between the given
+/// nodes, the last of them taken as ground: row i holds the resistance from
+/// node i to every node. No spliced resistor may lead out of the set.
+fn solved(standin: &str, nodes: &[&str]) -> Vec<Vec<f64>> {
+    let size = nodes.len() - 1;
+    let index = |node: &str| nodes.iter().position(|n| *n == node);
+    let mut matrix = vec![vec![0.0; size]; size];
+    for element in elements(standin).iter().filter(|e| e.name.starts_with("Rhbt_")) {
+        let ends: Vec<Option<usize>> = element.nodes.iter().map(|n| index(n)).collect();
+        match (ends[0], ends[1]) {
+            (None, None) => continue,
+            (Some(a), Some(b)) => {
+                let g = 1.0 / element.rest[0].parse::<f64>().unwrap();
+                for (i, j) in [(a, b), (b, a)] {
+                    if i < size {
+                        matrix[i][i] += g;
+                        if j < size {
+                            matrix[i][j] -= g;
+                        }
+                    }
+                }
+            }
+            _ => panic!("{} leads out of {nodes:?}", element.name),
+        }
+    }
+
+    // Gauss-Jordan inverse of the grounded conductance matrix
+    let mut work: Vec<Vec<f64>> = (0..size).map(|i| (0..2 * size).map(|j| if j < size { matrix[i][j] } else if j - size == i { 1.0 } else { 0.0 }).collect()).collect();
+    for column in 0..size {
+        let pivot = (column..size).max_by(|&a, &b| work[a][column].abs().total_cmp(&work[b][column].abs())).unwrap();
+        work.swap(column, pivot);
+        let lead = work[column][column];
+        assert!(lead.abs() > 1e-12, "the spliced resistors leave {} floating", nodes[column]);
+        for value in work[column].iter_mut() {
+            *value /= lead;
+        }
+        for row in 0..size {
+            if row != column {
+                let factor = work[row][column];
+                for k in 0..2 * size {
+                    work[row][k] -= factor * work[column][k];
+                }
+            }
+        }
+    }
+    let z = |i: usize, j: usize| if i < size && j < size { work[i][size + j] } else { 0.0 };
+    (0..=size).map(|i| (0..=size).map(|j| z(i, i) + z(j, j) - 2.0 * z(i, j)).collect()).collect()
+}
+
+/// The spliced network of one net reproduces the resistance from each strip's
+/// pin node to the common node and between every two strips within 1e-6 ohm.
+fn assert_reproduces(standin: &str, node: &str, strips: &[(&str, f64)], pairs: &[(&str, &str, f64)]) {
+    // a strip joined to the node only through other strips has no resistor of its own
+    for (pin, _) in strips {
+        let name = format!("Rhbt_{}", pin.rsplit_once("__").unwrap().1);
+        if standin.lines().any(|l| l.split_whitespace().next() == Some(name.as_str())) {
+            let (far, _) = resistor(standin, &name);
+            assert_eq!(far, node, "{pin} is joined to {far}, not to {node}");
+        }
+    }
+    let mut nodes: Vec<&str> = strips.iter().map(|(pin, _)| *pin).collect();
+    nodes.push(node);
+    let table = solved(standin, &nodes);
+    for (i, (pin, ohm)) in strips.iter().enumerate() {
+        assert!((table[i][strips.len()] - ohm).abs() <= 1e-6, "{pin} to {node}: {} ohm, not {ohm}", table[i][strips.len()]);
+    }
+    for (first, second, ohm) in pairs {
+        let (i, j) = (nodes.iter().position(|n| n == first).unwrap(), nodes.iter().position(|n| n == second).unwrap());
+        assert!((table[i][j] - ohm).abs() <= 1e-6, "{first} to {second}: {} ohm, not {ohm}", table[i][j]);
+    }
+}
+
+fn resistor(standin: &str, name: &str) -> (String, f64) {
+    let line = standin
+        .lines()
+        .find(|l| l.split_whitespace().next() == Some(name))
+        .unwrap_or_else(|| panic!("no {name}"));
+    let fields: Vec<&str> = line.split_whitespace().collect();
+    (fields[2].to_string(), fields[3].parse().unwrap())
 }
 
 // ---- Splice -------------------------------------------------------------------
@@ -203,18 +278,37 @@ fn standin_matches_schematic_once_wires_are_shorted() {
     let input = elements(&read(&inputs.path("netlist.spice")));
     let output = elements(&read(&inputs.out()));
 
-    // Every added element is a two-node resistor; shorting it maps its new
-    // node onto the old node at its other end.
+    // Every added element is a two-node resistor; shorting them all maps
+    // every new node onto exactly one old node.
     let old: HashSet<&str> = input.iter().flat_map(|e| e.nodes.iter().map(String::as_str)).collect();
     let mut short: HashMap<String, String> = HashMap::new();
+    let mut pending: Vec<(String, Vec<String>)> = Vec::new();
     for (name, nodes, _) in added(&input, &output) {
-        assert!(name.starts_with('R'), "{name} is no resistor");
-        let (new, far) = match (old.contains(nodes[0].as_str()), old.contains(nodes[1].as_str())) {
-            (false, true) => (&nodes[0], &nodes[1]),
-            (true, false) => (&nodes[1], &nodes[0]),
-            _ => panic!("{name} must join one new node to one old node: {nodes:?}"),
-        };
-        assert!(short.insert(new.clone(), far.clone()).is_none(), "{new} joined twice");
+        assert!(name.starts_with("Rhbt_"), "{name} is no spliced resistor");
+        assert!(!(old.contains(nodes[0].as_str()) && old.contains(nodes[1].as_str())), "{name} joins two old nodes: {nodes:?}");
+        pending.push((name, nodes));
+    }
+    while !pending.is_empty() {
+        let before = pending.len();
+        pending.retain(|(name, nodes)| {
+            let far = |node: &String| if old.contains(node.as_str()) { Some(node.clone()) } else { short.get(node).cloned() };
+            match (far(&nodes[0]), far(&nodes[1])) {
+                (Some(a), Some(b)) => {
+                    assert_eq!(a, b, "{name} joins two old nodes once shorted");
+                    false
+                }
+                (Some(a), None) => {
+                    short.insert(nodes[1].clone(), a);
+                    false
+                }
+                (None, Some(b)) => {
+                    short.insert(nodes[0].clone(), b);
+                    false
+                }
+                (None, None) => true,
+            }
+        });
+        assert!(pending.len() < before, "resistors joined to no old node: {pending:?}");
     }
 
     let devices = |list: &[Element]| list.iter().filter(|e| e.name.starts_with('X')).count();
@@ -234,100 +328,140 @@ fn standin_matches_schematic_once_wires_are_shorted() {
     }
 }
 
+// Hand values of the case. a_p: the collectors reach n0 through 1.25 and
+// 1.5 ohm and each other through 0.75 ohm, so M = [1.25 1; 1 1.5], whose
+// inverse gives 1.75 ohm and 3.5 ohm to n0 and 0.875 ohm between them.
+// base_1: Q1a chooses the bare node (2.75 ohm), Q1b the piece t0 (3.0 ohm),
+// and the bare node has the least sum, 2.75 + 3.45 = 6.2 against 6.25 ohm.
+// M = [2.75 0.35; 0.35 3.45] gives 3.1 / 9.365, 2.4 / 9.365 and 0.35 / 9.365 S.
+const SPLICED: [(&str, &str, &str, f64); 16] = [
+    ("Rhbt_Q1a_c", "a_p__Q1a_c", "a_p__label0xn0", 1.75),
+    ("Rhbt_Q1b_c", "a_p__Q1b_c", "a_p__label0xn0", 3.5),
+    ("Rhbt_Q1a_c_Q1b_c", "a_p__Q1a_c", "a_p__Q1b_c", 0.875),
+    ("Rhbt_Q2a_c", "a_n__Q2a_c", "a_n__label1xn0", 1.3),
+    ("Rhbt_Q2b_c", "a_n__Q2b_c", "a_n__label1xn0", 1.55),
+    ("Rhbt_Q1a_b", "base_1__Q1a_b", "base_1", 9.365 / 3.1),
+    ("Rhbt_Q1b_b", "base_1__Q1b_b", "base_1", 9.365 / 2.4),
+    ("Rhbt_Q1a_b_Q1b_b", "base_1__Q1a_b", "base_1__Q1b_b", 9.365 / 0.35),
+    ("Rhbt_Q2a_b", "base_2__Q2a_b", "base_2", 2.8),
+    ("Rhbt_Q2b_b", "base_2__Q2b_b", "base_2", 3.5),
+    ("Rhbt_Q1a_e", "tail__Q1a_e", "tail", f64::NAN),
+    ("Rhbt_Q1b_e", "tail__Q1b_e", "tail", f64::NAN),
+    ("Rhbt_Q2a_e", "tail__Q2a_e", "tail", f64::NAN),
+    ("Rhbt_Q2b_e", "tail__Q2b_e", "tail", f64::NAN),
+    ("Rhbt_Q1a_e_Q2a_e", "tail__Q1a_e", "tail__Q2a_e", f64::NAN),
+    ("Rhbt_Q1b_e_Q2b_e", "tail__Q1b_e", "tail__Q2b_e", f64::NAN),
+];
+
 #[test]
 fn standin_adds_exactly_the_wire_resistances() {
     let inputs = Inputs::new();
     assert_ok(&inputs.splice());
     let input = elements(&read(&inputs.path("netlist.spice")));
-    let output = elements(&read(&inputs.out()));
-    let extra = added(&input, &output);
-    assert_eq!(extra.len(), JOINS.len(), "one resistor for each terminal of each half");
+    let text = read(&inputs.out());
+    let mut extra = added(&input, &elements(&text));
+    extra.sort_by(|a, b| a.0.cmp(&b.0));
+    let mut expected: Vec<_> = SPLICED.iter().collect();
+    expected.sort_by(|a, b| a.0.cmp(b.0));
+    assert_eq!(extra.iter().map(|e| e.0.as_str()).collect::<Vec<_>>(), expected.iter().map(|e| e.0).collect::<Vec<_>>());
+    for ((name, nodes, value), (_, pin, far, ohm)) in extra.iter().zip(expected) {
+        assert_eq!((nodes[0].as_str(), nodes[1].as_str()), (*pin, *far), "{name}");
+        assert!(ohm.is_nan() || (value - ohm).abs() <= 1e-9, "{name}: {value} ohm, not {ohm}");
+    }
 
-    // Each resistor sits between the right pin of an npn13G2 and its net
-    let mut pins: HashMap<&str, (&str, &str)> = HashMap::new();
-    for device in output.iter().filter(|e| e.rest.first().map(String::as_str) == Some("npn13g2")) {
-        for (node, terminal) in device.nodes.iter().zip(["c", "b", "e"]) {
-            pins.insert(node.as_str(), (device.name.as_str(), terminal));
-        }
-    }
-    let mut seen: BTreeMap<(String, String), Vec<f64>> = BTreeMap::new();
-    let mut devices_of: HashMap<&str, HashSet<&str>> = HashMap::new();
-    for (name, nodes, value) in &extra {
-        let (pin, far) = if pins.contains_key(nodes[0].as_str()) { (&nodes[0], &nodes[1]) } else { (&nodes[1], &nodes[0]) };
-        let (device, terminal) = pins.get(pin.as_str()).unwrap_or_else(|| panic!("{name} is on no npn13G2 pin"));
-        assert!(!pins.contains_key(far.as_str()), "{name} joins two pins");
-        seen.entry((far.to_string(), terminal.to_string())).or_default().push(*value);
-        devices_of.entry(device).or_default().insert(terminal);
-    }
-    assert!(devices_of.values().all(|t| t.len() == 3), "every spliced npn13G2 gets c, b and e: {devices_of:?}");
-    assert_eq!(devices_of.len(), 4, "the dummy is not spliced");
-
-    let mut expected: BTreeMap<(String, String), Vec<f64>> = BTreeMap::new();
-    for (_, terminal, far, ohm) in JOINS {
-        expected.entry((far.to_string(), terminal.to_string())).or_default().push(ohm);
-    }
-    for values in seen.values_mut().chain(expected.values_mut()) {
-        values.sort_by(f64::total_cmp);
-    }
-    assert_eq!(seen, expected);
+    // every net against the reach and pairs files
+    assert_reproduces(&text, "a_p__label0xn0", &[("a_p__Q1a_c", 1.25), ("a_p__Q1b_c", 1.5)], &[("a_p__Q1a_c", "a_p__Q1b_c", 0.75)]);
+    assert_reproduces(&text, "a_n__label1xn0", &[("a_n__Q2a_c", 1.3), ("a_n__Q2b_c", 1.55)], &[("a_n__Q2a_c", "a_n__Q2b_c", 2.85)]);
+    assert_reproduces(&text, "base_1", &[("base_1__Q1a_b", 2.75), ("base_1__Q1b_b", 3.45)], &[("base_1__Q1a_b", "base_1__Q1b_b", 5.5)]);
+    assert_reproduces(&text, "base_2", &[("base_2__Q2a_b", 2.8), ("base_2__Q2b_b", 3.5)], &[("base_2__Q2a_b", "base_2__Q2b_b", 6.3)]);
+    assert_reproduces(
+        &text,
+        "tail",
+        &[("tail__Q1a_e", 0.35), ("tail__Q1b_e", 0.5), ("tail__Q2a_e", 0.36), ("tail__Q2b_e", 0.5)],
+        &[
+            ("tail__Q1a_e", "tail__Q1b_e", 0.85),
+            ("tail__Q1a_e", "tail__Q2a_e", 0.25),
+            ("tail__Q1a_e", "tail__Q2b_e", 0.85),
+            ("tail__Q1b_e", "tail__Q2a_e", 0.86),
+            ("tail__Q1b_e", "tail__Q2b_e", 0.26),
+            ("tail__Q2a_e", "tail__Q2b_e", 0.86),
+        ],
+    );
 }
 
 #[test]
-fn halves_keep_their_three_values_together() {
+fn halves_keep_their_three_pins_together() {
     let inputs = Inputs::new();
     assert_ok(&inputs.splice());
     let output = read(&inputs.out());
-    for device in elements(&output).iter().filter(|e| e.rest.first().map(String::as_str) == Some("npn13g2")) {
-        let halves: HashSet<&str> =
-            device.nodes[..3].iter().filter_map(|n| n.rsplit_once("__")).map(|(_, p)| &p[..p.len() - 2]).collect();
+    let devices = elements(&output);
+    let mut halves_seen = HashSet::new();
+    for device in devices.iter().filter(|e| e.rest.first().map(String::as_str) == Some("npn13g2")) {
         if device.nodes.iter().all(|n| n == "vss") {
             continue;
         }
+        let halves: HashSet<&str> =
+            device.nodes[..3].iter().filter_map(|n| n.rsplit_once("__")).map(|(_, p)| &p[..p.len() - 2]).collect();
         assert_eq!(halves.len(), 1, "{} takes pins of several halves: {:?}", device.name, device.nodes);
         let half = halves.into_iter().next().unwrap();
         for (node, terminal) in device.nodes.iter().zip(["c", "b", "e"]) {
-            let (_, _, far, ohm) = JOINS.iter().find(|j| j.0 == half && j.1 == terminal).unwrap();
-            let line = output
-                .lines()
-                .find(|l| l.starts_with('R') && l.split_whitespace().nth(1) == Some(node.as_str()))
-                .unwrap();
-            assert_eq!(line.split_whitespace().nth(2).unwrap(), *far, "{line}");
-            assert_eq!(line.split_whitespace().nth(3).unwrap().parse::<f64>().unwrap(), *ohm, "{line}");
+            assert!(node.ends_with(&format!("__{half}_{terminal}")), "{}: {node}", device.name);
         }
+        assert!(halves_seen.insert(half), "{half} is on two devices");
     }
+    assert_eq!(halves_seen.len(), 4);
 }
 
-fn resistor(standin: &str, name: &str) -> (String, f64) {
-    let line = standin
-        .lines()
-        .find(|l| l.split_whitespace().next() == Some(name))
-        .unwrap_or_else(|| panic!("no {name}"));
-    let fields: Vec<&str> = line.split_whitespace().collect();
-    (fields[2].to_string(), fields[3].parse().unwrap())
+// The chain of the case: Q1.e -1 ohm- Q2.e -2 ohm- tail, and Q3.e -3 ohm- Q2.e
+#[test]
+fn chain_of_three_strips_is_spliced_as_drawn() {
+    let inputs = Inputs::of(CHAIN);
+    assert_ok(&inputs.splice());
+    let text = read(&inputs.out());
+    let tail: Vec<(String, Vec<String>, f64)> = added(&elements(&read(&inputs.path("netlist.spice"))), &elements(&text))
+        .into_iter()
+        .filter(|(_, nodes, _)| net(&nodes[0]) == "tail")
+        .collect();
+    let found: Vec<(&str, f64)> = tail.iter().map(|(name, _, ohm)| (name.as_str(), *ohm)).collect();
+    assert_eq!(found.len(), 3, "{found:?}");
+    for (name, ohm) in [("Rhbt_Q1_e_Q2_e", 1.0), ("Rhbt_Q2_e", 2.0), ("Rhbt_Q2_e_Q3_e", 3.0)] {
+        assert!(found.iter().any(|(n, v)| *n == name && (v - ohm).abs() <= 1e-9), "no {name} of {ohm} ohm in {found:?}");
+    }
+    assert_reproduces(
+        &text,
+        "tail",
+        &[("tail__Q1_e", 3.0), ("tail__Q2_e", 2.0), ("tail__Q3_e", 5.0)],
+        &[("tail__Q1_e", "tail__Q2_e", 1.0), ("tail__Q1_e", "tail__Q3_e", 4.0), ("tail__Q2_e", "tail__Q3_e", 3.0)],
+    );
+    assert_ok(&inputs.check(&inputs.out()));
 }
 
 // Magic nodes of base_1: the bare node at (4000, 1000) nm and t0 at (4000, 3000) nm
 #[test]
-fn least_resistance_picks_the_bare_node() {
+fn least_sum_picks_the_bare_node() {
     let inputs = Inputs::new();
     assert_ok(&inputs.splice());
-    assert_eq!(resistor(&read(&inputs.out()), "Rhbt_Q1a_b"), ("base_1".to_string(), 2.75));
+    let pair = [("base_1__Q1a_b", "base_1__Q1b_b", 5.5)];
+    assert_reproduces(&read(&inputs.out()), "base_1", &[("base_1__Q1a_b", 2.75), ("base_1__Q1b_b", 3.45)], &pair);
+}
+
+// Q1a still chooses the bare node alone, but the sums are now 6.3 against 6.25 ohm
+#[test]
+fn least_sum_picks_the_piece() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,1000,1000,2.75", "Q1a,b,base_1,4000,1000,1000,2.85");
+    assert_ok(&inputs.splice());
+    let pair = [("base_1__Q1a_b", "base_1__Q1b_b", 5.5)];
+    assert_reproduces(&read(&inputs.out()), "base_1__label2xt0", &[("base_1__Q1a_b", 3.25), ("base_1__Q1b_b", 3.0)], &pair);
 }
 
 #[test]
-fn least_resistance_picks_the_piece() {
+fn strips_that_agree_keep_their_node() {
     let inputs = Inputs::new();
-    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,1000,1000,2.75", "Q1a,b,base_1,4000,1000,1000,3.5");
+    inputs.edit("hbt_reach.csv", "Q1b,b,base_1,4000,1000,1000,3.45", "Q1b,b,base_1,4000,1000,1000,2.9");
     assert_ok(&inputs.splice());
-    assert_eq!(resistor(&read(&inputs.out()), "Rhbt_Q1a_b"), ("base_1__label2xt0".to_string(), 3.25));
-}
-
-#[test]
-fn least_resistance_in_the_other_order() {
-    let inputs = Inputs::new();
-    inputs.edit("hbt_reach.csv", "Q1b,b,base_1,4000,1000,1000,3.5", "Q1b,b,base_1,4000,1000,1000,2.9");
-    assert_ok(&inputs.splice());
-    assert_eq!(resistor(&read(&inputs.out()), "Rhbt_Q1b_b"), ("base_1".to_string(), 2.9));
+    let pair = [("base_1__Q1a_b", "base_1__Q1b_b", 5.5)];
+    assert_reproduces(&read(&inputs.out()), "base_1", &[("base_1__Q1a_b", 2.75), ("base_1__Q1b_b", 2.9)], &pair);
 }
 
 #[test]
@@ -336,7 +470,7 @@ fn node_without_magic_node_is_never_taken() {
     let inputs = Inputs::new();
     let run = inputs.splice();
     assert_ok(&run);
-    assert_ne!(resistor(&read(&inputs.out()), "Rhbt_Q1a_b").1, 1.0);
+    assert_reproduces(&read(&inputs.out()), "base_1", &[("base_1__Q1a_b", 2.75), ("base_1__Q1b_b", 3.45)], &[]);
 }
 
 // The tolerance at a 1000 nm wide node is sqrt(2) * 1000 + 5 = 1419.2 nm
@@ -348,7 +482,7 @@ fn magic_node_just_inside_the_tolerance_is_taken() {
     inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,2000,1000,1.0", "Q1a,b,base_1,4000,5000,1000,1.0");
     let run = inputs.splice();
     assert_ok(&run);
-    assert_eq!(resistor(&read(&inputs.out()), "Rhbt_Q1a_b"), ("base_1".to_string(), 2.5));
+    assert_reproduces(&read(&inputs.out()), "base_1", &[("base_1__Q1a_b", 2.5), ("base_1__Q1b_b", 3.45)], &[]);
     assert!(run.stdout.contains("1.419 um from our node"), "{}", run.stdout);
 }
 
@@ -359,7 +493,7 @@ fn magic_node_just_outside_the_tolerance_is_not_taken() {
     inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,3000,1000,3.25", "Q1a,b,base_1,4000,-420,1000,2.5");
     inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,2000,1000,1.0", "Q1a,b,base_1,4000,5000,1000,1.0");
     assert_ok(&inputs.splice());
-    assert_eq!(resistor(&read(&inputs.out()), "Rhbt_Q1a_b"), ("base_1__label2xt0".to_string(), 3.5));
+    assert_reproduces(&read(&inputs.out()), "base_1__label2xt0", &[("base_1__Q1a_b", 3.5), ("base_1__Q1b_b", 3.0)], &[]);
 }
 
 #[test]
@@ -382,14 +516,25 @@ fn net_with_no_magic_node_in_tolerance_fails() {
     assert_splice_error(&inputs, "hbt_reach.csv", "no Magic node of net base_1 lies within tolerance");
 }
 
+// Q1a keeps only its nodes at the bare node, Q1b only its node at t0
+#[test]
+fn net_with_no_magic_node_for_every_strip_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,2000,1000,1.0", "Q1a,b,base_1,9000,2000,1000,1.0");
+    inputs.edit("hbt_reach.csv", "Q1a,b,base_1,4000,3000,1000,3.25", "Q1a,b,base_1,9000,3000,1000,3.25");
+    inputs.edit("hbt_reach.csv", "Q1b,b,base_1,4000,1000,1000,3.45", "Q1b,b,base_1,9000,1000,1000,3.45");
+    inputs.edit("hbt_reach.csv", "Q1b,b,base_1,4000,2000,1000,1.2", "Q1b,b,base_1,9000,2000,1000,1.2");
+    assert_splice_error(&inputs, "hbt_reach.csv:7", "no Magic node of net base_1 lies within tolerance of a node of the route report's network for every strip");
+}
+
 #[test]
 fn stacked_nodes_give_the_least_resistance() {
-    // a second node at the place of Magic's t0, as a cut's far side would be
+    // a second node at the place of Magic's bare node, as a cut's far side would be
     let inputs = Inputs::new();
-    let text = read(&inputs.path("hbt_reach.csv")) + "Q1b,b,base_1,4000,3000,300,12.0\n";
+    let text = read(&inputs.path("hbt_reach.csv")) + "Q1b,b,base_1,4000,1000,300,12.0\n";
     fs::write(inputs.path("hbt_reach.csv"), text).unwrap();
     assert_ok(&inputs.splice());
-    assert_eq!(resistor(&read(&inputs.out()), "Rhbt_Q1b_b"), ("base_1__label2xt0".to_string(), 3.0));
+    assert_reproduces(&read(&inputs.out()), "base_1", &[("base_1__Q1a_b", 2.75), ("base_1__Q1b_b", 3.45)], &[]);
 }
 
 #[test]
@@ -399,9 +544,10 @@ fn every_resistor_is_printed_with_its_magic_node() {
     assert_ok(&run);
     let printed: Vec<&str> = run.stdout.lines().filter(|l| l.contains("um from our node")).collect();
     assert_eq!(printed.len(), 12, "{}", run.stdout);
-    assert!(printed.iter().any(|l| l.starts_with("Q1b    b") && l.contains("3.0000 ohm") && l.contains("to base_1__label2xt0") && l.contains("0.000 um")), "{}", run.stdout);
+    assert!(printed.iter().any(|l| l.starts_with("Q1b    b") && l.contains("3.4500 ohm") && l.contains("to base_1 ") && l.contains("0.000 um")), "{}", run.stdout);
     // Magic's n0 of a_p sits 300 nm from our node
     assert!(run.stdout.contains("largest distance to our node 0.300 um"), "{}", run.stdout);
+    assert!(run.stdout.contains("16 resistors spliced into 4 npn13G2, 4 of them between strips"), "{}", run.stdout);
 }
 
 // Magic reduces away the part of a track that leads to npn13G2 pins only, so
@@ -414,7 +560,7 @@ fn strip_far_from_every_magic_node_gets_the_track_between() {
     fs::write(inputs.path("hbt_reach.csv"), text).unwrap();
     let run = inputs.splice();
     assert_ok(&run);
-    assert_eq!(resistor(&read(&inputs.out()), "Rhbt_Q1b_b"), ("base_1__label2xt0".to_string(), 3.0));
+    assert_reproduces(&read(&inputs.out()), "base_1", &[("base_1__Q1a_b", 2.75), ("base_1__Q1b_b", 3.45)], &[]);
 }
 
 // A Magic node on a narrow wire beside a wide plate is put at the plate's node
@@ -427,10 +573,14 @@ fn magic_node_on_a_narrow_wire_beside_a_wide_plate_is_refused() {
     // base_1 t0 (4000, 3000) nm lies on a 300 nm wire 20 um from the centre of a 20 um plate
     inputs.edit("hbt_reach.csv", "Q1b,b,base_1,4000,3000,1000,3.0", "Q1b,b,base_1,4000,23000,20000,2.0");
     inputs.edit("hbt_reach.csv", "Q1b,b,base_1,4000,2000,1000,1.2", "Q1b,b,base_1,9000,2000,1000,1.2");
+    // the pair fits t0 at 3.25 and 2.0 ohm
+    inputs.edit("hbt_pairs.csv", "base_1,Q1a.b,Q1b.b,5.5", "base_1,Q1a.b,Q1b.b,5.0");
     let run = inputs.splice();
     if run.code == Some(0) {
-        let (far, ohm) = resistor(&read(&inputs.out()), "Rhbt_Q1b_b");
-        assert!(!(far == "base_1__label2xt0" && ohm == 2.0), "t0 joined to a node 20 um away:\n{}", run.stdout);
+        let text = read(&inputs.out());
+        let far = resistor(&text, "Rhbt_Q1b_b").0;
+        let ohm = solved(&text, &["base_1__Q1b_b", "base_1__Q1a_b", &far])[0][2];
+        assert!(!(far == "base_1__label2xt0" && (ohm - 2.0).abs() <= 1e-6), "t0 joined to a node 20 um away:\n{}", run.stdout);
     }
 }
 
@@ -443,57 +593,70 @@ fn check_passes_the_written_standin() {
     assert_ok(&inputs.check(&inputs.out()));
 }
 
+fn check_copy(inputs: &Inputs, from: &str, to: &str) -> Run {
+    let text = read(&inputs.out());
+    assert!(text.contains(from), "no '{from}' in the stand-in");
+    let copy = inputs.path("copy.spice");
+    fs::write(&copy, text.replacen(from, to, 1)).unwrap();
+    let run = inputs.check(&copy);
+    assert_eq!(run.code, Some(1), "{}{}", run.stdout, run.stderr);
+    run
+}
+
 #[test]
 fn check_fails_with_one_resistance_left_out() {
     let inputs = Inputs::new();
     assert_ok(&inputs.splice());
-    let text = read(&inputs.out());
-    let copy = inputs.path("copy.spice");
-    let kept: Vec<&str> = text.lines().filter(|l| !l.starts_with("Rhbt_Q2b_e ")).collect();
-    assert_eq!(kept.len() + 1, text.lines().count());
-    fs::write(&copy, kept.join("\n") + "\n").unwrap();
-    let run = inputs.check(&copy);
-    assert_eq!(run.code, Some(1), "{}{}", run.stdout, run.stderr);
+    let line = read(&inputs.out()).lines().find(|l| l.starts_with("Rhbt_Q2b_e ")).unwrap().to_string();
+    let run = check_copy(&inputs, &format!("{line}\n"), "");
     assert!(run.stdout.contains("tail__Q2b_e is not joined"), "{}", run.stdout);
+}
+
+#[test]
+fn check_fails_with_a_strap_left_out() {
+    let inputs = Inputs::new();
+    assert_ok(&inputs.splice());
+    let line = read(&inputs.out()).lines().find(|l| l.starts_with("Rhbt_Q1a_e_Q2a_e ")).unwrap().to_string();
+    let run = check_copy(&inputs, &format!("{line}\n"), "");
+    assert!(run.stdout.contains("tail__Q1a_e is not joined to tail__Q2a_e"), "{}", run.stdout);
 }
 
 #[test]
 fn check_fails_with_a_value_changed() {
     let inputs = Inputs::new();
     assert_ok(&inputs.splice());
-    let text = read(&inputs.out());
-    let copy = inputs.path("copy.spice");
-    let from = "Rhbt_Q1b_b base_1__Q1b_b base_1__label2xt0 3.0";
-    assert!(text.contains(from));
-    fs::write(&copy, text.replace(from, "Rhbt_Q1b_b base_1__Q1b_b base_1__label2xt0 3.01")).unwrap();
-    let run = inputs.check(&copy);
-    assert_eq!(run.code, Some(1), "{}{}", run.stdout, run.stderr);
-    assert!(run.stdout.contains("match no half"), "{}", run.stdout);
+    let run = check_copy(&inputs, "Rhbt_Q2a_b base_2__Q2a_b base_2 2.8", "Rhbt_Q2a_b base_2__Q2a_b base_2 2.81");
+    assert!(run.stdout.contains("Rhbt_Q2a_b is 2.81 ohm, not the"), "{}", run.stdout);
 }
 
 #[test]
 fn check_fails_with_a_resistor_on_a_farther_node() {
     let inputs = Inputs::new();
     assert_ok(&inputs.splice());
-    let text = read(&inputs.out());
+    check_copy(&inputs, "Rhbt_Q2a_b base_2__Q2a_b base_2 2.8", "Rhbt_Q2a_b base_2__Q2a_b base_2__label3xt0 2.8");
+}
+
+#[test]
+fn check_fails_with_two_values_of_one_net_exchanged() {
+    let inputs = Inputs::new();
+    assert_ok(&inputs.splice());
+    let text = read(&inputs.out())
+        .replace("base_2__Q2a_b base_2 2.8", "base_2__Q2a_b base_2 3.5")
+        .replace("base_2__Q2b_b base_2 3.5", "base_2__Q2b_b base_2 2.8");
     let copy = inputs.path("copy.spice");
-    let from = "Rhbt_Q1b_b base_1__Q1b_b base_1__label2xt0 3.0";
-    fs::write(&copy, text.replace(from, "Rhbt_Q1b_b base_1__Q1b_b base_1 3.0")).unwrap();
+    fs::write(&copy, text).unwrap();
     let run = inputs.check(&copy);
     assert_eq!(run.code, Some(1), "{}{}", run.stdout, run.stderr);
 }
 
 #[test]
-fn check_fails_with_two_values_of_one_half_exchanged() {
+fn check_fails_after_a_pair_changed() {
     let inputs = Inputs::new();
     assert_ok(&inputs.splice());
-    let text = read(&inputs.out())
-        .replace("tail__Q1a_e tail 0.35", "tail__Q1a_e tail 0.36")
-        .replace("tail__Q2a_e tail 0.36", "tail__Q2a_e tail 0.35");
-    let copy = inputs.path("copy.spice");
-    fs::write(&copy, text).unwrap();
-    let run = inputs.check(&copy);
+    inputs.edit("hbt_pairs.csv", "a_p,Q1a.c,Q1b.c,0.75", "a_p,Q1a.c,Q1b.c,0.8");
+    let run = inputs.check(&inputs.out());
     assert_eq!(run.code, Some(1), "{}{}", run.stdout, run.stderr);
+    assert!(run.stdout.contains("Rhbt_Q1a_c_Q1b_c is 0.875 ohm, not the"), "{}", run.stdout);
 }
 
 // ---- Inputs that must fail ------------------------------------------------------
@@ -741,8 +904,14 @@ fn zero_resistance_elsewhere_passes() {
 fn smallest_positive_resistance_passes() {
     let inputs = Inputs::new();
     inputs.edit("hbt_reach.csv", "Q1a,e,tail,6000,-1000,2000,0.35", "Q1a,e,tail,6000,-1000,2000,1e-9");
+    // pairs that fit a strip 1e-9 ohm from the node
+    inputs.edit("hbt_pairs.csv", "tail,Q1a.e,Q1b.e,0.85", "tail,Q1a.e,Q1b.e,0.500000001");
+    inputs.edit("hbt_pairs.csv", "tail,Q1a.e,Q2a.e,0.25", "tail,Q1a.e,Q2a.e,0.360000001");
+    inputs.edit("hbt_pairs.csv", "tail,Q1a.e,Q2b.e,0.85", "tail,Q1a.e,Q2b.e,0.500000001");
     assert_ok(&inputs.splice());
-    assert!(read(&inputs.out()).contains("Rhbt_Q1a_e tail__Q1a_e tail 1e-09\n"));
+    let (far, ohm) = resistor(&read(&inputs.out()), "Rhbt_Q1a_e");
+    assert_eq!(far, "tail");
+    assert!((ohm - 1e-9).abs() <= 1e-15, "{ohm}");
 }
 
 #[test]
@@ -757,6 +926,110 @@ fn nan_resistance_fails() {
     let inputs = Inputs::new();
     inputs.edit("hbt_reach.csv", "Q1a,e,tail,7000,-1000,2000,0.2", "Q1a,e,tail,7000,-1000,2000,nan");
     assert_splice_error(&inputs, "hbt_reach.csv:11", "is not finite");
+}
+
+// ---- Pairs file -------------------------------------------------------------------
+
+fn assert_pairs_error(inputs: &Inputs, message: &str) {
+    let run = inputs.splice();
+    assert_one_line_error(&run, &inputs.path("hbt_pairs.csv"), message);
+    assert!(!inputs.out().exists(), "an output was written after an error");
+}
+
+#[test]
+fn missing_pairs_fails() {
+    let inputs = Inputs::new();
+    fs::remove_file(inputs.path("hbt_pairs.csv")).unwrap();
+    assert_pairs_error(&inputs, "cannot be read");
+}
+
+#[test]
+fn missing_pairs_fail_the_check() {
+    let inputs = Inputs::new();
+    assert_ok(&inputs.splice());
+    fs::remove_file(inputs.path("hbt_pairs.csv")).unwrap();
+    assert_error(&inputs.check(&inputs.out()), "hbt_pairs.csv", "cannot be read");
+}
+
+#[test]
+fn pairs_missing_a_pair_fail() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_pairs.csv", "tail,Q1a.e,Q2a.e,0.25\n", "");
+    assert_pairs_error(&inputs, "no pair Q1a.e Q2a.e of net tail");
+}
+
+#[test]
+fn pairs_garbled_number_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_pairs.csv", "tail,Q1a.e,Q2a.e,0.25", "tail,Q1a.e,Q2a.e,0.2S");
+    let run = inputs.splice();
+    assert_one_line_error(&run, &PathBuf::from(format!("{}:7", inputs.path("hbt_pairs.csv").display())), "ohm '0.2S' is not a number");
+}
+
+#[test]
+fn pairs_header_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_pairs.csv", "net,from,to,ohm", "net,from,to");
+    assert_splice_error(&inputs, "hbt_pairs.csv:1", "header must be net,from,to,ohm");
+}
+
+#[test]
+fn pair_of_strips_on_another_net_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_pairs.csv", "base_1,Q1a.b,Q1b.b,5.5", "base_1,Q1a.b,Q1b.e,5.5");
+    assert_splice_error(&inputs, "hbt_pairs.csv:4", "Q1b.e is no strip of net base_1");
+}
+
+#[test]
+fn pair_given_twice_fails() {
+    let inputs = Inputs::new();
+    let text = read(&inputs.path("hbt_pairs.csv")) + "a_p,Q1b.c,Q1a.c,0.75\n";
+    fs::write(inputs.path("hbt_pairs.csv"), text).unwrap();
+    assert_splice_error(&inputs, "hbt_pairs.csv:12", "Q1b.c and Q1a.c are given twice");
+}
+
+// Q1a.e and Q2a.e reach tail through 0.35 and 0.36 ohm, so their pair may be
+// at most 0.71 ohm: a strap of zero conductance, left out.
+#[test]
+fn pair_just_under_the_sum_passes() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_pairs.csv", "tail,Q1a.e,Q2a.e,0.25", "tail,Q1a.e,Q2a.e,0.7");
+    assert_ok(&inputs.splice());
+    let (_, ohm) = resistor(&read(&inputs.out()), "Rhbt_Q1a_e_Q2a_e");
+    assert!((ohm - (0.35 * 0.36 - 0.005 * 0.005) / 0.005).abs() <= 1e-6, "{ohm}");
+}
+
+#[test]
+fn pair_just_past_the_sum_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_pairs.csv", "tail,Q1a.e,Q2a.e,0.25", "tail,Q1a.e,Q2a.e,0.72");
+    assert_pairs_error(&inputs, "net tail: Q1a.e and Q2a.e would be joined by -");
+}
+
+// Q1a.c and Q1b.c reach n0 through 1.25 and 1.5 ohm, so their pair must be at
+// least 0.25 ohm, or Q1b.c would be joined to n0 by a negative conductance.
+#[test]
+fn pair_below_the_difference_fails() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_pairs.csv", "a_p,Q1a.c,Q1b.c,0.75", "a_p,Q1a.c,Q1b.c,0.24");
+    assert_pairs_error(&inputs, "net a_p: Q1b.c and the node would be joined by -");
+}
+
+#[test]
+fn pair_at_the_difference_passes() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_pairs.csv", "a_p,Q1a.c,Q1b.c,0.75", "a_p,Q1a.c,Q1b.c,0.26");
+    assert_ok(&inputs.splice());
+    assert_reproduces(&read(&inputs.out()), "a_p__label0xn0", &[("a_p__Q1a_c", 1.25), ("a_p__Q1b_c", 1.5)], &[("a_p__Q1a_c", "a_p__Q1b_c", 0.26)]);
+}
+
+// Q1b.e and Q2b.e both reach tail through 0.5 ohm, so a pair of 0 ohm makes
+// them one node and the matrix singular.
+#[test]
+fn singular_pairs_fail() {
+    let inputs = Inputs::new();
+    inputs.edit("hbt_pairs.csv", "tail,Q1b.e,Q2b.e,0.26", "tail,Q1b.e,Q2b.e,0");
+    assert_pairs_error(&inputs, "net tail: the resistances of strips Q1a.e Q1b.e Q2a.e Q2b.e form a singular matrix");
 }
 
 #[test]
@@ -966,16 +1239,17 @@ fn the_standin_takes_the_mode_of_a_new_file() {
     use std::os::unix::fs::PermissionsExt;
     for (umask, mode) in [("022", 0o644), ("077", 0o600)] {
         let inputs = Inputs::new();
-        let args: Vec<String> = ["netlist.spice", "flat.res.ext", "extract.log", "hbt_reach.csv"]
+        let args: Vec<String> = INPUTS
             .iter()
             .map(|name| inputs.path(name).to_str().unwrap().to_string())
             .collect();
         let command = format!(
-            "umask {umask} && exec python3 {SCRIPT} splice --netlist {} --res-ext {} --log {} --reach {} --out {}",
+            "umask {umask} && exec python3 {SCRIPT} splice --netlist {} --res-ext {} --log {} --reach {} --pairs {} --out {}",
             args[0],
             args[1],
             args[2],
             args[3],
+            args[4],
             inputs.out().display()
         );
         let output = Command::new("sh").arg("-c").arg(&command).current_dir(root()).output().expect("sh runs");
