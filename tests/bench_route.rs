@@ -107,6 +107,34 @@ fn wire_joined_at_any_node_of_its_terminal_passes() {
     assert!(out.contains("worst_ratio = 1.5"), "{out}");
 }
 
+// The emitters of Q1a and Q2a reach tail_fwd through 2 || (1 + 3) = 1.333 ohm
+// and 3 || (1 + 2) = 1.5 ohm, which reach_kron.csv gives.
+fn kron_run(netlist: &str) -> (bool, String, String) {
+    let cases = Path::new(CASES);
+    run_files(&cases.join("complete_worst_first.csv"), &cases.join("reach_kron.csv"), &cases.join(netlist), &cases.join("schematic.spice"))
+}
+
+#[test]
+fn strips_strapped_to_each_other_pass() {
+    let (ok, out, err) = kron_run("netlist_kron.spice");
+    assert!(ok, "{err}");
+    assert!(out.contains("worst_ratio = 1.5"), "{out}");
+}
+
+#[test]
+fn strapped_stand_in_missing_a_wire_fails() {
+    for (netlist, says) in [
+        ("netlist_kron_unstrapped.spice", "Q1a e reaches tail_fwd through 2 ohm, which no node of"),
+        ("netlist_kron_missing.spice", "Q1a e reaches tail_fwd through 2 ohm, which no node of"),
+        ("netlist_kron_foreign.spice", "Rhbt_Q1a_b_Q2a_e not in"),
+    ] {
+        let (ok, out, err) = kron_run(netlist);
+        assert!(!ok, "{netlist} passed: {out}");
+        assert!(err.contains(netlist) && err.contains(says), "{netlist}: {err}");
+        assert_eq!(err.lines().count(), 1, "{err}");
+    }
+}
+
 // ---- Every route of the design, once ----------------------------------------
 
 #[test]

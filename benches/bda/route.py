@@ -238,7 +238,7 @@ def check_routes(rows, routes_path, schematic_path):
 # ---- Simulated netlist -------------------------------------------------------
 
 def spliced(path):
-    """The Rhbt_ resistors of a netlist, by name."""
+    """The Rhbt_ resistors of a netlist, by name: (node, node, ohm)."""
     lines = read_lines(path)
     found = {}
     for number_of_line, line in enumerate(lines, start=1):
@@ -250,13 +250,57 @@ def spliced(path):
             raise Unreadable(f"{where}: a wire resistor needs two nodes and a value: {line!r}")
         if words[0] in found:
             raise Unreadable(f"{where}: {words[0]} is given twice")
-        found[words[0]] = number(words[3], words[0], where)
+        value = number(words[3], words[0], where)
+        if value == 0:
+            raise Unreadable(f"{where}: {words[0]} is zero")
+        found[words[0]] = (words[1], words[2], value)
     return found
+
+
+def resistance(resistors, start, end):
+    """Resistance between two nodes of a set of resistors, by Gaussian
+    elimination on the nodes joined to start, with end grounded."""
+    joined, queue = {start}, [start]
+    while queue:
+        node = queue.pop()
+        for first, second, _ in resistors:
+            for here, there in ((first, second), (second, first)):
+                if here == node and there not in joined:
+                    joined.add(there)
+                    queue.append(there)
+    if end not in joined:
+        return math.inf
+    nodes = sorted(joined - {end})
+    row = {node: index for index, node in enumerate(nodes)}
+    size = len(nodes)
+    matrix = [[0.0] * (size + 1) for _ in range(size)]
+    matrix[row[start]][size] = 1.0
+    for first, second, ohm in resistors:
+        if first not in joined:
+            continue
+        for here, there in ((first, second), (second, first)):
+            if here in row:
+                matrix[row[here]][row[here]] += 1.0 / ohm
+                if there in row:
+                    matrix[row[here]][row[there]] -= 1.0 / ohm
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda k: abs(matrix[k][column]))
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for k in range(column + 1, size):
+            factor = matrix[k][column] / matrix[column][column]
+            matrix[k] = [a - factor * b for a, b in zip(matrix[k], matrix[column])]
+    voltage = [0.0] * size
+    for k in reversed(range(size)):
+        voltage[k] = (matrix[k][size] - sum(matrix[k][j] * voltage[j] for j in range(k + 1, size))) / matrix[k][k]
+    return voltage[row[start]]
 
 
 def check_netlist(reach_path, netlist_path):
     """The simulated netlist must carry a wire for every npn13G2 terminal of
-    this layout, each with one of the terminal's resistances in the reach file."""
+    this layout. The wires of one net may also join its terminals to each
+    other, and the resistance from each terminal to the far end of its own
+    wire, through all of them, must be one of the terminal's resistances in
+    the reach file."""
     lines = read_lines(reach_path)
     if lines and lines[-1] == "":
         lines.pop()
@@ -264,22 +308,48 @@ def check_netlist(reach_path, netlist_path):
         raise Unreadable(f"{reach_path}:1: header is not {REACH_HEADER!r}")
     if len(lines) == 1:
         raise Unreadable(f"{reach_path}: no terminals after the header")
-    reach = {}
+    reach, nets = {}, {}
     for number_of_line, line in enumerate(lines[1:], start=2):
         where = f"{reach_path}:{number_of_line}"
         fields = [f.strip() for f in line.split(",")]
         if len(fields) != 7 or not fields[0] or not fields[1]:
             raise Unreadable(f"{where}: not a reach line: {line!r}")
-        reach.setdefault(f"{SPLICE_PREFIX}{fields[0]}_{fields[1]}", []).append(number(fields[6], "ohm", where))
+        strip = f"{fields[0]}_{fields[1]}"
+        reach.setdefault(f"{SPLICE_PREFIX}{strip}", []).append(number(fields[6], "ohm", where))
+        nets[strip] = fields[2]
     simulated = spliced(netlist_path)
-    for name, values in sorted(reach.items()):
-        if name not in simulated:
+    straps = {f"{SPLICE_PREFIX}{one}_{two}": (one, two) for one in nets for two in nets if one != two and nets[one] == nets[two]}
+    foreign = sorted(name for name in simulated if name not in reach and name not in straps)
+    if foreign:
+        raise Unreadable(f"{netlist_path}: {', '.join(foreign)} not in {reach_path}")
+
+    # Pin of each strip, and the node of each net that the wires lead to
+    pins, ends = {}, {}
+    for name, (first, second, _) in sorted(simulated.items()):
+        if name in straps:
+            one, two = straps[name]
+            pins.setdefault(f"{SPLICE_PREFIX}{one}", first)
+            pins.setdefault(f"{SPLICE_PREFIX}{two}", second)
+        else:
+            pins[name] = first
+            ends.setdefault(nets[name[len(SPLICE_PREFIX):]], set()).add(second)
+    for name in sorted(reach):
+        if name not in pins:
             raise Unreadable(f"{netlist_path}: no {name}, so it is not the stand-in of this layout ({reach_path})")
-        ohm = simulated.pop(name)
+
+    resistors = list(simulated.values())
+    for name, values in sorted(reach.items()):
+        strip = name[len(SPLICE_PREFIX):]
+        if name in simulated:
+            far = simulated[name][1]
+        elif len(ends.get(nets[strip], ())) == 1:
+            far = next(iter(ends[nets[strip]]))
+        else:
+            raise Unreadable(f"{netlist_path}: {name} is missing and net {nets[strip]} has no one node for it")
+        ohm = resistance(resistors, pins[name], far)
         if not any(abs(ohm - value) <= 1e-5 * max(1.0, value) for value in values):
-            raise Unreadable(f"{netlist_path}: {name} is {ohm} ohm, which no node of {reach_path} gives, so it is not the stand-in of this layout")
-    if simulated:
-        raise Unreadable(f"{netlist_path}: {', '.join(sorted(simulated))} not in {reach_path}")
+            raise Unreadable(f"{netlist_path}: {strip.replace('_', ' ')} reaches {far} through {ohm:.9g} ohm, "
+                             f"which no node of {reach_path} gives, so it is not the stand-in of this layout")
 
 
 def main(argv):
