@@ -25,7 +25,8 @@ pub struct Design {
 }
 
 /// Resistance budgets of the RF routes (ohm), each between two sets of device
-/// pins. The port node is the collector strips of the halves on a port.
+/// pins, and wire capacitance budgets of the port and base nodes (fF). The
+/// port node is the collector strips of the halves on a port.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Routes {
@@ -46,10 +47,14 @@ pub struct Routes {
     /// emitter strips of one device to those of the other device of its pair
     /// (to its RE terminal where RE is kept)
     pub emitter_ohm: f64,
+    /// total wire capacitance of each port net
+    pub port_node_ff: f64,
+    /// total wire capacitance of each base net of the core
+    pub base_node_ff: f64,
 }
 
 impl Routes {
-    /// The schematic: no resistance in any route.
+    /// The schematic: no resistance in any route and no wire capacitance.
     pub const ZERO: Routes = Routes {
         port_pin_ohm: 0.0,
         port_cc_ohm: 0.0,
@@ -59,6 +64,8 @@ impl Routes {
         base_cc_ohm: 0.0,
         base_rb_ohm: 0.0,
         emitter_ohm: 0.0,
+        port_node_ff: 0.0,
+        base_node_ff: 0.0,
     };
 }
 
@@ -173,13 +180,20 @@ impl Design {
             bail!("{}: kit {:?} is not supported (only {})", path.display(), design.kit, crate::kit::KIT);
         }
 
-        // The route report ranks the routes by their share of the budget, and
-        // a zero, negative or NaN budget would rank the worst route as the best.
+        // The route report and the route bench rank routes and nodes by their
+        // share of the budget, and a zero, negative or NaN budget would rank the
+        // worst as the best.
         if let Some(routes) = &design.routes {
             for route in crate::size::Route::ALL {
                 let ohm = route.of(routes);
                 if !(ohm.is_finite() && ohm > 0.0) {
                     bail!("{}: routes.{} = {ohm} is not a finite budget above 0 ohm", path.display(), route.key());
+                }
+            }
+            for node in crate::size::NodeCap::ALL {
+                let ff = node.of(routes);
+                if !(ff.is_finite() && ff > 0.0) {
+                    bail!("{}: routes.{} = {ff} is not a finite budget above 0 fF", path.display(), node.key());
                 }
             }
         }

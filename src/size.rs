@@ -941,6 +941,9 @@ pub struct HalfCircuit {
     pub cpar_rb: f64,
     pub temp_k: f64,
     pub routes: Routes,
+    /// wire capacitance at each port node and at each base node (F)
+    pub port_cap: f64,
+    pub base_cap: f64,
     re_kept: bool,
     nodes: Nodes,
     wires: Vec<Wire>,
@@ -992,16 +995,25 @@ impl HalfCircuit {
             cpar_rb: rppd_end_cap(&core.rb),
             temp_k: at.temp_k(),
             routes: Routes::ZERO,
+            port_cap: 0.0,
+            base_cap: 0.0,
             re_kept: core.re.is_some(),
             nodes: Nodes::lay_out(&Routes::ZERO).0,
             wires: Vec::new(),
         }
     }
 
-    /// The same half circuit with a series resistance in every route.
+    /// The same half circuit with a series resistance in every route. The
+    /// node capacitances of `routes` are left out, see with_node_caps.
     pub fn with_routes(&self, routes: &Routes) -> HalfCircuit {
         let (nodes, wires) = Nodes::lay_out(routes);
         HalfCircuit { routes: routes.clone(), nodes, wires, ..self.clone() }
+    }
+
+    /// The same half circuit with a shunt capacitance to ground at each port
+    /// node and at each base node, the on and the off device's alike.
+    pub fn with_node_caps(&self, port_ff: f64, base_ff: f64) -> HalfCircuit {
+        HalfCircuit { port_cap: port_ff * 1e-15, base_cap: base_ff * 1e-15, ..self.clone() }
     }
 
     /// Emitter route of one device. Without RE the route runs from one
@@ -1046,6 +1058,12 @@ impl HalfCircuit {
         y.branch(at(n.cc_b), at(n.off_cc), c(self.cc));
         y.branch(at(n.base_rb), None, g(self.rb) + c(self.cpar_rb));
         y.branch(at(n.off_rb), None, g(self.rb) + c(self.cpar_rb));
+
+        // wire capacitance
+        y.branch(at(n.a), None, c(self.port_cap));
+        y.branch(at(n.b), None, c(self.port_cap));
+        y.branch(at(n.base), None, c(self.base_cap));
+        y.branch(at(n.off_base), None, c(self.base_cap));
 
         // neutralisation from a_p to b_n, which is minus b_p in the half circuit
         let yn = c(self.cn);
@@ -1317,6 +1335,16 @@ fn noise_factor(nf_db: f64) -> f64 {
     10f64.powf(nf_db / 10.0)
 }
 
+/// Change of every figure from `base` to `fig` over a step.
+fn step_weight(base: &Figures, fig: &Figures, step: f64) -> Weight {
+    Weight {
+        noise: (noise_factor(fig.nf_db) - noise_factor(base.nf_db)) / step,
+        gain_db: (fig.gain_db - base.gain_db) / step,
+        rl_in_db: (fig.rl_in_db - base.rl_in_db) / step,
+        rl_out_db: (fig.rl_out_db - base.rl_out_db) / step,
+    }
+}
+
 /// Weight of every route class by a small step of the model from the schematic.
 pub fn route_weights(half: &HalfCircuit, spec: &Spec) -> Vec<(Route, Weight)> {
     let base = band_figures(half, spec);
@@ -1324,13 +1352,7 @@ pub fn route_weights(half: &HalfCircuit, spec: &Spec) -> Vec<(Route, Weight)> {
         .iter()
         .map(|&route| {
             let fig = band_figures(&half.with_routes(&route.alone(WEIGHT_STEP)), spec);
-            let weight = Weight {
-                noise: (noise_factor(fig.nf_db) - noise_factor(base.nf_db)) / WEIGHT_STEP,
-                gain_db: (fig.gain_db - base.gain_db) / WEIGHT_STEP,
-                rl_in_db: (fig.rl_in_db - base.rl_in_db) / WEIGHT_STEP,
-                rl_out_db: (fig.rl_out_db - base.rl_out_db) / WEIGHT_STEP,
-            };
-            (route, weight)
+            (route, step_weight(&base, &fig, WEIGHT_STEP))
         })
         .collect()
 }
@@ -1388,17 +1410,25 @@ impl RouteRule {
         if !(all.noise <= self.noise) {
             misses.push(format!("added noise factor {:.4} over {:.4}", all.noise, self.noise));
         }
-        if !(all.gain_db <= self.gain_db) {
-            misses.push(format!("gain lost {:.3} dB over {:.3} dB", all.gain_db, self.gain_db));
-        }
-        if !(all.rl_in_db <= self.return_loss_db) {
-            misses.push(format!("input return loss lost {:.3} dB over {:.3} dB", all.rl_in_db, self.return_loss_db));
-        }
-        if !(all.rl_out_db <= self.return_loss_db) {
-            misses.push(format!("output return loss lost {:.3} dB over {:.3} dB", all.rl_out_db, self.return_loss_db));
-        }
+        misses.extend(self.node_cap_misses(all));
         if !(emitter.gain_db <= self.emitter_gain_db) {
             misses.push(format!("gain lost to the emitter route {:.3} dB over {:.3} dB", emitter.gain_db, self.emitter_gain_db));
+        }
+        misses
+    }
+
+    /// Every gain and return-loss share that a spend goes past. The node
+    /// capacitances are held to these shares alone, on top of the routes.
+    pub fn node_cap_misses(&self, spend: &Spend) -> Vec<String> {
+        let mut misses = Vec::new();
+        if !(spend.gain_db <= self.gain_db) {
+            misses.push(format!("gain lost {:.3} dB over {:.3} dB", spend.gain_db, self.gain_db));
+        }
+        if !(spend.rl_in_db <= self.return_loss_db) {
+            misses.push(format!("input return loss lost {:.3} dB over {:.3} dB", spend.rl_in_db, self.return_loss_db));
+        }
+        if !(spend.rl_out_db <= self.return_loss_db) {
+            misses.push(format!("output return loss lost {:.3} dB over {:.3} dB", spend.rl_out_db, self.return_loss_db));
         }
         misses
     }
@@ -1435,8 +1465,8 @@ pub fn check_routes(half: &HalfCircuit, spec: &Spec, routes: &Routes) -> Result<
     Ok((all, emitter))
 }
 
-fn grid_down(ohm: f64) -> f64 {
-    (ohm / ROUTE_GRID + 1e-9).floor() * ROUTE_GRID
+fn grid_down(value: f64, grid: f64) -> f64 {
+    (value / grid + 1e-9).floor() * grid
 }
 
 /// Adverse cost of one ohm of a route, each part over its share.
@@ -1451,7 +1481,8 @@ fn route_cost(weight: &Weight, rule: &RouteRule) -> f64 {
 /// of gain. Every other route is a common scale over the square root of its
 /// cost per ohm, which spends the shares with the least metal width for routes
 /// of like length, capped at the ceiling. The scale is the largest at which
-/// the routes, rounded down to the grid, keep the rule.
+/// the routes, rounded down to the grid, keep the rule. The node capacitance
+/// budgets follow with every route at its budget.
 pub fn route_budgets(half: &HalfCircuit, spec: &Spec) -> Result<Routes> {
     let rule = RouteRule::of(half, spec)?;
     let keeps = |routes: &Routes| rule.misses(&route_spend(half, spec, routes), &route_spend(half, spec, &Route::Emitter.alone(routes.emitter_ohm))).is_empty();
@@ -1466,7 +1497,7 @@ pub fn route_budgets(half: &HalfCircuit, spec: &Spec) -> Result<Routes> {
             high = mid;
         }
     }
-    let emitter = grid_down(low);
+    let emitter = grid_down(low, ROUTE_GRID);
 
     // the others on a common scale
     let costs: Vec<(Route, f64)> = route_weights(half, spec)
@@ -1478,7 +1509,7 @@ pub fn route_budgets(half: &HalfCircuit, spec: &Spec) -> Result<Routes> {
         let mut routes = Route::Emitter.alone(emitter);
         for &(route, cost) in &costs {
             let ohm = if cost > 0.0 { (scale / cost.sqrt()).min(ROUTE_CEILING) } else { ROUTE_CEILING };
-            route.set(&mut routes, grid_down(ohm));
+            route.set(&mut routes, grid_down(ohm, ROUTE_GRID));
         }
         routes
     };
@@ -1501,7 +1532,152 @@ pub fn route_budgets(half: &HalfCircuit, spec: &Spec) -> Result<Routes> {
     }
     let routes = at_scale(low);
     check_routes(half, spec, &routes)?;
-    Ok(routes)
+    node_cap_budgets(half, spec, &routes)
+}
+
+// ---- Node capacitance budgets -----------------------------------------------------
+
+const CAP_WEIGHT_STEP: f64 = 1.0; // fF
+const CAP_CEILING: f64 = 1000.0; //  fF, for a node that costs next to nothing
+const CAP_GRID: f64 = 0.1; //        fF, budgets are rounded down to it
+
+/// The nodes of design.toml [routes] with a capacitance budget. Each figure is
+/// the wire capacitance of one net, taken to ground.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum NodeCap {
+    Port,
+    Base,
+}
+
+impl NodeCap {
+    pub const ALL: [NodeCap; 2] = [NodeCap::Port, NodeCap::Base];
+
+    /// Key in design.toml [routes].
+    pub fn key(self) -> &'static str {
+        match self {
+            NodeCap::Port => "port_node_ff",
+            NodeCap::Base => "base_node_ff",
+        }
+    }
+
+    pub fn label(self) -> &'static str {
+        match self {
+            NodeCap::Port => "port net (a_p, a_n, b_p, b_n)",
+            NodeCap::Base => "base net (base_1 to base_4)",
+        }
+    }
+
+    pub fn of(self, routes: &Routes) -> f64 {
+        match self {
+            NodeCap::Port => routes.port_node_ff,
+            NodeCap::Base => routes.base_node_ff,
+        }
+    }
+
+    pub fn set(self, routes: &mut Routes, ff: f64) {
+        match self {
+            NodeCap::Port => routes.port_node_ff = ff,
+            NodeCap::Base => routes.base_node_ff = ff,
+        }
+    }
+}
+
+/// The half circuit with the routes and the node capacitances of `routes`.
+pub fn extracted(half: &HalfCircuit, routes: &Routes) -> HalfCircuit {
+    half.with_routes(routes).with_node_caps(routes.port_node_ff, routes.base_node_ff)
+}
+
+/// Cost of the node capacitances of `routes` against the same routes without them.
+pub fn node_cap_spend(half: &HalfCircuit, spec: &Spec, routes: &Routes) -> Spend {
+    let routed = band_figures(&half.with_routes(routes), spec);
+    let capped = band_figures(&extracted(half, routes), spec);
+    Spend {
+        noise: noise_factor(capped.nf_db) - noise_factor(routed.nf_db),
+        gain_db: routed.gain_db - capped.gain_db,
+        rl_in_db: routed.rl_in_db - capped.rl_in_db,
+        rl_out_db: routed.rl_out_db - capped.rl_out_db,
+    }
+}
+
+/// Weight of each node per fF by a small step of the model, with the routes
+/// of `routes` and no other node capacitance.
+pub fn node_cap_weights(half: &HalfCircuit, spec: &Spec, routes: &Routes) -> Vec<(NodeCap, Weight)> {
+    let routed = half.with_routes(routes);
+    let base = band_figures(&routed, spec);
+    NodeCap::ALL
+        .iter()
+        .map(|&node| {
+            let mut step = Routes::ZERO;
+            node.set(&mut step, CAP_WEIGHT_STEP);
+            let fig = band_figures(&routed.with_node_caps(step.port_node_ff, step.base_node_ff), spec);
+            (node, step_weight(&base, &fig, CAP_WEIGHT_STEP))
+        })
+        .collect()
+}
+
+/// Checks the node capacitances of `routes` against the gain and return-loss
+/// shares, on top of its routes. A capacitance that is negative or not a
+/// number fails.
+pub fn check_node_caps(half: &HalfCircuit, spec: &Spec, routes: &Routes) -> Result<Spend> {
+    for node in NodeCap::ALL {
+        let ff = node.of(routes);
+        if !(ff.is_finite() && ff >= 0.0) {
+            bail!("node {} = {ff} fF is not a capacitance", node.key());
+        }
+    }
+    let rule = RouteRule::of(half, spec)?;
+    let spend = node_cap_spend(half, spec, routes);
+    let misses = rule.node_cap_misses(&spend);
+    if !misses.is_empty() {
+        bail!("the node capacitances at budget break the rule: {}", misses.join(", "));
+    }
+    Ok(spend)
+}
+
+/// Both node capacitance budgets, added to `routes`. As for the routes, each
+/// node is a common scale over the square root of its cost per fF, capped at
+/// the ceiling, and the scale is the largest at which both, rounded down to the
+/// grid, keep the gain and return-loss shares on top of the routes.
+pub fn node_cap_budgets(half: &HalfCircuit, spec: &Spec, routes: &Routes) -> Result<Routes> {
+    let rule = RouteRule::of(half, spec)?;
+
+    // capacitance has no share of the noise margin
+    let costs: Vec<(NodeCap, f64)> = node_cap_weights(half, spec, routes)
+        .into_iter()
+        .map(|(node, weight)| (node, route_cost(&Weight { noise: 0.0, ..weight }, &rule)))
+        .collect();
+    let at_scale = |scale: f64| {
+        let mut capped = routes.clone();
+        for &(node, cost) in &costs {
+            let ff = if cost > 0.0 { (scale / cost.sqrt()).min(CAP_CEILING) } else { CAP_CEILING };
+            node.set(&mut capped, grid_down(ff, CAP_GRID));
+        }
+        capped
+    };
+    let keeps = |capped: &Routes| rule.node_cap_misses(&node_cap_spend(half, spec, capped)).is_empty();
+
+    let mut high = CAP_CEILING * costs.iter().map(|&(_, cost)| cost.sqrt()).fold(0.0, f64::max);
+    let mut low = 0.0;
+    if !keeps(&at_scale(high)) {
+        for _ in 0..40 {
+            let mid = 0.5 * (low + high);
+            if keeps(&at_scale(mid)) {
+                low = mid;
+            } else {
+                high = mid;
+            }
+        }
+    } else {
+        low = high;
+    }
+    let capped = at_scale(low);
+    for node in NodeCap::ALL {
+        if !(node.of(&capped) > 0.0) {
+            bail!("the {} gets no capacitance budget within the gain and return-loss shares", node.label());
+        }
+    }
+    check_node_caps(half, spec, &capped)?;
+    Ok(capped)
 }
 
 // ---- Sizing -----------------------------------------------------------------
@@ -2255,9 +2431,67 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
     }
     writeln!(t).unwrap();
 
+    // node capacitance budgets
+    let cap_spend = check_node_caps(aim_half, spec, &routes)?;
+    writeln!(t, "### 11.1. Node capacitance budgets
+").unwrap();
+    writeln!(
+        t,
+        "The wire capacitance of each port net and of each base net of the core is a shunt capacitance to ground at its node of the half circuit, the collector strips of a port or the base strips of a device, on the on and the off device alike. Both budgets together, with every route at its budget, may spend the gain and return-loss shares of the routes once more at {corner}, {ROUTE_GAIN_DB} dB of gain and {ROUTE_RETURN_LOSS_DB} dB of input and of output return loss, and take no share of the noise margin. Each node gets a common scale over the square root of its cost per fF, as the routes do, rounded down to {CAP_GRID} fF and at most {CAP_CEILING} fF. A weight is the change per fF of one node by a {CAP_WEIGHT_STEP} fF step with every route at its budget. The route bench holds the extracted total of each net to its budget, the total being the sum of every capacitor with one end on the net.\n",
+        corner = spec.sizing.corner
+    )
+    .unwrap();
+    writeln!(t, "The weights at {}, the budgets and the cost of each node alone at its budget are listed in the following table.\n", spec.sizing.corner).unwrap();
+    writeln!(t, "| node | key | dF per fF | dB per fF | return loss in dB per fF | return loss out dB per fF | budget (fF) | NF change (dB) | gain change (dB) | return loss in change (dB) | return loss out change (dB) |").unwrap();
+    writeln!(t, "|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    let cap_nf_change = |spend: &Spend| {
+        let routed = noise_factor(band_figures(&aim_half.with_routes(&routes), spec).nf_db);
+        10.0 * ((routed + spend.noise) / routed).log10()
+    };
+    for (node, weight) in node_cap_weights(aim_half, spec, &routes) {
+        let mut alone = routes.clone();
+        for other in NodeCap::ALL.iter().filter(|other| **other != node) {
+            other.set(&mut alone, 0.0);
+        }
+        let spend = node_cap_spend(aim_half, spec, &alone);
+        writeln!(
+            t,
+            "| {} | {} | {:+.5} | {:+.4} | {:+.4} | {:+.4} | {:.1} | {:+.3} | {:+.3} | {:+.3} | {:+.3} |",
+            node.label(),
+            node.key(),
+            weight.noise,
+            weight.gain_db,
+            weight.rl_in_db,
+            weight.rl_out_db,
+            node.of(&routes),
+            cap_nf_change(&spend),
+            -spend.gain_db,
+            -spend.rl_in_db,
+            -spend.rl_out_db
+        )
+        .unwrap();
+    }
+    writeln!(
+        t,
+        "| both nodes at budget | | | | | | | {:+.3} | {:+.3} | {:+.3} | {:+.3} |\n",
+        cap_nf_change(&cap_spend),
+        -cap_spend.gain_db,
+        -cap_spend.rl_in_db,
+        -cap_spend.rl_out_db
+    )
+    .unwrap();
+    let capped: Vec<Figures> = halves.iter().map(|h| band_figures(&extracted(h, &routes), spec)).collect();
+    writeln!(t, "With every route and both node capacitances at budget the half circuit gives the figures in the following table.\n").unwrap();
+    header(&mut t, "quantity", &names);
+    row(&mut t, "gain S21", "dB", &each(&|i| format!("{:.2}", capped[i].gain_db)));
+    row(&mut t, "return loss in, least over band", "dB", &each(&|i| format!("{:.2}", capped[i].rl_in_db)));
+    row(&mut t, "return loss out, least over band", "dB", &each(&|i| format!("{:.2}", capped[i].rl_out_db)));
+    row(&mut t, "noise figure", "dB", &each(&|i| format!("{:.2}", capped[i].nf_db)));
+    writeln!(t).unwrap();
+
     writeln!(t, "## 12. Limits of the equations\n").unwrap();
     writeln!(t, "The sg13_lv_nmos figures come from a fit of the kit's model at L = 0.3 um, not from the model itself. Junction potentials are taken at 27 C, self-heating and the collector resistances are left out, and the off pair's emitters are taken {OFF_VBE} V below its bases. The half circuit holds differential signals only, so common-mode loops through load_ct and bias_ct are not covered.").unwrap();
-    writeln!(t, "\nThe routes are lumped resistors of the same value at every corner, without their capacitance, and equal on the p and n sides and on ports A and B. A resistance between the two halves of one device, or between the port node and the collector strips of one half, is no route class here.").unwrap();
+    writeln!(t, "\nThe routes are lumped resistors of the same value at every corner, without their capacitance, and equal on the p and n sides and on ports A and B. A resistance between the two halves of one device, or between the port node and the collector strips of one half, is no route class here. Wire capacitance is lumped at the port and base nodes. A capacitor between the p and n nets of one port or base pair acts as twice its value to ground in the half circuit, while the route bench counts it once in each net's total.").unwrap();
     Ok(t)
 }
 

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// design_inputs.rs  Unknown keys, route budgets and block of design.toml
+// design_inputs.rs  Unknown keys, budgets and block of design.toml
 // ----------------------------------------------------------------------------
 
 use std::path::Path;
@@ -123,6 +123,47 @@ fn route_budgets_must_be_finite_and_above_zero() {
                     if !text.contains(&file) || !text.contains(&needle) {
                         misses.push(format!("routes.{key} = {shown}: error {text:?} does not name {file} and {needle:?}"));
                     }
+                }
+            }
+        }
+    }
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
+}
+
+#[test]
+fn node_cap_budgets_must_be_given_finite_and_above_zero() {
+    let mut misses = Vec::new();
+    for key in ["port_node_ff", "base_node_ff"] {
+        let build = with_budget(key, 1e-12);
+        if let Err(error) = Design::load(build.path()) {
+            misses.push(format!("routes.{key} = 1e-12 was refused: {error:#}"));
+        }
+        for (ff, shown) in [(0.0, "0"), (-23.8, "-23.8"), (f64::NAN, "NaN"), (f64::INFINITY, "inf"), (f64::NEG_INFINITY, "-inf")] {
+            let build = with_budget(key, ff);
+            let file = build.path().join("design.toml").display().to_string();
+            let needle = format!("routes.{key} = {shown} ");
+            match Design::load(build.path()) {
+                Ok(_) => misses.push(format!("routes.{key} = {shown} was taken")),
+                Err(error) => {
+                    let text = format!("{error:#}");
+                    if !text.contains(&file) || !text.contains(&needle) {
+                        misses.push(format!("routes.{key} = {shown}: error {text:?} does not name {file} and {needle:?}"));
+                    }
+                }
+            }
+        }
+
+        // a [routes] table without the key
+        let mut design: toml::Table = toml::from_str(&case_text("every_table.toml")).unwrap();
+        design["routes"].as_table_mut().unwrap().remove(key);
+        let build = build_with(&toml::to_string(&design).unwrap());
+        let file = build.path().join("design.toml").display().to_string();
+        match Design::load(build.path()) {
+            Ok(_) => misses.push(format!("a [routes] table without {key} was taken")),
+            Err(error) => {
+                let text = format!("{error:#}");
+                if !text.contains(&file) || !text.contains(key) {
+                    misses.push(format!("without {key}: error {text:?} does not name {file} and the key"));
                 }
             }
         }

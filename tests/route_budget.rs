@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// route_budget.rs  Route weights against ngspice, and the budget rule
+// route_budget.rs  Route and node budgets against ngspice, and their rule
 // ----------------------------------------------------------------------------
 
 use std::path::Path;
@@ -7,7 +7,7 @@ use std::process::Command;
 
 use anyhow::{bail, Context, Result};
 use bitwain::design::{Design, Routes};
-use bitwain::size::{self, Conditions, HalfCircuit, Route, RouteRule, Spend, Weight};
+use bitwain::size::{self, Conditions, HalfCircuit, NodeCap, Route, RouteRule, Spend, Weight};
 use bitwain::spec::Spec;
 use bitwain::{circuit, decks, kit, ngspice};
 
@@ -26,6 +26,7 @@ const RETURN_FLOOR_DB: f64 = 0.02;
 // ---- Netlist edit -----------------------------------------------------------------
 
 const PORTS: [&str; 4] = ["a_p", "a_n", "b_p", "b_n"];
+const BASES: [&str; 4] = ["base_1", "base_2", "base_3", "base_4"];
 const MODELS: [&str; 5] = ["npn13G2", "rppd", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos"];
 
 /// The terminals of every route class, as instance and terminal index in the
@@ -53,8 +54,9 @@ fn net_span(words: &[String]) -> Result<std::ops::Range<usize>> {
 }
 
 /// The schematic netlist with a series resistor in every route of nonzero
-/// value. Without RE the emitter link runs between the two devices of a pair
-/// with the tail at its middle, so each emitter gets half of it.
+/// value, and a capacitor to vss on every port node and base net of nonzero
+/// node budget. Without RE the emitter link runs between the two devices of a
+/// pair with the tail at its middle, so each emitter gets half of it.
 fn routed_netlist(schematic: &str, routes: &Routes) -> Result<String> {
     if schematic.lines().any(|line| line.starts_with("XRE")) {
         bail!("the netlist keeps RE, which this edit does not cover");
@@ -96,6 +98,20 @@ fn routed_netlist(schematic: &str, routes: &Routes) -> Result<String> {
             let inner = format!("{net}_{instance}_{terminal}");
             line[index] = inner.clone();
             added.push(format!("R{instance}_{terminal} {net} {inner} {ohm}"));
+        }
+    }
+
+    // node capacitance, on the collector side of the pin route
+    for (nets, ff) in [(&PORTS, routes.port_node_ff), (&BASES, routes.base_node_ff)] {
+        if ff == 0.0 {
+            continue;
+        }
+        for net in nets {
+            let node = if PORTS.contains(net) && routes.port_pin_ohm > 0.0 { format!("{net}_node") } else { net.to_string() };
+            if !lines.iter().any(|words| words.first().is_some_and(|first| first.starts_with('X')) && words.contains(&node)) {
+                bail!("the netlist has no device on {node}");
+            }
+            added.push(format!("Cnode_{net} {node} vss {ff}f"));
         }
     }
 
@@ -304,7 +320,8 @@ fn budget_spend_agrees_with_ngspice_at_the_sizing_corner() {
     let spec = Spec::load(Path::new(SPEC)).unwrap();
     let corner = spec.sizing.corner.clone();
     let build = build(&corner);
-    let routes = build.design.routes.clone().expect("size writes [routes]");
+    // the resistances alone, the node capacitances have their own test
+    let routes = Routes { port_node_ff: 0.0, base_node_ff: 0.0, ..build.design.routes.clone().expect("size writes [routes]") };
     let at = Conditions::named(&corner).unwrap();
     let half = HalfCircuit::new(&build.design, &at, &size::op_point(&build.design, &at), 0.0);
     let spend = size::route_spend(&half, &spec, &routes);
@@ -313,6 +330,40 @@ fn budget_spend_agrees_with_ngspice_at_the_sizing_corner() {
     let measured = changes(&build, &corner, &[Run { name: "every route at budget".to_string(), routes }])[0];
     print_change("every route at budget", &measured, &model);
     let misses = disagreements("every route at budget", &model, &measured);
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
+}
+
+/// The cost of the port nodes at their budget, of the base nets at theirs,
+/// and of every route and both nodes at budget, by the half circuit against
+/// the schematic under ngspice with the same resistors and capacitors.
+#[test]
+fn node_cap_budgets_agree_with_ngspice_at_the_sizing_corner() {
+    let spec = Spec::load(Path::new(SPEC)).unwrap();
+    let corner = spec.sizing.corner.clone();
+    let build = build(&corner);
+    let routes = build.design.routes.clone().expect("size writes [routes]");
+    let at = Conditions::named(&corner).unwrap();
+    let half = HalfCircuit::new(&build.design, &at, &size::op_point(&build.design, &at), 0.0);
+    let schematic = size::band_figures(&half, &spec);
+
+    let runs = vec![
+        Run { name: format!("port nodes {} fF", routes.port_node_ff), routes: Routes { port_node_ff: routes.port_node_ff, ..Routes::ZERO } },
+        Run { name: format!("base nets {} fF", routes.base_node_ff), routes: Routes { base_node_ff: routes.base_node_ff, ..Routes::ZERO } },
+        Run { name: "every route and node at budget".to_string(), routes: routes.clone() },
+    ];
+    let measured = changes(&build, &corner, &runs);
+    let mut misses = Vec::new();
+    for (run, measured) in runs.iter().zip(&measured) {
+        let fig = size::band_figures(&size::extracted(&half, &run.routes), &spec);
+        let model = Figures {
+            gain_db: fig.gain_db - schematic.gain_db,
+            noise: noise_factor(fig.nf_db) - noise_factor(schematic.nf_db),
+            rl_in_db: fig.rl_in_db - schematic.rl_in_db,
+            rl_out_db: fig.rl_out_db - schematic.rl_out_db,
+        };
+        print_change(&run.name, measured, &model);
+        misses.extend(disagreements(&run.name, &model, measured));
+    }
     assert!(misses.is_empty(), "{}", misses.join("\n"));
 }
 
@@ -351,6 +402,25 @@ fn every_route_class_puts_its_resistors_where_it_says() {
     assert!(both.contains("RCC1_0 a_p_node a_p_node_CC1_0 2\n"), "{both}");
     let emitter = routed_netlist(&schematic, &Route::Emitter.alone(1.0)).unwrap();
     assert!(emitter.contains("RQ2_2 tail_fwd tail_fwd_Q2_2 0.5\n"), "{emitter}");
+}
+
+#[test]
+fn node_caps_go_on_the_port_node_and_the_base_net() {
+    let schematic = seed_netlist();
+    let both = routed_netlist(&schematic, &Routes { port_node_ff: 23.8, base_node_ff: 17.7, ..Routes::ZERO }).unwrap();
+    let capacitors: Vec<&str> = both.lines().filter(|line| line.starts_with('C')).collect();
+    assert_eq!(capacitors.len(), 8, "{capacitors:?}");
+    assert!(both.contains("Cnode_a_p a_p vss 23.8f\n"), "{both}");
+    assert!(both.contains("Cnode_base_4 base_4 vss 17.7f\n"), "{both}");
+
+    // behind a pin route the port node is the device side
+    let pinned = routed_netlist(&schematic, &Routes { port_pin_ohm: 1.0, port_node_ff: 23.8, ..Routes::ZERO }).unwrap();
+    assert!(pinned.contains("Cnode_b_n b_n_node vss 23.8f\n"), "{pinned}");
+    assert!(!pinned.lines().any(|line| line.starts_with("Cnode_base")), "{pinned}");
+
+    let without_base_3: String = schematic.lines().filter(|line| !line.contains("base_3")).map(|line| format!("{line}\n")).collect();
+    let error = routed_netlist(&without_base_3, &Routes { base_node_ff: 17.7, ..Routes::ZERO }).unwrap_err().to_string();
+    assert!(error.contains("base_3"), "{error}");
 }
 
 #[test]
@@ -531,6 +601,125 @@ fn each_share_fails_just_past_it_in_either_order() {
     let misses = rule.misses(&spend(0.0, 0.0, 0.0, 0.0), &spend(0.0, 0.101, 0.0, 0.0));
     assert!(misses.len() == 1 && misses[0].contains("emitter"), "{misses:?}");
     assert!(!rule.misses(&spend(f64::NAN, 0.0, 0.0, 0.0), &emitter).is_empty());
+}
+
+// ---- Node capacitance rule -------------------------------------------------------------
+
+#[test]
+fn node_cap_budgets_keep_their_shares_and_a_step_past_them_breaks_them() {
+    let (spec, design, half) = sized_at_aim();
+    let routes = design.routes.clone().expect("size writes [routes]");
+    let rule = RouteRule::of(&half, &spec).unwrap();
+    let spend = size::check_node_caps(&half, &spec, &routes).unwrap();
+    assert!(spend.gain_db <= rule.gain_db && spend.rl_in_db <= rule.return_loss_db && spend.rl_out_db <= rule.return_loss_db, "{spend:?}");
+    assert!(spend.gain_db > 0.0 && spend.rl_in_db > 0.0 && spend.rl_out_db > 0.0, "{spend:?}");
+
+    // the largest common scale: one share is spent to within a grid step
+    let most = spend.gain_db.max(spend.rl_in_db).max(spend.rl_out_db);
+    assert!(most > 0.99 * rule.return_loss_db.min(rule.gain_db), "{spend:?}");
+
+    // each node alone one fF past its budget, and both 2 percent past
+    for node in NodeCap::ALL {
+        let mut past = routes.clone();
+        node.set(&mut past, node.of(&routes) + 1.0);
+        let error = size::check_node_caps(&half, &spec, &past).unwrap_err().to_string();
+        assert!(error.contains("node capacitances at budget break the rule"), "{}: {error}", node.key());
+    }
+    let mut wider = routes.clone();
+    for node in NodeCap::ALL {
+        node.set(&mut wider, node.of(&routes) * 1.02);
+    }
+    assert!(size::check_node_caps(&half, &spec, &wider).is_err());
+
+    // the budgets do not change the route budgets, whose spend stays the same
+    let bare = Routes { port_node_ff: 0.0, base_node_ff: 0.0, ..routes.clone() };
+    assert_eq!(size::route_spend(&half, &spec, &routes), size::route_spend(&half, &spec, &bare));
+    assert_eq!(size::node_cap_budgets(&half, &spec, &bare).unwrap(), routes);
+}
+
+#[test]
+fn node_cap_weights_are_costs_and_the_budgets_follow_them() {
+    let (spec, design, half) = sized_at_aim();
+    let routes = design.routes.unwrap();
+    let weights = size::node_cap_weights(&half, &spec, &routes);
+    assert_eq!(weights.iter().map(|(node, _)| *node).collect::<Vec<_>>(), NodeCap::ALL.to_vec());
+    for (node, weight) in &weights {
+        assert!(weight.gain_db < 0.0 && weight.rl_in_db < 0.0 && weight.rl_out_db < 0.0, "{}: {weight:?}", node.key());
+    }
+
+    // the costlier node per fF gets the smaller budget, by the square root of the costs
+    let rule = RouteRule::of(&half, &spec).unwrap();
+    let cost = |weight: &Weight| -weight.gain_db / rule.gain_db - weight.rl_in_db.min(weight.rl_out_db) / rule.return_loss_db;
+    let (port, base) = (cost(&weights[0].1), cost(&weights[1].1));
+    let expected = (base / port).sqrt();
+    let ratio = routes.port_node_ff / routes.base_node_ff;
+    assert!((ratio - expected).abs() < 0.01 * expected, "port over base {ratio:.4} against {expected:.4}");
+}
+
+#[test]
+fn garbled_node_cap_fails_the_check() {
+    let (spec, design, half) = sized_at_aim();
+    let routes = design.routes.unwrap();
+    for node in NodeCap::ALL {
+        for value in [-0.1, f64::NAN, f64::INFINITY] {
+            let mut wrong = routes.clone();
+            node.set(&mut wrong, value);
+            let error = size::check_node_caps(&half, &spec, &wrong).unwrap_err().to_string();
+            assert!(error.contains(node.key()), "{value}: {error}");
+        }
+    }
+}
+
+#[test]
+fn vanishing_node_caps_leave_the_half_circuit_as_it_was() {
+    let (spec, _, half) = sized_at_aim();
+    let schematic = size::band_figures(&half, &spec);
+    for (port, base) in [(0.0, 0.0), (1e-6, 1e-6)] {
+        let capped = size::band_figures(&half.with_node_caps(port, base), &spec);
+        for (what, a, b) in [
+            ("gain", schematic.gain_db, capped.gain_db),
+            ("noise figure", schematic.nf_db, capped.nf_db),
+            ("input return loss", schematic.rl_in_db, capped.rl_in_db),
+            ("output return loss", schematic.rl_out_db, capped.rl_out_db),
+        ] {
+            assert!((a - b).abs() < 1e-6, "{what}: {a} against {b} with {port} and {base} fF");
+        }
+    }
+}
+
+#[test]
+fn node_cap_shares_fail_just_past_them_in_either_order() {
+    let rule = RouteRule { noise: 0.3, gain_db: 0.25, return_loss_db: 0.25, emitter_gain_db: 0.1 };
+
+    // capacitance has no noise share
+    assert!(rule.node_cap_misses(&spend(5.0, 0.25, 0.25, 0.25)).is_empty());
+    let past = [
+        (spend(0.0, 0.251, 0.25, 0.25), "gain lost"),
+        (spend(0.0, 0.25, 0.251, 0.1), "input return loss"),
+        (spend(0.0, 0.25, 0.1, 0.251), "output return loss"),
+    ];
+    for (all, what) in past {
+        let misses = rule.node_cap_misses(&all);
+        assert_eq!(misses.len(), 1, "{what}: {misses:?}");
+        assert!(misses[0].contains(what), "{what}: {misses:?}");
+    }
+    assert!(!rule.node_cap_misses(&spend(0.0, f64::NAN, 0.0, 0.0)).is_empty());
+}
+
+#[test]
+fn report_lists_both_node_budgets() {
+    let spec = Spec::load(Path::new(SPEC)).unwrap();
+    let sized = size::size(&spec, SPEC).unwrap();
+    let report = size::report(&spec, &sized, SPEC).unwrap();
+    let section = report.split("### 11.1. Node capacitance budgets").nth(1).expect("no node capacitance section");
+    let section = section.split("\n## ").next().unwrap();
+    let routes = sized.design.routes.clone().unwrap();
+    for node in NodeCap::ALL {
+        let row = section.lines().find(|line| line.starts_with(&format!("| {} | {} |", node.label(), node.key())));
+        let row = row.unwrap_or_else(|| panic!("no row for {}", node.key()));
+        assert!(row.contains(&format!("| {:.1} |", node.of(&routes))), "{row}");
+    }
+    assert!(section.contains("| both nodes at budget |"));
 }
 
 #[test]

@@ -40,3 +40,5 @@ port_rf_ohm  = 2.93
 port_rl_ohm  = 1.72
 base_cc_ohm  = 1.51
 base_rb_ohm  = 10.0
+port_node_ff = 23.8
+base_node_ff = 17.7

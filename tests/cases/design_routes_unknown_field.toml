@@ -41,4 +41,6 @@ port_rl_ohm  = 1.72
 base_cc_ohm  = 1.51
 base_rb_ohm  = 10.0
 emitter_ohm  = 0.38
+port_node_ff = 23.8
+base_node_ff = 17.7
 tail_ohm     = 0.1

@@ -133,6 +133,8 @@ port_rl_ohm  = 5.0
 base_cc_ohm  = 2.0
 base_rb_ohm  = 20.0
 emitter_ohm  = 0.2
+port_node_ff = 40.0
+base_node_ff = 30.0
 
 [predicted.fast]
 gm_s = 0.10783
