@@ -642,15 +642,23 @@ def compare(first, second):
     return difference, percent
 
 
-def symmetry_section(netlist, number):
-    totals, couplings = capacitances(netlist)
-    nets = netlist.net_nodes()
-    for net in sorted({net for pair in PAIRS_PN + PAIRS_AB for net in pair}
-                      | {net for _, a, b in COUPLINGS for net in a + b}):
-        if net not in nets:
+def net_totals(netlist, nets):
+    """The total capacitance of each of the nets, every one of which must be in
+    the netlist with a capacitor on it."""
+    totals, _ = capacitances(netlist)
+    present = netlist.net_nodes()
+    for net in nets:
+        if net not in present:
             raise InputError(netlist.path, None, f"net {net} is not in the netlist")
         if totals.get(net, 0.0) <= 0.0:
             raise InputError(netlist.path, None, f"net {net} has no capacitor")
+    return {net: totals[net] for net in nets}
+
+
+def symmetry_section(netlist, number):
+    _, couplings = capacitances(netlist)
+    totals = net_totals(netlist, sorted({net for pair in PAIRS_PN + PAIRS_AB for net in pair}
+                                        | {net for _, a, b in COUPLINGS for net in a + b}))
 
     lines = [f"## {number}. {SECTION_TITLE}", ""]
     lines.append(f"The figures are read by scripts/standin.py from {netlist.path}. "

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// bench_route.rs  Route bench on written routes.csv cases
+// bench_route.rs  Route bench on written routes.csv and netlist cases
 // ----------------------------------------------------------------------------
 
 use std::path::{Path, PathBuf};
@@ -14,8 +14,21 @@ fn run_with(path: &Path, netlist: &str) -> (bool, String, String) {
 }
 
 fn run_files(routes: &Path, reach: &Path, netlist: &Path, schematic: &Path) -> (bool, String, String) {
-    let output = Command::new("python3").arg(SCRIPT).args([routes, reach, netlist, schematic]).output().expect("python3 did not start");
+    run_design(routes, reach, netlist, schematic, &Path::new(CASES).join("design.toml"))
+}
+
+fn run_design(routes: &Path, reach: &Path, netlist: &Path, schematic: &Path, design: &Path) -> (bool, String, String) {
+    let output = Command::new("python3").arg(SCRIPT).args([routes, reach, netlist, schematic, design]).output().expect("python3 did not start");
     (output.status.success(), String::from_utf8_lossy(&output.stdout).into_owned(), String::from_utf8_lossy(&output.stderr).into_owned())
+}
+
+/// The value of the one figure line `name = value` of the output.
+fn figure(out: &str, name: &str) -> f64 {
+    let figures: Vec<&str> = out.lines().filter(|l| l.contains(" = ")).collect();
+    assert_eq!(figures.len(), 2, "{out}");
+    let prefix = format!("{name} = ");
+    let line = figures.iter().find(|l| l.starts_with(&prefix)).unwrap_or_else(|| panic!("no {name} line: {out}"));
+    line[prefix.len()..].parse().expect("a number")
 }
 
 fn run(path: &Path) -> (bool, String, String) {
@@ -25,9 +38,7 @@ fn run(path: &Path) -> (bool, String, String) {
 fn worst(case: &str) -> f64 {
     let (ok, out, err) = run(&Path::new(CASES).join(case));
     assert!(ok, "{case}: {err}");
-    let figures: Vec<&str> = out.lines().filter(|l| l.contains(" = ")).collect();
-    assert_eq!(figures.len(), 1, "{out}");
-    figures[0].strip_prefix("worst_ratio = ").expect("worst_ratio line").parse().expect("a number")
+    figure(&out, "worst_ratio")
 }
 
 fn refused(case: &str, says: &str) {
@@ -104,7 +115,7 @@ fn wrong_argument_count_fails() {
 fn wire_joined_at_any_node_of_its_terminal_passes() {
     let (ok, out, err) = run_with(&Path::new(CASES).join("complete_worst_first.csv"), "netlist_far.spice");
     assert!(ok, "{err}");
-    assert!(out.contains("worst_ratio = 1.5"), "{out}");
+    assert!(out.contains("worst_ratio = 1.5\n"), "{out}");
 }
 
 // ---- Every route of the design, once ----------------------------------------
@@ -229,8 +240,8 @@ fn non_utf8_file_in_any_place_fails_with_one_line() {
     let cases = Path::new(CASES);
     let folder = tempfile::tempdir().unwrap();
     let bad = std::fs::read(cases.join("not_utf8.csv")).unwrap();
-    let good = [cases.join("complete.csv"), cases.join("reach.csv"), cases.join("netlist.spice"), cases.join("schematic.spice")];
-    for (place, name) in ["routes.csv", "hbt_reach.csv", "netlist.spice", "bda.spice"].iter().enumerate() {
+    let good = [cases.join("complete.csv"), cases.join("reach.csv"), cases.join("netlist.spice"), cases.join("schematic.spice"), cases.join("design.toml")];
+    for (place, name) in ["routes.csv", "hbt_reach.csv", "netlist.spice", "bda.spice", "design.toml"].iter().enumerate() {
         let path = folder.path().join(name);
         std::fs::write(&path, &bad).unwrap();
         let mut files = good.clone();
@@ -241,5 +252,101 @@ fn non_utf8_file_in_any_place_fails_with_one_line() {
         assert!(output.stdout.is_empty(), "{name}");
         assert_eq!(err.lines().count(), 1, "{name}: {err}");
         assert!(err.contains(&format!("{}: not UTF-8 text", path.display())), "{name}: {err}");
+    }
+}
+
+// ---- Port and base net capacitance ---------------------------------------------
+
+/// The worst capacitance ratio of a netlist case and the net that the output names.
+fn worst_cap(netlist: &str) -> (f64, String) {
+    let (ok, out, err) = run_with(&Path::new(CASES).join("complete.csv"), netlist);
+    assert!(ok, "{netlist}: {err}");
+    let named = out.lines().find_map(|l| l.strip_prefix("worst capacitance on ")).unwrap_or_else(|| panic!("no worst net: {out}"));
+    (figure(&out, "worst_cap_ratio"), named.split(',').next().unwrap().to_string())
+}
+
+fn caps_refused(netlist: &Path, design: &Path, names: &Path, says: &str) {
+    let cases = Path::new(CASES);
+    let (ok, out, err) = run_design(&cases.join("complete.csv"), &cases.join("reach.csv"), netlist, &cases.join("schematic.spice"), design);
+    assert!(!ok, "{} with {} passed: {out}", netlist.display(), design.display());
+    assert!(!out.contains("worst_cap_ratio") && !out.contains("worst_ratio"), "{out}");
+    assert_eq!(err.lines().count(), 1, "{err}");
+    assert!(err.contains(&names.display().to_string()), "the message names no {}: {err}", names.display());
+    assert!(err.contains(says), "{err}");
+}
+
+#[test]
+fn net_totals_follow_the_symmetry_table() {
+    // a_p 15 fF to vss and 3 fF to a_n against 20 fF; b_n's 40 fF with both ends on it is left out
+    let (ok, out, err) = run_with(&Path::new(CASES).join("complete.csv"), "netlist.spice");
+    assert!(ok, "{err}");
+    assert_eq!(figure(&out, "worst_cap_ratio"), 0.9);
+    let rows = [
+        ("a_p", "port", "18.000", "20.0", "0.900"),
+        ("a_n", "port", "15.000", "20.0", "0.750"),
+        ("b_n", "port", "10.000", "20.0", "0.500"),
+        ("base_1", "base", "9.000", "16.0", "0.562"),
+        ("base_4", "base", "7.000", "16.0", "0.438"),
+    ];
+    for (net, node, total, budget, ratio) in rows {
+        let expected = [net, node, total, "fF", "budget", budget, "fF", "ratio", ratio];
+        assert!(out.lines().any(|l| l.split_whitespace().eq(expected)), "{net}: {out}");
+    }
+}
+
+#[test]
+fn net_just_past_its_capacitance_budget() {
+    let (past, net) = worst_cap("caps_just_past.spice");
+    assert!(past > 1.0 && past < 1.00002 && net == "a_p", "{past} {net}");
+    let (under, net) = worst_cap("caps_just_under.spice");
+    assert!(under < 1.0 && under > 0.99998 && net == "a_p", "{under} {net}");
+}
+
+#[test]
+fn worst_capacitance_in_either_order() {
+    assert_eq!(worst_cap("caps_worst_first.spice"), (1.5, "a_p".to_string()));
+    assert_eq!(worst_cap("caps_worst_last.spice"), (1.5, "base_4".to_string()));
+}
+
+#[test]
+fn missing_net_or_garbled_capacitor_fails_with_one_line() {
+    let cases = Path::new(CASES);
+    let design = cases.join("design.toml");
+    for (netlist, says) in [
+        ("caps_missing_net.spice", "net base_3 is not in the netlist"),
+        ("caps_no_capacitor.spice", "net base_3 has no capacitor"),
+        ("caps_garbled.spice", ":12: C5: expected 'name node node value', found 3 fields"),
+        ("caps_garbled_value.spice", ":12: C5 value '9e-15x' is not a number"),
+    ] {
+        let path = cases.join(netlist);
+        caps_refused(&path, &design, &path, says);
+    }
+}
+
+#[test]
+fn missing_or_garbled_budget_file_fails_with_one_line() {
+    let cases = Path::new(CASES);
+    let netlist = cases.join("netlist.spice");
+    let missing = cases.join("no_such_design.toml");
+    caps_refused(&netlist, &missing, &missing, "cannot read");
+
+    let folder = tempfile::tempdir().unwrap();
+    let text = std::fs::read_to_string(cases.join("design.toml")).unwrap();
+    let cases = [
+        ("port_node_ff = 20.0\n", "", "no routes.port_node_ff"),
+        ("base_node_ff = 16.0", "base_node_ff = 0.0", "routes.base_node_ff = 0.0 is not a finite budget above 0 fF"),
+        ("base_node_ff = 16.0", "base_node_ff = -16.0", "routes.base_node_ff = -16.0 is not a finite budget above 0 fF"),
+        ("port_node_ff = 20.0", "port_node_ff = nan", "routes.port_node_ff = nan is not a finite budget"),
+        ("port_node_ff = 20.0", "port_node_ff = inf", "routes.port_node_ff = inf is not a finite budget"),
+        ("port_node_ff = 20.0", "port_node_ff = \"20\"", "routes.port_node_ff is not a number"),
+        ("port_node_ff = 20.0", "port_node_ff = true", "routes.port_node_ff is not a number"),
+        ("port_node_ff = 20.0", "port_node_ff = 20.0 fF", "not a TOML file"),
+        ("[routes]", "[route]", "no [routes] table"),
+    ];
+    for (old, new, says) in cases {
+        assert_eq!(text.matches(old).count(), 1, "{old:?}");
+        let design = folder.path().join("design.toml");
+        std::fs::write(&design, text.replace(old, new)).unwrap();
+        caps_refused(&netlist, &design, &design, says);
     }
 }

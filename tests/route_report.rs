@@ -300,12 +300,28 @@ fn report_files_of_the_sized_case() {
             wires.push(format!("{name} x_{name} {} {}", fields[2], fields[6]));
         }
     }
+    // and a capacitor on every port and base net, b_n the worst against the
+    // budgets of 40 and 30 fF
+    let caps = [("a_p", 10.0), ("a_n", 20.0), ("b_p", 30.0), ("b_n", 50.0), ("base_1", 12.0), ("base_2", 24.0), ("base_3", 36.0), ("base_4", 6.0)];
+    wires.extend(caps.iter().map(|(net, ff)| format!("C_{net} {net} vss {ff}e-15")));
     let netlist = b.dir.join("wires.spice");
-    std::fs::write(&netlist, wires.join("\n") + "\n").unwrap();
-    let out = Command::new("python3").arg("benches/bda/route.py").arg(b.dir.join("routes.csv")).arg(b.dir.join("hbt_reach.csv")).arg(&netlist).arg(b.dir.join("bda.spice")).current_dir(root()).output().unwrap();
+    std::fs::write(&netlist, format!(".subckt bda a_p a_n b_p b_n dir vcc vss\n{}\n.ends bda\n", wires.join("\n"))).unwrap();
+    let out = Command::new("python3")
+        .arg("benches/bda/route.py")
+        .arg(b.dir.join("routes.csv"))
+        .arg(b.dir.join("hbt_reach.csv"))
+        .arg(&netlist)
+        .arg(b.dir.join("bda.spice"))
+        .arg(b.dir.join("design.toml"))
+        .current_dir(root())
+        .output()
+        .unwrap();
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
-    let printed: f64 = String::from_utf8_lossy(&out.stdout).trim().strip_prefix("worst_ratio = ").unwrap().parse().unwrap();
-    assert!(near(printed, worst, 1e-6));
+    let stdout = String::from_utf8_lossy(&out.stdout);
+    let printed = |name: &str| -> f64 { stdout.lines().find_map(|l| l.strip_prefix(&format!("{name} = "))).unwrap_or_else(|| panic!("no {name}: {stdout}")).parse().unwrap() };
+    assert!(near(printed("worst_ratio"), worst, 1e-6));
+    assert!(near(printed("worst_cap_ratio"), 50.0 / 40.0, 1e-9), "{stdout}");
+    assert!(stdout.contains("worst capacitance on b_n,"), "{stdout}");
 
     let wires = std::fs::read_to_string(b.dir.join("hbt_wires.csv")).unwrap();
     let mut lines = wires.lines();

@@ -1,13 +1,19 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# route.py  Worst RF route resistance against its budget
+# route.py  Worst RF route resistance and node capacitance against budget
 # ----------------------------------------------------------------------------
-"""Usage: route.py ROUTES_CSV REACH_CSV NETLIST SCHEMATIC, with the routes.csv
-and hbt_reach.csv that `bitwain gds` writes, the netlist that signoff simulates
-and the schematic netlist (bda.spice) of the same design."""
+"""Usage: route.py ROUTES_CSV REACH_CSV NETLIST SCHEMATIC DESIGN, with the
+routes.csv and hbt_reach.csv that `bitwain gds` writes, the netlist that signoff
+simulates, and the schematic netlist (bda.spice) and design.toml of the same
+design."""
 
 import math
+import os
 import sys
+import tomllib
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "scripts"))
+import standin
 
 HEADER = "net,route,from,to,ohm,budget_ohm,ratio"
 FIELDS = HEADER.split(",")
@@ -169,6 +175,11 @@ def schematic_devices(path):
     return devices
 
 
+def core_devices(devices):
+    """The npn13G2 of the core by name, those with their collectors on a port."""
+    return {device.name: device for device in devices if device.model == "npn13g2" and device.nets["c"] in PORTS}
+
+
 def design_routes(path):
     """Every route that route_pins gives for the schematic."""
     devices = schematic_devices(path)
@@ -198,8 +209,7 @@ def design_routes(path):
                 raise Unreadable(f"{path}: port {port} has no {prefix} terminal")
             routes.extend(route_key(port, route, node, end) for end in ends)
 
-    # core devices, with their collectors on a port
-    core = {device.name: device for device in hbts if device.nets["c"] in PORTS}
+    core = core_devices(devices)
     for base in sorted({device.nets["b"] for device in core.values()}):
         strip = strips("b", base)
         for route, prefix in BASE_ROUTES:
@@ -282,18 +292,81 @@ def check_netlist(reach_path, netlist_path):
         raise Unreadable(f"{netlist_path}: {', '.join(sorted(simulated))} not in {reach_path}")
 
 
+# ---- Node capacitance ----------------------------------------------------------
+# A net's total follows the symmetry table of scripts/standin.py: every
+# capacitor with one end on a piece of the net, none with both ends on it.
+CAP_KEYS = (("port", "port_node_ff"), ("base", "base_node_ff"))
+
+
+def cap_budgets(path):
+    """The node capacitance budgets (fF) of design.toml [routes], by node."""
+    try:
+        design = tomllib.loads("\n".join(read_lines(path)))
+    except tomllib.TOMLDecodeError as error:
+        raise Unreadable(f"{path}: not a TOML file: {error}") from None
+    routes = design.get("routes")
+    if not isinstance(routes, dict):
+        raise Unreadable(f"{path}: no [routes] table")
+    budgets = {}
+    for node, key in CAP_KEYS:
+        if key not in routes:
+            raise Unreadable(f"{path}: no routes.{key}")
+        value = routes[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise Unreadable(f"{path}: routes.{key} is not a number: {value!r}")
+        if not (math.isfinite(value) and value > 0):
+            raise Unreadable(f"{path}: routes.{key} = {value} is not a finite budget above 0 fF")
+        budgets[node] = float(value)
+    return budgets
+
+
+def node_nets(path):
+    """The port nets and the base nets of the core, each with its node."""
+    bases = sorted({device.nets["b"] for device in core_devices(schematic_devices(path)).values()})
+    if not bases:
+        raise Unreadable(f"{path}: no npn13G2 with its collector on a port")
+    return [(port, "port") for port in PORTS] + [(base, "base") for base in bases]
+
+
+def node_caps(netlist_path, schematic_path, design_path):
+    """Each port and base net with its node, total (fF) and budget (fF), in
+    the order of node_nets."""
+    budgets = cap_budgets(design_path)
+    nets = node_nets(schematic_path)
+    try:
+        totals = standin.net_totals(standin.Netlist(netlist_path), [net for net, _ in nets])
+    except standin.InputError as error:
+        raise Unreadable(str(error)) from None
+    return [(net, node, totals[net] * 1e15, budgets[node]) for net, node in nets]
+
+
+def worst_cap(rows):
+    """The row of the greatest total over budget, the first of equal ones."""
+    worst = None
+    for row in rows:
+        if worst is None or row[2] / row[3] > worst[2] / worst[3]:
+            worst = row
+    return worst
+
+
 def main(argv):
-    if len(argv) != 5:
-        print("usage: route.py ROUTES_CSV REACH_CSV NETLIST SCHEMATIC", file=sys.stderr)
+    if len(argv) != 6:
+        print("usage: route.py ROUTES_CSV REACH_CSV NETLIST SCHEMATIC DESIGN", file=sys.stderr)
         return 2
     try:
         check_netlist(argv[2], argv[3])
         worst, rows = read_routes(argv[1])
         check_routes(rows, argv[1], argv[4])
+        caps = node_caps(argv[3], argv[4], argv[5])
     except Unreadable as error:
         print(f"route.py: {error}", file=sys.stderr)
         return 1
+    net, node, total, budget = worst_cap(caps)
     print(f"worst_ratio = {worst:.9g}")
+    print(f"worst_cap_ratio = {total / budget:.9g}")
+    print(f"worst capacitance on {net}, {total:.3f} fF against {budget:g} fF of its {node} node budget")
+    for net, node, total, budget in caps:
+        print(f"  {net:<8} {node:<5} {total:9.3f} fF  budget {budget:7.1f} fF  ratio {total / budget:6.3f}")
     return 0
 
 
