@@ -1410,7 +1410,7 @@ impl RouteRule {
         if !(all.noise <= self.noise) {
             misses.push(format!("added noise factor {:.4} over {:.4}", all.noise, self.noise));
         }
-        misses.extend(self.node_cap_misses(all));
+        misses.extend(self.gain_and_return_loss_misses(all));
         if !(emitter.gain_db <= self.emitter_gain_db) {
             misses.push(format!("gain lost to the emitter route {:.3} dB over {:.3} dB", emitter.gain_db, self.emitter_gain_db));
         }
@@ -1419,7 +1419,7 @@ impl RouteRule {
 
     /// Every gain and return-loss share that a spend goes past. The node
     /// capacitances are held to these shares alone, on top of the routes.
-    pub fn node_cap_misses(&self, spend: &Spend) -> Vec<String> {
+    pub fn gain_and_return_loss_misses(&self, spend: &Spend) -> Vec<String> {
         let mut misses = Vec::new();
         if !(spend.gain_db <= self.gain_db) {
             misses.push(format!("gain lost {:.3} dB over {:.3} dB", spend.gain_db, self.gain_db));
@@ -1627,7 +1627,7 @@ pub fn check_node_caps(half: &HalfCircuit, spec: &Spec, routes: &Routes) -> Resu
     }
     let rule = RouteRule::of(half, spec)?;
     let spend = node_cap_spend(half, spec, routes);
-    let misses = rule.node_cap_misses(&spend);
+    let misses = rule.gain_and_return_loss_misses(&spend);
     if !misses.is_empty() {
         bail!("the node capacitances at budget break the rule: {}", misses.join(", "));
     }
@@ -1654,7 +1654,7 @@ pub fn node_cap_budgets(half: &HalfCircuit, spec: &Spec, routes: &Routes) -> Res
         }
         capped
     };
-    let keeps = |capped: &Routes| rule.node_cap_misses(&node_cap_spend(half, spec, capped)).is_empty();
+    let keeps = |capped: &Routes| rule.gain_and_return_loss_misses(&node_cap_spend(half, spec, capped)).is_empty();
 
     let mut high = CAP_CEILING * costs.iter().map(|&(_, cost)| cost.sqrt()).fold(0.0, f64::max);
     let mut low = 0.0;
@@ -2433,8 +2433,7 @@ pub fn report(spec: &Spec, sized: &Sized, spec_name: &str) -> Result<String> {
 
     // node capacitance budgets
     let cap_spend = check_node_caps(aim_half, spec, &routes)?;
-    writeln!(t, "### 11.1. Node capacitance budgets
-").unwrap();
+    writeln!(t, "### 11.1. Node capacitance budgets\n").unwrap();
     writeln!(
         t,
         "The wire capacitance of each port net and of each base net of the core is a shunt capacitance to ground at its node of the half circuit, the collector strips of a port or the base strips of a device, on the on and the off device alike. Both budgets together, with every route at its budget, may spend the gain and return-loss shares of the routes once more at {corner}, {ROUTE_GAIN_DB} dB of gain and {ROUTE_RETURN_LOSS_DB} dB of input and of output return loss, and take no share of the noise margin. Each node gets a common scale over the square root of its cost per fF, as the routes do, rounded down to {CAP_GRID} fF and at most {CAP_CEILING} fF. A weight is the change per fF of one node by a {CAP_WEIGHT_STEP} fF step with every route at its budget. The route bench holds the extracted total of each net to its budget, the total being the sum of every capacitor with one end on the net.\n",

@@ -692,18 +692,18 @@ fn node_cap_shares_fail_just_past_them_in_either_order() {
     let rule = RouteRule { noise: 0.3, gain_db: 0.25, return_loss_db: 0.25, emitter_gain_db: 0.1 };
 
     // capacitance has no noise share
-    assert!(rule.node_cap_misses(&spend(5.0, 0.25, 0.25, 0.25)).is_empty());
+    assert!(rule.gain_and_return_loss_misses(&spend(5.0, 0.25, 0.25, 0.25)).is_empty());
     let past = [
         (spend(0.0, 0.251, 0.25, 0.25), "gain lost"),
         (spend(0.0, 0.25, 0.251, 0.1), "input return loss"),
         (spend(0.0, 0.25, 0.1, 0.251), "output return loss"),
     ];
     for (all, what) in past {
-        let misses = rule.node_cap_misses(&all);
+        let misses = rule.gain_and_return_loss_misses(&all);
         assert_eq!(misses.len(), 1, "{what}: {misses:?}");
         assert!(misses[0].contains(what), "{what}: {misses:?}");
     }
-    assert!(!rule.node_cap_misses(&spend(0.0, f64::NAN, 0.0, 0.0)).is_empty());
+    assert!(!rule.gain_and_return_loss_misses(&spend(0.0, f64::NAN, 0.0, 0.0)).is_empty());
 }
 
 #[test]
