@@ -1554,10 +1554,86 @@ mod tests {
         assert_eq!(metal2.len(), 1, "only the two tail_fwd halves are bridged");
         assert_eq!((metal2[0].rect.x0, metal2[0].rect.x1), (14_800, pitch));
         assert!(bridges.iter().all(|d| d.net.as_deref() == Some("tail_fwd")));
-        assert!(bridges.iter().filter(|d| d.layer == VIA2).all(|d| d.rect.x0 >= 14_800 + 300 && d.rect.x1 <= pitch - 300));
+        // Via2 cuts in the gap, and along both strips under the Metal3 strap
+        let strips = [list[0].rect, list[1].rect];
+        let gap = Rect::new(14_800 + 300, -785, pitch - 300, 770);
+        let cuts: Vec<&Drawn> = bridges.iter().filter(|d| d.layer == VIA2).collect();
+        assert!(cuts.iter().all(|d| gap.contains(&d.rect) || strips.iter().any(|s| s.contains(&d.rect))));
+        for strip in strips {
+            let on = cuts.iter().filter(|d| strip.contains(&d.rect)).count();
+            assert!(on >= 3 * 30, "{on} cuts on the strip at {}", strip.x0);
+        }
+        let strap = bridges.iter().find(|d| d.layer == METAL3).unwrap();
+        assert!(strips.iter().all(|s| strap.rect.contains(s)));
         let mut reversed = list.clone();
         reversed.reverse();
         assert_eq!(emitter_bridges(&reversed).len(), bridges.len());
+    }
+
+    #[test]
+    fn mirror_and_ptat_supply_terminals_take_the_quiet_buses() {
+        let on = |owner: &str, name: &str, net: &str| quiet_bus(&terminal(owner, name, net));
+        assert_eq!(on("MPB", "s", "vcc"), Some(VCC_BUS));
+        assert_eq!(on("MPD", "b", "vcc"), Some(VCC_BUS));
+        assert_eq!(on("MPD", "d", "bias_ct"), None);
+        assert_eq!(on("MSL", "s", "vcc"), None, "the start-up load is not a mirror");
+        assert_eq!(on("MREF", "s", "vss"), Some(VSS_BUS));
+        assert_eq!(on("MREF", "b", "vss"), None);
+        assert_eq!(on("MTF", "s", "vss"), None, "the tail return stays on the main track");
+        assert_eq!(on("QPA", "e", "vss"), Some(VSS_BUS));
+        assert_eq!(on("QPB", "e", "ptat_e"), None);
+        assert_eq!(on("RPTAT", "2", "vss"), Some(VSS_BUS));
+        assert_eq!(on("RREP", "1", "rep_e"), None);
+    }
+
+    #[test]
+    fn base_resistor_head_pad_grows_away_from_the_body() {
+        let head = Rect::new(20, -430, 480, -130);
+        let t = Terminal { owner: "RB1".to_string(), name: "2".to_string(), net: "base_1".to_string(), layer: METAL1, rect: head, plate: None, outline: Rect::new(-200, -610, 700, 8210) };
+        let pad = end_pad(&t).expect("a base head gets a pad");
+        assert_eq!((pad.width(), pad.y0, pad.y1), (HEAD_PAD, -610 - END_PAD, -130));
+        let flipped = Terminal { rect: Rect::new(20, 7730, 480, 8030), ..t.clone() };
+        let pad = end_pad(&flipped).unwrap();
+        assert_eq!((pad.y0, pad.y1), (7730, 8210 + END_PAD), "the head at the top grows up");
+        assert!(end_pad(&Terminal { net: "bias_ct".to_string(), ..t.clone() }).is_none(), "the bias_ct end of Rb keeps its narrow stub");
+        assert!(bias_precise(&Terminal { owner: "RPTAT".to_string(), net: "ptat_e".to_string(), ..t }));
+    }
+
+    #[test]
+    fn bus_without_a_track_or_a_free_feed_fails() {
+        let track = |net: &str, y: i64| Track { net: net.to_string(), channel: if net == "vss" { 1 } else { 0 }, rect: Rect::new(-20_000, y - 1000, 20_000, y + 1000) };
+        let mut routed = Routed::default();
+        routed.channel_of.insert("vss".to_string(), 1);
+        routed.tracks.push(track("vss", -40_000));
+        let empty = || Router { shapes: ShapeIndex::new(), reserved: Vec::new(), outlines: Vec::new() };
+        let error = join_bus(&mut empty(), &mut routed.clone(), VSS_BUS, "vss").unwrap_err();
+        assert!(format!("{error:#}").contains("has no track"), "{error:#}");
+
+        routed.tracks.push(track(VSS_BUS, -20_000));
+        let mut free = empty();
+        let mut joined = routed.clone();
+        join_bus(&mut free, &mut joined, VSS_BUS, "vss").unwrap();
+        assert!(joined.tracks.iter().all(|t| t.net == "vss"), "the bus takes the supply's name");
+        let feeds: Vec<&Drawn> = free.shapes.iter().filter(|d| matches!(d.layer, METAL2 | METAL4 | METAL5) && d.rect.height() > 20_000).collect();
+        assert_eq!(feeds.len(), 1, "one feed");
+        assert_eq!(feeds[0].rect.centre().0, 0, "on the axis where it is free");
+
+        // another net across the whole overlap on every feed layer
+        let mut blocked = empty();
+        for layer in [METAL2, METAL4, METAL5] {
+            blocked.shapes.push(Drawn { layer, rect: Rect::new(-30_000, -31_000, 30_000, -29_000), net: Some("dir".to_string()) });
+        }
+        let error = join_bus(&mut blocked, &mut routed.clone(), VSS_BUS, "vss").unwrap_err();
+        assert!(format!("{error:#}").contains("no free feed"), "{error:#}");
+    }
+
+    #[test]
+    fn strapped_emitters_are_reached_on_metal3() {
+        let pitch = 14_800 + 5850;
+        let mut list = vec![emitter("Q1a", "tail_fwd", 0), emitter("Q2a", "tail_fwd", pitch), emitter("Q4a", "tail_rev", 5 * pitch)];
+        let bridges = emitter_bridges(&list);
+        strapped(&mut list, &bridges);
+        assert_eq!(list.iter().map(|t| t.layer).collect::<Vec<_>>(), vec![METAL3, METAL3, METAL2], "the lone Q4a strip keeps Metal2");
     }
 
     #[test]
