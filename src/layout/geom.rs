@@ -25,10 +25,10 @@ pub const TOPMETAL1: Layer = (126, 0);
 pub const TOPVIA2: Layer   = (133, 0);
 pub const TOPMETAL2: Layer = (134, 0);
 
-/// Metal stack from Metal1 (level 1) to TopMetal1 (level 6).
-pub const METALS: [Layer; 6] = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1];
+/// Metal stack from Metal1 (level 1) to TopMetal2 (level 7).
+pub const METALS: [Layer; 7] = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2];
 /// Cut between level k and k + 1 is VIAS[k - 1].
-pub const VIAS: [Layer; 5] = [VIA1, VIA2, VIA3, VIA4, TOPVIA1];
+pub const VIAS: [Layer; 6] = [VIA1, VIA2, VIA3, VIA4, TOPVIA1, TOPVIA2];
 
 pub fn level(layer: Layer) -> Option<usize> {
     METALS.iter().position(|m| *m == layer).map(|k| k + 1)

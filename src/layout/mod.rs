@@ -78,7 +78,7 @@ pub fn pieces(plan: &Floorplan, leaves: &BTreeMap<String, Leaf>, routed: &Routed
             }
         }
     }
-    let conductors = [geom::METAL1, geom::METAL2, geom::METAL3, geom::METAL4, geom::METAL5, geom::TOPMETAL1, geom::VIA1, geom::VIA2, geom::VIA3, geom::VIA4, geom::TOPVIA1];
+    let conductors = [geom::METAL1, geom::METAL2, geom::METAL3, geom::METAL4, geom::METAL5, geom::TOPMETAL1, geom::TOPMETAL2, geom::VIA1, geom::VIA2, geom::VIA3, geom::VIA4, geom::TOPVIA1, geom::TOPVIA2];
     for (layer, rect) in drawn.iter().filter(|(l, _)| conductors.contains(l)) {
         list.push(connect::Piece { layer: *layer, rect: *rect, net: None, what: format!("wire {layer:?}") });
     }

@@ -64,7 +64,9 @@ fn spacing(layer: Layer) -> i64 {
     match layer {
         METAL5 => 600,
         TOPMETAL1 => 1700,
+        TOPMETAL2 => 2000,
         TOPVIA1 => 450,
+        TOPVIA2 => 1060,
         VIA1 | VIA2 | VIA3 | VIA4 => 300,
         _ => 240,
     }
@@ -656,8 +658,10 @@ fn try_mirrored(router: &Router, t: &Terminal, y_track: i64, extra: &ShapeIndex,
         let piece = t.rect.width() / 10 * 10;
         [SOURCE_STUB.min(piece - 2 * PIECE_GAP), piece / 2].into_iter().filter(|&w| w > wire_width(current)).chain([wire_width(current).min(piece)]).collect()
     } else if current > 0.0 && strip_terminal(t) {
-        // a strip is landed along its length, so its stub need not be wider than it
-        vec![wire_width(current).min(t.rect.width() / 10 * 10)]
+        // A strip is landed along its length. Its stub is as wide as room
+        // allows, because it is the signal path to the port or the tail.
+        let least = wire_width(current).min(t.rect.width() / 10 * 10);
+        RF_WIDTHS.iter().copied().filter(|&w| w > least && w <= t.rect.width()).chain([least]).collect()
     } else if current > 0.0 {
         vec![wire_width(current)]
     } else if rf_terminal(t) {
@@ -1332,12 +1336,21 @@ fn add_pins(plan: &Floorplan, router: &mut Router, routed: &mut Routed, pins: &[
         match side {
             "left" | "right" => {
                 let (x0, x1) = if side == "left" { (-half, rect.x0) } else { (rect.x1, half) };
+                let pin_rect = if side == "left" { Rect::new(-half, rect.y0, -half + PIN_SIZE, rect.y1) } else { Rect::new(half - PIN_SIZE, rect.y0, half, rect.y1) };
+                // A port runs from its pin to its track on TopMetal2, which has
+                // a sixth of Metal3's resistance and lies far above the substrate.
+                if let Some(shapes) = top_leg(router, pin, rect, side == "left", half) {
+                    for (layer, r) in shapes {
+                        router.shapes.push(Drawn { layer, rect: r, net: Some(pin.to_string()) });
+                    }
+                    routed.pins.push((pin.to_string(), pin_rect));
+                    continue;
+                }
                 let reach = Rect::new(x0, rect.y0, x1, rect.y1);
                 if router.clashes(METAL3, &reach, pin, &ShapeIndex::new()) {
                     bail!("pin {pin}: the way to the {side} edge is blocked on Metal3");
                 }
                 router.shapes.push(Drawn { layer: METAL3, rect: reach, net: Some(pin.to_string()) });
-                let pin_rect = if side == "left" { Rect::new(-half, rect.y0, -half + PIN_SIZE, rect.y1) } else { Rect::new(half - PIN_SIZE, rect.y0, half, rect.y1) };
                 routed.pins.push((pin.to_string(), pin_rect));
             }
             _ => {
@@ -1376,6 +1389,68 @@ fn add_pins(plan: &Floorplan, router: &mut Router, routed: &mut Routed, pins: &[
     }
     routed.outline = Rect::new(-half, bottom, half, top);
     Ok(())
+}
+
+/// Length of the via stack at each end of a TopMetal2 port leg.
+const LEG_STACK: i64 = 12_000;
+/// Farthest the track's end of a leg moves out from the track to find room.
+const LEG_SHIFT: i64 = 20_000;
+
+/// TopVia2 cuts filling an area.
+fn top_via2_array(area: &Rect) -> Vec<(Layer, Rect)> {
+    const CUT: i64 = 900;
+    const SPACE: i64 = 1060;
+    let fit = |span: i64| ((span + SPACE) / (CUT + SPACE)).max(1);
+    let (columns, rows) = (fit(area.width()), fit(area.height()));
+    let x0 = snap(area.x0 + (area.width() - columns * (CUT + SPACE) + SPACE) / 2);
+    let y0 = snap(area.y0 + (area.height() - rows * (CUT + SPACE) + SPACE) / 2);
+    let mut cuts = Vec::new();
+    for row in 0..rows {
+        for column in 0..columns {
+            let (x, y) = (x0 + column * (CUT + SPACE), y0 + row * (CUT + SPACE));
+            cuts.push((TOPVIA2, Rect::new(x, y, x + CUT, y + CUT)));
+        }
+    }
+    cuts
+}
+
+/// Metal3 to TopMetal2 over an area, with a cut array on every level.
+fn stack_to_top(area: &Rect) -> Vec<(Layer, Rect)> {
+    let mut shapes = vec![(METAL3, *area)];
+    shapes.extend(cut_array(VIA3, area));
+    shapes.push((METAL4, *area));
+    shapes.extend(cut_array(VIA4, area));
+    shapes.push((METAL5, *area));
+    shapes.extend(top_cut_array(&area.grow(-TOP_VIA_ENCLOSURE)));
+    shapes.push((TOPMETAL1, *area));
+    shapes.extend(top_via2_array(&area.grow(-500)));
+    shapes.push((TOPMETAL2, *area));
+    shapes
+}
+
+/// A TopMetal2 leg from the cell edge to a port track, with a stack at the pin
+/// and one on an extension of the track; None where no place is free.
+fn top_leg(router: &Router, pin: &str, track: Rect, left: bool, half: i64) -> Option<Vec<(Layer, Rect)>> {
+    let height = track.height() - 400;
+    let (yc, _) = (track.centre().1, 0);
+    let band = |x0: i64, x1: i64| Rect::new(x0, yc - height / 2, x1, yc - height / 2 + height);
+    let pad = if left { band(-half, -half + LEG_STACK) } else { band(half - LEG_STACK, half) };
+    for shift in (0..=LEG_SHIFT).step_by(STEP as usize) {
+        let (near, far) = if left { (track.x0 - shift - LEG_STACK, track.x0 - shift) } else { (track.x1 + shift, track.x1 + shift + LEG_STACK) };
+        let end = band(near, far);
+        if (left && end.x0 < pad.x1 + 2 * LEG_STACK) || (!left && end.x1 > pad.x0 - 2 * LEG_STACK) {
+            return None;
+        }
+        let mut shapes = stack_to_top(&pad);
+        shapes.push((METAL3, Rect::new(pad.x0, track.y0, pad.x1, track.y1)));
+        shapes.extend(stack_to_top(&end));
+        shapes.push((METAL3, if left { Rect::new(end.x0, track.y0, track.x0, track.y1) } else { Rect::new(track.x1, track.y0, end.x1, track.y1) }));
+        shapes.push((TOPMETAL2, if left { Rect::new(pad.x0, pad.y0, end.x1, pad.y1) } else { Rect::new(end.x0, pad.y0, pad.x1, pad.y1) }));
+        if router.all_free(&shapes, pin, &ShapeIndex::new()) {
+            return Some(shapes);
+        }
+    }
+    None
 }
 
 /// A label on every listed net's track and on every pin.
