@@ -142,8 +142,10 @@ fn rows(cell: &Cell) -> Result<Vec<Row>> {
     // loads, feedback and neutralisation beside the quad
     let mut res = Row { gap: 2000, margin: ROW_MARGIN, ..Default::default() };
     // Loads keep the port end down towards the quad; base resistors are
-    // flipped so that their base end is the lower one too.
-    for (left, right, orient) in [("RL1", "RL3", Trans::R0), ("RL2", "RL4", Trans::R0), ("CN1", "CN2", Trans::R0), ("RB1", "RB3", Trans::MX), ("RB2", "RB4", Trans::MX), ("RE1", "RE3", Trans::R0), ("RE2", "RE4", Trans::R0), ("RX1", "RX3", Trans::R0), ("RX2", "RX4", Trans::R0)] {
+    // flipped so that their base end is the lower one too. RB2 and RB4 come
+    // before RB1 and RB3, which keeps their heads off the collector stubs of
+    // Q1a and Q3a, so that each head takes a wide stub with cut arrays.
+    for (left, right, orient) in [("RL1", "RL3", Trans::R0), ("RL2", "RL4", Trans::R0), ("CN1", "CN2", Trans::R0), ("RB2", "RB4", Trans::MX), ("RB1", "RB3", Trans::MX), ("RE1", "RE3", Trans::R0), ("RE2", "RE4", Trans::R0), ("RX1", "RX3", Trans::R0), ("RX2", "RX4", Trans::R0)] {
         pair(&mut res, left, right, orient, &mut used);
     }
     // RF2 is placed over RF1. The a_p and b_p pair takes the upper port tracks,
