@@ -260,9 +260,11 @@ this issue.
      - base_1 to vcc 0.54 fF, base_3 to vcc 0.66 fF.
    * - Within a port the p line ran nearer the tails than the n line (a_n to
        tail_rev 5.64 fF, a_p 3.88 fF).
-     - Still open. The emitter straps beside the collector wiring raised both.
+     - Still open after that round, where the emitter straps beside the
+       collector wiring raised both. Within 5 percent after the layout issue.
      - a_p to tail_rev 13.98 fF, a_n to tail_rev 15.76 fF (12 percent apart);
-       the same on side B.
+       the same on side B. After the layout issue 13.45 fF and 13.84 fF
+       (2.9 percent).
    * - Every A-side net crossed the axis on Metal2 and every B-side net on
        Metal4.
      - Answered. Two nets that exchange sides must cross each other at the
@@ -281,13 +283,13 @@ this issue.
        Via3 array, and ``bitwain gds`` refuses straps off the A and B mirror.
      - The test layout_taps counts the cuts of every strap.
    * - The top 105 um of the cell had no substrate tap.
-     - Fixed for the quad and the rows above it. p+ taps run around the
-       capacitor and resistor rows, and ``bitwain gds`` refuses a layout with
-       a device there more than 20 um from a tap (the kit's latch-up
-       distance).
-     - Worst distance 11.90 um. The bias row below the quad is not checked,
-       and parts of it are 45.1 um from a tap (a listed miss in the test
-       layout_taps).
+     - Fixed. p+ taps run around the capacitor and resistor rows, over and
+       under the bias row and its pairs and at each end of it, and
+       ``bitwain gds`` refuses a layout with any device more than 20 um from a
+       tap (the kit's latch-up distance), naming the device.
+     - Worst distance 11.90 um (RCM) over every device, 11.45 um (MPD) in the
+       bias row, from ``make layout`` of the layout issue. Before the bias-row
+       taps MHF and MHR were 85.4 um from a tap.
 
 4. Second review of the plan
 ============================
@@ -340,10 +342,11 @@ table with what the project does about each.
 ===========================================
 
 The third round of the review read the plan after the first bias landed and
-found five faults, DR18 to DR22. DR18 to DR21 concern the tail current, the
-crossing row, the node capacitance and the headroom stack, and are answered by
-the gain and layout issues. DR22 is answered by the CI repair, as the following
-table gives.
+found five faults, DR18 to DR22. DR18, DR19 and DR21 concern the tail current,
+the crossing row and the headroom stack, and are answered by the gain issue.
+DR20, the node capacitance, is answered by the layout issue, and DR22 by the CI
+repair, as the following table gives. A row whose covering step is not built
+yet names that step, and its figure stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -354,6 +357,61 @@ table gives.
      - failing case
      - fix
      - covered by
+   * - DR18
+     - high
+     - A reference without rppd falls with temperature (a triode-MOS
+       constant-gm loop goes about as T^-0.5). Set for 7.2 mA at slow it
+       gives 7.86 mA at typ and 8.93 mA at fast, so the supply row fails
+       before any crossing, and at res_high_hbt_fast the on-pair VCE falls to
+       about 0.26 V.
+     - Every bias law is judged at typ, slow and fast first. A reference
+       without rppd is used only as a clamp set just above the slow tail,
+       never alone.
+     - Not built yet. The gain issue adds the law table of the size report
+       at every corner and crossing. The idd_fwd, idd_rev and vce_on_min rows
+       and the row bitwain:bias_rppd_ratio on signoff/pending hold the
+       present T/R law.
+   * - DR19
+     - high
+     - The crossing row could not stand at a release as planned. A law of T
+       times rhigh over rppd squared gives 0.90 times the slow current at bcs,
+       the row ran only outside CI, and the limit is the core: RL and RF are
+       rppd, so at res_low_hbt_slow the slow gain needs about 8.8 mA of tail
+       whatever the reference.
+     - The analysis is made at the core level. The crossing current is a
+       measured row of the project's configuration, a [[spec]] with ``at``
+       for fast_hot_low, pending with its figure and three attempts in
+       ``out_of_reach``.
+     - Not built yet. The gain issue adds the row and doc/attempts for it.
+       doc/crossings_bda.md holds the crossing runs made outside CI.
+   * - DR20
+     - high
+     - Wire capacitance alone cost 0.55 dB of gain and 1.05 dB of input
+       return loss on the first layout, more than the whole 0.5 dB allowance,
+       and the new layout rules (full-width crossings, via arrays, Cc split
+       beside each half) add capacitance that no budget limits.
+     - A capacitance budget in fF for each port and base node from the
+       return-loss rows, with the allowance split between resistance and
+       capacitance. The route report holds each node's extracted capacitance
+       to it.
+     - ``bitwain size`` writes port_node_ff and base_node_ff (23.8 fF and
+       17.7 fF, size report section 11.1), the route bench prints
+       worst_cap_ratio from the stand-in netlist, and the row layout_cap of
+       signoff/bda.toml holds it at 1 or less. It stands on signoff/pending
+       at 5.54 (base_1 97.4 fF), from ``signoff run signoff/bda.toml`` at the
+       layout issue's head.
+   * - DR21
+     - medium
+     - With the tail set for slow the on-pair VCE has no slack: 1.20 V less
+       0.52 V of load drop, 0.09 V of Rcm drop and 0.19 V of tail leaves
+       0.40 V at slow and 0.33 V to 0.34 V at fast_hot_low, below the model
+       range, while ``size`` only warns.
+     - The stack is budgeted (Rcm drop at most 0.04 V, tail near 0.17 V,
+       the current assist giving at least 0.1 V more at fast_hot_low), and
+       ``size`` fails below 0.45 V at slow or 0.4 V at fast_hot_low.
+     - Not built yet. The gain issue adds the stack budget and the size
+       tests. The vce_on_min row of ``signoff run signoff/bda.toml`` holds
+       the present design.
    * - DR22
      - medium
      - Two jobs on an 8-core machine did not hold the slow steps. The run at
@@ -367,3 +425,73 @@ table gives.
        remakes the views, the layout faults only the GDS.
      - The fault entries of signoff/bda.toml. The wall time of each step in
        the CI log, given in each closing note.
+
+6. Layout findings of the third round
+=====================================
+
+The layout issue read the stand-in of the first bias's layout, at 7f58f4a, and
+named the causes of its 1.74 dB loss of gain at typ. Each is listed in the
+following table with what was done. The figures after the change are from
+``make views`` and ``make tail-match`` at the issue's head, and from the
+symmetry section of build/bda/route_report.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 38 32
+
+   * - finding
+     - handling
+     - figure after the change
+   * - Each base pair crossed the axis on a 0.3 um Z with one cut at each end
+       (base_cc of base_1 9.80 ohm against 1.61 ohm, Q1b.b 29.0 ohm from CC1's
+       plate).
+     - Fixed. Base pairs cross at the width of their tracks with via arrays at
+       each end, and the far half's stub takes the widest width that fits.
+       Each Cc was not split beside its halves.
+     - base_cc 5.74 ohm (base_1) and 4.91 ohm (base_2). From CC1's plate
+       Q1a.b is 5.31 ohm away and Q1b.b 11.75 ohm.
+   * - The port route ran 94 um of 4 um Metal3 from the pin, then 2 um
+       collector stubs (port_pin 4.37 ohm against 0.72 ohm).
+     - Fixed in part. Each port runs from its pin on TopMetal2 to a stack of
+       cut arrays at its track's end, and the collector and emitter stubs are
+       as wide as room allows, up to 4 um.
+     - port_pin 3.71 ohm (b_p), 5.15 times its budget; layout_route stays on
+       signoff/pending with doc/attempts/layout_route.md.
+   * - Each Rb head had one Via1 cut and a 0.3 um stub (base_rb 35.5 ohm).
+     - Fixed. A Metal1 pad at each head holds a cut array under a wide stub,
+       and RB2 and RB4 sit where their stubs pass no collector stub.
+     - base_rb at most 8.13 ohm against 10 ohm.
+   * - The mirror sources took vcc and vss through 0.3 um stubs with single
+       cuts (47 ohm), and the tail current was 8.7 percent under the
+       schematic's.
+     - Fixed. The mirror sources, PTAT and replica resistors and QPA's emitter
+       take the buses vcc_bias and vss_bias with one feed each, and the tail
+       source is landed in six pieces with stubs of up to 4.8 um. The tails
+       stay a left and right pair, so no shared source bar or Kelvin line was
+       drawn, and the vss pin lies at x = 13.5 um, not on the axis.
+     - Tail current at typ +1.02 percent forward and +1.55 percent reverse of
+       the schematic's 5.383 mA (``make tail-match``, limit 2 percent).
+   * - Symmetry: base_1 85.0 fF against base_2 73.9 fF.
+     - Answered. Base_1 and base_3 feed the outer halves of the quad, whose
+       stubs run over the other row beside the partner's stubs. The common
+       centroid of the plan sets which pair lies outside.
+     - base_1 97.4 fF, base_2 80.5 fF (19.1 percent); base_1 37.1 fF to the
+       substrate against 32.0 fF, and 12.0 fF to base_3 against 7.6 fF
+       between base_2 and base_4.
+   * - Symmetry: bias_ct couples 4.2 fF to b_p and 0.75 fF to b_n.
+     - Still open. The bias_ct track runs beside the a_p and b_p tracks.
+     - bias_ct to a_p and b_p 5.29 fF each, to a_n and b_n 0.61 fF each.
+   * - Symmetry: base_1 couples 2.2 fF to vcc and base_3 none.
+     - Answered. The vcc trunk from the top channel to the bias row runs on
+       one side of the axis, because no mirror column is free for it.
+     - base_1 to vcc 0.69 fF, base_3 to vcc 2.30 fF.
+   * - (new) a_n 113.2 fF against b_n 105.9 fF.
+     - Still open. QPA's emitter cannot reach the vss_bias track beside the
+       bias row, because the ptat_a stub and its own ring's ties hold its
+       column, so it reaches a second bus track over the quad through 0.3 um
+       Metal5. That stub passes under Q4b's collector stub on side A only.
+     - a_n 47.8 fF to the substrate against 41.2 fF for b_n (6.7 percent);
+       QPA.e 124.8 ohm from the vss pin.
+   * - The tap check measured only devices at or above the quad ring.
+     - Fixed (section 3).
+     - Every device within 11.90 um of a tap.

@@ -54,12 +54,12 @@ The commands of bitwain are listed in the following table. Each reads and writes
 |---|---|
 | `bitwain size --spec FILE --kit ihp-sg13g2 --out DIR` | DIR/design.toml, DIR/size_report.md |
 | `bitwain netlist DIR --corner NAME` and the overrides below | DIR/bda.spice, DIR/decks/NAME/ or DIR/decks/NAME-FIELD_VALUE.../ |
-| `bitwain gds DIR` | DIR/leaves.json, DIR/leaves.gds, DIR/leaves_shapes.json, DIR/bda.gds, DIR/route_report.md, DIR/routes.csv, DIR/hbt_wires.csv, DIR/hbt_reach.csv |
+| `bitwain gds DIR` | DIR/leaves.json, DIR/leaves.gds, DIR/leaves_shapes.json, DIR/bda.gds, DIR/route_report.md, DIR/routes.csv, DIR/hbt_wires.csv, DIR/hbt_reach.csv, DIR/hbt_pairs.csv |
 | `bitwain probe DIR --node NET` | not built yet, exits non-zero |
 | `bitwain lef DIR` | not built yet, exits non-zero |
 | `bitwain sheet DIR` | not built yet, exits non-zero |
 
-The commands are run from the project root, because `bitwain netlist` reads the benches in benches/bda and `bitwain gds` runs scripts/leaves.py. `bitwain netlist` and `bitwain gds` read DIR/design.toml and refuse it if its block is not bda or if a budget of its [routes] table is not a finite number above 0 ohm. The error names the file and the value.
+The commands are run from the project root, because `bitwain netlist` reads the benches in benches/bda and `bitwain gds` runs scripts/leaves.py. `bitwain netlist` and `bitwain gds` read DIR/design.toml and refuse it if its block is not bda or if a budget of its [routes] table is not a finite number above 0 (ohm for a route, fF for a node). The error names the file and the value.
 
 A command writes all of its outputs or none of them. The outputs are first written into a hidden staging folder beside their targets (.bitwain-PID-N.partial) and are renamed into place only when every one is written. A target of the wrong kind (a folder where a file goes, or the reverse), a read-only file or a read-only folder is refused before anything is renamed, for root as well. If a rename still fails, the outputs already renamed are put back from backups taken before, so a failed command leaves the build folder as it found it. A process that is killed can leave its staging folder behind, and it may be removed by hand.
 
@@ -122,10 +122,14 @@ The RF wiring is drawn for its resistance. `bitwain size` gives every RF route a
 | base_cc, base_rb | the base plate of Cc, or the base end of Rb, and the base strips of both halves |
 | emitter | the emitter strips of one device and those of the other device of its pair |
 
-The route bench (benches/bda/route.py) prints the worst ratio of resistance to budget, which the row layout_route of signoff/bda.toml holds at 1 or less. It refuses a simulated netlist that does not carry the npn13G2 wires of the same report. The bench also derives the routes of the design from the schematic netlist (build/bda/bda.spice) as `bitwain gds` does. These are the port_pin route of each port, one route for each terminal of Cc, Cn, RF or RL on a port and of Cc or Rb on a base net, and one emitter route for each pair, or for each device and Re terminal where an Re is on the emitter net. A routes.csv in which a route is missing, given twice or not of the design is refused.
+The emitter strips of the two halves of a pair in each quad row are strapped on Metal3, with Via2 arrays along both strips. Each base pair crosses the axis on wires as wide as its tracks, each port runs from its pin to its track on TopMetal2 with a stack of cut arrays at either end, and the collector and emitter stubs are as wide as room allows. The sources of the mirror devices (MPA to MPD and MREF), the ground ends of the PTAT and replica resistors and the emitter of QPA take buses of their own, vcc_bias and vss_bias, each joined to its supply's main track by a single feed, so that the wiring that the tail current flows in does not set the bias.
+
+The capacitance of each port and base node has a budget too (`port_node_ff` and `base_node_ff` in `[routes]`, section 11.1 of size_report.md), the share of the extraction allowance that sizing leaves to wire capacitance at the slow corner.
+
+The route bench (benches/bda/route.py) prints the worst ratio of resistance to budget, which the row layout_route of signoff/bda.toml holds at 1 or less, and the worst ratio of a port or base net's extracted capacitance to its budget, which the row layout_cap holds at 1 or less. A net's capacitance is the sum of every capacitor of the simulated netlist with one end on a piece of the net, as in the symmetry section below, read through scripts/standin.py. It refuses a simulated netlist that does not carry the npn13G2 wires of the same report. The bench also derives the routes of the design from the schematic netlist (build/bda/bda.spice) as `bitwain gds` does. These are the port_pin route of each port, one route for each terminal of Cc, Cn, RF or RL on a port and of Cc or Rb on a base net, and one emitter route for each pair, or for each device and Re terminal where an Re is on the emitter net. A routes.csv in which a route is missing, given twice or not of the design is refused.
 
 ## 6. Extracted netlist
 
-The BDA is signed off on a stand-in netlist, build/bda/bda_extracted.spice, which signoff/bda.toml names as the cell's `extracted` netlist. signoff's Magic extraction (R and C) puts every npn13G2 pin on the bare node of its net, so the wires to the HBTs, the PCell's own strips included, carry no resistance there. `make views` therefore runs `signoff extract` with the stand-in unset, and scripts/standin.py then moves the c, b and e pins of every npn13G2 but the dummies to a node of their own. Each new node is joined to the node of Magic's network on the same net with the least resistance from the terminal strip, as hbt_reach.csv gives it for every node of the route report's network. A Magic node counts only where it lies within sqrt(2) times the drawn width of a node of that network (plus one Magic unit), and it then takes that node's resistance, so the track that Magic reduces away is in the value. Every spec row at every corner, the mismatch samples and the planted faults are simulated on this netlist. The stand-in errs on the high side where two npn13G2 pins of one net are joined by a short wire of their own, because their current then runs through the Magic node that each is joined to. The emitter link of a pair is 0.215 ohm in the route report and 0.87 ohm in the stand-in, while the base and port routes agree within 10 percent (both from `make views` at the merge of this layout).
+The BDA is signed off on a stand-in netlist, build/bda/bda_extracted.spice, which signoff/bda.toml names as the cell's `extracted` netlist. signoff's Magic extraction (R and C) puts every npn13G2 pin on the bare node of its net, so the wires to the HBTs, the PCell's own strips included, carry no resistance there. `make views` therefore runs `signoff extract` with the stand-in unset, and scripts/standin.py then moves the c, b and e pins of every npn13G2 but the dummies to a node of their own. The strips of one net meet at one node of Magic's network, the node with the least sum of resistances from the strips, as hbt_reach.csv gives them for every node of the route report's network. The network between the strips and that node is spliced in Kron-reduced, from hbt_reach.csv and the strip-to-strip resistances of hbt_pairs.csv, so the resistance between any two strips of a net, such as the Metal3 strap between the emitters of a pair, is the route report's. A Magic node counts only where it lies within sqrt(2) times the drawn width of a node of that network (plus one Magic unit), and it then takes that node's resistance, so the track that Magic reduces away is in the value. Every spec row at every corner, the mismatch samples and the planted faults are simulated on this netlist. The stand-in errs on the high side where far-apart strips of one net each reach a Magic node of their own, because the common node then moves part of their path onto the route report's track. Q1b.c, for example, reaches the common node of b_p through 6.70 ohm where its own nearest node was 4.17 ohm away (`make views` at the merge of the splice).
 
 The same script appends a symmetry section to build/bda/route_report.md, with the capacitance of each RF net and chosen couplings, p against n and side A against side B. `standin.py check` compares a stand-in with its inputs, and tests/standin.rs drives the script on the cases in tests/cases/standin/.
