@@ -1516,23 +1516,28 @@ pub fn route_budgets(half: &HalfCircuit, spec: &Spec) -> Result<Routes> {
     if !keeps(&at_scale(0.0)) {
         bail!("the emitter budget alone breaks the route rule");
     }
-    let mut high = ROUTE_CEILING * costs.iter().map(|&(_, cost)| cost.sqrt()).fold(0.0, f64::max);
-    let mut low = 0.0;
-    if !keeps(&at_scale(high)) {
-        for _ in 0..40 {
-            let mid = 0.5 * (low + high);
-            if keeps(&at_scale(mid)) {
-                low = mid;
-            } else {
-                high = mid;
-            }
-        }
-    } else {
-        low = high;
-    }
-    let routes = at_scale(low);
+    let high = ROUTE_CEILING * costs.iter().map(|&(_, cost)| cost.sqrt()).fold(0.0, f64::max);
+    let routes = at_scale(largest_keeping(high, |scale| keeps(&at_scale(scale))));
     check_routes(half, spec, &routes)?;
     node_cap_budgets(half, spec, &routes)
+}
+
+/// The largest scale up to `high` that keeps a rule, by halving the interval
+/// 40 times; `high` itself where it keeps the rule.
+fn largest_keeping(high: f64, keeps: impl Fn(f64) -> bool) -> f64 {
+    if keeps(high) {
+        return high;
+    }
+    let (mut low, mut high) = (0.0, high);
+    for _ in 0..40 {
+        let mid = 0.5 * (low + high);
+        if keeps(mid) {
+            low = mid;
+        } else {
+            high = mid;
+        }
+    }
+    low
 }
 
 // ---- Node capacitance budgets -----------------------------------------------------
@@ -1656,21 +1661,8 @@ pub fn node_cap_budgets(half: &HalfCircuit, spec: &Spec, routes: &Routes) -> Res
     };
     let keeps = |capped: &Routes| rule.gain_and_return_loss_misses(&node_cap_spend(half, spec, capped)).is_empty();
 
-    let mut high = CAP_CEILING * costs.iter().map(|&(_, cost)| cost.sqrt()).fold(0.0, f64::max);
-    let mut low = 0.0;
-    if !keeps(&at_scale(high)) {
-        for _ in 0..40 {
-            let mid = 0.5 * (low + high);
-            if keeps(&at_scale(mid)) {
-                low = mid;
-            } else {
-                high = mid;
-            }
-        }
-    } else {
-        low = high;
-    }
-    let capped = at_scale(low);
+    let high = CAP_CEILING * costs.iter().map(|&(_, cost)| cost.sqrt()).fold(0.0, f64::max);
+    let capped = at_scale(largest_keeping(high, |scale| keeps(&at_scale(scale))));
     for node in NodeCap::ALL {
         if !(node.of(&capped) > 0.0) {
             bail!("the {} gets no capacitance budget within the gain and return-loss shares", node.label());
@@ -2555,4 +2547,19 @@ fn write_all(out: &Path, files: &[(&str, String)]) -> Result<()> {
         println!("bitwain size: removed the outputs of the earlier design from {}: {}", out.display(), list.join(", "));
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::largest_keeping;
+
+    #[test]
+    fn largest_scale_lands_just_under_the_limit_from_either_side() {
+        for limit in [3.0, 0.25] {
+            let found = largest_keeping(10.0, |x| x <= limit);
+            assert!(found <= limit && limit - found < 1e-9, "{found} for {limit}");
+        }
+        assert_eq!(largest_keeping(10.0, |x| x <= 12.0), 10.0, "the ceiling keeps the rule");
+        assert_eq!(largest_keeping(10.0, |_| false), 0.0, "nothing keeps it");
+    }
 }
