@@ -104,28 +104,35 @@ fn with_budget(key: &str, ohm: f64) -> tempfile::TempDir {
     build_with(&toml::to_string(&design).unwrap())
 }
 
+/// What goes wrong when routes.KEY is just above zero or one of the bad values.
+fn budget_misses(key: &str, bad: [(f64, &str); 5]) -> Vec<String> {
+    let mut misses = Vec::new();
+    let build = with_budget(key, 1e-12);
+    if let Err(error) = Design::load(build.path()) {
+        misses.push(format!("routes.{key} = 1e-12 was refused: {error:#}"));
+    }
+    for (value, shown) in bad {
+        let build = with_budget(key, value);
+        let file = build.path().join("design.toml").display().to_string();
+        let needle = format!("routes.{key} = {shown} ");
+        match Design::load(build.path()) {
+            Ok(_) => misses.push(format!("routes.{key} = {shown} was taken")),
+            Err(error) => {
+                let text = format!("{error:#}");
+                if !text.contains(&file) || !text.contains(&needle) {
+                    misses.push(format!("routes.{key} = {shown}: error {text:?} does not name {file} and {needle:?}"));
+                }
+            }
+        }
+    }
+    misses
+}
+
 #[test]
 fn route_budgets_must_be_finite_and_above_zero() {
     let mut misses = Vec::new();
     for key in bitwain::size::Route::ALL.map(|route| route.key()) {
-        let build = with_budget(key, 1e-12);
-        if let Err(error) = Design::load(build.path()) {
-            misses.push(format!("routes.{key} = 1e-12 was refused: {error:#}"));
-        }
-        for (ohm, shown) in [(0.0, "0"), (-0.72, "-0.72"), (f64::NAN, "NaN"), (f64::INFINITY, "inf"), (f64::NEG_INFINITY, "-inf")] {
-            let build = with_budget(key, ohm);
-            let file = build.path().join("design.toml").display().to_string();
-            let needle = format!("routes.{key} = {shown} ");
-            match Design::load(build.path()) {
-                Ok(_) => misses.push(format!("routes.{key} = {shown} was taken")),
-                Err(error) => {
-                    let text = format!("{error:#}");
-                    if !text.contains(&file) || !text.contains(&needle) {
-                        misses.push(format!("routes.{key} = {shown}: error {text:?} does not name {file} and {needle:?}"));
-                    }
-                }
-            }
-        }
+        misses.extend(budget_misses(key, [(0.0, "0"), (-0.72, "-0.72"), (f64::NAN, "NaN"), (f64::INFINITY, "inf"), (f64::NEG_INFINITY, "-inf")]));
     }
     assert!(misses.is_empty(), "{}", misses.join("\n"));
 }
@@ -134,24 +141,7 @@ fn route_budgets_must_be_finite_and_above_zero() {
 fn node_cap_budgets_must_be_given_finite_and_above_zero() {
     let mut misses = Vec::new();
     for key in ["port_node_ff", "base_node_ff"] {
-        let build = with_budget(key, 1e-12);
-        if let Err(error) = Design::load(build.path()) {
-            misses.push(format!("routes.{key} = 1e-12 was refused: {error:#}"));
-        }
-        for (ff, shown) in [(0.0, "0"), (-23.8, "-23.8"), (f64::NAN, "NaN"), (f64::INFINITY, "inf"), (f64::NEG_INFINITY, "-inf")] {
-            let build = with_budget(key, ff);
-            let file = build.path().join("design.toml").display().to_string();
-            let needle = format!("routes.{key} = {shown} ");
-            match Design::load(build.path()) {
-                Ok(_) => misses.push(format!("routes.{key} = {shown} was taken")),
-                Err(error) => {
-                    let text = format!("{error:#}");
-                    if !text.contains(&file) || !text.contains(&needle) {
-                        misses.push(format!("routes.{key} = {shown}: error {text:?} does not name {file} and {needle:?}"));
-                    }
-                }
-            }
-        }
+        misses.extend(budget_misses(key, [(0.0, "0"), (-23.8, "-23.8"), (f64::NAN, "NaN"), (f64::INFINITY, "inf"), (f64::NEG_INFINITY, "-inf")]));
 
         // a [routes] table without the key
         let mut design: toml::Table = toml::from_str(&case_text("every_table.toml")).unwrap();
