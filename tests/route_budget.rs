@@ -531,14 +531,7 @@ fn vanishing_routes_leave_the_half_circuit_as_it_was() {
     }
     for routes in [Routes::ZERO, tiny] {
         let routed = size::band_figures(&half.with_routes(&routes), &spec);
-        for (what, a, b) in [
-            ("gain", schematic.gain_db, routed.gain_db),
-            ("noise figure", schematic.nf_db, routed.nf_db),
-            ("input return loss", schematic.rl_in_db, routed.rl_in_db),
-            ("output return loss", schematic.rl_out_db, routed.rl_out_db),
-        ] {
-            assert!((a - b).abs() < 1e-5, "{what}: {a} against {b} with {routes:?}");
-        }
+        assert_same_figures(&schematic, &routed, 1e-5, &format!("{routes:?}"));
     }
 }
 
@@ -670,20 +663,25 @@ fn garbled_node_cap_fails_the_check() {
     }
 }
 
+/// Gain, noise figure and both return losses of two half circuits within `tolerance` dB.
+fn assert_same_figures(first: &size::Figures, second: &size::Figures, tolerance: f64, with: &str) {
+    for (what, a, b) in [
+        ("gain", first.gain_db, second.gain_db),
+        ("noise figure", first.nf_db, second.nf_db),
+        ("input return loss", first.rl_in_db, second.rl_in_db),
+        ("output return loss", first.rl_out_db, second.rl_out_db),
+    ] {
+        assert!((a - b).abs() < tolerance, "{what}: {a} against {b} with {with}");
+    }
+}
+
 #[test]
 fn vanishing_node_caps_leave_the_half_circuit_as_it_was() {
     let (spec, _, half) = sized_at_aim();
     let schematic = size::band_figures(&half, &spec);
     for (port, base) in [(0.0, 0.0), (1e-6, 1e-6)] {
         let capped = size::band_figures(&half.with_node_caps(port, base), &spec);
-        for (what, a, b) in [
-            ("gain", schematic.gain_db, capped.gain_db),
-            ("noise figure", schematic.nf_db, capped.nf_db),
-            ("input return loss", schematic.rl_in_db, capped.rl_in_db),
-            ("output return loss", schematic.rl_out_db, capped.rl_out_db),
-        ] {
-            assert!((a - b).abs() < 1e-6, "{what}: {a} against {b} with {port} and {base} fF");
-        }
+        assert_same_figures(&schematic, &capped, 1e-6, &format!("{port} and {base} fF"));
     }
 }
 
