@@ -1338,7 +1338,8 @@ fn add_pins(plan: &Floorplan, router: &mut Router, routed: &mut Routed, pins: &[
                 let (x0, x1) = if side == "left" { (-half, rect.x0) } else { (rect.x1, half) };
                 let pin_rect = if side == "left" { Rect::new(-half, rect.y0, -half + PIN_SIZE, rect.y1) } else { Rect::new(half - PIN_SIZE, rect.y0, half, rect.y1) };
                 // A port runs from its pin to its track on TopMetal2, which has
-                // a sixth of Metal3's resistance and lies far above the substrate.
+                // an eighth of Metal3's sheet resistance and lies far above the
+                // substrate.
                 if let Some(shapes) = top_leg(router, pin, rect, side == "left", half) {
                     for (layer, r) in shapes {
                         router.shapes.push(Drawn { layer, rect: r, net: Some(pin.to_string()) });
@@ -1432,7 +1433,7 @@ fn stack_to_top(area: &Rect) -> Vec<(Layer, Rect)> {
 /// and one on an extension of the track; None where no place is free.
 fn top_leg(router: &Router, pin: &str, track: Rect, left: bool, half: i64) -> Option<Vec<(Layer, Rect)>> {
     let height = track.height() - 400;
-    let (yc, _) = (track.centre().1, 0);
+    let yc = track.centre().1;
     let band = |x0: i64, x1: i64| Rect::new(x0, yc - height / 2, x1, yc - height / 2 + height);
     let pad = if left { band(-half, -half + LEG_STACK) } else { band(half - LEG_STACK, half) };
     for shift in (0..=LEG_SHIFT).step_by(STEP as usize) {
@@ -1700,6 +1701,27 @@ mod tests {
         }
         let error = join_bus(&mut blocked, &mut routed.clone(), VSS_BUS, "vss").unwrap_err();
         assert!(format!("{error:#}").contains("no free feed"), "{error:#}");
+    }
+
+    #[test]
+    fn port_leg_runs_on_topmetal2_from_the_edge_to_the_track() {
+        let track = Rect::new(-80_000, 60_000, -20_000, 64_000);
+        let empty = Router { shapes: ShapeIndex::new(), reserved: Vec::new(), outlines: Vec::new() };
+        let shapes = top_leg(&empty, "a_p", track, true, 130_000).expect("a free leg");
+        let leg: Vec<Rect> = on(&shapes, TOPMETAL2).into_iter().filter(|r| r.width() > 2 * LEG_STACK).collect();
+        assert_eq!(leg.len(), 1);
+        assert_eq!((leg[0].x0, leg[0].x1), (-130_000, -80_000), "from the edge to the track's end");
+        assert!(leg[0].height() >= 2000 && leg[0].height() <= track.height());
+        let cuts = on(&shapes, TOPVIA2);
+        assert!(cuts.len() >= 10, "{} TopVia2 cuts", cuts.len());
+        assert!(cuts.iter().all(|c| c.width() == 900 && c.height() == 900));
+        let mirrored = top_leg(&empty, "b_p", track.mirrored(), false, 130_000).unwrap();
+        assert_eq!(on(&mirrored, TOPVIA2).len(), cuts.len(), "both sides alike");
+
+        // another net's TopMetal1 over the whole run leaves the Metal3 way
+        let blocker = Drawn { layer: TOPMETAL1, rect: Rect::new(-131_000, 55_000, 0, 70_000), net: Some("vcc".to_string()) };
+        let blocked = Router { shapes: vec![blocker].into(), reserved: Vec::new(), outlines: Vec::new() };
+        assert!(top_leg(&blocked, "a_p", track, true, 130_000).is_none());
     }
 
     #[test]
