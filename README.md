@@ -130,6 +130,6 @@ The route bench (benches/bda/route.py) prints the worst ratio of resistance to b
 
 ## 6. Extracted netlist
 
-The BDA is signed off on a stand-in netlist, build/bda/bda_extracted.spice, which signoff/bda.toml names as the cell's `extracted` netlist. signoff's Magic extraction (R and C) puts every npn13G2 pin on the bare node of its net, so the wires to the HBTs, the PCell's own strips included, carry no resistance there. `make views` therefore runs `signoff extract` with the stand-in unset, and scripts/standin.py then moves the c, b and e pins of every npn13G2 but the dummies to a node of their own. The strips of one net meet at one node of Magic's network, the node with the least sum of resistances from the strips, as hbt_reach.csv gives them for every node of the route report's network. The network between the strips and that node is spliced in Kron-reduced, from hbt_reach.csv and the strip-to-strip resistances of hbt_pairs.csv, so the resistance between any two strips of a net, such as the Metal3 strap between the emitters of a pair, is the route report's. A Magic node counts only where it lies within sqrt(2) times the drawn width of a node of that network (plus one Magic unit), and it then takes that node's resistance, so the track that Magic reduces away is in the value. Every spec row at every corner, the mismatch samples and the planted faults are simulated on this netlist. The stand-in errs on the high side where far-apart strips of one net each reach a Magic node of their own, because the common node then moves part of their path onto the route report's track. Q1b.c, for example, reaches the common node of b_p through 6.70 ohm where its own nearest node was 4.17 ohm away (`make views` at the merge of the splice).
+The BDA is signed off on a stand-in netlist, build/bda/bda_extracted.spice, which signoff/bda.toml names as the cell's `extracted` netlist. signoff's Magic extraction (R and C) puts every npn13G2 pin on the bare node of its net, so the wires to the HBTs, the PCell's own strips included, carry no resistance there. `make views` therefore runs `signoff extract` with the stand-in unset, and scripts/standin.py then moves the c, b and e pins of every npn13G2 but the dummies to a node of their own. The strips of one net meet at one node of Magic's network, the node with the least sum of resistances from the strips, as hbt_reach.csv gives them for every node of the route report's network. The network between the strips and that node is spliced in Kron-reduced, from hbt_reach.csv and the strip-to-strip resistances of hbt_pairs.csv, so the resistance between any two strips of a net, such as the Metal3 strap between the emitters of a pair, is the route report's. A Magic node counts only where it lies within sqrt(2) times the drawn width of a node of that network (plus one Magic unit), and it then takes that node's resistance, so the track that Magic reduces away is in the value. Every spec row at every corner, the mismatch samples and the planted faults are simulated on this netlist. The stand-in errs on the high side where far-apart strips of one net each reach a Magic node of their own, because the common node then moves part of their path onto the route report's track. This holds for the collector strips of the two halves of a port, which lie in different quad rows.
 
 The same script appends a symmetry section to build/bda/route_report.md, with the capacitance of each RF net and chosen couplings, p against n and side A against side B. `standin.py check` compares a stand-in with its inputs, and tests/standin.rs drives the script on the cases in tests/cases/standin/.
