@@ -1380,6 +1380,18 @@ pub struct Spend {
     pub rl_out_db: f64,
 }
 
+impl Spend {
+    /// What the change from `before` to `after` costs.
+    pub fn between(before: &Figures, after: &Figures) -> Spend {
+        Spend {
+            noise: noise_factor(after.nf_db) - noise_factor(before.nf_db),
+            gain_db: before.gain_db - after.gain_db,
+            rl_in_db: before.rl_in_db - after.rl_in_db,
+            rl_out_db: before.rl_out_db - after.rl_out_db,
+        }
+    }
+}
+
 /// The shares that the routes at budget may spend at the sizing corner.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct RouteRule {
@@ -1436,14 +1448,7 @@ impl RouteRule {
 
 /// Cost of a set of routes against the schematic half circuit.
 pub fn route_spend(half: &HalfCircuit, spec: &Spec, routes: &Routes) -> Spend {
-    let schematic = band_figures(half, spec);
-    let routed = band_figures(&half.with_routes(routes), spec);
-    Spend {
-        noise: noise_factor(routed.nf_db) - noise_factor(schematic.nf_db),
-        gain_db: schematic.gain_db - routed.gain_db,
-        rl_in_db: schematic.rl_in_db - routed.rl_in_db,
-        rl_out_db: schematic.rl_out_db - routed.rl_out_db,
-    }
+    Spend::between(&band_figures(half, spec), &band_figures(&half.with_routes(routes), spec))
 }
 
 /// Checks a set of routes against the rule at the sizing corner. A route
@@ -1594,14 +1599,7 @@ pub fn extracted(half: &HalfCircuit, routes: &Routes) -> HalfCircuit {
 
 /// Cost of the node capacitances of `routes` against the same routes without them.
 pub fn node_cap_spend(half: &HalfCircuit, spec: &Spec, routes: &Routes) -> Spend {
-    let routed = band_figures(&half.with_routes(routes), spec);
-    let capped = band_figures(&extracted(half, routes), spec);
-    Spend {
-        noise: noise_factor(capped.nf_db) - noise_factor(routed.nf_db),
-        gain_db: routed.gain_db - capped.gain_db,
-        rl_in_db: routed.rl_in_db - capped.rl_in_db,
-        rl_out_db: routed.rl_out_db - capped.rl_out_db,
-    }
+    Spend::between(&band_figures(&half.with_routes(routes), spec), &band_figures(&extracted(half, routes), spec))
 }
 
 /// Weight of each node per fF by a small step of the model, with the routes
