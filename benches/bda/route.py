@@ -268,8 +268,8 @@ def spliced(path):
 
 
 def resistance(resistors, start, end):
-    """Resistance between two nodes of a set of resistors, by Gaussian
-    elimination on the nodes joined to start, with end grounded."""
+    """Resistance between two nodes of a set of resistors: the diagonal entry
+    at start of the inverse of the conductance matrix with end grounded."""
     joined, queue = {start}, [start]
     while queue:
         node = queue.pop()
@@ -282,9 +282,7 @@ def resistance(resistors, start, end):
         return math.inf
     nodes = sorted(joined - {end})
     row = {node: index for index, node in enumerate(nodes)}
-    size = len(nodes)
-    matrix = [[0.0] * (size + 1) for _ in range(size)]
-    matrix[row[start]][size] = 1.0
+    matrix = [[0.0] * len(nodes) for _ in nodes]
     for first, second, ohm in resistors:
         if first not in joined:
             continue
@@ -293,16 +291,10 @@ def resistance(resistors, start, end):
                 matrix[row[here]][row[here]] += 1.0 / ohm
                 if there in row:
                     matrix[row[here]][row[there]] -= 1.0 / ohm
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda k: abs(matrix[k][column]))
-        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
-        for k in range(column + 1, size):
-            factor = matrix[k][column] / matrix[column][column]
-            matrix[k] = [a - factor * b for a, b in zip(matrix[k], matrix[column])]
-    voltage = [0.0] * size
-    for k in reversed(range(size)):
-        voltage[k] = (matrix[k][size] - sum(matrix[k][j] * voltage[j] for j in range(k + 1, size))) / matrix[k][k]
-    return voltage[row[start]]
+    reduced = standin.inverse(matrix)
+    if reduced is None:
+        raise Unreadable(f"the wires from {start} to {end} form a singular network")
+    return reduced[row[start]][row[start]]
 
 
 def check_netlist(reach_path, netlist_path):
