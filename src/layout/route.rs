@@ -60,7 +60,7 @@ pub const TAIL_MA: f64         = 8.0;
 pub const METAL_MA_PER_UM: f64 = 1.0;
 pub const CUT_MA: f64          = 0.4;
 
-fn spacing(layer: Layer) -> i64 {
+pub(crate) fn spacing(layer: Layer) -> i64 {
     match layer {
         METAL5 => 600,
         TOPMETAL1 => 1700,

@@ -7,7 +7,7 @@ use anyhow::{bail, Result};
 use super::floorplan::{Floorplan, Placed, RING_WIDTH};
 use super::geom::*;
 use super::index::ShapeIndex;
-use super::route::{cut_array, Drawn, Router, Routed};
+use super::route::{cut_array, spacing, Drawn, Router, Routed};
 
 // ---- Sizes (nm) -------------------------------------------------------------
 pub const TAP_WIDTH: i64    = 600;
@@ -20,7 +20,6 @@ const CONT_SIZE: i64        = 160;
 const CONT_PITCH: i64       = 360;
 const CONT_MARGIN: i64      = 120;
 const PSD_OVER: i64         = 30;
-const METAL_SPACE: i64      = 240;
 
 /// No point of the substrate under a device may lie further than this from a
 /// tap. It is the kit's LU.b latch-up distance from n+ Activ to a p+ tie, so
@@ -282,12 +281,12 @@ pub fn keep_out(substrate: &Substrate, bottom: i64) -> Vec<Drawn> {
 
 /// The strip that fills the gap between two boxes side by side, if they
 /// face each other along at least the metal space.
-fn bridge(a: &Rect, b: &Rect) -> Option<Rect> {
+fn bridge(a: &Rect, b: &Rect, space: i64) -> Option<Rect> {
     let (y0, y1) = (a.y0.max(b.y0), a.y1.min(b.y1));
     let (x0, x1) = (a.x0.max(b.x0), a.x1.min(b.x1));
-    if y1 - y0 >= METAL_SPACE && x0 > x1 {
+    if y1 - y0 >= space && x0 > x1 {
         Some(Rect::new(x1, y0, x0, y1))
-    } else if x1 - x0 >= METAL_SPACE && y0 > y1 {
+    } else if x1 - x0 >= space && y0 > y1 {
         Some(Rect::new(x0, y1, x1, y0))
     } else {
         None
@@ -317,7 +316,8 @@ pub fn join(substrate: &Substrate, router: &mut Router, routed: &Routed) -> Resu
     // A pad is widened onto a vss wire that passes it closer than the metal
     // space, because the gap between them would be a notch.
     for (layer, rect) in shapes.iter_mut().filter(|(layer, _)| level(*layer).is_some_and(|l| l >= 2)) {
-        while let Some(fill) = router.shapes.near(*layer, rect, METAL_SPACE).filter(|d| d.layer == *layer && d.net.as_deref() == Some("vss") && !d.rect.touches(rect) && d.rect.gap(rect) < METAL_SPACE).find_map(|d| bridge(rect, &d.rect)) {
+        let space = spacing(*layer);
+        while let Some(fill) = router.shapes.near(*layer, rect, space).filter(|d| d.layer == *layer && d.net.as_deref() == Some("vss") && !d.rect.touches(rect) && d.rect.gap(rect) < space).find_map(|d| bridge(rect, &d.rect, space)) {
             *rect = rect.union(&fill);
         }
     }
@@ -422,6 +422,8 @@ pub fn check(plan: &Floorplan, substrate: &Substrate) -> Result<f64> {
 mod tests {
     use super::*;
 
+    const SPACE: i64 = 240;
+
     const LIMIT: f64 = TAP_REACH as f64;
 
     #[test]
@@ -490,21 +492,21 @@ mod tests {
         let pad = Rect::new(0, 0, 4000, 600);
         let wire = Rect::new(4230, -5000, 4530, 5000);
         let fill = Rect::new(4000, 0, 4230, 600);
-        assert_eq!(bridge(&pad, &wire), Some(fill));
-        assert_eq!(bridge(&wire, &pad), Some(fill));
+        assert_eq!(bridge(&pad, &wire, SPACE), Some(fill));
+        assert_eq!(bridge(&wire, &pad, SPACE), Some(fill));
         let above = Rect::new(1000, 830, 1300, 5000);
-        assert_eq!(bridge(&pad, &above), Some(Rect::new(1000, 600, 1300, 830)));
-        assert_eq!(bridge(&above, &pad), Some(Rect::new(1000, 600, 1300, 830)));
+        assert_eq!(bridge(&pad, &above, SPACE), Some(Rect::new(1000, 600, 1300, 830)));
+        assert_eq!(bridge(&above, &pad, SPACE), Some(Rect::new(1000, 600, 1300, 830)));
     }
 
     #[test]
     fn bridge_needs_a_face_of_the_metal_space() {
         let pad = Rect::new(0, 0, 4000, 600);
         let short = |overlap: i64| Rect::new(4100, 600 - overlap, 4400, 5000);
-        assert!(bridge(&pad, &short(METAL_SPACE)).is_some());
-        assert!(bridge(&pad, &short(METAL_SPACE - 10)).is_none());
+        assert!(bridge(&pad, &short(SPACE), SPACE).is_some());
+        assert!(bridge(&pad, &short(SPACE - 10), SPACE).is_none());
         // corner to corner there is nothing to fill
-        assert!(bridge(&pad, &Rect::new(4100, 700, 4400, 5000)).is_none());
+        assert!(bridge(&pad, &Rect::new(4100, 700, 4400, 5000), SPACE).is_none());
     }
 
     #[test]
