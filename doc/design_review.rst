@@ -84,9 +84,10 @@ this project.
        gives the row startup at 1.14 V and 1.2 V. The test
        startup_device_is_needed, which deletes MSU by a patch, is a listed
        miss: without MSU the reference still starts in ngspice. A 10 ns vcc
-       ramp on the stand-in netlist at fast couples ptat_a up, MSS then holds
-       su low and MSU off, and the reference stays off. The bench's 1 us and
-       1 ms ramps never reach that state.
+       ramp on the stand-in netlist at fast leaves ptat_a coupled up, so MSS
+       holds MSU off and the reference stays off (a transient from the issue
+       on supply ramps, not rerun). The bench's ramps never reach that
+       state.
    * - DR6
      - medium
      - A keep-alive current in the off pair is a reverse transconductance that

@@ -93,7 +93,7 @@ The same script gives the headroom of the tail sources and of the bias_ct driver
 
 The script takes the direction of each raw file from the file itself. A run is forward when dir is above 0.7 vcc and reverse when it is below 0.3 vcc, and a file of the other direction, or with dir in between, is refused. Every npn13G2 of the netlist must have its collector current in both raw files, and every npn13G2 current in a raw file must belong to a device of the netlist, so a netlist and runs of different circuits are refused with the device and both files named.
 
-vcc must rise from 0 to vdd in 1 us or longer. At the fast corner a 10 ns ramp leaves the reference off, so neither pair is biased. The start-up bench ramps vcc from 0 to vdd in 1 us and in 1 ms, once with dir low and once with dir following vcc, toggles dir 5 us after the ramp and leaves it for another 5 us. The tail current is read from the drop across Rcm, which carries the collector current alone, and tail_ratio is the least of the drops at the end of the eight settled intervals as a share of the .op drop in the same direction. A run whose .op has no drop, or in which a settled drop exceeds 1/0.95 of the .op one, fails, because the .op is then not the live state of the reference. The runs use Gear integration with steps of a hundredth of the ramp.
+vcc must rise from 0 to vdd in 1 us or longer. At the fast corner a 10 ns ramp leaves the reference off, so neither pair is biased (Design review, section 1, DR5). The start-up bench ramps vcc from 0 to vdd in 1 us and in 1 ms, once with dir low and once with dir following vcc, toggles dir 5 us after the ramp and leaves it for another 5 us. The tail current is read from the drop across Rcm, which carries the collector current alone, and tail_ratio is the least of the drops at the end of the eight settled intervals as a share of the .op drop in the same direction. A run whose .op has no drop, or in which a settled drop exceeds 1/0.95 of the .op one, fails, because the .op is then not the live state of the reference. The runs use Gear integration with steps of a hundredth of the ramp.
 
 `bitwain netlist DIR --corner NAME` puts the corner's libraries, temperature, supply and the schematic in front of each bench and writes the decks to DIR/decks/NAME/, with a copy of the kit's .spiceinit. They run as written:
 
