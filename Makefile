@@ -12,7 +12,7 @@ MAGIC_RC := build/signoff/bda.extract.bda/cells/bda/rc
 CORNERS  := typ slow fast
 CONFIGS  := signoff/bda.toml signoff/attenuator.toml
 
-.PHONY: all tool design layout views test guard-ring tail-match signoff check pending
+.PHONY: all tool design layout views test guard-ring wide-space tail-match signoff check pending
 
 all: views
 
@@ -69,6 +69,14 @@ guard-ring:
 	echo "guard-ring: $$expect npn13G2 expected"; \
 	env -u KLAYOUT_PATH klayout -zz -r scripts/guard_ring.py -rd gds=$(BUILD)/bda.gds -rd top=bda -rd expect=$$expect
 
+# The kit's DRC deck, which signoff runs, does not flag a space beside a wide
+# line where the other line is wide too. This check of the wide-line space
+# rules M1.e, M1.f, Mn.e and Mn.f stands in for them, with the kit's values.
+KIT_RULES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+
+wide-space:
+	env -u KLAYOUT_PATH klayout -zz -r scripts/wide_space.py -rd gds=$(BUILD)/bda.gds -rd top=bda -rd rules=$(KIT_RULES)
+
 # The wiring of the bias must not set the tail current: after extraction it
 # stays within 2 percent of the schematic's at typ in both directions.
 TAIL := build/tail
@@ -105,6 +113,7 @@ check:
 	step all || { echo "check: the views were not built"; status=1; }; \
 	step test || { echo "check: cargo test failed"; status=1; }; \
 	step guard-ring || { echo "check: the guard-ring check failed"; status=1; }; \
+	step wide-space || { echo "check: the wide-line space check failed"; status=1; }; \
 	step tail-match || { echo "check: the tail current after extraction is off the schematic's"; status=1; }; \
 	step signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \

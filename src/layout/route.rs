@@ -42,8 +42,12 @@ const SOURCE_PIECES: i64 = 6;
 /// source bar a wide line, which must keep 0.6 um from the drain (M2.f).
 const SOURCE_STUB: i64  = 4800;
 const PIECE_GAP: i64    = 600;
-/// Reach of a resistor end pad past its device edge; rows keep 2 um between devices.
-const END_PAD: i64      = 800;
+/// Metal1 space beside a line wider than 0.3 um over a run of more than 1.0 um
+/// (the kit's rule M1.e). Every resistor end pad is such a line.
+const METAL1_WIDE_SPACE: i64 = 220;
+/// Reach of a resistor end pad past its device edge. A substrate tap's Metal1
+/// runs TAP_GAP from the edge of its row, so the pad keeps the wide-line space to it.
+const END_PAD: i64      = substrate::TAP_GAP - METAL1_WIDE_SPACE;
 /// Width of the Metal1 pad at a base resistor head.
 const HEAD_PAD: i64     = 1200;
 /// Stub widths of port, base and tail signal terminals, widest first.

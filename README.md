@@ -15,7 +15,7 @@ make
 make check
 ```
 
-`make check` runs the views, the tests, the project's own guard-ring check on build/bda/bda.gds (scripts/guard_ring.py), the tail-current check, then `signoff run` on signoff/bda.toml and signoff/attenuator.toml, and prints signoff/pending. It fails when a test fails, when a view can't be built or when a configuration ends in anything but SIGNOFF PASS or SIGNOFF OPEN. CI runs the same through `.ci/run`.
+`make check` runs the views, the tests, the project's own guard-ring check on build/bda/bda.gds (scripts/guard_ring.py), its wide-line space check on the same layout (scripts/wide_space.py), the tail-current check, then `signoff run` on signoff/bda.toml and signoff/attenuator.toml, and prints signoff/pending. It fails when a test fails, when a view can't be built or when a configuration ends in anything but SIGNOFF PASS or SIGNOFF OPEN. CI runs the same through `.ci/run`.
 
 Every step uses all cores of the machine unless `JOBS=N` is given: cargo builds with that many jobs, the test binaries run side by side as that many make jobs, and `signoff run -j` shares the cores among its ngspice runs, each of which takes one thread. The views are made in three steps, which a planted fault can stop at, so that it rebuilds only what its patch reaches. The steps are listed in the following table.
 
@@ -26,6 +26,8 @@ Every step uses all cores of the machine unless `JOBS=N` is given: cargo builds 
 | `make views` (`make`) | `make layout`, `signoff extract`, scripts/standin.py | build/bda/bda_extracted.spice |
 
 The guard-ring step is given the count of npn13G2 that the layout must hold, from scripts/hbt_count.py. That count is the npn13G2 of build/bda/bda.spice, each taken m times, plus the dummies of the floorplan from the table of placed npn13G2 in section 2 of the route report. A layout that lost an npn13G2, or holds one too many, fails the step even where every device it holds is enclosed.
+
+The wide-line space step (`make wide-space`) stands in for the kit's rules M1.e and M1.f on Metal1 and Mn.e and Mn.f on Metal2 to Metal5. Each rule sets the least space beside a line wider than a given width, where the two lines face each other for more than a given length. scripts/wide_space.py reads the space, width and length of each rule from the kit's table of DRC values under `$PDK_ROOT`. The kit's DRC deck, which signoff runs, flags such a space only where the other line is narrow. In a run of the deck on a drawn case, a 0.6 um Metal1 strip 0.2 um from a 1.2 um pad over 1.2 um was not flagged, and a 0.2 um line at the same space was. The step lists each violation and fails on any. It also fails when the GDS, its top cell, one of the five metals or a value of the table is missing.
 
 The tail-current step (`make tail-match`) runs the op bench at typ with `signoff sim` on the schematic and on the stand-in netlist, and scripts/tail_match.py compares the tail current of each direction, the sum of the tail device's fingers. The stand-in's must be within 2 percent of the schematic's, so that the wiring of the bias does not set the tail current.
 
@@ -38,7 +40,7 @@ The following tools must be installed, with the IHP SG13G2 kit under `$PDK_ROOT/
 | GNU Make (make) | runs the build, the tests and sign-off |
 | Rust (cargo) | builds bitwain |
 | ngspice-45 or later | benches; the `sp` analysis needs version 45 |
-| KLayout | PCell leaves of the layout |
+| KLayout | PCell leaves of the layout, the guard-ring and wide-line space checks |
 | Magic | R and C extraction, run by signoff (`make views` runs it for the stand-in netlist) |
 | netgen | LVS, run by signoff |
 | Python 3 (python3) | the op and route benches, the npn13G2 count of the guard-ring step, the stand-in netlist and the PMOS fit of the size model (standard library only) |
