@@ -166,6 +166,26 @@ fn m1f_space_just_under_fails() {
 }
 
 #[test]
+fn m1f_block_at_the_width_passes() {
+    assert_pass(&check("m1f_width_at"));
+}
+
+#[test]
+fn m1f_block_just_past_the_width_fails() {
+    assert_found(&check("m1f_width_past"), &[("M1.f", "0.599 um at (6.000, 10.300), over 12.000 um")]);
+}
+
+#[test]
+fn m1f_run_at_the_rule_passes() {
+    assert_pass(&check("m1f_run_at"));
+}
+
+#[test]
+fn m1f_run_just_past_fails() {
+    assert_found(&check("m1f_run_past"), &[("M1.f", "0.599 um at (6.000, 10.799), over 10.001 um")]);
+}
+
+#[test]
 fn m5f_space_just_under_fails() {
     assert_found(&check("m5f_under_space"), &[("M5.f", "0.599 um at (6.000, 10.799), over 12.000 um")]);
 }
@@ -180,6 +200,16 @@ fn m2e_space_at_the_rule_passes() {
 #[test]
 fn m2e_space_just_under_fails() {
     assert_found(&check("m2e_under_space"), &[("M2.e", "0.239 um at (1.500, 0.719), over 1.200 um")]);
+}
+
+#[test]
+fn m2e_run_at_the_rule_passes() {
+    assert_pass(&check("m2e_run_at"));
+}
+
+#[test]
+fn m2e_run_just_past_fails() {
+    assert_found(&check("m2e_run_past"), &[("M2.e", "0.220 um at (1.500, 0.710), over 1.001 um")]);
 }
 
 #[test]

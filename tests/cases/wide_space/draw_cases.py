@@ -75,10 +75,17 @@ def main():
     # ---- Metal1, M1.f: space 0.6 um beside a line over 10 um wide, run over 10 um
     write(out, "m1f_at_space", lines(1, 10500, 500, 600, 12000))
     write(out, "m1f_under_space", lines(1, 10500, 500, 599, 12000))
+    write(out, "m1f_width_at", lines(1, 10000, 500, 599, 12000))
+    write(out, "m1f_width_past", lines(1, 10001, 500, 599, 12000))
+    # a 0.5 um line centred along a longer block
+    write(out, "m1f_run_at", [(1, 0, 0, 12000, 10500), (1, 1000, 11099, 11000, 11599)])
+    write(out, "m1f_run_past", [(1, 0, 0, 12000, 10500), (1, 1000, 11099, 11001, 11599)])
 
     # ---- Metal2 to Metal5, Mn.e: space 0.24 um beside a line over 0.39 um wide
     write(out, "m2e_at_space", strip_and_pad(2, 600, 1200, 1280, 240))
     write(out, "m2e_under_space", strip_and_pad(2, 600, 1200, 1280, 239))
+    write(out, "m2e_run_at", strip_and_pad(2, 600, 1000, 1280, 220))
+    write(out, "m2e_run_past", strip_and_pad(2, 600, 1001, 1280, 220))
     write(out, "m2e_width_at", lines(2, 390, 390, 220))
     write(out, "m2e_width_past", lines(2, 391, 390, 220))
     each = []
