@@ -69,8 +69,8 @@ guard-ring:
 	echo "guard-ring: $$expect npn13G2 expected"; \
 	env -u KLAYOUT_PATH klayout -zz -r scripts/guard_ring.py -rd gds=$(BUILD)/bda.gds -rd top=bda -rd expect=$$expect
 
-# The kit's DRC deck, which signoff runs, does not flag a space beside a wide
-# line where the other line is wide too. This check of the wide-line space
+# The kit's DRC deck, which signoff runs, missed a space beside a wide line
+# where the other line is wide too (README, section 1). This check of the wide-line space
 # rules M1.e, M1.f, Mn.e and Mn.f stands in for them, with the kit's values.
 KIT_RULES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 

@@ -7,10 +7,9 @@
 #
 # Each of these rules sets the least space beside a line wider than a width,
 # where the two lines run side by side for more than a length. The kit's
-# KLayout deck finds such a space only where the other line is not itself
-# wide: a 0.6 um Metal1 strip 0.2 um from a 1.2 um Metal1 pad over 1.2 um is
-# not flagged. This check stands in for the four rules on every metal they
-# cover. Exit 0: no violation, 1: violations, each listed, 2: the check could
+# KLayout deck checks each line against the wide parts of its layer, and it
+# missed a pair in which both lines are wide (README, section 1, gives the
+# run). This check stands in for the four rules on every metal they cover. Exit 0: no violation, 1: violations, each listed, 2: the check could
 # not run.
 
 import json
@@ -66,8 +65,9 @@ def read_rules(path):
         fail("%s: cannot read the rule table: %s" % (path, error))
     if not isinstance(table, dict):
         fail("%s: the rule table is not a JSON object" % path)
-    # the kit's file holds the values under drc_rules
-    values = table.get("drc_rules", table)
+    if "drc_rules" not in table:
+        fail("%s: no drc_rules in the rule table" % path)
+    values = table["drc_rules"]
     if not isinstance(values, dict):
         fail("%s: drc_rules is not a JSON object" % path)
 

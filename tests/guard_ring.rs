@@ -6,9 +6,8 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 use std::sync::OnceLock;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
+mod common;
+use common::{drawn_case, klayout_script, root, Run};
 
 // ---- Drawn cases ------------------------------------------------------------
 
@@ -50,33 +49,13 @@ fn cases() -> &'static Path {
 }
 
 fn case(name: &str) -> PathBuf {
-    let path = cases().join(format!("{name}.gds"));
-    assert!(path.is_file(), "{}: case not drawn", path.display());
-    path
+    drawn_case(cases(), name)
 }
 
 // ---- Check ------------------------------------------------------------------
 
-struct Run {
-    code: Option<i32>,
-    stdout: String,
-    stderr: String,
-}
-
-// The check needs no kit technology, so KLAYOUT_PATH is removed and the PCell
-// library is never loaded.
 fn check_with(args: &[String]) -> Run {
-    let mut command = Command::new("klayout");
-    command.current_dir(root()).env_remove("KLAYOUT_PATH").arg("-zz").arg("-r").arg("scripts/guard_ring.py");
-    for arg in args {
-        command.arg("-rd").arg(arg);
-    }
-    let output: Output = command.output().expect("klayout runs (is it installed and on PATH?)");
-    Run {
-        code: output.status.code(),
-        stdout: String::from_utf8_lossy(&output.stdout).into_owned(),
-        stderr: String::from_utf8_lossy(&output.stderr).into_owned(),
-    }
+    klayout_script("scripts/guard_ring.py", args)
 }
 
 fn check_counted(gds: &Path, top: &str, expect: usize) -> Run {

@@ -1,14 +1,12 @@
 // ----------------------------------------------------------------------------
-// wide_space.rs  Wide-line space check on drawn cases and the BDA
+// wide_space.rs  Wide-line space check on drawn cases
 // ----------------------------------------------------------------------------
 
 use std::path::{Path, PathBuf};
-use std::process::Command;
 use std::sync::OnceLock;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
+mod common;
+use common::{drawn_case, klayout_script, Run};
 
 /// The kit's table of DRC values, which the check reads its rules from.
 fn kit_rules() -> PathBuf {
@@ -27,45 +25,21 @@ fn cases() -> &'static Path {
     CASES
         .get_or_init(|| {
             let dir = tempfile::tempdir().expect("temporary folder");
-            let output = Command::new("klayout")
-                .current_dir(root())
-                .env_remove("KLAYOUT_PATH")
-                .args(["-zz", "-r", "tests/cases/wide_space/draw_cases.py", "-rd"])
-                .arg(format!("out={}", dir.path().display()))
-                .output()
-                .expect("klayout runs (is it installed and on PATH?)");
-            assert!(output.status.success(), "draw_cases.py failed:\n{}", String::from_utf8_lossy(&output.stderr));
+            let run = klayout_script("tests/cases/wide_space/draw_cases.py", &[format!("out={}", dir.path().display())]);
+            assert_eq!(run.code, Some(0), "draw_cases.py failed:\n{}{}", run.stdout, run.stderr);
             dir
         })
         .path()
 }
 
 fn case(name: &str) -> PathBuf {
-    let path = cases().join(format!("{name}.gds"));
-    assert!(path.is_file(), "{}: case not drawn", path.display());
-    path
+    drawn_case(cases(), name)
 }
 
 // ---- Check ------------------------------------------------------------------
 
-struct Run {
-    code: Option<i32>,
-    stdout: String,
-    stderr: String,
-}
-
 fn check_with(args: &[String]) -> Run {
-    let mut command = Command::new("klayout");
-    command.current_dir(root()).env_remove("KLAYOUT_PATH").args(["-zz", "-r", "scripts/wide_space.py"]);
-    for arg in args {
-        command.arg("-rd").arg(arg);
-    }
-    let output = command.output().expect("klayout runs (is it installed and on PATH?)");
-    Run {
-        code: output.status.code(),
-        stdout: String::from_utf8_lossy(&output.stdout).into_owned(),
-        stderr: String::from_utf8_lossy(&output.stderr).into_owned(),
-    }
+    klayout_script("scripts/wide_space.py", args)
 }
 
 fn check_rules(gds: &Path, top: &str, rules: &Path) -> Run {
@@ -281,6 +255,12 @@ fn missing_or_garbled_rule_table_fails() {
     let garbled = dir.path().join("garbled.json");
     std::fs::write(&garbled, "{\"drc_rules\": {\"M1_e\": 0.22,\n").expect("case written");
     assert_error(&check_rules(&case("m1e_at_space"), "case", &garbled), "cannot read the rule table");
+    let flat = dir.path().join("flat.json");
+    std::fs::write(&flat, "{\"M1_e\": 0.22, \"M1_e_w\": 0.3, \"M1_e_cr\": 1.0}\n").expect("case written");
+    assert_error(&check_rules(&case("m1e_at_space"), "case", &flat), "no drc_rules in the rule table");
+    let inner = dir.path().join("inner.json");
+    std::fs::write(&inner, "{\"drc_rules\": [0.22]}\n").expect("case written");
+    assert_error(&check_rules(&case("m1e_at_space"), "case", &inner), "drc_rules is not a JSON object");
     let list = dir.path().join("list.json");
     std::fs::write(&list, "[0.22, 0.3, 1.0]\n").expect("case written");
     assert_error(&check_rules(&case("m1e_at_space"), "case", &list), "is not a JSON object");

@@ -27,7 +27,7 @@ Every step uses all cores of the machine unless `JOBS=N` is given: cargo builds 
 
 The guard-ring step is given the count of npn13G2 that the layout must hold, from scripts/hbt_count.py. That count is the npn13G2 of build/bda/bda.spice, each taken m times, plus the dummies of the floorplan from the table of placed npn13G2 in section 2 of the route report. A layout that lost an npn13G2, or holds one too many, fails the step even where every device it holds is enclosed.
 
-The wide-line space step (`make wide-space`) stands in for the kit's rules M1.e and M1.f on Metal1 and Mn.e and Mn.f on Metal2 to Metal5. Each rule sets the least space beside a line wider than a given width, where the two lines face each other for more than a given length. scripts/wide_space.py reads the space, width and length of each rule from the kit's table of DRC values under `$PDK_ROOT`. The kit's DRC deck, which signoff runs, flags such a space only where the other line is narrow. In a run of the deck on a drawn case, a 0.6 um Metal1 strip 0.2 um from a 1.2 um pad over 1.2 um was not flagged, and a 0.2 um line at the same space was. The step lists each violation and fails on any. It also fails when the GDS, its top cell, one of the five metals or a value of the table is missing.
+The wide-line space step (`make wide-space`) stands in for the kit's rules M1.e and M1.f on Metal1 and Mn.e and Mn.f on Metal2 to Metal5. Each rule sets the least space beside a line wider than a given width, where the two lines face each other for more than a given length. scripts/wide_space.py reads the space, width and length of each rule from the kit's table of DRC values under `$PDK_ROOT`. The kit's DRC deck, which signoff runs, checks each line against the wide parts of its layer (read in its Metal1 rules), and it misses a pair in which both lines are wide. The deck's run_drc.py with the Metal1 table, run by hand on 2026-12-24 and not part of CI, on two cases drawn by tests/cases/wide_space/draw_cases.py, flagged M1.e in m1e_narrow_above (a 0.2 um line 0.2 um from a 0.6 um strip over 2 um) and nothing in m1e_bda_pad (a 1.2 um pad 0.2 um from a 0.6 um strip over 1.2 um). The step lists each violation and fails on any. It also fails when the GDS, its top cell, one of the five metals or a value of the table is missing.
 
 The tail-current step (`make tail-match`) runs the op bench at typ with `signoff sim` on the schematic and on the stand-in netlist, and scripts/tail_match.py compares the tail current of each direction, the sum of the tail device's fingers. The stand-in's must be within 2 percent of the schematic's, so that the wiring of the bias does not set the tail current.
 
